@@ -1,0 +1,101 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst    Osarq design review findings and their coverage
+.. ----------------------------------------------------------------------------
+
+=====================
+Osarq design review
+=====================
+
+1. Scope
+========
+
+The plan was reviewed before any circuit was designed, by reviewers who were
+given only the specification and the plan. Each finding below comes with the
+case that failed, and the plan was changed for every one of them. No limit was
+eased. The last column names the bench, row or test that covers the finding in
+this project, or says that it is not built yet and what will cover it.
+
+2. Findings
+===========
+
+The findings and their coverage are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Swing and period calibrated at the reset band: at ss_hot the reset band runs at 3.75 GHz and at ff_cold at 4.15 GHz, so the swing at 4.0 GHz is 10 to 14 % off and P is 3.7 % short (1.83 MHz bandwidth).
+     - serious
+     - The resistor SAR runs again at the chosen band, and zero and P are measured after the band search.
+     - Not built yet. The calibration bench (row swing_calibrated) will run at the corner's 4.0 GHz band once the sequencer and calibration logic exist.
+   * - R2
+     - The TDC word was read while the conversion still ran: CKR rises 0.2 to 0.87 ns after REF and a conversion takes 1.1 to 2.6 ns, so P read 7 to 16 % low.
+     - serious
+     - An output register loaded by a done strobe, and one cycle of loop latency.
+     - tdc bench: the word is read through the register with the input swept from 0 to 275 ps and the read clock from 0 to 500 ps after REF (figure read_errors).
+   * - R3
+     - The CKR sampler sat at its setup limit in lock: kit flops need 0.50 to 0.56 ns of clock-to-Q and setup at ss_hot against a 0.50 ns period.
+     - serious
+     - REF is sampled on CK270 by TSPC flops, about 200 ps from either edge.
+     - retimer bench at ss_hot and ff_cold with REF swept by 100 ps either side of lock, printing both margins (make retimer).
+   * - R4
+     - I carried two converter loads and Q none, delaying I by 1.6 to 4.5 ps against a 3 ps limit.
+     - serious
+     - Four identical converters, one on each phase, all in the quadrature bench.
+     - quadrature bench, row quadrature_spacing, 8 mismatch seeds at every corner.
+   * - R5
+     - The divider restart delay biased the band decision by 2 to 8 MHz.
+     - minor
+     - The decision uses the change in the TDC reading from the second cycle and keeps the PFD running; the last step keeps the nearer band.
+     - Not built yet. The logic bench will sweep the offset in 0.5 MHz steps with the restart delay modelled once band search exists.
+   * - R6
+     - The logic clock stopped with the DCO: a comparator stuck high walks the bias code to 0, CKR stops and cal_fail is never set.
+     - serious
+     - A REF-clocked monitor returns CKR to REF when FB stops and restarts the sequence with dco_dead set.
+     - Partly built: the retimer's glitch-free CKR switch and its bench (make retimer). The monitor and the logic bench cases with a stuck comparator and a dead DCO are not built yet.
+   * - R7
+     - Acquisition started with the TDC saturated and railed the fine code (599 codes written).
+     - serious
+     - Restart before acquisition, error clamped at half a period, rail counted only on the integrator after 16 cycles out of saturation.
+     - Partly built: the clamp is in the loop filter and its Icarus bench. The model and logic sweep of start phase and band offset is not built yet.
+   * - R8
+     - The restart crossed from CKR to CK0 unsynchronised, so the first FB edge could land anywhere within 4 ns.
+     - serious
+     - The restart is resynchronised on CK0 inside the divider.
+     - tspc_restart bench: the restart swept across a CK0 period in 5 ps steps (make tspc-restart).
+   * - R9
+     - The lock rows passed an unsettled loop: a 5 ps step slows the tank by 5.3 MHz and a peak-to-peak figure passed a railed loop.
+     - serious
+     - The lock figure is the deviation of the REF-to-FB edge time over the last 32 cycles from its value before the 100 ps shift; the DCO bench and the loop deck share the 5 ps step.
+     - loop bench (rows lock_typical, lock_corners), its measurement tests, and the dco_step bench at 5, 2, 1 and 0.5 ps (make dco-step). The planted loop that never corrects is not built yet.
+   * - R10
+     - The TDC error was a limit cycle one step wide, 2.2 to 3.2 ps rms.
+     - serious
+     - Lock point at mid-span and a 2-bit LFSR dither delay spanning one step.
+     - Partly built: the dither delay in the TDC and the LFSR in the logic. The jitter row and the planted case with the dither off are not built yet.
+   * - R11
+     - The loop-gain spread did not fit the bandwidth window (1.88 MHz).
+     - serious
+     - P from dithered readings after the band search, a fine-gain estimate in lock, alpha = 2^-4 and rho = 3 x 2^-13.
+     - model bench (rows loop_bandwidth, loop_peaking) with the gain and P measured at each corner. The fine-gain estimate in lock is not built yet.
+   * - R12
+     - The fine cell could not make the step: a 1.2 nH coil turned 125 aF into 190 kHz.
+     - serious
+     - A 0.5 nH coil, a unit of two minimum MOS capacitors in series and thermometer upper bits.
+     - dco bench (rows dco_fmin, dco_fmax, band_overlap, fine_step) over every carry at every corner.
+   * - R13
+     - The closed-loop deck was too large for CI, 31 to 39 minutes a corner.
+     - serious
+     - Custom arbiters, about 40 stages, at most 1,700 devices, and the two-run scheme past 30 minutes.
+     - loop bench prints the device count and CPU time of each run.
+   * - R14
+     - The acquisition budget was optimistic (worst 740 cycles, fine code rails in 40 to 55 % of trials).
+     - minor
+     - Span of at least 275 ps, the rail rule of R7, and 800 cycles budgeted.
+     - Not built yet. A model Monte Carlo of start phase and band residual at every corner will cover it with the lock_time row.

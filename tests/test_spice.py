@@ -1,0 +1,81 @@
+# ------------------------------------------------------------------------------
+# test_spice.py    Log parsing of the command benches
+# ------------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from osarq.loopbench import agreement, cycle_log, tdc_calibration
+from osarq.spice import SpiceError, cpu_seconds, measures
+
+LOG = """
+Circuit: dco open loop
+t_a0                =  7.512345e-09
+t_z0 = 1.249876e-08
+t_a0 = 7.6e-09
+Total analysis time (seconds) = 12.5
+"""
+
+
+def test_measures_takes_the_last_value_of_each_name():
+    found = measures(LOG, ["t_a0", "t_z0"])
+    assert found["t_a0"] == pytest.approx(7.6e-9, rel=1e-9)
+    assert found["t_z0"] == pytest.approx(1.249876e-8, rel=1e-9)
+
+
+def test_missing_measure_fails():
+    with pytest.raises(SpiceError):
+        measures(LOG, ["t_b0"])
+
+
+def test_cpu_seconds():
+    assert cpu_seconds(LOG) == pytest.approx(12.5)
+    with pytest.raises(SpiceError):
+        cpu_seconds("no time here")
+
+
+def test_cycle_log_reads_cycles_and_rejects_garbage(tmp_path):
+    path = tmp_path / "logic_cycles.txt"
+    path.write_text("cycle 2874.998 ps count 19 fine 352\ncycle 10874.983 ps count 21 fine 360\n")
+    rows = cycle_log(path)
+    assert rows.shape == (2, 3)
+    assert rows[1, 0] == pytest.approx(10874.983e-12, rel=1e-9)
+    assert list(rows[:, 1]) == [19, 21] and list(rows[:, 2]) == [352, 360]
+    path.write_text("cycle 2874.998 ps count 19 fine 352\ncycle 10874.983 ps count x fine 360\n")
+    with pytest.raises(SpiceError):
+        cycle_log(path)
+    with pytest.raises(SpiceError):
+        cycle_log(tmp_path / "absent.txt")
+
+
+def test_tdc_calibration_scales_to_register_units():
+    tdc = tdc_calibration({0: 22.0, 1: 20.5, 2: 34.5, 3: 3.25})
+    assert tdc["zero"] == 328
+    assert tdc["period"] == 500
+    assert tdc["lock_delay"] * 1e12 == pytest.approx(1.5 * 250 / 31.25, abs=1e-6)
+    earlier = tdc_calibration({0: 19.0, 1: 20.5, 2: 34.5, 3: 3.25})
+    assert earlier["lock_delay"] * 1e12 == pytest.approx(-1.5 * 250 / 31.25, abs=1e-6)
+    longer = tdc_calibration({0: 20.5, 1: 20.5, 2: 40.5, 3: 3.25})
+    assert longer["period"] == 596
+    with pytest.raises(SpiceError):
+        tdc_calibration({0: 20.5, 1: 20.5, 2: 3.25, 3: 34.5})
+
+
+def test_agreement_is_the_worst_difference_of_either_sign():
+    model = np.array([-100.0, -90.0, -80.0, -70.0]) * 1e-12
+    measured = model + np.array([0.0, 5.0, -12.0, 3.0]) * 1e-12
+    assert agreement(model, measured, 100e-12) == pytest.approx(12.0)
+    measured = model + np.array([0.0, -12.0, 5.0, 3.0]) * 1e-12
+    assert agreement(model, measured, 100e-12) == pytest.approx(12.0)
+    with pytest.raises(Exception):
+        agreement(model[:2], measured[:2], 100e-12)
+
+
+def test_run_fails_on_errors_but_counts_shim_reversals(tmp_path):
+    from osarq.spice import FATAL, SHIM_REVERSAL, shim_reversals
+    log = ("Error: time reversal (2.25e-09->2.243237661e-09) in Icarus Shim VPI!\n"
+           "Error: time reversal (1.025e-08->1.024310189e-08) in Icarus Shim VPI!\n")
+    assert shim_reversals(log) == 2
+    assert not FATAL.search(SHIM_REVERSAL.sub("", log))
+    assert FATAL.search(SHIM_REVERSAL.sub("", log + "Error: unknown subckt: x1\n"))
+    assert FATAL.search(SHIM_REVERSAL.sub("", "doAnalyses: TRAN:  Timestep too small; time = 1e-10\n"))
