@@ -43,7 +43,7 @@ The findings and their coverage are listed below.
      - The CKR sampler sat at its setup limit in lock: kit flops need 0.50 to 0.56 ns of clock-to-Q and setup at ss_hot against a 0.50 ns period.
      - serious
      - REF is sampled on CK270 by TSPC flops, about 200 ps from either edge.
-     - retimer bench at ss_hot and ff_cold with REF swept by 100 ps either side of lock, printing both margins (make retimer).
+     - retimer bench (make retimer, schematic) with REF swept by 100 ps either side of lock. The least setup margin is 105 ps at tt, 33 ps at ss_hot and 151 ps at ff_cold, the least hold margin 193, 264 and 147 ps. In lock REF lands only about 133 ps before its CK270 edge at ss_hot, short of the 200 ps aim; the note retimer-ref-margin gives the cause.
    * - R4
      - I carried two converter loads and Q none, delaying I by 1.6 to 4.5 ps against a 3 ps limit.
      - serious
@@ -68,12 +68,12 @@ The findings and their coverage are listed below.
      - The restart crossed from CKR to CK0 unsynchronised, so the first FB edge could land anywhere within 4 ns.
      - serious
      - The restart is resynchronised on CK0 inside the divider.
-     - tspc_restart bench: the restart swept across a CK0 period in 5 ps steps (make tspc-restart).
+     - tspc_restart bench (make tspc-restart, schematic): 100 restarts across one CK0 period in 5 ps steps at every corner. The first FB edge lands on one of two adjacent CK0 edges (spread 495 ps), the synchroniser's own uncertainty, never a cycle further.
    * - R9
      - The lock rows passed an unsettled loop: a 5 ps step slows the tank by 5.3 MHz and a peak-to-peak figure passed a railed loop.
      - serious
      - The lock figure is the deviation of the REF-to-FB edge time over the last 32 cycles from its value before the 100 ps shift; the DCO bench and the loop deck share the 5 ps step.
-     - loop bench (rows lock_typical, lock_corners), its measurement tests, and the dco_step bench at 5, 2, 1 and 0.5 ps (make dco-step). The planted loop that never corrects is not built yet.
+     - loop bench (rows lock_typical, lock_corners) with the deviation defined as in the fix, its measurement tests, and the dco_step bench (make dco-step, schematic, tt, first fine array): 3.9507 GHz at a 5 ps step against 3.9546, 3.9552 and 3.9548 GHz at 2, 1 and 0.5 ps. The loop bench finds its presets in its own deck at the same 5 ps step. The planted loop that never corrects is not built yet.
    * - R10
      - The TDC error was a limit cycle one step wide, 2.2 to 3.2 ps rms.
      - serious
@@ -93,7 +93,7 @@ The findings and their coverage are listed below.
      - The closed-loop deck was too large for CI, 31 to 39 minutes a corner.
      - serious
      - Custom arbiters, about 40 stages, at most 1,700 devices, and the two-run scheme past 30 minutes.
-     - loop bench prints the device count and CPU time of each run.
+     - loop bench prints the device count and CPU time of each run. The whole deck holds 1,473 transistor instances and needs about 17 to 19 s of CPU for each simulated ns, about 3.5 hours for the 80 cycles, so the two-run scheme stands in. The settling run took 1,786 s of CPU at ss_hot.
    * - R14
      - The acquisition budget was optimistic (worst 740 cycles, fine code rails in 40 to 55 % of trials).
      - minor

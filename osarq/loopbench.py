@@ -50,12 +50,14 @@ vddc vddc 0 {vdd}
 """
 
 
-def dco_frequencies(env, folder, settings, startup=14e-9, window=7e-9, guard=2e-9):
+def dco_frequencies(env, folder, settings, startup=14e-9, window=9e-9, guard=4e-9):
     """Frequency at each (coarse, fine) setting in turn, in one transient.
 
     The first setting is held through the start-up as well. Each frequency is
     taken over its window less a guard after the code change, because the
-    coarse bank needs about 4 ns to settle.
+    coarse bank and the fine-array bias need about 4 ns to settle. The cycle
+    count over the window comes from the period at its settled end, never
+    from its first cycle.
     """
     bits = [codes.dco_bits(coarse, fine, *amplitude_codes(env)) for coarse, fine in settings]
     drivers = []
@@ -83,19 +85,28 @@ def dco_frequencies(env, folder, settings, startup=14e-9, window=7e-9, guard=2e-
         begin = startup + k * window + guard
         end = startup + (k + 1) * window - 0.5e-9
         deck += [f"meas tran t_a{k} when diff=0 rise=1 from={begin:.4e}",
-                 f"meas tran t_b{k} when diff=0 rise=2 from={begin:.4e}",
-                 f"meas tran t_z{k} when diff=0 rise=1 from={end:.4e}"]
+                 f"meas tran t_y{k} when diff=0 rise=1 from={end - 0.6e-9:.4e}",
+                 f"meas tran t_z{k} when diff=0 rise=3 from={end - 0.6e-9:.4e}"]
     deck += ["rusage time", ".endc", ".end", ""]
     log = spice.run("\n".join(deck), folder, name)
-    found = spice.measures(log, [f"t_{w}{k}" for k in range(len(settings)) for w in "abz"])
-    result = []
-    for k, setting in enumerate(settings):
-        span = found[f"t_z{k}"] - found[f"t_a{k}"]
-        cycles = round(span / (found[f"t_b{k}"] - found[f"t_a{k}"]))
-        if cycles < 8:
-            raise spice.SpiceError(f"setting {setting}: only {cycles} cycles in the window")
-        result.append(cycles / span)
-    return result
+    found = spice.measures(log, [f"t_{w}{k}" for k in range(len(settings)) for w in "ayz"])
+    return [window_frequency(found[f"t_a{k}"], found[f"t_y{k}"], found[f"t_z{k}"])
+            for k in range(len(settings))]
+
+
+def window_frequency(first, settled, last):
+    """Frequency from the first rising crossing of a window to a settled one.
+
+    `last` is two cycles after `settled`, so their spacing gives the period
+    that fixes the whole number of cycles from `first` to `settled`.
+    """
+    period = (last - settled) / 2
+    if not 0 < period < settled - first:
+        raise spice.SpiceError(f"crossings {first:.4e}, {settled:.4e}, {last:.4e} s are out of order")
+    cycles = round((settled - first) / period)
+    if cycles < 8:
+        raise spice.SpiceError(f"only {cycles} cycles in the window")
+    return cycles / (settled - first)
 
 
 def dco_presets(env, folder):
@@ -439,14 +450,22 @@ def main(argv):
 
 
 def transistor_agrees(figures):
-    """Ten REF edges, ten FBR edges, and a fine code that fell after REF moved later."""
-    return (figures["reference_edges"] == TRANSISTOR_CYCLES
+    """Started in lock, counts right and corrects the right way.
+
+    In lock the two cycles before the shift lie within the lock limit of each
+    other; then ten REF and ten FBR edges, a fine code that fell after REF
+    moved later, and a deviation that ends smaller than it began.
+    """
+    return (abs(figures["lock_drift_ps"]) < LOCK_LIMIT_PS
+            and figures["reference_edges"] == TRANSISTOR_CYCLES
             and figures["feedback_edges"] == TRANSISTOR_CYCLES
-            and figures["fine_correction"] < 0)
+            and figures["fine_correction"] < 0
+            and abs(figures["last_deviation_ps"]) < abs(figures["first_deviation_ps"]))
 
 
 TRANSISTOR_CYCLES = 10
 TRANSISTOR_SHIFT_AT = 2
+LOCK_LIMIT_PS = 25.0
 
 
 def transistor_run(env, folder, presets, tdc, loop):
@@ -456,7 +475,7 @@ def transistor_run(env, folder, presets, tdc, loop):
     devices = count_transistors(netlist, "osarq")
 
     # where FBR lands once the DCO has started, and the delay of the REF buffer
-    guess = 20e-9
+    guess = 30e-9
     folder = folder / "transistor"
     probe = folder / "phase" / "phase_edges.txt"
     log = spice.run(transistor_deck(env, vvp, presets, tdc, guess, 1, 1, 0.0, guess + T_REF + 2e-9, probe.name,
@@ -484,7 +503,10 @@ def transistor_run(env, folder, presets, tdc, loop):
     feedback = crossings(*data["fbr"], level, "rise")
     times, difference = pair_edges(reference, feedback, T_REF)
     shift_time = first + (TRANSISTOR_SHIFT_AT - 0.5) * T_REF
-    baseline = difference[times < shift_time].mean()
+    before = difference[times < shift_time]
+    if before.size < 2:
+        raise WaveformError(f"{before.size} cycles before the shift")
+    baseline = before.mean()
     measured = difference[times >= shift_time] - baseline
     response = step_response(loop, SHIFT, TRANSISTOR_CYCLES, TRANSISTOR_SHIFT_AT)[TRANSISTOR_SHIFT_AT:]
     cycles = cycle_log(folder / "run" / CYCLE_FILE)
@@ -504,6 +526,8 @@ def transistor_run(env, folder, presets, tdc, loop):
             "feedback_edges": int(np.sum((feedback > first - T_REF / 2)
                                          & (feedback < first + (TRANSISTOR_CYCLES - 0.5) * T_REF))),
             "lock_offset_ps": baseline * 1e12,
+            "lock_drift_ps": (before[-1] - before[0]) * 1e12,
+            "first_deviation_ps": measured[0] * 1e12,
             "last_deviation_ps": measured[-1] * 1e12,
             "fine_correction": float(fine[-1] - presets["fine"]) if fine.size else float("nan"),
             "agreement_pct": agreement(response, measured, SHIFT),

@@ -25,6 +25,7 @@ def main(run_folder, output):
     axis.axhspan(-25, 25, color="0.9", label="lock window, last 32 cycles")
     axis.set_xlabel("reference cycles after the 100 ps REF shift")
     axis.set_ylabel("REF-to-FBR deviation (ps)")
+    axis.set_title(f"Settling run at {Path(run_folder).name}", fontsize=10)
     axis.legend(fontsize=8)
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()

@@ -79,3 +79,41 @@ def test_run_fails_on_errors_but_counts_shim_reversals(tmp_path):
     assert not FATAL.search(SHIM_REVERSAL.sub("", log))
     assert FATAL.search(SHIM_REVERSAL.sub("", log + "Error: unknown subckt: x1\n"))
     assert FATAL.search(SHIM_REVERSAL.sub("", "doAnalyses: TRAN:  Timestep too small; time = 1e-10\n"))
+
+
+def test_window_frequency_from_crossings():
+    from osarq.loopbench import window_frequency
+    period = 1 / 4.0e9
+    first = 16e-9
+    settled = first + 17 * period
+    assert window_frequency(first, settled, settled + 2 * period) == pytest.approx(4.0e9, rel=1e-9)
+    slower = 1 / 3.9e9
+    assert window_frequency(first, first + 17 * slower, first + 19 * slower) == pytest.approx(3.9e9, rel=1e-9)
+
+
+def test_window_frequency_ignores_a_distorted_first_cycle():
+    from osarq.loopbench import window_frequency
+    period = 1 / 4.0e9
+    first = 16e-9
+    settled = first + 0.9 * period + 17 * period
+    frequency = window_frequency(first, settled, settled + 2 * period)
+    assert frequency == pytest.approx(18 / (settled - first), rel=1e-9)
+
+
+def test_window_frequency_rejects_disordered_crossings():
+    from osarq.loopbench import window_frequency
+    with pytest.raises(SpiceError):
+        window_frequency(20e-9, 16e-9, 16.5e-9)
+    with pytest.raises(SpiceError):
+        window_frequency(16e-9, 16.5e-9, 17e-9)
+
+
+def test_transistor_run_must_start_in_lock_and_correct():
+    from osarq.loopbench import transistor_agrees
+    good = {"lock_drift_ps": 3.0, "reference_edges": 10, "feedback_edges": 10,
+            "fine_correction": -40.0, "first_deviation_ps": -100.0, "last_deviation_ps": -55.0}
+    assert transistor_agrees(good)
+    assert not transistor_agrees({**good, "lock_drift_ps": -60.0})
+    assert not transistor_agrees({**good, "feedback_edges": 9})
+    assert not transistor_agrees({**good, "fine_correction": 12.0})
+    assert not transistor_agrees({**good, "last_deviation_ps": -120.0})

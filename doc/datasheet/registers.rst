@@ -117,7 +117,7 @@ The registers and their fields are listed below.
      - 15:0
      - RW
      - 500
-     - DCO period P in TDC steps with four fractional bits (31.25 steps). The phase error is clamped at half of it, and never beyond 63.94 steps.
+     - DCO period P in TDC steps with four fractional bits (31.25 steps), the reading at tdc_sel 2 less the reading at tdc_sel 3. The phase error is clamped at half of it, and never beyond 63.94 steps.
    * - 0x07
      - gain
      - 15:0

@@ -35,7 +35,7 @@ normalisation as `gain_error_pct`.
 
 ## 3. Closed-loop benches
 
-The whole transistor deck (every analog block, 1,468 transistor instances,
+The whole transistor deck (every analog block, 1,473 transistor instances,
 logic in d_cosim) needs about 18 s of CPU for each simulated ns at a 5 ps
 step, about 3.5 hours for the 80 reference cycles of the lock row. The
 specification's two-run scheme therefore replaces it, and the loop bench runs:
