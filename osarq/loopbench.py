@@ -508,6 +508,8 @@ def transistor_run(env, folder, presets, tdc, loop):
         raise WaveformError(f"{before.size} cycles before the shift")
     baseline = before.mean()
     measured = difference[times >= shift_time] - baseline
+    if measured.size < 4:
+        raise WaveformError(f"{measured.size} paired cycles after the shift")
     response = step_response(loop, SHIFT, TRANSISTOR_CYCLES, TRANSISTOR_SHIFT_AT)[TRANSISTOR_SHIFT_AT:]
     cycles = cycle_log(folder / "run" / CYCLE_FILE)
     fine = cycles[cycles[:, 0] > shift_time, 2]
