@@ -8,7 +8,7 @@ PYTHON  ?= python3
 SIM      = signoff sim $(CONFIG)
 
 .PHONY: all test unit rtl signoff pending loop model gmid dco tdc quadrature \
-        dco-step retimer tspc tspc-restart peakdet comparator bias plots clean
+        dco-step div2-stopped retimer tspc tspc-restart peakdet comparator bias clean
 
 all: test
 
@@ -36,14 +36,17 @@ signoff:
 # ------------------------------------------------------------------------------
 
 loop:
-	$(SIM) loop --corner $(CORNER)
-	$(PYTHON) scripts/plot_lock.py build/signoff/osarq.sim.loop/spec/loop/$(CORNER) doc/plots/lock_transient.png
+	@mkdir -p build
+	@sh scripts/run_loop.sh $(CORNER) $(PYTHON)
 
 model dco tdc quadrature retimer tspc peakdet comparator bias:
 	$(SIM) $@ --corner $(CORNER)
 
 dco-step:
 	$(SIM) dco_step --corner $(CORNER)
+
+div2-stopped:
+	$(SIM) div2_stopped --corner $(CORNER)
 
 tspc-restart:
 	$(SIM) tspc_restart --corner $(CORNER)

@@ -11,8 +11,11 @@
 * The clock is AC-coupled and re-biased near 0.96 V. At the DCO level of
 * 0.6 V the clock pair leaves the tail no headroom, and the latches carry a
 * quarter of their current and stop dividing.
-XCCP   ckp    ckpi   cap_cmim w=16u l=16u
-XCCN   ckn    ckni   cap_cmim w=16u l=16u
+* 0.86 pF passes 90 % of the clock to the gates at 4 GHz, against 80 % for
+* 16 um caps. The smaller caps let the latches switch incompletely at ss_hot,
+* which turned pair mismatch into up to 3.15 ps of phase spacing error.
+XCCP   ckp    ckpi   cap_cmim w=24u l=24u
+XCCN   ckn    ckni   cap_cmim w=24u l=24u
 
 * bias divider, 10 kohm feeds
 XRB1   vddc   ckbias vss  rppd w=1u l=7u

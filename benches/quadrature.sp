@@ -27,13 +27,28 @@ Xbias     vbn        vdda  0    bias
 * DCO stand-in
 * ------------------------------------------------------------------------------
 
-* 4.0 GHz, 0.8 V differential peak on 0.6 V, 70 ohm a side
-.param fdco = 4e9
-.param vcm  = 0.6
-.param vpk  = 0.4
+* The divider input takes the smallest swing that calibration leaves, the
+* lower edge of the window of +-5 % about the target of 0.6 VDD differential
+* peak, on the DCO output level.
+.param fdco         = 4e9
+.param swing_target = 0.6
+.param swing_low    = 0.95
+.param vck_pk       = {swing_low * swing_target * vdd}
 
-Vsrcp     srcp       0          SIN({vcm} {vpk} {fdco} 0 0 0)
-Vsrcn     srcn       0          SIN({vcm} {vpk} {fdco} 0 0 180)
+* DCO output level at each corner, told apart by its supply (0.50, 0.58 and
+* 0.69 V at ss_hot, tt and ff_cold, DCO with the coil and the deck's loads)
+.param vck_cm       = {vdd < 1.17 ? 0.50 : vdd < 1.23 ? 0.58 : 0.69}
+
+* copies for the control block
+.csparam fdco   = {fdco}
+.csparam vck_pk = {vck_pk}
+.csparam vck_cm = {vck_cm}
+
+* 70 ohm a side is half the parallel loss resistance of the tank at 4 GHz
+* (0.5 nH coil, Q = 11). The amplitude is set in the control block so that
+* the swing at ckp and ckn, not at the sources, is vck_pk.
+Vsrcp     srcp       0          SIN({vck_cm} {vck_pk / 2} {fdco} 0 0 0)    AC 0.5
+Vsrcn     srcn       0          SIN({vck_cm} {vck_pk / 2} {fdco} 0 0 180)  AC 0.5 180
 Rsrcp     srcp       ckp        70
 Rsrcn     srcn       ckn        70
 
@@ -47,6 +62,16 @@ Xck0      ip  in  ck0    vddd_conv  0  cml2cmos
 Xck180    in  ip  ck180  vddd_conv  0  cml2cmos
 Xck90     qp  qn  ck90   vddd_conv  0  cml2cmos
 Xck270    qn  qp  ck270  vddd_conv  0  cml2cmos
+
+* estimated wire loads of the whole deck
+Cw_ip     ip     0  15f
+Cw_in     in     0  15f
+Cw_qp     qp     0  15f
+Cw_qn     qn     0  15f
+Cw_ck0    ck0    0  10f
+Cw_ck180  ck180  0  10f
+Cw_ck90   ck90   0  10f
+Cw_ck270  ck270  0  10f
 
 * converter loads, two toggling flip-flops a phase
 
@@ -178,12 +203,42 @@ XMl_lane3_270   0          lane3_270  0  0  sg13_lv_nmos w=4u l=0.13u ad=1.36p a
 * Run and figures
 * ------------------------------------------------------------------------------
 
-.save v(lane0_0) v(lane0_90) v(lane0_180) v(lane0_270) v(lane1_0) v(lane1_90) v(lane1_180) v(lane1_270) v(lane2_0) v(lane2_90) v(lane2_180) v(lane2_270) v(lane3_0) v(lane3_90) v(lane3_180) v(lane3_270) v(ck0) v(ck90) v(ck180) v(ck270)
+.save v(ckp) v(ckn) v(lane0_0) v(lane0_90) v(lane0_180) v(lane0_270) v(lane1_0) v(lane1_90) v(lane1_180) v(lane1_270) v(lane2_0) v(lane2_90) v(lane2_180) v(lane2_270) v(lane3_0) v(lane3_90) v(lane3_180) v(lane3_270) v(ck0) v(ck90) v(ck180) v(ck270)
 + v(vddc_div) i(Vdiv) i(Vbuf) i(Vconv)
 
 .control
 set num_threads=1
+
+* Source amplitude for vck_pk at the divider input. The small-signal loss
+* of the source resistors gives a first value, and a 3 ns run corrects it for
+* the large-signal input of the divider, within about 0.1 %.
+ac lin 1 $&fdco $&fdco
+let gain = mag(v(ckp) - v(ckn))
+let vsrc_pk = vck_pk / (2 * gain)
+set vsrc_first = "$&vsrc_pk"
+alter @Vsrcp[sin] = [ $&vck_cm $&vsrc_pk $&fdco 0 0 0 ]
+alter @Vsrcn[sin] = [ $&vck_cm $&vsrc_pk $&fdco 0 0 180 ]
+
+tran 1p 3n 0 2p
+let vck = v(ckp) - v(ckn)
+meas tran pre_max max vck from=1.5n to=3n
+meas tran pre_min min vck from=1.5n to=3n
+let vsrc_pk = $vsrc_first * vck_pk / (0.5 * (pre_max - pre_min))
+alter @Vsrcp[sin] = [ $&vck_cm $&vsrc_pk $&fdco 0 0 0 ]
+alter @Vsrcn[sin] = [ $&vck_cm $&vsrc_pk $&fdco 0 0 180 ]
+
 tran 1p 10n 0 2p
+
+* drive as the divider sees it
+let vck = v(ckp) - v(ckn)
+let vckcm = 0.5 * (v(ckp) + v(ckn))
+meas tran vck_max max vck   from=4n to=10n
+meas tran vck_min min vck   from=4n to=10n
+meas tran vck_avg avg vckcm from=4n to=10n
+let clock_swing_v = 0.5 * (vck_max - vck_min)
+echo "clock_swing_v = $&clock_swing_v"
+echo "clock_target_v = $&vck_pk"
+echo "clock_cm_v = $&vck_avg"
 
 * power over the measured window
 meas tran vsupply avg v(vddc_div) from=4n to=10n

@@ -21,37 +21,78 @@ N_DIV = 32
 F_TARGET = F_REF * N_DIV
 T_REF = 1.0 / F_REF
 
-# Amplitude codes until the calibration logic is in the loop: the (bias, res)
-# pair that gives the 0.72 V differential peak target in the DCO's swing sweep
-# at band 32 of each corner. At ss_hot the target is out of reach and the
-# strongest pair is used.
-AMPLITUDE_CODES = {"tt": (7, 589), "ss_hot": (7, 1023), "ff_cold": (7, 84)}
+# Differential peak target of the amplitude loop over VDD, set by the peak
+# detector's replica divider
+SWING_TARGET_K = 0.6
 
-
-def amplitude_codes(env):
-    if env.corner not in AMPLITUDE_CODES:
-        raise spice.SpiceError(f"no amplitude codes for corner {env.corner}")
-    return AMPLITUDE_CODES[env.corner]
-
+# calibration start codes: strongest gate bias and resistor code
+START_BIAS = 7
+START_RES = 1023
 
 # ------------------------------------------------------------------------------
-# DCO gain and preset codes, open loop
+# Open-loop decks: the DCO with its loads, or the whole deck with the loop open
 # ------------------------------------------------------------------------------
 
-DCO_LOADS = """
+# The light deck hangs on the tank what the whole deck hangs on it (fixture
+# tank_loads). The whole deck adds the feedback divider, retimer and TDC.
+LIGHT_DECK = """
+.include {fixture}
 xdco outp outn {ports} vdda 0 dco
 xcoil outp outn 0 coil
-xpk outp outn vpk vref pdrst vdda 0 peakdet
-xdiv outp outn ip in qp qn vbn vddc 0 div2
-xbias vbn vdda 0 bias
-rpd pdrst 0 1k
+xloads outp outn vdda vddc vddd 0 tank_loads
 vdda vdda 0 {vdd}
 vddc vddc 0 {vdd}
+vddd vddd 0 {vdd}
 """
 
+# Differential tank capacitance, for the start-up kick only
+TANK_C = 3.2e-12
+START_KICK = 0.02
 
-def dco_frequencies(env, folder, settings, startup=14e-9, window=9e-9, guard=4e-9):
-    """Frequency at each (coarse, fine) setting in turn, in one transient.
+
+def tank_kick(plus, minus, swing):
+    """A 50 ps current pulse into the tank that leaves it ringing at about `swing` peak.
+
+    Class C at a calibrated bias starts hard: from a 20 mV kick it can decay
+    where a large swing sustains itself. Runs at calibrated codes therefore
+    start near their own swing, as the loop does after calibration.
+    """
+    current = TANK_C * swing / 50e-12
+    return f"ikick {minus} {plus} pwl(0 0 0.5n 0 0.51n {current:.4e} 0.55n {current:.4e} 0.56n 0)"
+
+# Loop-open levels of the logic's control outputs: TDC on REF, no dither, no
+# restart, CKR on the retimed reference as in the closed-loop run.
+OPEN_CONTROLS = {"tdc_sel1": 0, "tdc_sel0": 0, "dither1": 0, "dither0": 0, "tdc_clr": 0,
+                 "div_restart": 0, "pd_rst": 0, "ckr_sel": 1}
+
+
+def open_loop_lines(env, kind, stop, swing=START_KICK):
+    """Deck body and tank node names of the light or the whole open-loop deck."""
+    vdd = env.vdd
+    if kind == "light":
+        body = LIGHT_DECK.format(fixture=env.root / "benches" / "tank_loads.sp",
+                                 ports=" ".join(codes.dco_ports()), vdd=vdd)
+        return [body, tank_kick("outp", "outn", swing)], ("outp", "outn")
+    if kind != "whole":
+        raise spice.SpiceError(f"no open-loop deck of kind {kind!r}")
+    controls = list(OPEN_CONTROLS)
+    lines = [f".include {env.root / 'analog' / 'osarq.sp'}",
+             f"vdda vdda 0 {vdd}", f"vddc vddc 0 {vdd}", f"vddd vddd 0 {vdd}",
+             reference_pwl(vdd, 2e-9, int(stop / T_REF) + 1, 10 ** 6, 0.0),
+             *buffered("refsrc", "ref", "vddd", "ref"),
+             "xip ref " + " ".join(codes.dco_ports() + controls) + " ckr " + " ".join(WORD)
+             + " sign done comp " + " ".join(LANES) + " vdda vddc vddd 0 osarq",
+             *[line for node in LANES for line in lane_load(node)],
+             *codes.static_drivers(OPEN_CONTROLS, vdd, prefix="vk"),
+             tank_kick("xip.outp", "xip.outn", swing),
+             # a noiseless run needs a kick for the divider latches too
+             ".ic v(xip.ip)=1.2 v(xip.in)=0.8"]
+    return lines, ("xip.outp", "xip.outn")
+
+
+def dco_frequencies(env, folder, settings, amplitude, kind="light", swing=START_KICK, startup=14e-9,
+                    window=9e-9, guard=4e-9):
+    """Frequency at each (coarse, fine) setting in turn, in one open-loop transient.
 
     The first setting is held through the start-up as well. Each frequency is
     taken over its window less a guard after the code change, because the
@@ -59,7 +100,7 @@ def dco_frequencies(env, folder, settings, startup=14e-9, window=9e-9, guard=4e-
     count over the window comes from the period at its settled end, never
     from its first cycle.
     """
-    bits = [codes.dco_bits(coarse, fine, *amplitude_codes(env)) for coarse, fine in settings]
+    bits = [codes.dco_bits(coarse, fine, *amplitude) for coarse, fine in settings]
     drivers = []
     for node in bits[0]:
         points = [(0.0, bits[0][node])]
@@ -69,29 +110,29 @@ def dco_frequencies(env, folder, settings, startup=14e-9, window=9e-9, guard=4e-
         body = " ".join(f"{t:.4e} {env.vdd * v:g}" for t, v in points)
         drivers += [f"vc_{node} {node}_s 0 pwl({body})", f"rc_{node} {node}_s {node} 1k"]
     stop = startup + len(settings) * window
-    name = "dco_" + "_".join(f"{c}-{f}" for c, f in settings)
-    deck = [env.preamble(f"DCO open loop, settings {name}"),
-            DCO_LOADS.format(ports=" ".join(codes.dco_ports()), vdd=env.vdd),
+    body, (plus, minus) = open_loop_lines(env, kind, stop, swing)
+    name = f"dco_{kind}_b{amplitude[0]}r{amplitude[1]}_" + "_".join(f"{c}-{f}" for c, f in settings)
+    deck = [env.preamble(f"DCO open loop, {kind} deck, settings {name}"),
+            *body,
             *drivers,
-            # 50 mV on the coil starts about 0.5 pJ, near the tank's own energy in steady state
-            ".ic v(outp)=0.575 v(outn)=0.525",
             ".option method=trap",
             f".tran 5p {stop:.4e} 0 5p",
             ".control",
             "set num_threads=1",
             "run",
-            "let diff = v(outp) - v(outn)"]
+            f"let diff = v({plus}) - v({minus})"]
     for k in range(len(settings)):
         begin = startup + k * window + guard
         end = startup + (k + 1) * window - 0.5e-9
         deck += [f"meas tran t_a{k} when diff=0 rise=1 from={begin:.4e}",
                  f"meas tran t_y{k} when diff=0 rise=1 from={end - 0.6e-9:.4e}",
                  f"meas tran t_z{k} when diff=0 rise=3 from={end - 0.6e-9:.4e}"]
-    deck += ["rusage time", ".endc", ".end", ""]
+    deck += [".endc", ".end", ""]
     log = spice.run("\n".join(deck), folder, name)
     found = spice.measures(log, [f"t_{w}{k}" for k in range(len(settings)) for w in "ayz"])
-    return [window_frequency(found[f"t_a{k}"], found[f"t_y{k}"], found[f"t_z{k}"])
-            for k in range(len(settings))]
+    frequencies = [window_frequency(found[f"t_a{k}"], found[f"t_y{k}"], found[f"t_z{k}"])
+                   for k in range(len(settings))]
+    return frequencies, spice.cpu_seconds(log)
 
 
 def window_frequency(first, settled, last):
@@ -109,29 +150,177 @@ def window_frequency(first, settled, last):
     return cycles / (settled - first)
 
 
-def dco_presets(env, folder):
-    """Coarse band nearest 4.0 GHz at mid fine code, then the fine code and gain there.
-
-    Two runs: the coarse gain from two bands, then three bands around the
-    estimate at mid fine code and the fine gain in the middle one.
-    """
+def centre_band(env, folder, amplitude, swing=START_KICK):
+    """Band estimate for 4.0 GHz from the coarse gain between two bands, light deck."""
     low, high = 24, 40
-    f_low, f_high = dco_frequencies(env, folder, [(low, 512), (high, 512)])
+    (f_low, f_high), cpu = dco_frequencies(env, folder, [(low, 512), (high, 512)], amplitude, swing=swing)
     slope = (f_high - f_low) / (high - low)
     if slope <= 0:
         raise spice.SpiceError(f"coarse gain {slope:.3g} Hz/code is not positive")
-    centre = int(np.clip(round(low + (F_TARGET - f_low) / slope), 1, 62))
-    bands = [centre - 1, centre, centre + 1]
-    found = dco_frequencies(env, folder, [(c, 512) for c in bands] + [(centre, 256), (centre, 768)])
-    mids = dict(zip(bands, found[:3]))
-    kdco = (found[4] - found[3]) / 512
-    if kdco <= 0:
-        raise spice.SpiceError(f"fine gain {kdco:.3g} Hz/LSB is not positive")
-    coarse = min(mids, key=lambda c: abs(mids[c] - F_TARGET))
-    fine = int(round(512 + (F_TARGET - mids[coarse]) / kdco))
-    if not 0 <= fine <= 1023:
-        raise spice.SpiceError(f"4.0 GHz needs fine code {fine} in band {coarse}, outside the fine range")
-    return {"coarse": coarse, "fine": fine, "kdco_hz": kdco, "f_mid": mids[coarse], "band_hz": slope}
+    return int(np.clip(round(low + (F_TARGET - f_low) / slope), 1, 62)), slope, cpu
+
+
+def dco_presets(env, folder, centre, amplitude, kind, swing, slope):
+    """Band nearest 4.0 GHz at mid fine code, the fine code there and the fine gain.
+
+    Three bands around the estimate at mid fine code and the fine gain in the
+    middle one, in one run of the given deck. Where 4.0 GHz lies outside the
+    fine range of all three, the bands move by the error seen and the run is
+    made once more.
+    """
+    cpu = 0.0
+    for attempt in range(2):
+        bands = [centre - 1, centre, centre + 1]
+        found, seconds = dco_frequencies(env, folder, [(c, 512) for c in bands] + [(centre, 256), (centre, 768)],
+                                         amplitude, kind, swing)
+        cpu += seconds
+        mids = dict(zip(bands, found[:3]))
+        kdco = (found[4] - found[3]) / 512
+        if kdco <= 0:
+            raise spice.SpiceError(f"fine gain {kdco:.3g} Hz/LSB is not positive")
+        coarse = min(mids, key=lambda c: abs(mids[c] - F_TARGET))
+        fine = int(round(512 + (F_TARGET - mids[coarse]) / kdco))
+        if 0 <= fine <= 1023:
+            return {"coarse": coarse, "fine": fine, "kdco_hz": kdco, "f_mid": mids[coarse], "cpu_s": cpu}
+        note(f"dco: 4.0 GHz needs fine code {fine} in band {coarse}; moving the bands")
+        centre = int(np.clip(round(centre + (F_TARGET - mids[centre]) / slope), 1, 62))
+    raise spice.SpiceError(f"4.0 GHz needs fine code {fine} in band {coarse}, outside the fine range")
+
+
+# ------------------------------------------------------------------------------
+# Amplitude codes: the calibration's two searches, on the light deck
+# ------------------------------------------------------------------------------
+
+# A bias step settles through the DAC's own 10 kohm, the 5 kohm gate return
+# and 2 pF of coupling (about 30 ns), so a 16 or 48 ns trial read a swing
+# still falling from the code before and chose a bias code too low. The search
+# runs at a 10 ps step: trap keeps the tank's amplitude, and the peak read
+# from 25 points a cycle is at most 0.8 % low.
+AMPLITUDE_START = 30e-9
+BIAS_TRIAL = 96e-9
+RES_TRIAL = 24e-9
+SWING_WINDOW = 3e-9
+AMPLITUDE_TRIALS = 20
+AMPLITUDE_STEP = 10e-12
+
+
+def amplitude_control(target, vdd):
+    """ngspice control lines of the two searches, one trial a stop of the transient.
+
+    Step 1 lowers the bias code from the start codes while the differential
+    peak stays above the target, and keeps the lowest code above it. Step 2
+    sets the resistor code from the MSB at that bias: a bit stays set while
+    the swing is still below the target. Both read the peak over the last
+    SWING_WINDOW of a trial. A swing below the target at the start codes is a
+    calibration failure, and the start codes stay. A last trial reads the
+    swing at the codes found (phase 3), and phase 4 is the end. Control vectors carry a cal_ prefix, because a
+    bare name that is also a node would be read as that node's voltage.
+    """
+    set_codes = []
+    for name in ("bias", "res"):
+        for k in range(codes.WIDTHS[name]):
+            set_codes += [f"let cal_level = {vdd} * (floor(cal_{name} / {2 ** k})"
+                          f" - 2 * floor(cal_{name} / {2 ** (k + 1)}))",
+                          f"alter vc_{name}{k} dc = $&cal_level"]
+    trial = ["if cal_phase lt 4",
+             "let cal_diff = v(outp) - v(outn)",
+             f"let cal_from = cal_next - {SWING_WINDOW}",
+             "meas tran cal_swing max cal_diff from=$&cal_from to=$&cal_next",
+             'echo "trial bias $&cal_bias res $&cal_res swing $&cal_swing"',
+             "let cal_wait = 0",
+
+             # step 1, bias
+             "if cal_phase eq 1",
+             "if cal_swing gt cal_target",
+             "if cal_bias gt 0",
+             "let cal_bias = cal_bias - 1",
+             f"let cal_wait = {BIAS_TRIAL}",
+             "else",
+             "let cal_phase = 2", "let cal_res = 512", "let cal_bit = 512", f"let cal_wait = {RES_TRIAL}",
+             "end",
+             "else",
+             f"if cal_bias eq {START_BIAS}",
+             "let cal_failed = 1", "let cal_phase = 4",
+             "else",
+             "let cal_bias = cal_bias + 1", "let cal_phase = 2", "let cal_res = 512", "let cal_bit = 512",
+             f"let cal_wait = {BIAS_TRIAL}",
+             "end",
+             "end",
+             "else",
+
+             # step 2, resistor SAR, then the last reading
+             "if cal_phase eq 2",
+             "if cal_swing gt cal_target",
+             "let cal_res = cal_res - cal_bit",
+             "end",
+             "let cal_bit = floor(cal_bit / 2)",
+             "if cal_bit ge 1",
+             "let cal_res = cal_res + cal_bit",
+             "else",
+             "let cal_phase = 3",
+             "end",
+             f"let cal_wait = {RES_TRIAL}",
+             "else",
+             "let cal_final = cal_swing", "let cal_phase = 4",
+             "end",
+             "end",
+
+             # next trial
+             "if cal_phase lt 4",
+             *set_codes,
+             "let cal_next = cal_next + cal_wait",
+             "delete all",
+             "stop when time = $&cal_next",
+             "resume",
+             "end",
+             "end"]
+    lines = [f"let cal_target = {target}", "let cal_phase = 1", f"let cal_bias = {START_BIAS}",
+             f"let cal_res = {START_RES}", "let cal_bit = 0", "let cal_failed = 0", "let cal_final = 0",
+             f"let cal_next = {AMPLITUDE_START}",
+             "stop when time = $&cal_next",
+             f"tran {AMPLITUDE_STEP:.3e} {amplitude_stop():.4e} 0 {AMPLITUDE_STEP:.3e}"]
+    for _ in range(AMPLITUDE_TRIALS):
+        lines += trial
+    lines += ['echo "amplitude_phase = $&cal_phase"', 'echo "amplitude_bias = $&cal_bias"',
+              'echo "amplitude_res = $&cal_res"', 'echo "amplitude_failed = $&cal_failed"',
+              'echo "amplitude_swing = $&cal_final"']
+    return lines
+
+
+def amplitude_stop():
+    return AMPLITUDE_START + (2 ** codes.WIDTHS["bias"] + 1) * BIAS_TRIAL + (codes.WIDTHS["res"] + 2) * RES_TRIAL
+
+
+def amplitude_result(log):
+    """(bias, res, failed, swing, trials) from the log of an amplitude search."""
+    found = spice.measures(log, ["amplitude_phase", "amplitude_bias", "amplitude_res", "amplitude_failed",
+                                 "amplitude_swing"])
+    trials = re.findall(r"^trial bias (\d+) res (\d+) swing ([-+0-9.eE]+)$", log, re.MULTILINE)
+    if found["amplitude_phase"] != 4 or not trials:
+        raise spice.SpiceError(f"amplitude search did not finish: phase {found['amplitude_phase']:g}, "
+                               f"{len(trials)} trials")
+    return {"bias": int(found["amplitude_bias"]), "res": int(found["amplitude_res"]),
+            "failed": int(found["amplitude_failed"]), "swing_v": found["amplitude_swing"],
+            "trials": [(int(b), int(r), float(v)) for b, r, v in trials]}
+
+
+def amplitude_codes(env, folder, coarse, fine):
+    """Bias and resistor codes that the calibration would choose at this band, light deck."""
+    target = SWING_TARGET_K * env.vdd
+    body, _ = open_loop_lines(env, "light", amplitude_stop())
+    bits = codes.dco_bits(coarse, fine, START_BIAS, START_RES)
+    deck = [env.preamble(f"DCO amplitude searches at band {coarse}, fine {fine}"),
+            *body,
+            *codes.static_drivers(bits, env.vdd),
+            ".option method=trap",
+            ".control",
+            "set num_threads=1",
+            *amplitude_control(target, env.vdd),
+            ".endc", ".end", ""]
+    log = spice.run("\n".join(deck), folder, f"amplitude_{coarse}_{fine}")
+    result = amplitude_result(log)
+    result.update({"target_v": target, "cpu_s": spice.cpu_seconds(log)})
+    return result
 
 
 # ------------------------------------------------------------------------------
@@ -202,9 +391,8 @@ CYCLE_FILE = "logic_cycles.txt"
 def settle_deck(env, vvp, presets, tdc, cycles, shift_at=None, shift=0.0,
                 loop_en=1, tdc_sel=0, first=2e-9, probe=None, max_step=25e-12, ref_delay=0.0):
     vdd = env.vdd
-    bias, res = amplitude_codes(env)
-    args = {"coarse": presets["coarse"], "fine": presets["fine"], "bias": bias, "res": res,
-            "zero": tdc["zero"], "period": tdc["period"], "gain": presets["gain"],
+    args = {"coarse": presets["coarse"], "fine": presets["fine"], "bias": presets["bias"],
+            "res": presets["res"], "zero": tdc["zero"], "period": tdc["period"], "gain": presets["gain"],
             "loop_en": loop_en, "dither_en": 1, "tdc_sel": tdc_sel,
             "f_preset_hz": f"{presets['f_preset']:.6f}", "kdco_hz": f"{presets['kdco_hz']:.6f}",
             "fine_preset": presets["fine"], "fbr_first_ps": f"{first * 1e12:.3f}",
@@ -235,23 +423,24 @@ def settle_deck(env, vvp, presets, tdc, cycles, shift_at=None, shift=0.0,
              "run"]
     if probe:
         lines.append(f"wrdata {probe} v(ref) v(fbr)")
-    lines += ["rusage time", ".endc", ".end", ""]
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def tdc_reading(env, folder, vvp, sel, cycles=12, skip=4):
     """Mean dithered open-loop reading at one input select, in steps."""
-    nominal = {"coarse": 32, "fine": 512, "kdco_hz": 25e3, "f_preset": F_TARGET, "gain": 5000}
+    nominal = {"coarse": 32, "fine": 512, "bias": START_BIAS, "res": START_RES, "kdco_hz": 25e3,
+               "f_preset": F_TARGET, "gain": 5000}
     run_folder = folder / f"sel{sel}"
     (run_folder / CYCLE_FILE).unlink(missing_ok=True)
-    spice.run(settle_deck(env, vvp, nominal, {"zero": 320, "period": 500}, cycles, loop_en=0, tdc_sel=sel),
-              run_folder, f"tdc_sel{sel}")
+    log = spice.run(settle_deck(env, vvp, nominal, {"zero": 320, "period": 500}, cycles, loop_en=0,
+                                tdc_sel=sel), run_folder, f"tdc_sel{sel}")
     counts = cycle_log(run_folder / CYCLE_FILE)[skip:, 1]
     if counts.size < 4:
         raise spice.SpiceError(f"only {counts.size} readings at tdc_sel {sel}")
     if counts.min() <= 0 or counts.max() >= codes.TDC_BITS:
         raise spice.SpiceError(f"tdc_sel {sel} reading saturated: {counts.min()} to {counts.max()}")
-    return counts.mean()
+    return counts.mean(), spice.cpu_seconds(log)
 
 
 def tdc_calibration(means):
@@ -292,9 +481,8 @@ def lane_load(node):
 
 def transistor_deck(env, vvp, presets, tdc, first, cycles, shift_at, shift, stop, probe, loop_en=1):
     vdd = env.vdd
-    bias, res = amplitude_codes(env)
-    args = {"coarse": presets["coarse"], "fine": presets["fine"], "bias": bias, "res": res,
-            "zero": tdc["zero"], "period": tdc["period"], "gain": presets["gain"],
+    args = {"coarse": presets["coarse"], "fine": presets["fine"], "bias": presets["bias"],
+            "res": presets["res"], "zero": tdc["zero"], "period": tdc["period"], "gain": presets["gain"],
             "loop_en": loop_en, "dither_en": 1, "tdc_sel": 0, "ckr_sel": 1, "cycle_log": 1}
     sim_args = " ".join(f'"+{k}={v}"' for k, v in args.items())
     dco_inputs = codes.dco_ports()
@@ -314,8 +502,9 @@ def transistor_deck(env, vvp, presets, tdc, first, cycles, shift_at, shift, stop
              f"aout {vector([n + '_q' for n in outputs[:-1]])} {vector([n + '_s' for n in outputs[:-1]])} from_logic",
              *[f"r_{n} {n}_s {n} 1k" for n in outputs[:-1]],
              bridge_models(vdd),
-             # a noiseless run needs a kick for the tank and the divider latches
-             ".ic v(xip.outp)=0.575 v(xip.outn)=0.525 v(xip.ip)=1.2 v(xip.in)=0.8",
+             tank_kick("xip.outp", "xip.outn", presets["swing_v"]),
+             # a noiseless run needs a kick for the divider latches too
+             ".ic v(xip.ip)=1.2 v(xip.in)=0.8",
              ".option method=trap",
              f".tran 5p {stop:.6e} 0 5p",
              ".control",
@@ -323,7 +512,7 @@ def transistor_deck(env, vvp, presets, tdc, first, cycles, shift_at, shift, stop
              "run",
              f"wrdata {probe} v(ref) v(xip.fbr) " + " ".join(f"v({n}_l)" for n in LANES),
              f"wrdata {probe}.inner v(xip.outp) v(xip.outn) v(xip.ck0) v(xip.fb)",
-             "rusage time", ".endc", ".end", ""]
+             ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -396,6 +585,41 @@ def settling_run(env, folder, vvp, presets, tdc, loop, first=2e-9):
             "cpu_s_settle": spice.cpu_seconds(log)}
 
 
+def dco_chain(env, folder, kind):
+    """Band estimate, the calibration's amplitude codes there, then the presets.
+
+    The first two runs use the light deck. The presets come from the `kind`
+    deck: the whole deck with the loop open for the transistor run, whose
+    frequency they must hit, and the light one for the model.
+    """
+    centre, band_hz, cpu = centre_band(env, folder / "dco", (START_BIAS, START_RES))
+    note(f"dco: band {centre} estimated for 4.0 GHz at the start codes, {band_hz / 1e6:.2f} MHz a band")
+    amplitude = amplitude_codes(env, folder / "amplitude", centre, 512)
+    note(f"amplitude: bias {amplitude['bias']}, res {amplitude['res']}, {amplitude['swing_v']:.3f} V "
+         f"against {amplitude['target_v']:.3f} V, failed {amplitude['failed']}")
+
+    # the bias code moves the core's capacitance, so the band is estimated again
+    calibrated = (amplitude["bias"], amplitude["res"])
+    centre, band_hz, seconds = centre_band(env, folder / "dco", calibrated, amplitude["swing_v"])
+    cpu += seconds
+    note(f"dco: band {centre} estimated for 4.0 GHz at the calibrated codes")
+    presets = dco_presets(env, folder / "dco", centre, calibrated, kind, amplitude["swing_v"], band_hz)
+    note(f"dco: presets from the {kind} deck, band {presets['coarse']}, fine {presets['fine']}")
+    presets.update({"bias": amplitude["bias"], "res": amplitude["res"], "swing_v": amplitude["swing_v"],
+                    "band_hz": band_hz,
+                    "amplitude": amplitude,
+                    "cpu_s": cpu + amplitude["cpu_s"] + presets["cpu_s"]})
+    return presets
+
+
+def tdc_readings(env, folder, vvp):
+    means, cpu = {}, 0.0
+    for sel in range(4):
+        means[sel], seconds = tdc_reading(env, folder, vvp, sel)
+        cpu += seconds
+    return means, cpu
+
+
 def main(argv):
     if len(argv) != 1 or argv[0] not in ("model", "loop"):
         note("usage: loop_bench.py model|loop")
@@ -405,16 +629,19 @@ def main(argv):
     folder = env.folder
     start = time.time()
 
-    # DCO presets and TDC readings side by side, one thread a run
+    # DCO chain and TDC readings side by side, two ngspice runs at a time
     settle_vvp = compile_logic(env, SETTLE_RTL, "loop_settle", folder / "loop_settle.vvp")
-    with ThreadPoolExecutor(max_workers=4) as pool:
-        dco_job = pool.submit(dco_presets, env, folder / "dco")
-        reading_jobs = {sel: pool.submit(tdc_reading, env, folder / "tdc", settle_vvp, sel) for sel in range(4)}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        dco_job = pool.submit(dco_chain, env, folder, "whole" if mode == "loop" else "light")
+        tdc_job = pool.submit(tdc_readings, env, folder / "tdc", settle_vvp)
         presets = dco_job.result()
-        tdc = tdc_calibration({sel: job.result() for sel, job in reading_jobs.items()})
+        means, cpu_tdc = tdc_job.result()
+    tdc = tdc_calibration(means)
     presets["gain"] = logic_gain(presets["kdco_hz"])
     presets["f_preset"] = presets["f_mid"] + presets["kdco_hz"] * (presets["fine"] - 512)
+    amplitude = presets.pop("amplitude")
     note(f"presets {presets}")
+    note(f"amplitude trials {amplitude['trials']}")
     note(f"tdc {tdc}")
 
     loop = model_loop(presets, tdc)
@@ -422,9 +649,22 @@ def main(argv):
     say("bandwidth_mhz", bandwidth / 1e6)
     say("peaking_db", peaking)
     say("kdco_khz", presets["kdco_hz"] / 1e3)
+    say("band_step_mhz", presets["band_hz"] / 1e6)
+    say("coarse_preset", presets["coarse"])
+    say("fine_preset", presets["fine"])
     say("tdc_step_ps", loop.step_s * 1e12)
     say("gain_error_pct", 100.0 * (loop.gain - 1.0))
+    say("amplitude_target_v", amplitude["target_v"])
+    say("amplitude_bias", amplitude["bias"])
+    say("amplitude_res", amplitude["res"])
+    say("amplitude_swing_v", amplitude["swing_v"])
+    say("amplitude_failed", amplitude["failed"])
+    say("amplitude_trials", len(amplitude["trials"]))
+    cpu = {"cpu_s_dco": presets["cpu_s"], "cpu_s_tdc": cpu_tdc}
     if mode == "model":
+        for name, value in cpu.items():
+            say(name, value)
+        say("cpu_s", sum(cpu.values()))
         say("wall_s", time.time() - start)
         return 0
 
@@ -433,6 +673,7 @@ def main(argv):
         settle_job = pool.submit(settling_run, env, folder, settle_vvp, presets, tdc, loop)
         transistor_job = pool.submit(transistor_run, env, folder, presets, tdc, loop)
         settle = settle_job.result()
+        note("settle: done")
         try:
             transistor = transistor_job.result()
         except (spice.SpiceError, WaveformError) as error:
@@ -440,11 +681,15 @@ def main(argv):
             transistor = None
 
     # The settling run stands for the lock rows only beside a transistor run
-    # that counts right and corrects the right way.
+    # that started in lock, counts right and corrects the right way.
     if transistor is None or not transistor_agrees(transistor):
         settle["settle_only_error_ps"] = settle.pop("settle_error_ps")
-    for name, value in {**settle, **(transistor or {})}.items():
+    cpu["cpu_s_settle"] = settle.pop("cpu_s_settle")
+    if transistor is not None:
+        cpu["cpu_s_transistor"] = transistor.pop("cpu_s_transistor")
+    for name, value in {**settle, **(transistor or {}), **cpu}.items():
         say(name, value)
+    say("cpu_s", sum(cpu.values()))
     say("wall_s", time.time() - start)
     return 0 if transistor is not None else 1
 
@@ -490,6 +735,7 @@ def transistor_run(env, folder, presets, tdc, loop):
     if later.size == 0 or not 0 < buffer_delay < 500e-12:
         raise spice.SpiceError(f"no FBR edge after {guess:.3g} s, or REF buffer delay {buffer_delay:.3g} s")
     first = later[0] - buffer_delay + tdc["lock_delay"]
+    note(f"transistor: phase run done, first REF edge at {first * 1e9:.3f} ns")
 
     # the run
     probe = folder / "run" / "transistor_edges.txt"
@@ -511,6 +757,9 @@ def transistor_run(env, folder, presets, tdc, loop):
     if measured.size < 4:
         raise WaveformError(f"{measured.size} paired cycles after the shift")
     response = step_response(loop, SHIFT, TRANSISTOR_CYCLES, TRANSISTOR_SHIFT_AT)[TRANSISTOR_SHIFT_AT:]
+    np.savetxt(folder / "transistor_response.txt",
+               np.column_stack([np.arange(measured.size), measured * 1e12, response[:measured.size] * 1e12]),
+               header="cycle measured_ps model_ps")
     cycles = cycle_log(folder / "run" / CYCLE_FILE)
     fine = cycles[cycles[:, 0] > shift_time, 2]
 

@@ -4,8 +4,8 @@
 
 import os
 import re
-import resource
 import subprocess
+import time
 from pathlib import Path
 
 FATAL = re.compile(r"^(error|fatal)\b|simulation interrupted|no simulations run|"
@@ -15,6 +15,21 @@ FATAL = re.compile(r"^(error|fatal)\b|simulation interrupted|no simulations run|
 # point just after a logic event; it says so and goes on with the logic a
 # rejected step (a few ps) ahead. Such lines are counted, never passed over.
 SHIM_REVERSAL = re.compile(r"^Error: time reversal \([^)]*\) in Icarus Shim VPI!$", re.MULTILINE)
+
+
+# A `stop when` breakpoint pauses the transient with a bare 'simulation
+# interrupted' line. As many of those as breakpoints met are pauses; any more
+# are failures.
+BREAKPOINT = re.compile(r"^\s*\d+\s*: condition met: stop ", re.MULTILINE)
+PAUSE = re.compile(r"^(tran )?simulation interrupted$", re.MULTILINE | re.IGNORECASE)
+
+
+def failed(text):
+    """True where a log shows an error, a time-step failure or an unexplained interruption."""
+    text = SHIM_REVERSAL.sub("", text)
+    if len(PAUSE.findall(text)) <= len(BREAKPOINT.findall(text)):
+        text = PAUSE.sub("", text)
+    return bool(FATAL.search(text))
 
 
 class SpiceError(RuntimeError):
@@ -43,34 +58,49 @@ class Environment:
         return "\n".join([title, f".include {self.header}", f".include {self.netlist}", ""])
 
 
-def child_cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+CPU_LINE = "process CPU time (seconds) = "
 
 
 def cpu_seconds(log):
-    """Analysis time that a deck ending in `rusage time` reported, one thread."""
-    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)
+    """User and system CPU of the ngspice process behind a log that `run` returned.
+
+    ngspice's own 'Total analysis time' is wall clock, so it is never read here.
+    """
+    found = re.findall(rf"^{re.escape(CPU_LINE)}([0-9.eE+-]+)$", log, re.MULTILINE)
     if not found:
-        raise SpiceError("the log gives no CPU time")
+        raise SpiceError("the log gives no process CPU time")
     return float(found[-1])
 
 
 def run(deck, folder, name, timeout=3600):
-    """Run one deck in batch mode; return its log text, or raise on any error."""
+    """Run one deck in batch mode; return its log text, or raise on any error.
+
+    The process is reaped with wait4, so its own CPU time is known even while
+    other runs of the same bench go on in other threads.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
-    try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                                text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise SpiceError(f"{name}: ngspice ran past {timeout} s") from error
-    text = result.stdout + result.stderr
+    with open(log, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=output,
+                                   stderr=subprocess.STDOUT)
+        deadline = time.monotonic() + timeout
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() > deadline:
+                process.kill()
+                os.wait4(process.pid, 0)
+                raise SpiceError(f"{name}: ngspice ran past {timeout} s")
+            time.sleep(0.2)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    text = log.read_text(errors="replace") + f"\n{CPU_LINE}{cpu:.2f}\n"
     log.write_text(text)
-    if result.returncode != 0 or FATAL.search(SHIM_REVERSAL.sub("", text)):
+    if process.returncode != 0 or failed(text):
         raise SpiceError(f"{name}: ngspice failed, see {log}")
     return text
 

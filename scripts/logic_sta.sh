@@ -16,8 +16,11 @@ lib="$stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib"
 
 # TDC word valid 3 ns after CKR (done 1 to 3 ns after REF, CKR 0.2 ns after REF)
 word_delay=3.0
-period=8.0
-period_ps=8000
+
+# Before lock one CKR period in about sixteen is a CK270 period short (7.5 ns
+# at 3.99 GHz), so CKR is timed at 7.4 ns with jitter, and 5 % late derate.
+period=7.4
+period_ps=7400
 
 mkdir -p "$build"
 [ -f "$lib" ] || { echo "missing library $lib" >&2; exit 2; }
@@ -50,6 +53,7 @@ set_input_delay 0.5 -clock ckr [delete_from_list [all_inputs] [get_ports {ckr td
 set_input_delay $word_delay -clock ckr [get_ports {tdc_word* tdc_sign}]
 set_output_delay 0.5 -clock ckr [all_outputs]
 set_wire_rc -resistance 0.0001 -capacitance 0.0001
+set_timing_derate -late 1.05
 repair_design
 repair_timing -setup
 set word [get_property [lindex [find_timing_paths -from [get_ports tdc_word*] -path_delay max] 0] slack]

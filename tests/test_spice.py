@@ -2,11 +2,13 @@
 # test_spice.py    Log parsing of the command benches
 # ------------------------------------------------------------------------------
 
+import shutil
+
 import numpy as np
 import pytest
 
 from osarq.loopbench import agreement, cycle_log, tdc_calibration
-from osarq.spice import SpiceError, cpu_seconds, measures
+from osarq.spice import SpiceError, cpu_seconds, failed, measures, run
 
 LOG = """
 Circuit: dco open loop
@@ -14,6 +16,7 @@ t_a0                =  7.512345e-09
 t_z0 = 1.249876e-08
 t_a0 = 7.6e-09
 Total analysis time (seconds) = 12.5
+process CPU time (seconds) = 9.25
 """
 
 
@@ -28,10 +31,29 @@ def test_missing_measure_fails():
         measures(LOG, ["t_b0"])
 
 
-def test_cpu_seconds():
-    assert cpu_seconds(LOG) == pytest.approx(12.5)
+def test_cpu_seconds_is_the_process_time_never_the_analysis_time():
+    assert cpu_seconds(LOG) == pytest.approx(9.25)
     with pytest.raises(SpiceError):
         cpu_seconds("no time here")
+    with pytest.raises(SpiceError):
+        cpu_seconds("Total analysis time (seconds) = 12.5\n")
+
+
+def test_pauses_at_breakpoints_are_not_failures():
+    paused = "1 : condition met: stop  when time = 2.4e-08\ndoAnalyses: pause requested\n\ntran simulation interrupted\n"
+    assert not failed(paused)
+    assert failed(paused + "simulation interrupted\n")
+    assert failed("tran simulation interrupted\n")
+    assert failed(paused + "Simulation interrupted due to error!\n")
+    assert failed("Error: timestep too small\n")
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_run_reports_the_process_cpu_and_fails_a_broken_deck(tmp_path):
+    log = run("rc\nv1 a 0 1\nr1 a b 1k\nc1 b 0 1p\n.control\ntran 1p 20n\n.endc\n.end\n", tmp_path, "rc")
+    assert 0 <= cpu_seconds(log) < 60
+    with pytest.raises(SpiceError):
+        run("broken\nv1 a 0 1\nxq a b nosuchcell\n.control\ntran 1p 1n\n.endc\n.end\n", tmp_path, "broken")
 
 
 def test_cycle_log_reads_cycles_and_rejects_garbage(tmp_path):

@@ -36,13 +36,24 @@ normalisation as `gain_error_pct`.
 ## 3. Closed-loop benches
 
 The whole transistor deck (every analog block, 1,473 transistor instances,
-logic in d_cosim) needs about 18 s of CPU for each simulated ns at a 5 ps
-step, about 3.5 hours for the 80 reference cycles of the lock row. The
-specification's two-run scheme therefore replaces it, and the loop bench runs:
+logic in d_cosim) costs about 6 s of CPU for each simulated ns at a 5 ps
+step on an idle machine, about an hour for the 80 reference cycles of the
+lock row. The specification's two-run scheme therefore replaces it, and the
+loop bench runs:
 
-1. Open-loop runs of the DCO with its loads, which find the coarse band and
-   fine code for 4.0 GHz and the fine gain, and open-loop TDC readings at
-   tdc_sel 0 to 3, which give the zero, P and the offset of the REF path.
+1. Open-loop runs that set the presets. A light deck holds the DCO and
+   `benches/tank_loads.sp`, which hangs on the tank exactly what the whole
+   deck hangs on it (peak detector, comparator, divider, pre-drivers, lane
+   drivers with their sixteen lane loads, converters and wire loads). It
+   gives the coarse gain from bands 24 and 40 and so the band estimate for
+   4.0 GHz. The amplitude codes come from the calibration's own two searches
+   on the light deck at that band (section 4). The band and fine code for
+   4.0 GHz and the fine gain then come from the whole deck with the loop
+   open (codes held by sources through 1 kohm, REF running), because the
+   transistor run must start at that deck's frequency. The model bench takes
+   these last figures from the light deck, since it needs only the gain.
+   Open-loop TDC readings at tdc_sel 0 to 3 give the zero, P and the offset of
+   the REF path.
 2. The settling run: the TDC on transistors and the logic in d_cosim, with a
    behavioural DCO, dividers and retimer (`benches/dco_behavioural.sv`) fitted
    to the open-loop DCO runs. It holds lock for 8 reference cycles, moves REF
@@ -51,19 +62,46 @@ specification's two-run scheme therefore replaces it, and the loop bench runs:
    value before the shift.
 3. The transistor run: every analog block on transistors and the logic in
    d_cosim, started in lock from the preset codes, 10 reference cycles with
-   REF moved later by 100 ps after the second. It prints the edge counts, the
-   fine code correction (negative is the right sign for a later REF), and
-   `agreement_pct`, the largest difference between its REF-to-FBR response and
-   the model's, sampled each cycle, as a share of the shift. The lane duty
-   cycle and deterministic jitter come from its last five cycles.
+   REF moved later by 100 ps after the second. A phase-finding run of the same
+   deck with the loop open places the first REF edge. The run prints the edge
+   counts, the drift before the shift, the fine code correction (negative is
+   the right sign for a later REF), and `agreement_pct`, the largest
+   difference between its REF-to-FBR response and the model's, sampled each
+   cycle, as a share of the shift. The lane duty cycle and deterministic
+   jitter come from its last five cycles.
 
-The DCO amplitude codes are preset until the calibration logic is in the loop:
-the (bias, res) pair that gives the 0.72 V differential peak at band 32 in the
-DCO's swing sweep of each corner, and the strongest pair at ss_hot, where the
-target is out of reach.
+The settling run's figure stands for the lock rows only beside a transistor
+run that started in lock (drift under 25 ps before the shift), counted ten
+REF and ten FBR edges, and corrected the right way. Otherwise the bench
+prints it as `settle_only_error_ps` and the rows have no figure.
+
+Every ngspice run's CPU time is taken from the process (its user and system
+time, read when it is reaped), never from ngspice's own analysis time, which
+is wall clock. The bench prints the CPU of each part (`cpu_s_dco`,
+`cpu_s_tdc`, `cpu_s_settle`, `cpu_s_transistor`), their sum `cpu_s` and its
+own wall time `wall_s`. It runs at most two ngspice processes at once.
 
 The Icarus shim of d_cosim cannot step back when ngspice rejects a time point
 just after a logic event. It prints a time-reversal message and goes on with
 the logic a rejected step, a few ps, ahead. The benches count these messages
 and print them as `settle_shim_reversals` and `transistor_shim_reversals`;
 every other error fails the run.
+
+## 4. Amplitude codes
+
+The loop bench sets the DCO's bias and resistor codes by the searches that
+the calibration logic will make, in one transient of the light deck that
+pauses at the end of each trial. The target is the peak detector's, a
+differential peak of 0.6 VDD, and each trial reads the differential peak
+over its last 3 ns. The search starts at the strongest codes (bias 7, res
+1023). Step 1 lowers the bias code while the swing stays above the target
+and keeps the lowest code above it (16 ns a trial, because the gate bias
+settles through 5 kohm). Step 2 sets the resistor code by successive
+approximation from the MSB at that bias, a bit staying set while the swing
+is below the target (10 ns a trial). A last trial reads the swing at the
+codes found. A swing below the target at the strongest codes is a
+calibration failure, and the strongest codes are kept, as the logic will
+keep its start-up codes. The search reads the tank directly, not through the
+peak detector and comparator, so it carries neither's error. Once the
+calibration logic exists, its own bench closes the same searches through
+them.

@@ -6,7 +6,9 @@ The 4.0 GHz DCO output is AC-coupled into a CML divide-by-2 built from two
 latches in a master-slave loop. The master tracks while ckp is high and gives
 I (ip, in), the slave tracks while ckn is high and gives Q (qp, qn), so Q lags
 I by 90 degrees. Each latch has a tail that mirrors vbn, a clock pair, a track
-pair and a hold pair, with rppd loads.
+pair and a hold pair, with rppd loads. The clock reaches the clock pairs
+through a 0.86 pF cap_cmim a side and is re-biased near 0.96 V through
+10 kohm, which keeps about 90 % of the clock at the gates at 4 GHz.
 
 I and Q each drive one pre-driver, and each pre-driver drives four lane
 drivers. Pre-driver and lane driver are the same phase_buffer cell, a single
@@ -40,13 +42,58 @@ mirror ratios from vbn (100 uA a unit).
 
 ## 3. Testbench
 
-The quadrature testbench stands in for the DCO with two 4.0 GHz sine sources
-of 0.4 V peak on 0.6 V, each behind 70 ohm. It holds the divider, the four
-converters (each loading two toggling sg13g2_dfrbp_1 clock pins), 2
-pre-drivers, 8 lane drivers and 16 lane loads. A lane load is the gate of an
-sg13_lv_nmos (w = 4 um, l = 0.13 um) behind a pi section of 40 fF and 20 ohm.
-The pre-driver to lane driver route is an estimated 10 fF and 5 ohm. vbn comes
-from the bias block on its own supply.
+### 3.1 Drive
+
+The quadrature testbench drives the divider as the DCO does after
+calibration, at the lower edge of the calibration window. Calibration holds
+the DCO swing within 5 % of its target of 0.6 VDD differential peak, so the
+divider input gets 0.95 x 0.6 x VDD differential peak at 4.0 GHz. The target
+and the window edge are separate parameters of the deck (swing_target and
+swing_low), so a new target changes one line.
+
+Two sine sources stand for the tank, each behind 70 ohm. That is half the
+parallel loss resistance of the tank at 4 GHz (0.5 nH coil with Q = 11,
+about 140 ohm across the tank), which is the impedance the divider sees at
+the carrier before the core's negative resistance is counted. The source
+amplitude is set so that the swing at ckp and ckn, not at the sources, is the
+intended one. An AC analysis at 4.0 GHz gives a first amplitude from the loss
+in the source resistors, and a 3 ns transient corrects it for the
+large-signal input of the divider. The deck prints the swing it reached
+(clock_swing_v, over the measurement window) beside its target
+(clock_target_v).
+
+The common mode is the DCO output level at each corner. It was measured on
+the schematic in scratch decks (build/quad/dco_cm_C.sp, run by `signoff sim`
+with a scratch configuration holding the same cells and corners) of the DCO
+with the coil and every load that the whole deck hangs on the tank, from
+benches/tank_loads.sp. Each ran 30 ns from a 20 mV kick at a 5 ps
+trapezoidal step and was averaged over the last 5 ns. The codes were bias 7,
+the band and fine code nearest 4.0 GHz from the DCO datasheet, and the
+resistor code that the DCO datasheet gives for the peak target. The results
+are listed below.
+
+| Corner | Codes (coarse, fine, res) | Output level | Differential peak | CPU time |
+|---|---|---|---|---|
+| tt | 29, 701, 589 | 0.579 V | 0.727 V | 41 s |
+| ss_hot | 40, 399, 1023 | 0.495 V | 0.542 V | 42 s |
+| ff_cold | 17, 488, 84 | 0.689 V | 0.817 V | 40 s |
+
+At tt and ff_cold the level is well above 0.5 V. The deck takes 0.58, 0.50 and 0.69 V and tells the corners apart by
+their supply, so a supply crossing (--at vdd) keeps the level of the nearest
+corner. The divider AC-couples its clock, so the level moves only the
+operating point of the coupling capacitors.
+
+### 3.2 Loads
+
+The testbench holds the divider, the four converters (each loading two
+toggling sg13g2_dfrbp_1 clock pins), 2 pre-drivers, 8 lane drivers and 16
+lane loads. A lane load is the gate of an sg13_lv_nmos (w = 4 um,
+l = 0.13 um) behind a pi section of 40 fF and 20 ohm. The pre-driver to lane
+driver route is an estimated 10 fF and 5 ohm. The estimated wire loads of the
+whole deck are included, 15 fF on each of ip, in, qp and qn and 10 fF on each
+converter output. vbn comes from the bias block on its own supply.
+
+### 3.3 Figures
 
 The run is 10 ns at a 2 ps maximum step. Figures are taken from 4 ns to 10 ns
 (12 cycles of 2 GHz) by scripts/quadrature_post.py from the waveform file
@@ -60,51 +107,152 @@ that the deck writes. The figures are defined below.
 | duty_error_pct | worst duty cycle error at a lane load, single-ended |
 | ck_duty_error_pct | worst duty cycle error of CK0 to CK270 |
 | idd_mw | power of the divider, buffers and converters, without the flip-flop loads and the bias block |
+| clock_swing_v | differential peak at the divider input (ckp - ckn) |
+| clock_target_v | intended differential peak, 0.95 x 0.6 x VDD |
+| clock_cm_v | mean common mode at the divider input |
 
 Every time is a crossing of the signal's own mid-level, interpolated. The
 script fails when a signal is missing, flat or not at 500 ps.
 
 ## 4. Results
 
-The results below are from `signoff sim` with 8 mismatch samples at each
-corner, on the schematic. Ranges run over the 8 samples. The limits are the
-specification's 3 ps on the spacing and the lane targets of 0.4 V and 60 ps.
+### 4.1 Mismatch samples
+
+The results below are from `signoff sim signoff/osarq.toml quadrature
+--corner C -j 2` with 8 mismatch samples at each corner, on the schematic.
+Ranges run over the 8 samples. The limits are the specification's 3 ps on the
+spacing and the lane targets of 0.4 V and 60 ps.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| spacing_error_ps | 0.68 to 2.38 | 0.49 to 2.51 | 0.72 to 2.68 | at most 3 |
-| swing_min_v | 0.521 to 0.553 | 0.413 to 0.432 | 0.532 to 0.582 | at least 0.4 |
-| edge_max_ps | 48.7 to 50.8 | 61.9 to 63.1 | 44.1 to 46.7 | under 60 |
-| duty_error_pct | 1.56 to 2.10 | 1.74 to 2.26 | 1.02 to 1.56 | none |
-| ck_duty_error_pct | 0.69 to 1.28 | 1.97 to 3.23 | 0.38 to 1.13 | none |
-| idd_mw | 35.8 to 37.6 | 27.6 to 28.2 | 42.3 to 45.7 | none |
+| clock_swing_v | 0.6837 to 0.6838 | 0.6496 | 0.7180 to 0.7181 | |
+| clock_target_v | 0.684 | 0.650 | 0.718 | |
+| clock_cm_v | 0.580 | 0.500 | 0.690 | |
+| spacing_error_ps | 0.70 to 2.43 | 0.49 to 2.71 | 0.77 to 2.57 | at most 3 |
+| swing_min_v | 0.521 to 0.554 | 0.412 to 0.431 | 0.532 to 0.582 | at least 0.4 |
+| edge_max_ps | 50.5 to 52.6 | 64.9 to 66.1 | 45.2 to 48.0 | under 60 |
+| duty_error_pct | 1.60 to 2.16 | 1.75 to 2.33 | 1.04 to 1.55 | none |
+| ck_duty_error_pct | 0.79 to 1.61 | 2.20 to 3.60 | 0.45 to 1.02 | none |
+| idd_mw | 35.9 to 37.7 | 27.6 to 28.3 | 42.4 to 45.8 | none |
+| CPU time, 8 samples | 432 s | 366 s | 365 s | |
 
-At tt the divider takes 4.4 to 4.6 mW, the ten buffers 30.6 to 32.1 mW and the
-four converters 0.88 mW. The buffers exceed their 31 mW allocation by up to
-1.1 mW.
+The spacing is met at every corner, with 0.29 ps to spare at ss_hot. The
+spacing of each sample is listed below.
 
-Nominal runs without mismatch, with CPU time, are listed below.
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.43 | 1.07 | 1.66 | 2.38 | 2.02 | 1.86 | 2.28 | 0.70 |
+| ss_hot | 2.63 | 0.87 | 1.40 | 2.71 | 1.50 | 1.38 | 1.92 | 0.49 |
+| ff_cold | 2.45 | 1.15 | 1.89 | 2.32 | 2.32 | 2.04 | 2.57 | 0.77 |
 
-| Corner | spacing_error_ps | swing_min_v | edge_max_ps | idd_mw | CPU time |
-|---|---|---|---|---|---|
-| tt | 0.24 | 0.539 | 49.3 | 36.8 | 83 s |
-| ss_hot | 0.12 | 0.424 | 61.9 | 27.9 | 88 s |
-| ff_cold | 0.32 | 0.560 | 45.0 | 44.1 | 91 s |
-| ss_hot, 0.35 V peak source | 0.11 | 0.414 | 62.1 | 27.8 | 90 s |
-| ss_hot, 0.5 V peak source | 0.13 | 0.434 | 61.8 | 28.0 | 87 s |
+With the former 0.38 pF clock coupling caps the same testbench gave 0.70 to
+2.77, 0.58 to 3.15 and 0.80 to 2.89 ps, and missed the limit at ss_hot in
+samples 1 and 4. The earlier drive of 0.8 V differential peak on 0.6 V,
+without the wire loads on the divider and converter outputs, had given 0.68
+to 2.38, 0.49 to 2.51 and 0.72 to 2.68 ps. The note on latch mismatch and the
+phase spacing gives the cause and the sizes that were tried.
 
-The CPU time is for one thread. The testbench holds 389 MOS devices, 272 of
-them in the eight flip-flops.
+### 4.2 Nominal runs
 
-## 5. Open items
+Nominal runs without mismatch, from `signoff sim signoff/osarq.toml
+quadrature --corner C --samples 0`, are listed below with their CPU time.
 
-1. The 20-80 % edge at ss_hot misses 60 ps by 2 to 3 ps. Section 3 of the
+| Corner | clock_swing_v | spacing_error_ps | swing_min_v | edge_max_ps | idd_mw | CPU time |
+|---|---|---|---|---|---|---|
+| tt | 0.6837 | 0.23 | 0.540 | 51.1 | 36.9 | 41 s |
+| ss_hot | 0.6496 | 0.11 | 0.423 | 64.9 | 28.0 | 41 s |
+| ff_cold | 0.7180 | 0.34 | 0.560 | 46.2 | 44.2 | 44 s |
+
+Every CPU time of a `signoff sim` run in this datasheet is the user and
+system time of that process and its children from `/usr/bin/time -v`, one
+thread a run and summed over the samples of a sampled run. The testbench
+holds 389 MOS devices, 272 of them in the eight flip-flops.
+
+## 5. Stopped clock
+
+### 5.1 Behaviour
+
+When the DCO stops, both divider clock inputs settle at the DCO output level.
+A CML divide-by-2 with a balanced clock is then a ring of two latches, each
+half on in track and half on in hold, and it can oscillate on its own. CK0
+can keep toggling in that case, so a monitor of the feedback clock alone
+can't tell a dead DCO. The logic takes a dead DCO from the peak detector at
+the tank instead.
+
+### 5.2 Testbench
+
+The div2_stopped testbench holds both clock inputs at the corner's DCO output
+level (0.58, 0.50 and 0.69 V), each through the same 70 ohm as the quadrature
+testbench. The divider carries its whole-deck loads: the four converters with
+two inverter gates (sg13g2_inv_2) on each output, the 15 fF and 10 fF wire
+loads, 2 pre-drivers and 8 lane drivers with 16 lane loads of 20 ohm and
+40 fF. An initial condition of 0.4 V across ip and in kicks the divider, and
+the run is 30 ns at a 2 ps maximum step. scripts/div2_post.py judges the last
+10 ns.
+
+The divider is taken to oscillate on its own when all of the following hold
+for both I and Q over the last 10 ns:
+
+1. The differential peak is above 50 mV.
+2. There are at least 10 rising crossings of the mid-level, each armed by a
+   fall below it of a quarter of the peak.
+3. The standard deviation of the periods is at most 5 % of their mean.
+4. The differential peak over the second half of the window is at least 0.9
+   times that over the first half, so the swing is not decaying.
+
+The figures are defined below.
+
+| Figure | Definition |
+|---|---|
+| self_oscillates | 1 when the rule above holds, else 0 |
+| self_freq_ghz | mean frequency of I over the window, 0 with fewer than two crossings |
+| self_swing_i_v | differential peak of ip - in |
+| self_swing_q_v | differential peak of qp - qn |
+| self_growth_i | differential peak of I over the second half of the window divided by that over the first half |
+| self_growth_q | the same for Q |
+| self_ck0_swing_v | peak-to-peak swing of CK0 |
+
+### 5.3 Results
+
+The results below are from `signoff sim signoff/osarq.toml div2_stopped
+--corner C` on the schematic, with `python3 scripts/div2_post.py` run on the
+waveform file of each run.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| self_oscillates | 1 | 0 | 1 |
+| self_freq_ghz | 4.10 | 0 | 4.38 |
+| self_swing_i_v | 0.177 | below 0.001 | 0.201 |
+| self_swing_q_v | 0.177 | below 0.001 | 0.201 |
+| self_growth_i | 1.005 | 0.57 | 1.003 |
+| self_ck0_swing_v | 0.48 | 0.04 | 1.15 |
+| CPU time | 31 s | 23 s | 31 s |
+
+At tt and ff_cold the divider settles within about 10 ns into a steady ring
+near 4.1 and 4.4 GHz, and CK0 follows it with 0.48 V (0.51 to 0.99 V) and
+1.15 V (0.08 to 1.23 V) of swing. At ss_hot the kick dies out within 5 ns.
+CK0, and with it FB, can therefore keep running after the DCO has stopped.
+Whether the TSPC divider counts the partial CK0 swing at tt was not run. The
+note on the divider with a stopped clock gives the cause.
+
+## 6. Open items
+
+1. The spacing leaves only 0.29 ps to spare at ss_hot on the schematic, and
+   extraction will add capacitance to the divider outputs.
+2. At ss_hot the DCO of the first cut reaches only 0.54 V differential peak
+   with the whole-deck loads at its strongest resistor code, below the
+   0.65 V that the quadrature testbench assumes there. Samples 1 and 4 rerun
+   at 0.542 V gave 3.31 and 3.49 ps of spacing error and 0.416 and 0.400 V
+   of lane swing (ngspice on the signoff decks of those samples with
+   vck_pk = 0.542, 44 and 41 s of CPU), so the spacing holds only if the DCO
+   reaches its calibrated swing at ss_hot.
+3. The 20-80 % edge at ss_hot misses 60 ps by 5 to 6 ps. Section 3 of the
    note on lane swing and edges at ss_hot lists the attempts.
-2. At tt the buffers take up to 1.1 mW more than their 31 mW allocation.
-3. The figures are from the schematic with estimated wire loads. The
+4. At tt the buffers take up to 1.1 mW more than their 31 mW allocation.
+5. The figures are from the schematic with estimated wire loads. The
    specification judges the spacing on the extracted divider and buffers,
    which has not been drawn.
-4. The clock gates of the divider peak near 1.35 V at a DCO swing of 1.0 V
+6. The clock gates of the divider peak near 1.41 V at a DCO swing of 1.0 V
    differential peak. No oxide stress check was run.
-5. The crossings of process and temperature (slow and cold, fast and hot at
+7. The crossings of process and temperature (slow and cold, fast and hot at
    low supply) were not run.

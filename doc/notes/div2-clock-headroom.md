@@ -30,3 +30,7 @@ next note once the clock was re-biased.
 Note that the clock gate now peaks near 1.35 V at the largest DCO swing
 (1.0 V differential peak), above the 1.2 V supply. No oxide stress check was
 run.
+
+The coupling caps were later raised to 24 um square, because the 16 um caps
+passed only 80 % of the clock to the gates (see the note on latch mismatch
+and the phase spacing).

@@ -39,3 +39,12 @@ need a decision on the loop: the fine code can be registered on the CKR
 falling edge, which gives the word path about 9 ns and moves the linear loop
 to 1.54 MHz and 0.62 dB, or the TDC done strobe can come earlier. The
 OpenROAD flow has not been run.
+
+## Constraint
+
+CKR is REF sampled on CK270, so before lock one CKR period in about sixteen
+is one CK270 period short (7.5 ns with the DCO at 3.99 GHz). The script now
+times CKR at 7.4 ns with a 5 % late derate. A run of `sh scripts/logic_sta.sh`
+under that constraint gave a word path slack of -6.47 ns and a
+register-to-register slack of -1.29 ns, so timing is further from closed than
+at 8 ns.
