@@ -76,18 +76,18 @@ Xir0        cr0 res0 vdda vss sg13g2_buf_1
 * Current-reuse core
 * ------------------------------------------------------------------------------
 
-* Widths give the loop gain to start at ss_hot from bias 7 and res 0. The wide
-* PMOS also lifts the outputs, which leaves the NMOS its drain headroom.
+* The wide PMOS holds the outputs at 0.51 to 0.65 V over the corners, which
+* leaves the NMOS its drain headroom. The NMOS width gives a small-signal loop
+* gain of 2.4 at ss_hot, 4.0 GHz band and start codes, at a moderate overdrive.
 Xmp         outp gp vdda vdda sg13_lv_pmos w=480u l=0.13u ng=96 ad=81.6p as=83.3p pd=512.6u ps=523.3u
-Xmn         outn gn src vss sg13_lv_nmos w=160u l=0.13u ng=32 ad=27.2p as=28.9p pd=170.9u ps=181.6u
+Xmn         outn gn src vss sg13_lv_nmos w=320u l=0.13u ng=64 ad=54.4p as=56.1p pd=341.8u ps=352.4u
 
-* coupling caps 2 to 5 times the gate capacitance
+* coupling caps about 2 to 3 times the gate capacitance
 Xccp        outn gp cap_cmim w=36u l=36u
 Xccn        outp gn cap_cmim w=36u l=36u
 
-* The PMOS gate is biased from outp, so the PMOS carries the NMOS current and
-* the shared output level stays near 0.5 V at every corner. 5 kohm settles the
-* gates in about 10 ns and loads the tank by under 3 %.
+* The PMOS gate is biased from outp, so the PMOS carries the NMOS current.
+* 5 kohm settles the gates in about 10 ns and loads the tank by under 3 %.
 Xrgp        outp gp vss rhigh w=0.5u l=1.84u
 Xrgn        vbn gn vss rhigh w=0.5u l=1.84u
 
@@ -98,9 +98,12 @@ Xctail      src vss cap_cmim w=80u l=80u
 * Gate-bias DAC
 * ------------------------------------------------------------------------------
 
-* NMOS gate at about 0.95 V for bias 7, each clear bit adds a pull-down branch
-Xrbup       vdda vbn vss rhigh w=0.5u l=5.5u
-Xrbdn       vbn vss vss rhigh w=0.5u l=22.06u
+* A diode under the divider lets the NMOS gate follow the core's own threshold,
+* which narrows the current spread of the corners. Bias 7 gives about 0.79 V,
+* and each clear bit adds a pull-down branch.
+Xrbup       vdda vbn vss rhigh w=0.5u l=4.0u
+Xmbd        vbn vbn vbd vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xrbdn       vbd vss vss rhigh w=0.5u l=2.5u
 Xrb2        vbn gb2 vss rhigh w=0.5u l=38.6u m=4
 Xmb2        gb2 cg2 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=4
 Xrb1        vbn gb1 vss rhigh w=0.5u l=38.6u m=2
@@ -112,79 +115,97 @@ Xmb0        gb0 cg0 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.6
 * Source-resistor DAC
 * ------------------------------------------------------------------------------
 
-* 30 ohm base branch for res 0, binary branches of 27.3 kohm / 2^k with the
-* switch scaled alike, so the ratio holds and the current rises with the code
-Xrs         src vss vss rppd w=10u l=1.15u
-Xrs9        src sr9 vss rppd w=0.5u l=52.4u m=512
+* The 5 kohm base branch is weak, so the current follows the binary branches
+* (18.7 kohm / 2^k, the switch scaled alike) over a ratio of 2.6 to 2.9
+* between res 154 and 869. That span covers the corners and both end bands
+* at bias 7.
+Xrs         src vss vss rppd w=0.5u l=10.0u
+Xrs9        src sr9 vss rppd w=0.5u l=36.0u m=512
 Xms9        sr9 cr9 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=512
-Xrs8        src sr8 vss rppd w=0.5u l=52.4u m=256
+Xrs8        src sr8 vss rppd w=0.5u l=36.0u m=256
 Xms8        sr8 cr8 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=256
-Xrs7        src sr7 vss rppd w=0.5u l=52.4u m=128
+Xrs7        src sr7 vss rppd w=0.5u l=36.0u m=128
 Xms7        sr7 cr7 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=128
-Xrs6        src sr6 vss rppd w=0.5u l=52.4u m=64
+Xrs6        src sr6 vss rppd w=0.5u l=36.0u m=64
 Xms6        sr6 cr6 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=64
-Xrs5        src sr5 vss rppd w=0.5u l=52.4u m=32
+Xrs5        src sr5 vss rppd w=0.5u l=36.0u m=32
 Xms5        sr5 cr5 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=32
-Xrs4        src sr4 vss rppd w=0.5u l=52.4u m=16
+Xrs4        src sr4 vss rppd w=0.5u l=36.0u m=16
 Xms4        sr4 cr4 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=16
-Xrs3        src sr3 vss rppd w=0.5u l=52.4u m=8
+Xrs3        src sr3 vss rppd w=0.5u l=36.0u m=8
 Xms3        sr3 cr3 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=8
-Xrs2        src sr2 vss rppd w=0.5u l=52.4u m=4
+Xrs2        src sr2 vss rppd w=0.5u l=36.0u m=4
 Xms2        sr2 cr2 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=4
-Xrs1        src sr1 vss rppd w=0.5u l=52.4u m=2
+Xrs1        src sr1 vss rppd w=0.5u l=36.0u m=2
 Xms1        sr1 cr1 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=2
-Xrs0        src sr0 vss rppd w=0.5u l=52.4u
+Xrs0        src sr0 vss rppd w=0.5u l=36.0u
 Xms0        sr0 cr0 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * ------------------------------------------------------------------------------
 * Coarse bank
 * ------------------------------------------------------------------------------
 
-* LSB of 39 fF a side, switch 8 um per LSB. The pull-downs and pull-ups (w/8)
-* (w/16) move the switch nodes between 0 and vdda within 1 ns of a code change.
-* Weaker ones held the MSB in its old state for tens of ns.
-Xcp5        outp kp5 cap_cmim w=21.6u l=43.2u
-Xcn5        outn kn5 cap_cmim w=21.6u l=43.2u
-Xmk5        kp5 cc5 kn5 vss sg13_lv_nmos w=256u l=0.13u ng=32 ad=43.52p as=46.24p pd=266.9u ps=283.6u
-Xmkp5       kp5 cc5 vss vss sg13_lv_nmos w=32u l=0.13u ng=4 ad=5.44p as=8.16p pd=33.36u ps=50.04u
-Xmkn5       kn5 cc5 vss vss sg13_lv_nmos w=32u l=0.13u ng=4 ad=5.44p as=8.16p pd=33.36u ps=50.04u
-Xmup5       kp5 cc5 vdda vdda sg13_lv_pmos w=32u l=0.13u ng=4 ad=5.44p as=8.16p pd=33.36u ps=50.04u
-Xmun5       kn5 cc5 vdda vdda sg13_lv_pmos w=32u l=0.13u ng=4 ad=5.44p as=8.16p pd=33.36u ps=50.04u
-Xcp4        outp kp4 cap_cmim w=21.6u l=21.6u
-Xcn4        outn kn4 cap_cmim w=21.6u l=21.6u
-Xmk4        kp4 cc4 kn4 vss sg13_lv_nmos w=128u l=0.13u ng=16 ad=21.76p as=24.48p pd=133.4u ps=150.1u
-Xmkp4       kp4 cc4 vss vss sg13_lv_nmos w=16u l=0.13u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u
-Xmkn4       kn4 cc4 vss vss sg13_lv_nmos w=16u l=0.13u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u
-Xmup4       kp4 cc4 vdda vdda sg13_lv_pmos w=16u l=0.13u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u
-Xmun4       kn4 cc4 vdda vdda sg13_lv_pmos w=16u l=0.13u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u
-Xcp3        outp kp3 cap_cmim w=10.8u l=21.6u
-Xcn3        outn kn3 cap_cmim w=10.8u l=21.6u
-Xmk3        kp3 cc3 kn3 vss sg13_lv_nmos w=64u l=0.13u ng=8 ad=10.88p as=13.6p pd=66.72u ps=83.4u
-Xmkp3       kp3 cc3 vss vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-Xmkn3       kn3 cc3 vss vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-Xmup3       kp3 cc3 vdda vdda sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-Xmun3       kn3 cc3 vdda vdda sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-Xcp2        outp kp2 cap_cmim w=10.8u l=10.8u
-Xcn2        outn kn2 cap_cmim w=10.8u l=10.8u
-Xmk2        kp2 cc2 kn2 vss sg13_lv_nmos w=32u l=0.13u ng=4 ad=5.44p as=8.16p pd=33.36u ps=50.04u
-Xmkp2       kp2 cc2 vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xmkn2       kn2 cc2 vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xmup2       kp2 cc2 vdda vdda sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xmun2       kn2 cc2 vdda vdda sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xcp1        outp kp1 cap_cmim w=5.4u l=10.8u
-Xcn1        outn kn1 cap_cmim w=5.4u l=10.8u
-Xmk1        kp1 cc1 kn1 vss sg13_lv_nmos w=16u l=0.13u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u
-Xmkp1       kp1 cc1 vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xmkn1       kn1 cc1 vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xmup1       kp1 cc1 vdda vdda sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xmun1       kn1 cc1 vdda vdda sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xcp0        outp kp0 cap_cmim w=5.4u l=5.4u
-Xcn0        outn kn0 cap_cmim w=5.4u l=5.4u
-Xmk0        kp0 cc0 kn0 vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* LSB of about 29 fF a side, switch 6 um per LSB. A set bit opens the switch, its
+* pull-downs (w/8) release the two nodes, and a small PMOS lifts them to vdda
+* through rhigh, 4.8 kohm for the MSB and doubling for each lower bit. The
+* resistor leaves the removed capacitor floating: each bit loads the tank by
+* about its resistance, and all six together add at most 2.4 % to the loss at
+* band 63. The nodes settle in about 20 ns. A bare PMOS pull-up held the removed
+* capacitors across the tank through tens of ohms.
+Xcp5        outp kp5 cap_cmim w=21.6u l=32.4u
+Xcn5        outn kn5 cap_cmim w=21.6u l=32.4u
+Xmk5        kp5 cc5 kn5 vss sg13_lv_nmos w=192u l=0.13u ng=24 ad=32.64p as=35.36p pd=200.2u ps=216.8u
+Xmkp5       kp5 cc5 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 ad=4.08p as=6.12p pd=25.36u ps=38.04u
+Xmkn5       kn5 cc5 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 ad=4.08p as=6.12p pd=25.36u ps=38.04u
+Xmup5       up5 cc5 vdda vdda sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xrup5       kp5 up5 vss rhigh w=0.5u l=1.76u
+Xmun5       un5 cc5 vdda vdda sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xrun5       kn5 un5 vss rhigh w=0.5u l=1.76u
+Xcp4        outp kp4 cap_cmim w=21.6u l=16.2u
+Xcn4        outn kn4 cap_cmim w=21.6u l=16.2u
+Xmk4        kp4 cc4 kn4 vss sg13_lv_nmos w=96u l=0.13u ng=12 ad=16.32p as=19.04p pd=100.1u ps=116.8u
+Xmkp4       kp4 cc4 vss vss sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=12.68u ps=25.36u
+Xmkn4       kn4 cc4 vss vss sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=12.68u ps=25.36u
+Xmup4       up4 cc4 vdda vdda sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xrup4       kp4 up4 vss rhigh w=0.5u l=3.53u
+Xmun4       un4 cc4 vdda vdda sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xrun4       kn4 un4 vss rhigh w=0.5u l=3.53u
+Xcp3        outp kp3 cap_cmim w=10.8u l=16.2u
+Xcn3        outn kn3 cap_cmim w=10.8u l=16.2u
+Xmk3        kp3 cc3 kn3 vss sg13_lv_nmos w=48u l=0.13u ng=6 ad=8.16p as=10.88p pd=50.04u ps=66.72u
+Xmkp3       kp3 cc3 vss vss sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+Xmkn3       kn3 cc3 vss vss sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+Xmup3       up3 cc3 vdda vdda sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xrup3       kp3 up3 vss rhigh w=0.5u l=7.06u
+Xmun3       un3 cc3 vdda vdda sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xrun3       kn3 un3 vss rhigh w=0.5u l=7.06u
+Xcp2        outp kp2 cap_cmim w=10.8u l=8.1u
+Xcn2        outn kn2 cap_cmim w=10.8u l=8.1u
+Xmk2        kp2 cc2 kn2 vss sg13_lv_nmos w=24u l=0.13u ng=4 ad=4.08p as=6.12p pd=25.36u ps=38.04u
+Xmkp2       kp2 cc2 vss vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+Xmkn2       kn2 cc2 vss vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+Xmup2       up2 cc2 vdda vdda sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xrup2       kp2 up2 vss rhigh w=0.5u l=14.12u
+Xmun2       un2 cc2 vdda vdda sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xrun2       kn2 un2 vss rhigh w=0.5u l=14.12u
+Xcp1        outp kp1 cap_cmim w=5.4u l=8.1u
+Xcn1        outn kn1 cap_cmim w=5.4u l=8.1u
+Xmk1        kp1 cc1 kn1 vss sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=12.68u ps=25.36u
+Xmkp1       kp1 cc1 vss vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+Xmkn1       kn1 cc1 vss vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+Xmup1       up1 cc1 vdda vdda sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xrup1       kp1 up1 vss rhigh w=0.5u l=28.24u
+Xmun1       un1 cc1 vdda vdda sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xrun1       kn1 un1 vss rhigh w=0.5u l=28.24u
+Xcp0        outp kp0 cap_cmim w=5.4u l=4.05u
+Xcn0        outn kn0 cap_cmim w=5.4u l=4.05u
+Xmk0        kp0 cc0 kn0 vss sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
 Xmkp0       kp0 cc0 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Xmkn0       kn0 cc0 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xmup0       kp0 cc0 vdda vdda sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xmun0       kn0 cc0 vdda vdda sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xmup0       up0 cc0 vdda vdda sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xrup0       kp0 up0 vss rhigh w=0.5u l=56.47u
+Xmun0       un0 cc0 vdda vdda sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xrun0       kn0 un0 vss rhigh w=0.5u l=56.47u
 
 * ------------------------------------------------------------------------------
 * Fine array
@@ -281,8 +302,8 @@ Xftn0       ct0 fn ct0 ct0 sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0
 * Fixed tank and loads
 * ------------------------------------------------------------------------------
 
-* centres band 32 near 4.0 GHz at tt
-Xcfix       outp outn cap_cmim w=34.5u l=34.5u
+* puts 4.0 GHz at band 34 at tt, 48 at ss_hot and 18 at ff_cold
+Xcfix       outp outn cap_cmim w=36.3u l=36.3u
 
 * estimated wire load of the outputs to the divider and peak detector
 Cwp         outp vss 20f

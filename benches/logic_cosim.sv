@@ -127,6 +127,15 @@ module logic_cosim #(
     boot_write(6'h00, 16'(control_bits));
     reg_addr = 6'h00;
 
+    // Class C at calibrated codes does not start from a small kick, so the
+    // DCO starts at the reset codes and the calibrated ones follow later.
+    if ($value$plusargs("calibrate_ps=%d", flag)) begin
+      if (flag > $time)
+        #(flag - $time);
+      preset("bias_cal", 6'h03);
+      preset("res_cal",  6'h04);
+    end
+
     wait (!ckr);
     booting = 1'b0;
 

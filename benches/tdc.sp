@@ -1,6 +1,6 @@
-Osarq TDC transfer, zero, period and register read timing
+Osarq TDC transfer, lock-point bins, zero, period and register read timing
 * ------------------------------------------------------------------------------
-* tdc.sp    TDC transfer, zero, period and read timing
+* tdc.sp    TDC transfer, lock bins, period and read timing
 * ------------------------------------------------------------------------------
 
 * ------------------------------------------------------------------------------
@@ -9,15 +9,24 @@ Osarq TDC transfer, zero, period and register read timing
 
 .param tref   = 8n
 .param tedge  = 1n
-.param nfirst = 4
-.param nsweep = 24
-.param ncyc   = {nfirst + nsweep + 1}
-.param x0     = -230p
-.param dx     = 20p
-.param dckr   = {500p / (ncyc - 1)}
+.param nfirst = 5
+.param nsweep = 16
+.param nfine  = 31
+.param kfine  = {nfirst + nsweep}
+.param ncyc   = {kfine + nfine + 1}
+.param x0     = -250p
+.param dx     = 35p
+.param xf0    = -30p
+.param dxf    = 2p
+.param dckr   = {500p / nsweep}
+.param tckrf  = 250p
+.param tswap  = {kfine*tref - 2n}
 
-* FBR runs dx slower than REF, so the REF lead grows by dx each cycle and
-* reaches x0 at the first sweep cycle. CKR walks from 0 to 500 ps after REF.
+* Coarse sweep: FBR runs dx slower than REF, so the REF lead grows by dx each
+* cycle and reaches x0 at the first sweep cycle, while CKR walks from 0 to
+* 500 ps after REF. Fine sweep: from cycle kfine a second pair of sources
+* steps the lead by dxf from xf0 with CKR held tckrf after REF. The swap comes
+* 2 ns before a cycle, while every source is high.
 
 * ------------------------------------------------------------------------------
 * Supplies and drivers
@@ -26,9 +35,17 @@ Osarq TDC transfer, zero, period and register read timing
 vdd    vddd     0        {vdd}
 
 vref   ref_src  0        pulse({vdd} 0 {tedge} 30p 30p {tref/2} {tref})
-vfbr   fbr_src  0        pulse({vdd} 0 {tedge + x0 - nfirst*dx} 30p 30p {tref/2} {tref + dx})
+vfbrc  fbrc_src 0        pulse({vdd} 0 {tedge + x0 - nfirst*dx} 30p 30p {tref/2} {tref + dx})
+vfbrf  fbrf_src 0        pulse({vdd} 0 {tedge + xf0 - kfine*dxf} 30p 30p {tref/2} {tref + dxf})
 vfbr2  fbr2_src 0        pulse({vdd} 0 {tedge + x0 - nfirst*dx + 250p} 30p 30p {tref/2} {tref + dx})
-vckr   ckr_src  0        pulse({vdd} 0 {tedge} 30p 30p {tref/2} {tref + dckr})
+vckrc  ckrc_src 0        pulse({vdd} 0 {tedge - nfirst*dckr} 30p 30p {tref/2} {tref + dckr})
+vckrf  ckrf_src 0        pulse({vdd} 0 {tedge + tckrf} 30p 30p {tref/2} {tref})
+
+* source swap, ahead of the drivers
+* The swap is made in the stimulus, because the idle input of a multiplexer
+* cell pulled the FBR edge by several ps wherever the two edges came close.
+bfbr   fbr_src  0        v = time < {tswap} ? v(fbrc_src) : v(fbrf_src)
+bckr   ckr_src  0        v = time < {tswap} ? v(ckrc_src) : v(ckrf_src)
 
 xdref  ref      ref_src  vddd 0 sg13g2_inv_2
 xdfbr  fbr      fbr_src  vddd 0 sg13g2_inv_2
@@ -36,11 +53,13 @@ xdfbr2 fbr2     fbr2_src vddd 0 sg13g2_inv_2
 xdckr  ckr      ckr_src  vddd 0 sg13g2_inv_2
 
 * controls, inverted at the source; each changes 2 ns before a cycle ends
-* cycle 0 sel=1, 1 sel=2, 2 sel=3, 3 sel=1 with dither=3, then sel=0
-vsel1  sel1_src 0        pwl(0 {vdd} {tref-2n} {vdd} {tref-1.97n} 0 {3*tref-2n} 0 {3*tref-1.97n} {vdd})
-vsel0  sel0_src 0        pwl(0 0 {tref-2n} 0 {tref-1.97n} {vdd} {2*tref-2n} {vdd} {2*tref-1.97n} 0
-+                            {4*tref-2n} 0 {4*tref-1.97n} {vdd})
-vdith  dith_src 0        pwl(0 {vdd} {3*tref-2n} {vdd} {3*tref-1.97n} 0 {4*tref-2n} 0 {4*tref-1.97n} {vdd})
+* cycles 0 and 1 sel=1, 2 sel=2, 3 sel=3, 4 sel=1 with dither=3, then sel=0
+* Cycle 0 starts from the operating point and its stop path runs about 7 ps
+* slow at ss_hot, so its reading is not used.
+vsel1  sel1_src 0        pwl(0 {vdd} {2*tref-2n} {vdd} {2*tref-1.97n} 0 {4*tref-2n} 0 {4*tref-1.97n} {vdd})
+vsel0  sel0_src 0        pwl(0 0 {2*tref-2n} 0 {2*tref-1.97n} {vdd} {3*tref-2n} {vdd} {3*tref-1.97n} 0
++                            {5*tref-2n} 0 {5*tref-1.97n} {vdd})
+vdith  dith_src 0        pwl(0 {vdd} {4*tref-2n} {vdd} {4*tref-1.97n} 0 {5*tref-2n} 0 {5*tref-1.97n} {vdd})
 vclr   clr_src  0        pwl(0 0 0.3n 0 0.33n {vdd})
 
 xdsel1 sel1     sel1_src vddd 0 sg13g2_inv_1
@@ -102,6 +121,7 @@ cw0  w0  0 4f
 csign sign 0 4f
 cdone done 0 4f
 
+* A 50 ps maximum step moved the codes by several steps, so it stays at 20 ps.
 .option method=trap
 .tran 20p {ncyc*tref} 0 20p
 
@@ -129,13 +149,8 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   let reg_sig = reg_sig + ($k + 1) * bit
   let reg_bad = reg_bad + (v(w$k) gt 0.6*half) * (v(w$k) lt 1.4*half)
 end
-foreach k 1 3 5 7 9 11 13 15 17 19 21 23 25 27 29 31 33 35 37 39
-  let bit = v(xtdc.arb_stop$k) lt half
-  let arb_count = arb_count + bit
-  let arb_sig = arb_sig + $k * bit
-end
-foreach k 2 4 6 8 10 12 14 16 18 20 22 24 26 28 30 32 34 36 38 40
-  let bit = v(xtdc.arb_start$k) lt half
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40
+  let bit = v(xtdc.arb$k) lt half
   let arb_count = arb_count + bit
   let arb_sig = arb_sig + $k * bit
 end
@@ -144,7 +159,7 @@ end
 * Per-cycle edges and words
 * ------------------------------------------------------------------------------
 
-let nmax   = 64
+let nmax   = 80
 let xin    = vector(nmax)
 let conv   = vector(nmax)
 let acount = vector(nmax)
@@ -152,6 +167,7 @@ let asig   = vector(nmax)
 let asign  = vector(nmax)
 let rword  = vector(nmax)
 let skew   = vector(nmax)
+let bubbly = 0 * vector(nmax)
 let errors = 0
 let bubbles = 0
 let k      = 0
@@ -240,6 +256,7 @@ while k < ncyc and more > 0
       if abs(a_sig - a_count * (a_count + 1) / 2) > 0.5
         echo "cycle $&k: conversion $&a_count has a bubble"
         let bubbles = bubbles + 1
+        let bubbly[k] = 1
       end
       let k = k + 1
     end
@@ -247,12 +264,12 @@ while k < ncyc and more > 0
 end
 
 * ------------------------------------------------------------------------------
-* Transfer fit over the sweep cycles
+* Transfer fit over the coarse sweep
 * ------------------------------------------------------------------------------
 
-* cycle 0 sel=1, 1 sel=2, 2 sel=3, 3 sel=1 with dither=3; the last cycle is read by nobody
-let first = 4
-let nfit = ncyc - first - 1
+* cycles 0 to 4 read the zero, the period and the dither
+let first = 5
+let nfit = 16
 let xs = vector(nfit)
 let ws = vector(nfit)
 let cs = vector(nfit)
@@ -276,6 +293,57 @@ let step = sxx / sxy
 let inl = unsat * abs(ws - wm - (xs - xm) / step)
 let wmin = vecmin(ws)
 let wmax = vecmax(ws)
+
+* ------------------------------------------------------------------------------
+* Bins across the lock point
+* ------------------------------------------------------------------------------
+
+* A bin is the count of fine cycles that read one code, times dxf. Only codes
+* with a neighbour code on both sides are whole, and a code skipped between
+* them is a bin of zero.
+let firstf = first + nfit
+let nf = 31
+let dxf = 2p
+let xf = vector(nf)
+let wf = vector(nf)
+let lock_bubbles = 0
+let lock_reversals = 0
+let lock_step_err = 0
+let i = 0
+while i < nf
+  let j = i + firstf
+  let xf[i] = xin[j]
+  let wf[i] = rword[j]
+  let lock_bubbles = lock_bubbles + bubbly[j]
+  if i > 0
+    let ip = i - 1
+    if wf[i] < wf[ip] - 0.5
+      let lock_reversals = lock_reversals + 1
+    end
+    let err = abs(xf[i] - xf[ip] - dxf)
+    let lock_step_err = lock_step_err * (lock_step_err ge err) + err * (err gt lock_step_err)
+  end
+  let i = i + 1
+end
+let fmin = vecmin(wf)
+let fmax = vecmax(wf)
+let zero_hits = mean(abs(wf - rword[1]) lt 0.5)
+if zero_hits > 0
+  let lock_x = mean((abs(wf - rword[1]) lt 0.5) * xf) / zero_hits
+else
+  let lock_x = 1
+end
+let bin_max = 0
+let bin_min = 1
+let nbins = 0
+let c = fmin + 1
+while c < fmax - 0.5
+  let width = mean(abs(wf - c) lt 0.5) * nf * dxf
+  let bin_max = bin_max * (bin_max ge width) + width * (width gt bin_max)
+  let bin_min = bin_min * (bin_min le width) + width * (width lt bin_min)
+  let nbins = nbins + 1
+  let c = c + 1
+end
 
 * ------------------------------------------------------------------------------
 * Stage steps in cycle 0, for the DNL
@@ -313,14 +381,31 @@ let dnl = abs(steps / mean(steps) - 1)
 
 let step_ps = step * 1e12
 let span_ps = (nstages - 1) * step_ps
-let zero_lsb = rword[0]
+let zero_lsb = rword[1]
 * FBR2 comes one period after FBR, so sel=3 reads lower than sel=2
-let period_lsb = rword[1] - rword[2]
-let dither_lsb = (skew[0] - skew[3]) / step
+let sel2_word = rword[2]
+let sel3_word = rword[3]
+let period_lsb = sel2_word - sel3_word
+let ends = vector(4)
+let ends[0] = sel2_word
+let ends[1] = nstages - sel2_word
+let ends[2] = sel3_word
+let ends[3] = nstages - sel3_word
+let period_end_margin_lsb = vecmin(ends)
+* FBR2 lag at the pins in the sel=3 cycle, which P reads
+let t_lag_a = -1
+let t_lag_b = -1
+meas tran t_lag_a when v(fbr)=half rise=4
+meas tran t_lag_b when v(fbr2)=half rise=4
+let fbr2_lag = t_lag_b - t_lag_a
+let dither_lsb = (skew[1] - skew[4]) / step
 let dnl_max_lsb = vecmax(dnl)
 let inl_max_lsb = vecmax(inl)
 let conv_ns = vecmax(cs) * 1e9
 let read_errors = errors
+let lock_bin_max_ps = bin_max * 1e12
+let lock_bin_min_ps = bin_min * 1e12
+let fbr2_lag_ps = fbr2_lag * 1e12
 
 echo "step_ps = $&step_ps"
 if wmin < 0.5 and wmax > (nstages - 0.5) and nun > 8
@@ -329,13 +414,36 @@ else
   echo "span_ps not printed: the sweep did not reach both ends"
 end
 echo "zero_lsb = $&zero_lsb"
+echo "sel2_word = $&sel2_word"
+echo "sel3_word = $&sel3_word"
 echo "period_lsb = $&period_lsb"
+echo "period_end_margin_lsb = $&period_end_margin_lsb"
+if t_lag_a > 0 and t_lag_b > 0
+  echo "fbr2_lag_ps = $&fbr2_lag_ps"
+else
+  echo "fbr2_lag_ps not printed: an edge is missing"
+end
 echo "dither_lsb = $&dither_lsb"
 echo "dnl_max_lsb = $&dnl_max_lsb"
 echo "inl_max_lsb = $&inl_max_lsb"
 echo "bubbles = $&bubbles"
 echo "conv_ns = $&conv_ns"
 echo "read_errors = $&read_errors"
+* The crossing interpolation moves each increment by up to about 1 ps.
+if nbins > 2 and lock_step_err < 1.5p and xf[0] < -25p and xf[nf-1] > 25p
+  echo "lock_bin_max_ps = $&lock_bin_max_ps"
+  echo "lock_bin_min_ps = $&lock_bin_min_ps"
+  if zero_hits > 0
+    let lock_x_ps = lock_x * 1e12
+    echo "lock_x_ps = $&lock_x_ps"
+  else
+    echo "lock_x_ps not printed: no fine cycle read the zero"
+  end
+else
+  echo "lock bins not printed: the fine sweep did not hold three whole codes at 2 ps steps"
+end
+echo "lock_bubbles = $&lock_bubbles"
+echo "lock_reversals = $&lock_reversals"
 .endc
 
 .end

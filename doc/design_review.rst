@@ -99,3 +99,87 @@ The findings and their coverage are listed below.
      - minor
      - Span of at least 275 ps, the rail rule of R7, and 800 cycles budgeted.
      - Not built yet. A model Monte Carlo of start phase and band residual at every corner will cover it with the lock_time row.
+
+3. Review of the first loop
+===========================
+
+The first closed loop was reviewed by reading its netlists, benches, logic
+and notes, and the findings that decided the next work were measured. No
+limit was eased. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The coarse bank's cleared state loaded the tank. A cleared switch tied its capacitor to vdda through an on PMOS of a few tens of ohms, so the capacitor stayed across the tank as a lossy RC branch whose loss grew with the band code. At ss_hot the swing was 0.695, 0.558 and 0.483 V at bands 0, 41 and 63, and the whole deck stopped at band 41, where 4.0 GHz falls.
+     - serious
+     - BANK_FIX
+     - BANK_COVER
+   * - B2
+     - The calibration could not start. At bias 7 and res 0, its planned start, the swing was 0.561, 0.327 and 0.692 V against targets of 0.720, 0.684 and 0.756 V, so a bias search there finds no code.
+     - serious
+     - The calibration starts at the strongest codes, bias 7 and res 1023, where the swing is above the target, and both steps search downward from them.
+     - START_COVER
+   * - B3
+     - TDC bubbles paired codes at ss_hot. 17 of 29 readings had bubbles, which paired codes across the lock point into bins of about 21 ps, so the dither of three quarters of a step no longer broke the limit cycle of R10. The bench's 20 ps input steps and global fit could not show it.
+     - serious
+     - TDC_FIX
+     - TDC_COVER
+   * - B4
+     - The model's loop gain was one by construction. Its plant came from the same P and fine gain that form K, so the bandwidth printed 1.480 MHz at every corner whatever the blocks did, and R11's case could not show.
+     - serious
+     - The plant comes from the block benches (the TDC step at the lock point and the DCO gain at the 4.0 GHz band), K is formed as the logic forms it, and K_DCO is swept by 12 % either way.
+     - Not built yet. The model bench still forms its plant and K from the same readings. The rows loop_bandwidth and loop_peaking will cover it once the model takes its plant from the blocks.
+   * - B5
+     - The amplitude error stack was about 5 % at 3 sigma. Detector followers of 1 um2 (about 3.9 mV each) and the comparator give about 5 % before the systematic trip error, and five mismatch samples pass such a design about 19 times in 20.
+     - serious
+     - Larger followers or an auto-zero, and 30 seeds once outside CI.
+     - Not built yet. The calibration bench (row swing_calibrated) will cover it with the 30-seed run recorded outside CI.
+
+4. Cases from a reading of the plan
+===================================
+
+Five cases were found by reading the plan and the specification, with no
+simulation. Each was checked against the design as it stands, and the plan
+now holds the fix of each. The cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A dead DCO was not detected. A CML divide-by-2 whose clock has stopped runs on its own as a two-stage ring, so CK0 and FB keep running when the tank has stopped, and a monitor on FB never sets dco_dead. A trial that stops the class-C core then leaves it stopped, every later trial reads below, and the calibration ends in cal_fail on a good part.
+     - serious
+     - dco_dead is taken at the tank from a second, low threshold of the peak detector and comparator. The FB monitor only switches CKR back to REF.
+     - C1_COVER
+   * - C2
+     - The bias code was not searched again at the chosen band. With capacitors 10 % low the reset band runs near 4.2 GHz, where Rp is about 9 % higher, so a bias code found there with 3 % margin is about 6 % short at 4.0 GHz, and a resistor search alone ends at its rail with cal_fail.
+     - serious
+     - At the chosen band the bias search runs again from the start codes before the resistor search.
+     - Not built yet. The rule is in the description of the pending item amp_cal, and the logic bench will start one calibration case at the reset band.
+   * - C3
+     - The band search could not tell the nearer band. Over 64 cycles the TDC resolves about ±1.07 MHz against bands about 12 MHz apart, so with the last two bands 11.2 MHz slow and 1.3 MHz fast both readings saturate, and keeping the slow band locks 448 fine codes from mid-scale.
+     - serious
+     - After the last decision the slower band is tried again with the fine code raised by half a band, and the faster band is kept if the DCO is still slow.
+     - Not built yet. The rule is in the description of the pending item band_search, and the logic bench's sweep of band positions will cover it.
+   * - C4
+     - The TDC could saturate on the period reading. The matched delay puts the zero at mid-span and FBR2 arrives one DCO period (250 ps) after FBR, so a span of 320 ps with the zero at 160 ps needs 410 ps, and P would read 20 steps for 31.
+     - serious
+     - Both readings of the period stay at least 3 steps from either end of the word at every corner.
+     - C4_COVER
+   * - C5
+     - CKR periods are shorter before lock. CKR is REF sampled on CK270, so with the DCO at 3.99 GHz one CKR period in about sixteen is 7.52 ns, and logic timed at 8 ns can miss setup by 0.4 ns at the slow corner.
+     - serious
+     - CKR is timed at its shortest retimed period, 7.4 ns with jitter, with the 5 % derate on top.
+     - Partly built. scripts/logic_sta.sh times CKR at 7.4 ns with a 5 % late derate (word path slack -6.47 ns, register-to-register -1.29 ns at the slow library, so timing is not closed). The OpenROAD flow (rows flow_setup and flow_hold) is not built yet, and its pending rows carry the constraint.

@@ -51,12 +51,7 @@ START_KICK = 0.02
 
 
 def tank_kick(plus, minus, swing):
-    """A 50 ps current pulse into the tank that leaves it ringing at about `swing` peak.
-
-    Class C at a calibrated bias starts hard: from a 20 mV kick it can decay
-    where a large swing sustains itself. Runs at calibrated codes therefore
-    start near their own swing, as the loop does after calibration.
-    """
+    """A 50 ps current pulse into the tank that leaves it ringing at about `swing` peak."""
     current = TANK_C * swing / 50e-12
     return f"ikick {minus} {plus} pwl(0 0 0.5n 0 0.51n {current:.4e} 0.55n {current:.4e} 0.56n 0)"
 
@@ -66,13 +61,13 @@ OPEN_CONTROLS = {"tdc_sel1": 0, "tdc_sel0": 0, "dither1": 0, "dither0": 0, "tdc_
                  "div_restart": 0, "pd_rst": 0, "ckr_sel": 1}
 
 
-def open_loop_lines(env, kind, stop, swing=START_KICK):
+def open_loop_lines(env, kind, stop):
     """Deck body and tank node names of the light or the whole open-loop deck."""
     vdd = env.vdd
     if kind == "light":
         body = LIGHT_DECK.format(fixture=env.root / "benches" / "tank_loads.sp",
                                  ports=" ".join(codes.dco_ports()), vdd=vdd)
-        return [body, tank_kick("outp", "outn", swing)], ("outp", "outn")
+        return [body, tank_kick("outp", "outn", START_KICK)], ("outp", "outn")
     if kind != "whole":
         raise spice.SpiceError(f"no open-loop deck of kind {kind!r}")
     controls = list(OPEN_CONTROLS)
@@ -84,33 +79,40 @@ def open_loop_lines(env, kind, stop, swing=START_KICK):
              + " sign done comp " + " ".join(LANES) + " vdda vddc vddd 0 osarq",
              *[line for node in LANES for line in lane_load(node)],
              *codes.static_drivers(OPEN_CONTROLS, vdd, prefix="vk"),
-             tank_kick("xip.outp", "xip.outn", swing),
+             tank_kick("xip.outp", "xip.outn", START_KICK),
              # a noiseless run needs a kick for the divider latches too
              ".ic v(xip.ip)=1.2 v(xip.in)=0.8"]
     return lines, ("xip.outp", "xip.outn")
 
 
-def dco_frequencies(env, folder, settings, amplitude, kind="light", swing=START_KICK, startup=14e-9,
-                    window=9e-9, guard=4e-9):
+def dco_frequencies(env, folder, settings, amplitude, kind="light", startup=14e-9, window=9e-9, guard=4e-9):
     """Frequency at each (coarse, fine) setting in turn, in one open-loop transient.
 
-    The first setting is held through the start-up as well. Each frequency is
-    taken over its window less a guard after the code change, because the
-    coarse bank and the fine-array bias need about 4 ns to settle. The cycle
-    count over the window comes from the period at its settled end, never
-    from its first cycle.
+    The DCO starts at the start codes from a 20 mV kick. Where `amplitude`
+    differs from them it takes those codes at CALIBRATE_AT and settles until
+    PHASE_GUESS, as in the transistor run. The first setting is held through
+    the start-up as well. Each frequency is taken over its window less a guard
+    after the code change, because the coarse bank and the fine-array bias
+    need about 4 ns to settle. The cycle count over the window comes from the
+    period at its settled end, never from its first cycle.
     """
+    start = (START_BIAS, START_RES)
+    if tuple(amplitude) != start:
+        startup = max(startup, PHASE_GUESS)
     bits = [codes.dco_bits(coarse, fine, *amplitude) for coarse, fine in settings]
+    first = codes.dco_bits(*settings[0], *start)
     drivers = []
     for node in bits[0]:
-        points = [(0.0, bits[0][node])]
+        points = [(0.0, first[node])]
+        if first[node] != bits[0][node]:
+            points += [(CALIBRATE_AT, first[node]), (CALIBRATE_AT + EDGE, bits[0][node])]
         for k in range(1, len(settings)):
             switch = startup + k * window
             points += [(switch, bits[k - 1][node]), (switch + EDGE, bits[k][node])]
         body = " ".join(f"{t:.4e} {env.vdd * v:g}" for t, v in points)
         drivers += [f"vc_{node} {node}_s 0 pwl({body})", f"rc_{node} {node}_s {node} 1k"]
     stop = startup + len(settings) * window
-    body, (plus, minus) = open_loop_lines(env, kind, stop, swing)
+    body, (plus, minus) = open_loop_lines(env, kind, stop)
     name = f"dco_{kind}_b{amplitude[0]}r{amplitude[1]}_" + "_".join(f"{c}-{f}" for c, f in settings)
     deck = [env.preamble(f"DCO open loop, {kind} deck, settings {name}"),
             *body,
@@ -150,17 +152,17 @@ def window_frequency(first, settled, last):
     return cycles / (settled - first)
 
 
-def centre_band(env, folder, amplitude, swing=START_KICK):
+def centre_band(env, folder, amplitude):
     """Band estimate for 4.0 GHz from the coarse gain between two bands, light deck."""
     low, high = 24, 40
-    (f_low, f_high), cpu = dco_frequencies(env, folder, [(low, 512), (high, 512)], amplitude, swing=swing)
+    (f_low, f_high), cpu = dco_frequencies(env, folder, [(low, 512), (high, 512)], amplitude)
     slope = (f_high - f_low) / (high - low)
     if slope <= 0:
         raise spice.SpiceError(f"coarse gain {slope:.3g} Hz/code is not positive")
     return int(np.clip(round(low + (F_TARGET - f_low) / slope), 1, 62)), slope, cpu
 
 
-def dco_presets(env, folder, centre, amplitude, kind, swing, slope):
+def dco_presets(env, folder, centre, amplitude, kind, slope):
     """Band nearest 4.0 GHz at mid fine code, the fine code there and the fine gain.
 
     Three bands around the estimate at mid fine code and the fine gain in the
@@ -172,7 +174,7 @@ def dco_presets(env, folder, centre, amplitude, kind, swing, slope):
     for attempt in range(2):
         bands = [centre - 1, centre, centre + 1]
         found, seconds = dco_frequencies(env, folder, [(c, 512) for c in bands] + [(centre, 256), (centre, 768)],
-                                         amplitude, kind, swing)
+                                         amplitude, kind)
         cpu += seconds
         mids = dict(zip(bands, found[:3]))
         kdco = (found[4] - found[3]) / 512
@@ -191,13 +193,14 @@ def dco_presets(env, folder, centre, amplitude, kind, swing, slope):
 # Amplitude codes: the calibration's two searches, on the light deck
 # ------------------------------------------------------------------------------
 
-# A bias step settles through the DAC's own 10 kohm, the 5 kohm gate return
-# and 2 pF of coupling (about 30 ns), so a 16 or 48 ns trial read a swing
-# still falling from the code before and chose a bias code too low. The search
-# runs at a 10 ps step: trap keeps the tank's amplitude, and the peak read
-# from 25 points a cycle is at most 0.8 % low.
+# The output level settles through the 5 kohm PMOS gate return and 2 pF of
+# coupling (about 10 ns), and the swing follows it. A trial of 24 ns leaves
+# about 9 % of a large step unsettled, which can move the last decisions of
+# the resistor search by about 1 % of the swing, and longer trials cost
+# 1 s of CPU a ns. The search runs at a 10 ps step: trap keeps the tank's
+# amplitude, and the peak read from 25 points a cycle is at most 0.8 % low.
 AMPLITUDE_START = 30e-9
-BIAS_TRIAL = 96e-9
+BIAS_TRIAL = 32e-9
 RES_TRIAL = 24e-9
 SWING_WINDOW = 3e-9
 AMPLITUDE_TRIALS = 20
@@ -212,9 +215,10 @@ def amplitude_control(target, vdd):
     sets the resistor code from the MSB at that bias: a bit stays set while
     the swing is still below the target. Both read the peak over the last
     SWING_WINDOW of a trial. A swing below the target at the start codes is a
-    calibration failure, and the start codes stay. A last trial reads the
-    swing at the codes found (phase 3), and phase 4 is the end. Control vectors carry a cal_ prefix, because a
-    bare name that is also a node would be read as that node's voltage.
+    calibration failure, and the start codes stay. A last trial (phase 3)
+    reads the swing at the codes found, and phase 4 is the end. Control
+    vectors carry a cal_ prefix, because a bare name that is also a node
+    would be read as that node's voltage.
     """
     set_codes = []
     for name in ("bias", "res"):
@@ -481,8 +485,9 @@ def lane_load(node):
 
 def transistor_deck(env, vvp, presets, tdc, first, cycles, shift_at, shift, stop, probe, loop_en=1):
     vdd = env.vdd
-    args = {"coarse": presets["coarse"], "fine": presets["fine"], "bias": presets["bias"],
-            "res": presets["res"], "zero": tdc["zero"], "period": tdc["period"], "gain": presets["gain"],
+    args = {"coarse": presets["coarse"], "fine": presets["fine"], "bias": START_BIAS, "res": START_RES,
+            "bias_cal": presets["bias"], "res_cal": presets["res"], "calibrate_ps": int(CALIBRATE_AT * 1e12),
+            "zero": tdc["zero"], "period": tdc["period"], "gain": presets["gain"],
             "loop_en": loop_en, "dither_en": 1, "tdc_sel": 0, "ckr_sel": 1, "cycle_log": 1}
     sim_args = " ".join(f'"+{k}={v}"' for k, v in args.items())
     dco_inputs = codes.dco_ports()
@@ -502,7 +507,7 @@ def transistor_deck(env, vvp, presets, tdc, first, cycles, shift_at, shift, stop
              f"aout {vector([n + '_q' for n in outputs[:-1]])} {vector([n + '_s' for n in outputs[:-1]])} from_logic",
              *[f"r_{n} {n}_s {n} 1k" for n in outputs[:-1]],
              bridge_models(vdd),
-             tank_kick("xip.outp", "xip.outn", presets["swing_v"]),
+             tank_kick("xip.outp", "xip.outn", START_KICK),
              # a noiseless run needs a kick for the divider latches too
              ".ic v(xip.ip)=1.2 v(xip.in)=0.8",
              ".option method=trap",
@@ -588,27 +593,32 @@ def settling_run(env, folder, vvp, presets, tdc, loop, first=2e-9):
 def dco_chain(env, folder, kind):
     """Band estimate, the calibration's amplitude codes there, then the presets.
 
-    The first two runs use the light deck. The presets come from the `kind`
-    deck: the whole deck with the loop open for the transistor run, whose
-    frequency they must hit, and the light one for the model.
+    The whole chain serves the transistor run, whose frequency the presets
+    must hit: the first runs use the light deck and the presets come from the
+    whole deck with the loop open. The model needs only the DCO gain, so for
+    it (kind light) the searches are left out and the gain is taken at the
+    start codes, which saves about ten minutes of CPU a corner.
     """
-    centre, band_hz, cpu = centre_band(env, folder / "dco", (START_BIAS, START_RES))
+    start = (START_BIAS, START_RES)
+    centre, band_hz, cpu = centre_band(env, folder / "dco", start)
     note(f"dco: band {centre} estimated for 4.0 GHz at the start codes, {band_hz / 1e6:.2f} MHz a band")
-    amplitude = amplitude_codes(env, folder / "amplitude", centre, 512)
-    note(f"amplitude: bias {amplitude['bias']}, res {amplitude['res']}, {amplitude['swing_v']:.3f} V "
-         f"against {amplitude['target_v']:.3f} V, failed {amplitude['failed']}")
+    amplitude = None
+    calibrated = start
+    if kind == "whole":
+        amplitude = amplitude_codes(env, folder / "amplitude", centre, 512)
+        note(f"amplitude: bias {amplitude['bias']}, res {amplitude['res']}, {amplitude['swing_v']:.3f} V "
+             f"against {amplitude['target_v']:.3f} V, failed {amplitude['failed']}")
+        cpu += amplitude["cpu_s"]
 
-    # the bias code moves the core's capacitance, so the band is estimated again
-    calibrated = (amplitude["bias"], amplitude["res"])
-    centre, band_hz, seconds = centre_band(env, folder / "dco", calibrated, amplitude["swing_v"])
-    cpu += seconds
-    note(f"dco: band {centre} estimated for 4.0 GHz at the calibrated codes")
-    presets = dco_presets(env, folder / "dco", centre, calibrated, kind, amplitude["swing_v"], band_hz)
+        # the calibrated codes run about three bands faster, so estimate again
+        calibrated = (amplitude["bias"], amplitude["res"])
+        centre, band_hz, seconds = centre_band(env, folder / "dco", calibrated)
+        cpu += seconds
+        note(f"dco: band {centre} estimated for 4.0 GHz at the calibrated codes")
+    presets = dco_presets(env, folder / "dco", centre, calibrated, kind, band_hz)
     note(f"dco: presets from the {kind} deck, band {presets['coarse']}, fine {presets['fine']}")
-    presets.update({"bias": amplitude["bias"], "res": amplitude["res"], "swing_v": amplitude["swing_v"],
-                    "band_hz": band_hz,
-                    "amplitude": amplitude,
-                    "cpu_s": cpu + amplitude["cpu_s"] + presets["cpu_s"]})
+    presets.update({"bias": calibrated[0], "res": calibrated[1], "band_hz": band_hz, "amplitude": amplitude,
+                    "cpu_s": cpu + presets["cpu_s"]})
     return presets
 
 
@@ -641,7 +651,8 @@ def main(argv):
     presets["f_preset"] = presets["f_mid"] + presets["kdco_hz"] * (presets["fine"] - 512)
     amplitude = presets.pop("amplitude")
     note(f"presets {presets}")
-    note(f"amplitude trials {amplitude['trials']}")
+    if amplitude is not None:
+        note(f"amplitude trials {amplitude['trials']}")
     note(f"tdc {tdc}")
 
     loop = model_loop(presets, tdc)
@@ -654,12 +665,13 @@ def main(argv):
     say("fine_preset", presets["fine"])
     say("tdc_step_ps", loop.step_s * 1e12)
     say("gain_error_pct", 100.0 * (loop.gain - 1.0))
-    say("amplitude_target_v", amplitude["target_v"])
-    say("amplitude_bias", amplitude["bias"])
-    say("amplitude_res", amplitude["res"])
-    say("amplitude_swing_v", amplitude["swing_v"])
-    say("amplitude_failed", amplitude["failed"])
-    say("amplitude_trials", len(amplitude["trials"]))
+    if amplitude is not None:
+        say("amplitude_target_v", amplitude["target_v"])
+        say("amplitude_bias", amplitude["bias"])
+        say("amplitude_res", amplitude["res"])
+        say("amplitude_swing_v", amplitude["swing_v"])
+        say("amplitude_failed", amplitude["failed"])
+        say("amplitude_trials", len(amplitude["trials"]))
     cpu = {"cpu_s_dco": presets["cpu_s"], "cpu_s_tdc": cpu_tdc}
     if mode == "model":
         for name, value in cpu.items():
@@ -712,6 +724,13 @@ TRANSISTOR_CYCLES = 10
 TRANSISTOR_SHIFT_AT = 2
 LOCK_LIMIT_PS = 25.0
 
+# The DCO starts at the reset codes from a 20 mV kick and takes the
+# calibrated ones at CALIBRATE_AT, as after the calibration. The output level
+# then settles with a time constant of about 10 ns, so REF starts at
+# PHASE_GUESS, three and a half time constants later.
+CALIBRATE_AT = 8e-9
+PHASE_GUESS = 45e-9
+
 
 def transistor_run(env, folder, presets, tdc, loop):
     """Ten reference cycles on transistors, started in lock, REF later by 100 ps after two."""
@@ -719,8 +738,8 @@ def transistor_run(env, folder, presets, tdc, loop):
     netlist = env.netlist.read_text() + (env.root / "analog" / "osarq.sp").read_text()
     devices = count_transistors(netlist, "osarq")
 
-    # where FBR lands once the DCO has started, and the delay of the REF buffer
-    guess = 30e-9
+    # where FBR lands once the DCO has settled, and the delay of the REF buffer
+    guess = PHASE_GUESS
     folder = folder / "transistor"
     probe = folder / "phase" / "phase_edges.txt"
     log = spice.run(transistor_deck(env, vvp, presets, tdc, guess, 1, 1, 0.0, guess + T_REF + 2e-9, probe.name,

@@ -7,7 +7,7 @@ module regs #(
   parameter int COARSE_RESET    = 32,
   parameter int FINE_RESET      = 512,
   parameter int BIAS_RESET      = 7,
-  parameter int RES_RESET       = 0,
+  parameter int RES_RESET       = 1023,
   parameter int ZERO_RESET      = 320,
   parameter int PERIOD_RESET    = 500,
   parameter int GAIN_RESET      = 5000,

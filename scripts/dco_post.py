@@ -13,7 +13,7 @@ RANGE_LOW = 3.9e9
 RANGE_HIGH = 4.1e9
 FINE_FULL = 1023
 SETTLE = 1e-9
-SETTLE_COARSE = 4e-9
+SETTLE_COARSE = 8e-9
 START_WINDOW = 5e-9
 
 # the bench drives thermometer units 0 to 15, 16, and 17 to 30 as three groups
@@ -157,13 +157,13 @@ def segments(time, coarse, fine):
 
 def measure_segments(time, wave, schedule):
     """Frequency and mid time of every segment, settled for 1 ns after a fine
-    code edge and 4 ns after a coarse one, with and without the trapezoidal
+    code edge and 8 ns after a coarse one, with and without the trapezoidal
     slowdown."""
     results = []
     previous = None
     for index, (coarse, fine, start, stop) in enumerate(schedule):
-        # a coarse bit that closes must first pull its switch nodes from vdda,
-        # which upsets the output level for a few ns
+        # a coarse bit that opens leaves its switch nodes to charge towards vdda
+        # through the pull-up resistor, a few ns
         settle = SETTLE if previous is None or previous == coarse else SETTLE_COARSE
         begin = max(start + settle, stop - START_WINDOW) if index == 0 else start + settle
         previous = coarse
@@ -250,14 +250,17 @@ def carry_steps(weight):
     return steps
 
 
-def coarse_model(results, fine_span):
-    """Predicted 1/f^2 of every coarse code at fine 0, from single-bit changes about code 32."""
-    y32 = y_of(find(results, 32, 0)[0]["f"])
-    bit = [y_of(find(results, 32 + (1 << k), 0)[0]["f"]) - y32 for k in range(5)]
-    bit.append(y_of(find(results, 48, 0)[0]["f"]) - y_of(find(results, 16, 0)[0]["f"]))
+def coarse_model(results, fine_span, base):
+    """Predicted 1/f^2 of every coarse code at fine 0, from single-bit changes about the base band."""
+    y_base = y_of(find(results, base, 0)[0]["f"])
+    bit = []
+    for k in range(6):
+        flipped = base ^ (1 << k)
+        change = y_of(find(results, flipped, 0)[0]["f"]) - y_base
+        bit.append(change if flipped > base else -change)
 
     def predict(coarse, fine):
-        y = y32 + sum(bit[k] * (((coarse >> k) & 1) - ((32 >> k) & 1)) for k in range(6))
+        y = y_base + sum(bit[k] * (((coarse >> k) & 1) - ((base >> k) & 1)) for k in range(6))
         return y + fine_span * fine / FINE_FULL
 
     return predict
@@ -294,11 +297,12 @@ def overlap_pct(edges):
     return least
 
 
-def figures(results, swing_v, idd_a):
-    fine_span = y_of(find(results, 32, FINE_FULL)[0]["f"]) - y_of(find(results, 32, 0)[0]["f"])
+def figures(results, base):
+    """Tuning figures from the segments of a tuning run about the base band."""
+    fine_span = y_of(find(results, base, FINE_FULL)[0]["f"]) - y_of(find(results, base, 0)[0]["f"])
     if not fine_span < 0:
         raise MeasureError("a higher fine code does not raise the frequency")
-    predict = coarse_model(results, fine_span)
+    predict = coarse_model(results, fine_span, base)
     edges = band_edges(results, predict)
 
     # direct measurements against the superposition
@@ -317,7 +321,7 @@ def figures(results, swing_v, idd_a):
     _, coarse_4g, fine_4g = min(candidates)
 
     # fine step at 4.0 GHz, df = -f^3 / 2 * d(1/f^2)
-    weight, _ = weights(results, 32, 512)
+    weight, _ = weights(results, base, 512)
     scale = -0.5 * F_TARGET ** 3
     steps = carry_steps(weight)
     fine_step = max(abs(scale * step) for step in steps.values())
@@ -333,8 +337,9 @@ def figures(results, swing_v, idd_a):
         "coarse_4g": coarse_4g,
         "fine_4g": int(round(fine_4g)),
         "kdco_khz": kdco / 1e3,
-        "idd_ma": idd_a * 1e3,
-        "swing_v": swing_v,
+        "base_band": base,
+        "base_f_low_ghz": find(results, base, 0)[0]["f"] / 1e9,
+        "base_f_high_ghz": find(results, base, FINE_FULL)[0]["f"] / 1e9,
         "superposition_error_mhz": error / 1e6,
         "lsb_khz": scale * fitted_lsb(weight) / 1e3,
         "lsb_direct_khz": scale * weight["b0"] / 1e3,
@@ -345,36 +350,33 @@ def figures(results, swing_v, idd_a):
 # Command line
 # ------------------------------------------------------------------------------
 
-def measure_file(path):
+def measure_file(path, base):
     time, waves = read_waves(path)
-    for name in ("outp", "outn", "vdda"):
+    for name in ("outp", "outn"):
         if name not in waves:
             raise MeasureError(f"missing signal {name}")
     wave = waves["outp"] - waves["outn"]
     schedule = segments(time, *decode_codes(waves))
     results = measure_segments(time, wave, schedule)
-    base = find(results, 32, 512)[0]
-    window = (time >= base["begin"]) & (time <= base["stop"])
-    idd = -float(np.mean(waves["vdda"][window]))
-    swing = amplitude(time, wave, base["begin"], base["stop"])
-    return figures(results, swing, idd), results
+    return figures(results, base), results
+
+
+def holds_target(values):
+    """True when the base band reaches 4.0 GHz within its fine range."""
+    return values["base_f_low_ghz"] <= F_TARGET / 1e9 <= values["base_f_high_ghz"]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("waves", nargs="?")
+    parser.add_argument("waves")
+    parser.add_argument("--base", type=int, required=True, help="band of the fine weights")
     parser.add_argument("--segments", action="store_true", help="print every segment")
     args = parser.parse_args(argv)
 
-    path = args.waves
-    if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("error: no waveform file and no SIGNOFF_DIR", file=sys.stderr)
-            return 2
-        path = os.path.join(folder, "dco.dat")
     try:
-        values, results = measure_file(path)
+        values, results = measure_file(args.waves, args.base)
+        if not holds_target(values):
+            raise MeasureError(f"band {args.base} does not hold {F_TARGET / 1e9:.1f} GHz")
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -30,13 +30,13 @@ def tank_f(c):
     return 1.0 / (2 * np.pi * np.sqrt(L_TANK * c))
 
 
-def results_for(drift=0.0, **options):
+def results_for(drift=0.0, base=32, **options):
     """Segments as the bench runs them, with a linear drift of 1/f^2 in time."""
-    codes = [(32, 512)]
+    codes = [(base, 512)]
     for fine in (543, 528, 520, 516, 514, 513, 544):
-        codes += [(32, fine), (32, 512)]
-    codes += [(32, 0), (32, 1023), (31, 1023), (31, 0), (33, 0), (34, 0), (36, 0),
-              (40, 0), (48, 0), (16, 0), (0, 0), (63, 1023)]
+        codes += [(base, fine), (base, 512)]
+    codes += [(base, 0), (base, 1023)]
+    codes += [(base ^ (1 << k), 0) for k in range(6)] + [(0, 0), (63, 1023)]
     results = []
     for index, (coarse, fine) in enumerate(codes):
         time = 10e-9 + 5e-9 * index
@@ -84,7 +84,7 @@ def test_dead_oscillator_fails():
 
 def test_figures_of_a_known_tank():
     results = results_for()
-    values = dco_post.figures(results, swing_v=0.6, idd_a=4e-3)
+    values = dco_post.figures(results, 32)
     assert values["fmin_ghz"] == pytest.approx(tank_f(capacitance(0, 0)) / 1e9, rel=1e-9)
     assert values["fmax_ghz"] == pytest.approx(tank_f(capacitance(63, 1023)) / 1e9, rel=1e-9)
 
@@ -103,13 +103,24 @@ def test_figures_of_a_known_tank():
     f_high = tank_f(capacitance(coarse, 1023))
     assert f_low <= 4e9 <= f_high
     assert abs(tank_f(capacitance(coarse, values["fine_4g"])) - 4e9) < lsb
-    assert values["idd_ma"] == pytest.approx(4.0)
+    assert dco_post.holds_target(values) == (values["coarse_4g"] == 32)
+
+
+def test_weights_follow_the_base_band():
+    # a band far from 32 gives the same tank with its own coarse bits flipped
+    for base in (9, 50):
+        values = dco_post.figures(results_for(base=base), base)
+        assert values["base_band"] == base
+        assert values["superposition_error_mhz"] < 1e-6
+        c = capacitance(base, 512)
+        lsb = tank_f(c) * 40e-18 / (2 * c) * (4e9 / tank_f(c)) ** 3
+        assert values["lsb_khz"] == pytest.approx(lsb / 1e3, rel=1e-3)
 
 
 def test_fine_step_sees_a_short_thermometer_unit():
     # the thermometer unit is 3 LSB short, so its carry steps back by 2 LSB
     results = results_for(unit=29 * 40e-18)
-    values = dco_post.figures(results, swing_v=0.6, idd_a=4e-3)
+    values = dco_post.figures(results, 32)
     c4 = 1 / ((2 * np.pi * 4e9) ** 2 * L_TANK)
     lsb = 4e9 * 40e-18 / (2 * c4)
     assert values["fine_step_khz"] == pytest.approx(2 * lsb / 1e3, rel=1e-3)
@@ -176,13 +187,13 @@ def test_wrong_tuning_sign_fails():
         if r["coarse"] == 32 and r["fine"] == 1023:
             r["f"] = 3.9e9
     with pytest.raises(MeasureError):
-        dco_post.figures(results, swing_v=0.6, idd_a=4e-3)
+        dco_post.figures(results, 32)
 
 
 def test_missing_segment_fails():
-    results = [r for r in results_for() if r["coarse"] != 48]
+    results = [r for r in results_for() if r["coarse"] != 48 and r["coarse"] != 16]
     with pytest.raises(MeasureError):
-        dco_post.figures(results, swing_v=0.6, idd_a=4e-3)
+        dco_post.figures(results, 32)
 
 
 # ------------------------------------------------------------------------------
@@ -222,8 +233,8 @@ def test_missing_and_garbled_files_fail(tmp_path):
     garbled.write_text("time v(outp) v(outn)\n0 0.6\n1e-12 nan 0.5\n")
     with pytest.raises(MeasureError):
         dco_post.read_waves(str(garbled))
-    assert dco_post.main([str(garbled)]) != 0
-    assert dco_post.main([str(tmp_path / "none.dat")]) != 0
+    assert dco_post.main([str(garbled), "--base", "32"]) != 0
+    assert dco_post.main([str(tmp_path / "none.dat"), "--base", "32"]) != 0
 
 
 # ------------------------------------------------------------------------------

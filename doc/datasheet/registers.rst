@@ -99,13 +99,13 @@ The registers and their fields are listed below.
      - 2:0
      - RW
      - 7
-     - DCO bias code.
+     - DCO bias code. The reset value is the strongest code, the calibration's start.
    * - 0x04
      - res
      - 9:0
      - RW
-     - 0
-     - DCO source-resistor code.
+     - 1023
+     - DCO source-resistor code. The reset value is the strongest code, so the DCO starts at reset and both calibration steps search down from there.
    * - 0x05
      - zero
      - 9:0

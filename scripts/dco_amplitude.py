@@ -1,0 +1,120 @@
+# ------------------------------------------------------------------------------
+# dco_amplitude.py    DCO swing, knee, start-up and loop gain figures
+# ------------------------------------------------------------------------------
+
+import numpy as np
+
+from dco_post import MeasureError
+
+KNEE_SLOPE = 0.5
+ENVELOPE_STEP = 0.25e-9
+ENVELOPE_WINDOW = 0.5e-9
+
+
+# ------------------------------------------------------------------------------
+# Swing and current
+# ------------------------------------------------------------------------------
+
+def peak(time, wave, start, stop):
+    """Differential peak amplitude, half the peak-to-peak over a window."""
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 10:
+        raise MeasureError(f"no points between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    return 0.5 * float(np.max(wave[window]) - np.min(wave[window]))
+
+
+def mean(time, wave, start, stop):
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 10:
+        raise MeasureError(f"no points between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    return float(np.trapezoid(wave[window], time[window]) / (time[window][-1] - time[window][0]))
+
+
+def startup_time(time, wave, kick, final, share=0.9):
+    """Time from the kick until the envelope first reaches a share of its final swing."""
+    if not final > 0:
+        raise MeasureError("no final swing")
+    for start in np.arange(kick, time[-1] - ENVELOPE_WINDOW, ENVELOPE_STEP):
+        if peak(time, wave, start, start + ENVELOPE_WINDOW) >= share * final:
+            return float(start + ENVELOPE_WINDOW - kick)
+    raise MeasureError("the swing never reaches its final value")
+
+
+# ------------------------------------------------------------------------------
+# Knee and target
+# ------------------------------------------------------------------------------
+
+def knee(current, swing):
+    """Swing where the slope against current first falls to half the current-limited slope.
+
+    The current-limited slope is the largest ratio of swing to current among the
+    points, the line from the origin that touches the curve. Near its start
+    limit a class-C core swings less than that line, so the lowest point alone
+    would understate it. Returns
+    (knee swing, True) where the slope falls, or (largest swing, False) when it
+    never does within the points given, so the knee lies above them.
+    """
+    current = np.asarray(current, dtype=float)
+    swing = np.asarray(swing, dtype=float)
+    if current.size < 3 or current.size != swing.size:
+        raise MeasureError("a knee needs three or more points")
+    order = np.argsort(current)
+    current, swing = current[order], swing[order]
+    if np.any(np.diff(current) <= 0) or not current[0] > 0:
+        raise MeasureError("the currents are not distinct and positive")
+    ratio = swing / current
+    limit = KNEE_SLOPE * float(np.max(ratio))
+    slopes = np.diff(swing) / np.diff(current)
+    for index, slope in enumerate(slopes):
+        if index >= int(np.argmax(ratio)) and slope < limit:
+            return float(swing[index]), True
+    return float(swing[-1]), False
+
+
+def code_at(codes, swing, target):
+    """Lowest code whose swing reaches the target, interpolated between the codes given.
+
+    Returns None when even the strongest code stays below the target.
+    """
+    codes = np.asarray(codes, dtype=float)
+    swing = np.asarray(swing, dtype=float)
+    if codes.size < 2 or codes.size != swing.size:
+        raise MeasureError("a code search needs two or more codes")
+    order = np.argsort(codes)
+    codes, swing = codes[order], swing[order]
+    if swing[-1] < target:
+        return None
+    if swing[0] >= target:
+        return float(codes[0])
+    for index in range(codes.size - 1, 0, -1):
+        if swing[index - 1] < target <= swing[index]:
+            fraction = (target - swing[index - 1]) / (swing[index] - swing[index - 1])
+            return float(codes[index - 1] + fraction * (codes[index] - codes[index - 1]))
+    raise MeasureError("no crossing of the target")
+
+
+# ------------------------------------------------------------------------------
+# Small signal
+# ------------------------------------------------------------------------------
+
+def resonance(frequency, real, imaginary):
+    """Frequency where the admittance between the outputs turns capacitive, and its conductance there."""
+    frequency = np.asarray(frequency, dtype=float)
+    z = np.asarray(real, dtype=float) + 1j * np.asarray(imaginary, dtype=float)
+    if frequency.size < 10 or np.any(z == 0):
+        raise MeasureError("garbled AC sweep")
+    y = 1.0 / z
+    index = np.nonzero((y.imag[:-1] < 0) & (y.imag[1:] >= 0))[0]
+    if not index.size:
+        raise MeasureError("no resonance in the AC sweep")
+    i = index[0]
+    fraction = -y.imag[i] / (y.imag[i + 1] - y.imag[i])
+    f = frequency[i] + fraction * (frequency[i + 1] - frequency[i])
+    return float(f), float(np.interp(f, frequency, y.real))
+
+
+def loop_gain(g_tank, g_net):
+    """Core negative conductance over the tank's loss conductance."""
+    if not g_tank > 0:
+        raise MeasureError("the passive tank shows no loss")
+    return (g_tank - g_net) / g_tank

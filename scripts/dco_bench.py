@@ -1,0 +1,351 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# dco_bench.py    DCO tuning, amplitude and loop gain at one corner
+# ------------------------------------------------------------------------------
+
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import dco_amplitude as amplitude  # noqa: E402
+import dco_post as tuning  # noqa: E402
+from dco_post import MeasureError  # noqa: E402
+from osarq.spice import Environment, SpiceError, cpu_seconds, measures, run  # noqa: E402
+
+# swing target of the peak detector, differential peak over VDD
+SWING_RATIO = 0.6
+START_BIAS = 7
+START_RES = 1023
+MID_FINE = 512
+KICK = 0.5e-9
+START_TIME = 25e-9
+CODE_TIME = 10e-9
+COARSE_TIME = 14e-9
+CODE_WINDOW = 4e-9
+SURVEY_BANDS = (0, 16, 32, 48, 63)
+SURVEY_TIME = 12e-9
+SURVEY_WINDOW = 6e-9
+SWEEP_RES = (869, 768, 640, 512, 400, 300, 224, 154)
+END_RES = (869, 640, 400, 154)
+LOW_BIAS = (6, 4)
+LOW_BIAS_RES = (1023, 512, 300)
+EDGE = 30e-12
+WORKERS = 2
+
+INPUTS = ([f"coarse{k}" for k in range(5, -1, -1)] + [f"fine_t{k}" for k in range(30, -1, -1)]
+          + [f"fine_b{k}" for k in range(4, -1, -1)] + [f"bias{k}" for k in range(2, -1, -1)]
+          + [f"res{k}" for k in range(9, -1, -1)])
+SAVED_CODES = ("coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 fine_b4 fine_b3 fine_b2 "
+               "fine_b1 fine_b0 fine_t0 fine_t16 fine_t17").split()
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def levels(coarse, fine, bias, res):
+    """Logic level of every code input."""
+    bits = {f"coarse{k}": (coarse >> k) & 1 for k in range(6)}
+    bits.update({f"fine_t{k}": int(k < fine >> 5) for k in range(31)})
+    bits.update({f"fine_b{k}": (fine >> k) & 1 for k in range(5)})
+    bits.update({f"bias{k}": (bias >> k) & 1 for k in range(3)})
+    bits.update({f"res{k}": (res >> k) & 1 for k in range(10)})
+    return bits
+
+
+def drivers(schedule):
+    """PWL sources through 1 kohm for a schedule of (duration, coarse, fine, bias, res)."""
+    lines = []
+    states = [levels(*step[1:]) for step in schedule]
+    starts = np.concatenate(([0.0], np.cumsum([step[0] for step in schedule])))[:-1]
+    for name in INPUTS:
+        points = [f"0 {{vdd*{states[0][name]}}}"]
+        for start, before, after in zip(starts[1:], states[:-1], states[1:]):
+            if before[name] != after[name]:
+                points.append(f"{start:.4g} {{vdd*{before[name]}}}")
+                points.append(f"{start + EDGE:.4g} {{vdd*{after[name]}}}")
+        lines.append(f"Vd{name} d{name} 0 PWL({' '.join(points)})")
+        lines.append(f"Rd{name} d{name} {name} 1k")
+    return "\n".join(lines)
+
+
+def fixture(model="dco"):
+    text = (ROOT / "benches" / "dco.sp").read_text()
+    if model != "dco":
+        text = re.sub(r"(vdda 0) dco\s*$", rf"\1 {model}", text.rstrip(), flags=re.M)
+    return text + "\n"
+
+
+def transient(env, name, schedule, extra_saves=()):
+    stop = sum(step[0] for step in schedule)
+    vectors = " ".join(["v(outp)", "v(outn)", "i(Vdda)"] + [f"v({s})" for s in extra_saves])
+    return "\n".join([
+        env.preamble(f"DCO bench {name}"),
+        f".include {ROOT / 'benches' / 'tank_loads.sp'}",
+        fixture(),
+        drivers(schedule),
+        "* trap at a fixed 5 ps step, as in the loop deck",
+        ".option method=trap trtol=40",
+        f".save {vectors}",
+        ".control",
+        "set num_threads=1",
+        f"tran 5p {stop:.4g} 0 5p",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {name}.dat {vectors}",
+        ".endc",
+        ".end", ""])
+
+
+def small_signal(env, name, codes, model="dco", extra="", hold=None):
+    """Operating point and AC impedance between the outputs, 1 MHz apart."""
+    lines = [env.preamble(f"DCO bench {name}"),
+             f".include {ROOT / 'benches' / 'tank_loads.sp'}",
+             extra, fixture(model), drivers([(1e-9,) + codes]),
+             "Iac outn outp dc 0 ac 1"]
+    if hold is not None:
+        # The passive tank has no DC path to its outputs, so they are held at
+        # the core's operating level through 1 Mohm.
+        lines += [f"Vhold hold 0 {hold:.6g}", "Rholdp outp hold 1meg", "Rholdn outn hold 1meg"]
+    lines += [".control", "set num_threads=1", "op", "print v(outp)",
+              "ac lin 2501 3.0g 5.5g", "let z = v(outp) - v(outn)", "set wr_singlescale",
+              f"wrdata {name}.dat real(z) imag(z)", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Passive tank
+# ------------------------------------------------------------------------------
+
+def dco_text(netlist):
+    match = re.search(r"^\.subckt\s+dco\s.*?^\.ends\b[^\n]*", netlist, re.M | re.S | re.I)
+    if not match:
+        raise MeasureError("no dco subcircuit in the netlist")
+    return match.group(0)
+
+
+def passive_variants(netlist):
+    """The dco without its two core transistors, and that tank without the bank pull-ups.
+
+    Without the core the tank keeps every other device, its coupling and gate
+    networks and its DC levels. Each pull-up resistor of the bank becomes 1 Gohm.
+    """
+    text = dco_text(netlist)
+    lines = text.split("\n")
+    core = [line for line in lines if re.match(r"x(mp|mn)\s", line, re.I)]
+    if len(core) != 2:
+        raise MeasureError("the dco core transistors xmp and xmn are not found")
+    passive = "\n".join(line for line in lines if line not in core)
+    passive = re.sub(r"^(\.subckt\s+)dco\b", r"\1dco_passive", passive, flags=re.I | re.M)
+    pullups = re.findall(r"^xru\w*\s+\S+\s+\S+\s.*$", passive, re.I | re.M)
+    if len(pullups) != 12:
+        raise MeasureError(f"{len(pullups)} bank pull-up resistors found instead of 12")
+    bare = passive
+    for line in pullups:
+        name, plus, minus = line.split()[:3]
+        bare = bare.replace(line, f"r{name[1:]} {plus} {minus} 1g")
+    bare = re.sub(r"^(\.subckt\s+)dco_passive\b", r"\1dco_bare", bare, flags=re.I | re.M)
+    return passive, bare
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+class Bench:
+    def __init__(self, env):
+        self.env = env
+        self.folder = env.folder
+        self.target = SWING_RATIO * env.vdd
+        self.passive, self.bare = passive_variants(env.netlist.read_text())
+        self.cpu = []
+
+    def run(self, deck, name):
+        log = run(deck, self.folder, name)
+        self.cpu.append(cpu_seconds(log))
+        return log
+
+    def waves(self, name, schedule, saves=()):
+        self.run(transient(self.env, name, schedule, saves), name)
+        return tuning.read_waves(str(self.folder / f"{name}.dat"))
+
+    def impedance(self, name, codes, model="dco", extra="", hold=None):
+        log = self.run(small_signal(self.env, name, codes, model, extra, hold), name)
+        hold_level = measures(log, ["v(outp)"])["v(outp)"]
+        path = self.folder / f"{name}.dat"
+        if not path.is_file():
+            raise MeasureError(f"no AC file {path}")
+        data = np.loadtxt(path, ndmin=2)
+        if data.shape[1] != 3:
+            raise MeasureError(f"garbled AC file {path}")
+        return amplitude.resonance(data[:, 0], data[:, 1], data[:, 2]), hold_level
+
+    # band survey
+    def survey(self):
+        schedule = [(SURVEY_TIME + (8e-9 if i == 0 else 0), band, MID_FINE, START_BIAS, START_RES)
+                    for i, band in enumerate(SURVEY_BANDS)]
+        time, waves = self.waves("survey", schedule)
+        wave = waves["outp"] - waves["outn"]
+        ends = np.cumsum([step[0] for step in schedule])
+        y = [1.0 / tuning.frequency(time, wave, end - SURVEY_WINDOW, end) ** 2 for end in ends]
+        slope, offset = np.polyfit(SURVEY_BANDS, y, 1)
+        if not slope < 0:
+            raise MeasureError("a higher band does not raise the frequency")
+        band = (1.0 / tuning.F_TARGET ** 2 - offset) / slope
+        return int(min(63, max(0, round(band))))
+
+    # tuning about a base band
+    def tuning(self, base):
+        schedule = [(20e-9, base, 512, START_BIAS, START_RES)]
+        for fine in (543, 528, 520, 516, 514, 513, 544):
+            schedule += [(5e-9, base, fine, START_BIAS, START_RES),
+                         (5e-9, base, 512, START_BIAS, START_RES)]
+        schedule += [(6e-9, base, 0, START_BIAS, START_RES), (6e-9, base, 1023, START_BIAS, START_RES)]
+        coarse = [base ^ (1 << k) for k in range(6)] + [base, 0]
+        schedule += [(COARSE_TIME, c, 0, START_BIAS, START_RES) for c in coarse]
+        schedule += [(COARSE_TIME, 63, 1023, START_BIAS, START_RES)]
+        name = f"tuning_{base}"
+        self.waves(name, schedule, SAVED_CODES)
+        return tuning.measure_file(str(self.folder / f"{name}.dat"), base)
+
+    # swing against the resistor code
+    def sweep(self, band, lower_bias):
+        schedule = [(START_TIME, band, MID_FINE, START_BIAS, START_RES)]
+        schedule += [(CODE_TIME, band, MID_FINE, START_BIAS, res)
+                     for res in (SWEEP_RES if lower_bias else END_RES)]
+        if lower_bias:
+            schedule += [(CODE_TIME, band, MID_FINE, bias, res)
+                         for bias in LOW_BIAS for res in LOW_BIAS_RES]
+        time, waves = self.waves(f"swing_{band}", schedule)
+        wave = waves["outp"] - waves["outn"]
+        current = -waves["vdda"]
+        rows = []
+        end = 0.0
+        for duration, _, _, bias, res in schedule:
+            end += duration
+            rows.append((bias, res, amplitude.peak(time, wave, end - CODE_WINDOW, end),
+                         amplitude.mean(time, current, end - CODE_WINDOW, end)))
+        start = amplitude.startup_time(time, wave, KICK, rows[0][2])
+        return rows, start
+
+    # small-signal loop gain at the start codes, and the bank's share of the loss
+    def small(self, band):
+        codes = (band, MID_FINE, START_BIAS, START_RES)
+        (f_net, g_net), hold = self.impedance(f"ac_core_{band}", codes)
+        (f_tank, g_tank), _ = self.impedance(f"ac_tank_{band}", codes, "dco_passive",
+                                             self.passive, hold)
+        (_, g_bare), _ = self.impedance(f"ac_bare_{band}", codes, "dco_bare", self.bare, hold)
+        return {"loop_gain": amplitude.loop_gain(g_tank, g_net), "rp_ohm": 1.0 / g_tank,
+                "bank_loss_pct": 100.0 * (g_tank - g_bare) / g_tank,
+                "f_small_ghz": f_net / 1e9, "f_tank_ghz": f_tank / 1e9}
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def swing_figures(rows, target, suffix):
+    top = [r for r in rows if r[0] == START_BIAS]
+    codes = [r[1] for r in top]
+    swings = [r[2] for r in top]
+    code = amplitude.code_at(codes, swings, target)
+    values = {f"swing_start{suffix}_v": top[0][2], f"idd_start{suffix}_ma": top[0][3] * 1e3,
+              f"res_target{suffix}": -1 if code is None else code}
+    return values, code
+
+
+def main():
+    try:
+        env = Environment()
+    except SpiceError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    try:
+        values = measure(Bench(env))
+    except (MeasureError, SpiceError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.5g}")
+    return 0
+
+
+def measure(bench):
+    values = {"target_v": bench.target}
+    with ThreadPoolExecutor(WORKERS) as pool:
+        survey = pool.submit(bench.survey)
+        ends = {band: pool.submit(bench.small, band) for band in (0, 63)}
+        base = survey.result()
+        values["swing_band"] = base
+        tuned = pool.submit(bench.tuning, base)
+        swept = pool.submit(bench.sweep, base, True)
+        end_sweeps = {band: pool.submit(bench.sweep, band, False) for band in (0, 63)}
+        at_base = pool.submit(bench.small, base)
+        figures, _ = tuned.result()
+        if not tuning.holds_target(figures):
+            # the survey's straight line missed, so the tuning run's own
+            # coarse model picks the band once more
+            base = figures["coarse_4g"]
+            figures, _ = pool.submit(bench.tuning, base).result()
+            if not tuning.holds_target(figures):
+                raise MeasureError(f"band {base} does not hold 4.0 GHz either")
+        rows, start = swept.result()
+        small_base = at_base.result()
+        small_ends = {band: ends[band].result() for band in ends}
+        end_results = {band: end_sweeps[band].result() for band in end_sweeps}
+
+    for name in ("fmin_ghz", "fmax_ghz", "band_overlap_pct", "fine_step_khz", "coarse_4g",
+                 "fine_4g", "kdco_khz", "lsb_khz", "lsb_direct_khz", "superposition_error_mhz",
+                 "base_band"):
+        values[name] = figures[name]
+
+    # swing and current against the resistor code at the 4.0 GHz band, bias 7
+    top = [r for r in rows if r[0] == START_BIAS]
+    for bias, res, swing, current in top:
+        values[f"swing_res{res}_v"] = swing
+        values[f"idd_res{res}_ma"] = current * 1e3
+    found, code = swing_figures(rows, bench.target, "")
+    values.update(found)
+    knee_swing, reached = amplitude.knee([r[3] for r in top], [r[2] for r in top])
+    values["knee_v"] = knee_swing
+    values["knee_reached"] = int(reached)
+    values["knee_margin_pct"] = 100.0 * (1.0 - bench.target / knee_swing)
+    if code is not None:
+        codes = [r[1] for r in top]
+        order = np.argsort(codes)
+        values["idd_target_ma"] = 1e3 * float(np.interp(code, np.array(codes)[order],
+                                                        np.array([r[3] for r in top])[order]))
+    values["startup_ns"] = start * 1e9
+
+    # lower bias codes at the 4.0 GHz band
+    for bias in LOW_BIAS:
+        picked = [r for r in rows if r[0] == bias]
+        code = amplitude.code_at([r[1] for r in picked], [r[2] for r in picked], bench.target)
+        values[f"res_target_bias{bias}"] = -1 if code is None else code
+
+    # end bands
+    for band, (end_rows, end_start) in end_results.items():
+        found, _ = swing_figures(end_rows, bench.target, f"_band{band}")
+        values.update(found)
+        values[f"startup_band{band}_ns"] = end_start * 1e9
+
+    # small signal
+    values["loop_gain"] = small_base["loop_gain"]
+    values["rp_ohm"] = small_base["rp_ohm"]
+    for band, small in small_ends.items():
+        values[f"loop_gain_band{band}"] = small["loop_gain"]
+        values[f"rp_band{band}_ohm"] = small["rp_ohm"]
+        values[f"bank_loss_band{band}_pct"] = small["bank_loss_pct"]
+    values["cpu_s"] = sum(bench.cpu)
+    return values
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,139 @@
+# ------------------------------------------------------------------------------
+# test_dco_amplitude.py    DCO swing, knee and loop gain on known signals
+# ------------------------------------------------------------------------------
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+
+import dco_amplitude  # noqa: E402
+from dco_post import MeasureError  # noqa: E402
+
+
+# ------------------------------------------------------------------------------
+# Swing and start-up
+# ------------------------------------------------------------------------------
+
+def growing(final=0.7, rise=4e-9, kick=0.5e-9, stop=30e-9, step=5e-12):
+    time = np.arange(0.0, stop, step)
+    envelope = np.where(time < kick, 0.0, final * (1 - np.exp(-(time - kick) / rise)))
+    return time, envelope * np.sin(2 * np.pi * 4e9 * time)
+
+
+def test_peak_is_half_the_peak_to_peak():
+    time = np.arange(0.0, 10e-9, 5e-12)
+    wave = 0.1 + 0.6 * np.sin(2 * np.pi * 4e9 * time)
+    # 50 points a cycle read the crest up to 0.2 % low
+    assert dco_amplitude.peak(time, wave, 2e-9, 8e-9) == pytest.approx(0.6, rel=3e-3)
+
+
+def test_startup_time_of_an_exponential_envelope():
+    # 90 % of the final swing after 2.3 time constants, within one envelope window
+    for rise in (2e-9, 5e-9):
+        time, wave = growing(rise=rise)
+        final = dco_amplitude.peak(time, wave, 27e-9, 30e-9)
+        found = dco_amplitude.startup_time(time, wave, 0.5e-9, final)
+        assert found == pytest.approx(rise * np.log(10), abs=0.6e-9)
+
+
+def test_startup_of_a_dead_tank_fails():
+    time, wave = growing()
+    with pytest.raises(MeasureError):
+        dco_amplitude.startup_time(time, wave, 0.5e-9, 2.0)
+    with pytest.raises(MeasureError):
+        dco_amplitude.startup_time(time, 0 * wave, 0.5e-9, 0.0)
+
+
+def test_empty_window_fails():
+    time, wave = growing()
+    with pytest.raises(MeasureError):
+        dco_amplitude.peak(time, wave, 40e-9, 50e-9)
+
+
+# ------------------------------------------------------------------------------
+# Knee and target
+# ------------------------------------------------------------------------------
+
+def test_knee_of_a_clipped_line():
+    # swing rises 0.15 V/mA up to 0.8 V, then 0.03 V/mA
+    current = np.array([2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0])
+    swing = np.minimum(0.15 * current, 0.75 + 0.03 * (current - 5.0))
+    found, reached = dco_amplitude.knee(current, swing)
+    assert reached
+    assert found == pytest.approx(0.75)
+    # in either order
+    assert dco_amplitude.knee(current[::-1], swing[::-1]) == (found, reached)
+
+
+def test_knee_ignores_the_start_limit():
+    # the lowest point sits below the current-limited line, as near start-up
+    current = np.array([2.0, 3.0, 4.0, 5.0, 6.0, 7.0])
+    swing = np.minimum(0.15 * current, 0.75 + 0.03 * (current - 5.0))
+    swing[0] = 0.1
+    found, reached = dco_amplitude.knee(current, swing)
+    assert reached
+    assert found == pytest.approx(0.75)
+
+
+def test_knee_above_the_points():
+    current = np.array([2.0, 4.0, 6.0])
+    found, reached = dco_amplitude.knee(current, 0.15 * current)
+    assert not reached
+    assert found == pytest.approx(0.9)
+
+
+def test_knee_needs_distinct_points():
+    with pytest.raises(MeasureError):
+        dco_amplitude.knee([2.0, 2.0, 3.0], [0.3, 0.3, 0.4])
+    with pytest.raises(MeasureError):
+        dco_amplitude.knee([2.0, 3.0], [0.3, 0.4])
+
+
+def test_code_at_target_interpolates_in_either_order():
+    codes = [1023, 869, 512, 154]
+    swing = [0.90, 0.80, 0.60, 0.40]
+    assert dco_amplitude.code_at(codes, swing, 0.70) == pytest.approx(690.5)
+    assert dco_amplitude.code_at(codes[::-1], swing[::-1], 0.70) == pytest.approx(690.5)
+    assert dco_amplitude.code_at(codes, swing, 0.30) == pytest.approx(154)
+    assert dco_amplitude.code_at(codes, swing, 0.95) is None
+
+
+# ------------------------------------------------------------------------------
+# Small signal
+# ------------------------------------------------------------------------------
+
+def tank(f, r, g_core=0.0, l_tank=0.5e-9, c_tank=3.17e-12):
+    w = 2 * np.pi * f
+    y = 1 / r - g_core + 1j * (w * c_tank - 1 / (w * l_tank))
+    z = 1 / y
+    return z.real, z.imag
+
+
+def test_resonance_and_loop_gain_of_a_known_tank():
+    f = np.linspace(3e9, 5.5e9, 2501)
+    f0 = 1 / (2 * np.pi * np.sqrt(0.5e-9 * 3.17e-12))
+    f_tank, g_tank = dco_amplitude.resonance(f, *tank(f, 120.0))
+    assert f_tank == pytest.approx(f0, rel=1e-5)
+    assert g_tank == pytest.approx(1 / 120.0, rel=1e-4)
+    _, g_net = dco_amplitude.resonance(f, *tank(f, 120.0, g_core=2.5 / 120.0))
+    assert g_net == pytest.approx(-1.5 / 120.0, rel=1e-4)
+    assert dco_amplitude.loop_gain(g_tank, g_net) == pytest.approx(2.5, rel=1e-3)
+
+
+def test_no_resonance_fails():
+    f = np.linspace(3e9, 3.5e9, 501)
+    with pytest.raises(MeasureError):
+        dco_amplitude.resonance(f, *tank(f, 120.0))
+    with pytest.raises(MeasureError):
+        dco_amplitude.loop_gain(0.0, -1e-3)
+
+
+def test_mean_current_is_time_weighted():
+    # uneven steps: 1 mA for the first 2 ns, 3 mA for the next 2 ns
+    time = np.concatenate((np.linspace(0, 1.999e-9, 5), np.linspace(2.001e-9, 4e-9, 200)))
+    wave = np.where(time < 2e-9, 1e-3, 3e-3)
+    assert dco_amplitude.mean(time, wave, 0.0, 4e-9) == pytest.approx(2e-3, rel=2e-3)

@@ -5,19 +5,31 @@
 The DCO is the class-C current-reuse LC core of "A Class-C Type Wideband
 Current-Reuse VCO With 2-Step Auto Amplitude Calibration (AAC) Loop"
 (section II), carried into SG13G2 with digital codes in place of its
-varactor. One PMOS (480 um) drives outp from vdda and one NMOS (160 um) pulls
+varactor. One PMOS (480 um) drives outp from vdda and one NMOS (320 um) pulls
 outn to the source node, so the coil between outp and outn carries the only DC
 path. Each gate is driven from the opposite output through a 1.9 pF cap_cmim.
-The NMOS gate is biased through 5 kohm from the 3-bit gate-bias DAC, and its
-source returns to vss through the 10-bit source-resistor DAC, bypassed by a
-9.6 pF tail capacitor. The PMOS gate is biased from outp through 5 kohm, so
-the PMOS carries whatever current the NMOS sets and the outputs sit near
-0.5 V.
+The PMOS gate is biased from outp through 5 kohm, so the PMOS carries whatever
+current the NMOS sets and the outputs sit at 0.51 to 0.65 V (ss_hot to
+ff_cold, start codes). The NMOS gate is biased
+through 5 kohm from the 3-bit gate-bias DAC, and its source returns to vss
+through the 10-bit source-resistor DAC, bypassed by a 9.6 pF tail capacitor.
+
+The gate-bias DAC is a divider of rhigh from vdda into a diode-connected NMOS
+(2 um / 0.5 um) and a resistor, so the gate voltage follows the core's own
+threshold over the corners. Bias 7 gives about 0.79 V at tt, and each clear
+bias bit adds a pull-down branch. The source-resistor DAC is a weak 5 kohm
+base branch in parallel with binary rppd branches of 18.7 kohm / 2^k, each
+with its own switch. Because the base branch is weak, the current follows the
+code over a wide ratio, which lets one resistor range cover the corners and
+the end bands at bias 7.
 
 The tank is the 0.5 nH coil (Q = 11 at 4 GHz, pi model outside the block)
-with about 3.2 pF. A 6-bit binary bank of switched cap_cmim pairs sets the
-band, and a fine array of minimum PMOS capacitors sets the frequency within
-it. The fine array hangs behind a 4.5 pF cap_cmim on each side, with its gates
+with about 3.2 pF. A 6-bit binary bank of switched cap_cmim pairs (LSB about
+29 fF a side) sets the band. A set bit opens its NMOS switch and lifts both
+switch nodes to vdda through a small PMOS and an rhigh resistor, 4.8 kohm for
+the MSB and doubling for each lower bit, so the removed capacitor floats and
+adds almost no loss (see section 5). The fine array of minimum PMOS
+capacitors hangs behind a 4.5 pF cap_cmim on each side, with its gates
 returned to vss through 1 kohm, which brings one device down to about 22 kHz.
 Every code input passes a kit inverter, or a kit buffer for the resistor
 DAC, inside the block.
@@ -43,101 +55,175 @@ substrate branches.
 
 A higher coarse or fine code gives a higher frequency. The fine code is
 32 times the number of set thermometer units plus the binary bits. The DCO
-starts at bias 7 and res 0. Bias 7 puts about 0.95 V on the NMOS gate, and the
-resistor DAC runs from 30 ohm at res 0 to about 14 ohm at res 1023.
+starts at bias 7 and res 1023, its strongest codes, where the swing is above
+the peak detector's target (0.6 VDD differential peak) at every corner, at the
+band that holds 4.0 GHz and at both end bands. Both calibration steps then
+search downward: the bias code first, at res 1023, and then the resistor code.
+At res 0 only the base branch conducts, and the core carries a few hundred
+microamperes and may not oscillate.
 
-## 4. Results
+The table gives the settings estimated from the resistor and switch sizes.
 
-The dco bench steps the codes in one transient at a 5 ps trapezoidal step.
-Every segment is measured from a straight-line fit of its rising zero
-crossings, and the slowdown of trapezoidal integration is removed from each
-window using its own time steps. Bit weights are taken at band 32 between two
-windows of the base code 512, and every carry is built from them by
-superposition in 1/f^2. The 1, 2 and 4 LSB weights are derived from a fit of
-all binary weights against their device count (see the note on the fine
-step). The coarse bank is measured the same way from single-bit changes about
-band 32 in 5 ns windows, and the band edges nearest 3.9 to 4.1 GHz that were
-not simulated directly come from that superposition.
+| Code | Setting |
+|---|---|
+| bias 7 | NMOS gate about 0.79 V at tt |
+| res 1023 | about 20 ohm to vss |
+| res 512 | about 40 ohm |
+| res 154 | about 130 ohm |
+| res 0 | 5 kohm |
 
-The figures below come from `signoff sim CONFIG dco --corner C` on the
-schematic, with a configuration holding the cells coil and dco and the post
-script `python3 scripts/dco_post.py --segments`. Each corner took 6.3 to 6.7
-minutes of CPU.
+## 4. Tuning
+
+The dco bench is a command bench (`python3 scripts/dco_bench.py`) that runs
+its decks on the DCO with the coil and the whole deck's tank loads (the
+tank_loads fixture: peak detector and comparator, quadrature divider,
+pre-drivers, lane drivers with their sixteen lane loads, converters and wire
+loads). Every transient uses trap at a fixed 5 ps step and starts from a
+20 mV differential kick at 0.5 ns. Each code input is driven through 1 kohm
+with 30 ps edges. The bench first finds the band that holds 4.0 GHz from a
+survey of bands 0, 16, 32, 48 and 63 at fine 512 (a straight line of 1/f^2
+against the band). A tuning run at that band then measures the fine weights
+between windows of the base code 512, the band at fine 0 and 1023, the six
+bands with one coarse bit flipped from it (14 ns each, 8 ns of settling),
+band 0 at fine 0 and band 63 at fine 1023. fmin_ghz and fmax_ghz are those two
+last segments, measured directly. The band edges for the overlap come from
+the single-bit changes by superposition in 1/f^2, and
+superposition_error_mhz gives the largest difference between a directly
+measured band edge and the model. The 1, 2 and 4 LSB weights are derived from
+a fit of all binary weights against their device count (see the note on the
+fine step). The slowdown of trapezoidal integration is removed from every
+window using its own time steps.
+
+The table gives the tuning figures at each corner, all at bias 7 and res
+1023, from `signoff sim CONFIG dco --corner C`, where CONFIG runs the bench
+as `python3 scripts/dco_bench.py` with the cells coil, dco, peakdet,
+comparator, div2, phase_buffer, cml2cmos and bias (schematic). The tables of
+section 5 come from the same three runs.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| fmin_ghz | 3.690 | 3.554 | 3.836 | at most 3.9 |
-| fmax_ghz | 4.475 | 4.363 | 4.551 | at least 4.1 |
-| band_overlap_pct | 38.5 | 29.6 | 54.0 | at least 20 |
-| fine_step_khz | 24.2 | 24.4 | 25.4 | at most 40 |
-| coarse_4g | 29 | 40 | 17 | |
-| fine_4g | 701 | 399 | 488 | |
-| kdco_khz | 22.1 | 20.8 | 22.7 | |
-| lsb_khz | 22.5 | 20.9 | 23.2 | |
-| lsb_direct_khz | 24.3 | 21.4 | 24.8 | |
-| idd_ma | 9.26 | 7.41 | 11.48 | |
-| swing_v | 0.70 | 0.50 | 0.83 | |
-| superposition_error_mhz | 1.9 | 5.4 | 2.2 | |
+| fmin_ghz | 3.713 | 3.581 | 3.852 | at most 3.9 |
+| fmax_ghz | 4.305 | 4.174 | 4.431 | at least 4.1 |
+| band_overlap_pct | 37.7 | 37.0 | 48.7 | at least 20 |
+| fine_step_khz | 27.8 | 26.4 | 33.3 | at most 40 |
+| swing_band | 35 | 48 | 19 |  |
+| base_band | 35 | 48 | 19 |  |
+| coarse_4g | 34 | 48 | 18 |  |
+| fine_4g | 448 | 205 | 551 |  |
+| kdco_khz | 20.7 | 19.6 | 20.6 |  |
+| lsb_khz | 21.8 | 20.7 | 20.5 |  |
+| lsb_direct_khz | 26.6 | 25.4 | 22.9 |  |
+| superposition_error_mhz | 2.6 | 4.0 | 1.5 |  |
 
-Current and swing are taken at band 32, fine 512, bias 7 and res 512, and
-swing_v is the differential peak amplitude. After a full-scale fine step the
-frequency settles within 2 ns to about 0.2 MHz (see the note on the
-fine-array bias). The bench starts from a 20 mV differential kick.
+Each corner took 1,060 to 1,190 s of CPU (ngspice processes, user and
+system time, with the machine loaded), listed as cpu_s by the bench.
 
-The dco_step bench (`signoff sim CONFIG dco_step --corner tt`, band 32, fine
-512, bias 7, res 512) gave the frequencies below with the earlier fine array,
-about 15 minutes of CPU. It has not been rerun with the present array.
+## 5. Amplitude, start-up and loss
 
-| Maximum step | 5 ps | 2 ps | 1 ps | 0.5 ps |
-|---|---|---|---|---|
-| Frequency (GHz) | 3.9507 | 3.9546 | 3.9552 | 3.9548 |
+At the band that holds 4.0 GHz the bench starts the DCO at bias 7 and
+res 1023, holds it for 25 ns, and then steps the resistor code down through
+869, 768, 640, 512, 400, 300, 224 and 154, 10 ns each. Swing is the
+differential peak over the last 4 ns of a segment, and the current is the mean
+supply current over the same window. It then repeats res 1023, 512 and 300 at
+bias 6 and bias 4. At band 0 and band 63 it starts at the same codes and steps
+through 869, 640, 400 and 154. The start-up time is the time from the kick
+until the envelope (0.5 ns windows) first reaches 90 % of the swing at the end
+of the first segment. The code at the target is the lowest code whose swing
+reaches 0.6 VDD, interpolated linearly between the codes run, and -1 means
+that even the strongest code run stays below it. The sweeps run at the band
+that the survey picks (swing_band). Should the tuning run find that this band
+misses 4.0 GHz, the bench reruns the tuning at the band its own model picks,
+and base_band then differs from swing_band by one.
 
-## 5. Amplitude and start-up
+The knee of swing against current is the swing at the first point, going up
+in current, after which the slope falls below half of the current-limited
+slope, taken as the largest ratio of swing to current among the points. When
+the slope never falls that far, the knee lies above the strongest code and
+the bench prints the largest swing with knee_reached = 0. knee_margin_pct is
+1 - target / knee.
 
-The amplitude was swept with the resistor code at bias 7, band 32 and fine
-512, with the coil and the bench loads, in one transient a corner (30 ns at
-res 0 from a 20 mV kick, then 12 ns at each higher code, 8 ps trapezoidal
-step, about 1.5 minutes of CPU). These were scratch decks run with ngspice
-directly on the same netlists and kit corners, not project benches. Each value is the differential peak over the
-last 3 ns of its segment.
+The loop gain is the small-signal negative conductance of the core over the
+tank's loss conductance, at the start codes. Two AC runs drive a current
+between the outputs from 3.0 to 5.5 GHz in 1 MHz steps. The first has the
+whole DCO at its operating point and gives the net conductance G_net where the
+admittance turns capacitive. The second has the two core transistors removed
+(the coupling capacitors, gate resistors, bank, fine array and loads stay) and
+the outputs held at the core's operating level through 1 Mohm, and gives the
+tank's conductance G_tank at its own resonance. The loop gain is
+(G_tank - G_net) / G_tank, and rp_ohm is 1 / G_tank. A third AC run has every
+bank pull-up resistor replaced by 1 Gohm, and bank_loss_pct is the share of
+G_tank that the pull-ups add.
+
+The sweep at the band that holds 4.0 GHz gave the swing and current below.
 
 | res | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| 0 | 0.561 V, 7.04 mA | 0.327 V, 5.61 mA | 0.692 V, 8.98 mA |
-| 256 | 0.648 V, 8.06 mA | 0.433 V, 6.54 mA | 0.777 V, 9.87 mA |
-| 512 | 0.707 V, 8.96 mA | 0.500 V, 6.93 mA | 0.834 V, 11.05 mA |
-| 768 | 0.750 V, 9.60 mA | 0.547 V, 7.56 mA | 0.876 V, 12.32 mA |
-| 1023 | 0.782 V, 10.07 mA | 0.583 V, 8.18 mA | 0.907 V, 12.46 mA |
+| 1023 | 0.998 V, 8.26 mA | 0.868 V, 7.00 mA | 1.108 V, 9.93 mA |
+| 869 | 0.970 V, 7.83 mA | 0.839 V, 6.63 mA | 1.079 V, 9.41 mA |
+| 768 | 0.948 V, 7.48 mA | 0.816 V, 6.32 mA | 1.056 V, 8.99 mA |
+| 640 | 0.912 V, 6.96 mA | 0.779 V, 5.88 mA | 1.020 V, 8.34 mA |
+| 512 | 0.864 V, 6.28 mA | 0.727 V, 5.32 mA | 0.972 V, 7.51 mA |
+| 400 | 0.805 V, 5.58 mA | 0.662 V, 4.71 mA | 0.915 V, 6.72 mA |
+| 300 | 0.725 V, 4.81 mA | 0.570 V, 3.97 mA | 0.842 V, 5.78 mA |
+| 224 | 0.622 V, 3.98 mA | 0.452 V, 3.21 mA | 0.754 V, 4.78 mA |
+| 154 | 0.420 V, 2.82 mA | 0.241 V, 2.29 mA | 0.594 V, 3.69 mA |
 
-The codes for the 0.72 V peak detector target were interpolated from these
-rows and then run alone for 30 ns from the kick. The table gives the peak and
-current over the last 3 ns.
+The amplitude figures at that band are listed below. res_target_bias6 and
+res_target_bias4 are interpolated from three codes only (1023, 512 and 300),
+and a value of 300 means that the target is reached at 300 or lower.
 
-| Corner | Codes (bias, res) | Peak | Current |
-|---|---|---|---|
-| tt | 7, 589 | 0.717 V | 9.46 mA |
-| ss_hot | 7, 1023 (target not reached) | 0.583 V | 8.18 mA |
-| ff_cold | 7, 84 | 0.723 V | 9.53 mA |
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| target_v | 0.720 | 0.684 | 0.756 |  |
+| swing_start_v | 0.998 | 0.868 | 1.108 | above target |
+| idd_start_ma | 8.26 | 7.00 | 9.93 |  |
+| startup_ns | 2.25 | 3.00 | 1.75 |  |
+| res_target | 296 | 438 | 226 | 154 to 869 |
+| idd_target_ma | 4.77 | 4.92 | 4.80 | budget 4 |
+| knee_v | 0.864 | 0.868 | 0.842 |  |
+| knee_reached | 1 | 0 | 1 |  |
+| knee_margin_pct | 16.7 | 21.2 | 10.2 | at least 10 at ss_hot |
+| res_target_bias6 | 302 | 461 | 300 |  |
+| res_target_bias4 | 328 | 478 | 300 |  |
+| loop_gain | 2.95 | 2.40 | 3.47 | at least 2 at ss_hot |
+| rp_ohm | 131.3 | 131.1 | 131.0 |  |
 
-Start-up from bias 7 and res 0 was run at every corner with the same kick, at
-band 32 (fine 512) and at band 0 (fine 0). The table gives the time for the
-differential peak to reach 90 % of its value at 27 to 30 ns, and that value.
+The end bands gave the figures below, with the same start codes.
 
-| Corner | Band 32 | Band 0 |
-|---|---|---|
-| tt | 4.8 ns, 0.56 V | 4.0 ns, 0.74 V |
-| ss_hot | 14.0 ns, 0.33 V | 8.8 ns, 0.49 V |
-| ff_cold | 3.0 ns, 0.69 V | 2.8 ns, 0.90 V |
-
-A bench that starts the DCO at bias 7 and res 0 must allow 16 ns before it
-reads the frequency. The frequency also drifts by up to 1.5 MHz with a time
-constant near 40 ns after start-up (ff_cold, res 512), which the dco bench
-removes by interpolating between base windows.
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| swing_start_band0_v | 0.934 | 0.733 | 1.082 | above target |
+| startup_band0_ns | 2.75 | 4.50 | 2.00 |  |
+| res_target_band0 | 397 | 819 | 299 | 154 to 869 |
+| loop_gain_band0 | 2.44 | 1.78 | 3.17 |  |
+| rp_band0_ohm | 109.5 | 97.3 | 120.4 |  |
+| bank_loss_band0_pct | 0.00 | 0.00 | 0.00 | at most 5 |
+| swing_start_band63_v | 1.053 | 0.914 | 1.175 | above target |
+| startup_band63_ns | 1.75 | 2.50 | 1.50 |  |
+| res_target_band63 | 262 | 370 | 166 | 154 to 869 |
+| loop_gain_band63 | 3.60 | 2.74 | 4.53 |  |
+| rp_band63_ohm | 159.5 | 149.7 | 169.0 |  |
+| bank_loss_band63_pct | 1.80 | 1.32 | 2.34 | at most 5 |
 
 ## 6. Limitations
 
-The current at bias 7 and res 512 is 7 to 11.5 mA, above the 4 mA budget, and
-0.72 V is not reached at ss_hot even at res 1023. The two 1 kohm gate returns of
-the fine array are estimated to add about 7 % to the tank loss. The phase noise goal of
--104 dBc/Hz at 1 MHz has not been estimated. Mismatch and the crossings of the
-corners were not run.
+The current at the target is 4.8 to 4.9 mA against the 4 mA budget, and the
+start codes draw 7 to 10 mA until the calibration has run. The target code
+has little room at two extremes: 819 at band 0 at ss_hot against 869, and 166
+at band 63 at ff_cold against 154. At ss_hot the small-signal loop gain at
+band 0 is 1.78, below 2, although the DCO starts there in 4.5 ns.
+
+The gate-bias DAC now sits on a stiff node, since the diode under the divider
+holds the gate voltage. Bias 6 and bias 4 move the target code by only 5 to
+45 codes, although the current at res 1023 still falls from 7.0 mA at bias 7
+to 4.6 mA at bias 0 (ss_hot, band 48, where bias 0 and res 1023 still swing
+0.749 V, in a scratch deck of 35 ns in build/dco, schematic). A first
+calibration step that searches the bias at res 1023 will therefore often walk
+down to a low bias code, and the resistor code then ends high in its range.
+Only bias 6 and bias 4 were run in the bench, at three codes each.
+
+The dco bench took 18 to 20 minutes of CPU a corner with the machine loaded
+(load average near 8 on 8 cores), above the 15 minutes aimed at. The phase
+noise goal of -104 dBc/Hz at 1 MHz has not been estimated. Mismatch, the
+crossings of the corners and the dco_step bench were not run with this
+design.

@@ -45,15 +45,20 @@ loop bench runs:
    `benches/tank_loads.sp`, which hangs on the tank exactly what the whole
    deck hangs on it (peak detector, comparator, divider, pre-drivers, lane
    drivers with their sixteen lane loads, converters and wire loads). It
-   gives the coarse gain from bands 24 and 40 and so the band estimate for
-   4.0 GHz. The amplitude codes come from the calibration's own two searches
-   on the light deck at that band (section 4). The band and fine code for
-   4.0 GHz and the fine gain then come from the whole deck with the loop
-   open (codes held by sources through 1 kohm, REF running), because the
-   transistor run must start at that deck's frequency. The model bench takes
-   these last figures from the light deck, since it needs only the gain.
-   Open-loop TDC readings at tdc_sel 0 to 3 give the zero, P and the offset of
-   the REF path.
+   gives the coarse gain from bands 24 and 40 at the start codes and so a
+   band estimate for 4.0 GHz. The amplitude codes come from the
+   calibration's own two searches on the light deck at that band (section
+   4). The calibrated codes run about three bands faster than the start
+   codes (note loop-calibration-moves-band), so the band is estimated again
+   at them. The band and fine code for 4.0 GHz and the fine gain then come
+   from the whole deck with the loop open (codes held by sources through
+   1 kohm, REF running), because the transistor run must start at that
+   deck's frequency. Every run at calibrated codes starts at the start codes
+   from a 20 mV kick and takes the calibrated codes at 8 ns, because class C
+   at a calibrated bias does not start from a small kick. The model bench
+   needs only the DCO gain, so it leaves the searches out and takes the gain
+   from the light deck at the start codes. Open-loop TDC readings at tdc_sel
+   0 to 3 give the zero, P and the offset of the REF path.
 2. The settling run: the TDC on transistors and the logic in d_cosim, with a
    behavioural DCO, dividers and retimer (`benches/dco_behavioural.sv`) fitted
    to the open-loop DCO runs. It holds lock for 8 reference cycles, moves REF
@@ -62,8 +67,11 @@ loop bench runs:
    value before the shift.
 3. The transistor run: every analog block on transistors and the logic in
    d_cosim, started in lock from the preset codes, 10 reference cycles with
-   REF moved later by 100 ps after the second. A phase-finding run of the same
-   deck with the loop open places the first REF edge. The run prints the edge
+   REF moved later by 100 ps after the second. The logic starts at its reset
+   codes (bias 7, res 1023), and the bench writes the calibrated codes
+   through the register port at 8 ns. REF starts at 45 ns, when the output
+   level has settled, and a phase-finding run of the same deck with the loop
+   open places its first edge. The run prints the edge
    counts, the drift before the shift, the fine code correction (negative is
    the right sign for a later REF), and `agreement_pct`, the largest
    difference between its REF-to-FBR response and the model's, sampled each
@@ -95,10 +103,13 @@ pauses at the end of each trial. The target is the peak detector's, a
 differential peak of 0.6 VDD, and each trial reads the differential peak
 over its last 3 ns. The search starts at the strongest codes (bias 7, res
 1023). Step 1 lowers the bias code while the swing stays above the target
-and keeps the lowest code above it (16 ns a trial, because the gate bias
-settles through 5 kohm). Step 2 sets the resistor code by successive
-approximation from the MSB at that bias, a bit staying set while the swing
-is below the target (10 ns a trial). A last trial reads the swing at the
+and keeps the lowest code above it (32 ns a trial). Step 2 sets the resistor
+code by successive approximation from the MSB at that bias, a bit staying set
+while the swing is below the target (24 ns a trial). The output level settles
+through the PMOS gate return with a time constant of about 10 ns, so a trial
+after a large step can read about 1 % of the swing off, which can move the
+last decisions. The transient runs at a 10 ps step, where trap keeps the
+tank's amplitude and the peak read is at most 0.8 % low. A last trial reads the swing at the
 codes found. A swing below the target at the strongest codes is a
 calibration failure, and the strongest codes are kept, as the logic will
 keep its start-up codes. The search reads the tank directly, not through the

@@ -7,19 +7,31 @@ thermometer word that rises as REF arrives earlier relative to FBR. An input
 select (kit multiplexers) feeds the start side with REF or FBR through a
 matched delay, or with FBR or FBR2 through a bypass. The stop side always
 takes FBR through a delay that sets the lock point near mid-span. A 2-bit
-dither delays the start edge by switched NMOS gate loads, by 0 to about
-three quarters of a step.
+dither delays the start edge by switched NMOS gate loads.
 
-The vernier has 40 stages. Each stage has one inverter in each line (0.6/0.9
-um), and each slow stage adds a small rhigh resistor, which sets the step.
-The resistor's negative temperature coefficient holds the spread of the step
-over the corners near 1.15, where a MOS-only step spread by 2.3. Each stage
-ends in an arbiter of 8 devices (NAND type on even stages, NOR type on odd
-ones), which feeds a 6-device register bit with a transmission-gate access.
-The register is loaded by the done strobe once the last arbiter has resolved,
-and holds its word for the rest of the reference cycle. A PFD of two
+Every input pin drives three kit NAND or NOR gate inputs of one size, so the
+external drivers see equal loads. The gates that pass REF, FBR and FBR2 to the
+start-side multiplexers are enabled by the select bits, so an unselected
+multiplexer input stays still. Without this, FBR would toggle an idle input of
+the REF multiplexer in lock, where both edges arrive together, and pull the
+REF edge (REF would do the same to FBR during the zero reading).
+
+The vernier has 40 stages, built from two stage cells. Each stage has one
+inverter in each line (0.6/0.9 um). The slow line's inverter is driven through
+a 0.73 um rhigh resistor at its input, which sets the step, so both lines reach
+the arbiter from identical inverters with equal slew. The resistor's negative
+temperature coefficient keeps the step spread over the corners near 1.1. Every
+arbiter is the same 8-device NAND type and decides on rising edges. The odd
+stages, whose line edges fall, reach their arbiter through a pair of equal
+tap inverters (0.3/0.45 um), which load both lines like an arbiter input. Each
+arbiter feeds a 6-device register bit with a transmission-gate access. The
+register is loaded by the done strobe once the last arbiter has resolved, and
+holds its word for the rest of the reference cycle. A PFD of two
 sg13g2_dfrbp_1 flip-flops, with its reset delayed through both lines, done
 and the load pulse, gives `sign`.
+
+The block holds 1,022 transistors (kit cells included) and 45 rhigh
+resistors.
 
 ## 2. Input select
 
@@ -29,27 +41,69 @@ The input select is listed below.
 |---|---|---|
 | 0 | REF, matched delay | phase error plus zero |
 | 1 | FBR, matched delay | zero |
-| 2 | FBR, bypass | lower end of the period reading |
+| 2 | FBR, bypass | upper end of the period reading |
 | 3 | FBR2, bypass | P steps below sel 2 |
 
-## 3. Results
+The period reading is P = word(sel 2) - word(sel 3). Both readings must lie
+at least 3 steps from either end of the word, so that P is never clipped.
 
-The figures below come from the tdc bench on the schematic (input swept from
-0 to 275 ps, read clock swept from 0 to 500 ps after REF), one run a corner.
+## 3. Bench
+
+The tdc bench reads every conversion through the register with CKR, 100 ps
+before, at and 50 ps after its edge, and checks the word against the arbiter
+decisions. It runs 53 reference cycles at 8 ns, laid out as below.
+
+| Cycles | Stimulus | Figures |
+|---|---|---|
+| 0 | sel 1, starts from the operating point | none |
+| 1 to 4 | sel 1, sel 2, sel 3, then sel 1 with dither 3 | zero, period and dither readings |
+| 5 to 20 | sel 0, FBR from 250 ps before to 275 ps after REF in 35 ps steps, CKR from 0 to 500 ps after REF | step fit, span, INL, read timing |
+| 21 to 51 | sel 0, FBR from 30 ps before to 30 ps after REF in 2 ps steps, CKR 250 ps after REF | bins across the lock point |
+
+A bin is the input range that gives one code, taken as the number of 2 ps
+points that read it. Only codes with a neighbour on both sides count, and a
+skipped code is a bin of zero. The stage DNL comes from the 50 % crossings of
+both lines in cycle 0, so it leaves out arbiter offsets. At the 20 ps maximum
+time step the simulator moves a crossing by about 1 ps from cycle to cycle,
+and the stages, which are identical, show steps that differ by up to 0.4 LSB,
+so the bins carry about ±2 ps of numerical error.
+
+## 4. Results
+
+The figures below come from the tdc bench on the schematic, one run a corner:
+`signoff sim signoff/osarq.toml tdc --corner CORNER --out build/tdc/t4-CORNER`
+at tt and ss_hot, and the same command with `--out build/tdc/t3-ff_cold` at
+ff_cold. The ff_cold run used the bench before its check on the fine-sweep
+increments was widened from 1 to 1.5 ps, a check that it passed, and the
+netlist was the same. CPU is the user time of the run, taken with
+/usr/bin/time, on a shared machine.
+
+The results at each corner are listed below.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| step_ps | 10.50 | 10.84 | 9.29 |
-| span_ps | 409 | 423 | 362 |
-| zero_lsb | 19 | 19 | 19 |
-| period_lsb | 24 | 23 | 28 |
-| dnl_max_lsb | 0.48 | 0.51 | 0.56 |
-| inl_max_lsb | 1.19 | 1.52 | 1.39 |
-| bubbles (of 29 readings) | 3 | 17 | 2 |
-| conv_ns (worst) | 2.61 | 3.43 | 2.01 |
+| step_ps (mean step, ps) | 10.23 | 10.36 | 9.07 |
+| span_ps (ps) | 399 | 404 | 354 |
+| zero_lsb | 21 | 21 | 21 |
+| sel2_word | 33 | 35 | 33 |
+| sel3_word | 10 | 12 | 5 |
+| period_lsb (P) | 23 | 23 | 28 |
+| period_end_margin_lsb | 7 | 5 | 5 |
+| fbr2_lag_ps (at the pins) | 250.6 | 250.7 | 250.6 |
+| dither_lsb (code 3) | 0.78 | 1.00 | 0.84 |
+| dnl_max_lsb | 0.27 | 0.17 | 0.40 |
+| inl_max_lsb | 0.39 | 0.46 | 0.50 |
+| bubbles (of 52 conversions) | 0 | 0 | 0 |
+| lock_bin_max_ps | 12 | 12 | 12 |
+| lock_bin_min_ps | 8 | 10 | 6 |
+| lock_x_ps (FBR lag at the zero code) | -7.3 | -8.6 | 2.8 |
+| lock_bubbles (of 31) | 0 | 0 | 0 |
+| lock_reversals | 0 | 0 | 0 |
+| conv_ns (worst) | 2.61 | 3.41 | 2.02 |
 | read_errors | 0 | 0 | 0 |
+| CPU of the run (s) | 729 | 780 | 808 |
 
-At ss_hot the word moves in pairs of codes, so the resolution there is about
-21 ps until the arbiter offsets are equalised (note tdc-bubbles). The logic
-therefore decodes the word by counting ones. Mismatch samples, the corner
-crossings and dither codes 1 and 2 were not run.
+The dither spans 0.78, 1.00 and 0.84 steps at tt, ss_hot and ff_cold, so its
+four levels cover about one step at every corner. The widest bin at the lock
+point is 12 ps at every corner, against a step of 9.1 to 10.4 ps. Mismatch
+samples, the corner crossings and dither codes 1 and 2 were not run.

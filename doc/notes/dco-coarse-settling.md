@@ -20,10 +20,14 @@ nanoseconds, while the bench and the band search step every few nanoseconds.
 
 ## 3. Fix
 
-The pull-downs are now 1/32 and the pull-ups 1/16 of their switch width
-(8 um and 16 um for the MSB), which settles the switch nodes in well under
-1 ns. Their drain capacitance adds under 10 % to the off-state residue of the
-switch.
+The pull-downs and the pull-ups became 1/8 of their switch width (32 um each
+for the MSB switch of 256 um), which settled the switch nodes in well under
+1 ns. An earlier revision of this note gave 1/32 and 1/16, which the netlist
+never had. Those pull-ups later turned out to hold the removed capacitors
+across the tank, and they are now a small PMOS in series with a resistor (see
+the note on the coarse bank loss). A removed capacitor's nodes now rise to
+vdda with a time constant of about 5 ns, and the dco bench allows 8 ns after
+each coarse change before it measures.
 
 ## 4. Check
 
