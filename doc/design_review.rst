@@ -48,7 +48,7 @@ The findings and their coverage are listed below.
      - I carried two converter loads and Q none, delaying I by 1.6 to 4.5 ps against a 3 ps limit.
      - serious
      - Four identical converters, one on each phase, all in the quadrature bench.
-     - quadrature bench, row quadrature_spacing, 8 mismatch seeds at every corner.
+     - quadrature bench, row quadrature_spacing, 8 mismatch seeds at every corner, with the divider driven at the DCO's least calibrated swing (0.95 of 0.6 VDD) through the whole deck's wire loads.
    * - R5
      - The divider restart delay biased the band decision by 2 to 8 MHz.
      - minor
@@ -57,7 +57,7 @@ The findings and their coverage are listed below.
    * - R6
      - The logic clock stopped with the DCO: a comparator stuck high walks the bias code to 0, CKR stops and cal_fail is never set.
      - serious
-     - A REF-clocked monitor returns CKR to REF when FB stops and restarts the sequence with dco_dead set.
+     - A REF-clocked monitor returns CKR to REF when FB stops. A dead DCO is taken at the tank (C1), because the divider can keep FB running.
      - Partly built: the retimer's glitch-free CKR switch and its bench (make retimer). The monitor and the logic bench cases with a stuck comparator and a dead DCO are not built yet.
    * - R7
      - Acquisition started with the TDC saturated and railed the fine code (599 codes written).
@@ -78,7 +78,7 @@ The findings and their coverage are listed below.
      - The TDC error was a limit cycle one step wide, 2.2 to 3.2 ps rms.
      - serious
      - Lock point at mid-span and a 2-bit LFSR dither delay spanning one step.
-     - Partly built: the dither delay in the TDC and the LFSR in the logic. The jitter row and the planted case with the dither off are not built yet.
+     - Partly built: the dither delay in the TDC (0.78, 1.00 and 0.84 steps at tt, ss_hot and ff_cold, tdc bench) and the LFSR in the logic. The jitter row and the planted case with the dither off are not built yet.
    * - R11
      - The loop-gain spread did not fit the bandwidth window (1.88 MHz).
      - serious
@@ -93,7 +93,7 @@ The findings and their coverage are listed below.
      - The closed-loop deck was too large for CI, 31 to 39 minutes a corner.
      - serious
      - Custom arbiters, about 40 stages, at most 1,700 devices, and the two-run scheme past 30 minutes.
-     - loop bench prints the device count and CPU time of each run. The whole deck holds 1,473 transistor instances and needs about 17 to 19 s of CPU for each simulated ns, about 3.5 hours for the 80 cycles, so the two-run scheme stands in. The settling run took 1,786 s of CPU at ss_hot.
+     - loop bench prints the device count and the CPU time of each part. The whole deck holds 1,572 transistor instances with the TDC of 1,022. In the whole sign-off run on a clean clone its open-loop runs took 384 and 487 s of process CPU for 57 ns at tt and ss_hot, and 810 to 920 s for 90 ns, about 7 to 10 s a simulated ns on a loaded machine, so the two-run scheme stands.
    * - R14
      - The acquisition budget was optimistic (worst 740 cycles, fine code rails in 40 to 55 % of trials).
      - minor
@@ -119,18 +119,18 @@ limit was eased. The findings are listed below.
    * - B1
      - The coarse bank's cleared state loaded the tank. A cleared switch tied its capacitor to vdda through an on PMOS of a few tens of ohms, so the capacitor stayed across the tank as a lossy RC branch whose loss grew with the band code. At ss_hot the swing was 0.695, 0.558 and 0.483 V at bands 0, 41 and 63, and the whole deck stopped at band 41, where 4.0 GHz falls.
      - serious
-     - BANK_FIX
-     - BANK_COVER
+     - A set bit lifts its switch nodes through a small PMOS in series with an rhigh resistor, 4.8 kohm for the MSB and twice that for each bit below, so a cleared capacitor floats. The bank was scaled to 0.75 of its capacitance and switch width to keep the band step inside the fine span.
+     - dco bench (row dco_bank_loss_band63 and the tuning rows), schematic, command `signoff sim signoff/osarq.toml dco --corner C`: the pull-ups add 1.80, 1.32 and 2.34 % to the tank's loss at band 63 at tt, ss_hot and ff_cold (58.9 % at ss_hot in the first cut), and the swing at the start codes at the 4.0 GHz band is 0.998, 0.868 and 1.108 V.
    * - B2
      - The calibration could not start. At bias 7 and res 0, its planned start, the swing was 0.561, 0.327 and 0.692 V against targets of 0.720, 0.684 and 0.756 V, so a bias search there finds no code.
      - serious
      - The calibration starts at the strongest codes, bias 7 and res 1023, where the swing is above the target, and both steps search downward from them.
-     - START_COVER
+     - dco bench rows dco_res_target, dco_res_target_band0 and dco_res_target_band63 (the target is reached between codes 166 and 819 at every corner and end band, bias 7) and dco_start_gain (the DCO starts at the start codes). The loop bench's two searches start there. The logic bench is not built yet.
    * - B3
      - TDC bubbles paired codes at ss_hot. 17 of 29 readings had bubbles, which paired codes across the lock point into bins of about 21 ps, so the dither of three quarters of a step no longer broke the limit cycle of R10. The bench's 20 ps input steps and global fit could not show it.
      - serious
-     - TDC_FIX
-     - TDC_COVER
+     - Each step resistor sits at the input of its slow inverter (0.73 um), every arbiter is the same NAND type on rising edges, odd stages reach theirs through a pair of equal tap inverters, the inputs are gated by sel, and the matched delay and dither loads were retuned.
+     - tdc bench, rows tdc_lock_bin and tdc_lock_bubbles (schematic): a 2 ps sweep across the lock point gave widest bins of 12 ps and no bubble at every corner, and no bubble in 52 readings. The dither spans 0.78, 1.00 and 0.84 steps at tt, ss_hot and ff_cold.
    * - B4
      - The model's loop gain was one by construction. Its plant came from the same P and fine gain that form K, so the bandwidth printed 1.480 MHz at every corner whatever the blocks did, and R11's case could not show.
      - serious
@@ -162,7 +162,7 @@ now holds the fix of each. The cases are listed below.
      - A dead DCO was not detected. A CML divide-by-2 whose clock has stopped runs on its own as a two-stage ring, so CK0 and FB keep running when the tank has stopped, and a monitor on FB never sets dco_dead. A trial that stops the class-C core then leaves it stopped, every later trial reads below, and the calibration ends in cal_fail on a good part.
      - serious
      - dco_dead is taken at the tank from a second, low threshold of the peak detector and comparator. The FB monitor only switches CKR back to REF.
-     - C1_COVER
+     - Partly built. The div2_stopped bench (make div2-stopped, schematic) shows the divider with its clock held at the DCO's output level running on its own at 4.10 GHz with 0.177 V on I at tt and 4.38 GHz with 0.201 V at ff_cold, and stopping at ss_hot. The low threshold and the logic's restart are not built yet (pending item dead_dco_detect).
    * - C2
      - The bias code was not searched again at the chosen band. With capacitors 10 % low the reset band runs near 4.2 GHz, where Rp is about 9 % higher, so a bias code found there with 3 % margin is about 6 % short at 4.0 GHz, and a resistor search alone ends at its rail with cal_fail.
      - serious
@@ -177,7 +177,7 @@ now holds the fix of each. The cases are listed below.
      - The TDC could saturate on the period reading. The matched delay puts the zero at mid-span and FBR2 arrives one DCO period (250 ps) after FBR, so a span of 320 ps with the zero at 160 ps needs 410 ps, and P would read 20 steps for 31.
      - serious
      - Both readings of the period stay at least 3 steps from either end of the word at every corner.
-     - C4_COVER
+     - Held in the first cut, and now a row: tdc bench, row tdc_period_margin. Both period readings lie at least 5 steps from either end of the word at every corner (7, 5 and 5 steps at tt, ss_hot and ff_cold, P of 23, 23 and 28 steps, schematic).
    * - C5
      - CKR periods are shorter before lock. CKR is REF sampled on CK270, so with the DCO at 3.99 GHz one CKR period in about sixteen is 7.52 ns, and logic timed at 8 ns can miss setup by 0.4 ns at the slow corner.
      - serious

@@ -5,6 +5,15 @@
 WIDTHS = {"coarse": 6, "bias": 3, "res": 10}
 TDC_BITS = 40
 
+# calibration start codes, the logic's reset values: strongest gate bias and
+# resistor code
+START_BIAS = 7
+START_RES = 1023
+
+# differential peak target of the amplitude loop over VDD, set by the peak
+# detector's replica divider
+SWING_TARGET_K = 0.6
+
 
 def bus(name, width):
     return [f"{name}{i}" for i in range(width - 1, -1, -1)]

@@ -11,6 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from . import codes, spice
+from .codes import START_BIAS, START_RES, SWING_TARGET_K
 from .model import Loop, bandwidth_and_peaking, step_response
 from .netlist import count_transistors
 from .waveform import (WaveformError, crossings, deterministic_jitter, duty_error_pct, pair_edges,
@@ -21,13 +22,6 @@ N_DIV = 32
 F_TARGET = F_REF * N_DIV
 T_REF = 1.0 / F_REF
 
-# Differential peak target of the amplitude loop over VDD, set by the peak
-# detector's replica divider
-SWING_TARGET_K = 0.6
-
-# calibration start codes: strongest gate bias and resistor code
-START_BIAS = 7
-START_RES = 1023
 
 # ------------------------------------------------------------------------------
 # Open-loop decks: the DCO with its loads, or the whole deck with the loop open
@@ -50,10 +44,12 @@ TANK_C = 3.2e-12
 START_KICK = 0.02
 
 
-def tank_kick(plus, minus, swing):
-    """A 50 ps current pulse into the tank that leaves it ringing at about `swing` peak."""
+def tank_kick(plus, minus, swing, at=0.5e-9):
+    """A 50 ps current pulse into the tank at `at` that leaves it ringing at about `swing` peak."""
     current = TANK_C * swing / 50e-12
-    return f"ikick {minus} {plus} pwl(0 0 0.5n 0 0.51n {current:.4e} 0.55n {current:.4e} 0.56n 0)"
+    times = [at, at + 10e-12, at + 50e-12, at + 60e-12]
+    return (f"ikick {minus} {plus} pwl(0 0 {times[0]:.4e} 0 {times[1]:.4e} {current:.4e} "
+            f"{times[2]:.4e} {current:.4e} {times[3]:.4e} 0)")
 
 # Loop-open levels of the logic's control outputs: TDC on REF, no dither, no
 # restart, CKR on the retimed reference as in the closed-loop run.
@@ -194,14 +190,15 @@ def dco_presets(env, folder, centre, amplitude, kind, slope):
 # ------------------------------------------------------------------------------
 
 # The output level settles through the 5 kohm PMOS gate return and 2 pF of
-# coupling (about 10 ns), and the swing follows it. A trial of 24 ns leaves
-# about 9 % of a large step unsettled, which can move the last decisions of
-# the resistor search by about 1 % of the swing, and longer trials cost
-# 1 s of CPU a ns. The search runs at a 10 ps step: trap keeps the tank's
-# amplitude, and the peak read from 25 points a cycle is at most 0.8 % low.
+# coupling, and the swing follows with a time constant of about 11 ns. A
+# 24 ns trial left 12 % of the first resistor step (1023 to 512) unsettled
+# at tt, read 0.730 V where the swing was falling to 0.70 V, cleared the MSB
+# and ended 21 % below the target. 48 ns leaves under 2 %. The search runs
+# at a 10 ps step: trap keeps the tank's amplitude, and the peak read from
+# 25 points a cycle is at most 0.8 % low.
 AMPLITUDE_START = 30e-9
 BIAS_TRIAL = 32e-9
-RES_TRIAL = 24e-9
+RES_TRIAL = 48e-9
 SWING_WINDOW = 3e-9
 AMPLITUDE_TRIALS = 20
 AMPLITUDE_STEP = 10e-12
@@ -507,7 +504,7 @@ def transistor_deck(env, vvp, presets, tdc, first, cycles, shift_at, shift, stop
              f"aout {vector([n + '_q' for n in outputs[:-1]])} {vector([n + '_s' for n in outputs[:-1]])} from_logic",
              *[f"r_{n} {n}_s {n} 1k" for n in outputs[:-1]],
              bridge_models(vdd),
-             tank_kick("xip.outp", "xip.outn", START_KICK),
+             tank_kick("xip.outp", "xip.outn", LOOP_KICK, KICK_AT),
              # a noiseless run needs a kick for the divider latches too
              ".ic v(xip.ip)=1.2 v(xip.in)=0.8",
              ".option method=trap",
@@ -724,11 +721,17 @@ TRANSISTOR_CYCLES = 10
 TRANSISTOR_SHIFT_AT = 2
 LOCK_LIMIT_PS = 25.0
 
-# The DCO starts at the reset codes from a 20 mV kick and takes the
-# calibrated ones at CALIBRATE_AT, as after the calibration. The output level
-# then settles with a time constant of about 10 ns, so REF starts at
-# PHASE_GUESS, three and a half time constants later.
-CALIBRATE_AT = 8e-9
+# In the loop deck the codes come from the logic, whose bridges hold no
+# defined level in the operating point, so the core is still biasing up
+# after the boot and a kick at 0.5 ns died away with nothing left to grow
+# from. The DCO therefore gets a 0.2 V kick at KICK_AT, starts at the reset
+# codes and takes the calibrated ones at CALIBRATE_AT, as after the
+# calibration. The output level then settles with a time constant of about
+# 11 ns, so REF starts at PHASE_GUESS, three time constants later. The
+# dco bench shows start-up from 20 mV.
+LOOP_KICK = 0.2
+KICK_AT = 4e-9
+CALIBRATE_AT = 12e-9
 PHASE_GUESS = 45e-9
 
 

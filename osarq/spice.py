@@ -8,8 +8,10 @@ import subprocess
 import time
 from pathlib import Path
 
+# A singular matrix that ngspice only warns of, in an operating point that
+# gmin stepping then finds, is not a failure; one that stops a run is.
 FATAL = re.compile(r"^(error|fatal)\b|simulation interrupted|no simulations run|"
-                   r"timestep too small|singular matrix|could not find", re.IGNORECASE | re.MULTILINE)
+                   r"timestep too small|^(?!warning).*singular matrix|could not find", re.IGNORECASE | re.MULTILINE)
 
 # The Icarus shim of d_cosim cannot step back when ngspice rejects a time
 # point just after a logic event; it says so and goes on with the logic a

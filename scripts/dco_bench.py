@@ -17,12 +17,9 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import dco_amplitude as amplitude  # noqa: E402
 import dco_post as tuning  # noqa: E402
 from dco_post import MeasureError  # noqa: E402
+from osarq.codes import START_BIAS, START_RES, SWING_TARGET_K  # noqa: E402
 from osarq.spice import Environment, SpiceError, cpu_seconds, measures, run  # noqa: E402
 
-# swing target of the peak detector, differential peak over VDD
-SWING_RATIO = 0.6
-START_BIAS = 7
-START_RES = 1023
 MID_FINE = 512
 KICK = 0.5e-9
 START_TIME = 25e-9
@@ -163,7 +160,7 @@ class Bench:
     def __init__(self, env):
         self.env = env
         self.folder = env.folder
-        self.target = SWING_RATIO * env.vdd
+        self.target = SWING_TARGET_K * env.vdd
         self.passive, self.bare = passive_variants(env.netlist.read_text())
         self.cpu = []
 

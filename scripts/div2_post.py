@@ -3,12 +3,11 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import os
 import sys
 
 import numpy as np
 
-from quadrature_post import MeasureError, read_waves
+from quadrature_post import MeasureError, read_waves, report, waveform_path
 
 # rule for a divider that runs on its own
 MIN_SWING_V = 0.05
@@ -100,22 +99,11 @@ def main(argv=None):
     parser.add_argument("--window-ns", type=float, default=10.0)
     args = parser.parse_args(argv)
 
-    path = args.waves
-    if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("error: no waveform file and no SIGNOFF_DIR", file=sys.stderr)
-            return 2
-        path = os.path.join(folder, "div2_stopped.dat")
-    try:
-        time, waves = read_waves(path)
-        results = measure(time, waves, args.window_ns * 1e-9)
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    def measure_file():
+        time, waves = read_waves(waveform_path(args.waves, "div2_stopped.dat"))
+        return measure(time, waves, args.window_ns * 1e-9)
+
+    return report(measure_file)
 
 
 if __name__ == "__main__":

@@ -174,6 +174,28 @@ def measure(time, waves, period, start):
 # Command line
 # ------------------------------------------------------------------------------
 
+def waveform_path(path, name):
+    """The file named on the command line, or the bench's own in SIGNOFF_DIR."""
+    if path is not None:
+        return path
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("no waveform file and no SIGNOFF_DIR")
+    return os.path.join(folder, name)
+
+
+def report(measure_file):
+    """Print each figure as `name = value`, or the error; return the exit status."""
+    try:
+        results = measure_file()
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("waves", nargs="?")
@@ -181,22 +203,11 @@ def main(argv=None):
     parser.add_argument("--start-ns", type=float, default=4.0)
     args = parser.parse_args(argv)
 
-    path = args.waves
-    if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("error: no waveform file and no SIGNOFF_DIR", file=sys.stderr)
-            return 2
-        path = os.path.join(folder, "quadrature.dat")
-    try:
-        time, waves = read_waves(path)
-        results = measure(time, waves, args.period_ps * 1e-12, args.start_ns * 1e-9)
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    def measure_file():
+        time, waves = read_waves(waveform_path(args.waves, "quadrature.dat"))
+        return measure(time, waves, args.period_ps * 1e-12, args.start_ns * 1e-9)
+
+    return report(measure_file)
 
 
 if __name__ == "__main__":

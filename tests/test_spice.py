@@ -46,6 +46,8 @@ def test_pauses_at_breakpoints_are_not_failures():
     assert failed("tran simulation interrupted\n")
     assert failed(paused + "Simulation interrupted due to error!\n")
     assert failed("Error: timestep too small\n")
+    assert not failed("Warning: singular matrix:  check nodes xip.xtdc.start37 and xip.ck0\n")
+    assert failed("singular matrix: check nodes a and b\n")
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")

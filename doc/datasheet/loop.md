@@ -54,8 +54,9 @@ loop bench runs:
    from the whole deck with the loop open (codes held by sources through
    1 kohm, REF running), because the transistor run must start at that
    deck's frequency. Every run at calibrated codes starts at the start codes
-   from a 20 mV kick and takes the calibrated codes at 8 ns, because class C
-   at a calibrated bias does not start from a small kick. The model bench
+   and takes the calibrated codes at 12 ns, because class C at a calibrated
+   bias does not start from a small kick (note
+   loop-calibrated-codes-hard-start). The model bench
    needs only the DCO gain, so it leaves the searches out and takes the gain
    from the light deck at the start codes. Open-loop TDC readings at tdc_sel
    0 to 3 give the zero, P and the offset of the REF path.
@@ -68,10 +69,11 @@ loop bench runs:
 3. The transistor run: every analog block on transistors and the logic in
    d_cosim, started in lock from the preset codes, 10 reference cycles with
    REF moved later by 100 ps after the second. The logic starts at its reset
-   codes (bias 7, res 1023), and the bench writes the calibrated codes
-   through the register port at 8 ns. REF starts at 45 ns, when the output
-   level has settled, and a phase-finding run of the same deck with the loop
-   open places its first edge. The run prints the edge
+   codes (bias 7, res 1023), the tank gets a 0.2 V kick at 4 ns, once the
+   core has biased up from the operating point, and the bench writes the
+   calibrated codes through the register port at 12 ns. REF starts at 45 ns,
+   when the output level has settled, and a phase-finding run of the same
+   deck with the loop open places its first edge. The run prints the edge
    counts, the drift before the shift, the fine code correction (negative is
    the right sign for a later REF), and `agreement_pct`, the largest
    difference between its REF-to-FBR response and the model's, sampled each
@@ -105,10 +107,9 @@ over its last 3 ns. The search starts at the strongest codes (bias 7, res
 1023). Step 1 lowers the bias code while the swing stays above the target
 and keeps the lowest code above it (32 ns a trial). Step 2 sets the resistor
 code by successive approximation from the MSB at that bias, a bit staying set
-while the swing is below the target (24 ns a trial). The output level settles
-through the PMOS gate return with a time constant of about 10 ns, so a trial
-after a large step can read about 1 % of the swing off, which can move the
-last decisions. The transient runs at a 10 ps step, where trap keeps the
+while the swing is below the target (48 ns a trial). The swing follows a code
+step with a time constant of about 11 ns, so a trial leaves under 2 % of its
+step unsettled. The transient runs at a 10 ps step, where trap keeps the
 tank's amplitude and the peak read is at most 0.8 % low. A last trial reads the swing at the
 codes found. A swing below the target at the strongest codes is a
 calibration failure, and the strongest codes are kept, as the logic will
