@@ -56,9 +56,9 @@ their limits.
 | tdc_span | at least 250 ps | 399 | 404 | 354 | tdc | schematic |
 | loop_bandwidth | 1.2 to 1.8 MHz | 1.480 | 1.480 | 1.480 | model | model, block figures from schematic |
 | loop_peaking | at most 1 dB | 0.61 | 0.61 | 0.61 | model | model, block figures from schematic |
-| lock_typical | at most 25 ps | not met (1) | | | loop | transistor run at tt |
-| lock_corners | at most 25 ps | not met (1) | not met (2) | not met (2) | loop | settling run at ss_hot: 7.4 ps |
-| model_agreement | at most 20 % | not met (1) | not met (2) | not met (2) | loop | settling run at ss_hot: 6.8 % |
+| lock_typical | at most 25 ps | not met (1) | | | loop | settling run at tt: 9.2 ps |
+| lock_corners | at most 25 ps | not met (1) | not met (2) | not met (2) | loop | settling runs: 9.2 ps at tt, 7.4 ps at ss_hot |
+| model_agreement | at most 20 % | not met (1) | not met (2) | not met (2) | loop | settling runs: 4.7 % at tt, 6.8 % at ss_hot |
 
 (1) From `signoff sim signoff/osarq.toml loop --corner tt` after the last
 changes to the loop bench. The presets now come from the whole deck at the
@@ -66,7 +66,13 @@ calibrated codes (band 32, fine 339, bias 0, res 595, 0.719 V against the
 0.720 V target), and the DCO starts and runs within 0.1 % of 4.0 GHz when REF
 begins, but the first two TDC readings are the register's all-ones reset
 word, which kicks the fine code from 339 to 488 and takes the loop out of
-lock (note loop-tdc-reset-word). (2) The final loop bench has not been run at
+lock (note loop-tdc-reset-word). The run counted ten REF and ten FBR edges
+and drifted 14 ps before the shift, but stood 287 ps from lock, and its
+deviation grew from -112 to -124 ps after the shift. The settling run of the
+same bench settled to 9.2 ps and followed the model within 4.7 % of the
+shift. Both are drawn in `doc/plots/lock_transient.png`
+(`scripts/plot_lock.py`, `make loop`). The bench took 5,366 s of CPU and
+60 minutes of wall time. (2) The final loop bench has not been run at
 ss_hot and ff_cold. In the whole sign-off run the earlier bench never started
 the DCO in its transistor runs, and the settling run at ss_hot alone settled
 to 7.4 ps and followed the model within 6.8 % of the shift.
