@@ -25,7 +25,7 @@ Osarq TDC transfer, lock-point bins, zero, period and register read timing
 * Coarse sweep: FBR runs dx slower than REF, so the REF lead grows by dx each
 * cycle and reaches x0 at the first sweep cycle, while CKR walks from 0 to
 * 500 ps after REF. Fine sweep: from cycle kfine a second pair of sources
-* steps the lead by dxf from xf0 with CKR held tckrf after REF. The swap comes
+* steps the REF lead by dxf from xf0 with CKR held tckrf after REF. The swap comes
 * 2 ns before a cycle, while every source is high.
 
 * ------------------------------------------------------------------------------

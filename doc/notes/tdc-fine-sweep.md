@@ -32,7 +32,7 @@ leaves.
 ## 3. Fix
 
 The bench switches the sources in the stimulus, ahead of the kit drivers, so
-no idle edge reaches a cell. The same scratch run then stepped the lead by
+no idle edge reaches a cell. The same scratch run then stepped the REF lead by
 1.6 to 2.2 ps across the whole sweep (build/tdc/gen/runs/t2g-ss_hot), the
 spread being the interpolation of the 50 % crossings. The maximum step stays
 at 20 ps. Cycle 0 is now a sel 1 cycle that is not read, and the zero and the
