@@ -41,8 +41,10 @@ REF ──┬──────────────────────�
 
 Every figure below was simulated on the schematic with estimated wire loads,
 and no block is drawn or extracted yet. The figures come from one whole
-sign-off run, `CI=true bash .ci/run` on a clean clone (made before the last changes to the loop bench, 3,696 s of wall time for `make test`), unless a row
-names another run. The rows of the specification are listed below with
+sign-off run, `CI=true bash .ci/run` on a clean clone, unless a row names
+another run. That run was made before the last changes to the loop bench,
+and its loop benches were stopped early, so the loop rows come from the runs
+that their notes name. The rows of the specification are listed below with
 their limits.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Source |
