@@ -44,6 +44,16 @@ def startup_time(time, wave, kick, final, share=0.9):
 # Knee and target
 # ------------------------------------------------------------------------------
 
+def sorted_points(x, y, least, what):
+    """x and y as arrays sorted by x, at least `least` points of each."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.size < least or x.size != y.size:
+        raise MeasureError(what)
+    order = np.argsort(x)
+    return x[order], y[order]
+
+
 def knee(current, swing):
     """Swing where the slope against current first falls to half the current-limited slope.
 
@@ -54,12 +64,7 @@ def knee(current, swing):
     (knee swing, True) where the slope falls, or (largest swing, False) when it
     never does within the points given, so the knee lies above them.
     """
-    current = np.asarray(current, dtype=float)
-    swing = np.asarray(swing, dtype=float)
-    if current.size < 3 or current.size != swing.size:
-        raise MeasureError("a knee needs three or more points")
-    order = np.argsort(current)
-    current, swing = current[order], swing[order]
+    current, swing = sorted_points(current, swing, 3, "a knee needs three or more points")
     if np.any(np.diff(current) <= 0) or not current[0] > 0:
         raise MeasureError("the currents are not distinct and positive")
     ratio = swing / current
@@ -76,12 +81,7 @@ def code_at(codes, swing, target):
 
     Returns None when even the strongest code stays below the target.
     """
-    codes = np.asarray(codes, dtype=float)
-    swing = np.asarray(swing, dtype=float)
-    if codes.size < 2 or codes.size != swing.size:
-        raise MeasureError("a code search needs two or more codes")
-    order = np.argsort(codes)
-    codes, swing = codes[order], swing[order]
+    codes, swing = sorted_points(codes, swing, 2, "a code search needs two or more codes")
     if swing[-1] < target:
         return None
     if swing[0] >= target:
