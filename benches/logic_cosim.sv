@@ -85,6 +85,7 @@ module logic_cosim #(
   endtask
 
   int   control_bits = 0;
+  int   loop_after = 0;
   int   flag, busy_cycles;
   logic ckr_early = 1'b0;
 
@@ -115,16 +116,21 @@ module logic_cosim #(
     if (reg_rdata[2])
       $display("logic_cosim: gain divider still busy after the boot");
 
-    // Control last, so the loop starts on the first CKR edge
+    // Control last. With loop_after = N the loop is enabled by a register
+    // write on CKR edge N instead, as the sequencer will enable it after its
+    // readings: the word read at the first edges is the register's power-up
+    // state and then a conversion whose FBR edge came long before REF.
     if ($value$plusargs("loop_en=%d", flag))
       control_bits |= (flag & 1);
+    if (!$value$plusargs("loop_after=%d", loop_after))
+      loop_after = 0;
     if ($value$plusargs("dither_en=%d", flag))
       control_bits |= (flag & 1) << 1;
     if ($value$plusargs("tdc_sel=%d", flag))
       control_bits |= (flag & 3) << 2;
     if ($value$plusargs("ckr_sel=%d", flag))
       control_bits |= (flag & 1) << 4;
-    boot_write(6'h00, 16'(control_bits));
+    boot_write(6'h00, 16'(loop_after > 0 ? control_bits & ~1 : control_bits));
     reg_addr = 6'h00;
 
     // Class C at calibrated codes does not start from a small kick, so the
@@ -142,6 +148,23 @@ module logic_cosim #(
     if (ckr_early)
       $display("logic_cosim: CKR rose during the boot at %0t ps", $time);
     $display("logic_cosim: boot done at %0t ps, control %h", $time, control_bits);
+  end
+
+  // Delayed loop enable: written after edge N-1, so it takes effect at edge N
+  // and the filter's first update uses the word read at edge N+1.
+  initial begin
+    wait (!booting);
+    if (loop_after > 0 && (control_bits & 1)) begin
+      repeat (loop_after) @(posedge ckr);
+      #1;
+      reg_we    = 1'b1;
+      reg_addr  = 6'h00;
+      reg_wdata = 16'(control_bits);
+      @(posedge ckr);
+      #1;
+      reg_we    = 1'b0;
+      $display("logic_cosim: loop enabled at %0t ps", $time);
+    end
   end
 
   // ----------------------------------------------------------------------------

@@ -51,6 +51,9 @@ def tank_kick(plus, minus, swing, at=0.5e-9):
     return (f"ikick {minus} {plus} pwl(0 0 {times[0]:.4e} 0 {times[1]:.4e} {current:.4e} "
             f"{times[2]:.4e} {current:.4e} {times[3]:.4e} 0)")
 
+# First REF edge of the open-loop whole deck
+REF_OPEN_FIRST = 2e-9
+
 # Loop-open levels of the logic's control outputs: TDC on REF, no dither, no
 # restart, CKR on the retimed reference as in the closed-loop run.
 OPEN_CONTROLS = {"tdc_sel1": 0, "tdc_sel0": 0, "dither1": 0, "dither0": 0, "tdc_clr": 0,
@@ -69,7 +72,7 @@ def open_loop_lines(env, kind, stop):
     controls = list(OPEN_CONTROLS)
     lines = [f".include {env.root / 'analog' / 'osarq.sp'}",
              f"vdda vdda 0 {vdd}", f"vddc vddc 0 {vdd}", f"vddd vddd 0 {vdd}",
-             reference_pwl(vdd, 2e-9, int(stop / T_REF) + 1, 10 ** 6, 0.0),
+             reference_pwl(vdd, REF_OPEN_FIRST, int(stop / T_REF) + 1, 10 ** 6, 0.0),
              *buffered("refsrc", "ref", "vddd", "ref"),
              "xip ref " + " ".join(codes.dco_ports() + controls) + " ckr " + " ".join(WORD)
              + " sign done comp " + " ".join(LANES) + " vdda vddc vddd 0 osarq",
@@ -81,8 +84,8 @@ def open_loop_lines(env, kind, stop):
     return lines, ("xip.outp", "xip.outn")
 
 
-def dco_frequencies(env, folder, settings, amplitude, kind="light", startup=14e-9, window=9e-9, guard=4e-9):
-    """Frequency at each (coarse, fine) setting in turn, in one open-loop transient.
+def dco_frequencies(env, folder, settings, amplitude, startup=14e-9, window=9e-9, guard=4e-9):
+    """Frequency at each (coarse, fine) setting in turn, in one transient of the light deck.
 
     The DCO starts at the start codes from a 20 mV kick. Where `amplitude`
     differs from them it takes those codes at CALIBRATE_AT and settles until
@@ -108,9 +111,9 @@ def dco_frequencies(env, folder, settings, amplitude, kind="light", startup=14e-
         body = " ".join(f"{t:.4e} {env.vdd * v:g}" for t, v in points)
         drivers += [f"vc_{node} {node}_s 0 pwl({body})", f"rc_{node} {node}_s {node} 1k"]
     stop = startup + len(settings) * window
-    body, (plus, minus) = open_loop_lines(env, kind, stop)
-    name = f"dco_{kind}_b{amplitude[0]}r{amplitude[1]}_" + "_".join(f"{c}-{f}" for c, f in settings)
-    deck = [env.preamble(f"DCO open loop, {kind} deck, settings {name}"),
+    body, (plus, minus) = open_loop_lines(env, "light", stop)
+    name = f"dco_b{amplitude[0]}r{amplitude[1]}_" + "_".join(f"{c}-{f}" for c, f in settings)
+    deck = [env.preamble(f"DCO open loop, light deck, settings {name}"),
             *body,
             *drivers,
             ".option method=trap",
@@ -131,6 +134,34 @@ def dco_frequencies(env, folder, settings, amplitude, kind="light", startup=14e-
     frequencies = [window_frequency(found[f"t_a{k}"], found[f"t_y{k}"], found[f"t_z{k}"])
                    for k in range(len(settings))]
     return frequencies, spice.cpu_seconds(log)
+
+
+def ref_buffer_delay(env, folder):
+    """Delay from REF's source edge to its crossing at the deck's ref node, in the whole deck.
+
+    The transistor run places REF's first edge with it. The whole deck holds
+    the node's real load (the retimer and TDC inputs and the wire); the DCO
+    need not run for it.
+    """
+    stop = REF_OPEN_FIRST + T_REF + 1e-9
+    body, _ = open_loop_lines(env, "whole", stop)
+    deck = [env.preamble("REF buffer delay, whole deck with the loop open"),
+            *body,
+            *codes.static_drivers(codes.dco_bits(32, 512, START_BIAS, START_RES), env.vdd),
+            ".option method=trap",
+            f".tran 5p {stop:.4e} 0 5p",
+            ".control",
+            "set num_threads=1",
+            "run",
+            # REF's second edge starts at REF_OPEN_FIRST + T_REF
+            f"meas tran t_refbuf when v(ref)={env.vdd / 2:g} rise=2",
+            ".endc", ".end", ""]
+    log = spice.run("\n".join(deck), folder, "ref_delay")
+    delay = spice.measures(log, ["t_refbuf"])["t_refbuf"] - (REF_OPEN_FIRST + T_REF)
+    if not 0 < delay < 500e-12:
+        raise spice.SpiceError(f"REF buffer delay {delay:.3g} s is not plausible")
+    note(f"ref: buffer delay {delay * 1e12:.1f} ps")
+    return delay, spice.cpu_seconds(log)
 
 
 def window_frequency(first, settled, last):
@@ -158,19 +189,22 @@ def centre_band(env, folder, amplitude):
     return int(np.clip(round(low + (F_TARGET - f_low) / slope), 1, 62)), slope, cpu
 
 
-def dco_presets(env, folder, centre, amplitude, kind, slope):
+def dco_presets(env, folder, centre, amplitude, slope, check=False):
     """Band nearest 4.0 GHz at mid fine code, the fine code there and the fine gain.
 
     Three bands around the estimate at mid fine code and the fine gain in the
     middle one, in one run of the given deck. Where 4.0 GHz lies outside the
     fine range of all three, the bands move by the error seen and the run is
-    made once more.
+    made once more. With `check`, the chosen codes are run once more and the
+    fine code is corrected by what that run is off, because the fine array's
+    step varies along the code (from 21 to 27 kHz at tt, dco bench) and the
+    code lies up to 300 LSBs from the two where the gain is taken.
     """
     cpu = 0.0
     for attempt in range(2):
         bands = [centre - 1, centre, centre + 1]
         found, seconds = dco_frequencies(env, folder, [(c, 512) for c in bands] + [(centre, 256), (centre, 768)],
-                                         amplitude, kind)
+                                         amplitude)
         cpu += seconds
         mids = dict(zip(bands, found[:3]))
         kdco = (found[4] - found[3]) / 512
@@ -179,10 +213,20 @@ def dco_presets(env, folder, centre, amplitude, kind, slope):
         coarse = min(mids, key=lambda c: abs(mids[c] - F_TARGET))
         fine = int(round(512 + (F_TARGET - mids[coarse]) / kdco))
         if 0 <= fine <= 1023:
-            return {"coarse": coarse, "fine": fine, "kdco_hz": kdco, "f_mid": mids[coarse], "cpu_s": cpu}
+            break
         note(f"dco: 4.0 GHz needs fine code {fine} in band {coarse}; moving the bands")
         centre = int(np.clip(round(centre + (F_TARGET - mids[centre]) / slope), 1, 62))
-    raise spice.SpiceError(f"4.0 GHz needs fine code {fine} in band {coarse}, outside the fine range")
+    else:
+        raise spice.SpiceError(f"4.0 GHz needs fine code {fine} in band {coarse}, outside the fine range")
+    presets = {"coarse": coarse, "fine": fine, "kdco_hz": kdco,
+               "f_preset": mids[coarse] + kdco * (fine - 512), "cpu_s": cpu}
+    if check:
+        (measured,), seconds = dco_frequencies(env, folder, [(coarse, fine)], amplitude)
+        corrected = int(np.clip(round(fine + (F_TARGET - measured) / kdco), 0, 1023))
+        note(f"dco: band {coarse}, fine {fine} runs at {measured / 1e9:.6f} GHz; fine {corrected} for 4.0 GHz")
+        presets.update({"fine": corrected, "f_preset": measured + kdco * (corrected - fine),
+                        "preset_check_khz": (measured - F_TARGET) / 1e3, "cpu_s": cpu + seconds})
+    return presets
 
 
 # ------------------------------------------------------------------------------
@@ -262,7 +306,12 @@ def amplitude_control(target, vdd):
              "end",
              f"let cal_wait = {RES_TRIAL}",
              "else",
-             "let cal_final = cal_swing", "let cal_phase = 4",
+             "let cal_final = cal_swing",
+             "meas tran cal_fa when cal_diff=0 rise=1 from=$&cal_from to=$&cal_next",
+             "meas tran cal_fb when cal_diff=0 rise=2 from=$&cal_from to=$&cal_next",
+             "let cal_from = cal_next - 1.5 * (cal_fb - cal_fa)",
+             "meas tran cal_fz when cal_diff=0 rise=1 from=$&cal_from to=$&cal_next",
+             "let cal_phase = 4",
              "end",
              "end",
 
@@ -277,6 +326,7 @@ def amplitude_control(target, vdd):
              "end"]
     lines = [f"let cal_target = {target}", "let cal_phase = 1", f"let cal_bias = {START_BIAS}",
              f"let cal_res = {START_RES}", "let cal_bit = 0", "let cal_failed = 0", "let cal_final = 0",
+             "let cal_fa = 0", "let cal_fb = 0", "let cal_fz = 0",
              f"let cal_next = {AMPLITUDE_START}",
              "stop when time = $&cal_next",
              f"tran {AMPLITUDE_STEP:.3e} {amplitude_stop():.4e} 0 {AMPLITUDE_STEP:.3e}"]
@@ -284,7 +334,8 @@ def amplitude_control(target, vdd):
         lines += trial
     lines += ['echo "amplitude_phase = $&cal_phase"', 'echo "amplitude_bias = $&cal_bias"',
               'echo "amplitude_res = $&cal_res"', 'echo "amplitude_failed = $&cal_failed"',
-              'echo "amplitude_swing = $&cal_final"']
+              'echo "amplitude_swing = $&cal_final"', 'echo "amplitude_rise_first = $&cal_fa"',
+              'echo "amplitude_rise_second = $&cal_fb"', 'echo "amplitude_rise_last = $&cal_fz"']
     return lines
 
 
@@ -293,15 +344,26 @@ def amplitude_stop():
 
 
 def amplitude_result(log):
-    """(bias, res, failed, swing, trials) from the log of an amplitude search."""
+    """Codes, failure flag, swing, trials and, after a last reading, its frequency."""
     found = spice.measures(log, ["amplitude_phase", "amplitude_bias", "amplitude_res", "amplitude_failed",
-                                 "amplitude_swing"])
+                                 "amplitude_swing", "amplitude_rise_first", "amplitude_rise_second",
+                                 "amplitude_rise_last"])
     trials = re.findall(r"^trial bias (\d+) res (\d+) swing ([-+0-9.eE]+)$", log, re.MULTILINE)
     if found["amplitude_phase"] != 4 or not trials:
         raise spice.SpiceError(f"amplitude search did not finish: phase {found['amplitude_phase']:g}, "
                                f"{len(trials)} trials")
+    failed = int(found["amplitude_failed"])
+    frequency = None
+    if not failed:
+        # whole cycles from the first rising crossing of the last window to its last one
+        first, second, last = (found[f"amplitude_rise_{k}"] for k in ("first", "second", "last"))
+        period = second - first
+        if not 0 < period <= last - first:
+            raise spice.SpiceError(f"last reading's crossings {first:.4e}, {second:.4e}, {last:.4e} s "
+                                   "are out of order")
+        frequency = round((last - first) / period) / (last - first)
     return {"bias": int(found["amplitude_bias"]), "res": int(found["amplitude_res"]),
-            "failed": int(found["amplitude_failed"]), "swing_v": found["amplitude_swing"],
+            "failed": failed, "swing_v": found["amplitude_swing"], "frequency_hz": frequency,
             "trials": [(int(b), int(r), float(v)) for b, r, v in trials]}
 
 
@@ -349,6 +411,19 @@ def bridge_models(vdd):
         f".model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise={EDGE} t_fall={EDGE})"])
 
 
+def start_levels(outputs, start, vdd):
+    """The code and control lines at their start values in the operating point.
+
+    The logic's output bridges drive every line low in the operating point,
+    before the logic has run, so the DCO's DACs would start switched off and
+    bias up over some 10 ns after the first event. An .ic on each line (not
+    on the bridge's own node) holds it at its start value for the operating
+    point only; from the first event on, the logic drives it at its reset
+    value, which is the same start value.
+    """
+    return ".ic " + " ".join(f"v({n})={vdd * start[n]:g}" for n in outputs)
+
+
 def reference_pwl(vdd, first, cycles, shift_at, shift):
     """REF edges each T_REF from `first`, later by `shift` from edge `shift_at` on, 30 ps ramps."""
     points = [(0.0, 0.0)]
@@ -394,7 +469,7 @@ def settle_deck(env, vvp, presets, tdc, cycles, shift_at=None, shift=0.0,
     vdd = env.vdd
     args = {"coarse": presets["coarse"], "fine": presets["fine"], "bias": presets["bias"],
             "res": presets["res"], "zero": tdc["zero"], "period": tdc["period"], "gain": presets["gain"],
-            "loop_en": loop_en, "dither_en": 1, "tdc_sel": tdc_sel,
+            "loop_en": loop_en, "loop_after": LOOP_AFTER, "dither_en": 1, "tdc_sel": tdc_sel,
             "f_preset_hz": f"{presets['f_preset']:.6f}", "kdco_hz": f"{presets['kdco_hz']:.6f}",
             "fine_preset": presets["fine"], "fbr_first_ps": f"{first * 1e12:.3f}",
             "clock_to_q_ps": "40.0", "cycle_log": 1}
@@ -455,14 +530,23 @@ def tdc_calibration(means):
     P steps lower. In lock the DCO runs at exactly 4.0 GHz, so the behavioural
     FBR2 of the open-loop runs lies one target period after FBR whatever the
     preset codes.
+
+    The model needs P alone, so without readings at tdc_sel 0 and 1 the
+    zero and lock_delay are left out.
     """
+    if not {2, 3} <= means.keys():
+        raise spice.SpiceError("the period needs readings at tdc_sel 2 and 3")
     period = means[2] - means[3]
     if period <= 4:
         raise spice.SpiceError(f"period reading {period:.2f} steps is not plausible")
     step = 1.0 / (F_TARGET * period)
-    return {"zero": int(round(16 * means[1])), "period": int(round(16 * period)),
-            "zero_steps": means[1], "period_steps": period,
-            "lock_delay": (means[0] - means[1]) * step}
+    found = {"period": int(round(16 * period)), "period_steps": period}
+    if {0, 1} & means.keys():
+        if not {0, 1} <= means.keys():
+            raise spice.SpiceError("the zero and lock_delay need readings at tdc_sel 0 and 1")
+        found.update({"zero": int(round(16 * means[1])), "zero_steps": means[1],
+                      "lock_delay": (means[0] - means[1]) * step})
+    return found
 
 
 # ------------------------------------------------------------------------------
@@ -480,20 +564,45 @@ def lane_load(node):
             f"xg_{node} 0 {node}_l 0 0 sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u"]
 
 
-def transistor_deck(env, vvp, presets, tdc, first, cycles, shift_at, shift, stop, probe, loop_en=1):
+def reference_source(vdd, cycles, shift_at, shift):
+    """REF with its first edge at the voltage of node tphase, set while the run is paused.
+
+    Edges each T_REF with 30 ps ramps, later by `shift` from edge `shift_at`
+    on, and no edge after `cycles`. vphase holds the first edge far beyond the
+    run until the bench knows where FBR lands.
+    """
+    u = "(time - v(tphase))"
+    late = f"({u} - ({u} > {(shift_at - 0.5) * T_REF:.6e} ? {shift:.6e} : 0))"
+    phase = f"({late} - {T_REF:.6e} * floor({late} / {T_REF:.6e}))"
+    rise = f"min(max({phase} / {EDGE:.3e}, 0), 1)"
+    fall = f"min(max(({phase} - {T_REF / 2:.6e}) / {EDGE:.3e}, 0), 1)"
+    return ["vphase tphase 0 dc 1",
+            f"brefsrc refsrc 0 v = {vdd:g} * ({u} >= 0 && {u} < {cycles * T_REF:.6e} ? {rise} - {fall} : 0)"]
+
+
+def transistor_deck(env, vvp, presets, tdc, guess, cycles, shift_at, shift, stop, probe):
+    """The whole deck, paused at `guess` to put REF's first edge where FBR will be.
+
+    At the pause the last FBR edge and the REF buffer delay of the whole deck
+    with the loop open give the first REF edge at least REF_LEAD after `guess`, lock_delay
+    after FBR at the pins, and the run resumes.
+    """
     vdd = env.vdd
     args = {"coarse": presets["coarse"], "fine": presets["fine"], "bias": START_BIAS, "res": START_RES,
             "bias_cal": presets["bias"], "res_cal": presets["res"], "calibrate_ps": int(CALIBRATE_AT * 1e12),
             "zero": tdc["zero"], "period": tdc["period"], "gain": presets["gain"],
-            "loop_en": loop_en, "dither_en": 1, "tdc_sel": 0, "ckr_sel": 1, "cycle_log": 1}
+            "loop_en": 1, "loop_after": LOOP_AFTER, "dither_en": 1, "tdc_sel": 0, "ckr_sel": 1,
+            "cycle_log": 1}
     sim_args = " ".join(f'"+{k}={v}"' for k, v in args.items())
     dco_inputs = codes.dco_ports()
     inputs = ["ckr", "done", "sign", "comp"] + WORD
     outputs = dco_inputs + CONTROLS + ["locked"]
+    offset = tdc["lock_delay"] - presets["buffer_delay"]
+    start = {**codes.dco_bits(presets["coarse"], presets["fine"], START_BIAS, START_RES), **OPEN_CONTROLS}
     lines = [env.preamble("Osarq closed loop, every analog block on transistors"),
              f".include {env.root / 'analog' / 'osarq.sp'}",
              f"vdda vdda 0 {vdd}", f"vddc vddc 0 {vdd}", f"vddd vddd 0 {vdd}",
-             reference_pwl(vdd, first, cycles, shift_at, shift),
+             *reference_source(vdd, cycles, shift_at, shift),
              *buffered("refsrc", "ref", "vddd", "ref"),
              "xip ref " + " ".join(dco_inputs + CONTROLS) + " ckr " + " ".join(WORD)
              + " sign done comp " + " ".join(LANES) + " vdda vddc vddd 0 osarq",
@@ -502,16 +611,23 @@ def transistor_deck(env, vvp, presets, tdc, first, cycles, shift_at, shift, stop
              f"actl {vector([n + '_d' for n in inputs])} {vector([n + '_q' for n in outputs])} ctl",
              f'.model ctl d_cosim simulation="ivlng" delay=1e-12 sim_args=["{vvp}" {sim_args}]',
              f"aout {vector([n + '_q' for n in outputs[:-1]])} {vector([n + '_s' for n in outputs[:-1]])} from_logic",
+             start_levels(outputs[:-1], start, vdd),
              *[f"r_{n} {n}_s {n} 1k" for n in outputs[:-1]],
              bridge_models(vdd),
-             tank_kick("xip.outp", "xip.outn", LOOP_KICK, KICK_AT),
+             tank_kick("xip.outp", "xip.outn", START_KICK),
              # a noiseless run needs a kick for the divider latches too
              ".ic v(xip.ip)=1.2 v(xip.in)=0.8",
              ".option method=trap",
-             f".tran 5p {stop:.6e} 0 5p",
              ".control",
              "set num_threads=1",
-             "run",
+             f"stop when time = {guess:.6e}",
+             f"tran 5p {stop:.6e} 0 5p",
+             f"meas tran ph_fbr when v(xip.fbr)={vdd / 2:g} rise=last",
+             f"let ph_k = ceil(({guess + REF_LEAD:.6e} - ph_fbr - ({offset:.6e})) / {T_REF:.6e})",
+             f"let ph_first = ph_fbr + ph_k * {T_REF:.6e} + ({offset:.6e})",
+             'echo "ref_first = $&ph_first"',
+             "alter vphase dc = $&ph_first",
+             "resume",
              f"wrdata {probe} v(ref) v(xip.fbr) " + " ".join(f"v({n}_l)" for n in LANES),
              f"wrdata {probe}.inner v(xip.outp) v(xip.outn) v(xip.ck0) v(xip.fb)",
              ".endc", ".end", ""]
@@ -562,8 +678,12 @@ def say(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+BENCH_START = time.time()
+
+
 def note(text):
-    print(text, file=sys.stderr, flush=True)
+    """A progress line on standard error, with the minutes since the bench started."""
+    print(f"[{(time.time() - BENCH_START) / 60:5.1f} min] {text}", file=sys.stderr, flush=True)
 
 
 def settling_run(env, folder, vvp, presets, tdc, loop, first=2e-9):
@@ -587,44 +707,54 @@ def settling_run(env, folder, vvp, presets, tdc, loop, first=2e-9):
             "cpu_s_settle": spice.cpu_seconds(log)}
 
 
-def dco_chain(env, folder, kind):
+def dco_chain(env, folder, searches):
     """Band estimate, the calibration's amplitude codes there, then the presets.
 
-    The whole chain serves the transistor run, whose frequency the presets
-    must hit: the first runs use the light deck and the presets come from the
-    whole deck with the loop open. The model needs only the DCO gain, so for
-    it (kind light) the searches are left out and the gain is taken at the
-    start codes, which saves about ten minutes of CPU a corner.
+    Every run is on the light deck, which hangs on the tank what the whole
+    deck hangs on it: at tt, bias 0, res 595, its frequencies at bands 30 to
+    32 and two fine codes lay 10 to 30 kHz (about one fine LSB) below those
+    of the whole deck with the loop open, at a sixth of the CPU. The model
+    needs only the DCO gain, so for it the searches are left out and the
+    gain is taken at the start codes.
     """
     start = (START_BIAS, START_RES)
     centre, band_hz, cpu = centre_band(env, folder / "dco", start)
     note(f"dco: band {centre} estimated for 4.0 GHz at the start codes, {band_hz / 1e6:.2f} MHz a band")
     amplitude = None
     calibrated = start
-    if kind == "whole":
+    if searches:
+        note(f"amplitude: searches at band {centre}")
         amplitude = amplitude_codes(env, folder / "amplitude", centre, 512)
         note(f"amplitude: bias {amplitude['bias']}, res {amplitude['res']}, {amplitude['swing_v']:.3f} V "
              f"against {amplitude['target_v']:.3f} V, failed {amplitude['failed']}")
         cpu += amplitude["cpu_s"]
 
-        # the calibrated codes run about three bands faster, so estimate again
+        # The calibrated codes run about three bands faster, so the band is
+        # estimated again from the frequency of the search's last reading.
         calibrated = (amplitude["bias"], amplitude["res"])
-        centre, band_hz, seconds = centre_band(env, folder / "dco", calibrated)
-        cpu += seconds
-        note(f"dco: band {centre} estimated for 4.0 GHz at the calibrated codes")
-    presets = dco_presets(env, folder / "dco", centre, calibrated, kind, band_hz)
-    note(f"dco: presets from the {kind} deck, band {presets['coarse']}, fine {presets['fine']}")
+        if not amplitude["failed"]:
+            centre = int(np.clip(round(centre + (F_TARGET - amplitude["frequency_hz"]) / band_hz), 1, 62))
+            note(f"dco: band {centre} estimated for 4.0 GHz at the calibrated codes, "
+                 f"{amplitude['frequency_hz'] / 1e9:.4f} GHz in the last reading")
+    presets = dco_presets(env, folder / "dco", centre, calibrated, band_hz, check=searches)
+    note(f"dco: presets band {presets['coarse']}, fine {presets['fine']}")
     presets.update({"bias": calibrated[0], "res": calibrated[1], "band_hz": band_hz, "amplitude": amplitude,
                     "cpu_s": cpu + presets["cpu_s"]})
     return presets
 
 
-def tdc_readings(env, folder, vvp):
+def tdc_readings(env, folder, vvp, selects, with_delay):
+    """Open-loop TDC readings, then (for the transistor run) the REF buffer delay."""
     means, cpu = {}, 0.0
-    for sel in range(4):
+    for sel in selects:
         means[sel], seconds = tdc_reading(env, folder, vvp, sel)
         cpu += seconds
-    return means, cpu
+    note(f"tdc: readings done, {means}")
+    delay = None
+    if with_delay:
+        delay, seconds = ref_buffer_delay(env, folder / "ref")
+        cpu += seconds
+    return means, delay, cpu
 
 
 def main(argv):
@@ -639,13 +769,13 @@ def main(argv):
     # DCO chain and TDC readings side by side, two ngspice runs at a time
     settle_vvp = compile_logic(env, SETTLE_RTL, "loop_settle", folder / "loop_settle.vvp")
     with ThreadPoolExecutor(max_workers=2) as pool:
-        dco_job = pool.submit(dco_chain, env, folder, "whole" if mode == "loop" else "light")
-        tdc_job = pool.submit(tdc_readings, env, folder / "tdc", settle_vvp)
+        dco_job = pool.submit(dco_chain, env, folder, mode == "loop")
+        tdc_job = pool.submit(tdc_readings, env, folder / "tdc", settle_vvp,
+                              range(4) if mode == "loop" else (2, 3), mode == "loop")
         presets = dco_job.result()
-        means, cpu_tdc = tdc_job.result()
+        means, presets["buffer_delay"], cpu_tdc = tdc_job.result()
     tdc = tdc_calibration(means)
     presets["gain"] = logic_gain(presets["kdco_hz"])
-    presets["f_preset"] = presets["f_mid"] + presets["kdco_hz"] * (presets["fine"] - 512)
     amplitude = presets.pop("amplitude")
     note(f"presets {presets}")
     if amplitude is not None:
@@ -660,6 +790,8 @@ def main(argv):
     say("band_step_mhz", presets["band_hz"] / 1e6)
     say("coarse_preset", presets["coarse"])
     say("fine_preset", presets["fine"])
+    if "preset_check_khz" in presets:
+        say("preset_check_khz", presets["preset_check_khz"])
     say("tdc_step_ps", loop.step_s * 1e12)
     say("gain_error_pct", 100.0 * (loop.gain - 1.0))
     if amplitude is not None:
@@ -721,51 +853,52 @@ TRANSISTOR_CYCLES = 10
 TRANSISTOR_SHIFT_AT = 2
 LOCK_LIMIT_PS = 25.0
 
-# In the loop deck the codes come from the logic, whose bridges hold no
-# defined level in the operating point, so the core is still biasing up
-# after the boot and a kick at 0.5 ns died away with nothing left to grow
-# from. The DCO therefore gets a 0.2 V kick at KICK_AT, starts at the reset
-# codes and takes the calibrated ones at CALIBRATE_AT, as after the
-# calibration. The output level then settles with a time constant of about
-# 11 ns, so REF starts at PHASE_GUESS, three time constants later. The
-# dco bench shows start-up from 20 mV.
-LOOP_KICK = 0.2
-KICK_AT = 4e-9
-CALIBRATE_AT = 12e-9
-PHASE_GUESS = 45e-9
+# The DCO starts from a 20 mV kick at the start codes, with the logic's
+# code and control lines held at those codes in the operating point
+# (start_levels), as in the open-loop decks, and takes the calibrated codes
+# at CALIBRATE_AT, once it has started (4.5 ns at most at ss_hot, dco
+# bench), as after the calibration. The output level and with it the
+# frequency then settle with a time constant of about 12 ns from some
+# 30 MHz away, so the run pauses at PHASE_GUESS, five time constants later
+# (within about 0.2 MHz, under 0.5 ps a reference cycle), and REF starts at
+# least REF_LEAD after it.
+CALIBRATE_AT = 7e-9
+PHASE_GUESS = 67e-9
+REF_LEAD = 0.3e-9
+
+# The loop is enabled at CKR edge LOOP_AFTER, as the sequencer enables it
+# after its readings: the word read at the first edge is the TDC register's
+# power-up state, and the first conversion starts on an FBR edge that came
+# long before REF (note loop-tdc-reset-word). The filter then loads its
+# integrator at edge 2 and first uses a reading at edge 3, which is the
+# conversion of REF edge 2, the first one shifted.
+LOOP_AFTER = 1
 
 
 def transistor_run(env, folder, presets, tdc, loop):
     """Ten reference cycles on transistors, started in lock, REF later by 100 ps after two."""
+    note("transistor: run started")
     vvp = compile_logic(env, RTL, "logic_cosim", folder / "logic_cosim.vvp")
     netlist = env.netlist.read_text() + (env.root / "analog" / "osarq.sp").read_text()
     devices = count_transistors(netlist, "osarq")
 
-    # where FBR lands once the DCO has settled, and the delay of the REF buffer
-    guess = PHASE_GUESS
     folder = folder / "transistor"
-    probe = folder / "phase" / "phase_edges.txt"
-    log = spice.run(transistor_deck(env, vvp, presets, tdc, guess, 1, 1, 0.0, guess + T_REF + 2e-9, probe.name,
-                                    loop_en=0),
-                    folder / "phase", "phase")
+    probe = folder / "transistor_edges.txt"
+    stop = PHASE_GUESS + REF_LEAD + (TRANSISTOR_CYCLES + 1) * T_REF + 1e-9
+    log = spice.run(transistor_deck(env, vvp, presets, tdc, PHASE_GUESS, TRANSISTOR_CYCLES, TRANSISTOR_SHIFT_AT,
+                                    SHIFT, stop, probe.name), folder, "transistor")
     cpu = spice.cpu_seconds(log)
-    data = read_wrdata(probe, ["ref", "fbr"] + LANES)
-    level = env.vdd / 2
-    buffer_delay = crossings(*data["ref"], level, "rise")[0] - guess
-    fbr_edges = crossings(*data["fbr"], level, "rise")
-    later = fbr_edges[fbr_edges > guess]
-    if later.size == 0 or not 0 < buffer_delay < 500e-12:
-        raise spice.SpiceError(f"no FBR edge after {guess:.3g} s, or REF buffer delay {buffer_delay:.3g} s")
-    first = later[0] - buffer_delay + tdc["lock_delay"]
-    note(f"transistor: phase run done, first REF edge at {first * 1e9:.3f} ns")
-
-    # the run
-    probe = folder / "run" / "transistor_edges.txt"
-    stop = first + TRANSISTOR_CYCLES * T_REF + 1e-9
-    log = spice.run(transistor_deck(env, vvp, presets, tdc, first, TRANSISTOR_CYCLES, TRANSISTOR_SHIFT_AT,
-                                    SHIFT, stop, probe.name), folder / "run", "transistor")
-    cpu += spice.cpu_seconds(log)
+    found = spice.measures(log, ["ph_fbr", "ref_first"])
+    # REF is placed from the last FBR edge before the pause, so FBR must be running there
+    if not PHASE_GUESS - 1.5 * T_REF < found["ph_fbr"] < PHASE_GUESS:
+        raise spice.SpiceError(f"last FBR edge before the pause at {found['ph_fbr'] * 1e9:.3f} ns: "
+                               f"the feedback was not running at {PHASE_GUESS * 1e9:.0f} ns")
+    first = found["ref_first"]
+    if not PHASE_GUESS < first < PHASE_GUESS + REF_LEAD + T_REF:
+        raise spice.SpiceError(f"first REF edge {first:.4e} s is outside the cycle after the pause")
+    note(f"transistor: first REF edge at {first * 1e9:.3f} ns")
     reversals = spice.shim_reversals(log)
+    level = env.vdd / 2
     data = read_wrdata(probe, ["ref", "fbr"] + LANES)
     reference = crossings(*data["ref"], level, "rise")
     feedback = crossings(*data["fbr"], level, "rise")
@@ -782,7 +915,7 @@ def transistor_run(env, folder, presets, tdc, loop):
     np.savetxt(folder / "transistor_response.txt",
                np.column_stack([np.arange(measured.size), measured * 1e12, response[:measured.size] * 1e12]),
                header="cycle measured_ps model_ps")
-    cycles = cycle_log(folder / "run" / CYCLE_FILE)
+    cycles = cycle_log(folder / CYCLE_FILE)
     fine = cycles[cycles[:, 0] > shift_time, 2]
 
     settled = first + (TRANSISTOR_CYCLES - 5) * T_REF

@@ -46,6 +46,8 @@ def test_bias_then_resistor_code(tmp_path):
     assert abs(found["res"] - 900) <= 2
     assert found["swing_v"] == pytest.approx(TARGET, abs=0.002)
     assert found["trials"][0][:2] == (START_BIAS, START_RES)
+    # the stand-in rings at 1 GHz: a factor of two or a miscounted cycle would show
+    assert found["frequency_hz"] == pytest.approx(1e9, rel=1e-3)
 
 
 @needs_ngspice
@@ -54,6 +56,7 @@ def test_start_codes_below_target_fail(tmp_path):
     assert found["failed"] == 1
     assert (found["bias"], found["res"]) == (START_BIAS, START_RES)
     assert len(found["trials"]) == 1
+    assert found["frequency_hz"] is None
 
 
 @needs_ngspice
@@ -74,6 +77,12 @@ def test_unfinished_or_missing_search_fails():
     with pytest.raises(SpiceError):
         amplitude_result("no search here")
     unfinished = "\n".join(["trial bias 7 res 1023 swing 0.8", "amplitude_phase = 3", "amplitude_bias = 6",
-                            "amplitude_res = 1023", "amplitude_failed = 0", "amplitude_swing = 0"])
+                            "amplitude_res = 1023", "amplitude_failed = 0", "amplitude_swing = 0",
+                            "amplitude_rise_first = 0", "amplitude_rise_second = 0", "amplitude_rise_last = 0"])
     with pytest.raises(SpiceError):
         amplitude_result(unfinished)
+    # a finished search whose last crossings are out of order
+    garbled = unfinished.replace("amplitude_phase = 3", "amplitude_phase = 4").replace(
+        "amplitude_rise_second = 0", "amplitude_rise_second = 2e-9")
+    with pytest.raises(SpiceError):
+        amplitude_result(garbled)

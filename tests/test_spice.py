@@ -85,6 +85,18 @@ def test_tdc_calibration_scales_to_register_units():
         tdc_calibration({0: 20.5, 1: 20.5, 2: 3.25, 3: 34.5})
 
 
+def test_tdc_calibration_for_the_model_takes_the_period_alone():
+    tdc = tdc_calibration({2: 34.5, 3: 3.25})
+    assert tdc["period"] == 500
+    assert "zero" not in tdc and "lock_delay" not in tdc
+    with pytest.raises(SpiceError):
+        tdc_calibration({1: 20.5, 2: 34.5, 3: 3.25})
+    with pytest.raises(SpiceError):
+        tdc_calibration({0: 20.5, 2: 34.5, 3: 3.25})
+    with pytest.raises(SpiceError):
+        tdc_calibration({0: 20.5, 1: 20.5, 2: 34.5})
+
+
 def test_agreement_is_the_worst_difference_of_either_sign():
     model = np.array([-100.0, -90.0, -80.0, -70.0]) * 1e-12
     measured = model + np.array([0.0, 5.0, -12.0, 3.0]) * 1e-12
