@@ -73,7 +73,7 @@ The findings and their coverage are listed below.
      - The lock rows passed an unsettled loop: a 5 ps step slows the tank by 5.3 MHz and a peak-to-peak figure passed a railed loop.
      - serious
      - The lock figure is the deviation of the REF-to-FB edge time over the last 32 cycles from its value before the 100 ps shift; the DCO bench and the loop deck share the 5 ps step.
-     - loop bench (rows lock_typical, lock_corners) with the deviation defined as in the fix, its measurement tests, and the dco_step bench (make dco-step, schematic, tt, first fine array): 3.9507 GHz at a 5 ps step against 3.9546, 3.9552 and 3.9548 GHz at 2, 1 and 0.5 ps. The loop bench finds its presets in its own deck at the same 5 ps step. The planted loop that never corrects is not built yet.
+     - loop bench (rows lock_typical, lock_corners) with the deviation defined as in the fix: 8.83, 6.46 and 7.79 ps at tt, ss_hot and ff_cold (`signoff sim signoff/osarq.toml loop --corner C`, settling run beside a transistor run started in lock), its measurement tests, and the dco_step bench (make dco-step, schematic, tt, first fine array): 3.9507 GHz at a 5 ps step against 3.9546, 3.9552 and 3.9548 GHz at 2, 1 and 0.5 ps. The loop bench finds its presets in its own deck at the same 5 ps step. The planted loop that never corrects is not built yet.
    * - R10
      - The TDC error was a limit cycle one step wide, 2.2 to 3.2 ps rms.
      - serious

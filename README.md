@@ -40,12 +40,11 @@ REF ──┬──────────────────────�
 ## 2. Results
 
 Every figure below was simulated on the schematic with estimated wire loads,
-and no block is drawn or extracted yet. The figures come from one whole
-sign-off run, `CI=true bash .ci/run` on a clean clone, unless a row names
-another run. That run was made before the last changes to the loop bench,
-and its loop benches were stopped early, so the loop rows come from the runs
-that their notes name. The rows of the specification are listed below with
-their limits.
+and no block is drawn or extracted yet. The block rows come from one whole
+sign-off run, `CI=true bash .ci/run` on a clean clone, and the loop rows from
+the loop bench at each corner, `signoff sim signoff/osarq.toml loop --corner
+C` (footnote 1). The rows of the specification are listed below with their
+limits.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -58,26 +57,27 @@ their limits.
 | tdc_span | at least 250 ps | 399 | 404 | 354 | tdc | schematic |
 | loop_bandwidth | 1.2 to 1.8 MHz | 1.480 | 1.480 | 1.480 | model | model, block figures from schematic |
 | loop_peaking | at most 1 dB | 0.61 | 0.61 | 0.61 | model | model, block figures from schematic |
-| lock_typical | at most 25 ps | not met (1) | | | loop | settling run at tt: 9.2 ps |
-| lock_corners | at most 25 ps | not met (1) | not met (2) | not met (2) | loop | settling runs: 9.2 ps at tt, 7.4 ps at ss_hot |
-| model_agreement | at most 20 % | not met (1) | not met (2) | not met (2) | loop | settling runs: 4.7 % at tt, 6.8 % at ss_hot |
+| lock_typical | at most 25 ps | 8.83 | | | loop (1) | settling run, schematic TDC |
+| lock_corners | at most 25 ps | 8.83 | 6.46 | 7.79 | loop (1) | settling run, schematic TDC |
+| model_agreement | at most 20 % | 2.56 | 8.65 | 3.43 | loop (1) | transistor run, schematic |
+| lane_duty (stretch, no limit) | | 1.47 % | 1.65 % | 0.92 % | loop (1) | transistor run, schematic |
+| lane_dj (stretch, no limit) | | 1.03 ps | 1.81 ps | 0.80 ps | loop (1) | transistor run, schematic |
 
-(1) From `signoff sim signoff/osarq.toml loop --corner tt` after the last
-changes to the loop bench. The presets now come from the whole deck at the
-calibrated codes (band 32, fine 339, bias 0, res 595, 0.719 V against the
-0.720 V target), and the DCO starts and runs within 0.1 % of 4.0 GHz when REF
-begins, but the first two TDC readings are the register's all-ones reset
-word, which kicks the fine code from 339 to 488 and takes the loop out of
-lock (note loop-tdc-reset-word). The run counted ten REF and ten FBR edges
-and drifted 14 ps before the shift, but stood 287 ps from lock, and its
-deviation grew from -112 to -124 ps after the shift. The settling run of the
-same bench settled to 9.2 ps and followed the model within 4.7 % of the
-shift. Both are drawn in `doc/plots/lock_transient.png`
-(`scripts/plot_lock.py`, `make loop`). The bench took 5,366 s of CPU and
-60 minutes of wall time. (2) The final loop bench has not been run at
-ss_hot and ff_cold. In the whole sign-off run the earlier bench never started
-the DCO in its transistor runs, and the settling run at ss_hot alone settled
-to 7.4 ps and followed the model within 6.8 % of the shift.
+(1) The loop bench runs the two-run scheme of `doc/datasheet/loop.md`. The
+settling run (TDC on transistors, the logic in d_cosim, a behavioural DCO
+and dividers fitted to the open-loop DCO runs) gives the lock rows over its
+last 32 of 80 cycles. Its figure stands only beside a ten-cycle run of every
+block on transistors that started in lock, counted ten REF and ten FBR
+edges and corrected the right way, and that run gives model_agreement. In
+the runs of the table the transistor run drifted -0.21, 0.31 and -0.39 ps in
+the cycle before the shift, stood -1.5, -9.3 and -2.9 ps from the lock point,
+counted ten and ten edges at every corner, and lowered the fine code by 112,
+132 and 100 after REF moved 100 ps later. Its response followed the model
+within 2.56, 8.65 and 3.43 % of the shift (the settling run within 3.20, 7.25
+and 3.61 %). Both runs at tt are drawn in `doc/plots/lock_transient.png`
+(`scripts/plot_lock.py`, `make loop`). The three corners ran side by side
+(six ngspice processes on 8 cores) and took 3,882, 3,564 and 4,322 s of CPU
+and 39, 36 and 40 minutes of wall time.
 
 The model's bandwidth and peaking are those of the nominal loop whatever the
 blocks give, because its plant is still formed from the same readings as the
@@ -140,8 +140,8 @@ status it passes on:
 
     make loop CORNER=tt
 
-It takes about an hour on an 8-core machine (two ngspice
-processes at once).
+It takes about 35 to 40 minutes at one corner on an 8-core machine (two
+ngspice processes at once).
 
 The tests run the unit tests, the logic tests and the whole sign-off:
 
@@ -212,12 +212,6 @@ OpenROAD flow has not been run.
 `signoff/pending` lists every row that is not met yet, with its reason, and
 every part of the specification that is not built yet. In short:
 
-- The closed loop is not yet shown in lock on transistors. The transistor run
-  at tt starts at presets from the whole deck, but the loop is closed on the
-  TDC register's reset word in its first cycles, and the final loop bench has
-  not been run at ss_hot and ff_cold. A whole sign-off run takes about an
-  hour on 8 cores, over the 30 minutes aimed at, because the loop bench's
-  chain of presets, searches and runs is sequential and starts late.
 - The sequencer, both calibration steps, the band search, lock detection, the
   FB monitor and the dead-DCO detection at the tank are not in the logic, so
   the calibration bench, the lock time and the logic bench's

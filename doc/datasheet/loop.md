@@ -50,13 +50,22 @@ loop bench runs:
    calibration's own two searches on the light deck at that band (section
    4). The calibrated codes run about three bands faster than the start
    codes (note loop-calibration-moves-band), so the band is estimated again
-   at them. The band and fine code for 4.0 GHz and the fine gain then come
-   from the whole deck with the loop open (codes held by sources through
-   1 kohm, REF running), because the transistor run must start at that
-   deck's frequency. Every run at calibrated codes starts at the start codes
-   and takes the calibrated codes at 12 ns, because class C at a calibrated
+   from the frequency of the search's last reading. The band and fine code
+   for 4.0 GHz and the fine gain then come from three bands and two fine
+   codes on the light deck (codes held by sources through 1 kohm), and one
+   more light-deck run at the chosen codes corrects the fine code by what
+   that run is off, because the fine step varies along the code. At tt,
+   bias 0, res 595, these five frequencies lay 10 to 30 kHz (about one fine
+   LSB) below those of the whole deck with the loop open, in a check that
+   ran the light deck at the settings of the whole-deck presets run of
+   `signoff sim signoff/osarq.toml loop --corner tt` (schematic), at 144 s
+   of CPU against 870 s. The whole deck with the loop open, REF running and
+   the DCO codes held, gives the REF buffer delay that places REF in the
+   transistor run. Every run at calibrated codes starts at the start codes
+   and takes the calibrated codes at 7 ns, because class C at a calibrated
    bias does not start from a small kick (note
-   loop-calibrated-codes-hard-start). The model bench
+   loop-calibrated-codes-hard-start), and its frequencies are read from
+   67 ns on, as in the transistor run. The model bench
    needs only the DCO gain, so it leaves the searches out and takes the gain
    from the light deck at the start codes. Open-loop TDC readings at tdc_sel
    0 to 3 give the zero, P and the offset of the REF path.
@@ -69,11 +78,21 @@ loop bench runs:
 3. The transistor run: every analog block on transistors and the logic in
    d_cosim, started in lock from the preset codes, 10 reference cycles with
    REF moved later by 100 ps after the second. The logic starts at its reset
-   codes (bias 7, res 1023), the tank gets a 0.2 V kick at 4 ns, once the
-   core has biased up from the operating point, and the bench writes the
-   calibrated codes through the register port at 12 ns. REF starts at 45 ns,
-   when the output level has settled, and a phase-finding run of the same
-   deck with the loop open places its first edge. The run prints the edge
+   codes (bias 7, res 1023), an .ic holds every code and control line at
+   those codes in the operating point (the logic's bridges drive them low
+   there, before the logic has run), the tank gets the open-loop decks' 20 mV kick at 0.5 ns, and the bench writes
+   the calibrated codes through the register port at 7 ns. The run pauses at
+   67 ns, five time constants of the output level later, when the frequency
+   has settled to about 0.2 MHz (note loop-transistor-settling-drift), and
+   takes the last FBR edge
+   (the run fails if there is none in the last reference period);
+   REF's first edge is then set one reference period after it, less the REF
+   buffer delay measured in the open-loop whole deck and plus the TDC's
+   lock delay, and the run resumes. The loop is enabled by a register write
+   at the second CKR edge (CKR edge 1), as the sequencer will enable it after
+   its readings, because the word read at the first edges is the TDC
+   register's power-up state and then a conversion started by an FBR edge
+   long before REF (note loop-tdc-reset-word). The run prints the edge
    counts, the drift before the shift, the fine code correction (negative is
    the right sign for a later REF), and `agreement_pct`, the largest
    difference between its REF-to-FBR response and the model's, sampled each
@@ -117,3 +136,30 @@ keep its start-up codes. The search reads the tank directly, not through the
 peak detector and comparator, so it carries neither's error. Once the
 calibration logic exists, its own bench closes the same searches through
 them.
+
+## 5. Runs at the three corners
+
+The figures below come from `signoff sim signoff/osarq.toml loop --corner C`
+at each corner (schematic, estimated wire loads), the three corners run side
+by side.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Amplitude codes (bias, res) | 0, 595 | 0, 903 | 0, 430 |
+| Swing at them against the target (V) | 0.719 / 0.720 | 0.684 / 0.684 | 0.756 / 0.756 |
+| Band and fine code for 4.0 GHz | 32, 147 | 46, 635 | 14, 146 |
+| Check run's error before the fine correction (kHz) | +220 | -310 | +840 |
+| Fine gain (kHz per LSB) | 22.33 | 23.05 | 24.80 |
+| TDC zero and period readings (steps) | 20.9, 22.0 | 21.0, 21.0 | 20.0, 26.0 |
+| Settling run: lock error (ps), agreement (%) | 8.83, 3.20 | 6.46, 7.25 | 7.79, 3.61 |
+| Transistor run: drift before the shift (ps) | -0.21 | 0.31 | -0.39 |
+| Transistor run: offset from the lock point (ps) | -1.5 | -9.3 | -2.9 |
+| Transistor run: fine code change after the shift | -112 | -132 | -100 |
+| Transistor run: agreement with the model (%) | 2.56 | 8.65 | 3.43 |
+| Lane duty error (%), deterministic jitter (ps) | 1.47, 1.03 | 1.65, 1.81 | 0.92, 0.80 |
+| CPU (s): DCO chain, TDC, settling, transistor | 994, 734, 841, 1,312 | 962, 666, 748, 1,188 | 1,000, 847, 1,087, 1,388 |
+| Wall time (min) | 39 | 36 | 40 |
+
+The deviation of the transistor run after the shift was -100.3, -95.9, -90.0,
+-84.1, -78.7, -73.4 and -68.5 ps at tt in cycles 0 and 2 to 7 against the
+model's -100.0, -93.8, -87.5, -81.6, -76.1, -71.0 and -66.1 ps.

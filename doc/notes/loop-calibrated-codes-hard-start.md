@@ -22,6 +22,7 @@ The resistor register now resets to 1023, so the reset codes are the
 calibration's start codes (bias 7, res 1023), where the DCO starts from a
 20 mV kick in 1.5 to 4.5 ns at every corner and end band (dco bench). The
 loop deck's wrapper writes the calibrated codes through the register port at
-12 ns, as the calibration does after start-up, and REF starts at 45 ns, once
-the output level has settled. The whole-deck run that sets the presets
-follows the same sequence, so both runs settle to the same state.
+7 ns, once the DCO has started, as the calibration does after start-up, and
+REF starts after 67 ns, once the output level and the frequency have settled
+(note loop-transistor-settling-drift). The light-deck runs that set the
+presets follow the same sequence, so both runs settle to the same state.

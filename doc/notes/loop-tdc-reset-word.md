@@ -18,10 +18,13 @@ about 4 MHz. The readings then saturate the other way.
 
 ## 3. Fix
 
-Open. The loop must be closed only once the TDC holds a real conversion: the
-sequencer enables it after the zero and period readings, and the loop deck's
-wrapper must likewise enable it after the first conversions, or the decoder
-must ignore the all-ones word after a reset. The DCO itself started and ran
-at 4.004 GHz with 0.65 V at 50 ns in the phase-finding run, slower than in
-the open-loop run that set the presets, because the code lines have no
-defined level in the loop deck's operating point (note loop-ss-hot-dco-stops).
+The loop deck's logic wrapper boots with the loop disabled and writes the
+loop enable through the register port after CKR edge 0, so it takes effect at
+edge 1, as the sequencer will enable the loop only after its readings. The
+filter loads its integrator at edge 2 and first uses the reading at edge 3,
+the conversion of REF edge 2. The first two words (the reset word and a
+conversion whose FBR edge came long before REF) are logged and not used.
+
+The DCO in that run started slowly and ran about 4 MHz fast at the presets
+for another reason: its code lines had no defined level in the loop deck's
+operating point (note loop-ss-hot-dco-stops, cause 3, and its fix).

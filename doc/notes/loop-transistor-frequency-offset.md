@@ -18,7 +18,11 @@ capacitance through it.
 
 ## 3. Fix
 
-Open. The open-loop runs must carry the divider's real loads (pre-drivers,
-lane drivers, lane loads and converters, a few hundred transistors at most), or
-the transistor run must correct its codes from the frequency of its own
-phase-finding run before the run that counts.
+The presets come from a light deck that holds the DCO and
+`benches/tank_loads.sp`, which hangs on the tank what the whole deck hangs on
+it: peak detector, comparator, divider, pre-drivers, lane drivers with their
+sixteen lane loads, converters and wire loads. At tt (bias 0, res 595) its
+frequencies at three bands and two fine codes lay 10 to 30 kHz below those
+of the whole deck with the loop open, at a sixth of the CPU. With it the
+ten-cycle run started within 2 ps of lock at every corner; what was left is
+in note loop-transistor-settling-drift.
