@@ -193,7 +193,7 @@ def dco_presets(env, folder, centre, amplitude, slope, check=False):
     """Band nearest 4.0 GHz at mid fine code, the fine code there and the fine gain.
 
     Three bands around the estimate at mid fine code and the fine gain in the
-    middle one, in one run of the given deck. Where 4.0 GHz lies outside the
+    middle one, in one run of the light deck. Where 4.0 GHz lies outside the
     fine range of all three, the bands move by the error seen and the run is
     made once more. With `check`, the chosen codes are run once more and the
     fine code is corrected by what that run is off, because the fine array's

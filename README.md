@@ -40,11 +40,11 @@ REF ──┬──────────────────────�
 ## 2. Results
 
 Every figure below was simulated on the schematic with estimated wire loads,
-and no block is drawn or extracted yet. The block rows come from one whole
-sign-off run, `CI=true bash .ci/run` on a clean clone, and the loop rows from
-the loop bench at each corner, `signoff sim signoff/osarq.toml loop --corner
-C` (footnote 1). The rows of the specification are listed below with their
-limits.
+and no block is drawn or extracted yet. Every figure comes from one whole
+sign-off run, `CI=true bash .ci/run` on a clean clone of commit b8a86a8. The
+loop bench run alone at each corner, `signoff sim signoff/osarq.toml loop
+--corner C`, gave the same loop figures (footnote 1). The rows of the
+specification are listed below with their limits.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -75,9 +75,9 @@ counted ten and ten edges at every corner, and lowered the fine code by 112,
 132 and 100 after REF moved 100 ps later. Its response followed the model
 within 2.56, 8.65 and 3.43 % of the shift (the settling run within 3.20, 7.25
 and 3.61 %). Both runs at tt are drawn in `doc/plots/lock_transient.png`
-(`scripts/plot_lock.py`, `make loop`). The three corners ran side by side
-(six ngspice processes on 8 cores) and took 3,882, 3,564 and 4,322 s of CPU
-and 39, 36 and 40 minutes of wall time.
+(`scripts/plot_lock.py`, `make loop`). In the sign-off run the loop bench
+took 3,753, 3,460 and 4,137 s of CPU and 38, 36 and 40 minutes of wall time
+at tt, ss_hot and ff_cold.
 
 The model's bandwidth and peaking are those of the nominal loop whatever the
 blocks give, because its plant is still formed from the same readings as the
@@ -154,6 +154,16 @@ prints before the run. The cocotb bench around the model is not built yet,
 so cocotb is not installed. `.ci/run` prints the wall time of `make test` and
 the CPU time of every process under it, and each command bench prints the CPU
 time of its own ngspice runs (`cpu_s`).
+
+The sign-off run behind section 2 took 3,097 s (52 minutes) of wall time on
+8 cores and 17,976 s of CPU in all processes. The command benches printed
+their CPU: dco 870, 819 and 887 s at tt, ss_hot and ff_cold, model 422, 379
+and 487 s, loop 3,753, 3,460 and 4,137 s. The tdc and quadrature benches are
+plain decks and their CPU is not printed; from their run folders' file times
+the tdc deck ran 801, 826 and 783 s of wall time and the 24 quadrature
+samples 1,094 s in all, with the machine loaded. signoff starts the benches
+in the order of the specification's rows, so the loop bench, the longest,
+started about 11 minutes into the run.
 
 ## 4. Blocks
 
