@@ -35,10 +35,11 @@ normalisation as `gain_error_pct`.
 
 ## 3. Closed-loop benches
 
-The whole transistor deck (every analog block, 1,473 transistor instances,
-logic in d_cosim) costs about 6 s of CPU for each simulated ns at a 5 ps
-step on an idle machine, about an hour for the 80 reference cycles of the
-lock row. The specification's two-run scheme therefore replaces it, and the
+The whole transistor deck (every analog block, 1,572 transistor instances,
+logic in d_cosim) costs about 8 s of CPU for each simulated ns at a 5 ps
+step with the DCO running (1,312 s for the 156 ns transistor run at tt in
+`signoff sim signoff/osarq.toml loop --corner tt`), about an hour and a half
+for the 80 reference cycles of the lock row. The specification's two-run scheme therefore replaces it, and the
 loop bench runs:
 
 1. Open-loop runs that set the presets. A light deck holds the DCO and
