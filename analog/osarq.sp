@@ -9,7 +9,7 @@
 + fine_t7 fine_t6 fine_t5 fine_t4 fine_t3 fine_t2 fine_t1 fine_t0 fine_b4 fine_b3
 + fine_b2 fine_b1 fine_b0 bias2 bias1 bias0 res9 res8 res7 res6
 + res5 res4 res3 res2 res1 res0 tdc_sel1 tdc_sel0 dither1 dither0
-+ tdc_clr div_restart pd_rst ckr_sel ckr word39 word38 word37 word36 word35
++ tdc_clr div_restart pd_rst pd_low ckr_sel ckr word39 word38 word37 word36 word35
 + word34 word33 word32 word31 word30 word29 word28 word27 word26 word25
 + word24 word23 word22 word21 word20 word19 word18 word17 word16 word15
 + word14 word13 word12 word11 word10 word9 word8 word7 word6 word5
@@ -30,7 +30,7 @@ xdco  outp outn
 + res4 res3 res2 res1 res0
 + vdda vss dco
 xcoil outp outn vss coil
-xpk   outp outn vpk vref pd_rst vdda vss peakdet
+xpk   outp outn vpk vref pd_rst pd_low vdda vss peakdet
 xcmp  vpk vref ckr comp vdda vss comparator
 xbias vbn vdda vss bias
 

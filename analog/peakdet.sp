@@ -2,20 +2,33 @@
 * peakdet.sp    Differential peak detector with replica reference
 * ------------------------------------------------------------------------------
 
-.subckt peakdet inp inn vpk vref rst vdda vss
+.subckt peakdet inp inn vpk vref rst low vdda vss
 
 * ------------------------------------------------------------------------------
 * Reference divider
 * ------------------------------------------------------------------------------
 
-* vhi - vb is the replica's share of k VDD / 2, so the ratio of xrhi to xrtop
-* sets k. 23.67 um against 21.93 um gives k = 0.6, trimmed in simulation
-* against the detector's own conduction offset. A new k needs a new ratio and
-* a run of the peak detector testbench.
-xrtop vdda  vhi   vss  rppd w=1u l=21.93u
-xrhi  vhi   vb    vss  rppd w=1u l=23.67u
-xrlo  vb    vlo   vss  rppd w=1u l=23.67u
-xrbot vlo   vss   vss  rppd w=1u l=21.93u
+* vhi - vb is the replica's share of k VDD / 2, so the ratio of the upper
+* arm to the top arm sets k. 23.40 um against 21.66 um gives k = 0.6, trimmed
+* in simulation against the detector's own conduction offset. A new k needs a
+* new ratio and a run of the peak detector testbench.
+
+* Every arm is made of two pieces, so all four carry the same number of
+* heads and k holds at every corner, although the heads do not scale with
+* the sheet resistance. Each arm is 0.27 um shorter than a single piece
+* would be, to make up for its two extra heads (about 70 Ohm).
+
+* vtap sets the low threshold near 0.45 of the target rather than a third.
+* The detector has little slope near zero swing, and at a third a stopped
+* tank left vpk only about 25 mV below vref at ss_hot.
+xrtpa vdda  vtop  vss  rppd w=1u l=10.83u
+xrtpb vtop  vhi   vss  rppd w=1u l=10.83u
+xrhia vhi   vtap  vss  rppd w=1u l=12.40u
+xrhib vtap  vb    vss  rppd w=1u l=11.00u
+xrloa vb    vmid  vss  rppd w=1u l=11.70u
+xrlob vmid  vlo   vss  rppd w=1u l=11.70u
+xrbta vlo   vbot  vss  rppd w=1u l=10.83u
+xrbtb vbot  vss   vss  rppd w=1u l=10.83u
 
 * ------------------------------------------------------------------------------
 * Input coupling
@@ -45,12 +58,25 @@ xrbp  vpk   vss   vss  rhigh w=0.5u l=40u
 * Replica
 * ------------------------------------------------------------------------------
 
-* Static followers at vhi and vlo. The bleed is 1.7 times the detector's,
+* Static followers at vsel and vlo. The bleed is 1.7 times the detector's,
 * which matches the detector's conduction offset over temperature.
-xfc   vdda  vhi   vref  vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xfc   vdda  vsel  vref  vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xfd   vdda  vlo   vref  vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xchr  vref  vss         cap_cmim w=13u l=13u
 xrbr  vref  vss   vss  rhigh w=0.5u l=23u
+
+* ------------------------------------------------------------------------------
+* Threshold select
+* ------------------------------------------------------------------------------
+
+* vsel takes vhi while low is 0 and vtap while it is 1. The switches are PMOS
+* because vhi sits at 0.76 VDD, where an NMOS would have under 0.3 V of gate
+* drive. They carry no DC current, so the normal threshold does not depend on
+* their on resistance.
+xilo1 lowb  low   vdda vss sg13g2_inv_1
+xilo2 lowd  lowb  vdda vss sg13g2_inv_1
+xswh  vsel  lowd  vhi   vdda sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xswl  vsel  lowb  vtap  vdda sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * ------------------------------------------------------------------------------
 * Reset

@@ -34,6 +34,7 @@ module logic_cosim #(
   logic [9:0]  res;
   logic [1:0]  tdc_sel, dither;
   logic        tdc_clr, div_restart, pd_rst, ckr_sel, locked;
+  logic        pd_low, cal_fail, dco_dead;
 
   assign {out_hi, out_lo} = {coarse, fine_t, fine_b, bias, res, tdc_sel, dither,
                              tdc_clr, div_restart, pd_rst, ckr_sel, locked};
@@ -59,7 +60,8 @@ module logic_cosim #(
     .ckr (clk), .rst_n, .tdc_word, .tdc_sign, .tdc_done, .comp,
     .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
     .coarse, .fine_t, .fine_b, .bias, .res, .tdc_sel, .dither,
-    .tdc_clr, .div_restart, .pd_rst, .ckr_sel, .locked
+    .tdc_clr, .div_restart, .pd_rst, .ckr_sel, .locked,
+    .\ref (1'b0), .fb (1'b0), .pd_low, .cal_fail, .dco_dead
   );
 
   // ----------------------------------------------------------------------------
@@ -84,7 +86,10 @@ module logic_cosim #(
       boot_write(addr, 16'(value));
   endtask
 
-  int   control_bits = 0;
+  // The decks run in manual mode, with every code from the registers
+  localparam int MANUAL = 1 << 9;
+
+  int   control_bits = MANUAL;
   int   loop_after = 0;
   int   flag, busy_cycles;
   logic ckr_early = 1'b0;

@@ -1,6 +1,6 @@
-peak detector transfer, trip amplitude and settling
+peak detector transfer, trip amplitudes and settling
 * ------------------------------------------------------------------------------
-* peakdet.sp    Peak detector trip amplitude and reset settling
+* peakdet.sp    Peak detector trips at both thresholds and settling
 * ------------------------------------------------------------------------------
 
 .param fdco = 4g
@@ -28,7 +28,7 @@ vp0    sp0    0      sin({vcm} 0.250 {fdco})
 vn0    sn0    0      sin({vcm} -0.250 {fdco})
 rp0    sp0    inp0   {rsrc}
 rn0    sn0    inn0   {rsrc}
-xpd0   inp0   inn0   vpk0   vref0  rst    vdda   0      peakdet
+xpd0   inp0   inn0   vpk0   vref0  rst    0      vdda   0      peakdet
 xcmp0  vpk0   vref0  ck     cmp0   vdda   0      comparator
 xld0   cmpb0  cmp0   vdda   0      sg13g2_inv_1
 
@@ -36,7 +36,7 @@ vp1    sp1    0      sin({vcm} 0.300 {fdco})
 vn1    sn1    0      sin({vcm} -0.300 {fdco})
 rp1    sp1    inp1   {rsrc}
 rn1    sn1    inn1   {rsrc}
-xpd1   inp1   inn1   vpk1   vref1  rst    vdda   0      peakdet
+xpd1   inp1   inn1   vpk1   vref1  rst    0      vdda   0      peakdet
 xcmp1  vpk1   vref1  ck     cmp1   vdda   0      comparator
 xld1   cmpb1  cmp1   vdda   0      sg13g2_inv_1
 
@@ -44,7 +44,7 @@ vp2    sp2    0      sin({vcm} 0.330 {fdco})
 vn2    sn2    0      sin({vcm} -0.330 {fdco})
 rp2    sp2    inp2   {rsrc}
 rn2    sn2    inn2   {rsrc}
-xpd2   inp2   inn2   vpk2   vref2  rst    vdda   0      peakdet
+xpd2   inp2   inn2   vpk2   vref2  rst    0      vdda   0      peakdet
 xcmp2  vpk2   vref2  ck     cmp2   vdda   0      comparator
 xld2   cmpb2  cmp2   vdda   0      sg13g2_inv_1
 
@@ -52,7 +52,7 @@ vp3    sp3    0      sin({vcm} 0.360 {fdco})
 vn3    sn3    0      sin({vcm} -0.360 {fdco})
 rp3    sp3    inp3   {rsrc}
 rn3    sn3    inn3   {rsrc}
-xpd3   inp3   inn3   vpk3   vref3  rst    vdda   0      peakdet
+xpd3   inp3   inn3   vpk3   vref3  rst    0      vdda   0      peakdet
 xcmp3  vpk3   vref3  ck     cmp3   vdda   0      comparator
 xld3   cmpb3  cmp3   vdda   0      sg13g2_inv_1
 
@@ -60,7 +60,7 @@ vp4    sp4    0      sin({vcm} 0.390 {fdco})
 vn4    sn4    0      sin({vcm} -0.390 {fdco})
 rp4    sp4    inp4   {rsrc}
 rn4    sn4    inn4   {rsrc}
-xpd4   inp4   inn4   vpk4   vref4  rst    vdda   0      peakdet
+xpd4   inp4   inn4   vpk4   vref4  rst    0      vdda   0      peakdet
 xcmp4  vpk4   vref4  ck     cmp4   vdda   0      comparator
 xld4   cmpb4  cmp4   vdda   0      sg13g2_inv_1
 
@@ -68,7 +68,7 @@ vp5    sp5    0      sin({vcm} 0.450 {fdco})
 vn5    sn5    0      sin({vcm} -0.450 {fdco})
 rp5    sp5    inp5   {rsrc}
 rn5    sn5    inn5   {rsrc}
-xpd5   inp5   inn5   vpk5   vref5  rst    vdda   0      peakdet
+xpd5   inp5   inn5   vpk5   vref5  rst    0      vdda   0      peakdet
 xcmp5  vpk5   vref5  ck     cmp5   vdda   0      comparator
 xld5   cmpb5  cmp5   vdda   0      sg13g2_inv_1
 
@@ -76,9 +76,114 @@ vp6    sp6    0      sin({vcm} 0.550 {fdco})
 vn6    sn6    0      sin({vcm} -0.550 {fdco})
 rp6    sp6    inp6   {rsrc}
 rn6    sn6    inn6   {rsrc}
-xpd6   inp6   inn6   vpk6   vref6  rst    vdda   0      peakdet
+xpd6   inp6   inn6   vpk6   vref6  rst    0      vdda   0      peakdet
 xcmp6  vpk6   vref6  ck     cmp6   vdda   0      comparator
 xld6   cmpb6  cmp6   vdda   0      sg13g2_inv_1
+
+* ------------------------------------------------------------------------------
+* Low threshold select
+* ------------------------------------------------------------------------------
+
+* lowon is held high, lowup rises and lowdn falls at 15 ns, each through a
+* kit inverter with a 30 ps edge at its input
+vlow   lowsrc 0      0
+xlow   lowon  lowsrc vdda   0      sg13g2_inv_1
+vlup   lupsrc 0      pwl(0 {vdd} 15n {vdd} 15.03n 0)
+xlup   lowup  lupsrc vdda   0      sg13g2_inv_1
+vldn   ldnsrc 0      pwl(0 0 15n 0 15.03n {vdd})
+xldn   lowdn  ldnsrc vdda   0      sg13g2_inv_1
+
+* ------------------------------------------------------------------------------
+* Low threshold sweep
+* ------------------------------------------------------------------------------
+
+* differential peak amplitudes 0.22, 0.26, 0.30, 0.34, 0.38 and 0.42 V
+vp7    sp7    0      sin({vcm} 0.110 {fdco})
+vn7    sn7    0      sin({vcm} -0.110 {fdco})
+rp7    sp7    inp7   {rsrc}
+rn7    sn7    inn7   {rsrc}
+xpd7   inp7   inn7   vpk7   vref7  rst    lowon  vdda   0      peakdet
+xcmp7  vpk7   vref7  ck     cmp7   vdda   0      comparator
+xld7   cmpb7  cmp7   vdda   0      sg13g2_inv_1
+
+vp8    sp8    0      sin({vcm} 0.130 {fdco})
+vn8    sn8    0      sin({vcm} -0.130 {fdco})
+rp8    sp8    inp8   {rsrc}
+rn8    sn8    inn8   {rsrc}
+xpd8   inp8   inn8   vpk8   vref8  rst    lowon  vdda   0      peakdet
+xcmp8  vpk8   vref8  ck     cmp8   vdda   0      comparator
+xld8   cmpb8  cmp8   vdda   0      sg13g2_inv_1
+
+vp9    sp9    0      sin({vcm} 0.150 {fdco})
+vn9    sn9    0      sin({vcm} -0.150 {fdco})
+rp9    sp9    inp9   {rsrc}
+rn9    sn9    inn9   {rsrc}
+xpd9   inp9   inn9   vpk9   vref9  rst    lowon  vdda   0      peakdet
+xcmp9  vpk9   vref9  ck     cmp9   vdda   0      comparator
+xld9   cmpb9  cmp9   vdda   0      sg13g2_inv_1
+
+vp10    sp10    0      sin({vcm} 0.170 {fdco})
+vn10    sn10    0      sin({vcm} -0.170 {fdco})
+rp10    sp10    inp10   {rsrc}
+rn10    sn10    inn10   {rsrc}
+xpd10   inp10   inn10   vpk10   vref10  rst    lowon  vdda   0      peakdet
+xcmp10  vpk10   vref10  ck     cmp10   vdda   0      comparator
+xld10   cmpb10  cmp10   vdda   0      sg13g2_inv_1
+
+vp11    sp11    0      sin({vcm} 0.190 {fdco})
+vn11    sn11    0      sin({vcm} -0.190 {fdco})
+rp11    sp11    inp11   {rsrc}
+rn11    sn11    inn11   {rsrc}
+xpd11   inp11   inn11   vpk11   vref11  rst    lowon  vdda   0      peakdet
+xcmp11  vpk11   vref11  ck     cmp11   vdda   0      comparator
+xld11   cmpb11  cmp11   vdda   0      sg13g2_inv_1
+
+vp12    sp12    0      sin({vcm} 0.210 {fdco})
+vn12    sn12    0      sin({vcm} -0.210 {fdco})
+rp12    sp12    inp12   {rsrc}
+rn12    sn12    inn12   {rsrc}
+xpd12   inp12   inn12   vpk12   vref12  rst    lowon  vdda   0      peakdet
+xcmp12  vpk12   vref12  ck     cmp12   vdda   0      comparator
+xld12   cmpb12  cmp12   vdda   0      sg13g2_inv_1
+
+* ------------------------------------------------------------------------------
+* Stopped and weakest running tank at the low threshold
+* ------------------------------------------------------------------------------
+
+* A stopped tank sits at its DC level. The ripple is 10 mV differential peak
+* at 8.8 GHz, four times what the self-oscillating divider leaves behind
+* 70 Ohm in the div2_stopped testbench at ff_cold, on top of 30 mV of common
+* mode supply ripple at 4.4 GHz.
+vrip13 sc13   0      sin(0 0.030 4.4g)
+vp13   sp13   sc13   sin({vcm} 0.005 8.8g)
+vn13   sn13   sc13   sin({vcm} -0.005 8.8g)
+rp13   sp13   inp13  {rsrc}
+rn13   sn13   inn13  {rsrc}
+xpd13  inp13  inn13  vpk13  vref13 rst    lowon  vdda   0      peakdet
+xcmp13 vpk13  vref13 ck     cmp13  vdda   0      comparator
+xld13  cmpb13 cmp13  vdda   0      sg13g2_inv_1
+
+* The smallest calibrated swing is the target less 5 %, 0.57 VDD. The same
+* tank drives the two detectors whose low input switches at 15 ns.
+vp14   sp14   0      sin({vcm} {0.285*vdd} {fdco})
+vn14   sn14   0      sin({vcm} {-0.285*vdd} {fdco})
+rp14   sp14   inp14  {rsrc}
+rn14   sn14   inn14  {rsrc}
+xpd14  inp14  inn14  vpk14  vref14 rst    lowon  vdda   0      peakdet
+xcmp14 vpk14  vref14 ck     cmp14  vdda   0      comparator
+xld14  cmpb14 cmp14  vdda   0      sg13g2_inv_1
+
+rp15   sp14   inp15  {rsrc}
+rn15   sn14   inn15  {rsrc}
+xpd15  inp15  inn15  vpk15  vref15 rst    lowup  vdda   0      peakdet
+xcmp15 vpk15  vref15 ck     cmp15  vdda   0      comparator
+xld15  cmpb15 cmp15  vdda   0      sg13g2_inv_1
+
+rp16   sp14   inp16  {rsrc}
+rn16   sn14   inn16  {rsrc}
+xpd16  inp16  inn16  vpk16  vref16 rst    lowdn  vdda   0      peakdet
+xcmp16 vpk16  vref16 ck     cmp16  vdda   0      comparator
+xld16  cmpb16 cmp16  vdda   0      sg13g2_inv_1
 
 .option method=trap
 
@@ -182,6 +287,142 @@ while k ge 0
 end
 let settle_ns = (edge[settled] - trelease) * 1e9
 echo "settle_ns = $&settle_ns"
+
+* ------------------------------------------------------------------------------
+* Low threshold
+* ------------------------------------------------------------------------------
+
+let low_amp = vector(6)
+let low_dv = vector(6)
+let diff7 = v(vpk7) - v(vref7)
+meas tran dm7 avg diff7 from=45n to=50n
+let low_amp[0] = 0.22
+let low_dv[0] = dm7
+let low_vdiff_0p22_mv = dm7 * 1e3
+echo "low_vdiff_0p22_mv = $&low_vdiff_0p22_mv"
+let diff8 = v(vpk8) - v(vref8)
+meas tran dm8 avg diff8 from=45n to=50n
+let low_amp[1] = 0.26
+let low_dv[1] = dm8
+let low_vdiff_0p26_mv = dm8 * 1e3
+echo "low_vdiff_0p26_mv = $&low_vdiff_0p26_mv"
+let diff9 = v(vpk9) - v(vref9)
+meas tran dm9 avg diff9 from=45n to=50n
+let low_amp[2] = 0.30
+let low_dv[2] = dm9
+let low_vdiff_0p30_mv = dm9 * 1e3
+echo "low_vdiff_0p30_mv = $&low_vdiff_0p30_mv"
+let diff10 = v(vpk10) - v(vref10)
+meas tran dm10 avg diff10 from=45n to=50n
+let low_amp[3] = 0.34
+let low_dv[3] = dm10
+let low_vdiff_0p34_mv = dm10 * 1e3
+echo "low_vdiff_0p34_mv = $&low_vdiff_0p34_mv"
+let diff11 = v(vpk11) - v(vref11)
+meas tran dm11 avg diff11 from=45n to=50n
+let low_amp[4] = 0.38
+let low_dv[4] = dm11
+let low_vdiff_0p38_mv = dm11 * 1e3
+echo "low_vdiff_0p38_mv = $&low_vdiff_0p38_mv"
+let diff12 = v(vpk12) - v(vref12)
+meas tran dm12 avg diff12 from=45n to=50n
+let low_amp[5] = 0.42
+let low_dv[5] = dm12
+let low_vdiff_0p42_mv = dm12 * 1e3
+echo "low_vdiff_0p42_mv = $&low_vdiff_0p42_mv"
+
+* A sweep that never changes sign prints no trip, so the run shows an
+* unparsed line instead of a number.
+let low_found = 0
+let k = 4
+while k ge 0
+  let low = low_dv[k]
+  let high = low_dv[k + 1]
+  if (low lt 0) and (high ge 0)
+    let low_trip_mv = (low_amp[k] + (low_amp[k + 1] - low_amp[k]) * low / (low - high)) * 1e3
+    let low_found = 1
+  end
+  let k = k - 1
+end
+if low_found
+  let low_trip_share_pct = low_trip_mv / target / 10
+  echo "low_trip_mv = $&low_trip_mv"
+  echo "low_trip_share_pct = $&low_trip_share_pct"
+else
+  echo "low_trip_mv = no sign change from 0.22 to 0.42 V"
+end
+
+* readings: vpk - vref over the last 5 ns, comp after the 42 ns edge
+let diff13 = v(vpk13) - v(vref13)
+meas tran dm13 avg diff13 from=45n to=50n
+meas tran comp13 find v(cmp13) at=49.9n
+let stopped_vdiff_mv = dm13 * 1e3
+let stopped_comp = comp13 gt half
+echo "stopped_vdiff_mv = $&stopped_vdiff_mv"
+echo "stopped_comp = $&stopped_comp"
+let diff14 = v(vpk14) - v(vref14)
+meas tran dm14 avg diff14 from=45n to=50n
+meas tran comp14 find v(cmp14) at=49.9n
+let running_vdiff_mv = dm14 * 1e3
+let running_comp = comp14 gt half
+echo "running_vdiff_mv = $&running_vdiff_mv"
+echo "running_comp = $&running_comp"
+
+* vref settling after low switches at 15 ns. The comparator kicks vref by
+* about 4 mV at every clock edge, so vref is read just before each edge, as
+* for settle_ns, against the sample at 50 ns with the same 1.5 mV band.
+meas tran edge_up when v(lowup)=$&half rise=1
+meas tran edge_down when v(lowdn)=$&half fall=1
+let edge = vector(5) * 8e-9 + 1.8e-8
+let up = vector(5)
+let down = vector(5)
+meas tran u0 find v(vref15) at=18n
+meas tran u1 find v(vref15) at=26n
+meas tran u2 find v(vref15) at=34n
+meas tran u3 find v(vref15) at=42n
+meas tran u4 find v(vref15) at=49.99n
+meas tran d0 find v(vref16) at=18n
+meas tran d1 find v(vref16) at=26n
+meas tran d2 find v(vref16) at=34n
+meas tran d3 find v(vref16) at=42n
+meas tran d4 find v(vref16) at=49.99n
+let up[0] = u0
+let up[1] = u1
+let up[2] = u2
+let up[3] = u3
+let up[4] = u4
+let down[0] = d0
+let down[1] = d1
+let down[2] = d2
+let down[3] = d3
+let down[4] = d4
+let settled_up = 4
+let settled_down = 4
+let inside_up = 1
+let inside_down = 1
+let k = 3
+while k ge 0
+  if abs(up[k] - u4) gt 0.0015
+    let inside_up = 0
+  end
+  if abs(down[k] - d4) gt 0.0015
+    let inside_down = 0
+  end
+  if inside_up
+    let settled_up = k
+  end
+  if inside_down
+    let settled_down = k
+  end
+  let k = k - 1
+end
+let vref_settle_low_ns = (edge[settled_up] - edge_up) * 1e9
+let vref_settle_normal_ns = (edge[settled_down] - edge_down) * 1e9
+let vref_step_mv = (d4 - u4) * 1e3
+echo "vref_settle_low_ns = $&vref_settle_low_ns"
+echo "vref_settle_normal_ns = $&vref_settle_normal_ns"
+echo "vref_step_mv = $&vref_step_mv"
+
 .endc
 
 .end

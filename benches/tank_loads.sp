@@ -14,9 +14,10 @@
 * ------------------------------------------------------------------------------
 
 xbias vbn   vdda  vss   bias
-xpk   outp  outn  vpk   vref  pd_rst vdda vss peakdet
+xpk   outp  outn  vpk   vref  pd_rst pd_low vdda vss peakdet
 xcmp  vpk   vref  ckr   comp  vdda   vss  comparator
 xrrst pd_rst vss  vss   rppd  w=1u   l=10u
+xrlow pd_low vss  vss   rppd  w=1u   l=10u
 xrckr ckr    vss   vss   rppd  w=1u   l=10u
 
 * ------------------------------------------------------------------------------

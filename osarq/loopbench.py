@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 import time
+from pathlib import Path
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -54,10 +55,11 @@ def tank_kick(plus, minus, swing, at=0.5e-9):
 # First REF edge of the open-loop whole deck
 REF_OPEN_FIRST = 2e-9
 
-# Loop-open levels of the logic's control outputs: TDC on REF, no dither, no
-# restart, CKR on the retimed reference as in the closed-loop run.
+# Loop-open levels of the logic's control outputs, in the top's port order: TDC
+# on REF, no dither, no restart, peak detector at its normal threshold, CKR on
+# the retimed reference as in the closed-loop run.
 OPEN_CONTROLS = {"tdc_sel1": 0, "tdc_sel0": 0, "dither1": 0, "dither0": 0, "tdc_clr": 0,
-                 "div_restart": 0, "pd_rst": 0, "ckr_sel": 1}
+                 "div_restart": 0, "pd_rst": 0, "pd_low": 0, "ckr_sel": 1}
 
 
 def open_loop_lines(env, kind, stop):
@@ -390,8 +392,9 @@ def amplitude_codes(env, folder, coarse, fine):
 # Digital boundary: logic in d_cosim, bridges, REF source
 # ------------------------------------------------------------------------------
 
-RTL = ["rtl/tdc_decode.sv", "rtl/loop_filter.sv", "rtl/regs.sv", "rtl/osarq_logic.sv",
-       "benches/logic_cosim.sv"]
+# every module of the logic, one a file
+RTL = sorted(f"rtl/{path.name}" for path in (Path(__file__).resolve().parent.parent / "rtl").glob("*.sv")) + [
+    "benches/logic_cosim.sv"]
 SETTLE_RTL = RTL + ["benches/dco_behavioural.sv", "benches/loop_settle.sv"]
 WORD = codes.bus("word", codes.TDC_BITS)
 EDGE = 30e-12
@@ -604,9 +607,11 @@ def transistor_deck(env, vvp, presets, tdc, guess, cycles, shift_at, shift, stop
              f"vdda vdda 0 {vdd}", f"vddc vddc 0 {vdd}", f"vddd vddd 0 {vdd}",
              *reference_source(vdd, cycles, shift_at, shift),
              *buffered("refsrc", "ref", "vddd", "ref"),
-             "xip ref " + " ".join(dco_inputs + CONTROLS) + " ckr " + " ".join(WORD)
+             "xip ref " + " ".join(dco_inputs + list(OPEN_CONTROLS)) + " ckr " + " ".join(WORD)
              + " sign done comp " + " ".join(LANES) + " vdda vddc vddd 0 osarq",
              *[line for node in LANES for line in lane_load(node)],
+             # the logic runs the loop at the normal threshold, so pd_low is held low
+             *codes.static_drivers({"pd_low": 0}, vdd, prefix="vk"),
              f"ain {vector(inputs)} {vector([n + '_d' for n in inputs])} to_logic",
              f"actl {vector([n + '_d' for n in inputs])} {vector([n + '_q' for n in outputs])} ctl",
              f'.model ctl d_cosim simulation="ivlng" delay=1e-12 sim_args=["{vvp}" {sim_args}]',
@@ -654,7 +659,8 @@ def logic_gain(kdco):
 def model_loop(presets, tdc):
     step = 1.0 / (F_TARGET * tdc["period_steps"])
     k_codes = ((presets["gain"] << 12) // tdc["period"]) / 256.0
-    return Loop(f_ref=F_REF, n_div=N_DIV, kdco_hz=presets["kdco_hz"], step_s=step, k_codes=k_codes)
+    return Loop(f_ref=F_REF, n_div=N_DIV, kdco_hz=presets["kdco_hz"], step_s=step, k_codes=k_codes,
+                proportional_lag=LOGIC_LAG)
 
 
 def edge_deviation(path, names, shift_at_time, period=T_REF):
@@ -743,6 +749,94 @@ def dco_chain(env, folder, searches):
     return presets
 
 
+# ------------------------------------------------------------------------------
+# Loop as the logic closes it
+# ------------------------------------------------------------------------------
+
+# The proportional term reaches the fine code two CKR edges after its word,
+# the integral term three edges later still (rtl/loop_filter.sv).
+LOGIC_LAG = 2
+MODEL_TRIALS = 16
+SWEEP_TRIALS = 4
+KDCO_SWEEP = (0.88, 1.12)
+
+
+def logic_loop(parameters, result):
+    """The plant's true gains at the trial's codes against the K that the logic formed."""
+    from .logicbench import true_values
+
+    registers = result["registers"]
+    true = true_values(parameters, registers["coarse"], registers["bias"], registers["res"])
+    loop = Loop(f_ref=F_REF, n_div=N_DIV, kdco_hz=true["kdco_hz"], step_s=parameters.step_ps * 1e-12,
+                k_codes=registers["k"] / 16.0, proportional_lag=LOGIC_LAG)
+    return loop, true
+
+
+def logic_model(env, folder, presets, tdc):
+    """Locks from reset of the RTL around this corner's plant, and the loop that each one closed.
+
+    The plant takes the DCO gain and band step at the 4.0 GHz band and the TDC
+    step from the period readings measured here; the swing tables and the
+    rest come from the committed corner table. K is read from the logic after
+    its own zero, period and fine-gain readings, so the loop gain is one only
+    as far as those readings are right. K_DCO is then moved by 12 % either way.
+    """
+    from .logicbench import TRIAL_LIMIT, lock_trials
+    from .plant import T_REF as PLANT_T_REF, corner_parameters
+
+    base = corner_parameters(env.corner, kdco_hz=presets["kdco_hz"], band_step_hz=presets["band_hz"],
+                             step_ps=1e12 / (F_TARGET * tdc["period_steps"]))
+    sets = [("nominal", 1.0, MODEL_TRIALS, 1)] + [(f"kdco_{scale:.2f}", scale, SWEEP_TRIALS, 2 + k)
+                                                  for k, scale in enumerate(KDCO_SWEEP)]
+    figures, cpu = {}, 0.0
+    for name, scale, trials, seed in sets:
+        parameters = base if scale == 1.0 else corner_parameters(
+            env.corner, kdco_hz=presets["kdco_hz"] * scale, band_step_hz=presets["band_hz"],
+            step_ps=base.step_ps)
+        results = lock_trials(parameters, trials, seed, folder / "logic" / name)
+        cpu += sum(result["cpu_s"] for result in results)
+        locked = [result for result in results if result["lock_us"] is not None]
+        note(f"logic {name}: {len(locked)} of {trials} locked, "
+             f"lock {[round(result['lock_us'], 2) for result in locked]} us")
+        figures[f"unlocked_{name}"] = trials - len(locked)
+        if name == "nominal":
+            # a trial that never locked counts at its cycle limit
+            times = [result["lock_us"] for result in locked] + [TRIAL_LIMIT * PLANT_T_REF * 1e6] * (trials - len(locked))
+            figures["lock_time_us"] = max(times)
+            figures["lock_time_median_us"] = float(np.median(times))
+            figures["band_steps_max"] = max(result["band_steps"] for result in results)
+        if not locked:
+            raise spice.SpiceError(f"no trial locked in the {name} set, so its loop can't be formed")
+        bandwidths, peakings, errors = [], [], []
+        for result in locked:
+            loop, true = logic_loop(parameters, result)
+            bandwidth, peaking = bandwidth_and_peaking(loop)
+            bandwidths.append(bandwidth / 1e6)
+            peakings.append(peaking)
+            errors.append(100.0 * (loop.gain - 1.0))
+        figures[f"bandwidth_{name}_mhz"] = (min(bandwidths), max(bandwidths))
+        figures[f"peaking_{name}_db"] = max(peakings)
+        figures[f"gain_error_{name}_pct"] = (min(errors), max(errors))
+    figures["cpu_s_logic"] = cpu
+    return figures
+
+
+def say_logic_model(figures):
+    """Every set's bandwidth and peaking under the row figures, then the detail."""
+    for key, value in figures.items():
+        if key.startswith("bandwidth_"):
+            for bound in value:
+                say("bandwidth_mhz", bound)
+        elif key.startswith("peaking_"):
+            say("peaking_db", value)
+    for key, value in figures.items():
+        if isinstance(value, tuple):
+            say(f"{key.replace('_mhz', '').replace('_pct', '')}_low{key[key.rfind('_'):]}", value[0])
+            say(f"{key.replace('_mhz', '').replace('_pct', '')}_high{key[key.rfind('_'):]}", value[1])
+        elif key != "cpu_s_logic":
+            say(key, value)
+
+
 def tdc_readings(env, folder, vvp, selects, with_delay):
     """Open-loop TDC readings, then (for the transistor run) the REF buffer delay."""
     means, cpu = {}, 0.0
@@ -784,8 +878,12 @@ def main(argv):
 
     loop = model_loop(presets, tdc)
     bandwidth, peaking = bandwidth_and_peaking(loop)
-    say("bandwidth_mhz", bandwidth / 1e6)
-    say("peaking_db", peaking)
+    if mode == "model":
+        figures = logic_model(env, folder, presets, tdc)
+        say_logic_model(figures)
+    else:
+        say("bandwidth_mhz", bandwidth / 1e6)
+        say("peaking_db", peaking)
     say("kdco_khz", presets["kdco_hz"] / 1e3)
     say("band_step_mhz", presets["band_hz"] / 1e6)
     say("coarse_preset", presets["coarse"])
@@ -793,7 +891,8 @@ def main(argv):
     if "preset_check_khz" in presets:
         say("preset_check_khz", presets["preset_check_khz"])
     say("tdc_step_ps", loop.step_s * 1e12)
-    say("gain_error_pct", 100.0 * (loop.gain - 1.0))
+    if mode == "loop":
+        say("gain_error_pct", 100.0 * (loop.gain - 1.0))
     if amplitude is not None:
         say("amplitude_target_v", amplitude["target_v"])
         say("amplitude_bias", amplitude["bias"])
@@ -803,6 +902,7 @@ def main(argv):
         say("amplitude_trials", len(amplitude["trials"]))
     cpu = {"cpu_s_dco": presets["cpu_s"], "cpu_s_tdc": cpu_tdc}
     if mode == "model":
+        cpu["cpu_s_logic"] = figures["cpu_s_logic"]
         for name, value in cpu.items():
             say(name, value)
         say("cpu_s", sum(cpu.values()))

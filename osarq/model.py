@@ -6,9 +6,9 @@
 With t[n] the feedback edge time less the reference edge time, in seconds,
 the TDC reads e[n] = t[n] / step, the filter applies the code offset
 
-    c[n] = K * (alpha * e[n-1] + rho * sum(e[0..n-1-L]))
+    c[n] = K * (alpha * e[n-M] + rho * sum(e[0..n-M-L]))
 
-the proportional term one cycle late and the integral term L = 3 cycles
+the proportional term M cycles late and the integral term L = 3 cycles
 later still, as the logic forms them, and the DCO moves the next feedback
 edge by
 
@@ -19,7 +19,7 @@ K = G / P is the logic's normalisation, with G the fine gain register
 gain g = K * kdco / (f_ref * f_dco * step) is one and the transfer from
 reference phase to output phase is
 
-    H(z) = D(z) / (z - 1 + D(z)),   D(z) = z^-1 * g * (alpha + rho * z^-L / (1 - z^-1)).
+    H(z) = D(z) / (z - 1 + D(z)),   D(z) = z^-M * g * (alpha + rho * z^-L / (1 - z^-1)).
 """
 
 from dataclasses import dataclass
@@ -39,6 +39,7 @@ class Loop:
     k_codes: float = None        # K as the logic holds it, codes per TDC step
     alpha: float = ALPHA
     rho: float = RHO
+    proportional_lag: int = 1
     integral_lag: int = 3
 
     @property
@@ -57,7 +58,7 @@ class Loop:
 
 def transfer(loop, freqs_hz):
     z = np.exp(2j * np.pi * np.asarray(freqs_hz, dtype=float) / loop.f_ref)
-    d = loop.gain / z * (loop.alpha + loop.rho * z ** -loop.integral_lag / (1.0 - 1.0 / z))
+    d = loop.gain * z ** -loop.proportional_lag * (loop.alpha + loop.rho * z ** -loop.integral_lag / (1.0 - 1.0 / z))
     return d / (z - 1.0 + d)
 
 
@@ -87,9 +88,10 @@ def step_response(loop, shift_s, cycles, shift_at=8, quantize=False):
         if quantize:
             readings[n] = np.floor(readings[n] + 0.5)
 
-        # this interval runs on last cycle's reading, the integral on older ones
-        previous = readings[n - 1] if n >= 1 else 0.0
-        total = readings[:max(0, n - loop.integral_lag)].sum()
+        # this interval runs on an older reading, the integral on older ones still
+        lag = loop.proportional_lag
+        previous = readings[n - lag] if n >= lag else 0.0
+        total = readings[:max(0, n - lag - loop.integral_lag + 1)].sum()
         code = k * (loop.alpha * previous + loop.rho * total)
         feedback -= seconds_per_code * code
     return edge_error

@@ -173,14 +173,17 @@ module loop_filter #(
     return a ^ b ^ {generate_bits[FAST_W-2:0], 1'b0};
   endfunction
 
-  // Three operands to two, then one carry-propagate add
-  function automatic logic [FAST_W-1:0] add3(input logic [FAST_W-1:0] a,
-                                             input logic [FAST_W-1:0] b,
-                                             input logic [FAST_W-1:0] c);
-    logic [FAST_W-1:0] partial_sum, partial_carry;
-    partial_sum   = a ^ b ^ c;
-    partial_carry = ((a & b) | (a & c) | (b & c)) << 1;
-    return fast_add(partial_sum, partial_carry);
+  // Sum with a carry in, by one extra bit below
+  function automatic logic [FAST_W-2:0] add_one(input logic [FAST_W-2:0] a,
+                                               input logic [FAST_W-2:0] b);
+    return (FAST_W-1)'(fast_add({a, 1'b1}, {b, 1'b1}) >> 1);
+  endfunction
+
+  // Three operands to two, carry first
+  function automatic logic [2*FAST_W-1:0] compress(input logic [FAST_W-1:0] a,
+                                                   input logic [FAST_W-1:0] b,
+                                                   input logic [FAST_W-1:0] c);
+    return {FAST_W'(((a & b) | (a & c) | (b & c)) << 1), a ^ b ^ c};
   endfunction
 
   // ----------------------------------------------------------------------------
@@ -188,10 +191,12 @@ module loop_filter #(
   // ----------------------------------------------------------------------------
 
   // Per count of the word, at the zero, and at the clamp, then their tables.
-  // These change only with the registers, and are registered in two steps to
-  // keep the shifts and multiples out of the loop paths.
+  // These change only with the registers, and are registered in steps to keep
+  // the products, shifts and multiples out of the loop paths.
   logic [PC_W-1:0]         p_count;
   logic [P_W-1:0]          p_zero, p_limit;
+  logic [I_W-1:0]          rho_count, rho_zero, rho_limit;
+  logic [I_W-1:0]          half_count [2], half_zero [2], half_limit [2];
   logic [I_W-1:0]          i_count, i_zero, i_limit;
   logic [K_W+3:0]          k_count;
 
@@ -199,19 +204,35 @@ module loop_filter #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      p_count <= '0;
-      p_zero  <= '0;
-      p_limit <= '0;
-      i_count <= '0;
-      i_zero  <= '0;
-      i_limit <= '0;
+      p_count   <= '0;
+      p_zero    <= '0;
+      p_limit   <= '0;
+      for (int h = 0; h < 2; h++) begin
+        half_count[h] <= '0;
+        half_zero[h]  <= '0;
+        half_limit[h] <= '0;
+      end
+      rho_count <= '0;
+      rho_zero  <= '0;
+      rho_limit <= '0;
+      i_count   <= '0;
+      i_zero    <= '0;
+      i_limit   <= '0;
     end else begin
-      p_count <= PC_W'((k_count >> alpha_shift) >> (12 - PROP_F));
-      p_zero  <= P_W'((k_zero >> alpha_shift) >> (12 - PROP_F));
-      p_limit <= P_W'((k_limit >> alpha_shift) >> (12 - PROP_F));
-      i_count <= ((I_W'(k_count) * I_W'(rho_mult)) << (ACC_F - 12)) >> rho_shift;
-      i_zero  <= ((I_W'(k_zero) * I_W'(rho_mult)) << (ACC_F - 12)) >> rho_shift;
-      i_limit <= ((I_W'(k_limit) * I_W'(rho_mult)) << (ACC_F - 12)) >> rho_shift;
+      p_count   <= PC_W'((k_count >> alpha_shift) >> (12 - PROP_F));
+      p_zero    <= P_W'((k_zero >> alpha_shift) >> (12 - PROP_F));
+      p_limit   <= P_W'((k_limit >> alpha_shift) >> (12 - PROP_F));
+      for (int h = 0; h < 2; h++) begin
+        half_count[h] <= (I_W'(k_count) * I_W'(rho_mult[2*h +: 2])) << (2*h);
+        half_zero[h]  <= (I_W'(k_zero) * I_W'(rho_mult[2*h +: 2])) << (2*h);
+        half_limit[h] <= (I_W'(k_limit) * I_W'(rho_mult[2*h +: 2])) << (2*h);
+      end
+      rho_count <= half_count[0] + half_count[1];
+      rho_zero  <= half_zero[0] + half_zero[1];
+      rho_limit <= half_limit[0] + half_limit[1];
+      i_count   <= (rho_count << (ACC_F - 12)) >> rho_shift;
+      i_zero    <= (rho_zero << (ACC_F - 12)) >> rho_shift;
+      i_limit   <= (rho_limit << (ACC_F - 12)) >> rho_shift;
     end
   end
 
@@ -282,70 +303,130 @@ module loop_filter #(
   // Integral path
   // ----------------------------------------------------------------------------
 
-  // The count is kept, multiplied and added on three successive edges, so
-  // the integral term reaches the code three cycles after the proportional
-  // term. That costs 0.03 MHz of bandwidth and keeps the integral arithmetic
-  // off the word path.
-  logic [5:0]                ones_kept;
-  logic                      high_kept, low_kept, valid_kept;
-  logic signed [INC_W-1:0]   increment, increment_kept;
-  logic signed [ACC_W-1:0]   integrator;
-  logic signed [INC_W:0]     integrator_sum;
-  logic                      running;
+  // The count is multiplied, added and accumulated on three successive
+  // edges, so the integral term reaches the code three cycles after the
+  // proportional term and its arithmetic stays off the word path.
+  localparam int STEP_W = ACC_W - 1;
 
+  localparam logic signed [INC_W-1:0] STEP_MAX = INC_W'((longint'(1) << (STEP_W - 1)) - 1);
+  localparam logic signed [INC_W-1:0] STEP_MIN = -STEP_MAX - 1;
+
+  logic [5:0]                ones_wide;
+
+  logic [FAST_W-1:0]         partial_sum, partial_carry;
+  logic [INC_W-1:0]          term_sum, term_carry;
+  logic signed [STEP_W-1:0]  increment_kept;
+  logic signed [ACC_W-1:0]   integrator;
+  logic signed [ACC_W:0]     integrator_sum;
+  logic                      sum_negative, sum_over;
+  logic                      running, words_valid;
+
+  assign ones_wide = 6'(ones);
+
+  // Terms of the increment in carry-save form. The low clamp is the
+  // complement of the limit plus one.
   always_comb begin
-    if (!valid_kept)
-      increment = '0;
-    else if (high_kept)
-      increment = i_limit_signed;
-    else if (low_kept)
-      increment = -i_limit_signed;
-    else
-      increment = INC_W'(add3(FAST_W'(i_multiple[ones_kept[2:0]]),
-                              FAST_W'(i_multiple[ones_kept[5:3]]) << 3,
-                              FAST_W'(i_zero_negative)));
+    partial_sum   = '0;
+    partial_carry = '0;
+    if (loop_en && words_valid) begin
+      if (clamp_high) begin
+        partial_sum   = FAST_W'(i_limit_signed);
+      end else if (clamp_low) begin
+        partial_sum   = ~FAST_W'(i_limit_signed);
+        partial_carry = FAST_W'(1);
+      end else begin
+        {partial_carry, partial_sum} = compress(FAST_W'(i_multiple[ones_wide[2:0]]),
+                                                FAST_W'(i_multiple[ones_wide[5:3]]) << 3,
+                                                FAST_W'(i_zero_negative));
+      end
+    end
   end
 
-  assign integrator_sum = $signed(fast_add(FAST_W'((INC_W+1)'(integrator)),
-                                           FAST_W'((INC_W+1)'(increment_kept))));
+  // An increment beyond STEP_W bits takes the integrator to a rail from any
+  // value in range, so it is saturated there to keep the integrator add short.
+  // The add is a carry select, and each upper half decides its own saturation
+  // before the lower carry arrives.
+  localparam int STEP_SPLIT = 20;
+  localparam int STEP_UP_W  = INC_W - STEP_SPLIT;
 
-  // The first cycle after the loop is enabled only loads the integrator,
-  // because the word read at that edge may predate the enable.
+  logic [STEP_SPLIT:0]                step_lower;
+  logic [1:0][STEP_UP_W-1:0]         step_upper;
+  logic [1:0]                         step_over, step_under;
+  logic [1:0][STEP_W-STEP_SPLIT-1:0]  step_top;
+  logic [STEP_W-1:0]                  increment_next;
+
+  assign step_lower    = (STEP_SPLIT+1)'(fast_add(FAST_W'(term_sum[STEP_SPLIT-1:0]),
+                                                  FAST_W'(term_carry[STEP_SPLIT-1:0])));
+  assign step_upper[0] = STEP_UP_W'(fast_add(FAST_W'(term_sum[INC_W-1:STEP_SPLIT]),
+                                             FAST_W'(term_carry[INC_W-1:STEP_SPLIT])));
+  assign step_upper[1] = STEP_UP_W'(add_one((FAST_W-1)'(term_sum[INC_W-1:STEP_SPLIT]),
+                                            (FAST_W-1)'(term_carry[INC_W-1:STEP_SPLIT])));
+
+  for (genvar c = 0; c < 2; c++) begin : step_half
+    assign step_under[c] = step_upper[c][STEP_UP_W-1]
+                        && (step_upper[c][STEP_UP_W-1:STEP_W-1-STEP_SPLIT] != '1);
+    assign step_over[c]  = !step_upper[c][STEP_UP_W-1]
+                        && (step_upper[c][STEP_UP_W-1:STEP_W-1-STEP_SPLIT] != '0);
+    assign step_top[c]   = step_under[c] ? STEP_MIN[STEP_W-1:STEP_SPLIT]
+                         : step_over[c]  ? STEP_MAX[STEP_W-1:STEP_SPLIT]
+                         : step_upper[c][STEP_W-STEP_SPLIT-1:0];
+  end
+
+  always_comb begin
+    if (step_lower[STEP_SPLIT])
+      increment_next = {step_top[1], step_over[1] ? {STEP_SPLIT{1'b1}}
+                                       : step_under[1] ? STEP_SPLIT'(0)
+                                       : step_lower[STEP_SPLIT-1:0]};
+    else
+      increment_next = {step_top[0], step_over[0] ? {STEP_SPLIT{1'b1}}
+                                       : step_under[0] ? STEP_SPLIT'(0)
+                                       : step_lower[STEP_SPLIT-1:0]};
+  end
+
+  assign integrator_sum = $signed((ACC_W+1)'(fast_add(FAST_W'(integrator),
+                                                      FAST_W'(increment_kept))));
+  assign sum_negative   = integrator_sum[ACC_W];
+  assign sum_over       = !sum_negative && (integrator_sum[ACC_W-1:ACC_F+10] != '0);
+
+  // The loop acts only on words read after the first enabled edge, because
+  // the word read at that edge may predate the enable. Such a word is still
+  // in the count register one edge later, so code and integrator wait for
+  // words_valid.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       running        <= 1'b0;
+      words_valid    <= 1'b0;
       integrator     <= '0;
       increment_kept <= '0;
-      ones_kept      <= '0;
-      high_kept      <= 1'b0;
-      low_kept       <= 1'b0;
-      valid_kept     <= 1'b0;
+      term_sum       <= '0;
+      term_carry     <= '0;
       rail_low       <= 1'b0;
       rail_high      <= 1'b0;
     end else begin
-      ones_kept      <= 6'(ones);
-      high_kept      <= clamp_high;
-      low_kept       <= clamp_low;
-      valid_kept     <= loop_en && running;
-      increment_kept <= increment;
+      term_sum       <= INC_W'(partial_sum);
+      term_carry     <= INC_W'(partial_carry);
+
+      increment_kept <= increment_next;
 
       // Anti-windup at the code rails
       if (!loop_en) begin
-        running <= 1'b0;
+        running     <= 1'b0;
+        words_valid <= 1'b0;
       end else if (!running) begin
         running    <= 1'b1;
         integrator <= ACC_W'(fine_preset) <<< ACC_F;
         rail_low   <= 1'b0;
         rail_high  <= 1'b0;
       end else begin
-        if (integrator_sum < 0)
+        words_valid <= 1'b1;
+        if (sum_negative)
           integrator <= '0;
-        else if (integrator_sum > ACC_MAX)
+        else if (sum_over)
           integrator <= ACC_W'(ACC_MAX);
         else
           integrator <= ACC_W'(integrator_sum);
-        rail_low  <= (integrator_sum < 0);
-        rail_high <= (integrator_sum > ACC_MAX);
+        rail_low  <= sum_negative;
+        rail_high <= sum_over;
       end
     end
   end
@@ -354,48 +435,101 @@ module loop_filter #(
   // Word path
   // ----------------------------------------------------------------------------
 
-  // Only two selects and one add follow the word. The low digit's sums with
-  // the integrator and the clamped cases settle while the word is on its way.
+  // The count arrives from the pair count registers, so only two selects,
+  // one add and the code limits follow it. The sums with the integrator and
+  // the codes of the clamped cases settle from registers meanwhile.
+  function automatic logic [30:0] thermometer(input logic [4:0] upper);
+    for (int k = 0; k < 31; k++)
+      thermometer[k] = (upper > 5'(k));
+  endfunction
+
+  function automatic logic [9:0] limit_code(input logic signed [SUM_W-1:0] value);
+    if (value[SUM_W-1])
+      return 10'd0;
+    else if (value[SUM_W-2:PROP_F+10] != '0)
+      return 10'd1023;
+    else
+      return value[PROP_F +: 10];
+  endfunction
+
   logic signed [SUM_W-1:0] integrator_q;
   logic signed [SUM_W-1:0] low_sum [8];
   logic signed [SUM_W-1:0] base_high, base_low;
-  logic [5:0]              ones_wide;
-  logic signed [SUM_W-1:0] sum;
-  logic signed [SUM_W-1:0] code_full;
-  logic [9:0]              code_next;
-  logic [9:0]              code_load;
+  logic [9:0]              code_high, code_low;
+  logic [30:0]             fine_t_high, fine_t_low, fine_t_count, fine_t_preset;
+  logic [9:0]              code_count, code_load;
+  logic [30:0]             fine_t_load;
 
   assign integrator_q = SUM_W'(integrator >>> (ACC_F - PROP_F));
   assign base_high    = SUM_W'(fast_add(FAST_W'(integrator_q), FAST_W'(p_high_offset)));
   assign base_low     = SUM_W'(fast_add(FAST_W'(integrator_q), FAST_W'(p_low_offset)));
-  assign ones_wide    = 6'(ones);
+  assign code_high    = limit_code(base_high);
+  assign code_low     = limit_code(base_low);
 
   always_comb
     for (int l = 0; l < 8; l++)
       low_sum[l] = SUM_W'(fast_add(FAST_W'(integrator_q), FAST_W'(p_low[l])));
 
+  // Carry select at the top code bit. Both upper halves and their limits are
+  // ready before the carry of the lower half, which only picks one of them.
+  localparam int SPLIT   = PROP_F + 9;
+  localparam int UPPER_W = SUM_W - SPLIT;
+
+  logic [SUM_W-1:0]   addend_low, addend_high;
+  logic [SPLIT:0]     lower;
+  logic [UPPER_W-1:0] upper [2];
+  logic [1:0]         upper_negative, upper_over;
+  logic [UPPER_W-1:0] upper_sum;
+  logic               sum_below, sum_above;
+
+  assign addend_low  = low_sum[ones_wide[2:0]];
+  assign addend_high = SUM_W'(p_multiple[ones_wide[5:3]]) << 3;
+
+  assign lower    = (SPLIT+1)'(fast_add(FAST_W'(addend_low[SPLIT-1:0]),
+                                        FAST_W'(addend_high[SPLIT-1:0])));
+  assign upper[0] = UPPER_W'(fast_add(FAST_W'(addend_low[SUM_W-1:SPLIT]),
+                                      FAST_W'(addend_high[SUM_W-1:SPLIT])));
+  assign upper[1] = UPPER_W'(add_one((FAST_W-1)'(addend_low[SUM_W-1:SPLIT]),
+                                     (FAST_W-1)'(addend_high[SUM_W-1:SPLIT])));
+
+  always_comb
+    for (int c = 0; c < 2; c++) begin
+      upper_negative[c] = upper[c][UPPER_W-1];
+      upper_over[c]     = !upper[c][UPPER_W-1] && (upper[c][UPPER_W-2:1] != '0);
+    end
+
+  assign upper_sum = lower[SPLIT] ? upper[1] : upper[0];
+  assign sum_below = lower[SPLIT] ? upper_negative[1] : upper_negative[0];
+  assign sum_above = lower[SPLIT] ? upper_over[1] : upper_over[0];
+
+  assign code_count = sum_below ? 10'd0
+                    : sum_above ? 10'd1023
+                    : {upper_sum[0], lower[SPLIT-1:PROP_F]};
+
+  // The thermometer of each candidate is decoded before the select, and that
+  // of the sum beside its limits, to keep the decoder off the end of the path.
+  assign fine_t_high   = thermometer(code_high[9:5]);
+  assign fine_t_low    = thermometer(code_low[9:5]);
+  assign fine_t_preset = thermometer(fine_preset[9:5]);
+  assign fine_t_count  = sum_below ? '0
+                       : sum_above ? '1
+                       : thermometer({upper_sum[0], lower[SPLIT-1:PROP_F+5]});
+
   always_comb begin
-    if (clamp_high)
-      sum = base_high;
-    else if (clamp_low)
-      sum = base_low;
-    else
-      sum = SUM_W'(fast_add(FAST_W'(low_sum[ones_wide[2:0]]),
-                            FAST_W'(p_multiple[ones_wide[5:3]]) << 3));
+    if (!(loop_en && words_valid)) begin
+      code_load   = fine_preset;
+      fine_t_load = fine_t_preset;
+    end else if (clamp_high) begin
+      code_load   = code_high;
+      fine_t_load = fine_t_high;
+    end else if (clamp_low) begin
+      code_load   = code_low;
+      fine_t_load = fine_t_low;
+    end else begin
+      code_load   = code_count;
+      fine_t_load = fine_t_count;
+    end
   end
-
-  assign code_full = sum >>> PROP_F;
-
-  always_comb begin
-    if (code_full < 0)
-      code_next = 10'd0;
-    else if (code_full > 1023)
-      code_next = 10'd1023;
-    else
-      code_next = code_full[9:0];
-  end
-
-  assign code_load = (loop_en && running) ? code_next : fine_preset;
 
   // Register the decoded code so the DCO switches see no decoder glitches
   always_ff @(posedge clk or negedge rst_n) begin
@@ -407,8 +541,7 @@ module loop_filter #(
     end else begin
       fine_code <= code_load;
       fine_b    <= code_load[4:0];
-      for (int k = 0; k < 31; k++)
-        fine_t[k] <= (code_load[9:5] > 5'(k));
+      fine_t    <= fine_t_load;
     end
   end
 

@@ -30,7 +30,13 @@ module osarq_logic #(
   output logic                div_restart,
   output logic                pd_rst,
   output logic                ckr_sel,
-  output logic                locked
+  output logic                locked,
+
+  input  logic                \ref ,
+  input  logic                fb,
+  output logic                pd_low,
+  output logic                cal_fail,
+  output logic                dco_dead
 );
 
   // ----------------------------------------------------------------------------
@@ -64,7 +70,7 @@ module osarq_logic #(
   // Registers
   // ----------------------------------------------------------------------------
 
-  logic               loop_en, dither_en, lock_flag;
+  logic               loop_en, dither_en;
   logic [9:0]         fine_preset, fine_code;
   logic [9:0]         zero, limit;
   logic [15:0]        period, gain;
@@ -77,6 +83,46 @@ module osarq_logic #(
   logic [17:0]        k_gain;
   logic [COUNT_W-1:0] count;
   logic signed [ERROR_W-1:0] error;
+
+  logic               reg_loop_en, reg_dither_en, reg_ckr_sel, reg_div_restart;
+  logic               reg_pd_rst, reg_tdc_clr, lock_flag, manual, reg_pd_low;
+  logic               loss_band, gain_skip, restart;
+  logic [1:0]         reg_tdc_sel;
+  logic [5:0]         reg_coarse;
+  logic [9:0]         reg_fine;
+  logic [2:0]         reg_bias;
+  logic [9:0]         reg_res;
+
+  logic [15:0]        startup_wait, check_interval, acquire_limit;
+  logic [7:0]         reset_cycles, amp_wait, low_wait, band_settle, band_first;
+  logic [7:0]         read_skip, rail_wait, settle_cycles, lock_cycles, loss_cycles;
+  logic [7:0]         gain_step, gain_half;
+  logic [3:0]         amp_reads, restart_limit;
+  logic [9:0]         band_span, band_half;
+  logic [2:0]         read_shift, step_limit;
+  logic [10:0]        lock_window, loss_window;
+  logic [5:0]         gain_window, gain_guard;
+
+  logic [5:0]         seq_coarse;
+  logic [2:0]         seq_bias;
+  logic [9:0]         seq_res, seq_fine;
+  logic [1:0]         seq_tdc_sel;
+  logic               seq_div_restart, seq_pd_rst, seq_pd_low, seq_dither_en;
+  logic               seq_locked, seq_loop_en;
+  logic               seq_loop_write, seq_gain_write;
+  logic [9:0]         seq_zero;
+  logic [15:0]        seq_period, seq_gain;
+  logic [3:0]         seq_state;
+  logic [2:0]         fail_cause;
+  logic               gain_invalid;
+  logic [5:0]         cal_band;
+  logic [2:0]         cal_bias;
+  logic [9:0]         cal_res;
+  logic [3:0]         restarts;
+  logic [7:0]         losses;
+  logic [2:0]         coarse_steps;
+  logic signed [15:0] gain_sum;
+  logic               fb_running, running_sync;
 
   regs #(
     .COUNT_W      (COUNT_W),
@@ -91,18 +137,23 @@ module osarq_logic #(
     .reg_addr          (reg_addr),
     .reg_wdata         (reg_wdata),
     .reg_rdata         (reg_rdata),
-    .loop_en           (loop_en),
-    .dither_en         (dither_en),
-    .tdc_sel           (tdc_sel),
-    .ckr_sel           (ckr_sel),
-    .div_restart       (div_restart),
-    .pd_rst            (pd_rst),
-    .tdc_clr           (tdc_clr),
+    .loop_en           (reg_loop_en),
+    .dither_en         (reg_dither_en),
+    .tdc_sel           (reg_tdc_sel),
+    .ckr_sel           (reg_ckr_sel),
+    .div_restart       (reg_div_restart),
+    .pd_rst            (reg_pd_rst),
+    .tdc_clr           (reg_tdc_clr),
     .lock_flag         (lock_flag),
-    .coarse            (coarse),
-    .fine              (fine_preset),
-    .bias              (bias),
-    .res               (res),
+    .manual            (manual),
+    .pd_low            (reg_pd_low),
+    .loss_band         (loss_band),
+    .gain_skip         (gain_skip),
+    .restart           (restart),
+    .coarse            (reg_coarse),
+    .fine              (reg_fine),
+    .bias              (reg_bias),
+    .res               (reg_res),
     .zero              (zero),
     .period            (period),
     .gain              (gain),
@@ -110,6 +161,36 @@ module osarq_logic #(
     .rho_mult          (rho_mult),
     .rho_shift         (rho_shift),
     .coefficient_write (coefficient_write),
+    .startup_wait      (startup_wait),
+    .reset_cycles      (reset_cycles),
+    .amp_wait          (amp_wait),
+    .amp_reads         (amp_reads),
+    .low_wait          (low_wait),
+    .restart_limit     (restart_limit),
+    .check_interval    (check_interval),
+    .band_settle       (band_settle),
+    .band_first        (band_first),
+    .band_span         (band_span),
+    .band_half         (band_half),
+    .read_skip         (read_skip),
+    .read_shift        (read_shift),
+    .rail_wait         (rail_wait),
+    .step_limit        (step_limit),
+    .acquire_limit     (acquire_limit),
+    .settle_cycles     (settle_cycles),
+    .lock_cycles       (lock_cycles),
+    .lock_window       (lock_window),
+    .loss_cycles       (loss_cycles),
+    .loss_window       (loss_window),
+    .gain_step         (gain_step),
+    .gain_half         (gain_half),
+    .gain_window       (gain_window),
+    .gain_guard        (gain_guard),
+    .seq_loop_write    (seq_loop_write),
+    .seq_zero          (seq_zero),
+    .seq_period        (seq_period),
+    .seq_gain_write    (seq_gain_write),
+    .seq_gain          (seq_gain),
     .sat_low           (sat_low),
     .sat_high          (sat_high),
     .k_busy            (k_busy),
@@ -117,19 +198,143 @@ module osarq_logic #(
     .rail_high         (rail_high),
     .comp_sync         (comp_meta[1]),
     .done_sync         (done_meta[1]),
+    .locked            (locked),
+    .cal_fail          (cal_fail),
+    .dco_dead          (dco_dead),
+    .fb_running        (running_sync),
+    .gain_invalid      (gain_invalid),
+    .pd_low_out        (pd_low),
     .k_gain            (k_gain),
     .fine_code         (fine_code),
     .count             (count),
-    .error             (error)
+    .error             (error),
+    .state             (seq_state),
+    .fail_cause        (fail_cause),
+    .cal_band          (cal_band),
+    .cal_bias          (cal_bias),
+    .cal_res           (cal_res),
+    .coarse_out        (coarse),
+    .bias_out          (bias),
+    .res_out           (res),
+    .restarts          (restarts),
+    .losses            (losses),
+    .coarse_steps      (coarse_steps),
+    .gain_sum          (gain_sum)
   );
 
   // ----------------------------------------------------------------------------
-  // Sequencer, calibration and band search
+  // FB monitor
   // ----------------------------------------------------------------------------
 
-  // Until the sequencer exists, coarse, bias, res and the control outputs come
-  // straight from the registers, and locked is the software lock flag.
-  assign locked = lock_flag;
+  fb_monitor u_fb_monitor (
+    .\ref         (\ref ),
+    .fb           (fb),
+    .ckr          (ckr),
+    .rst_n        (rst_n),
+    .fb_running   (fb_running),
+    .running_sync (running_sync)
+  );
+
+  // ----------------------------------------------------------------------------
+  // Sequencer
+  // ----------------------------------------------------------------------------
+
+  sequencer #(
+    .COUNT_W    (COUNT_W),
+    .ERROR_W    (ERROR_W),
+    .FINE_START (FINE_RESET)
+  ) u_sequencer (
+    .clk            (ckr),
+    .rst_n          (rst_n),
+    .manual         (manual),
+    .restart        (restart),
+    .loss_band      (loss_band),
+    .gain_skip      (gain_skip),
+    .startup_wait   (startup_wait),
+    .reset_cycles   (reset_cycles),
+    .amp_wait       (amp_wait),
+    .amp_reads      (amp_reads),
+    .low_wait       (low_wait),
+    .restart_limit  (restart_limit),
+    .check_interval (check_interval),
+    .band_settle    (band_settle),
+    .band_first     (band_first),
+    .band_span      (band_span),
+    .band_half      (band_half),
+    .read_skip      (read_skip),
+    .read_shift     (read_shift),
+    .rail_wait      (rail_wait),
+    .step_limit     (step_limit),
+    .acquire_limit  (acquire_limit),
+    .settle_cycles  (settle_cycles),
+    .lock_cycles    (lock_cycles),
+    .lock_window    (lock_window),
+    .loss_cycles    (loss_cycles),
+    .loss_window    (loss_window),
+    .gain_step      (gain_step),
+    .gain_half      (gain_half),
+    .gain_window    (gain_window),
+    .gain_guard     (gain_guard),
+    .period         (period),
+    .comp_sync      (comp_meta[1]),
+    .fb_running     (running_sync),
+    .k_busy         (k_busy),
+    .rail_low       (rail_low),
+    .rail_high      (rail_high),
+    .sat_low        (sat_low),
+    .sat_high       (sat_high),
+    .count          (count),
+    .error          (error),
+    .fine_code      (fine_code),
+    .coarse         (seq_coarse),
+    .bias           (seq_bias),
+    .res            (seq_res),
+    .tdc_sel        (seq_tdc_sel),
+    .div_restart    (seq_div_restart),
+    .pd_rst         (seq_pd_rst),
+    .pd_low         (seq_pd_low),
+    .dither_en      (seq_dither_en),
+    .locked         (seq_locked),
+    .cal_fail       (cal_fail),
+    .dco_dead       (dco_dead),
+    .fine_preset    (seq_fine),
+    .loop_en        (seq_loop_en),
+    .loop_write     (seq_loop_write),
+    .zero_out       (seq_zero),
+    .period_out     (seq_period),
+    .gain_write     (seq_gain_write),
+    .gain_out       (seq_gain),
+    .state_code     (seq_state),
+    .fail_cause     (fail_cause),
+    .gain_invalid   (gain_invalid),
+    .cal_band       (cal_band),
+    .cal_bias       (cal_bias),
+    .cal_res        (cal_res),
+    .restarts       (restarts),
+    .losses         (losses),
+    .coarse_steps   (coarse_steps),
+    .gain_sum       (gain_sum)
+  );
+
+  // ----------------------------------------------------------------------------
+  // Mode
+  // ----------------------------------------------------------------------------
+
+  // In auto mode ckr_sel comes straight from the REF-clocked monitor, so it
+  // can fall while CKR is stopped.
+  assign coarse      = manual ? reg_coarse      : seq_coarse;
+  assign bias        = manual ? reg_bias        : seq_bias;
+  assign res         = manual ? reg_res         : seq_res;
+  assign tdc_sel     = manual ? reg_tdc_sel     : seq_tdc_sel;
+  assign ckr_sel     = manual ? reg_ckr_sel     : fb_running;
+  assign div_restart = manual ? reg_div_restart : seq_div_restart;
+  assign pd_rst      = manual ? reg_pd_rst      : seq_pd_rst;
+  assign pd_low      = manual ? reg_pd_low      : seq_pd_low;
+  assign tdc_clr     = manual ? reg_tdc_clr     : 1'b0;
+  assign locked      = manual ? lock_flag       : seq_locked;
+  assign dither_en   = manual ? reg_dither_en   : seq_dither_en;
+  assign loop_en     = manual ? reg_loop_en     : seq_loop_en;
+  assign fine_preset = manual ? reg_fine        : seq_fine;
 
   // ----------------------------------------------------------------------------
   // Phase error

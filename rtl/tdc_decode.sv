@@ -29,30 +29,79 @@ module tdc_decode #(
 );
 
   // ----------------------------------------------------------------------------
-  // Thermometer decode
+  // Count of ones
   // ----------------------------------------------------------------------------
 
   // A count of ones ignores bubbles near the transition, which a priority
-  // encoder would turn into errors of several steps. It is summed as a
-  // balanced tree because it leads the word path.
-  localparam int LEAVES = 1 << $clog2(TDC_BITS);
+  // encoder would turn into errors of several steps. The word arrives late in
+  // the cycle, so only counts of groups of eight, summed in pairs and reduced
+  // to carry-save form, are taken at the next edge. Up to four pairs
+  // (TDC_BITS up to 64) are supported.
+  localparam int GROUP   = 8;
+  localparam int GROUPS  = (TDC_BITS + 2*GROUP - 1) / (2*GROUP) * 2;
+  localparam int PAIRS   = GROUPS / 2;
+  localparam int GROUP_W = $clog2(GROUP + 1);
+  localparam int PAIR_W  = $clog2(2*GROUP + 1);
 
-  logic [COUNT_W-1:0] partial [2*LEAVES];
+  logic [GROUPS*GROUP-1:0] word_padded;
+  logic [GROUP_W-1:0]      group_count [GROUPS];
+  logic [COUNT_W-1:0]      pair_count [4];
+  logic [COUNT_W-1:0]      partial_sum, partial_carry, first_sum, first_carry;
+  logic [COUNT_W-1:0]      count_sum, count_carry;
+  logic                    word_low, word_high, word_sign;
+
+  assign word_padded = (GROUPS*GROUP)'(tdc_word);
+
+  // Balanced tree of one group
+  function automatic logic [GROUP_W-1:0] count_group(input logic [GROUP-1:0] bits);
+    logic [GROUP_W-1:0] node [2*GROUP];
+    for (int i = 0; i < GROUP; i++)
+      node[GROUP + i] = GROUP_W'(bits[i]);
+    for (int i = GROUP - 1; i >= 1; i--)
+      node[i] = node[2*i] + node[2*i + 1];
+    return node[1];
+  endfunction
+
+  // Three operands to two, carry first
+  function automatic logic [2*COUNT_W-1:0] compress(input logic [COUNT_W-1:0] a,
+                                                    input logic [COUNT_W-1:0] b,
+                                                    input logic [COUNT_W-1:0] c);
+    return {COUNT_W'(((a & b) | (a & c) | (b & c)) << 1), a ^ b ^ c};
+  endfunction
 
   always_comb begin
-    for (int i = 0; i < LEAVES; i++)
-      partial[LEAVES + i] = (i < TDC_BITS) ? COUNT_W'(tdc_word[i]) : '0;
-    for (int i = LEAVES - 1; i >= 1; i--)
-      partial[i] = partial[2*i] + partial[2*i + 1];
-    partial[0] = '0;
+    for (int g = 0; g < GROUPS; g++)
+      group_count[g] = count_group(word_padded[g*GROUP +: GROUP]);
+    for (int j = 0; j < 4; j++)
+      pair_count[j] = (j < PAIRS) ? COUNT_W'(PAIR_W'(group_count[2*j])
+                                             + PAIR_W'(group_count[2*j + 1])) : '0;
+
+    {first_carry, first_sum} = compress(pair_count[0], pair_count[1], pair_count[2]);
+    if (PAIRS == 4)
+      {partial_carry, partial_sum} = compress(first_sum, first_carry, pair_count[3]);
+    else if (PAIRS == 3)
+      {partial_carry, partial_sum} = {first_carry, first_sum};
+    else
+      {partial_carry, partial_sum} = {pair_count[1], pair_count[0]};
   end
 
-  assign ones = partial[1];
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      count_sum   <= '0;
+      count_carry <= '0;
+      word_low    <= 1'b0;
+      word_high   <= 1'b0;
+      word_sign   <= 1'b0;
+    end else begin
+      count_sum   <= partial_sum;
+      count_carry <= partial_carry;
+      word_low    <= (tdc_word == '0);
+      word_high   <= (tdc_word == '1);
+      word_sign   <= tdc_sign;
+    end
+  end
 
-  logic all_low, all_high;
-
-  assign all_low  = (tdc_word == '0);
-  assign all_high = (tdc_word == '1);
+  assign ones = count_sum + count_carry;
 
   // ----------------------------------------------------------------------------
   // Clamp thresholds
@@ -80,9 +129,9 @@ module tdc_decode #(
   // A saturated word carries no magnitude, so the PFD sign picks the rail.
   logic saturated;
 
-  assign saturated  = all_low || all_high;
-  assign clamp_high = saturated ? tdc_sign  : (11'(ones) >= high_from);
-  assign clamp_low  = saturated ? !tdc_sign : (11'(ones) < low_below);
+  assign saturated  = word_low || word_high;
+  assign clamp_high = saturated ? word_sign  : (11'(ones) >= high_from);
+  assign clamp_low  = saturated ? !word_sign : (11'(ones) < low_below);
 
   // ----------------------------------------------------------------------------
   // Error and status copies
@@ -107,8 +156,8 @@ module tdc_decode #(
       else
         error <= ERROR_W'(raw);
       count    <= ones;
-      sat_low  <= all_low;
-      sat_high <= all_high;
+      sat_low  <= word_low;
+      sat_high <= word_high;
     end
   end
 

@@ -54,3 +54,14 @@ def test_step_response_sign_and_settling():
 def test_unstable_gain_does_not_settle():
     response = step_response(Loop(k_codes=40 * Loop().k_ideal), 100e-12, 80)
     assert np.max(np.abs(response[-32:])) > 100e-12
+
+
+def test_proportional_path_two_cycles_late():
+    bandwidth, peaking = bandwidth_and_peaking(Loop(proportional_lag=2))
+    assert bandwidth == pytest.approx(1.60e6, rel=0.01)
+    assert peaking == pytest.approx(0.625, abs=0.01)
+
+    late = step_response(Loop(proportional_lag=2), 100e-12, 80, shift_at=8) * 1e12
+    assert late[10] == pytest.approx(-100.0, abs=1e-6)
+    assert late[11] == pytest.approx(-93.75, abs=0.01)
+    assert np.max(np.abs(late[-32:])) < 10.0

@@ -5,212 +5,703 @@ Osarq logic registers
 1. Register port
 ================
 
-The logic holds sixty-four 16-bit addresses, of which fifteen are used. A
-register is written at the rising CKR edge on which reg_we is high, and
-reg_rdata shows the register at reg_addr without a clock. Unused addresses read
-as zero and ignore writes, and the unused bits of a register read as zero.
+The logic holds sixty-four 16-bit addresses. A register is written at the
+rising CKR edge on which reg_we is high, and reg_rdata shows the register at
+reg_addr without a clock. Unused addresses read as zero and ignore writes, and
+the unused bits of a register read as zero.
 
-The DCO codes (coarse, fine, bias and res) drive the DCO directly from these
-registers until the sequencer is added, so a bench can start the loop from
-preset codes. With the loop enabled, the fine register is the value the
-integrator starts from, and the fine code is the loop's own. The zero and
-period registers hold TDC steps with four fractional bits (20.0 steps is 320).
-Writing the zero, the period or the gain starts the divider that forms the
-loop gain K and the products of K with the zero and with the clamp. These end
-within 40 CKR cycles, and the previous set stays in use until then.
+The zero and period registers hold TDC steps with four fractional bits (20.0
+steps is 320), as do the lock and loss windows and the error register.
+Writing the zero, the period or the gain, from the port or from the
+sequencer, starts the divider that forms the loop gain K = G / P and the
+products of K with the zero and with the clamp. These end within 40 CKR cycles,
+and the previous set stays in use until then.
 
-2. Register map
-===============
+2. Modes
+========
 
-The registers and their fields are listed below.
+The manual bit of the control register selects who drives the DCO codes and
+the analog controls. With manual = 1 every code and control line comes from
+the registers, and the sequencer is held in its idle state. With manual = 0
+(the reset value) the sequencer drives them, and the code and control
+registers are ignored but stay readable and writable. The codes applied in
+either mode can be read back (addresses 0x0C and 0x13 to 0x15).
+
+In reset and during the start-up wait the sequencer drives the same outputs
+as the registers' reset values: coarse 32, fine 512, bias 7, res 1023, and
+every control line low. The one exception is ckr_sel, which in auto mode
+follows the FB monitor from reset (section 8). Clearing manual starts the
+sequence from the start-up wait, and so does writing 1 to bit 15 of the
+control register. Both clear the restart, loss-of-lock and band-step counts,
+the failure cause, cal_fail and dco_dead.
+
+3. Sequence
+===========
+
+After reset in auto mode the sequencer runs the phases below. The dither is on
+in every phase after the start-up wait, and the codes are registered before
+they reach the DCO.
+
+1. Start-up. The start codes (coarse 32, fine 512, bias 7, res 1023) are held
+   for startup_wait cycles.
+2. Calibration at the start band. The bias search steps the bias code down
+   from 7 at res 1023 and keeps the lowest code whose swing is above the
+   target. The resistor SAR then sets res from the MSB at that bias, keeping
+   a bit while the swing is still below the target.
+3. Band search at the calibrated codes, fine 512 (section 5).
+4. Calibration again at the chosen band, both steps from the start codes.
+5. Zero and period. 2^read_shift readings each at tdc_sel 1, 2 and 3 give
+   the zero and the period, which are written to their registers.
+6. Acquisition. The divider restarts with the loop open at fine 512, and the
+   loop closes once the new K is ready and band_first cycles have passed.
+7. Fine gain. After settle_cycles cycles with the error magnitude under
+   lock_window the loop opens, the fine code steps up and down around its
+   mean, and the resulting gain G is written to the gain register (section 6).
+8. Lock. The locked output rises after lock_cycles consecutive cycles with
+   the error magnitude under lock_window.
+
+The phase lengths at the reset values are listed below. These reset values
+give the sequence lengths of the lock-time budget. The calibration lengths
+are for a bias search that walks down to bias 0, as at tt, and the
+acquisition time depends on the start phase and on the band residual. Each
+phase change adds up to two cycles to the figures of the composition column.
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 12 10 8 10 52
+   :widths: 30 14 56
+
+   * - Phase
+     - CKR cycles
+     - Composition
+   * - Start-up
+     - 125
+     - startup_wait
+   * - Calibration at the start band
+     - 344
+     - 8 bias trials and 10 resistor trials of 19 cycles
+   * - Band search
+     - 506
+     - 7 trials of 72 cycles (band_settle 2, restart 1, band_first + band_span 69)
+   * - Calibration at the chosen band
+     - 344
+     - as at the start band
+   * - Zero and period
+     - 111
+     - 3 selects of read_skip 4 and 32 readings, 1 to scale
+   * - Acquisition
+     - 41 + pull-in + 32
+     - divider restart and the K division, the loop's pull-in, settle_cycles
+   * - Fine gain
+     - 274
+     - 16 to average, 2 × gain_half
+   * - Lock
+     - 66
+     - lock_cycles, 2 of latency
+   * - Total without the pull-in
+     - 1843
+     - 14.7 µs at 125 MHz
+
+4. Amplitude trials and dead DCO
+================================
+
+Every trial of the bias search and of the resistor SAR runs the steps below.
+
+1. The trial's codes are applied and pd_rst is held high for reset_cycles
+   cycles, while the swing settles.
+2. pd_rst falls and the detector charges for amp_wait cycles.
+3. comp is read amp_reads times. The swing is above the target when more than
+   half of the reads are 1.
+4. pd_low rises for low_wait cycles, and comp is read once more. A 0 there
+   means the tank has stopped.
+5. One cycle to decide and set the next trial's codes.
+
+comp passes a two-flop synchroniser, so each wait includes two cycles of it.
+low_wait must also cover the settling of the low threshold, 27 ns at most.
+
+A stopped tank is a dead DCO. So is FB stopping after it had run (the FB
+monitor's synchronised state falling), in any phase after the start-up wait.
+A dead DCO sets dco_dead, and the sequence restarts from the start-up wait
+with the restart count incremented. When the count already equals
+restart_limit, the sequencer instead stops with cal_fail (cause 3), so the
+reset value 3 allows three restarts. dco_dead clears at the next low-threshold
+reading that finds the tank running.
+
+While locked, a low-threshold check runs every check_interval cycles. pd_low
+rises together with pd_rst, which is held for reset_cycles, and after
+amp_wait cycles comp is read once.
+
+5. Band search
+==============
+
+The band search is a binary search on the coarse code from the MSB with the
+fine code at 512. Each decision runs the steps below.
+
+1. The trial band is applied, and band_settle cycles later div_restart is
+   high for one cycle.
+2. The first reading is the count register as sampled by the CKR edge that
+   comes band_first − 1 edges after the one raising div_restart. The count
+   register takes the conversion of a REF edge at the third CKR edge after it,
+   so the reset value 6 reads the second conversion after the restart.
+3. The second reading is taken band_span cycles after the first.
+4. The DCO is slow when the second reading is higher than the first. A
+   saturated word is placed above 63 or below 0 by the sign of the error
+   register (the PFD's side), and two equal saturated readings on the late
+   side also count as slow. A slow trial keeps its bit.
+
+A restart offset that keeps both readings saturated on the late side counts
+as slow, so the decision leans toward the higher band by that offset divided
+by band_span (about 7.8 MHz for 1 ns at the reset values).
+
+After six decisions the lower band of the last pair is tried again with the
+fine code at 512 + band_half. If it is still slow, the higher band is kept,
+otherwise the lower one. A search whose last pair would be 63 and 64 ends at
+band 63 without that trial.
+
+6. Zero, period and fine gain
+=============================
+
+The zero is the mean count at tdc_sel 1, and the period P is the mean count at
+tdc_sel 2 less the mean count at tdc_sel 3, both in steps with four fractional
+bits. read_skip cycles pass after each change of tdc_sel before the readings.
+A saturated reading, P ≤ 0 or a zero above 63.94 steps fails the calibration
+(cause 6).
+
+The fine-gain estimate averages the fine code over 16 cycles with the loop
+closed, which gives the centre code c. The loop then opens with the fine code
+at c + gain_step for gain_half cycles and at c − gain_step for another
+gain_half cycles, and closes again from c. In each half, sample n counts from
+0 at the first CKR edge after the code change. The early window is samples
+gain_guard to gain_guard + gain_window − 1 and the late window is the last
+gain_window samples. The sum S is the count sum of the early window less the
+late window in the raised half, plus the late window less the early window in
+the lowered half. A residual offset of the centre code cancels between the
+halves. The gain is
+
+   G = gain_step × gain_window × D × P / (8 × S),  with D = gain_half − gain_window − gain_guard
+
+in fine codes per DCO period, with P in its register's units. The sum is
+readable at 0x19. The estimate is rejected, and the gain register kept, when
+a window reading saturates, S ≤ 0, D ≤ 0, c ± gain_step leaves the code
+range, P is above 1023 or G overflows 16 bits. Status bit 11 then rises. The
+division ends about 60 cycles after the loop closes, during the lock count,
+and the new K follows 40 cycles later. With the reset values the phase moves
+by 7 to 11 TDC steps in each half at the corners' fine gains and TDC steps,
+which keeps the readings clear of saturation.
+
+7. Acquisition, lock and failure
+================================
+
+During acquisition a fine-code rail counts only on the integrator (rail_low or
+rail_high) and only after rail_wait consecutive cycles without a saturated
+word. The coarse code then steps by one toward the rail and acquisition
+restarts, at most step_limit times. Each restart of acquisition restarts its
+time-out of acquire_limit cycles, which also bounds the wait for lock.
+
+Loss of lock is loss_cycles consecutive cycles with the error magnitude over loss_window.
+locked then falls, the loss-of-lock count increments, and acquisition
+restarts from fine 512, or the band search when loss_band is set.
+
+On a failure the sequencer holds the start codes with the loop open, sets
+cal_fail and the failure cause, and waits for a restart or for manual mode.
+Every register stays readable. The causes are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Cause
+     - Condition
+   * - 1
+     - The swing at bias 7, res 1023 is below the target.
+   * - 2
+     - The resistor SAR ended at 0 or 1023.
+   * - 3
+     - A dead DCO with the restart count at restart_limit.
+   * - 4
+     - A counted rail with step_limit steps taken, or at band 0 or 63.
+   * - 5
+     - Acquisition or the wait for lock exceeded acquire_limit cycles.
+   * - 6
+     - A zero or period reading saturated, or P ≤ 0.
+
+8. FB monitor
+=============
+
+The FB monitor runs on REF. A 3-bit Gray counter clocked by FB is sampled on
+the REF falling edge through two flops, because in lock FB's edge sits on
+REF's rising edge. At each REF rising edge the sample is compared with the
+one four edges earlier. Equal samples mean FB has stopped, and ckr_sel falls
+at once. After 16 consecutive REF edges with unequal samples ckr_sel rises.
+Both changes are launched by the REF rising edge, as the CKR switch requires.
+The state reaches the CKR domain through two flops (status bit 10). In manual
+mode ckr_sel comes from the control register instead.
+
+9. Ports
+========
+
+The ports added to osarq_logic are listed below. They follow the existing
+ports in this order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Port
+     - Direction
+     - Function
+   * - ref
+     - input
+     - REF, the FB monitor's clock. The name is a SystemVerilog keyword, so
+       the RTL declares it as the escaped identifier ``\ref``. VPI and cocotb
+       see it as ref.
+   * - fb
+     - input
+     - FB from the TSPC divider, before retiming.
+   * - pd_low
+     - output
+     - 1 selects the peak detector's low threshold, 0 the swing target.
+   * - cal_fail
+     - output
+     - The sequencer has stopped on a failure and holds the start codes.
+   * - dco_dead
+     - output
+     - The last low-threshold reading found the tank stopped, or FB stopped.
+
+10. Register map
+================
+
+10.1 Control
+------------
+
+The control register (0x00) holds the bits below. Bits 0 to 8 and 10 act only
+in manual mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 10 66
+
+   * - Bits
+     - Field
+     - Reset
+     - Function
+   * - 0
+     - loop_en
+     - 0
+     - Closes the loop. While it is low the fine code is the fine register and the integrator holds.
+   * - 1
+     - dither_en
+     - 0
+     - Runs the 2-bit dither LFSR, one step a CKR cycle. While it is low the dither output is 0.
+   * - 3:2
+     - tdc_sel
+     - 0
+     - TDC start input: 0 REF, 1 FBR through the matched delay, 2 FBR through the bypass, 3 FBR2 through the bypass.
+   * - 4
+     - ckr_sel
+     - 0
+     - ckr_sel output to the retimer.
+   * - 5
+     - div_restart
+     - 0
+     - div_restart output to the TSPC divider.
+   * - 6
+     - pd_rst
+     - 0
+     - pd_rst output to the peak detector.
+   * - 7
+     - tdc_clr
+     - 0
+     - tdc_clr output to the TDC. The sequencer holds it low.
+   * - 8
+     - lock flag
+     - 0
+     - Drives the locked output.
+   * - 9
+     - manual
+     - 0
+     - 1 gives the codes and controls to the registers and holds the sequencer idle.
+   * - 10
+     - pd_low
+     - 0
+     - pd_low output to the peak detector.
+   * - 11
+     - loss_band
+     - 0
+     - Acts in auto mode. 1 restarts the band search on a loss of lock, 0 restarts acquisition.
+   * - 12
+     - gain_skip
+     - 0
+     - Acts in auto mode. 1 skips the fine-gain estimate and keeps the gain register.
+   * - 15
+     - restart
+     - 0
+     - Writing 1 restarts the sequence from the start-up wait. Reads as 0.
+
+10.2 Codes and loop
+-------------------
+
+The code and loop registers are listed below. The codes at 0x01 to 0x04 act in
+manual mode. The zero, period and gain registers are also written by the
+sequencer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 12 8 10 62
 
    * - Address
      - Register
      - Bits
-     - Access
      - Reset
      - Function
-   * - 0x00
-     - control
-     - 0
-     - RW
-     - 0
-     - loop_en. Closes the loop. While it is low the fine code is the fine register and the integrator holds.
-   * -
-     -
-     - 1
-     - RW
-     - 0
-     - dither_en. Runs the 2-bit dither LFSR, one step a CKR cycle. While it is low the dither output is 0.
-   * -
-     -
-     - 3:2
-     - RW
-     - 0
-     - tdc_sel. TDC start input: 0 REF, 1 FBR through the matched delay, 2 FBR through the bypass, 3 FBR2 through the bypass.
-   * -
-     -
-     - 4
-     - RW
-     - 0
-     - ckr_sel output to the retimer.
-   * -
-     -
-     - 5
-     - RW
-     - 0
-     - div_restart output to the TSPC divider.
-   * -
-     -
-     - 6
-     - RW
-     - 0
-     - pd_rst output to the peak detector.
-   * -
-     -
-     - 7
-     - RW
-     - 0
-     - tdc_clr output to the TDC.
-   * -
-     -
-     - 8
-     - RW
-     - 0
-     - Lock flag. Drives the locked output until lock detection is added.
    * - 0x01
      - coarse
      - 5:0
-     - RW
      - 32
      - Coarse band code.
    * - 0x02
      - fine
      - 9:0
-     - RW
      - 512
      - Fine code with the loop open, and the integrator's start value.
    * - 0x03
      - bias
      - 2:0
-     - RW
      - 7
-     - DCO bias code. The reset value is the strongest code, the calibration's start.
+     - DCO bias code. The reset value is the strongest code.
    * - 0x04
      - res
      - 9:0
-     - RW
      - 1023
-     - DCO source-resistor code. The reset value is the strongest code, so the DCO starts at reset and both calibration steps search down from there.
+     - DCO source-resistor code. The reset value is the strongest code.
    * - 0x05
      - zero
      - 9:0
-     - RW
      - 320
-     - TDC reading at zero phase error, in steps with four fractional bits (320 is half of a 40-stage TDC).
+     - TDC reading at zero phase error, in steps with four fractional bits.
    * - 0x06
      - period
      - 15:0
-     - RW
      - 500
-     - DCO period P in TDC steps with four fractional bits (31.25 steps), the reading at tdc_sel 2 less the reading at tdc_sel 3. The phase error is clamped at half of it, and never beyond 63.94 steps.
+     - DCO period P in TDC steps with four fractional bits, the reading at tdc_sel 2 less the reading at tdc_sel 3. The phase error is clamped at half of it, and never beyond 63.94 steps.
    * - 0x07
      - gain
      - 15:0
-     - RW
      - 5000
      - Fine gain G, the fine-code change that moves the phase by one DCO period in one reference cycle (f_ref / K_DCO).
    * - 0x08
      - alpha
      - 3:0
-     - RW
      - 4
      - Proportional gain alpha as a right shift (2^-4).
    * - 0x09
      - rho
      - 3:0
-     - RW
      - 3
      - Integral gain multiplier.
    * -
      -
      - 12:8
-     - RW
      - 13
      - Integral gain right shift. The integral gain rho is multiplier · 2^-shift (3 · 2^-13).
+
+10.3 Status and results
+-----------------------
+
+The read-only registers are listed below. The status register (0x0A) holds
+single bits, and the reset column gives each value after reset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 8 10 60
+
+   * - Address
+     - Register
+     - Bits
+     - Reset
+     - Function
    * - 0x0A
      - status
      - 0
-     - RO
      - 0
      - Last TDC word all zeros.
    * -
      -
      - 1
-     - RO
      - 0
      - Last TDC word all ones.
    * -
      -
      - 2
-     - RO
      - 0
      - Gain divider busy.
    * -
      -
      - 3
-     - RO
      - 0
      - Integrator held at the low rail (code 0) in the last cycle.
    * -
      -
      - 4
-     - RO
      - 0
      - Integrator held at the high rail (code 1023) in the last cycle.
    * -
      -
      - 5
-     - RO
      - 0
      - comp, through a two-flop synchroniser.
    * -
      -
      - 6
-     - RO
      - 0
      - tdc_done, through a two-flop synchroniser.
    * -
      -
      - 7
-     - RO
      - 0
      - locked output.
+   * -
+     -
+     - 8
+     - 0
+     - cal_fail output.
+   * -
+     -
+     - 9
+     - 0
+     - dco_dead output.
+   * -
+     -
+     - 10
+     - 0
+     - FB monitor state in the CKR domain (FB running).
+   * -
+     -
+     - 11
+     - 0
+     - The last fine-gain estimate was rejected.
+   * -
+     -
+     - 12
+     - 0
+     - pd_low output.
    * - 0x0B
      - k_gain
      - 15:0
-     - RO
      - 2560
      - Loop gain K = G / P in fine LSBs per TDC step, with four fractional bits (160.0 at reset). Saturates at 1023.9.
    * - 0x0C
      - fine_code
      - 9:0
-     - RO
      - 512
      - Fine code applied to the DCO.
    * - 0x0D
      - tdc_count
      - 5:0
-     - RO
      - 0
      - Number of ones in the last TDC word.
    * - 0x0E
      - error
      - 15:0
-     - RO
      - 0
      - Phase error of the last TDC word after the clamp, in steps with four fractional bits, two's complement.
+   * - 0x0F
+     - sequence
+     - 3:0
+     - 1
+     - Sequencer state: 0 idle (manual), 1 start-up, 2 calibration, 3 band search, 4 calibration at the band, 5 zero and period, 6 acquisition, 7 fine gain, 8 lock wait, 9 locked, 10 failed.
+   * -
+     -
+     - 6:4
+     - 0
+     - Failure cause (section 7), 0 when none.
+   * - 0x10
+     - cal_band
+     - 5:0
+     - 32
+     - Band chosen by the band search.
+   * - 0x11
+     - cal_bias
+     - 2:0
+     - 7
+     - Bias code found by the last calibration.
+   * - 0x12
+     - cal_res
+     - 9:0
+     - 1023
+     - Resistor code found by the last calibration.
+   * - 0x13
+     - coarse_out
+     - 5:0
+     - 32
+     - Coarse code applied to the DCO, including acquisition's band steps.
+   * - 0x14
+     - bias_out
+     - 2:0
+     - 7
+     - Bias code applied to the DCO.
+   * - 0x15
+     - res_out
+     - 9:0
+     - 1023
+     - Resistor code applied to the DCO.
+   * - 0x16
+     - restarts
+     - 3:0
+     - 0
+     - Restarts after a dead DCO.
+   * - 0x17
+     - losses
+     - 7:0
+     - 0
+     - Losses of lock, saturating at 255.
+   * - 0x18
+     - coarse_steps
+     - 2:0
+     - 0
+     - Coarse steps taken by the present acquisition.
+   * - 0x19
+     - gain_sum
+     - 15:0
+     - 0
+     - Window sum S of the last fine-gain estimate, in TDC steps, two's complement.
+
+10.4 Sequence
+-------------
+
+The waits and decision counts of the sequence are listed below. Each is in CKR
+cycles unless stated, and a wait of 0 acts as 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 8 10 58
+
+   * - Address
+     - Register
+     - Bits
+     - Reset
+     - Function
+   * - 0x20
+     - startup_wait
+     - 15:0
+     - 125
+     - Start-up wait at the start codes.
+   * - 0x21
+     - reset_cycles
+     - 7:0
+     - 4
+     - pd_rst high at the start of a trial or a check.
+   * - 0x22
+     - amp_wait
+     - 7:0
+     - 4
+     - Wait after pd_rst falls, before comp is read.
+   * - 0x23
+     - amp_reads
+     - 3:0
+     - 3
+     - Decision count. Reads of comp at the target a trial, decided by majority.
+   * - 0x24
+     - low_wait
+     - 7:0
+     - 6
+     - Wait after pd_low rises, before the low-threshold read. The low threshold settles in 19, 27 and 19 ns at tt, ss_hot and ff_cold (peak detector bench, schematic), and two cycles of the wait are the synchroniser's.
+   * - 0x25
+     - restart_limit
+     - 3:0
+     - 3
+     - Restarts allowed after a dead DCO before cal_fail.
+   * - 0x26
+     - check_interval
+     - 15:0
+     - 256
+     - Interval of the low-threshold check while locked.
+   * - 0x27
+     - band_settle
+     - 7:0
+     - 2
+     - Wait after a band change before the divider restart, in the band search and in acquisition.
+   * - 0x28
+     - band_first
+     - 7:0
+     - 6
+     - Place of the first band-search reading after the restart (section 5). Acquisition closes the loop no earlier.
+   * - 0x29
+     - band_span
+     - 9:0
+     - 64
+     - Cycles between the two readings of a band decision.
+   * - 0x2A
+     - band_half
+     - 9:0
+     - 240
+     - Fine-code raise of the last band trial, in fine codes.
+   * - 0x2B
+     - read_skip
+     - 7:0
+     - 4
+     - Cycles skipped after each tdc_sel change of the zero and period readings.
+   * - 0x2C
+     - read_shift
+     - 2:0
+     - 5
+     - Readings a select as a power of two (32). Values above 6 act as 6.
+   * - 0x2D
+     - rail_wait
+     - 7:0
+     - 16
+     - Cycles out of TDC saturation before an integrator rail counts.
+   * - 0x2E
+     - step_limit
+     - 2:0
+     - 4
+     - Coarse steps allowed in one acquisition.
+   * - 0x2F
+     - acquire_limit
+     - 15:0
+     - 2048
+     - Time-out of acquisition and of the wait for lock.
+   * - 0x30
+     - settle_cycles
+     - 7:0
+     - 32
+     - Cycles under lock_window before the fine-gain estimate.
+   * - 0x31
+     - lock_cycles
+     - 7:0
+     - 64
+     - Cycles under lock_window before locked rises.
+   * - 0x32
+     - lock_window
+     - 10:0
+     - 32
+     - Lock window on the error magnitude, in steps with four fractional bits (2.0 steps).
+   * - 0x33
+     - loss_cycles
+     - 7:0
+     - 16
+     - Cycles over loss_window that make a loss of lock.
+   * - 0x34
+     - loss_window
+     - 10:0
+     - 128
+     - Loss window on the error magnitude, in steps with four fractional bits (8.0 steps).
+   * - 0x35
+     - gain_step
+     - 7:0
+     - 16
+     - Fine-code step of the fine-gain estimate.
+   * - 0x36
+     - gain_half
+     - 7:0
+     - 128
+     - Cycles of each half of the fine-gain estimate.
+   * - 0x37
+     - gain_window
+     - 5:0
+     - 40
+     - Samples in each window of the fine-gain estimate.
+   * - 0x38
+     - gain_guard
+     - 5:0
+     - 6
+     - Samples skipped after each code change of the fine-gain estimate.

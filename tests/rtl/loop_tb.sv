@@ -176,7 +176,7 @@ module loop_tb;
   // Linear loop model
   // ----------------------------------------------------------------------------
 
-  // REF-to-FB time after a REF step. The proportional term acts one cycle
+  // REF-to-FB time after a REF step. The proportional term acts two cycles
   // after the reading and the integral term three cycles later than that.
   task automatic linear_step(input real g, input real step_ps, input int cycles,
                              output real response[]);
@@ -186,10 +186,10 @@ module loop_tb;
     response = new[cycles];
     for (int k = 0; k < cycles; k++) begin
       response[k] = fb - step_ps;
-      if (k >= 4)
-        acc += g * rho * response[k-4];
-      if (k >= 1)
-        fb -= g * alpha * response[k-1] + acc;
+      if (k >= 5)
+        acc += g * rho * response[k-5];
+      if (k >= 2)
+        fb -= g * alpha * response[k-2] + acc;
     end
   endtask
 
@@ -209,11 +209,11 @@ module loop_tb;
       zi = -$sin(3.0 * w);
       cr = g * (alpha + rho * (zr * dr + zi * di) / den);   // g (alpha + rho z^-3 / (1 - z^-1))
       ci = g * rho * (zi * dr - zr * di) / den;
-      zr = $cos(2.0 * w);                         // z^-2
-      zi = -$sin(2.0 * w);
-      nr = cr * zr - ci * zi;                     // C z^-2
+      zr = $cos(3.0 * w);                         // z^-3
+      zi = -$sin(3.0 * w);
+      nr = cr * zr - ci * zi;                     // C z^-3
       ni = cr * zi + ci * zr;
-      lr = (nr * dr + ni * di) / den;             // L = C z^-2 / (1 - z^-1)
+      lr = (nr * dr + ni * di) / den;             // L = C z^-3 / (1 - z^-1)
       li = (ni * dr - nr * di) / den;
       mag2 = (lr * lr + li * li) / ((1.0 + lr) * (1.0 + lr) + li * li);
       if (10.0 * $log10(mag2) > peak_db)
@@ -298,7 +298,8 @@ module loop_tb;
     #20000 rst_n = 1'b1;
 
     // Decoder: counts with bubbles, saturation and both clamps. The clamp
-    // thresholds follow zero and period two cycles after a change.
+    // thresholds follow zero and period two cycles after a change. The count
+    // and clamps appear one edge after the word, the status one edge later.
     for (int trial = 0; trial < 400; trial++) begin
       ones = random_below(TDC_BITS + 1);
       sign = random_below(2);
@@ -309,7 +310,11 @@ module loop_tb;
       tdc_word = thermometer(ones, random_below(2));
       tdc_sign = sign;
       expected = expected_error(ones, sign, zero, period);
-      #10;
+      @(posedge ckr) #10;
+
+      // Invert the word after its edge, which a count not held in registers shows
+      tdc_word = ~tdc_word;
+      tdc_sign = !sign;
       check(ones_now == 6'(ones), $sformatf("ones %0d for %0d ones", ones_now, ones));
       check(clamp_high == expected_clamp(ones, sign, zero, period, 1'b1)
             && clamp_low == expected_clamp(ones, sign, zero, period, 1'b0),
@@ -370,8 +375,10 @@ module loop_tb;
     tdc_word = thermometer(22, 1'b0);
     tdc_sign = 1'b1;
     loop_en = 1'b1;
-    @(posedge ckr) #10;
-    check(fine_code == 10'd512, $sformatf("code %0d in the first cycle", fine_code));
+    repeat (2) begin
+      @(posedge ckr) #10;
+      check(fine_code == 10'd512, $sformatf("code %0d in the first cycles", fine_code));
+    end
     @(posedge ckr) #10;
     check(fine_code == 10'd532, $sformatf("code %0d after the proportional step", fine_code));
     repeat (199) @(posedge ckr);
@@ -385,7 +392,7 @@ module loop_tb;
     tdc_word = '0;
     tdc_sign = 1'b0;
     loop_en = 1'b1;
-    repeat (2) @(posedge ckr);
+    repeat (3) @(posedge ckr);
     #10 check(fine_code == 10'd356, $sformatf("code %0d after a low clamp", fine_code));
     repeat (199) @(posedge ckr);
     #10 check(fine_code == 10'd175, $sformatf("code %0d after 200 low clamps", fine_code));
@@ -395,7 +402,7 @@ module loop_tb;
     tdc_word = '1;
     tdc_sign = 1'b1;
     loop_en = 1'b1;
-    repeat (2) @(posedge ckr);
+    repeat (3) @(posedge ckr);
     #10 check(fine_code == 10'd668, $sformatf("code %0d after a high clamp", fine_code));
     repeat (199) @(posedge ckr);
     #10 check(fine_code == 10'd849, $sformatf("code %0d after 200 high clamps", fine_code));
@@ -406,7 +413,7 @@ module loop_tb;
     #10 check(fine_code == 10'd512, $sformatf("code %0d with the loop off", fine_code));
     tdc_word = thermometer(18, 1'b0);
     loop_en = 1'b1;
-    repeat (2) @(posedge ckr);
+    repeat (3) @(posedge ckr);
     #10 check(fine_code == 10'd492, $sformatf("code %0d after a restart", fine_code));
     loop_en = 1'b0;
     repeat (2) @(posedge ckr);

@@ -17,6 +17,8 @@ module reset_tb;
   logic                reg_we = 1'b0;
   logic [5:0]          reg_addr = '0;
   logic [15:0]         reg_wdata = '0;
+  logic                \ref = 1'b0;
+  logic                fb = 1'b0;
 
   logic [15:0] reg_rdata;
   logic [5:0]  coarse;
@@ -26,10 +28,15 @@ module reset_tb;
   logic [9:0]  res;
   logic [1:0]  tdc_sel, dither;
   logic        tdc_clr, div_restart, pd_rst, ckr_sel, locked;
+  logic        pd_low, cal_fail, dco_dead;
 
   osarq_logic #(.TDC_BITS(TDC_BITS)) dut (.*);
 
   always #4000 ckr = ~ckr;
+
+  // REF and FB run as in lock, so the FB monitor's own flops are exercised
+  always #4000 \ref = ~\ref ;
+  always #4000 fb = ~fb;
 
   // ----------------------------------------------------------------------------
   // Unknown bit count
@@ -60,6 +67,9 @@ module reset_tb;
     n = unknown_bits(128'(pd_rst), 1);       if (n) $display("%s pd_rst      %0d unknown", when, n); total += n;
     n = unknown_bits(128'(ckr_sel), 1);      if (n) $display("%s ckr_sel     %0d unknown", when, n); total += n;
     n = unknown_bits(128'(locked), 1);       if (n) $display("%s locked      %0d unknown", when, n); total += n;
+    n = unknown_bits(128'(pd_low), 1);       if (n) $display("%s pd_low      %0d unknown", when, n); total += n;
+    n = unknown_bits(128'(cal_fail), 1);     if (n) $display("%s cal_fail    %0d unknown", when, n); total += n;
+    n = unknown_bits(128'(dco_dead), 1);     if (n) $display("%s dco_dead    %0d unknown", when, n); total += n;
     return total;
   endfunction
 

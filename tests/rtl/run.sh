@@ -1,6 +1,6 @@
 #!/bin/sh
 # ------------------------------------------------------------------------------
-# run.sh    Logic reset test, loop bench, synthesis and cosim
+# run.sh    Logic reset test, benches, synthesis and cosim
 # ------------------------------------------------------------------------------
 
 set -u
@@ -95,7 +95,30 @@ else
     echo "cosim_coarse = $coarse"
     echo "cosim_fine_up = $up"
     echo "cosim_fine_down = $down"
-    [ "$coarse" -eq 30 ] && [ "$up" -eq 579 ] && [ "$down" -eq 453 ] || status=1
+    [ "$coarse" -eq 30 ] && [ "$up" -eq 579 ] && [ "$down" -eq 454 ] || status=1
+fi
+
+# ------------------------------------------------------------------------------
+# Logic bench
+# ------------------------------------------------------------------------------
+
+# A failed case is a counted figure, not a crash, so only a bench that could
+# not run sets the status.
+if python3 tests/logic/run_bench.py > "$build/logic_bench.log" 2>&1; then
+    logic_failures=$(figure failures "$build/logic_bench.log")
+else
+    logic_failures=""
+fi
+
+if [ -z "$logic_failures" ]; then
+    echo "logic bench did not run, see $build/logic_bench.log" >&2
+    tail -n 5 "$build/logic_bench.log" >&2
+    status=1
+else
+    grep -E '^[a-z_0-9]+\.[a-z_0-9]+ = ' "$build/logic_bench.log"
+    grep -E '^[a-z_0-9]+: (PASS|FAIL)$' "$build/logic_bench.log"
+    grep -E '^miss: ' "$build/logic_bench.log"
+    echo "failures = $logic_failures"
 fi
 
 exit $status

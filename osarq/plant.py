@@ -1,0 +1,506 @@
+# ------------------------------------------------------------------------------
+# plant.py    Cycle model of the analog side for the logic bench
+# ------------------------------------------------------------------------------
+"""Times are in picoseconds and frequencies in hertz.
+
+DCO frequency, with the tank capacitance normalised to one at the band and
+fine code of 4.0 GHz at the start codes (coarse_4g, fine_4g):
+
+    C      = cap_scale * (1 - 2 band_step / F (coarse - coarse_4g) - 2 kdco / F (fine - fine_4g))
+    f_cap  = F / sqrt(C)
+    f_tank = f_cap + offset + amplitude_shift * (s_start - s) / (s_start - s_target)
+
+The last term raises the frequency as the swing s falls from its value at the
+start codes to the target, by amplitude_shift at the target.
+
+Swing, from the table at bias 7 and 4.0 GHz, with Rp growing as f^2:
+
+    s = swing_scale * table(res * bias_factor(bias)) * (f_cap / F)^2
+
+TDC reading in steps, for an FB edge delta after REF (tdc_sel 0):
+
+    x = zero + delta / step - dither * dither_steps / 3
+
+where tdc_sel 1 reads at delta = 0, tdc_sel 2 at sel2 steps over the zero and
+tdc_sel 3 one DCO period below tdc_sel 2. The word is all ones at or beyond
+span_steps and all zeros below one step.
+"""
+
+import json
+import math
+import random
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+F_TARGET = 4.0e9
+N_DIV = 32
+T_REF = 8000.0
+TDC_BITS = 40
+START_BIAS = 7
+START_RES = 1023
+CORNER_TABLE = Path(__file__).with_name("plant_corners.json")
+
+# Frequency at which the CML divide-by-2 runs on its own with the tank stopped,
+# from the div2_stopped bench. At ss_hot it does not run, so FB and the
+# retimed CKR stop with the tank.
+DIVIDER_FREE_RUN = {"tt": 4.10e9, "ss_hot": 0.0, "ff_cold": 4.38e9}
+
+
+class PlantError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Parameters
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Parameters:
+    corner: str = "tt"
+
+    # DCO tuning
+    coarse_4g: int = 34
+    fine_4g: int = 448
+    band_step_hz: float = 8.91e6
+    kdco_hz: float = 22.3e3
+    amplitude_shift_hz: float = 24.5e6
+    cap_scale: float = 1.0
+    offset_hz: float = 0.0
+
+    # amplitude
+    swing_table: dict = field(default_factory=lambda: {
+        154: 0.41968, 224: 0.62239, 300: 0.72473, 400: 0.80518, 512: 0.86429,
+        640: 0.91222, 768: 0.94777, 869: 0.97017, 1023: 0.99766})
+    res_target_bias: dict = field(default_factory=lambda: {7: 296.48, 6: 301.69, 4: 328.35})
+    target_v: float = 0.72
+    low_v: float = 0.30
+    swing_scale: float = 1.0
+    stop_v: float = 0.15
+    startup_ns: float = 2.25
+    free_run_hz: float = 4.10e9
+
+    # peak detector and comparator
+    offset_target_mv: float = 0.0
+    offset_low_mv: float = 0.0
+    rise_ns: float = 6.0
+    bleed_ns: float = 60.0
+    comp_stuck: int = None
+
+    # TDC
+    step_ps: float = 11.36
+    span_steps: float = 39.0
+    zero_steps: float = 21.0
+    sel2_steps: float = 12.0
+    dither_steps: float = 0.78
+    bin_sigma: float = 0.0
+
+    # clocks and divider
+    retime_setup_ps: float = 150.0
+    retime_output_ps: float = 50.0
+    restart_latency_ps: float = 300.0
+    first_ref_ps: float = 4000.0
+    start_phase: float = 0.0
+
+    def checked(self):
+        """The same parameters, or PlantError when a table is garbled."""
+        table = swing_points(self.swing_table)
+        targets = {int(b): float(r) for b, r in self.res_target_bias.items()}
+        if START_BIAS not in targets or len(targets) < 2:
+            raise PlantError(f"res_target_bias needs bias 7 and one more code: {self.res_target_bias}")
+        if not all(r > 0 for r in targets.values()):
+            raise PlantError(f"res_target_bias holds a code at or below zero: {targets}")
+        for name in ("band_step_hz", "kdco_hz", "step_ps", "span_steps", "target_v"):
+            if not getattr(self, name) > 0:
+                raise PlantError(f"{name} must be positive, not {getattr(self, name)}")
+        if not 0 < self.zero_steps < self.span_steps:
+            raise PlantError(f"zero {self.zero_steps} lies outside the span {self.span_steps}")
+        return replace(self, swing_table=dict(table), res_target_bias=targets)
+
+
+def swing_points(table):
+    """Swing table as (res, volts) pairs sorted by res, rising."""
+    try:
+        points = sorted((float(res), float(volts)) for res, volts in table.items())
+    except (AttributeError, TypeError, ValueError) as error:
+        raise PlantError(f"swing table is not a map of res to volts: {error}") from None
+    if len(points) < 3:
+        raise PlantError(f"swing table has {len(points)} points, at least 3 are needed")
+    for (r0, v0), (r1, v1) in zip(points, points[1:]):
+        if r1 == r0 or v1 <= v0 or not (math.isfinite(v0) and math.isfinite(v1)):
+            raise PlantError(f"swing table does not rise with res at {r0:g} and {r1:g}")
+    return points
+
+
+def corner_parameters(corner, table_path=CORNER_TABLE, **changes):
+    """Plant parameters of one corner from the committed table."""
+    data = json.loads(Path(table_path).read_text())
+    if corner not in data.get("corners", {}):
+        raise PlantError(f"corner {corner} is not in {table_path}")
+    row = data["corners"][corner]
+    parameters = Parameters(
+        corner=corner,
+        coarse_4g=row["coarse_4g"],
+        fine_4g=row["fine_4g"],
+        band_step_hz=row["band_step_mhz"] * 1e6,
+        kdco_hz=row["kdco_khz"] * 1e3,
+        amplitude_shift_hz=row["amplitude_shift_mhz"] * 1e6,
+        swing_table={int(res): v for res, v in row["swing_res_v"].items()},
+        res_target_bias={int(b): r for b, r in row["res_target_bias"].items()},
+        target_v=row["target_v"],
+        startup_ns=row["startup_ns"],
+        free_run_hz=DIVIDER_FREE_RUN[corner],
+        step_ps=row["tdc_step_ps"],
+        span_steps=row["span_steps"],
+        zero_steps=row["zero_steps"],
+        sel2_steps=row["sel2_steps"],
+        dither_steps=row["dither_steps"],
+    )
+    return replace(parameters, **changes).checked()
+
+
+# ------------------------------------------------------------------------------
+# Static equations
+# ------------------------------------------------------------------------------
+
+class Tank:
+    def __init__(self, parameters):
+        self.p = parameters
+        self.points = swing_points(parameters.swing_table)
+        self.bias_slope, self.bias_intercept = self._bias_line(parameters.res_target_bias)
+
+    @staticmethod
+    def _bias_line(targets):
+        # Least-squares line of the res scale against bias, through the codes
+        # the table gives; the bias search extrapolates it down to bias 0.
+        reference = targets[START_BIAS]
+        points = [(b, reference / r) for b, r in targets.items()]
+        mean_b = sum(b for b, _ in points) / len(points)
+        mean_s = sum(s for _, s in points) / len(points)
+        spread = sum((b - mean_b) ** 2 for b, _ in points)
+        slope = sum((b - mean_b) * (s - mean_s) for b, s in points) / spread
+        return slope, mean_s - slope * mean_b
+
+    def bias_factor(self, bias):
+        return self.bias_intercept + self.bias_slope * bias
+
+    def table(self, res):
+        points = self.points
+        if res >= points[-1][0]:
+            return points[-1][1]
+        if res <= points[0][0]:
+            (r0, v0), (r1, v1) = points[0], points[1]
+            return max(0.0, v0 + (res - r0) * (v1 - v0) / (r1 - r0))
+        for (r0, v0), (r1, v1) in zip(points, points[1:]):
+            if res <= r1:
+                return v0 + (res - r0) * (v1 - v0) / (r1 - r0)
+        raise AssertionError("unreachable")
+
+    def capacitance_frequency(self, coarse, fine):
+        p = self.p
+        capacitance = p.cap_scale * (1.0 - 2.0 * p.band_step_hz / F_TARGET * (coarse - p.coarse_4g)
+                                     - 2.0 * p.kdco_hz / F_TARGET * (fine - p.fine_4g))
+        return F_TARGET / math.sqrt(capacitance)
+
+    def swing(self, bias, res, f_cap):
+        p = self.p
+        return p.swing_scale * self.table(res * self.bias_factor(bias)) * (f_cap / F_TARGET) ** 2
+
+    def frequency(self, coarse, fine, bias, res):
+        p = self.p
+        f_cap = self.capacitance_frequency(coarse, fine)
+        start = self.swing(START_BIAS, START_RES, f_cap)
+        target = p.target_v * p.swing_scale * (f_cap / F_TARGET) ** 2
+        swing = self.swing(bias, res, f_cap)
+        shift = p.amplitude_shift_hz * (start - swing) / (start - target) if start > target else 0.0
+        return f_cap + p.offset_hz + shift
+
+
+class Tdc:
+    def __init__(self, parameters, seed=1):
+        self.p = parameters
+        edges = [float(k) for k in range(1, TDC_BITS + 1)]
+        if parameters.bin_sigma > 0:
+            generator = random.Random(seed)
+            widths = [max(0.2, 1.0 + generator.gauss(0.0, parameters.bin_sigma)) for _ in edges]
+            edges = [sum(widths[:k + 1]) for k in range(len(widths))]
+        self.edges = edges
+
+    def ones(self, position):
+        """Number of ones for a reading at `position` steps."""
+        if position >= self.p.span_steps:
+            return TDC_BITS
+        return sum(1 for edge in self.edges if edge <= position)
+
+    def position(self, delta_ps, dither):
+        p = self.p
+        return p.zero_steps + delta_ps / p.step_ps - dither * p.dither_steps / 3.0
+
+
+def thermometer(ones):
+    return (1 << ones) - 1
+
+
+# ------------------------------------------------------------------------------
+# Event model
+# ------------------------------------------------------------------------------
+
+class Plant:
+    """REF, the retimed reference, FB, the TDC and the comparator, edge by edge.
+
+    next_events() gives the earliest pending events, fire() moves the model to
+    them and returns the input levels of the logic that change, and outputs()
+    takes the logic's outputs after a CKR edge.
+    """
+
+    def __init__(self, parameters, seed=1):
+        self.p = parameters.checked()
+        self.tank = Tank(self.p)
+        self.tdc = Tdc(self.p, seed)
+        self.t = 0.0
+        self.codes = (32, 512, START_BIAS, START_RES)
+        self.controls = {"tdc_sel": 0, "dither": 0, "div_restart": 0, "pd_rst": 0, "pd_low": 0}
+        self._retune()
+
+        # tank and divider chain
+        self.running = True
+        self.restart_at = None
+        self.psi = 0.0
+        self.divider_held = False
+        first_fb = self.p.first_ref_ps + (self.p.start_phase % 1.0) * T_REF
+        self.fb_next = first_fb * self.f_tank * 1e-12
+        self.fb = 0
+        self.vpk = self.swing if self.running else 0.0
+
+        # reference, retimer, PFD and TDC
+        self.ref_rise = self.p.first_ref_ps
+        self.ref_fall = None
+        self.ret_rise = None
+        self.ret_fall = None
+        self.pfd = 0
+        self.pfd_before = 0
+        self.last_ref = None
+        self.fb_before_ref = None
+        self.fb_after_ref = None
+        self.last_fb = None
+        self.cycle_tdc_sel = 0
+        self.cycle_dither = 0
+
+        # injected events and counters
+        self.stop_at_trial = None
+        self.trials = 0
+        self.stops = 0
+        self.restarts = 0
+
+    # --------------------------------------------------------------------------
+    # Tank state
+    # --------------------------------------------------------------------------
+
+    def _retune(self):
+        coarse, fine, bias, res = self.codes
+        self.f_cap = self.tank.capacitance_frequency(coarse, fine)
+        self.swing = self.tank.swing(bias, res, self.f_cap)
+        self.f_tank = self.tank.frequency(coarse, fine, bias, res)
+
+    def chain_frequency(self):
+        return self.f_tank if self.running else self.p.free_run_hz
+
+    def stop(self):
+        if self.running:
+            self.running = False
+            self.stops += 1
+        self._arm_restart()
+
+    def _arm_restart(self):
+        at_start = self.codes[2:] == (START_BIAS, START_RES)
+        if self.running or not at_start:
+            self.restart_at = None
+        elif self.restart_at is None:
+            self.restart_at = self.t + 1000.0 * self.p.startup_ns
+
+    def shift_frequency(self, hz):
+        self.p = replace(self.p, offset_hz=self.p.offset_hz + hz)
+        self.tank.p = self.p
+        self._retune()
+
+    def advance(self, t):
+        dt = t - self.t
+        if dt < 0:
+            raise PlantError(f"time runs backwards: {self.t} to {t}")
+        self.psi += self.chain_frequency() * dt * 1e-12
+        level = self.swing if self.running else 0.0
+        if self.controls["pd_rst"]:
+            self.vpk = 0.0
+        else:
+            tau = self.p.rise_ns if level > self.vpk else self.p.bleed_ns
+            self.vpk = level + (self.vpk - level) * math.exp(-dt / (1000.0 * tau))
+        self.t = t
+
+    def comp(self):
+        p = self.p
+        if p.comp_stuck is not None:
+            return int(p.comp_stuck)
+        if self.controls["pd_low"]:
+            return int(self.vpk > p.low_v + 1e-3 * p.offset_low_mv)
+        return int(self.vpk > p.target_v + 1e-3 * p.offset_target_mv)
+
+    # --------------------------------------------------------------------------
+    # Edge times
+    # --------------------------------------------------------------------------
+
+    def _time_of_phase(self, psi):
+        f = self.chain_frequency()
+        if f <= 0:
+            return None
+        return self.t + (psi - self.psi) / f * 1e12
+
+    def _fb_time(self):
+        if self.divider_held:
+            return None
+        return self._time_of_phase(self.fb_next)
+
+    def _retimed_edge(self, t_ref):
+        # CKR is REF sampled on CK270, which toggles every second DCO cycle.
+        f = self.chain_frequency()
+        if f <= 0:
+            return None
+        psi = self.psi + self.p.retime_setup_ps * f * 1e-12
+        sample = 2.0 * math.ceil((psi - 1.5) / 2.0) + 1.5
+        return t_ref + self.p.retime_setup_ps + (sample - psi) / f * 1e12 + self.p.retime_output_ps
+
+    def next_events(self):
+        """Earliest pending time and every event within a picosecond of it."""
+        times = {"ref_rise": self.ref_rise, "ref_fall": self.ref_fall, "ret_rise": self.ret_rise,
+                 "ret_fall": self.ret_fall, "restart": self.restart_at}
+        fb_time = self._fb_time()
+        if fb_time is not None:
+            times["fb_fall" if self.fb else "fb_rise"] = fb_time
+        pending = {kind: time for kind, time in times.items() if time is not None}
+        first = min(pending.values())
+        kinds = sorted((time, kind) for kind, time in pending.items() if time < first + 1.0)
+        return first, [kind for _, kind in kinds]
+
+    # --------------------------------------------------------------------------
+    # Events
+    # --------------------------------------------------------------------------
+
+    def fire(self, kinds, t):
+        self.advance(t)
+        changes = {}
+        for kind in kinds:
+            getattr(self, "_" + kind)(changes)
+        return changes
+
+    def _restart(self, changes):
+        self.restart_at = None
+        self.running = True
+        self.restarts += 1
+
+    def _fb_rise(self, changes):
+        self.fb = 1
+        changes["fb"] = 1
+        self.fb_next += 16.0
+        self.last_fb = self.t
+        if self.last_ref is not None and self.fb_after_ref is None:
+            self.fb_after_ref = self.t
+        self.pfd = max(self.pfd - 1, -1)
+
+    def _fb_fall(self, changes):
+        self.fb = 0
+        changes["fb"] = 0
+        self.fb_next += 16.0
+
+    def _ref_rise(self, changes):
+        changes["ref"] = 1
+        changes["comp"] = self.comp()
+        changes["tdc_done"] = 0
+        self.pfd_before = self.pfd
+        self.pfd = min(self.pfd + 1, 1)
+        self.last_ref = self.t
+        self.fb_before_ref = self.last_fb
+        self.fb_after_ref = None
+        self.cycle_tdc_sel = self.controls["tdc_sel"]
+        self.cycle_dither = self.controls["dither"]
+        self.ret_rise = self._retimed_edge(self.t)
+        self.ref_fall = self.t + T_REF / 2
+        self.ref_rise = self.t + T_REF
+
+    def _ref_fall(self, changes):
+        changes["ref"] = 0
+        self.ref_fall = None
+        ones, sign = self.reading()
+        changes["tdc_word"] = thermometer(ones)
+        changes["tdc_sign"] = sign
+        changes["tdc_done"] = 1
+
+    def _ret_rise(self, changes):
+        changes["ret"] = 1
+        self.ret_rise = None
+        self.ret_fall = self.t + T_REF / 2
+
+    def _ret_fall(self, changes):
+        self.ret_fall = None
+        if self.chain_frequency() > 0:
+            changes["ret"] = 0
+
+    def reading(self):
+        """Ones and PFD sign of the TDC for the last REF edge."""
+        sel = self.cycle_tdc_sel
+        dither = self.cycle_dither
+        fb_running = self.chain_frequency() > 0 and not self.divider_held
+        if sel == 0:
+            late = self.pfd_before >= 0
+            if late:
+                edge = self.fb_after_ref
+                if edge is None:
+                    return TDC_BITS, 1
+            else:
+                edge = self.fb_before_ref
+                if edge is None:
+                    return 0, 0
+            position = self.tdc.position(edge - self.last_ref, dither)
+            return self.tdc.ones(position), int(late)
+        if not fb_running:
+            return 0, 0
+        offset = 0.0
+        if sel >= 2:
+            offset = self.p.sel2_steps
+        if sel == 3:
+            offset -= 1e12 / self.chain_frequency() / self.p.step_ps
+        position = self.tdc.position(offset * self.p.step_ps, dither)
+        return self.tdc.ones(position), int(offset >= 0)
+
+    # --------------------------------------------------------------------------
+    # Logic outputs
+    # --------------------------------------------------------------------------
+
+    def outputs(self, coarse, fine, bias, res, tdc_sel, dither, div_restart, pd_rst, pd_low):
+        """Takes the logic's outputs at the present time; returns input levels that change."""
+        changes = {}
+        codes = (coarse, fine, bias, res)
+        if codes != self.codes:
+            self.codes = codes
+            self._retune()
+            if self.running and self.swing < self.p.stop_v:
+                self.stop()
+            self._arm_restart()
+
+        if pd_rst and not self.controls["pd_rst"]:
+            self.trials += 1
+            if self.stop_at_trial is not None and self.trials == self.stop_at_trial:
+                self.stop()
+        if pd_rst:
+            self.vpk = 0.0
+
+        if div_restart and not self.divider_held:
+            self.divider_held = True
+            if self.fb:
+                self.fb = 0
+                changes["fb"] = 0
+        elif not div_restart and self.divider_held:
+            self.divider_held = False
+            f = self.chain_frequency()
+            self.fb_next = self.psi + N_DIV + self.p.restart_latency_ps * f * 1e-12
+
+        self.controls.update(tdc_sel=tdc_sel, dither=dither, div_restart=div_restart, pd_rst=pd_rst,
+                             pd_low=pd_low)
+        return changes

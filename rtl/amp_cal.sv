@@ -1,0 +1,222 @@
+// ------------------------------------------------------------------------------
+// amp_cal.sv    DCO bias search, resistor SAR and dead-tank check
+// ------------------------------------------------------------------------------
+
+module amp_cal #(
+  parameter int BIAS_START = 7,
+  parameter int RES_START  = 1023
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+
+  input  logic       clear,
+  input  logic       start,
+  input  logic       check,
+  input  logic       comp_sync,
+
+  input  logic [7:0] reset_cycles,
+  input  logic [7:0] amp_wait,
+  input  logic [3:0] amp_reads,
+  input  logic [7:0] low_wait,
+
+  output logic [2:0] bias,
+  output logic [9:0] res,
+  output logic       pd_rst,
+  output logic       pd_low,
+  output logic       busy,
+  output logic       done,
+  output logic       fail_bias,
+  output logic       fail_rail,
+  output logic       dead,
+  output logic       alive
+);
+
+  // ----------------------------------------------------------------------------
+  // Trial phases
+  // ----------------------------------------------------------------------------
+
+  typedef enum logic [2:0] {
+    IDLE,
+    RESET,
+    WAIT,
+    READ,
+    LOW_WAIT,
+    LOW_READ,
+    DECIDE
+  } phase_t;
+
+  typedef enum logic [1:0] {
+    SEARCH_BIAS,
+    SEARCH_RES,
+    CHECK_ONLY
+  } mode_t;
+
+  phase_t     phase;
+  mode_t      mode;
+  logic [7:0] cycles;
+  logic [3:0] ones;
+  logic [9:0] bit_weight;
+  logic       above, running;
+  logic [9:0] res_kept;
+
+  // A phase lasts its register's number of cycles, and at least one.
+  function automatic logic phase_end(input logic [7:0] counted, input logic [7:0] limit);
+    return ({1'b0, counted} + 9'd1 >= {1'b0, limit});
+  endfunction
+
+  assign above    = ({ones, 1'b0} > {1'b0, amp_reads});
+  assign res_kept = above ? res - bit_weight : res;
+
+  // ----------------------------------------------------------------------------
+  // Sequence
+  // ----------------------------------------------------------------------------
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase      <= IDLE;
+      mode       <= SEARCH_BIAS;
+      cycles     <= '0;
+      ones       <= '0;
+      running    <= 1'b0;
+      bit_weight <= '0;
+      bias       <= 3'(BIAS_START);
+      res        <= 10'(RES_START);
+      pd_rst     <= 1'b0;
+      pd_low     <= 1'b0;
+      done       <= 1'b0;
+      fail_bias  <= 1'b0;
+      fail_rail  <= 1'b0;
+      dead       <= 1'b0;
+      alive      <= 1'b0;
+    end else begin
+      done  <= 1'b0;
+      dead  <= 1'b0;
+      alive <= 1'b0;
+
+      if (clear) begin
+        phase  <= IDLE;
+        bias   <= 3'(BIAS_START);
+        res    <= 10'(RES_START);
+        pd_rst <= 1'b0;
+        pd_low <= 1'b0;
+      end else begin
+        case (phase)
+          IDLE: begin
+            if (start) begin
+              mode      <= SEARCH_BIAS;
+              bias      <= 3'(BIAS_START);
+              res       <= 10'(RES_START);
+              fail_bias <= 1'b0;
+              fail_rail <= 1'b0;
+              phase     <= RESET;
+              pd_rst    <= 1'b1;
+              pd_low    <= 1'b0;
+              cycles    <= '0;
+            end else if (check) begin
+              mode   <= CHECK_ONLY;
+              phase  <= RESET;
+              pd_rst <= 1'b1;
+              pd_low <= 1'b1;
+              cycles <= '0;
+            end
+          end
+
+          RESET: begin
+            cycles <= cycles + 8'd1;
+            if (phase_end(cycles, reset_cycles)) begin
+              pd_rst <= 1'b0;
+              phase  <= WAIT;
+              cycles <= '0;
+            end
+          end
+
+          WAIT: begin
+            cycles <= cycles + 8'd1;
+            ones   <= '0;
+            if (phase_end(cycles, amp_wait)) begin
+              cycles <= '0;
+              if (mode == CHECK_ONLY)
+                phase <= LOW_READ;
+              else
+                phase <= READ;
+            end
+          end
+
+          READ: begin
+            cycles <= cycles + 8'd1;
+            ones   <= ones + 4'(comp_sync);
+            if (phase_end(cycles, 8'(amp_reads))) begin
+              pd_low <= 1'b1;
+              phase  <= LOW_WAIT;
+              cycles <= '0;
+            end
+          end
+
+          LOW_WAIT: begin
+            cycles <= cycles + 8'd1;
+            if (phase_end(cycles, low_wait)) begin
+              phase  <= LOW_READ;
+              cycles <= '0;
+            end
+          end
+
+          // One reading, far from a running tank's swing
+          LOW_READ: begin
+            running <= comp_sync;
+            phase   <= DECIDE;
+          end
+
+          // Set the next trial's codes, or finish
+          DECIDE: begin
+            cycles <= '0;
+            pd_low <= 1'b0;
+            if (!running) begin
+              dead  <= 1'b1;
+              phase <= IDLE;
+            end else if (mode == CHECK_ONLY) begin
+              alive <= 1'b1;
+              phase <= IDLE;
+            end else begin
+              alive  <= 1'b1;
+              pd_rst <= 1'b1;
+              phase  <= RESET;
+
+              if (mode == SEARCH_BIAS) begin
+                if (above && bias != 3'd0) begin
+                  bias <= bias - 3'd1;
+                end else if (!above && bias == 3'(BIAS_START)) begin
+                  fail_bias <= 1'b1;
+                  done      <= 1'b1;
+                  pd_rst    <= 1'b0;
+                  phase     <= IDLE;
+                end else begin
+                  if (!above)
+                    bias <= bias + 3'd1;
+                  mode       <= SEARCH_RES;
+                  res        <= 10'd512;
+                  bit_weight <= 10'd512;
+                end
+              end else begin
+                bit_weight <= bit_weight >> 1;
+                if (bit_weight[0]) begin
+                  res       <= res_kept;
+                  fail_rail <= (res_kept == 10'd0) || (res_kept == 10'd1023);
+                  done      <= 1'b1;
+                  pd_rst    <= 1'b0;
+                  phase     <= IDLE;
+                end else begin
+                  res <= res_kept + (bit_weight >> 1);
+                end
+              end
+            end
+          end
+
+          default: phase <= IDLE;
+        endcase
+      end
+    end
+  end
+
+  assign busy = (phase != IDLE);
+
+endmodule

@@ -1,0 +1,46 @@
+# ------------------------------------------------------------------------------
+# test_logic_model.py    Loop formed from the logic's K and the plant
+# ------------------------------------------------------------------------------
+
+import pytest
+
+from osarq.logicbench import true_values
+from osarq.loopbench import logic_loop, say_logic_model
+from osarq.plant import corner_parameters
+
+
+def trial(parameters, k_scale):
+    true = true_values(parameters, parameters.coarse_4g, 7, 1023)
+    registers = {"coarse": parameters.coarse_4g, "bias": 7, "res": 1023, "k": round(16 * true["k"] * k_scale)}
+    return {"registers": registers}
+
+
+@pytest.mark.parametrize("scale", [1.0, 2.0, 0.5])
+def test_loop_gain_follows_the_logic_k(scale):
+    parameters = corner_parameters("tt")
+    loop, _ = logic_loop(parameters, trial(parameters, scale))
+    assert loop.gain == pytest.approx(scale, rel=0.01)
+    assert loop.proportional_lag == 2
+
+
+def test_slower_tdc_step_raises_the_gain():
+    fine = corner_parameters("tt", step_ps=10.0)
+    coarse = corner_parameters("tt", step_ps=12.0)
+    k = trial(fine, 1.0)
+    loop_fine, _ = logic_loop(fine, k)
+    loop_coarse, _ = logic_loop(coarse, k)
+    assert loop_fine.gain == pytest.approx(1.0, rel=0.01)
+    assert loop_coarse.gain == pytest.approx(10.0 / 12.0, rel=0.01)
+
+
+def test_every_bandwidth_bound_is_printed(capsys):
+    say_logic_model({"bandwidth_nominal_mhz": (1.5, 1.7), "peaking_nominal_db": 0.7,
+                     "bandwidth_kdco_0.88_mhz": (1.3, 1.9), "peaking_kdco_0.88_db": 0.4,
+                     "lock_time_us": 12.5, "cpu_s_logic": 3.0})
+    lines = capsys.readouterr().out.splitlines()
+    assert [line for line in lines if line.startswith("bandwidth_mhz")] == [
+        "bandwidth_mhz = 1.5", "bandwidth_mhz = 1.7", "bandwidth_mhz = 1.3", "bandwidth_mhz = 1.9"]
+    assert [line for line in lines if line.startswith("peaking_db")] == ["peaking_db = 0.7", "peaking_db = 0.4"]
+    assert "lock_time_us = 12.5" in lines
+    assert "bandwidth_nominal_low_mhz = 1.5" in lines
+    assert not any(line.startswith("cpu_s_logic") for line in lines)

@@ -1,0 +1,200 @@
+# ------------------------------------------------------------------------------
+# test_plant.py    Plant model against known answers
+# ------------------------------------------------------------------------------
+
+import pytest
+
+from osarq.plant import (CORNER_TABLE, START_BIAS, START_RES, TDC_BITS, Parameters, Plant, PlantError,
+                         Tank, corner_parameters)
+
+
+def run_cycles(plant, cycles, codes=None):
+    """REF-to-FB time (ps) and TDC ones of each cycle, codes held."""
+    if codes is not None:
+        plant.outputs(*codes, 0, 0, 0, 0, 0)
+    deltas, ones, signs = [], [], []
+    count = 0
+    while count < cycles:
+        t, kinds = plant.next_events()
+        changes = plant.fire(kinds, t)
+        if "ref_fall" in kinds:
+            count += 1
+            ones.append(bin(changes["tdc_word"]).count("1"))
+            signs.append(changes["tdc_sign"])
+            deltas.append(None if plant.fb_after_ref is None else plant.fb_after_ref - plant.last_ref)
+    return deltas, ones, signs
+
+
+def at_4g(parameters):
+    return (parameters.coarse_4g, parameters.fine_4g, START_BIAS, START_RES)
+
+
+# ------------------------------------------------------------------------------
+# DCO and divider
+# ------------------------------------------------------------------------------
+
+def test_start_codes_give_4g_at_the_anchor():
+    parameters = Parameters()
+    assert Tank(parameters.checked()).frequency(*at_4g(parameters)) == pytest.approx(4.0e9, rel=1e-12)
+
+
+def test_one_mhz_slow_drifts_2ps_a_cycle():
+    parameters = Parameters(offset_hz=-1.0e6, start_phase=0.01)
+    deltas, _, _ = run_cycles(Plant(parameters), 40, at_4g(parameters))
+    drift = [b - a for a, b in zip(deltas[5:], deltas[6:])]
+    assert all(d == pytest.approx(2.0, abs=0.01) for d in drift)
+
+
+def test_one_mhz_fast_drifts_earlier():
+    parameters = Parameters(offset_hz=+1.0e6, start_phase=0.01)
+    deltas, _, _ = run_cycles(Plant(parameters), 20, at_4g(parameters))
+    assert deltas[10] - deltas[9] == pytest.approx(-2.0, abs=0.01)
+
+
+def test_fine_code_raises_frequency():
+    parameters = Parameters().checked()
+    tank = Tank(parameters)
+    low = tank.frequency(34, 448, START_BIAS, START_RES)
+    high = tank.frequency(34, 548, START_BIAS, START_RES)
+    band = tank.frequency(35, 448, START_BIAS, START_RES)
+    assert (high - low) / 100 == pytest.approx(parameters.kdco_hz, rel=0.01)
+    assert band - low == pytest.approx(parameters.band_step_hz, rel=0.01)
+
+
+def test_calibrated_codes_run_faster_by_the_shift():
+    parameters = Parameters().checked()
+    tank = Tank(parameters)
+    start = tank.frequency(34, 448, START_BIAS, START_RES)
+    res = min(range(1024), key=lambda r: abs(tank.swing(0, r, 4.0e9) - parameters.target_v))
+    calibrated = tank.frequency(34, 448, 0, res)
+    assert calibrated - start == pytest.approx(parameters.amplitude_shift_hz, rel=0.03)
+
+
+def test_low_capacitance_raises_rp_as_f_squared():
+    parameters = Parameters(cap_scale=0.9).checked()
+    tank = Tank(parameters)
+    f = tank.capacitance_frequency(32, 512)
+    assert f == pytest.approx(4.2e9, rel=0.01)
+    nominal = Tank(Parameters().checked())
+    ratio = tank.swing(0, 400, f) / nominal.swing(0, 400, 4.0e9)
+    assert ratio == pytest.approx((f / 4.0e9) ** 2, rel=1e-9)
+
+
+def test_restart_delay_puts_the_first_edge_late():
+    parameters = Parameters(restart_latency_ps=1000.0)
+    plant = Plant(parameters)
+    plant.outputs(*at_4g(parameters), 0, 0, 1, 0, 0)
+    run_cycles(plant, 1)
+    plant.outputs(*at_4g(parameters), 0, 0, 0, 0, 0)
+    release = plant.t
+    kinds = []
+    while "fb_rise" not in kinds:
+        t, kinds = plant.next_events()
+        plant.fire(kinds, t)
+    assert plant.last_fb - release == pytest.approx(8000.0 + 1000.0, abs=1.0)
+
+
+# ------------------------------------------------------------------------------
+# TDC
+# ------------------------------------------------------------------------------
+
+def test_saturation_and_sign():
+    slow = Parameters(offset_hz=-20.0e6)
+    _, ones, signs = run_cycles(Plant(slow), 30, at_4g(slow))
+    assert ones[-1] == TDC_BITS and signs[-1] == 1
+    fast = Parameters(offset_hz=+20.0e6)
+    _, ones, signs = run_cycles(Plant(fast), 30, at_4g(fast))
+    assert ones[-1] == 0 and signs[-1] == 0
+
+
+def test_reading_counts_steps_from_the_zero():
+    parameters = Parameters(dither_steps=0.0)
+    plant = Plant(parameters)
+    assert plant.tdc.ones(plant.tdc.position(0.0, 0)) == 21
+    assert plant.tdc.ones(plant.tdc.position(5 * parameters.step_ps + 1.0, 0)) == 26
+    assert plant.tdc.ones(plant.tdc.position(-5 * parameters.step_ps + 1.0, 0)) == 16
+    assert plant.tdc.ones(plant.tdc.position(18 * parameters.step_ps, 0)) == TDC_BITS
+
+
+def test_dither_spans_its_steps_downward():
+    parameters = Parameters(dither_steps=0.9)
+    plant = Plant(parameters)
+    assert plant.tdc.position(0.0, 0) - plant.tdc.position(0.0, 3) == pytest.approx(0.9)
+
+
+def test_period_pair_is_one_dco_period():
+    parameters = Parameters(dither_steps=0.0)
+    plant = Plant(parameters)
+    plant.outputs(*at_4g(parameters), 2, 0, 0, 0, 0)
+    _, high, _ = run_cycles(plant, 2)
+    plant.outputs(*at_4g(parameters), 3, 0, 0, 0, 0)
+    _, low, _ = run_cycles(plant, 2)
+    assert high[-1] - low[-1] == pytest.approx(250.0 / parameters.step_ps, abs=1.0)
+
+
+# ------------------------------------------------------------------------------
+# Amplitude
+# ------------------------------------------------------------------------------
+
+def test_swing_interpolation_in_both_orders():
+    table = {154: 0.42, 300: 0.72, 1023: 1.0}
+    rising = Parameters(swing_table=table, res_target_bias={7: 300.0, 4: 330.0}).checked()
+    falling = Parameters(swing_table=dict(reversed(list(table.items()))),
+                         res_target_bias={4: 330.0, 7: 300.0}).checked()
+    for parameters in (rising, falling):
+        tank = Tank(parameters)
+        assert tank.swing(START_BIAS, 227, 4.0e9) == pytest.approx(0.57, rel=1e-6)
+        assert tank.swing(START_BIAS, 300, 4.0e9) == pytest.approx(0.72, rel=1e-6)
+        assert tank.bias_factor(4) == pytest.approx(300.0 / 330.0)
+
+
+@pytest.mark.parametrize("table", [
+    {154: 0.42, 300: 0.72},
+    {154: 0.72, 300: 0.42, 1023: 1.0},
+    {154: 0.42, 300: "x", 1023: 1.0},
+    [0.42, 0.72, 1.0],
+])
+def test_garbled_swing_table_fails(table):
+    with pytest.raises(PlantError):
+        Parameters(swing_table=table).checked()
+
+
+def test_stop_and_restart_only_at_start_codes():
+    parameters = Parameters(stop_v=0.5)
+    plant = Plant(parameters)
+    plant.outputs(34, 448, 0, 100, 0, 0, 0, 0, 0)
+    assert not plant.running
+    run_cycles(plant, 3)
+    assert not plant.running
+    plant.outputs(34, 448, START_BIAS, START_RES, 0, 0, 0, 0, 0)
+    run_cycles(plant, 1)
+    assert plant.running and plant.restarts == 1
+
+
+def test_comparator_thresholds_and_stopped_tank():
+    parameters = Parameters(offset_target_mv=5.0)
+    plant = Plant(parameters)
+    plant.vpk = 0.724
+    assert plant.comp() == 0
+    plant.vpk = 0.726
+    assert plant.comp() == 1
+    plant.outputs(34, 448, 0, 50, 0, 0, 0, 1, 1)
+    run_cycles(plant, 2)
+    plant.outputs(34, 448, 0, 50, 0, 0, 0, 0, 1)
+    run_cycles(plant, 10)
+    assert not plant.running and plant.comp() == 0
+
+
+def test_stopped_chain_at_ss_hot_stops_fb():
+    plant = Plant(Parameters(free_run_hz=0.0, stop_v=0.5))
+    plant.outputs(34, 448, 0, 100, 0, 0, 0, 0, 0)
+    deltas, ones, signs = run_cycles(plant, 4)
+    assert deltas[-1] is None and ones[-1] == TDC_BITS and signs[-1] == 1
+    assert plant.ret_rise is None
+
+
+def test_committed_corners_load():
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        parameters = corner_parameters(corner, CORNER_TABLE)
+        assert 20.0 < parameters.zero_steps < 22.0
+        assert 9.0 < parameters.step_ps < 12.5

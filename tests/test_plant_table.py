@@ -1,0 +1,72 @@
+# ------------------------------------------------------------------------------
+# test_plant_table.py    Corner table generator on a made-up log set
+# ------------------------------------------------------------------------------
+
+import importlib.util
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from osarq.plant import corner_parameters
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "plant_table"
+
+spec = importlib.util.spec_from_file_location("plant_table", ROOT / "scripts" / "plant_table.py")
+plant_table = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(plant_table)
+
+
+def test_known_figures(tmp_path):
+    out = tmp_path / "table.json"
+    assert plant_table.main([str(CASES), "--out", str(out), "--run", "cases"]) == 0
+    table = json.loads(out.read_text())
+    assert table["generator"] == "scripts/plant_table.py" and table["run"] == "cases"
+    assert "schematic" in table["source"]
+    row = table["corners"]["ss_hot"]
+
+    # two bands of 10 MHz and 200 codes of 25 kHz
+    assert row["amplitude_shift_mhz"] == pytest.approx(25.0)
+    assert row["coarse_4g"] == 31
+    assert row["span_steps"] == pytest.approx(39.0)
+    assert row["sel2_steps"] == pytest.approx(12.0)
+    assert row["tdc_step_ps"] == pytest.approx(11.5)
+    assert row["res_target_bias"] == {"7": 300.0, "6": 310.0, "4": 330.0}
+    assert list(row["swing_res_v"]) == ["154", "300", "512", "1023"]
+
+    parameters = corner_parameters("ss_hot", out)
+    assert parameters.kdco_hz == pytest.approx(25e3)
+    assert parameters.free_run_hz == 0.0
+
+
+def copy_cases(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(CASES, folder)
+    return folder
+
+
+def test_missing_figure_fails(tmp_path):
+    folder = copy_cases(tmp_path)
+    log = folder / "tdc" / "ff_cold" / "run.log"
+    log.write_text(log.read_text().replace("dither_lsb = 0.8\n", ""))
+    with pytest.raises(plant_table.TableError, match="dither_lsb"):
+        plant_table.build_table(folder)
+    assert plant_table.main([str(folder), "--out", str(tmp_path / "t.json")]) == 1
+    assert not (tmp_path / "t.json").exists()
+
+
+def test_missing_log_fails(tmp_path):
+    folder = copy_cases(tmp_path)
+    (folder / "loop" / "tt" / "command.log").unlink()
+    with pytest.raises(plant_table.TableError, match="no command.log"):
+        plant_table.build_table(folder)
+
+
+def test_garbled_swing_fails(tmp_path):
+    folder = copy_cases(tmp_path)
+    log = folder / "dco" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("swing_res512_v = 0.9", "swing_res512_v = 0.5"))
+    with pytest.raises(plant_table.TableError, match="does not rise"):
+        plant_table.build_table(folder)
