@@ -3,6 +3,7 @@
 # run_bench.py    Runs the cocotb logic bench and counts its misses
 # ------------------------------------------------------------------------------
 
+import os
 import json
 import sys
 import time
@@ -14,7 +15,8 @@ sys.path.insert(0, str(ROOT))
 
 from osarq.logicbench import simulate  # noqa: E402
 
-BUILD = ROOT / "build" / "logic"
+# a private build folder for a run beside another
+BUILD = Path(os.environ.get("LOGIC_BUILD", ROOT / "build" / "logic")).resolve()
 
 # every case the module must report
 CASES = ("lock_tt", "loss_of_lock", "lock_ss_hot", "lock_ff_cold", "comp_stuck_high", "comp_stuck_low",
