@@ -782,7 +782,7 @@ def logic_model(env, folder, presets, tdc):
     as far as those readings are right. K_DCO is then moved by 12 % either way.
     """
     from .logicbench import TRIAL_LIMIT, lock_trials
-    from .plant import T_REF as PLANT_T_REF, corner_parameters
+    from .plant import corner_parameters
 
     base = corner_parameters(env.corner, kdco_hz=presets["kdco_hz"], band_step_hz=presets["band_hz"],
                              step_ps=1e12 / (F_TARGET * tdc["period_steps"]))
@@ -801,7 +801,7 @@ def logic_model(env, folder, presets, tdc):
         figures[f"unlocked_{name}"] = trials - len(locked)
         if name == "nominal":
             # a trial that never locked counts at its cycle limit
-            times = [result["lock_us"] for result in locked] + [TRIAL_LIMIT * PLANT_T_REF * 1e6] * (trials - len(locked))
+            times = [result["lock_us"] for result in locked] + [TRIAL_LIMIT * T_REF * 1e6] * (trials - len(locked))
             figures["lock_time_us"] = max(times)
             figures["lock_time_median_us"] = float(np.median(times))
             figures["band_steps_max"] = max(result["band_steps"] for result in results)

@@ -410,19 +410,23 @@ class Plant:
         self.fb_next += 16.0
 
     def _ref_rise(self, changes):
+        # Events within a picosecond fire together at the first one's time, so
+        # REF keeps its own schedule. Timing it from self.t let an FB edge that
+        # leads by under 1 ps drag REF along with it, cycle after cycle.
+        edge = self.ref_rise
         changes["ref"] = 1
         changes["comp"] = self.comp()
         changes["tdc_done"] = 0
         self.pfd_before = self.pfd
         self.pfd = min(self.pfd + 1, 1)
-        self.last_ref = self.t
+        self.last_ref = edge
         self.fb_before_ref = self.last_fb
         self.fb_after_ref = None
         self.cycle_tdc_sel = self.controls["tdc_sel"]
         self.cycle_dither = self.controls["dither"]
         self.ret_rise = self._retimed_edge(self.t)
-        self.ref_fall = self.t + T_REF / 2
-        self.ref_rise = self.t + T_REF
+        self.ref_fall = edge + T_REF / 2
+        self.ref_rise = edge + T_REF
 
     def _ref_fall(self, changes):
         changes["ref"] = 0

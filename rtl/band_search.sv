@@ -30,43 +30,84 @@ module band_search #(
 );
 
   // ----------------------------------------------------------------------------
-  // Reading position
-  // ----------------------------------------------------------------------------
-
-  // A saturated word is placed beyond either end of the count, on the side
-  // given by the PFD, so a drift into or out of the span still orders.
-  localparam int POS_W = COUNT_W + 2;
-
-  logic signed [POS_W-1:0] position, first_position;
-
-  always_comb begin
-    if (saturated)
-      position = late ? POS_W'((1 << COUNT_W) + 1) : -POS_W'(1);
-    else
-      position = $signed(POS_W'(count));
-  end
-
-  // ----------------------------------------------------------------------------
   // Search
   // ----------------------------------------------------------------------------
 
-  typedef enum logic [1:0] {
+  // The divider restart leaves FB 0.5 to 2 ns late, beyond the late end of the
+  // TDC span, and a trial band near the target would take hundreds of cycles
+  // to drift into the span. Each trial therefore runs one band higher with
+  // the fine code at full scale (PULL) until a reading falls inside the span,
+  // and only then returns to its own codes to measure the drift (MEASURE).
+  typedef enum logic [2:0] {
     IDLE,
     SETTLE,
-    MEASURE
+    PULL,
+    MEASURE,
+    HOLD
   } phase_t;
 
-  phase_t      phase;
-  logic [10:0] cycles;
-  logic [5:0]  result;
-  logic [5:0]  bit_mask;
-  logic        final_trial;
-  logic        slow;
-  logic [10:0] second_at;
+  phase_t             phase;
+  logic [10:0]        cycles;
+  logic [5:0]         result;
+  logic [5:0]         bit_mask;
+  logic [5:0]         trial;
+  logic               final_trial;
+  logic [COUNT_W-1:0] first_count;
+  logic [10:0]        reading_end;
+  logic [9:0]         raised_fine;
 
-  assign second_at = 11'(band_first) + 11'(band_span);
-  assign slow      = (position > first_position)
-                  || (position == first_position && saturated && late);
+  assign reading_end = 11'(band_first) + 11'(band_span);
+  assign raised_fine = (11'(FINE_START) + 11'(band_half) > 11'd1023)
+                     ? 10'd1023 : 10'(FINE_START + band_half);
+
+  // Decision rules
+  logic decide, slow, entered;
+
+  always_comb begin
+    decide  = 1'b0;
+    slow    = 1'b0;
+    entered = 1'b0;
+
+    case (phase)
+      // An early word here means the phase crossed the whole span between two
+      // readings, far faster than the pull alone can move it. A phase still
+      // late after band_span readings means a band at least as fast as the
+      // target would have reached the span, so the trial is slow.
+      PULL: begin
+        if (cycles + 11'd1 >= 11'(band_first)) begin
+          if (!saturated)
+            entered = 1'b1;
+          else if (!late)
+            decide = 1'b1;
+          else if (cycles + 11'd1 >= reading_end) begin
+            decide = 1'b1;
+            slow   = 1'b1;
+          end
+        end
+      end
+
+      // The side on which the phase first leaves the span decides, because a
+      // slip or a wrap after that can bring it back from either end. A phase
+      // that stays inside is judged by its drift between the two readings.
+      MEASURE: begin
+        if (saturated) begin
+          decide = 1'b1;
+          slow   = late;
+        end else if (cycles + 11'd1 >= reading_end && cycles + 11'd1 > 11'(band_first)) begin
+          decide = 1'b1;
+          slow   = (count > first_count);
+        end
+      end
+
+      default: ;
+    endcase
+  end
+
+  // Next trial band
+  logic [5:0] kept, next_trial;
+
+  assign kept       = slow ? trial : result;
+  assign next_trial = bit_mask[0] ? kept : kept | (bit_mask >> 1);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -74,8 +115,9 @@ module band_search #(
       cycles         <= '0;
       result         <= '0;
       bit_mask       <= '0;
+      trial          <= 6'd32;
       final_trial    <= 1'b0;
-      first_position <= '0;
+      first_count    <= '0;
       coarse         <= 6'd32;
       fine           <= 10'(FINE_START);
       div_restart    <= 1'b0;
@@ -94,65 +136,94 @@ module band_search #(
             if (start) begin
               result      <= '0;
               bit_mask    <= 6'b100000;
+              trial       <= 6'b100000;
               final_trial <= 1'b0;
-              coarse      <= 6'b100000;
-              fine        <= 10'(FINE_START);
+              coarse      <= 6'b100001;
+              fine        <= 10'd1023;
               cycles      <= '0;
               phase       <= SETTLE;
             end
           end
 
-          // New code in place, then one restart pulse
+          // Pull codes in place, then one restart pulse
           SETTLE: begin
             cycles <= cycles + 11'd1;
             if (11'(band_settle) <= cycles + 11'd1) begin
               div_restart <= 1'b1;
               cycles      <= '0;
-              phase       <= MEASURE;
+              phase       <= PULL;
             end
           end
 
           // cycles counts edges after the one that raised div_restart
-          MEASURE: begin
+          PULL: begin
             cycles <= cycles + 11'd1;
-            if (cycles + 11'd1 == 11'(band_first))
-              first_position <= position;
-
-            if (cycles + 11'd1 >= second_at && cycles + 11'd1 > 11'(band_first)) begin
+            if (entered) begin
+              coarse <= trial;
+              fine   <= final_trial ? raised_fine : 10'(FINE_START);
               cycles <= '0;
-              phase  <= SETTLE;
+              phase  <= MEASURE;
+            end
+          end
 
-              if (!final_trial) begin
-                if (slow)
-                  result <= coarse;
-                bit_mask <= bit_mask >> 1;
-
-                if (bit_mask[0]) begin
-                  // The slower band of the last pair, half a band higher
-                  if ((slow ? coarse : result) == 6'd63) begin
-                    band  <= 6'd63;
-                    done  <= 1'b1;
-                    phase <= IDLE;
-                  end else begin
-                    final_trial <= 1'b1;
-                    coarse      <= slow ? coarse : result;
-                    fine        <= (11'(FINE_START) + 11'(band_half) > 11'd1023)
-                                 ? 10'd1023 : 10'(FINE_START + band_half);
-                  end
-                end else begin
-                  coarse <= (slow ? coarse : result) | (bit_mask >> 1);
-                end
+          // Band 63 has no faster neighbour to retry against
+          HOLD: begin
+            if (start) begin
+              if (trial == 6'd63) begin
+                coarse <= 6'd63;
+                done   <= 1'b1;
+                phase  <= IDLE;
               end else begin
-                band  <= slow ? coarse + 6'd1 : coarse;
-                fine  <= 10'(FINE_START);
-                done  <= 1'b1;
-                phase <= IDLE;
+                coarse <= trial + 6'd1;
+                fine   <= 10'd1023;
+                cycles <= '0;
+                phase  <= SETTLE;
               end
             end
           end
 
+          // cycles counts edges after the one that restored the trial codes
+          MEASURE: begin
+            cycles <= cycles + 11'd1;
+            if (cycles + 11'd1 == 11'(band_first))
+              first_count <= count;
+          end
+
           default: phase <= IDLE;
         endcase
+
+        // Decision
+        if (decide) begin
+          cycles <= '0;
+          phase  <= SETTLE;
+
+          if (!final_trial) begin
+            if (slow)
+              result <= trial;
+            bit_mask <= bit_mask >> 1;
+            trial    <= next_trial;
+            coarse   <= (next_trial == 6'd63) ? 6'd63 : next_trial + 6'd1;
+            fine     <= 10'd1023;
+
+            // The slower band of the last pair is reported and held while the
+            // amplitude is calibrated there. Its retry half a band higher then
+            // runs at those codes, because the codes of the start band can
+            // move a distant band by about one band step.
+            if (bit_mask[0]) begin
+              final_trial <= 1'b1;
+              band        <= kept;
+              fine        <= 10'(FINE_START);
+              done        <= 1'b1;
+              phase       <= HOLD;
+            end
+          end else begin
+            band   <= slow ? trial + 6'd1 : trial;
+            coarse <= slow ? trial + 6'd1 : trial;
+            fine   <= 10'(FINE_START);
+            done   <= 1'b1;
+            phase  <= IDLE;
+          end
+        end
       end
     end
   end

@@ -188,7 +188,7 @@ module regs #(
   localparam logic [7:0]  BAND_SETTLE_RESET    = 8'd2;
   localparam logic [7:0]  BAND_FIRST_RESET     = 8'd6;
   localparam logic [9:0]  BAND_SPAN_RESET      = 10'd64;
-  localparam logic [9:0]  BAND_HALF_RESET      = 10'd240;
+  localparam logic [9:0]  BAND_HALF_RESET      = 10'd187;
   localparam logic [7:0]  READ_SKIP_RESET      = 8'd4;
   localparam logic [2:0]  READ_SHIFT_RESET     = 3'd5;
   localparam logic [7:0]  RAIL_WAIT_RESET      = 8'd16;
@@ -199,7 +199,7 @@ module regs #(
   localparam logic [10:0] LOCK_WINDOW_RESET    = 11'd32;
   localparam logic [7:0]  LOSS_CYCLES_RESET    = 8'd16;
   localparam logic [10:0] LOSS_WINDOW_RESET    = 11'd128;
-  localparam logic [7:0]  GAIN_STEP_RESET      = 8'd16;
+  localparam logic [7:0]  GAIN_STEP_RESET      = 8'd24;
   localparam logic [7:0]  GAIN_HALF_RESET      = 8'd128;
   localparam logic [5:0]  GAIN_WINDOW_RESET    = 6'd40;
   localparam logic [5:0]  GAIN_GUARD_RESET     = 6'd6;

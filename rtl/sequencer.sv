@@ -143,7 +143,8 @@ module sequencer #(
   logic       amp_pd_rst, amp_pd_low, amp_busy, amp_done;
   logic       amp_fail_bias, amp_fail_rail, amp_dead, amp_alive;
 
-  assign amp_clear = !(state == CALIBRATE || state == RECALIBRATE || state == LOCKED);
+  assign amp_clear = !(state == CALIBRATE || state == RECALIBRATE || state == ACQUIRE
+                       || state == GAIN || state == TRACK || state == LOCKED);
 
   amp_cal #(
     .BIAS_START (BIAS_START),
@@ -180,7 +181,7 @@ module sequencer #(
   // A saturated word has its clamp's sign in the error register
   assign saturated  = sat_low || sat_high;
   assign late       = !error[ERROR_W-1] && (error != '0);
-  assign band_clear = (state != BAND);
+  assign band_clear = !(state == BAND || state == RECALIBRATE);
 
   band_search #(
     .COUNT_W    (COUNT_W),
@@ -308,11 +309,23 @@ module sequencer #(
   logic [15:0] check_timer;
   logic [7:0]  wait_cycles;
   logic [7:0]  clear_run;
+  logic [11:0] held_run;
   logic [5:0]  band;
   logic        restart_flag;
   logic        rail_counts;
+  logic        rail_held;
+  logic        checking;
 
-  assign rail_counts = (rail_low || rail_high) && (clear_run >= rail_wait);
+  // A rail normally counts only after rail_wait cycles out of saturation, to
+  // ignore the restart transient. A band that is off by more than the fine
+  // range keeps the TDC saturated, so a rail also counts once it has been
+  // held for 16 times rail_wait cycles without a word saturated against it.
+  assign rail_held   = (rail_high && !(saturated && error[ERROR_W-1]))
+                    || (rail_low && !(saturated && late));
+  assign rail_counts = (rail_low || rail_high)
+                    && (clear_run >= rail_wait || held_run >= {rail_wait, 4'b0000});
+
+  assign checking = (state == ACQUIRE || state == GAIN || state == TRACK || state == LOCKED);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -322,6 +335,7 @@ module sequencer #(
       check_timer    <= '0;
       wait_cycles    <= '0;
       clear_run      <= '0;
+      held_run       <= '0;
       band           <= 6'(COARSE_START);
       restart_flag   <= 1'b0;
       fb_was_running <= 1'b0;
@@ -387,6 +401,15 @@ module sequencer #(
           restarts <= restarts + 4'd1;
         end
       end else begin
+        // Low-threshold check while the loop runs
+        if (checking && !amp_busy) begin
+          check_timer <= check_timer + 16'd1;
+          if ({1'b0, check_timer} + 17'd1 >= {1'b0, check_interval}) begin
+            check_timer <= '0;
+            amp_check   <= 1'b1;
+          end
+        end
+
         case (state)
           STARTUP: begin
             timer <= timer + 16'd1;
@@ -397,7 +420,7 @@ module sequencer #(
             end
           end
 
-          // Amplitude at the start band, then at the chosen band
+          // Amplitude at the start band, then at the lower band of the last pair
           CALIBRATE, RECALIBRATE: begin
             if (amp_done) begin
               if (amp_fail_bias || amp_fail_rail) begin
@@ -406,23 +429,24 @@ module sequencer #(
               end else begin
                 cal_bias <= amp_bias;
                 cal_res  <= amp_res;
-                if (state == CALIBRATE) begin
-                  band_start <= 1'b1;
-                  state      <= BAND;
-                end else begin
-                  read_start <= 1'b1;
-                  state      <= READ;
-                end
+                band_start <= 1'b1;
+                state      <= BAND;
               end
             end
           end
 
           BAND: begin
+            // Calibration at the slower band of the last pair, then its retry
             if (band_done) begin
-              band      <= band_found;
-              cal_band  <= band_found;
-              amp_start <= 1'b1;
-              state     <= RECALIBRATE;
+              band     <= band_found;
+              cal_band <= band_found;
+              if (band_busy) begin
+                amp_start <= 1'b1;
+                state     <= RECALIBRATE;
+              end else begin
+                read_start <= 1'b1;
+                state      <= READ;
+              end
             end
           end
 
@@ -438,6 +462,7 @@ module sequencer #(
                 coarse_steps <= '0;
                 restart_flag <= 1'b1;
                 wait_cycles  <= '0;
+                check_timer  <= '0;
                 acquire      <= ACQ_RESTART;
                 state        <= ACQUIRE;
               end
@@ -452,6 +477,7 @@ module sequencer #(
                 wait_cycles <= wait_cycles + 8'd1;
                 timer       <= '0;
                 clear_run   <= '0;
+                held_run    <= '0;
                 if ({1'b0, wait_cycles} + 9'd1 >= {1'b0, band_first} && !k_busy)
                   acquire <= ACQ_RUN;
               end
@@ -462,6 +488,11 @@ module sequencer #(
                   clear_run <= '0;
                 else if (clear_run != 8'hFF)
                   clear_run <= clear_run + 8'd1;
+
+                if (!rail_held)
+                  held_run <= '0;
+                else if (held_run != 12'hFFF)
+                  held_run <= held_run + 12'd1;
 
                 if (rail_counts) begin
                   if (coarse_steps >= step_limit
@@ -518,7 +549,6 @@ module sequencer #(
             end
           end
 
-          // Loss of lock, and the periodic low-threshold reading
           LOCKED: begin
             if (loss) begin
               losses <= (losses == 8'hFF) ? losses : losses + 8'd1;
@@ -531,12 +561,6 @@ module sequencer #(
                 wait_cycles  <= '0;
                 acquire      <= ACQ_RESTART;
                 state        <= ACQUIRE;
-              end
-            end else if (!amp_busy) begin
-              check_timer <= check_timer + 16'd1;
-              if ({1'b0, check_timer} + 17'd1 >= {1'b0, check_interval}) begin
-                check_timer <= '0;
-                amp_check   <= 1'b1;
               end
             end
           end

@@ -51,6 +51,21 @@ def test_one_mhz_fast_drifts_earlier():
     assert deltas[10] - deltas[9] == pytest.approx(-2.0, abs=0.01)
 
 
+def test_reference_keeps_its_period_when_fb_leads_by_under_1ps():
+    parameters = Parameters(offset_hz=+0.25e6, start_phase=0.004)
+    plant = Plant(parameters)
+    plant.outputs(*at_4g(parameters), 0, 0, 0, 0, 0)
+    references = []
+    while len(references) < 60:
+        t, kinds = plant.next_events()
+        plant.fire(kinds, t)
+        if "ref_rise" in kinds:
+            references.append(plant.last_ref)
+    assert plant.pfd_before == -1
+    assert plant.fb_before_ref - plant.last_ref < -10.0
+    assert all(b - a == pytest.approx(8000.0, abs=1e-6) for a, b in zip(references, references[1:]))
+
+
 def test_fine_code_raises_frequency():
     parameters = Parameters().checked()
     tank = Tank(parameters)

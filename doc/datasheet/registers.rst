@@ -48,8 +48,9 @@ they reach the DCO.
    from 7 at res 1023 and keeps the lowest code whose swing is above the
    target. The resistor SAR then sets res from the MSB at that bias, keeping
    a bit while the swing is still below the target.
-3. Band search at the calibrated codes, fine 512 (section 5).
-4. Calibration again at the chosen band, both steps from the start codes.
+3. Band search at the calibrated codes (section 5), six decisions.
+4. Calibration again at the lower band of the last pair, both steps from the
+   start codes, then the retry that chooses between the two bands.
 5. Zero and period. 2^read_shift readings each at tdc_sel 1, 2 and 3 give
    the zero and the period, which are written to their registers.
 6. Acquisition. The divider restarts with the loop open at fine 512, and the
@@ -80,8 +81,8 @@ phase change adds up to two cycles to the figures of the composition column.
      - 344
      - 8 bias trials and 10 resistor trials of 19 cycles
    * - Band search
-     - 506
-     - 7 trials of 72 cycles (band_settle 2, restart 1, band_first + band_span 69)
+     - 425
+     - 7 trials, 350 to 425 cycles on average over band offsets of ±6 bands at the three corners, 142 at most a trial
    * - Calibration at the chosen band
      - 344
      - as at the start band
@@ -98,8 +99,8 @@ phase change adds up to two cycles to the figures of the composition column.
      - 66
      - lock_cycles, 2 of latency
    * - Total without the pull-in
-     - 1843
-     - 14.7 µs at 125 MHz
+     - 1762
+     - 14.1 µs at 125 MHz
 
 4. Amplitude trials and dead DCO
 ================================
@@ -126,36 +127,82 @@ restart_limit, the sequencer instead stops with cal_fail (cause 3), so the
 reset value 3 allows three restarts. dco_dead clears at the next low-threshold
 reading that finds the tank running.
 
-While locked, a low-threshold check runs every check_interval cycles. pd_low
-rises together with pd_rst, which is held for reset_cycles, and after
-amp_wait cycles comp is read once.
+While the loop runs (acquisition, fine gain, lock wait and locked), a
+low-threshold check runs every check_interval cycles. pd_low rises together
+with pd_rst, which is held for reset_cycles, and after amp_wait cycles comp is
+read once. The check is needed because FB can keep running from the divider
+after the tank stops, and a loss of lock then moves the sequencer back to
+acquisition before the FB monitor sees anything.
 
 5. Band search
 ==============
 
-The band search is a binary search on the coarse code from the MSB with the
-fine code at 512. Each decision runs the steps below.
+The band search is a binary search on the coarse code from the MSB. A divider
+restart leaves FB 0.5 to 2 ns behind REF, beyond the late end of the TDC span,
+and a band within a few megahertz of the target would need hundreds of cycles
+to drift into the span from there. Each trial therefore first pulls the phase
+into the span with faster codes and then measures the drift at its own codes.
+Each decision runs the steps below.
 
-1. The trial band is applied, and band_settle cycles later div_restart is
-   high for one cycle.
-2. The first reading is the count register as sampled by the CKR edge that
-   comes band_first − 1 edges after the one raising div_restart. The count
-   register takes the conversion of a REF edge at the third CKR edge after it,
-   so the reset value 6 reads the second conversion after the restart.
-3. The second reading is taken band_span cycles after the first.
-4. The DCO is slow when the second reading is higher than the first. A
-   saturated word is placed above 63 or below 0 by the sign of the error
-   register (the PFD's side), and two equal saturated readings on the late
-   side also count as slow. A slow trial keeps its bit.
+1. The pull codes are applied, which are the trial band plus one (63 at most)
+   with the fine code at 1023. band_settle cycles later div_restart is high
+   for one cycle.
+2. The readings are watched from the CKR edge that comes band_first − 1 edges
+   after the one raising div_restart. The count register takes the conversion
+   of a REF edge at the third CKR edge after it, so the reset value 6 starts
+   with the second conversion after the restart.
+3. The first reading inside the span (a word neither all zeros nor all ones)
+   restores the trial codes. These are the trial band with the fine code at
+   512, or at 512 + band_half in the retry.
+4. The first reading is the count register band_first − 1 edges after the
+   restoring edge, and the second reading is taken band_span cycles later.
 
-A restart offset that keeps both readings saturated on the late side counts
-as slow, so the decision leans toward the higher band by that offset divided
-by band_span (about 7.8 MHz for 1 ns at the reset values).
+The decision rules are listed below in order of precedence. A slow trial
+keeps its bit.
 
-After six decisions the lower band of the last pair is tried again with the
-fine code at 512 + band_half. If it is still slow, the higher band is kept,
-otherwise the lower one. A search whose last pair would be 63 and 64 ends at
-band 63 without that trial.
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Condition
+     - Decision
+   * - An all-zeros word while the pull codes are applied
+     - fast
+   * - An all-ones word band_span cycles after the first watched reading, with the pull codes still applied
+     - slow
+   * - The first saturated word after the restoring edge
+     - slow if all ones, fast if all zeros
+   * - No saturated word after the restoring edge
+     - slow if the second reading is higher than the first
+
+An all-zeros word during the pull means the phase crossed the whole span
+between two readings, which the pull alone can't do. The pull moves the phase
+earlier by at least 32 ps a cycle at every corner below band 63 (one band step
+and the fine range above the retry code), so a band at least as fast as the
+target reaches the span within band_span cycles from a restart offset of up
+to 2.2 ns. After the restore the first exit from the span decides, because a
+phase that has left the span can come back from the other end after a cycle
+slip of the PFD or a wrap of the period.
+
+After six decisions the lower band of the last pair is reported as cal_band,
+and the sequencer calibrates the amplitude there (section 3). That band is
+then tried again at those codes with the fine code at 512 + band_half. If it
+is still slow, the higher band is chosen, otherwise the lower one, and the
+codes of that calibration are kept for either band. The retry follows the
+calibration because the codes found at the start band can shift a distant
+band by up to one band step (about 8.5 MHz at ff_cold, 19 bands below the
+start band), whereas the codes of one band move the next band by 0.4 MHz at
+most. A search whose last pair would be 63 and 64 ends at band 63 without the
+retry.
+
+The reset value of band_half is 187 codes, the middle of the half band step
+over the corners (175 to 199 codes for steps of 8.67 to 8.94 MHz and fine
+gains of 22.3 to 24.8 kHz). The retry threshold then lies within 0.3 MHz of
+the midpoint between the two bands at every corner.
+
+A trial lasts at most band_settle + 2 × (band_first + band_span) cycles,
+142 at the reset values. A pull that times out or a phase that leaves the
+span ends it earlier.
 
 6. Zero, period and fine gain
 =============================
@@ -182,20 +229,29 @@ halves. The gain is
 in fine codes per DCO period, with P in its register's units. The sum is
 readable at 0x19. The estimate is rejected, and the gain register kept, when
 a window reading saturates, S ≤ 0, D ≤ 0, c ± gain_step leaves the code
-range, P is above 1023 or G overflows 16 bits. Status bit 11 then rises. The
-division ends about 60 cycles after the loop closes, during the lock count,
-and the new K follows 40 cycles later. With the reset values the phase moves
-by 7 to 11 TDC steps in each half at the corners' fine gains and TDC steps,
-which keeps the readings clear of saturation.
+range, P is above 1023 or G overflows 16 bits. Status bit 11 then rises, and
+the sequence goes on to the lock wait with the K of the kept gain. Unless
+gain_skip is set, the estimate runs again after the next acquisition, and a
+valid result clears the bit. The division ends about 60 cycles after the loop
+closes, during the lock count, and the new K follows 40 cycles later. With
+the reset values the phase moves by about 12 to 15 TDC steps in each half at the
+corners' fine gains and TDC steps. This keeps the readings clear of
+saturation, and the windows sweep enough steps that quantization and the
+dither's own mean add no more than about 2 % to G.
 
 7. Acquisition, lock and failure
 ================================
 
 During acquisition a fine-code rail counts only on the integrator (rail_low or
-rail_high) and only after rail_wait consecutive cycles without a saturated
-word. The coarse code then steps by one toward the rail and acquisition
-restarts, at most step_limit times. Each restart of acquisition restarts its
-time-out of acquire_limit cycles, which also bounds the wait for lock.
+rail_high), and normally only after rail_wait consecutive cycles without a
+saturated word. This keeps the saturation that follows a divider restart from
+stepping the band. A band that is off by more than the fine range keeps the
+word saturated, so an integrator rail held for 16 × rail_wait consecutive
+cycles (256 at the reset value) also counts, provided no word in that time is
+saturated on the side opposite the rail. The coarse code then steps by one
+toward the rail and acquisition restarts, at most step_limit times. Each
+restart of acquisition restarts its time-out of acquire_limit cycles, which
+also bounds the wait for lock.
 
 Loss of lock is loss_cycles consecutive cycles with the error magnitude over loss_window.
 locked then falls, the loss-of-lock count increments, and acquisition
@@ -614,7 +670,7 @@ cycles unless stated, and a wait of 0 acts as 1.
      - check_interval
      - 15:0
      - 256
-     - Interval of the low-threshold check while locked.
+     - Interval of the low-threshold check while the loop runs.
    * - 0x27
      - band_settle
      - 7:0
@@ -624,17 +680,17 @@ cycles unless stated, and a wait of 0 acts as 1.
      - band_first
      - 7:0
      - 6
-     - Place of the first band-search reading after the restart (section 5). Acquisition closes the loop no earlier.
+     - Place of the first band-search reading after the restart and after the restore of the trial codes (section 5). Acquisition closes the loop no earlier.
    * - 0x29
      - band_span
      - 9:0
      - 64
-     - Cycles between the two readings of a band decision.
+     - Cycles between the two readings of a band decision, and the limit of its pull (section 5).
    * - 0x2A
      - band_half
      - 9:0
-     - 240
-     - Fine-code raise of the last band trial, in fine codes.
+     - 187
+     - Fine-code raise of the retry of the last band pair, in fine codes.
    * - 0x2B
      - read_skip
      - 7:0
@@ -649,7 +705,7 @@ cycles unless stated, and a wait of 0 acts as 1.
      - rail_wait
      - 7:0
      - 16
-     - Cycles out of TDC saturation before an integrator rail counts.
+     - Cycles out of TDC saturation before an integrator rail counts. A rail held for 16 times as long also counts while saturated (section 7).
    * - 0x2E
      - step_limit
      - 2:0
@@ -688,7 +744,7 @@ cycles unless stated, and a wait of 0 acts as 1.
    * - 0x35
      - gain_step
      - 7:0
-     - 16
+     - 24
      - Fine-code step of the fine-gain estimate.
    * - 0x36
      - gain_half

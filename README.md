@@ -201,21 +201,34 @@ every design failure met so far, with its cause and fix, in `doc/notes/`.
 
 ## 5. Logic
 
-The logic is synthesisable SystemVerilog in `rtl/`: `tdc_decode` (count of
-ones, error against the zero, clamp at half a period, 2-bit LFSR dither),
-`loop_filter` (PI filter normalised by K = G / P, fine code split into 31
-thermometer and 5 binary lines), `regs` (register port with overrides of every
-code, P and the fine gain) and the top `osarq_logic`. In the loop decks it runs
-in ngspice's d_cosim through `benches/logic_cosim.sv`, which writes preset
-register values on a boot clock before the first CKR edge, and can write the
-calibrated amplitude codes later, as the calibration will. The bias and
-resistor registers reset to the calibration's start codes (7 and 1023),
-where the DCO starts at every corner. The sequencer, the
-two calibration steps, the band search, lock detection and the FB monitor are
-not built yet. Timing of the word-to-fine-code path is not closed at the slow
-library with CKR timed at 7.4 ns, its shortest retimed period before lock
-(the note `doc/notes/logic-word-path-timing.md` gives the figures), and the
-OpenROAD flow has not been run.
+The logic is synthesisable SystemVerilog in `rtl/`, one module a file, under
+the top `osarq_logic`, clocked by CKR. After reset the sequencer runs the
+start-up wait, the bias search and the resistor SAR from the strongest codes,
+the band search at the calibrated codes, both calibration steps again at the
+chosen band, the zero and period readings, acquisition, the fine-gain
+estimate and lock (`sequencer`, `amp_cal`, `band_search`, `tdc_average`,
+`gain_estimate`, `lock_detect`). Each trial ends with a reading at the peak
+detector's low threshold, so a stopped tank is seen even while the divider
+runs on its own; a dead DCO restarts the sequence, and after three restarts
+the logic sets cal_fail with every register readable. `fb_monitor`, clocked
+by REF, returns CKR to REF when FB stops. `tdc_decode` and `loop_filter`
+form the error and the normalised PI filter; the proportional term reaches
+the fine code two CKR edges after its word and the integral term three edges
+later. `regs` holds the register block of `doc/datasheet/registers.rst`:
+every code readable and overridable, the status, the calibration results and
+every wait and decision count of the sequence.
+
+In the loop decks the logic runs in ngspice's d_cosim through
+`benches/logic_cosim.sv`, in manual mode, with preset registers written on a
+boot clock before the first CKR edge. The logic bench (`make rtl`,
+`tests/rtl/run.sh`) runs the reset test in Icarus, the loop filter's own
+bench, a Yosys synthesis, the d_cosim smoke deck and the cocotb bench
+`tests/logic/`, which closes the RTL around a cycle model of the analog side
+(`osarq/plant.py`) with each corner's block figures
+(`osarq/plant_corners.json`, written by `scripts/plant_table.py` from the
+logs of a whole sign-off run). `scripts/logic_sta.sh` maps the logic to the
+slow library and times CKR at 7.4 ns, its shortest retimed period before
+lock, with a 5 % derate; the OpenROAD flow has not been run.
 
 ## 6. Open items
 
