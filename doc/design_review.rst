@@ -33,7 +33,7 @@ The findings and their coverage are listed below.
      - Swing and period calibrated at the reset band: at ss_hot the reset band runs at 3.75 GHz and at ff_cold at 4.15 GHz, so the swing at 4.0 GHz is 10 to 14 % off and P is 3.7 % short (1.83 MHz bandwidth).
      - serious
      - The resistor SAR runs again at the chosen band, and zero and P are measured after the band search.
-     - Not built yet. The calibration bench (row swing_calibrated) will run at the corner's 4.0 GHz band once the sequencer and calibration logic exist.
+     - logic bench (`make rtl`, cocotb cases around the plant model): the sequencer runs the bias search and the resistor SAR again from the start codes at the chosen band, and reads zero and P after the band search. Case low_capacitors starts with the reset band at 4.199 GHz and ends calibrated at band 6 with 0.737 V against 0.720 V and no cal_fail. P read within 1.14, 1.49 and 0.72 % at tt, ss_hot and ff_cold (cases lock_tt, lock_ss_hot, lock_ff_cold). The calibration bench on transistors is not built yet (row swing_calibrated is pending).
    * - R2
      - The TDC word was read while the conversion still ran: CKR rises 0.2 to 0.87 ns after REF and a conversion takes 1.1 to 2.6 ns, so P read 7 to 16 % low.
      - serious
@@ -52,18 +52,18 @@ The findings and their coverage are listed below.
    * - R5
      - The divider restart delay biased the band decision by 2 to 8 MHz.
      - minor
-     - The decision uses the change in the TDC reading from the second cycle and keeps the PFD running; the last step keeps the nearer band.
-     - Not built yet. The logic bench will sweep the offset in 0.5 MHz steps with the restart delay modelled once band search exists.
+     - Each trial pulls the phase into the TDC span with faster codes after the restart, then decides by the first exit from the span or by the drift of the reading, and the last step keeps the nearer band.
+     - logic bench case band_sweep: 18 band positions in 0.5 MHz steps with the divider's restart delay drawn from 0.3 to 1.3 ns, worst lock code 194.6 codes from mid-scale against 250.6 (half a band plus 10 % of mid-scale), and nearer_band. The first band search failed 12 of the 18 positions, because after a restart both readings stayed saturated late (note logic-band-search-restart); each trial now pulls the phase into the span before it measures.
    * - R6
      - The logic clock stopped with the DCO: a comparator stuck high walks the bias code to 0, CKR stops and cal_fail is never set.
      - serious
      - A REF-clocked monitor returns CKR to REF when FB stops. A dead DCO is taken at the tank (C1), because the divider can keep FB running.
-     - Partly built: the retimer's glitch-free CKR switch and its bench (make retimer). The monitor and the logic bench cases with a stuck comparator and a dead DCO are not built yet.
+     - logic bench cases comp_stuck_high, comp_stuck_low and weak_tank: each ends in cal_fail with the start codes held and the registers readable (after 469, 584 and 146 cycles). Case stop_after_lock_ss_hot, where FB and the retimed CKR stop with the tank, sees the FB monitor return CKR to REF and the sequence restart. A dead DCO is taken at the tank (C1).
    * - R7
      - Acquisition started with the TDC saturated and railed the fine code (599 codes written).
      - serious
      - Restart before acquisition, error clamped at half a period, rail counted only on the integrator after 16 cycles out of saturation.
-     - Partly built: the clamp is in the loop filter and its Icarus bench. The model and logic sweep of start phase and band offset is not built yet.
+     - logic bench case phase_and_offset (start phase and band offset swept, no band step in a correct band) and the clamp in the loop filter's Icarus bench. A rail held with the word saturated toward it also counts after 256 cycles, so a loop one band off steps (case loss_of_lock, note logic-acquisition-rail).
    * - R8
      - The restart crossed from CKR to CK0 unsynchronised, so the first FB edge could land anywhere within 4 ns.
      - serious
@@ -73,7 +73,7 @@ The findings and their coverage are listed below.
      - The lock rows passed an unsettled loop: a 5 ps step slows the tank by 5.3 MHz and a peak-to-peak figure passed a railed loop.
      - serious
      - The lock figure is the deviation of the REF-to-FB edge time over the last 32 cycles from its value before the 100 ps shift; the DCO bench and the loop deck share the 5 ps step.
-     - loop bench (rows lock_typical, lock_corners) with the deviation defined as in the fix: 8.83, 6.46 and 7.79 ps at tt, ss_hot and ff_cold (`signoff sim signoff/osarq.toml loop --corner C`, settling run beside a transistor run started in lock), its measurement tests, and the dco_step bench (make dco-step, schematic, tt, first fine array): 3.9507 GHz at a 5 ps step against 3.9546, 3.9552 and 3.9548 GHz at 2, 1 and 0.5 ps. The loop bench finds its presets in its own deck at the same 5 ps step. The planted loop that never corrects is not built yet.
+     - loop bench (rows lock_typical, lock_corners) with the deviation defined as in the fix: 10.11, 5.18 and 10.32 ps at tt, ss_hot and ff_cold (`signoff sim signoff/osarq.toml loop --corner C`, settling run beside a transistor run started in lock), its measurement tests, and the dco_step bench (make dco-step, schematic, tt, first fine array): 3.9507 GHz at a 5 ps step against 3.9546, 3.9552 and 3.9548 GHz at 2, 1 and 0.5 ps. The loop bench finds its presets in its own deck at the same 5 ps step. The planted loop that never corrects is not built yet.
    * - R10
      - The TDC error was a limit cycle one step wide, 2.2 to 3.2 ps rms.
      - serious
@@ -83,7 +83,7 @@ The findings and their coverage are listed below.
      - The loop-gain spread did not fit the bandwidth window (1.88 MHz).
      - serious
      - P from dithered readings after the band search, a fine-gain estimate in lock, alpha = 2^-4 and rho = 3 x 2^-13.
-     - model bench (rows loop_bandwidth, loop_peaking) with the gain and P measured at each corner. The fine-gain estimate in lock is not built yet.
+     - model bench (rows loop_bandwidth, loop_peaking) at every corner: the RTL locks from reset around the plant with the corner's measured DCO gain and TDC step, K is read from the logic after its own zero, P and fine-gain readings, and K_DCO is moved by 12 % either way (figures in the README's results). The logic bench prints the gain error of each lock.
    * - R12
      - The fine cell could not make the step: a 1.2 nH coil turned 125 aF into 190 kHz.
      - serious
@@ -98,7 +98,7 @@ The findings and their coverage are listed below.
      - The acquisition budget was optimistic (worst 740 cycles, fine code rails in 40 to 55 % of trials).
      - minor
      - Span of at least 275 ps, the rail rule of R7, and 800 cycles budgeted.
-     - Not built yet. A model Monte Carlo of start phase and band residual at every corner will cover it with the lock_time row.
+     - model bench: sixteen locks from reset a corner with the start phase, band residual and restart delay drawn (fixed seeds), row lock_time, and four more a corner in the logic bench (worst 19.8, 18.66 and 19.58 us, no rail step).
 
 3. Review of the first loop
 ===========================
@@ -125,7 +125,7 @@ limit was eased. The findings are listed below.
      - The calibration could not start. At bias 7 and res 0, its planned start, the swing was 0.561, 0.327 and 0.692 V against targets of 0.720, 0.684 and 0.756 V, so a bias search there finds no code.
      - serious
      - The calibration starts at the strongest codes, bias 7 and res 1023, where the swing is above the target, and both steps search downward from them.
-     - dco bench rows dco_res_target, dco_res_target_band0 and dco_res_target_band63 (the target is reached between codes 166 and 819 at every corner and end band, bias 7) and dco_start_gain (the DCO starts at the start codes). The loop bench's two searches start there. The logic bench is not built yet.
+     - dco bench rows dco_res_target, dco_res_target_band0 and dco_res_target_band63 (the target is reached between codes 166 and 819 at every corner and end band, bias 7) and dco_start_gain (the DCO starts at the start codes). The sequencer resets to bias 7 and res 1023 and both steps search down from there (logic bench, every lock case).
    * - B3
      - TDC bubbles paired codes at ss_hot. 17 of 29 readings had bubbles, which paired codes across the lock point into bins of about 21 ps, so the dither of three quarters of a step no longer broke the limit cycle of R10. The bench's 20 ps input steps and global fit could not show it.
      - serious
@@ -135,7 +135,7 @@ limit was eased. The findings are listed below.
      - The model's loop gain was one by construction. Its plant came from the same P and fine gain that form K, so the bandwidth printed 1.480 MHz at every corner whatever the blocks did, and R11's case could not show.
      - serious
      - The plant comes from the block benches (the TDC step at the lock point and the DCO gain at the 4.0 GHz band), K is formed as the logic forms it, and K_DCO is swept by 12 % either way.
-     - Not built yet. The model bench still forms its plant and K from the same readings. The rows loop_bandwidth and loop_peaking will cover it once the model takes its plant from the blocks.
+     - model bench: the plant takes the DCO gain and band step at the 4.0 GHz band and the TDC step from the bench's own readings, K is read from the RTL after it has locked around that plant, and K_DCO is swept by 12 % either way. The bandwidth now follows the logic's own readings (gain error of each lock printed).
    * - B5
      - The amplitude error stack was about 5 % at 3 sigma. Detector followers of 1 um2 (about 3.9 mV each) and the comparator give about 5 % before the systematic trip error, and five mismatch samples pass such a design about 19 times in 20.
      - serious
@@ -162,17 +162,17 @@ now holds the fix of each. The cases are listed below.
      - A dead DCO was not detected. A CML divide-by-2 whose clock has stopped runs on its own as a two-stage ring, so CK0 and FB keep running when the tank has stopped, and a monitor on FB never sets dco_dead. A trial that stops the class-C core then leaves it stopped, every later trial reads below, and the calibration ends in cal_fail on a good part.
      - serious
      - dco_dead is taken at the tank from a second, low threshold of the peak detector and comparator. The FB monitor only switches CKR back to REF.
-     - Partly built. The div2_stopped bench (make div2-stopped, schematic) shows the divider with its clock held at the DCO's output level running on its own at 4.10 GHz with 0.177 V on I at tt and 4.38 GHz with 0.201 V at ff_cold, and stopping at ss_hot. The low threshold and the logic's restart are not built yet (pending item dead_dco_detect).
+     - peakdet bench (make peakdet, schematic) at every corner: the low threshold trips at 326, 285 and 353 mV (45, 42 and 47 % of the target); a stopped tank with divider ripple reads 0 with 62, 41 and 77 mV to spare and a running tank at the target less 5 % reads 1 with 114, 105 and 122 mV. The logic reads it after each trial and every 256 cycles in the loop (logic bench cases stop_at_trial_tt and stop_after_lock_tt: one restart, then lock). The div2_stopped bench shows the divider running on its own at tt and ff_cold.
    * - C2
      - The bias code was not searched again at the chosen band. With capacitors 10 % low the reset band runs near 4.2 GHz, where Rp is about 9 % higher, so a bias code found there with 3 % margin is about 6 % short at 4.0 GHz, and a resistor search alone ends at its rail with cal_fail.
      - serious
      - At the chosen band the bias search runs again from the start codes before the resistor search.
-     - Not built yet. The rule is in the description of the pending item amp_cal, and the logic bench will start one calibration case at the reset band.
+     - logic bench case low_capacitors: the reset band at 4.199 GHz, the bias search and SAR run again from the start codes at the chosen band, and calibration ends good (0.737 V against 0.720 V, no cal_fail).
    * - C3
      - The band search could not tell the nearer band. Over 64 cycles the TDC resolves about ±1.07 MHz against bands about 12 MHz apart, so with the last two bands 11.2 MHz slow and 1.3 MHz fast both readings saturate, and keeping the slow band locks 448 fine codes from mid-scale.
      - serious
      - After the last decision the slower band is tried again with the fine code raised by half a band, and the faster band is kept if the DCO is still slow.
-     - Not built yet. The rule is in the description of the pending item band_search, and the logic bench's sweep of band positions will cover it.
+     - logic bench case nearer_band (last bands 11.2 MHz slow and 1.3 MHz fast): band 41 is kept, 27 codes from mid-scale.
    * - C4
      - The TDC could saturate on the period reading. The matched delay puts the zero at mid-span and FBR2 arrives one DCO period (250 ps) after FBR, so a span of 320 ps with the zero at 160 ps needs 410 ps, and P would read 20 steps for 31.
      - serious
@@ -182,4 +182,4 @@ now holds the fix of each. The cases are listed below.
      - CKR periods are shorter before lock. CKR is REF sampled on CK270, so with the DCO at 3.99 GHz one CKR period in about sixteen is 7.52 ns, and logic timed at 8 ns can miss setup by 0.4 ns at the slow corner.
      - serious
      - CKR is timed at its shortest retimed period, 7.4 ns with jitter, with the 5 % derate on top.
-     - Partly built. scripts/logic_sta.sh times CKR at 7.4 ns with a 5 % late derate (word path slack -6.47 ns, register-to-register -1.29 ns at the slow library, so timing is not closed). The OpenROAD flow (rows flow_setup and flow_hold) is not built yet, and its pending rows carry the constraint.
+     - scripts/logic_sta.sh times CKR at 7.4 ns with a 5 % late derate at the slow library: the word path, pipelined one more CKR cycle (note logic-word-path-timing), has +0.95 ns of slack and the register paths +0.02 ns. The OpenROAD flow (rows flow_setup and flow_hold) is not built yet.

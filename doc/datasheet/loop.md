@@ -8,10 +8,11 @@ reading, is clamped at half a DCO period and drives a PI filter whose output
 is the 10-bit fine code. Both gains are normalised by K = G / P, where G is the
 fine gain register (reference frequency over the DCO gain per fine LSB) and P
 the DCO period in TDC steps, so the loop gain does not follow the MOS
-capacitors or the TDC step over the corners. The proportional term acts one
-cycle after the reading and the integral term three cycles later still,
-because the logic keeps the integral arithmetic off the path from the word to
-the fine code.
+capacitors or the TDC step over the corners. The proportional term acts two
+cycles after the reading and the integral term three cycles later still. The
+extra cycle of the proportional term closes timing of the path from the word
+to the fine code at the slow library, and the integral arithmetic is kept off
+that path.
 
 The loop constants are listed below.
 
@@ -19,19 +20,27 @@ The loop constants are listed below.
 |---|---|
 | alpha | 2^-4 |
 | rho | 3 x 2^-13 |
-| Latency, proportional term | 1 reference cycle |
-| Latency, integral term | 4 reference cycles |
+| Latency, proportional term | 2 reference cycles |
+| Latency, integral term | 5 reference cycles |
 | Error clamp | half a DCO period |
-| Bandwidth and peaking, ideal normalisation | 1.48 MHz, 0.61 dB (model) |
+| Bandwidth and peaking, ideal normalisation | 1.60 MHz, 0.63 dB (model) |
 
 ## 2. Model
 
 The model in `osarq/model.py` is the sampled loop of section 1 written as its
 difference equation. The model bench measures the fine gain of the DCO and
-the zero and period readings of the TDC at the corner, forms G and P as the
-registers hold them, and evaluates the reference-to-output transfer for its
-bandwidth and peaking. It prints the remaining gain error of the
-normalisation as `gain_error_pct`.
+the band step at the 4.0 GHz band and the period reading of the TDC at the
+corner, and gives them to the plant model of `osarq/plant.py`, whose swing
+tables come from `osarq/plant_corners.json`. The RTL then locks from reset
+around that plant in cocotb, sixteen times with the start phase, the band
+residual and the divider's restart delay drawn from fixed seeds, and four
+times each with the DCO gain 12 % lower and higher. Each lock leaves K in the
+logic, formed from the logic's own zero, period and fine-gain readings. The
+bandwidth and peaking are those of the loop with that K and the plant's true
+DCO gain and TDC step, and the bench prints the least and the greatest
+bandwidth and the greatest peaking of each set as the row figures. The
+worst lock time of the sixteen is the lock_time figure, and a lock that
+never came counts at the trial's cycle limit (96 us).
 
 ## 3. Closed-loop benches
 
@@ -140,27 +149,29 @@ them.
 
 ## 5. Runs at the three corners
 
-The figures below come from `signoff sim signoff/osarq.toml loop --corner C`
-at each corner (schematic, estimated wire loads), the three corners run side
-by side.
+The figures below come from the loop bench in the whole sign-off run on a
+clean clone of commit f8a8d48 (`CI=true bash .ci/run`, schematic, estimated
+wire loads), with the proportional term two cycles late.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Amplitude codes (bias, res) | 0, 595 | 0, 903 | 0, 430 |
 | Swing at them against the target (V) | 0.719 / 0.720 | 0.684 / 0.684 | 0.756 / 0.756 |
-| Band and fine code for 4.0 GHz | 32, 147 | 46, 635 | 14, 146 |
-| Check run's error before the fine correction (kHz) | +220 | -310 | +840 |
-| Fine gain (kHz per LSB) | 22.33 | 23.05 | 24.80 |
+| Band and fine code for 4.0 GHz | 32, 147 | 46, 636 | 14, 147 |
+| Check run's error before the fine correction (kHz) | +240 | -290 | +830 |
+| Fine gain (kHz per LSB) | 22.35 | 22.81 | 24.80 |
 | TDC zero and period readings (steps) | 20.9, 22.0 | 21.0, 21.0 | 20.0, 26.0 |
-| Settling run: lock error (ps), agreement (%) | 8.83, 3.20 | 6.46, 7.25 | 7.79, 3.61 |
-| Transistor run: drift before the shift (ps) | -0.21 | 0.31 | -0.39 |
-| Transistor run: offset from the lock point (ps) | -1.5 | -9.3 | -2.9 |
-| Transistor run: fine code change after the shift | -112 | -132 | -100 |
-| Transistor run: agreement with the model (%) | 2.56 | 8.65 | 3.43 |
-| Lane duty error (%), deterministic jitter (ps) | 1.47, 1.03 | 1.65, 1.81 | 0.92, 0.80 |
-| CPU (s): DCO chain, TDC, settling, transistor | 994, 734, 841, 1,312 | 962, 666, 748, 1,188 | 1,000, 847, 1,087, 1,388 |
-| Wall time (min) | 39 | 36 | 40 |
+| Settling run: lock error (ps), agreement (%) | 10.11, 4.93 | 5.18, 6.40 | 10.32, 3.76 |
+| Transistor run: drift before the shift (ps) | -0.18 | 0.32 | -0.26 |
+| Transistor run: offset from the lock point (ps) | -1.5 | -7.7 | -1.9 |
+| Transistor run: fine code change after the shift | -127 | -149 | -111 |
+| Transistor run: agreement with the model (%) | 2.77 | 8.88 | 4.01 |
+| Lane duty error (%), deterministic jitter (ps) | 1.46, 0.82 | 1.66, 1.96 | 0.92, 0.52 |
+| CPU (s): DCO chain, TDC, settling, transistor | 944, 657, 823, 1,269 | 905, 581, 732, 1,138 | 950, 799, 1,016, 1,298 |
+| Wall time (min) | 39 | 36 | 39 |
 
-The deviation of the transistor run after the shift was -100.3, -95.9, -90.0,
+With the proportional term one cycle late (commit b8a86a8) the settling run
+gave 8.83, 6.46 and 7.79 ps and the transistor run agreed within 2.56, 8.65
+and 3.43 %. In that run the deviation of the transistor run after the shift was -100.3, -95.9, -90.0,
 -84.1, -78.7, -73.4 and -68.5 ps at tt in cycles 0 and 2 to 7 against the
 model's -100.0, -93.8, -87.5, -81.6, -76.1, -71.0 and -66.1 ps.
