@@ -192,12 +192,14 @@ codes of that calibration are kept for either band. The retry follows the
 calibration because the codes found at the start band can shift a distant
 band by up to one band step (about 8.5 MHz at ff_cold, 19 bands below the
 start band), whereas the codes of one band move the next band by 0.4 MHz at
-most. A search whose last pair would be 63 and 64 ends at band 63 without the
+most. These shifts are those of the plant model of the logic bench, whose
+amplitude shift per corner comes from the loop bench's presets (schematic). A search whose last pair would be 63 and 64 ends at band 63 without the
 retry.
 
 The reset value of band_half is 187 codes, the middle of the half band step
 over the corners (175 to 199 codes for steps of 8.67 to 8.94 MHz and fine
-gains of 22.3 to 24.8 kHz). The retry threshold then lies within 0.3 MHz of
+gains of 22.3 to 24.8 kHz, loop bench of the sign-off run of commit b8a86a8,
+schematic). The retry threshold then lies within 0.3 MHz of
 the midpoint between the two bands at every corner.
 
 A trial lasts at most band_settle + 2 × (band_first + band_span) cycles,
@@ -237,7 +239,9 @@ closes, during the lock count, and the new K follows 40 cycles later. With
 the reset values the phase moves by about 12 to 15 TDC steps in each half at the
 corners' fine gains and TDC steps. This keeps the readings clear of
 saturation, and the windows sweep enough steps that quantization and the
-dither's own mean add no more than about 2 % to G.
+dither's own mean add no more than about 2 % to G. Around the plant model the
+logic's gain error stayed within -2.8 to +2.2 % in the model bench's locks at
+every corner (sign-off run of commit f8a8d48).
 
 7. Acquisition, lock and failure
 ================================

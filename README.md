@@ -131,7 +131,7 @@ typical corner.
 | Lane 20-80 % edge, worst (ss_hot 66 ps, over the 60 ps aim) | 53 ps | quadrature | schematic |
 | Divider, buffers and converters power | 36 to 38 mW | quadrature | schematic |
 | Divider with its clock stopped | runs at 4.10 GHz, 0.18 V on I (ff_cold 4.38 GHz; ss_hot stops) | div2_stopped | schematic |
-| Peak detector low threshold (dead tank), trip | 326 mV, 45 % of the target | peakdet | schematic |
+| Peak detector low threshold (dead tank), trip | 326 mV, 45 % of the target | peakdet (`signoff sim ... peakdet --corner tt`, not in the sign-off run) | schematic |
 | Lock from reset around the plant model, logic bench case lock_tt | 17.43 us, band 31 | logic | RTL |
 
 ## 3. Set-up
