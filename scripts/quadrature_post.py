@@ -96,15 +96,56 @@ def duty_error(time, wave, period):
 
 
 # ------------------------------------------------------------------------------
-# Phase spacing
+# Phase spacing at the sampler crossings
 # ------------------------------------------------------------------------------
 
-def spacing_errors(rises, period):
-    """Mean spacing of the four phases in order, each against a quarter period.
+SLOTS = ("i_rise_q_rise", "q_rise_i_fall", "i_fall_q_fall", "q_fall_i_rise")
+
+
+def pair_spacings(time, in_phase, quadrature):
+    """Spacings of the zero crossings of I and Q, one row a cycle.
+
+    A cycle starts at a rising crossing of I and takes, in turn, the next
+    rising crossing of Q, falling crossing of I, falling crossing of Q and
+    rising crossing of I. The four columns follow SLOTS.
+    """
+    kinds = [crossings(time, in_phase, 0.0, True),
+             crossings(time, quadrature, 0.0, True),
+             crossings(time, in_phase, 0.0, False),
+             crossings(time, quadrature, 0.0, False)]
+    rows = []
+    for t_start in kinds[0][:-1]:
+        cycle = [t_start]
+        for edges in kinds[1:] + kinds[:1]:
+            later = edges[edges > cycle[-1]]
+            if not later.size:
+                break
+            cycle.append(later[0])
+        if len(cycle) == 5:
+            rows.append(np.diff(cycle))
+    if len(rows) < 2:
+        raise MeasureError("too few complete cycles of I and Q")
+    return np.array(rows)
+
+
+def pair_spacing_errors(time, in_phase, quadrature, period):
+    """Mean deviation of each slot from a quarter period, and its drift.
+
+    The drift is the change of each slot's mean from the first half of the
+    cycles to the second, so an unsettled window shows.
+    """
+    rows = pair_spacings(time, in_phase, quadrature)
+    half = len(rows) // 2
+    drift = rows[half:].mean(axis=0) - rows[:half].mean(axis=0)
+    return rows.mean(axis=0) - period / 4.0, drift
+
+
+def single_ended_spacing_errors(rises, period):
+    """Mean spacing of the four single-ended rising edges, against a quarter period.
 
     rises holds the rising mid-level crossings of phases 0, 90, 180 and 270.
-    Every cycle starts at a 0 degree edge and takes the next edge of each later
-    phase, so a phase that leads instead of lagging shows as a large error.
+    The lanes do not sample on these edges, so this figure only shows how
+    each side of a pair is placed.
     """
     starts = rises[0]
     spacings = []
@@ -125,24 +166,37 @@ def spacing_errors(rises, period):
     return np.mean(spacings, axis=0) - period / 4.0
 
 
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def lane_wave(waves, lane, phase, window):
+    name = f"lane{lane}_{phase}"
+    if name not in waves:
+        raise MeasureError(f"missing signal {name}")
+    return name, waves[name][window]
+
+
 def measure(time, waves, period, start):
     window = time >= start
     t = time[window]
     if t.size < 10 or t[-1] - t[0] < 3 * period:
         raise MeasureError("window holds fewer than three periods")
 
-    results = {"spacing_error_ps": 0.0, "swing_min_v": np.inf,
-               "edge_max_ps": 0.0, "duty_error_pct": 0.0,
-               "ck_duty_error_pct": 0.0}
+    results = {"spacing_error_ps": 0.0, "spacing_lane": 0}
+    results.update({f"spacing_{slot}_ps": 0.0 for slot in SLOTS})
+    results.update({"spacing_drift_ps": 0.0, "se_spacing_error_ps": 0.0,
+                    "swing_min_v": np.inf, "edge_max_ps": 0.0,
+                    "duty_error_pct": 0.0, "ck_duty_error_pct": 0.0})
 
-    # lane loads
     for lane in range(LANES):
+
+        # single-ended phases
+        phase_waves = {}
         rises = []
         for phase in PHASES:
-            name = f"lane{lane}_{phase}"
-            if name not in waves:
-                raise MeasureError(f"missing signal {name}")
-            wave = waves[name][window]
+            name, wave = lane_wave(waves, lane, phase, window)
+            phase_waves[phase] = wave
             low, high, mid = levels(wave)
             edges = crossings(t, wave, mid, True)
             if edges.size < 3:
@@ -157,9 +211,22 @@ def measure(time, waves, period, start):
                                              1e12 * edge_time(t, wave, low, high, rising))
             results["duty_error_pct"] = max(results["duty_error_pct"],
                                             duty_error(t, wave, period))
-        errors = spacing_errors(rises, period)
-        results["spacing_error_ps"] = max(results["spacing_error_ps"],
-                                          1e12 * float(np.max(np.abs(errors))))
+        single = single_ended_spacing_errors(rises, period)
+        results["se_spacing_error_ps"] = max(results["se_spacing_error_ps"],
+                                             1e12 * float(np.max(np.abs(single))))
+
+        # sampler pairs
+        in_phase = phase_waves["0"] - phase_waves["180"]
+        quadrature = phase_waves["90"] - phase_waves["270"]
+        errors, drift = pair_spacing_errors(t, in_phase, quadrature, period)
+        worst = 1e12 * float(np.max(np.abs(errors)))
+        if lane == 0 or worst > results["spacing_error_ps"]:
+            results["spacing_error_ps"] = worst
+            results["spacing_lane"] = lane
+            for slot, error in zip(SLOTS, errors):
+                results[f"spacing_{slot}_ps"] = 1e12 * float(error)
+        results["spacing_drift_ps"] = max(results["spacing_drift_ps"],
+                                          1e12 * float(np.max(np.abs(drift))))
 
     # converters
     for name in CONVERTERS:
