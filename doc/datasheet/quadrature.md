@@ -101,7 +101,14 @@ that the deck writes. The figures are defined below.
 
 | Figure | Definition |
 |---|---|
-| spacing_error_ps | largest deviation from 125 ps of the four mean spacings 0-90, 90-180, 180-270 and 270-360 degrees, worst of four lanes |
+| spacing_error_ps | largest deviation from 125 ps of the four mean spacings between the zero crossings of I and Q of a lane, worst of four lanes |
+| spacing_lane | lane that gives spacing_error_ps |
+| spacing_i_rise_q_rise_ps | in that lane, the mean spacing from I rising to Q rising less 125 ps |
+| spacing_q_rise_i_fall_ps | the same from Q rising to I falling |
+| spacing_i_fall_q_fall_ps | the same from I falling to Q falling |
+| spacing_q_fall_i_rise_ps | the same from Q falling to the next I rising |
+| spacing_drift_ps | largest change of a mean spacing from the first half of the cycles to the second, over all lanes |
+| se_spacing_error_ps | largest deviation from 125 ps of the mean spacings of the single-ended rising edges 0-90, 90-180, 180-270 and 270-360 degrees, worst of four lanes |
 | swing_min_v | smallest peak-to-peak swing at a lane load |
 | edge_max_ps | slowest mean 20-80 % edge at a lane load, rising or falling |
 | duty_error_pct | worst duty cycle error at a lane load, single-ended |
@@ -111,33 +118,59 @@ that the deck writes. The figures are defined below.
 | clock_target_v | intended differential peak, 0.95 x 0.6 x VDD |
 | clock_cm_v | mean common mode at the divider input |
 
-Every time is a crossing of the signal's own mid-level, interpolated. The
-script fails when a signal is missing, flat or not at 500 ps.
+A lane's samplers are clocked by the pairs (ph0, ph180) and (ph90, ph270),
+so they switch where I = ph0 - ph180 and Q = ph90 - ph270 cross zero, on both
+edges. The row quadrature_spacing is judged on spacing_error_ps. A cycle
+starts at a rising crossing of I and takes the next rising crossing of Q,
+falling crossing of I, falling crossing of Q and rising crossing of I, so a
+pair whose sides are exchanged reads as 250 ps. The single-ended figure
+se_spacing_error_ps is kept for comparison with earlier runs, and it cannot
+see an offset that moves the rising and falling crossings of a pair in
+opposite directions.
+
+Every single-ended time is a crossing of the signal's own mid-level, and
+every pair time a crossing of zero, both interpolated. The script fails when
+a signal is missing, flat or not at 500 ps, or when a lane has fewer than two
+complete cycles of I and Q.
 
 ## 4. Results
 
 ### 4.1 Mismatch samples
 
 The results below are from `signoff sim signoff/osarq.toml quadrature
---corner C -j 2` with 8 mismatch samples at each corner, on the schematic.
-Ranges run over the 8 samples. The limits are the specification's 3 ps on the
-spacing and the lane targets of 0.4 V and 60 ps.
+--corner C -j 1 --out build/signoff/quad-base-C` with 8 mismatch samples at
+each corner, on the schematic. Ranges run over the 8 samples. The limits are
+the specification's 3 ps on the spacing and the lane targets of 0.4 V and
+60 ps.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
 | clock_swing_v | 0.6837 to 0.6838 | 0.6496 | 0.7180 to 0.7181 | |
 | clock_target_v | 0.684 | 0.650 | 0.718 | |
 | clock_cm_v | 0.580 | 0.500 | 0.690 | |
-| spacing_error_ps | 0.70 to 2.43 | 0.49 to 2.71 | 0.77 to 2.57 | at most 3 |
+| spacing_error_ps | 0.91 to 2.92 | 0.97 to 4.34 | 0.89 to 2.69 | at most 3 |
+| spacing_drift_ps | 0.08 to 0.09 | 0.04 to 0.05 | 0.12 to 0.13 | |
+| se_spacing_error_ps | 0.70 to 2.43 | 0.49 to 2.71 | 0.77 to 2.57 | |
 | swing_min_v | 0.521 to 0.554 | 0.412 to 0.431 | 0.532 to 0.582 | at least 0.4 |
 | edge_max_ps | 50.5 to 52.6 | 64.9 to 66.1 | 45.2 to 48.0 | under 60 |
 | duty_error_pct | 1.60 to 2.16 | 1.75 to 2.33 | 1.04 to 1.55 | none |
 | ck_duty_error_pct | 0.79 to 1.61 | 2.20 to 3.60 | 0.45 to 1.02 | none |
 | idd_mw | 35.9 to 37.7 | 27.6 to 28.3 | 42.4 to 45.8 | none |
-| CPU time, 8 samples | 432 s | 366 s | 365 s | |
+| CPU time, 8 samples | 333 s | 360 s | 329 s | |
 
-The spacing is met at every corner, with 0.29 ps to spare at ss_hot. The
-spacing of each sample is listed below.
+The spacing misses the limit at ss_hot in samples 1 and 4, by up to
+1.34 ps, and is met at tt and ff_cold with 0.08 and 0.31 ps to spare. The
+spacing of each sample at the sampler crossings is listed below, with the
+lane that gives it.
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.67 (3) | 1.30 (1) | 1.91 (0) | 2.92 (2) | 2.24 (0) | 2.26 (1) | 2.60 (1) | 0.91 (2) |
+| ss_hot | 4.11 (3) | 1.78 (1) | 2.22 (0) | 4.34 (2) | 2.23 (0) | 2.62 (1) | 2.99 (2) | 0.97 (2) |
+| ff_cold | 2.45 (3) | 1.30 (1) | 2.03 (0) | 2.68 (2) | 2.40 (0) | 2.26 (1) | 2.69 (1) | 0.89 (2) |
+
+The single-ended figure of each sample, which the row was judged on before,
+is listed below for comparison.
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
@@ -145,23 +178,35 @@ spacing of each sample is listed below.
 | ss_hot | 2.63 | 0.87 | 1.40 | 2.71 | 1.50 | 1.38 | 1.92 | 0.49 |
 | ff_cold | 2.45 | 1.15 | 1.89 | 2.32 | 2.32 | 2.04 | 2.57 | 0.77 |
 
-With the former 0.38 pF clock coupling caps the same testbench gave 0.70 to
-2.77, 0.58 to 3.15 and 0.80 to 2.89 ps, and missed the limit at ss_hot in
-samples 1 and 4. The earlier drive of 0.8 V differential peak on 0.6 V,
-without the wire loads on the divider and converter outputs, had given 0.68
-to 2.38, 0.49 to 2.51 and 0.72 to 2.68 ps. The note on latch mismatch and the
-phase spacing gives the cause and the sizes that were tried.
+The four spacings of the worst lane in sample 4 at ss_hot (lane 2) are
+-2.69, +2.14, +4.34 and -3.81 ps from 125 ps, in the order I rise to Q rise,
+Q rise to I fall, I fall to Q fall and Q fall to I rise. The rising and
+falling crossings of a pair move in opposite directions, which is the mark
+of an input offset in the divider or a buffer. The same sample gives -1.50,
++2.51, +3.07 and -4.09 ps in lane 0, so most of the error is shared by the
+lanes and arises before the lane drivers. A steeper crossing turns the same
+offset into less time, so the ss_hot samples, with the slowest edges, give
+the largest errors.
+
+With the former 0.38 pF clock coupling caps the single-ended figure was 0.70
+to 2.77, 0.58 to 3.15 and 0.80 to 2.89 ps. The earlier drive of 0.8 V
+differential peak on 0.6 V, without the wire loads on the divider and
+converter outputs, had given 0.68 to 2.38, 0.49 to 2.51 and 0.72 to 2.68 ps.
+The note on latch mismatch and the phase spacing gives the cause and the
+sizes that were tried, and the note on the spacing read on single-ended edges
+gives the change of figure.
 
 ### 4.2 Nominal runs
 
 Nominal runs without mismatch, from `signoff sim signoff/osarq.toml
-quadrature --corner C --samples 0`, are listed below with their CPU time.
+quadrature --corner C --samples 0 -j 1 --out build/signoff/quad-base-C-nom`
+on the schematic, are listed below with their CPU time.
 
-| Corner | clock_swing_v | spacing_error_ps | swing_min_v | edge_max_ps | idd_mw | CPU time |
-|---|---|---|---|---|---|---|
-| tt | 0.6837 | 0.23 | 0.540 | 51.1 | 36.9 | 41 s |
-| ss_hot | 0.6496 | 0.11 | 0.423 | 64.9 | 28.0 | 41 s |
-| ff_cold | 0.7180 | 0.34 | 0.560 | 46.2 | 44.2 | 44 s |
+| Corner | clock_swing_v | spacing_error_ps | se_spacing_error_ps | swing_min_v | edge_max_ps | idd_mw | CPU time |
+|---|---|---|---|---|---|---|---|
+| tt | 0.6837 | 0.23 | 0.23 | 0.540 | 51.1 | 36.9 | 35 s |
+| ss_hot | 0.6496 | 0.11 | 0.11 | 0.423 | 64.9 | 28.0 | 40 s |
+| ff_cold | 0.7180 | 0.33 | 0.34 | 0.560 | 46.2 | 44.2 | 41 s |
 
 Every CPU time of a `signoff sim` run in this datasheet is the user and
 system time of that process and its children from `/usr/bin/time -v`, one
@@ -237,17 +282,21 @@ note on the divider with a stopped clock gives the cause.
 
 ## 6. Open items
 
-1. The spacing leaves only 0.29 ps to spare at ss_hot on the schematic, and
-   extraction will add capacitance to the divider outputs.
+1. On the sampler crossings the spacing misses 3 ps at ss_hot (4.34 ps in
+   sample 4 and 4.11 ps in sample 1) and leaves 0.08 ps at tt, on the
+   schematic. Extraction will add capacitance to the divider outputs. The
+   divider and the lane drivers are to be sized for mismatch together with
+   the drawn divider.
 2. At ss_hot the DCO of the first cut reaches only 0.54 V differential peak
    with the whole-deck loads at its strongest resistor code, below the
    0.65 V that the quadrature testbench assumes there. Samples 1 and 4 rerun
-   at 0.542 V gave 3.31 and 3.49 ps of spacing error and 0.416 and 0.400 V
-   of lane swing (ngspice on the signoff decks of those samples with
-   vck_pk = 0.542, 44 and 41 s of CPU), so the spacing holds only if the DCO
-   reaches its calibrated swing at ss_hot.
-3. The 20-80 % edge at ss_hot misses 60 ps by 5 to 6 ps. Section 3 of the
-   note on lane swing and edges at ss_hot lists the attempts.
+   at 0.542 V had given 3.31 and 3.49 ps of single-ended spacing error and
+   0.416 and 0.400 V of lane swing (ngspice on the signoff decks of those
+   samples with vck_pk = 0.542, 44 and 41 s of CPU). They were not rerun on
+   the sampler crossings.
+3. The 20-80 % edge at ss_hot misses 60 ps by 5 to 6 ps. No sizing of the
+   shared buffer cell gave 0.4 V and 60 ps together. Sections 5 and 6 of the
+   note on lane swing and edges at ss_hot list the attempts.
 4. At tt the buffers take up to 1.1 mW more than their 31 mW allocation.
 5. The figures are from the schematic with estimated wire loads. The
    specification judges the spacing on the extracted divider and buffers,

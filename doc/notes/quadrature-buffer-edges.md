@@ -55,3 +55,56 @@ from a diode of w = 2 um and l = 0.5 um at 100 uA, which sets an overdrive
 near 0.4 V. A wider reference diode at the same current would lower that overdrive
 and give every CML tail more headroom. That was not tried, because it changes the
 bias convention shared with the bias block.
+
+## 5. Second round at ss_hot
+
+The cell was run again at ss_hot with the sampler-crossing spacing figure,
+to bring the edge under 60 ps without touching the divider. Each row below
+is a nominal run (`signoff sim signoff/osarq.toml quadrature --corner ss_hot
+--samples 0`) of a scratch copy of the project with the phase_buffer cell
+changed as listed, on the schematic, 36 to 48 s of CPU each. The load is given
+as the rppd length at w = 4 um and its typical value. Buffer current is the
+mean current of the Vbuf supply (2 pre-drivers and 8 lane drivers) at
+ss_hot.
+
+| Input pair | Tail k | Load | Other | Buffer current | Swing at loads | Edge |
+|---|---|---|---|---|---|---|
+| 20 um | 26 | 2.85 um, 205 ohm | as built | 20.7 mA | 0.423 V | 64.9 ps |
+| 20 um | 32 | 2.26 um, 166 ohm | | 24.5 mA | 0.367 V | 62.5 ps |
+| 24 um | 32 | 2.26 um, 166 ohm | | 25.8 mA | 0.423 V | 65.0 ps |
+| 20 um | 40 | 1.74 um, 132 ohm | | 29.0 mA | 0.301 V | 60.8 ps |
+| 28 um | 26 | 2.85 um, 205 ohm | | 22.4 mA | 0.504 V | 69.5 ps |
+| 14 um | 26 | 2.85 um, 205 ohm | | 19.2 mA | 0.331 V | 62.6 ps |
+| 20 um | 22 | 3.38 um, 240 ohm | | 18.1 mA | 0.455 V | 67.1 ps |
+| 28 um | 26 | 2.30 um, 169 ohm | | 23.5 mA | 0.404 V | 66.4 ps |
+| 28 um | 32 | 2.00 um, 149 ohm | | 27.6 mA | 0.408 V | 65.5 ps |
+| 32 um | 32 | 2.30 um, 169 ohm | | 27.5 mA | 0.505 V | 69.4 ps |
+| 32 um | 40 | 1.90 um, 143 ohm | | 31.8 mA | 0.470 V | 67.8 ps |
+| 20 um | 26 | 2.85 um, 205 ohm | 6 um cross-coupled pair, k = 6 | 24.3 mA | 0.549 V | 68.5 ps |
+| 20 um | 26 | 2.40 um, 175 ohm | 8 um cross-coupled pair, k = 8 | 26.7 mA | 0.504 V | 68.6 ps |
+| 20 um | 26 | 2.60 um, 189 ohm | 4 um cross-coupled pair, k = 4 | 23.5 mA | 0.461 V | 65.7 ps |
+| 20 um | 26 | 2.85 um, 205 ohm | two pre-drivers in parallel on I and on Q | 24.8 mA | 0.428 V | 60.9 ps |
+| 20 um | 32 | 2.26 um, 166 ohm | two pre-drivers in parallel on I and on Q | 29.1 mA | 0.371 V | 61.2 ps |
+
+No row meets both 0.4 V and 60 ps. In the run as built the divider outputs
+have 54 ps rising and 65 ps falling edges (20-80 %), the pre-driver outputs
+75 and 64 ps and the lane driver outputs 63 and 65 ps, with swings of 0.385,
+0.388 and 0.423 V. Each stage has a gain near one, so the chain passes the
+divider's edge on rather than sharpening it. More current on a lower load
+shortens the edge, but the input pair then runs at a higher overdrive and no
+longer steers the whole tail, and the swing falls below 0.4 V. Wider pairs
+restore the swing but load the stage before, and the pre-driver, which
+drives four lane drivers, slows first. A cross-coupled pair raises the gain
+and the swing, but the 20-80 % edge of the larger swing is no shorter. Two
+pre-drivers in parallel come closest (60.9 ps with 0.428 V, 4.1 mA more at
+ss_hot), and they slow the divider outputs to 63 and 70 ps.
+
+## 6. State after the second round
+
+The cell is unchanged. Within one cell shared by the pre-driver and the lane
+driver, and with the divider's present swing and edge, no sizing tried gives
+0.4 V and 60 ps together at ss_hot. A pre-driver cell of its own, with a load
+near half the lane driver's and twice its tail, or a larger divider swing,
+are the two changes left. Both change cells or instances outside this cell
+(the top-level deck and the benches that copy its buffer tree, or the
+divider).
