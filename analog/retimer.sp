@@ -14,8 +14,6 @@ xck0    ck0_n      ck0       vddd  vss  sg13g2_inv_2
 xck0p   ck0_p      ck0_n     vddd  vss  sg13g2_inv_2
 xck180  ck180_n    ck180     vddd  vss  sg13g2_inv_2
 xck180p ck180_p    ck180_n   vddd  vss  sg13g2_inv_2
-* inv_1 on purpose: its slower edge moves the REF flops later, toward the
-* middle of the REF window at ss_hot
 xck270  ck270_n    ck270     vddd  vss  sg13g2_inv_1
 xseln   sel_n      ckr_sel   vddd  vss  sg13g2_inv_1
 xsel    sel        sel_n     vddd  vss  sg13g2_inv_1
@@ -72,28 +70,38 @@ xmgn5  gz0     gy        vss     vss   sg13_lv_nmos  w=0.6u   l=0.13u  ng=1  ad=
 xfbr2   fbr2       gq        vddd  vss  sg13g2_inv_2
 
 * ------------------------------------------------------------------------------
-* REF sampler, two flops on CK270 rising
+* REF sampler, two flops on delayed CK180
 * ------------------------------------------------------------------------------
 
-* falling-edge TSPC on ck270_n, pMOS stacks twice the nMOS for equal edges
+* In lock REF follows FBR, whose delay from CK0 nearly doubles from ff_cold
+* to ss_hot. The REF flops therefore sample on CK180 through a chain of kit
+* gates, whose delay follows the FBR path over the corners and keeps REF near
+* the middle of its 500 ps window. The chain's inverter on the CK180 pin also
+* offsets part of the load that the TSPC divider puts on CK0.
+xckr1   ckr_1      ck180     vddd  vss  sg13g2_inv_1
+xckr2   ckr_2      ckr_1     vddd  vss  sg13g2_dlygate4sd1_1
+xckr3   ckr_3      ckr_2     vddd  vss  sg13g2_inv_1
+xckr4   ckref_n    ckr_3     vddd  vss  sg13g2_inv_2
+
+* falling-edge TSPC on ckref_n, pMOS stacks twice the nMOS for equal edges
 
 xman1  ax0     ref_n     vss     vss   sg13_lv_nmos  w=0.84u  l=0.13u  ng=1  ad=0.2856p  as=0.2856p  pd=2.36u  ps=2.36u
-xman2  ax      ck270_n   ax0     vss   sg13_lv_nmos  w=0.84u  l=0.13u  ng=1  ad=0.2856p  as=0.2856p  pd=2.36u  ps=2.36u
+xman2  ax      ckref_n   ax0     vss   sg13_lv_nmos  w=0.84u  l=0.13u  ng=1  ad=0.2856p  as=0.2856p  pd=2.36u  ps=2.36u
 xmap1  ax      ref_n     vddd    vddd  sg13_lv_pmos  w=0.84u  l=0.13u  ng=1  ad=0.2856p  as=0.2856p  pd=2.36u  ps=2.36u
-xman3  ay      ck270_n   vss     vss   sg13_lv_nmos  w=0.42u  l=0.13u  ng=1  ad=0.1428p  as=0.1428p  pd=1.52u  ps=1.52u
+xman3  ay      ckref_n   vss     vss   sg13_lv_nmos  w=0.42u  l=0.13u  ng=1  ad=0.1428p  as=0.1428p  pd=1.52u  ps=1.52u
 xmap2  ay0     ax        vddd    vddd  sg13_lv_pmos  w=1.6u   l=0.13u  ng=1  ad=0.544p   as=0.544p   pd=3.88u  ps=3.88u
-xmap3  ay      ck270_n   ay0     vddd  sg13_lv_pmos  w=1.6u   l=0.13u  ng=1  ad=0.544p   as=0.544p   pd=3.88u  ps=3.88u
-xmap4  az0     ck270_n   vddd    vddd  sg13_lv_pmos  w=1.6u   l=0.13u  ng=1  ad=0.544p   as=0.544p   pd=3.88u  ps=3.88u
+xmap3  ay      ckref_n   ay0     vddd  sg13_lv_pmos  w=1.6u   l=0.13u  ng=1  ad=0.544p   as=0.544p   pd=3.88u  ps=3.88u
+xmap4  az0     ckref_n   vddd    vddd  sg13_lv_pmos  w=1.6u   l=0.13u  ng=1  ad=0.544p   as=0.544p   pd=3.88u  ps=3.88u
 xmap5  refa    ay        az0     vddd  sg13_lv_pmos  w=1.6u   l=0.13u  ng=1  ad=0.544p   as=0.544p   pd=3.88u  ps=3.88u
 xman4  refa    ay        vss     vss   sg13_lv_nmos  w=0.84u  l=0.13u  ng=1  ad=0.2856p  as=0.2856p  pd=2.36u  ps=2.36u
 
 xmbn1  bx0     refa      vss     vss   sg13_lv_nmos  w=0.84u  l=0.13u  ng=1  ad=0.2856p  as=0.2856p  pd=2.36u  ps=2.36u
-xmbn2  bx      ck270_n   bx0     vss   sg13_lv_nmos  w=0.84u  l=0.13u  ng=1  ad=0.2856p  as=0.2856p  pd=2.36u  ps=2.36u
+xmbn2  bx      ckref_n   bx0     vss   sg13_lv_nmos  w=0.84u  l=0.13u  ng=1  ad=0.2856p  as=0.2856p  pd=2.36u  ps=2.36u
 xmbp1  bx      refa      vddd    vddd  sg13_lv_pmos  w=0.84u  l=0.13u  ng=1  ad=0.2856p  as=0.2856p  pd=2.36u  ps=2.36u
-xmbn3  by      ck270_n   vss     vss   sg13_lv_nmos  w=0.42u  l=0.13u  ng=1  ad=0.1428p  as=0.1428p  pd=1.52u  ps=1.52u
+xmbn3  by      ckref_n   vss     vss   sg13_lv_nmos  w=0.42u  l=0.13u  ng=1  ad=0.1428p  as=0.1428p  pd=1.52u  ps=1.52u
 xmbp2  by0     bx        vddd    vddd  sg13_lv_pmos  w=1.6u   l=0.13u  ng=1  ad=0.544p   as=0.544p   pd=3.88u  ps=3.88u
-xmbp3  by      ck270_n   by0     vddd  sg13_lv_pmos  w=1.6u   l=0.13u  ng=1  ad=0.544p   as=0.544p   pd=3.88u  ps=3.88u
-xmbp4  bz0     ck270_n   vddd    vddd  sg13_lv_pmos  w=1.6u   l=0.13u  ng=1  ad=0.544p   as=0.544p   pd=3.88u  ps=3.88u
+xmbp3  by      ckref_n   by0     vddd  sg13_lv_pmos  w=1.6u   l=0.13u  ng=1  ad=0.544p   as=0.544p   pd=3.88u  ps=3.88u
+xmbp4  bz0     ckref_n   vddd    vddd  sg13_lv_pmos  w=1.6u   l=0.13u  ng=1  ad=0.544p   as=0.544p   pd=3.88u  ps=3.88u
 xmbp5  rt_n    by        bz0     vddd  sg13_lv_pmos  w=1.6u   l=0.13u  ng=1  ad=0.544p   as=0.544p   pd=3.88u  ps=3.88u
 xmbn4  rt_n    by        vss     vss   sg13_lv_nmos  w=0.84u  l=0.13u  ng=1  ad=0.2856p  as=0.2856p  pd=2.36u  ps=2.36u
 

@@ -131,16 +131,19 @@ tran 5p 104n 0 10p
 let vh = v(vddd)[0] / 2
 let tref_run = $tref_value
 
-* REF edges against the CK270 edges at the first flop
+* REF edges against the sampling edges at the first flop, the least over
+* the sweep and over the two edges of the cycle in lock
 let setup_min = 1
 let hold_min = 1
+let lock_setup_min = 1
+let lock_hold_min = 1
 let edge = 0
 while edge < 10
   let tstart = tref_run + 7n + edge * 4n
   let t_d = -1
   let t_ck = -1
   meas tran t_d when v(xdut.ref_n)=$&vh cross=1 td=$&tstart
-  meas tran t_ck when v(xdut.ck270_n)=$&vh fall=1 td=$&t_d
+  meas tran t_ck when v(xdut.ckref_n)=$&vh fall=1 td=$&t_d
   if t_d < 0 or t_ck < t_d
     echo "error: REF edge" $&edge "not found"
     quit 1
@@ -153,12 +156,24 @@ while edge < 10
   if hold < hold_min
     let hold_min = hold
   end
+  if edge eq 4 or edge eq 5
+    if setup < lock_setup_min
+      let lock_setup_min = setup
+    end
+    if hold < lock_hold_min
+      let lock_hold_min = hold
+    end
+  end
   let edge = edge + 1
 end
 let setup_margin_ps = setup_min * 1e12
 let hold_margin_ps = hold_min * 1e12
+let lock_setup_margin_ps = lock_setup_min * 1e12
+let lock_hold_margin_ps = lock_hold_min * 1e12
 echo "setup_margin_ps = $&setup_margin_ps"
 echo "hold_margin_ps = $&hold_margin_ps"
+echo "lock_setup_margin_ps = $&lock_setup_margin_ps"
+echo "lock_hold_margin_ps = $&lock_hold_margin_ps"
 
 * FB edges against the presampler clock, CK270 falling
 let fb_setup_min = 1

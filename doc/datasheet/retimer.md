@@ -4,7 +4,7 @@
 
 The retimer (retimer) aligns FB and REF with the four-phase clock and selects
 the logic clock CKR. Every input enters through a kit inverter. All flops are
-TSPC flops of nine transistors, and the block holds 89 transistors, kit
+TSPC flops of nine transistors, and the block holds 103 transistors, kit
 inverters included.
 
 FB is first sampled on the CK270 falling edge (the CK90 phase) and then on the
@@ -16,9 +16,15 @@ from 0.25 to 0.50 ns after CK0 over the corners, a window that crosses the
 CK0 sampling edge at ss_hot. Its cost is up to one CK0 period of latency from
 FB to FBR.
 
-REF is sampled on the CK270 rising edge by two flops in series, which gives
-the retimed reference. In lock REF coincides with FBR, one flop delay after a
-CK0 edge, and so falls between two CK270 rising edges.
+REF is sampled by two flops in series, which gives the retimed reference.
+In lock REF coincides with FBR, one clock buffer, flop and output inverter
+after a CK0 edge, a delay that grows from 121 ps at ff_cold to 229 ps at
+ss_hot. The REF flops are therefore clocked from CK180 through a chain of kit
+gates (an sg13g2_inv_1, an sg13g2_dlygate4sd1_1, an sg13g2_inv_1 and an
+sg13g2_inv_2). The chain is built from the same kind of gates as the FBR
+path, so its delay follows FBR over the corners, and REF stays near the
+middle of its 500 ps sampling window at every corner. The chain's first
+inverter also loads the CK180 pin as the TSPC divider loads CK0.
 
 The ports are listed below.
 
@@ -61,8 +67,9 @@ clock pin on CKR and kit inverters on FBR and FBR2, each with 10 fF of
 estimated route. REF is first aligned with FBR and then moved by -100, -50,
 0, 50 and 100 ps in five successive cycles, both edges of a cycle alike.
 The margins are the least over those ten REF edges, taken at the first flop
-(setup is the time from a REF edge to the CK270 edge that samples it, hold the
-time from the CK270 edge before it). The FB margins are taken in the same way
+(setup is the time from a REF edge to the sampling edge of the delayed CK180
+clock, hold the time from the sampling edge before it). The lock margins are
+the least over the two REF edges of the cycle with no offset. The FB margins are taken in the same way
 at the presampler. fbr_delay_ps is the delay from CK0 to FBR at the pins,
 and period_skew_ps is FBR2 less FBR, less CK180 less CK0 at the pins.
 
@@ -73,38 +80,52 @@ than 1 ns over the whole run, ckr_count_error compares CKR and REF rising
 edges over the five retimed cycles of the sweep, and dead_ref_to_ckr_ps is
 the delay from REF to CKR two cycles after the switch back.
 
+The figures below are from `signoff sim signoff/osarq.toml retimer --corner C
+-j 1 --out build/signoff/quad-retimer2-C`, on the schematic. The aim is
+200 ps from REF to either sampling edge in lock.
+
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| setup_margin_ps | 104.6 | 33.2 | 151.0 |
-| hold_margin_ps | 193.2 | 263.7 | 147.3 |
-| fb_setup_margin_ps | 296.0 | 169.8 | 391.7 |
-| fb_hold_margin_ps | 189.1 | 316.5 | 94.1 |
-| fbr_delay_ps | 163.8 | 228.8 | 120.7 |
-| period_skew_ps | -8.6 | 4.0 | -6.0 |
+| lock_setup_margin_ps | 262.3 | 268.6 | 255.7 |
+| lock_hold_margin_ps | 236.5 | 231.3 | 243.8 |
+| setup_margin_ps | 161.8 | 167.4 | 155.7 |
+| hold_margin_ps | 136.3 | 131.5 | 143.8 |
+| fb_setup_margin_ps | 261.9 | 122.1 | 367.8 |
+| fb_hold_margin_ps | 223.2 | 360.9 | 118.2 |
+| fbr_delay_ps | 163.7 | 228.8 | 120.6 |
+| period_skew_ps | -4.5 | 7.0 | -3.3 |
 | ckr_count_error | 0 | 0 | 0 |
 | glitches | 0 | 0 | 0 |
 | dead_ref_to_ckr_ps | 137.0 | 194.1 | 97.8 |
-| CPU time (s) | 147 | 140 | 135 |
+| CPU time (s) | 68 | 63 | 71 |
+
+With the REF flops on CK270 behind one sg13g2_inv_1, as before, the setup
+margin at +100 ps was 104.6, 33.2 and 151.0 ps and the hold margin at
+-100 ps 193.2, 263.7 and 147.3 ps at tt, ss_hot and ff_cold, so REF landed
+about 133 ps before its sampling edge at ss_hot. The FB presampler keeps
+CK270 behind that inverter, which now carries the presampler alone, so the
+FB margins moved by 24 to 48 ps (169.8 and 316.5 ps at ss_hot, 391.7 and
+94.1 ps at ff_cold before).
 
 The testbench runs with a 10 ps maximum step, 50 steps a CK0 period. A tt
 run of a copy with a 5 ps maximum step moved every figure by less than 0.6 ps.
 
 ## 4. Open points
 
-At ss_hot REF lands closer to the sampling CK270 edge than the 200 ps aimed
-for, because FBR, and with it the lock position of REF, moves later by about
-110 ps from ff_cold to ss_hot while the CK270 sampling edge moves by only one
-inverter delay. In lock the setup margin is about 100 ps more than the figure
-above, which is taken at +100 ps, so about 133 ps at ss_hot against 205 ps
-at tt and 251 ps at ff_cold. A delayed clock for the REF flops would
-balance it, but does not fit in the transistor budget of the block.
+REF sits 231 to 269 ps from either sampling edge in lock over the three
+corners, 6 to 19 ps later than the middle of the window. The FBR path
+and the delay chain track each other over the corners of the table, and
+mismatch and the crossings of process and temperature were not run.
 
-period_skew_ps is -8.6 to 4.0 ps, up to 3.4 % of the period that the TDC
-reads as its reference. The FBR and FBR2 paths are identical, and the skew comes
-from the slower CK0 edge at the pin, because CK0 also drives the divider
-input, in the testbench as at the top level. A tt run of a copy of the
-testbench with one more sg13g2_inv_2 as load on CK180 gave period_skew_ps =
-0.7, so CK180 must carry a load equal to the divider input at the top level.
+period_skew_ps is -4.5 to 7.0 ps, up to 2.8 % of the period that the TDC
+reads as its reference. The FBR and FBR2 paths are identical, and the skew
+comes from the unequal loads on the CK0 and CK180 pins, because CK0 also
+drives the divider input, in the testbench as at the top level. Before the
+REF clock chain put an sg13g2_inv_1 on CK180 the skew was -8.6, 4.0 and
+-6.0 ps at tt, ss_hot and ff_cold, so the chain halves it at tt and ff_cold
+and adds 3 ps at ss_hot. An earlier tt run of a copy of the testbench with
+one sg13g2_inv_2 as extra load on CK180 gave period_skew_ps = 0.7, so CK180
+must carry a load equal to the divider input at the top level.
 
 The stopped-DCO case was also run once at tt with AND gates in place of the
 NAND clock drivers, so that the clock pins stop low (a copy of the testbench,

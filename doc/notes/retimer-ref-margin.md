@@ -21,7 +21,36 @@ slows.
 The CK270 input inverter was changed to an sg13g2_inv_1, which delays the
 REF sampling edge more at ss_hot than at ff_cold. The least setup margin at
 ss_hot rose to 33.2 ps (about 133 ps in lock), with the FB margins of the
-presampler, which shares that clock, still above 94 ps at every corner. A
-separate delayed clock for the REF flops would centre REF at every corner,
-but its inverters do not fit in the transistor budget of the block, so this
-point stays open.
+presampler, which shares that clock, still above 94 ps at every corner. That
+still left REF 133 ps from its sampling edge in lock at ss_hot, against the
+200 ps aim.
+
+## 4. Second fix
+
+The REF flops now have a clock of their own, CK180 through an sg13g2_inv_1,
+an sg13g2_dlygate4sd1_1, an sg13g2_inv_1 and an sg13g2_inv_2. In lock REF
+follows CK0 by the FBR delay, so the middle of its window lies a half period
+of 2 GHz after that, at CK180 plus the FBR delay. The chain is made of
+static kit gates like the FBR path (two clock inverters, the flop's output
+stage and an output inverter), so its delay grows with the corner in the
+same way. The presampler stays on CK270 behind its own inverter. The block
+grows from 89 to 103 transistors.
+
+## 5. Run
+
+`signoff sim signoff/osarq.toml retimer --corner C -j 1 --out
+build/signoff/quad-retimer2-C` on the schematic, 63 to 71 s of CPU a corner.
+The bench now also prints the margins of the cycle in lock. The results are
+listed below.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| lock_setup_margin_ps | 262.3 | 268.6 | 255.7 |
+| lock_hold_margin_ps | 236.5 | 231.3 | 243.8 |
+| fb_setup_margin_ps | 261.9 | 122.1 | 367.8 |
+| fb_hold_margin_ps | 223.2 | 360.9 | 118.2 |
+
+A first run with an sg13g2_inv_1 as the last gate of the chain
+(build/signoff/quad-retimer-C) gave 264.6, 270.8 and 257.3 ps of setup and
+234.8, 227.9 and 241.5 ps of hold in lock, and the sg13g2_inv_2 moved the
+sampling edge about 2 ps earlier.
