@@ -15,6 +15,12 @@ xck0p   ck0_p      ck0_n     vddd  vss  sg13g2_inv_2
 xck180  ck180_n    ck180     vddd  vss  sg13g2_inv_2
 xck180p ck180_p    ck180_n   vddd  vss  sg13g2_inv_2
 xck270  ck270_n    ck270     vddd  vss  sg13g2_inv_1
+
+* Two inv_2 inputs stand in for the REF flop clock gates that ck270_n drove
+* before the REF flops got their own clock. Without them the presampler clocks
+* about 45 ps earlier at ss_hot, and FB setup at ss and -40 C falls to 15 ps.
+xckd1   ckd_1      ck270_n   vddd  vss  sg13g2_inv_2
+xckd2   ckd_2      ck270_n   vddd  vss  sg13g2_inv_2
 xseln   sel_n      ckr_sel   vddd  vss  sg13g2_inv_1
 xsel    sel        sel_n     vddd  vss  sg13g2_inv_1
 

@@ -4,7 +4,7 @@
 
 The retimer (retimer) aligns FB and REF with the four-phase clock and selects
 the logic clock CKR. Every input enters through a kit inverter. All flops are
-TSPC flops of nine transistors, and the block holds 103 transistors, kit
+TSPC flops of nine transistors, and the block holds 107 transistors, kit
 inverters included.
 
 FB is first sampled on the CK270 falling edge (the CK90 phase) and then on the
@@ -24,7 +24,10 @@ gates (an sg13g2_inv_1, an sg13g2_dlygate4sd1_1, an sg13g2_inv_1 and an
 sg13g2_inv_2). The chain is built from the same kind of gates as the FBR
 path, so its delay follows FBR over the corners, and REF stays near the
 middle of its 500 ps sampling window at every corner. The chain's first
-inverter also loads the CK180 pin as the TSPC divider loads CK0.
+inverter also loads the CK180 pin as the TSPC divider loads CK0. The FB
+presampler stays on CK270 behind an sg13g2_inv_1, which also drives two
+sg13g2_inv_2 inputs as a dummy load in place of the REF flops it clocked
+before, so the presampler keeps its timing.
 
 The ports are listed below.
 
@@ -81,31 +84,31 @@ edges over the five retimed cycles of the sweep, and dead_ref_to_ckr_ps is
 the delay from REF to CKR two cycles after the switch back.
 
 The figures below are from `signoff sim signoff/osarq.toml retimer --corner C
--j 1 --out build/signoff/quad-retimer2-C`, on the schematic. The aim is
+-j 1 --out build/signoff/quad-retimer3-C`, on the schematic. The aim is
 200 ps from REF to either sampling edge in lock.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| lock_setup_margin_ps | 262.3 | 268.6 | 255.7 |
-| lock_hold_margin_ps | 236.5 | 231.3 | 243.8 |
-| setup_margin_ps | 161.8 | 167.4 | 155.7 |
-| hold_margin_ps | 136.3 | 131.5 | 143.8 |
-| fb_setup_margin_ps | 261.9 | 122.1 | 367.8 |
-| fb_hold_margin_ps | 223.2 | 360.9 | 118.2 |
-| fbr_delay_ps | 163.7 | 228.8 | 120.6 |
-| period_skew_ps | -4.5 | 7.0 | -3.3 |
+| lock_setup_margin_ps | 262.3 | 268.7 | 255.7 |
+| lock_hold_margin_ps | 236.5 | 231.2 | 243.8 |
+| setup_margin_ps | 161.8 | 167.6 | 155.7 |
+| hold_margin_ps | 136.3 | 131.4 | 143.8 |
+| fb_setup_margin_ps | 291.6 | 163.6 | 389.2 |
+| fb_hold_margin_ps | 193.7 | 322.5 | 96.7 |
+| fbr_delay_ps | 163.7 | 228.7 | 120.6 |
+| period_skew_ps | -4.5 | 7.1 | -3.3 |
 | ckr_count_error | 0 | 0 | 0 |
 | glitches | 0 | 0 | 0 |
 | dead_ref_to_ckr_ps | 137.0 | 194.1 | 97.8 |
-| CPU time (s) | 68 | 63 | 71 |
+| CPU time (s) | 69 | 60 | 64 |
 
 With the REF flops on CK270 behind one sg13g2_inv_1, as before, the setup
 margin at +100 ps was 104.6, 33.2 and 151.0 ps and the hold margin at
 -100 ps 193.2, 263.7 and 147.3 ps at tt, ss_hot and ff_cold, so REF landed
-about 133 ps before its sampling edge at ss_hot. The FB presampler keeps
-CK270 behind that inverter, which now carries the presampler alone, so the
-FB margins moved by 24 to 48 ps (169.8 and 316.5 ps at ss_hot, 391.7 and
-94.1 ps at ff_cold before).
+about 133 ps before its sampling edge at ss_hot. The FB margins were 296.0
+and 189.1 ps at tt, 169.8 and 316.5 ps at ss_hot and 391.7 and 94.1 ps at
+ff_cold. Without the dummy load on the presampler clock they moved by 24 to
+48 ps, to 122.1 ps of setup at ss_hot and 14.6 ps at ss_hot with -40 C.
 
 The testbench runs with a 10 ps maximum step, 50 steps a CK0 period. A tt
 run of a copy with a 5 ps maximum step moved every figure by less than 0.6 ps.
@@ -113,11 +116,28 @@ run of a copy with a 5 ps maximum step moved every figure by less than 0.6 ps.
 ## 4. Open points
 
 REF sits 231 to 269 ps from either sampling edge in lock over the three
-corners, 6 to 19 ps later than the middle of the window. The FBR path
-and the delay chain track each other over the corners of the table, and
-mismatch and the crossings of process and temperature were not run.
+corners, 6 to 19 ps later than the middle of the window. Two crossings were
+also run, and their results are listed below. At ss_hot with -40 C the
+testbench stops in its operating point, with or without this change, as the
+note on the retimer operating point at ss and -40 C describes, so that column
+comes from a copy of the signoff deck with uic on both transients, run with
+ngspice. The columns marked before come from the same runs of the retimer
+as it was with its REF flops on CK270, from a scratch copy of the project,
+where the lock margins are the sweep margins plus 100 ps.
 
-period_skew_ps is -4.5 to 7.0 ps, up to 2.8 % of the period that the TDC
+| Figure | ff_cold at 125 C | before | ss_hot at -40 C | before |
+|---|---|---|---|---|
+| lock_setup_margin_ps | 252.1 | 241.6 | 273.5 | 142.4 |
+| lock_hold_margin_ps | 246.7 | 255.1 | 226.1 | 355.4 |
+| fb_setup_margin_ps | 395.8 | 397.5 | 49.2 | 57.2 |
+| fb_hold_margin_ps | 77.6 | 75.9 | 423.2 | 415.4 |
+| period_skew_ps | -3.4 | -6.2 | 8.2 | 7.4 |
+| CPU time (s) | 69 | 54 | 59 | 52 |
+
+The FB setup margin of about 50 ps at ss_hot with -40 C was there before this
+change and is the smallest margin of the block.
+
+period_skew_ps is -4.5 to 7.1 ps, up to 2.8 % of the period that the TDC
 reads as its reference. The FBR and FBR2 paths are identical, and the skew
 comes from the unequal loads on the CK0 and CK180 pins, because CK0 also
 drives the divider input, in the testbench as at the top level. Before the
@@ -130,8 +150,8 @@ must carry a load equal to the divider input at the top level.
 The stopped-DCO case was also run once at tt with AND gates in place of the
 NAND clock drivers, so that the clock pins stop low (a copy of the testbench,
 not kept). It gave no glitch, ckr_count_error = 0 and dead_ref_to_ckr_ps =
-137.8. Mismatch and the crossings outside the corner table were not run on
-this block.
+137.8. Mismatch was not run on this block, and of the crossings outside the
+corner table only the two above.
 
 ## 5. Running
 

@@ -33,24 +33,30 @@ follows CK0 by the FBR delay, so the middle of its window lies a half period
 of 2 GHz after that, at CK180 plus the FBR delay. The chain is made of
 static kit gates like the FBR path (two clock inverters, the flop's output
 stage and an output inverter), so its delay grows with the corner in the
-same way. The presampler stays on CK270 behind its own inverter. The block
-grows from 89 to 103 transistors.
+same way. The presampler stays on CK270 behind its own inverter, which now
+also drives two sg13g2_inv_2 inputs as a dummy load in place of the REF flop
+clock gates. The block grows from 89 to 107 transistors.
 
 ## 5. Run
 
 `signoff sim signoff/osarq.toml retimer --corner C -j 1 --out
-build/signoff/quad-retimer2-C` on the schematic, 63 to 71 s of CPU a corner.
+build/signoff/quad-retimer3-C` on the schematic, 60 to 69 s of CPU a corner.
 The bench now also prints the margins of the cycle in lock. The results are
 listed below.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| lock_setup_margin_ps | 262.3 | 268.6 | 255.7 |
-| lock_hold_margin_ps | 236.5 | 231.3 | 243.8 |
-| fb_setup_margin_ps | 261.9 | 122.1 | 367.8 |
-| fb_hold_margin_ps | 223.2 | 360.9 | 118.2 |
+| lock_setup_margin_ps | 262.3 | 268.7 | 255.7 |
+| lock_hold_margin_ps | 236.5 | 231.2 | 243.8 |
+| fb_setup_margin_ps | 291.6 | 163.6 | 389.2 |
+| fb_hold_margin_ps | 193.7 | 322.5 | 96.7 |
 
 A first run with an sg13g2_inv_1 as the last gate of the chain
 (build/signoff/quad-retimer-C) gave 264.6, 270.8 and 257.3 ps of setup and
 234.8, 227.9 and 241.5 ps of hold in lock, and the sg13g2_inv_2 moved the
-sampling edge about 2 ps earlier.
+sampling edge about 2 ps earlier. Those runs and the next
+(build/signoff/quad-retimer2-C) had no dummy load on the presampler clock.
+That clock then came about 45 ps earlier at ss_hot, and the FB setup margin
+fell from 169.8 to 122.1 ps at ss_hot and to 14.6 ps at ss_hot with -40 C.
+With the dummy load it is 163.6 ps and 49.2 ps (57.2 ps before the REF clock
+changed).
