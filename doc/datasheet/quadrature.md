@@ -290,10 +290,10 @@ note on the divider with a stopped clock gives the cause.
 2. At ss_hot the DCO of the first cut reaches only 0.54 V differential peak
    with the whole-deck loads at its strongest resistor code, below the
    0.65 V that the quadrature testbench assumes there. Samples 1 and 4 rerun
-   at 0.542 V had given 3.31 and 3.49 ps of single-ended spacing error and
-   0.416 and 0.400 V of lane swing (ngspice on the signoff decks of those
-   samples with vck_pk = 0.542, 44 and 41 s of CPU). They were not rerun on
-   the sampler crossings.
+   at 0.542 V give 5.16 and 5.22 ps at the sampler crossings (3.31 and
+   3.49 ps single-ended) and 0.416 and 0.400 V of lane swing (ngspice on
+   copies of the decks of build/signoff/quad-base-ss_hot with
+   vck_pk = 0.542, 35 and 36 s of CPU).
 3. The 20-80 % edge at ss_hot misses 60 ps by 5 to 6 ps. No sizing of the
    shared buffer cell gave 0.4 V and 60 ps together. Sections 5 and 6 of the
    note on lane swing and edges at ss_hot list the attempts.
