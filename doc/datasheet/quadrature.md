@@ -156,7 +156,7 @@ the specification's 3 ps on the spacing and the lane targets of 0.4 V and
 | duty_error_pct | 1.60 to 2.16 | 1.75 to 2.33 | 1.04 to 1.55 | none |
 | ck_duty_error_pct | 0.79 to 1.61 | 2.20 to 3.60 | 0.45 to 1.02 | none |
 | idd_mw | 35.9 to 37.7 | 27.6 to 28.3 | 42.4 to 45.8 | none |
-| CPU time, 8 samples | 333 s | 360 s | 329 s | |
+| CPU time, 8 samples | 335 s | 362 s | 331 s | |
 
 The spacing misses the limit at ss_hot in samples 1 and 4, by up to
 1.34 ps, and is met at tt and ff_cold with 0.08 and 0.31 ps to spare. The
@@ -204,8 +204,8 @@ on the schematic, are listed below with their CPU time.
 
 | Corner | clock_swing_v | spacing_error_ps | se_spacing_error_ps | swing_min_v | edge_max_ps | idd_mw | CPU time |
 |---|---|---|---|---|---|---|---|
-| tt | 0.6837 | 0.23 | 0.23 | 0.540 | 51.1 | 36.9 | 35 s |
-| ss_hot | 0.6496 | 0.11 | 0.11 | 0.423 | 64.9 | 28.0 | 40 s |
+| tt | 0.6837 | 0.23 | 0.23 | 0.540 | 51.1 | 36.9 | 36 s |
+| ss_hot | 0.6496 | 0.11 | 0.11 | 0.423 | 64.9 | 28.0 | 41 s |
 | ff_cold | 0.7180 | 0.33 | 0.34 | 0.560 | 46.2 | 44.2 | 41 s |
 
 Every CPU time of a `signoff sim` run in this datasheet is the user and

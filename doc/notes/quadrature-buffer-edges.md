@@ -61,8 +61,11 @@ bias convention shared with the bias block.
 The cell was run again at ss_hot with the sampler-crossing spacing figure,
 to bring the edge under 60 ps without touching the divider. Each row below
 is a nominal run (`signoff sim signoff/osarq.toml quadrature --corner ss_hot
---samples 0`) of a scratch copy of the project with the phase_buffer cell
-changed as listed, on the schematic, 36 to 48 s of CPU each. The load is given
+--samples 0 -j 1 --out build/signoff/quad-NAME`, NAME e1 to e10, x1 to x3,
+p2 and p2e1 in the order of the table) of a scratch copy of the project with
+the phase_buffer cell changed as listed, on the schematic, 35 to 48 s of CPU
+each. The deck of the copy also wrote the divider, pre-driver and lane
+driver outputs of lane 0. The first row is build/signoff/quad-exp0b. The load is given
 as the rppd length at w = 4 um and its typical value. Buffer current is the
 mean current of the Vbuf supply (2 pre-drivers and 8 lane drivers) at
 ss_hot.

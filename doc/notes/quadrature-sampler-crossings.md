@@ -34,7 +34,7 @@ beside it.
 
 `signoff sim signoff/osarq.toml quadrature --corner C -j 1 --out
 build/signoff/quad-base-C` at tt, ss_hot and ff_cold with the buffers as
-they were (schematic, 8 samples, 333, 360 and 329 s of CPU). The worst
+they were (schematic, 8 samples, 335, 362 and 331 s of CPU). The worst
 samples are listed below.
 
 | Corner | At the sampler crossings | Single-ended rising edges |
