@@ -137,6 +137,14 @@ where the lock margins are the sweep margins plus 100 ps.
 The FB setup margin of about 50 ps at ss_hot with -40 C was there before this
 change and is the smallest margin of the block.
 
+The later REF sampling edge also delays CKR. In the lock cycle CKR rises
+973, 1062 and 907 ps after REF at tt, ss_hot and ff_cold, against 931, 952
+and 913 ps with the REF flops on CK270 (ngspice on copies of the decks of
+build/signoff/quad-retimer3-C with one more measure, the earlier retimer's
+cells in the second set). The TDC word read on CKR and the closed loop on
+transistors were not rerun with this retimer, and the behavioural retimer of
+the settling run still samples REF on CK270.
+
 period_skew_ps is -4.5 to 7.1 ps, up to 2.8 % of the period that the TDC
 reads as its reference. The FBR and FBR2 paths are identical, and the skew
 comes from the unequal loads on the CK0 and CK180 pins, because CK0 also
