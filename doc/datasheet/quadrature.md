@@ -158,10 +158,10 @@ the specification's 3 ps on the spacing and the lane targets of 0.4 V and
 | idd_mw | 35.9 to 37.7 | 27.6 to 28.3 | 42.4 to 45.8 | none |
 | CPU time, 8 samples | 335 s | 362 s | 331 s | |
 
-The spacing misses the limit at ss_hot in samples 1 and 4, by up to
-1.34 ps, and is met at tt and ff_cold with 0.08 and 0.31 ps to spare. The
-spacing of each sample at the sampler crossings is listed below, with the
-lane that gives it.
+The spacing misses the specification's limit at ss_hot in samples 1 and 4,
+by up to 1.34 ps, and is met at tt and ff_cold with 0.08 and 0.31 ps to
+spare. The spacing of each sample at the sampler crossings is listed below,
+with the lane that gives it.
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|

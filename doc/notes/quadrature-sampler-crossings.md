@@ -7,7 +7,7 @@ each lane phase at its own mid-level. A lane's samplers switch where its two
 pairs cross zero, I = ph0 - ph180 and Q = ph90 - ph270, on both edges. Read
 at those crossings, the same ss_hot waveforms give 4.34 ps in sample 4 and
 4.11 ps in sample 1, where the single-ended reading gave 2.71 and 2.63 ps.
-The row misses its 3 ps limit at ss_hot on the schematic.
+The row misses the specification's 3 ps limit at ss_hot on the schematic.
 
 ## 2. Cause
 
