@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# loopbench.py    Model and closed-loop benches of the Osarq PLL
+# loopbench.py    Closed-loop bench and shared block figures
 # ------------------------------------------------------------------------------
 
 import re
@@ -749,92 +749,9 @@ def dco_chain(env, folder, searches):
     return presets
 
 
-# ------------------------------------------------------------------------------
-# Loop as the logic closes it
-# ------------------------------------------------------------------------------
-
 # The proportional term reaches the fine code two CKR edges after its word,
 # the integral term three edges later still (rtl/loop_filter.sv).
 LOGIC_LAG = 2
-MODEL_TRIALS = 16
-SWEEP_TRIALS = 4
-KDCO_SWEEP = (0.88, 1.12)
-
-
-def logic_loop(parameters, result):
-    """The plant's true gains at the trial's codes against the K that the logic formed."""
-    from .logicbench import true_values
-
-    registers = result["registers"]
-    true = true_values(parameters, registers["coarse"], registers["bias"], registers["res"])
-    loop = Loop(f_ref=F_REF, n_div=N_DIV, kdco_hz=true["kdco_hz"], step_s=parameters.step_ps * 1e-12,
-                k_codes=registers["k"] / 16.0, proportional_lag=LOGIC_LAG)
-    return loop, true
-
-
-def logic_model(env, folder, presets, tdc):
-    """Locks from reset of the RTL around this corner's plant, and the loop that each one closed.
-
-    The plant takes the DCO gain and band step at the 4.0 GHz band and the TDC
-    step from the period readings measured here; the swing tables and the
-    rest come from the committed corner table. K is read from the logic after
-    its own zero, period and fine-gain readings, so the loop gain is one only
-    as far as those readings are right. K_DCO is then moved by 12 % either way.
-    """
-    from .logicbench import TRIAL_LIMIT, lock_trials
-    from .plant import corner_parameters
-
-    base = corner_parameters(env.corner, kdco_hz=presets["kdco_hz"], band_step_hz=presets["band_hz"],
-                             step_ps=1e12 / (F_TARGET * tdc["period_steps"]))
-    sets = [("nominal", 1.0, MODEL_TRIALS, 1)] + [(f"kdco_{scale:.2f}", scale, SWEEP_TRIALS, 2 + k)
-                                                  for k, scale in enumerate(KDCO_SWEEP)]
-    figures, cpu = {}, 0.0
-    for name, scale, trials, seed in sets:
-        parameters = base if scale == 1.0 else corner_parameters(
-            env.corner, kdco_hz=presets["kdco_hz"] * scale, band_step_hz=presets["band_hz"],
-            step_ps=base.step_ps)
-        results = lock_trials(parameters, trials, seed, folder / "logic" / name)
-        cpu += sum(result["cpu_s"] for result in results)
-        locked = [result for result in results if result["lock_us"] is not None]
-        note(f"logic {name}: {len(locked)} of {trials} locked, "
-             f"lock {[round(result['lock_us'], 2) for result in locked]} us")
-        figures[f"unlocked_{name}"] = trials - len(locked)
-        if name == "nominal":
-            # a trial that never locked counts at its cycle limit
-            times = [result["lock_us"] for result in locked] + [TRIAL_LIMIT * T_REF * 1e6] * (trials - len(locked))
-            figures["lock_time_us"] = max(times)
-            figures["lock_time_median_us"] = float(np.median(times))
-            figures["band_steps_max"] = max(result["band_steps"] for result in results)
-        if not locked:
-            raise spice.SpiceError(f"no trial locked in the {name} set, so its loop can't be formed")
-        bandwidths, peakings, errors = [], [], []
-        for result in locked:
-            loop, true = logic_loop(parameters, result)
-            bandwidth, peaking = bandwidth_and_peaking(loop)
-            bandwidths.append(bandwidth / 1e6)
-            peakings.append(peaking)
-            errors.append(100.0 * (loop.gain - 1.0))
-        figures[f"bandwidth_{name}_mhz"] = (min(bandwidths), max(bandwidths))
-        figures[f"peaking_{name}_db"] = max(peakings)
-        figures[f"gain_error_{name}_pct"] = (min(errors), max(errors))
-    figures["cpu_s_logic"] = cpu
-    return figures
-
-
-def say_logic_model(figures):
-    """Every set's bandwidth and peaking under the row figures, then the detail."""
-    for key, value in figures.items():
-        if key.startswith("bandwidth_"):
-            for bound in value:
-                say("bandwidth_mhz", bound)
-        elif key.startswith("peaking_"):
-            say("peaking_db", value)
-    for key, value in figures.items():
-        if isinstance(value, tuple):
-            say(f"{key.replace('_mhz', '').replace('_pct', '')}_low{key[key.rfind('_'):]}", value[0])
-            say(f"{key.replace('_mhz', '').replace('_pct', '')}_high{key[key.rfind('_'):]}", value[1])
-        elif key != "cpu_s_logic":
-            say(key, value)
 
 
 def tdc_readings(env, folder, vvp, selects, with_delay):
@@ -851,16 +768,13 @@ def tdc_readings(env, folder, vvp, selects, with_delay):
     return means, delay, cpu
 
 
-def main(argv):
-    if len(argv) != 1 or argv[0] not in ("model", "loop"):
-        note("usage: loop_bench.py model|loop")
-        return 2
-    mode = argv[0]
-    env = spice.Environment()
-    folder = env.folder
-    start = time.time()
+def block_figures(env, folder, mode):
+    """DCO presets and TDC calibration of this corner, two ngspice runs at a time.
 
-    # DCO chain and TDC readings side by side, two ngspice runs at a time
+    The loop bench runs the amplitude searches and reads every TDC select
+    and the REF buffer delay; the model bench needs only the DCO gain at the
+    start codes and the two period readings.
+    """
     settle_vvp = compile_logic(env, SETTLE_RTL, "loop_settle", folder / "loop_settle.vvp")
     with ThreadPoolExecutor(max_workers=2) as pool:
         dco_job = pool.submit(dco_chain, env, folder, mode == "loop")
@@ -875,15 +789,10 @@ def main(argv):
     if amplitude is not None:
         note(f"amplitude trials {amplitude['trials']}")
     note(f"tdc {tdc}")
+    return settle_vvp, presets, tdc, amplitude, cpu_tdc
 
-    loop = model_loop(presets, tdc)
-    bandwidth, peaking = bandwidth_and_peaking(loop)
-    if mode == "model":
-        figures = logic_model(env, folder, presets, tdc)
-        say_logic_model(figures)
-    else:
-        say("bandwidth_mhz", bandwidth / 1e6)
-        say("peaking_db", peaking)
+
+def say_presets(presets, loop):
     say("kdco_khz", presets["kdco_hz"] / 1e3)
     say("band_step_mhz", presets["band_hz"] / 1e6)
     say("coarse_preset", presets["coarse"])
@@ -891,23 +800,30 @@ def main(argv):
     if "preset_check_khz" in presets:
         say("preset_check_khz", presets["preset_check_khz"])
     say("tdc_step_ps", loop.step_s * 1e12)
-    if mode == "loop":
-        say("gain_error_pct", 100.0 * (loop.gain - 1.0))
-    if amplitude is not None:
-        say("amplitude_target_v", amplitude["target_v"])
-        say("amplitude_bias", amplitude["bias"])
-        say("amplitude_res", amplitude["res"])
-        say("amplitude_swing_v", amplitude["swing_v"])
-        say("amplitude_failed", amplitude["failed"])
-        say("amplitude_trials", len(amplitude["trials"]))
+
+
+def main(argv):
+    if argv != ["loop"]:
+        note("usage: loop_bench.py model|loop")
+        return 2
+    env = spice.Environment()
+    folder = env.folder
+    start = time.time()
+
+    settle_vvp, presets, tdc, amplitude, cpu_tdc = block_figures(env, folder, "loop")
+    loop = model_loop(presets, tdc)
+    bandwidth, peaking = bandwidth_and_peaking(loop)
+    say("bandwidth_mhz", bandwidth / 1e6)
+    say("peaking_db", peaking)
+    say_presets(presets, loop)
+    say("gain_error_pct", 100.0 * (loop.gain - 1.0))
+    say("amplitude_target_v", amplitude["target_v"])
+    say("amplitude_bias", amplitude["bias"])
+    say("amplitude_res", amplitude["res"])
+    say("amplitude_swing_v", amplitude["swing_v"])
+    say("amplitude_failed", amplitude["failed"])
+    say("amplitude_trials", len(amplitude["trials"]))
     cpu = {"cpu_s_dco": presets["cpu_s"], "cpu_s_tdc": cpu_tdc}
-    if mode == "model":
-        cpu["cpu_s_logic"] = figures["cpu_s_logic"]
-        for name, value in cpu.items():
-            say(name, value)
-        say("cpu_s", sum(cpu.values()))
-        say("wall_s", time.time() - start)
-        return 0
 
     # the two runs of the closed loop, side by side
     with ThreadPoolExecutor(max_workers=2) as pool:

@@ -8,7 +8,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from osarq.loopbench import main  # noqa: E402
+from osarq import loopbench, modelbench  # noqa: E402
+
+BENCHES = {"model": modelbench.main, "loop": loopbench.main}
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        print("usage: loop_bench.py model|loop", file=sys.stderr)
+        sys.exit(2)
+    sys.exit(BENCHES[sys.argv[1]](sys.argv[1:]))

@@ -5,7 +5,7 @@
 import pytest
 
 from osarq.logicbench import true_values
-from osarq.loopbench import logic_loop, say_logic_model
+from osarq.modelbench import logic_loop, say_logic_model
 from osarq.plant import corner_parameters
 
 
