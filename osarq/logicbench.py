@@ -21,7 +21,7 @@ F_REF = 125e6
 OUTPUT_FIELDS = (("coarse", 6), ("fine", 10), ("bias", 3), ("res", 10), ("tdc_sel", 2), ("dither", 2),
                  ("div_restart", 1), ("pd_rst", 1), ("pd_low", 1), ("ckr_sel", 1), ("locked", 1),
                  ("cal_fail", 1), ("dco_dead", 1), ("tdc_clr", 1), ("ckr", 1))
-WATCHED = ("coarse", "ckr_sel", "locked", "cal_fail", "dco_dead")
+WATCHED = ("coarse", "ckr_sel", "locked", "cal_fail", "dco_dead", "pd_low")
 
 REGISTERS = {
     "control":      0x00,
@@ -44,9 +44,11 @@ REGISTERS = {
 }
 SEQUENCE_ADDRESS = REGISTERS["sequence"]
 
-# cycle limits, counted in CKR edges after reset release
+# Cycle limits, counted in CKR edges after reset release. A lock runs on
+# past the first low-threshold check, which comes check_interval (256) cycles
+# after the lock flag and takes about 14.
 TRIAL_LIMIT = 12000
-AFTER_LOCK = 256
+AFTER_LOCK = 320
 STALL_LIMIT = 64
 
 
@@ -270,11 +272,14 @@ async def lock_trial(bench, parameters, seed=1, limit=TRIAL_LIMIT, after_lock=AF
         await bench.run(bench.cycle + after_lock)
     registers = await bench.read()
     window = bench.fine_trace[-128:] if lock_cycle else []
+    after = [(name, level) for cycle, name, level in bench.history if lock_cycle and cycle > lock_cycle]
     return {
         "ended": bool(settled),
         "lock_cycles": lock_cycle,
         "lock_us": lock_us,
         "locked_at_end": bench.out["locked"],
+        "lost_after_lock": bool(lock_cycle) and (("locked", 0) in after or not bench.out["locked"]),
+        "checks_after_lock": after.count(("pd_low", 1)),
         "cal_fail": bench.out["cal_fail"],
         "dco_dead": int(bench.first("dco_dead") is not None),
         "restarts": registers["restarts"],

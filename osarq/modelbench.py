@@ -31,6 +31,14 @@ def logic_loop(parameters, result):
     return loop, true
 
 
+def held_lock(results):
+    """Locks that lost the flag after it rose, and locks whose run-on held no low-threshold check."""
+    locked = [result for result in results if result["lock_us"] is not None]
+    lost = sum(1 for result in locked if result["lost_after_lock"])
+    unchecked = sum(1 for result in locked if result["checks_after_lock"] < 1)
+    return lost, unchecked
+
+
 def logic_model(env, folder, presets, tdc):
     """Locks from reset of the RTL around this corner's plant, and the loop that each one closed.
 
@@ -39,6 +47,7 @@ def logic_model(env, folder, presets, tdc):
     rest come from the committed corner table. K is read from the logic after
     its own zero, period and fine-gain readings, so the loop gain is one only
     as far as those readings are right. K_DCO is then moved by 12 % either way.
+    Every lock runs on past its first low-threshold check and must hold.
     """
     from .logicbench import TRIAL_LIMIT, lock_trials
     from .plant import corner_parameters
@@ -47,7 +56,7 @@ def logic_model(env, folder, presets, tdc):
                              step_ps=1e12 / (F_TARGET * tdc["period_steps"]))
     sets = [("nominal", 1.0, MODEL_TRIALS, 1)] + [(f"kdco_{scale:.2f}", scale, SWEEP_TRIALS, 2 + k)
                                                   for k, scale in enumerate(KDCO_SWEEP)]
-    figures, cpu = {}, 0.0
+    figures, cpu = {"lost_locks": 0, "locks_without_check": 0}, 0.0
     for name, scale, trials, seed in sets:
         parameters = base if scale == 1.0 else corner_parameters(
             env.corner, kdco_hz=presets["kdco_hz"] * scale, band_step_hz=presets["band_hz"],
@@ -58,6 +67,9 @@ def logic_model(env, folder, presets, tdc):
         note(f"logic {name}: {len(locked)} of {trials} locked, "
              f"lock {[round(result['lock_us'], 2) for result in locked]} us")
         figures[f"unlocked_{name}"] = trials - len(locked)
+        lost, unchecked = held_lock(results)
+        figures["lost_locks"] += lost
+        figures["locks_without_check"] += unchecked
         if name == "nominal":
             # a trial that never locked counts at its cycle limit
             times = [result["lock_us"] for result in locked] + [TRIAL_LIMIT * T_REF * 1e6] * (trials - len(locked))
@@ -113,10 +125,13 @@ def main(argv):
     figures = logic_model(env, folder, presets, tdc)
     say_logic_model(figures)
     say_presets(presets, loop)
+    held = figures["lost_locks"] == 0 and figures["locks_without_check"] == 0
+    if not held:
+        note(f"{figures['lost_locks']} locks lost the flag and {figures['locks_without_check']} saw no check")
 
     cpu = {"cpu_s_dco": presets["cpu_s"], "cpu_s_tdc": cpu_tdc, "cpu_s_logic": figures["cpu_s_logic"]}
     for name, value in cpu.items():
         say(name, value)
     say("cpu_s", sum(cpu.values()))
     say("wall_s", time.time() - start)
-    return 0
+    return 0 if held else 1

@@ -17,6 +17,17 @@ Swing, from the table at bias 7 and 4.0 GHz, with Rp growing as f^2:
 
     s = swing_scale * table(res * bias_factor(bias)) * (f_cap / F)^2
 
+bias_factor follows the measured res_target_bias line down to bias_stop.
+Below it every code takes BELOW_STOP off the scale at which res 1023 just
+reaches the target, so the bias search ends at bias_stop.
+
+Peak detector, after pd_rst falls, towards the swing s:
+
+    vpk = s * (1 - exp(-t / tau)),   tau = settle_ns / ln(target_v / 1 mV)
+
+The comparator decides at each REF rise and the logic sees that decision
+comp_latency REF edges later.
+
 TDC reading in steps, for an FB edge delta after REF (tdc_sel 0):
 
     x = zero + delta / step - dither * dither_steps / 3
@@ -39,6 +50,9 @@ TDC_BITS = 40
 START_BIAS = 7
 START_RES = 1023
 CORNER_TABLE = Path(__file__).with_name("plant_corners.json")
+
+# Scale of the resistor code a bias code below the stop
+BELOW_STOP = 0.7
 
 # Frequency at which the CML divide-by-2 runs on its own with the tank stopped,
 # from the div2_stopped bench. At ss_hot it does not run, so FB and the
@@ -72,6 +86,7 @@ class Parameters:
         154: 0.41968, 224: 0.62239, 300: 0.72473, 400: 0.80518, 512: 0.86429,
         640: 0.91222, 768: 0.94777, 869: 0.97017, 1023: 0.99766})
     res_target_bias: dict = field(default_factory=lambda: {7: 296.48, 6: 301.69, 4: 328.35})
+    bias_stop: int = 4
     target_v: float = 0.72
     low_v: float = 0.30
     swing_scale: float = 1.0
@@ -82,9 +97,15 @@ class Parameters:
     # peak detector and comparator
     offset_target_mv: float = 0.0
     offset_low_mv: float = 0.0
-    rise_ns: float = 6.0
+    settle_ns: float = 37.0
     bleed_ns: float = 60.0
+    comp_latency: int = 1
     comp_stuck: int = None
+
+    # The repaired running check raises only pd_low, which leaves the
+    # detector's followers and so the tank load as they were. The step stays
+    # at 0 until the transistor run of a check gives its figure.
+    check_step_hz: float = 0.0
 
     # TDC
     step_ps: float = 11.36
@@ -114,6 +135,12 @@ class Parameters:
                 raise PlantError(f"{name} must be positive, not {getattr(self, name)}")
         if not 0 < self.zero_steps < self.span_steps:
             raise PlantError(f"zero {self.zero_steps} lies outside the span {self.span_steps}")
+        if not 0 <= self.bias_stop <= START_BIAS:
+            raise PlantError(f"bias_stop {self.bias_stop} is not a bias code")
+        if not (self.settle_ns > 0 and self.target_v > 1e-3):
+            raise PlantError(f"detector settling {self.settle_ns} ns at {self.target_v} V can't be fitted")
+        if self.comp_latency not in (0, 1, 2, 3):
+            raise PlantError(f"comparator latency {self.comp_latency} is not 0 to 3 edges")
         return replace(self, swing_table=dict(table), res_target_bias=targets)
 
 
@@ -154,6 +181,9 @@ def corner_parameters(corner, table_path=CORNER_TABLE, **changes):
         zero_steps=row["zero_steps"],
         sel2_steps=row["sel2_steps"],
         dither_steps=row["dither_steps"],
+        bias_stop=row["bias_stop"],
+        settle_ns=row["detector_settle_ns"],
+        comp_latency=row["comp_latency_cycles"],
     )
     return replace(parameters, **changes).checked()
 
@@ -181,7 +211,10 @@ class Tank:
         return slope, mean_s - slope * mean_b
 
     def bias_factor(self, bias):
-        return self.bias_intercept + self.bias_slope * bias
+        stop = self.p.bias_stop
+        if bias >= stop:
+            return self.bias_intercept + self.bias_slope * bias
+        return BELOW_STOP ** (stop - bias) * self.p.res_target_bias[START_BIAS] / START_RES
 
     def table(self, res):
         points = self.points
@@ -270,6 +303,8 @@ class Plant:
         self.fb_next = first_fb * self.f_tank * 1e-12
         self.fb = 0
         self.vpk = self.swing if self.running else 0.0
+        self.rise_ns = self.p.settle_ns / math.log(self.p.target_v / 1e-3)
+        self.decisions = [0] * (self.p.comp_latency + 1)
 
         # reference, retimer, PFD and TDC
         self.ref_rise = self.p.first_ref_ps
@@ -302,7 +337,9 @@ class Plant:
         self.f_tank = self.tank.frequency(coarse, fine, bias, res)
 
     def chain_frequency(self):
-        return self.f_tank if self.running else self.p.free_run_hz
+        if not self.running:
+            return self.p.free_run_hz
+        return self.f_tank + (self.p.check_step_hz if self.controls["pd_low"] else 0.0)
 
     def stop(self):
         if self.running:
@@ -331,7 +368,7 @@ class Plant:
         if self.controls["pd_rst"]:
             self.vpk = 0.0
         else:
-            tau = self.p.rise_ns if level > self.vpk else self.p.bleed_ns
+            tau = self.rise_ns if level > self.vpk else self.p.bleed_ns
             self.vpk = level + (self.vpk - level) * math.exp(-dt / (1000.0 * tau))
         self.t = t
 
@@ -415,7 +452,8 @@ class Plant:
         # leads by under 1 ps drag REF along with it, cycle after cycle.
         edge = self.ref_rise
         changes["ref"] = 1
-        changes["comp"] = self.comp()
+        self.decisions = self.decisions[1:] + [self.comp()]
+        changes["comp"] = self.decisions[0]
         changes["tdc_done"] = 0
         self.pfd_before = self.pfd
         self.pfd = min(self.pfd + 1, 1)

@@ -41,7 +41,6 @@ module amp_cal #(
     WAIT,
     READ,
     LOW_WAIT,
-    LOW_READ,
     DECIDE
   } phase_t;
 
@@ -56,7 +55,8 @@ module amp_cal #(
   logic [7:0] cycles;
   logic [3:0] ones;
   logic [9:0] bit_weight;
-  logic       above, running;
+  logic       above, above_next, dead_read;
+  logic [3:0] ones_next;
   logic [9:0] res_kept;
 
   // A phase lasts its register's number of cycles, and at least one.
@@ -64,8 +64,14 @@ module amp_cal #(
     return ({1'b0, counted} + 9'd1 >= {1'b0, limit});
   endfunction
 
-  assign above    = ({ones, 1'b0} > {1'b0, amp_reads});
-  assign res_kept = above ? res - bit_weight : res;
+  assign ones_next  = ones + 4'(comp_sync);
+  assign above      = ({ones, 1'b0} > {1'b0, amp_reads});
+  assign above_next = ({ones_next, 1'b0} > {1'b0, amp_reads});
+  assign res_kept   = above ? res - bit_weight : res;
+
+  // vpk starts each trial from 0, so a vote above the target proves the tank
+  // running and its low-threshold read is skipped. ones is stale in a check.
+  assign dead_read  = (mode == CHECK_ONLY || !above) && !comp_sync;
 
   // ----------------------------------------------------------------------------
   // Sequence
@@ -77,7 +83,6 @@ module amp_cal #(
       mode       <= SEARCH_BIAS;
       cycles     <= '0;
       ones       <= '0;
-      running    <= 1'b0;
       bit_weight <= '0;
       bias       <= 3'(BIAS_START);
       res        <= 10'(RES_START);
@@ -113,9 +118,10 @@ module amp_cal #(
               pd_low    <= 1'b0;
               cycles    <= '0;
             end else if (check) begin
+              // A reset here would load the running tank, so the check only
+              // lowers the threshold and lets a dead tank's vpk bleed below it.
               mode   <= CHECK_ONLY;
-              phase  <= RESET;
-              pd_rst <= 1'b1;
+              phase  <= LOW_WAIT;
               pd_low <= 1'b1;
               cycles <= '0;
             end
@@ -135,42 +141,39 @@ module amp_cal #(
             ones   <= '0;
             if (phase_end(cycles, amp_wait)) begin
               cycles <= '0;
-              if (mode == CHECK_ONLY)
-                phase <= LOW_READ;
-              else
-                phase <= READ;
+              phase  <= READ;
             end
           end
 
           READ: begin
             cycles <= cycles + 8'd1;
-            ones   <= ones + 4'(comp_sync);
+            ones   <= ones_next;
             if (phase_end(cycles, 8'(amp_reads))) begin
-              pd_low <= 1'b1;
-              phase  <= LOW_WAIT;
+              pd_low <= !above_next;
               cycles <= '0;
+              if (above_next)
+                phase <= DECIDE;
+              else
+                phase <= LOW_WAIT;
             end
           end
 
+          // A trial reset vpk at its start, so only the threshold has to
+          // settle and amp_wait covers it. A running check waits low_wait for
+          // a dead tank's vpk to bleed as well.
           LOW_WAIT: begin
             cycles <= cycles + 8'd1;
-            if (phase_end(cycles, low_wait)) begin
-              phase  <= LOW_READ;
+            if (phase_end(cycles, (mode == CHECK_ONLY) ? low_wait : amp_wait)) begin
+              phase  <= DECIDE;
               cycles <= '0;
             end
           end
 
-          // One reading, far from a running tank's swing
-          LOW_READ: begin
-            running <= comp_sync;
-            phase   <= DECIDE;
-          end
-
-          // Set the next trial's codes, or finish
+          // Low-threshold read after a vote below, then the next trial's codes or the end
           DECIDE: begin
             cycles <= '0;
             pd_low <= 1'b0;
-            if (!running) begin
+            if (dead_read) begin
               dead  <= 1'b1;
               phase <= IDLE;
             end else if (mode == CHECK_ONLY) begin

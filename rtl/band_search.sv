@@ -46,12 +46,15 @@ module band_search #(
     HOLD
   } phase_t;
 
+  localparam logic [1:0] RETRY_LIMIT = 2'd3;
+
   phase_t             phase;
   logic [10:0]        cycles;
   logic [5:0]         result;
   logic [5:0]         bit_mask;
   logic [5:0]         trial;
   logic               final_trial;
+  logic [1:0]         retries;
   logic [COUNT_W-1:0] first_count;
   logic [10:0]        reading_end;
   logic [9:0]         raised_fine;
@@ -117,6 +120,7 @@ module band_search #(
       bit_mask       <= '0;
       trial          <= 6'd32;
       final_trial    <= 1'b0;
+      retries        <= '0;
       first_count    <= '0;
       coarse         <= 6'd32;
       fine           <= 10'(FINE_START);
@@ -138,6 +142,7 @@ module band_search #(
               bit_mask    <= 6'b100000;
               trial       <= 6'b100000;
               final_trial <= 1'b0;
+              retries     <= '0;
               coarse      <= 6'b100001;
               fine        <= 10'd1023;
               cycles      <= '0;
@@ -216,6 +221,14 @@ module band_search #(
               done        <= 1'b1;
               phase       <= HOLD;
             end
+          end else if (slow && trial <= 6'd61 && retries != RETRY_LIMIT) begin
+            // The search ran at the codes of the start band's calibration,
+            // which can leave a distant target more than a band above the
+            // kept one. A slow retry therefore retries the next band up.
+            trial   <= trial + 6'd1;
+            retries <= retries + 2'd1;
+            coarse  <= trial + 6'd2;
+            fine    <= 10'd1023;
           end else begin
             band   <= slow ? trial + 6'd1 : trial;
             coarse <= slow ? trial + 6'd1 : trial;

@@ -116,8 +116,8 @@ module sequencer #(
 
   typedef enum logic [1:0] {
     ACQ_RESTART,
-    ACQ_RUN,
-    ACQ_STEP
+    ACQ_PULL,
+    ACQ_RUN
   } acquire_t;
 
   localparam logic [2:0] CAUSE_NONE     = 3'd0;
@@ -315,6 +315,7 @@ module sequencer #(
   logic        rail_counts;
   logic        rail_held;
   logic        checking;
+  logic        gain_near;
 
   // A rail normally counts only after rail_wait cycles out of saturation, to
   // ignore the restart transient. A band that is off by more than the fine
@@ -325,7 +326,8 @@ module sequencer #(
   assign rail_counts = (rail_low || rail_high)
                     && (clear_run >= rail_wait || held_run >= {rail_wait, 4'b0000});
 
-  assign checking = (state == ACQUIRE || state == GAIN || state == TRACK || state == LOCKED);
+  assign checking  = (state == ACQUIRE || state == GAIN || state == TRACK || state == LOCKED);
+  assign gain_near = (state == GAIN) || (state == ACQUIRE && acquire == ACQ_RUN && settled);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -401,10 +403,12 @@ module sequencer #(
           restarts <= restarts + 4'd1;
         end
       end else begin
-        // Low-threshold check while the loop runs
+        // Low-threshold check while the loop runs. A check that falls due
+        // during the fine-gain estimate, or just before it, waits for its end.
         if (checking && !amp_busy) begin
-          check_timer <= check_timer + 16'd1;
-          if ({1'b0, check_timer} + 17'd1 >= {1'b0, check_interval}) begin
+          if ({1'b0, check_timer} + 17'd1 < {1'b0, check_interval}) begin
+            check_timer <= check_timer + 16'd1;
+          end else if (!gain_near) begin
             check_timer <= '0;
             amp_check   <= 1'b1;
           end
@@ -460,7 +464,6 @@ module sequencer #(
                 period_out   <= read_period;
                 loop_write   <= 1'b1;
                 coarse_steps <= '0;
-                restart_flag <= 1'b1;
                 wait_cycles  <= '0;
                 check_timer  <= '0;
                 acquire      <= ACQ_RESTART;
@@ -471,15 +474,33 @@ module sequencer #(
 
           ACQUIRE: begin
             case (acquire)
-              // Divider restarted, loop enabled once the first reading has
-              // passed and the loop gain is recomputed
+              // Pull codes in place and the loop gain recomputed, then one
+              // restart pulse
               ACQ_RESTART: begin
                 wait_cycles <= wait_cycles + 8'd1;
                 timer       <= '0;
                 clear_run   <= '0;
                 held_run    <= '0;
-                if ({1'b0, wait_cycles} + 9'd1 >= {1'b0, band_first} && !k_busy)
+                if ({1'b0, wait_cycles} + 9'd1 >= {1'b0, band_first}
+                    && {1'b0, wait_cycles} + 9'd1 >= {1'b0, band_settle} && !k_busy) begin
+                  restart_flag <= 1'b1;
+                  wait_cycles  <= '0;
+                  acquire      <= ACQ_PULL;
+                end
+              end
+
+              // The restart leaves FB 0.5 to 2 ns late, which the clamped loop
+              // takes hundreds of cycles to recover. The pull codes move the
+              // phase early until it reaches the lock point, and the loop then
+              // closes from the mid-scale code. timer counts edges after the
+              // restart.
+              ACQ_PULL: begin
+                timer <= timer + 16'd1;
+                if ({1'b0, timer} + 17'd1 >= 17'(band_first)
+                    && (!late || {1'b0, timer} + 17'd1 >= 17'(band_first) + 17'(band_span))) begin
+                  timer   <= '0;
                   acquire <= ACQ_RUN;
+                end
               end
 
               ACQ_RUN: begin
@@ -503,15 +524,18 @@ module sequencer #(
                     band         <= rail_high ? band + 6'd1 : band - 6'd1;
                     coarse_steps <= coarse_steps + 3'd1;
                     wait_cycles  <= '0;
-                    acquire      <= ACQ_STEP;
+                    acquire      <= ACQ_RESTART;
                   end
                 end else if (settled) begin
-                  if (gain_skip) begin
-                    timer <= '0;
-                    state <= TRACK;
-                  end else begin
-                    gain_start <= 1'b1;
-                    state      <= GAIN;
+                  // the estimate starts only once a running check has ended
+                  if (!amp_busy && !amp_check) begin
+                    if (gain_skip) begin
+                      timer <= '0;
+                      state <= TRACK;
+                    end else begin
+                      gain_start <= 1'b1;
+                      state      <= GAIN;
+                    end
                   end
                 end else if ({1'b0, timer} + 17'd1 >= {1'b0, acquire_limit}) begin
                   fail_cause <= CAUSE_TIMEOUT;
@@ -519,15 +543,7 @@ module sequencer #(
                 end
               end
 
-              // New band in place, then a fresh acquisition
-              default: begin
-                wait_cycles <= wait_cycles + 8'd1;
-                if ({1'b0, wait_cycles} + 9'd1 >= {1'b0, band_settle}) begin
-                  restart_flag <= 1'b1;
-                  wait_cycles  <= '0;
-                  acquire      <= ACQ_RESTART;
-                end
-              end
+              default: acquire <= ACQ_RESTART;
             endcase
           end
 
@@ -557,7 +573,6 @@ module sequencer #(
                 state      <= BAND;
               end else begin
                 coarse_steps <= '0;
-                restart_flag <= 1'b1;
                 wait_cycles  <= '0;
                 acquire      <= ACQ_RESTART;
                 state        <= ACQUIRE;
@@ -577,9 +592,12 @@ module sequencer #(
 
   // Codes and controls are registered, so the DCO and the analog blocks see
   // no decode glitches when the state changes.
-  logic at_start;
+  logic       at_start, pulling;
+  logic [5:0] pull_band;
 
-  assign at_start = (state == IDLE || state == STARTUP || state == FAIL);
+  assign at_start  = (state == IDLE || state == STARTUP || state == FAIL);
+  assign pulling   = (state == ACQUIRE && acquire != ACQ_RUN);
+  assign pull_band = (band == 6'd63) ? band : band + 6'd1;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -597,6 +615,7 @@ module sequencer #(
       case (state)
         IDLE, STARTUP, FAIL, CALIBRATE: coarse <= 6'(COARSE_START);
         BAND:                           coarse <= band_coarse;
+        ACQUIRE:                        coarse <= pulling ? pull_band : band;
         default:                        coarse <= band;
       endcase
 
@@ -627,7 +646,10 @@ module sequencer #(
     loop_en     = 1'b0;
     case (state)
       BAND: fine_preset = band_fine;
-      ACQUIRE: loop_en = (acquire == ACQ_RUN);
+      ACQUIRE: begin
+        fine_preset = pulling ? 10'd1023 : 10'(FINE_START);
+        loop_en     = (acquire == ACQ_RUN);
+      end
       GAIN: begin
         fine_preset = gain_code;
         loop_en     = !gain_open;

@@ -21,6 +21,21 @@ DCO_FIGURES = ("target_v", "coarse_4g", "fine_4g", "kdco_khz", "fmin_ghz", "fmax
 TDC_FIGURES = ("step_ps", "span_ps", "zero_lsb", "period_lsb", "dither_lsb", "sel2_word")
 LOOP_FIGURES = ("kdco_khz", "band_step_mhz", "tdc_step_ps", "amplitude_res", "amplitude_bias",
                 "coarse_preset", "fine_preset")
+PEAKDET_FIGURES = ("settle_ns", "comp_latency_cycles")
+
+# Detector settling to within 1 mV of the target after pd_rst falls, and the
+# comparator's latency in CKR edges, until the peakdet bench prints them. Only
+# the slowest corner (ss_hot, 37 ns) is known, so it stands for all three.
+PRESENT_DETECTOR = {"settle_ns": 37.0, "comp_latency_cycles": 1}
+PRESENT_DETECTOR_SOURCE = "present values: 37 ns settling (ss_hot, the slowest) and 1 edge of latency"
+
+# Bias code at which calibration step 1 stops, until the redesigned bias DAC
+# is measured
+PRESENT_BIAS_STOP = 4
+
+# Fields that come from the peakdet bench or from the bias stop, not from the
+# dco, tdc and loop benches
+DETECTOR_FIELDS = ("detector_settle_ns", "comp_latency_cycles", "bias_stop")
 
 
 class TableError(ValueError):
@@ -55,6 +70,26 @@ def pick(figures, names, source):
     if missing:
         raise TableError(f"{source} lacks {', '.join(missing)}")
     return {name: figures[name] for name in names}
+
+
+def detector_figures(folder, corner):
+    """Settling and comparator latency of one corner, from the peakdet log or the present values."""
+    if folder is None:
+        return dict(PRESENT_DETECTOR)
+    log = bench_log(Path(folder), "peakdet", corner)
+    figures = pick(read_figures(log), PEAKDET_FIGURES, log)
+    if not figures["settle_ns"] > 0:
+        raise TableError(f"{log}: settle_ns {figures['settle_ns']} is not a settling time")
+    if figures["comp_latency_cycles"] not in (0.0, 1.0, 2.0, 3.0):
+        raise TableError(f"{log}: comp_latency_cycles {figures['comp_latency_cycles']} is not 0 to 3 edges")
+    return figures
+
+
+def detector_fields(peakdet, corner, bias_stop):
+    figures = detector_figures(peakdet, corner)
+    return {"detector_settle_ns": figures["settle_ns"],
+            "comp_latency_cycles": int(figures["comp_latency_cycles"]),
+            "bias_stop": bias_stop}
 
 
 def corner_row(folder, corner):
@@ -120,24 +155,56 @@ def run_label(folder):
     return f"{folder} (commit {commit})"
 
 
-def build_table(folder, run=None):
-    folder = Path(folder)
+def base_rows(path):
+    """Bench rows of a table this script wrote before, less the detector fields."""
+    try:
+        table = json.loads(Path(path).read_text())
+        rows = {corner: table["corners"][corner] for corner in CORNERS}
+        run, source = table["run"], table["source"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise TableError(f"{path} is not a corner table: {error}") from None
+    if table.get("generator") != "scripts/plant_table.py":
+        raise TableError(f"{path} was not written by scripts/plant_table.py")
+    return {corner: {k: v for k, v in row.items() if k not in DETECTOR_FIELDS} for corner, row in rows.items()}, \
+        run, source.split("; ")[0]
+
+
+def build_table(folder=None, run=None, base=None, peakdet=None, bias_stop=PRESENT_BIAS_STOP):
+    if (folder is None) == (base is None):
+        raise TableError("give either the spec folder of a sign-off run or a base table")
+    if not 0 <= bias_stop <= 7:
+        raise TableError(f"bias stop {bias_stop} is not a bias code")
+    if base is not None:
+        rows, base_run, source = base_rows(base)
+        run = run or base_run
+    else:
+        folder = Path(folder)
+        rows = {corner: corner_row(folder, corner) for corner in CORNERS}
+        run = run or run_label(folder)
+        source = "schematic figures of one whole sign-off run (dco, tdc and loop benches)"
+    for corner in CORNERS:
+        rows[corner].update(detector_fields(peakdet, corner, bias_stop))
+    detector = f"peakdet bench of {run_label(Path(peakdet))}" if peakdet else PRESENT_DETECTOR_SOURCE
     return {
         "generator": "scripts/plant_table.py",
-        "run": run or run_label(folder),
-        "source": "schematic figures of one whole sign-off run (dco, tdc and loop benches)",
-        "corners": {corner: corner_row(folder, corner) for corner in CORNERS},
+        "run": run,
+        "source": f"{source}; detector: {detector}; bias stop {bias_stop} at every corner until measured",
+        "corners": rows,
     }
 
 
 def main(argv):
     parser = argparse.ArgumentParser(description="Plant corner table from sign-off logs")
-    parser.add_argument("folder", help="spec folder of a whole sign-off run")
+    parser.add_argument("folder", nargs="?", help="spec folder of a whole sign-off run")
+    parser.add_argument("--base", help="a table written before, whose bench rows are kept")
+    parser.add_argument("--peakdet", help="spec folder whose peakdet logs give settle_ns and comp_latency_cycles")
+    parser.add_argument("--bias-stop", type=int, default=PRESENT_BIAS_STOP, help="bias code where step 1 stops")
     parser.add_argument("--out", default=str(Path(__file__).resolve().parents[1] / "osarq" / "plant_corners.json"))
     parser.add_argument("--run", help="label of the run, by default its folder and commit")
     arguments = parser.parse_args(argv)
     try:
-        table = build_table(arguments.folder, arguments.run)
+        table = build_table(arguments.folder, arguments.run, arguments.base, arguments.peakdet,
+                            arguments.bias_stop)
     except TableError as error:
         print(f"plant_table: {error}", file=sys.stderr)
         return 1

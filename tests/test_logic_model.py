@@ -5,7 +5,7 @@
 import pytest
 
 from osarq.logicbench import true_values
-from osarq.modelbench import logic_loop, say_logic_model
+from osarq.modelbench import held_lock, logic_loop, say_logic_model
 from osarq.plant import corner_parameters
 
 
@@ -44,3 +44,19 @@ def test_every_bandwidth_bound_is_printed(capsys):
     assert "lock_time_us = 12.5" in lines
     assert "bandwidth_nominal_low_mhz = 1.5" in lines
     assert not any(line.startswith("cpu_s_logic") for line in lines)
+
+
+def lock(lock_us, lost, checks):
+    return {"lock_us": lock_us, "lost_after_lock": lost, "checks_after_lock": checks}
+
+
+def test_lost_and_unchecked_locks_are_counted():
+    results = [lock(15.0, False, 1), lock(16.0, True, 1), lock(17.0, False, 0), lock(None, False, 0)]
+    assert held_lock(results) == (1, 1)
+    assert held_lock(list(reversed(results))) == (1, 1)
+    assert held_lock([lock(15.0, False, 2)]) == (0, 0)
+
+
+def test_a_lock_without_its_record_fails():
+    with pytest.raises(KeyError):
+        held_lock([{"lock_us": 15.0}])

@@ -80,8 +80,9 @@ def test_calibrated_codes_run_faster_by_the_shift():
     parameters = Parameters().checked()
     tank = Tank(parameters)
     start = tank.frequency(34, 448, START_BIAS, START_RES)
-    res = min(range(1024), key=lambda r: abs(tank.swing(0, r, 4.0e9) - parameters.target_v))
-    calibrated = tank.frequency(34, 448, 0, res)
+    stop = parameters.bias_stop
+    res = min(range(1024), key=lambda r: abs(tank.swing(stop, r, 4.0e9) - parameters.target_v))
+    calibrated = tank.frequency(34, 448, stop, res)
     assert calibrated - start == pytest.approx(parameters.amplitude_shift_hz, rel=0.03)
 
 
@@ -213,3 +214,78 @@ def test_committed_corners_load():
         parameters = corner_parameters(corner, CORNER_TABLE)
         assert 20.0 < parameters.zero_steps < 22.0
         assert 9.0 < parameters.step_ps < 12.5
+
+
+# ------------------------------------------------------------------------------
+# Bias stop, detector settling, comparator latency and the locked check
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("stop", [4, 2, 6])
+def test_bias_search_stops_at_its_code(stop):
+    parameters = Parameters(bias_stop=stop).checked()
+    tank = Tank(parameters)
+    above = [b for b in range(8) if tank.swing(b, START_RES, 4.0e9) > parameters.target_v]
+    assert min(above) == stop and above == list(range(stop, 8))
+    # the code below the stop still swings above the low threshold
+    assert tank.swing(stop - 1, START_RES, 4.0e9) > parameters.low_v
+
+
+def settle_error_mv(settle_ns, at_ns):
+    parameters = Parameters(settle_ns=settle_ns)
+    plant = Plant(parameters)
+    plant.outputs(*at_4g(parameters), 0, 0, 0, 1, 0)
+    plant.advance(plant.t + 1000.0)
+    plant.outputs(*at_4g(parameters), 0, 0, 0, 0, 0)
+    plant.advance(plant.t + 1000.0 * at_ns)
+    return 1e3 * (plant.swing - plant.vpk)
+
+
+def test_detector_settles_within_1mv_at_its_time():
+    assert 0.5 < settle_error_mv(37.0, 37.0) < 1.4
+    assert settle_error_mv(37.0, 30.0) > 3.0
+    # half the settling time settles twice as fast
+    assert settle_error_mv(18.5, 18.5) == pytest.approx(settle_error_mv(37.0, 37.0), rel=1e-6)
+    assert settle_error_mv(37.0, 18.5) > 20.0
+
+
+def reference_edges(plant, count):
+    """comp as the logic sees it at each of the next REF rises."""
+    seen = []
+    while len(seen) < count:
+        t, kinds = plant.next_events()
+        changes = plant.fire(kinds, t)
+        if "ref_rise" in kinds:
+            seen.append(changes["comp"])
+    return seen
+
+
+@pytest.mark.parametrize("latency", [0, 1, 2])
+def test_comparator_answers_after_its_latency(latency):
+    plant = Plant(Parameters(comp_latency=latency, target_v=0.72))
+    plant.vpk = 0.0
+    plant.outputs(34, 448, START_BIAS, START_RES, 0, 0, 0, 1, 0)
+    reference_edges(plant, 4)
+    plant.outputs(34, 448, START_BIAS, START_RES, 0, 0, 0, 0, 0)
+    plant.vpk = 0.9
+    plant.swing = 0.9
+    seen = reference_edges(plant, 4)
+    assert seen == [0] * latency + [1] * (4 - latency)
+
+
+@pytest.mark.parametrize("step", [1.0e6, -1.0e6])
+def test_locked_check_steps_the_dco_only_with_pd_low(step):
+    parameters = Parameters(check_step_hz=step, offset_hz=-3.0e6, start_phase=0.01)
+    plant = Plant(parameters)
+    deltas, _, _ = run_cycles(plant, 10, at_4g(parameters))
+    assert deltas[9] - deltas[8] == pytest.approx(6.0, abs=0.01)
+    plant.outputs(*at_4g(parameters), 0, 0, 0, 0, 1)
+    deltas, _, _ = run_cycles(plant, 4)
+    # a faster DCO brings FB earlier, 2 ps a cycle for each MHz at 4 GHz
+    assert deltas[3] - deltas[2] == pytest.approx(6.0 - 2.0 * step / 1e6, abs=0.01)
+    assert Parameters().check_step_hz == 0.0
+
+
+def test_garbled_detector_figures_fail():
+    for changes in ({"settle_ns": 0.0}, {"comp_latency": 5}, {"bias_stop": 8}):
+        with pytest.raises(PlantError):
+            Parameters(**changes).checked()

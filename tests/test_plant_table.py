@@ -70,3 +70,70 @@ def test_garbled_swing_fails(tmp_path):
     log.write_text(log.read_text().replace("swing_res512_v = 0.9", "swing_res512_v = 0.5"))
     with pytest.raises(plant_table.TableError, match="does not rise"):
         plant_table.build_table(folder)
+
+
+# ------------------------------------------------------------------------------
+# Detector figures and bias stop
+# ------------------------------------------------------------------------------
+
+def test_present_detector_values_and_bias_stop(tmp_path):
+    table = plant_table.build_table(CASES, run="cases")
+    for corner in plant_table.CORNERS:
+        row = table["corners"][corner]
+        assert row["detector_settle_ns"] == 37.0
+        assert row["comp_latency_cycles"] == 1
+        assert row["bias_stop"] == 4
+    assert "present values" in table["source"]
+
+
+def test_base_table_keeps_its_bench_rows(tmp_path):
+    first = tmp_path / "first.json"
+    assert plant_table.main([str(CASES), "--out", str(first), "--run", "cases"]) == 0
+    second = tmp_path / "second.json"
+    assert plant_table.main(["--base", str(first), "--bias-stop", "5", "--out", str(second)]) == 0
+    old, new = json.loads(first.read_text()), json.loads(second.read_text())
+    assert new["run"] == "cases"
+    for corner in plant_table.CORNERS:
+        assert new["corners"][corner]["bias_stop"] == 5
+        kept = {k: v for k, v in new["corners"][corner].items() if k not in plant_table.DETECTOR_FIELDS}
+        assert kept == {k: v for k, v in old["corners"][corner].items() if k not in plant_table.DETECTOR_FIELDS}
+    assert corner_parameters("tt", second).bias_stop == 5
+
+
+def peakdet_logs(tmp_path, figures):
+    for corner, lines in figures.items():
+        folder = tmp_path / "peakdet" / corner
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(lines)
+    return tmp_path
+
+
+def test_peakdet_logs_give_each_corner_its_figures(tmp_path):
+    folder = peakdet_logs(tmp_path, {"tt": "settle_ns = 21\ncomp_latency_cycles = 1\n",
+                                     "ss_hot": "settle_ns = 37\ncomp_latency_cycles = 2\n",
+                                     "ff_cold": "settle_ns = 19.5\ncomp_latency_cycles = 1\n"})
+    table = plant_table.build_table(CASES, run="cases", peakdet=folder)
+    rows = table["corners"]
+    assert [rows[c]["detector_settle_ns"] for c in ("tt", "ss_hot", "ff_cold")] == [21.0, 37.0, 19.5]
+    assert [rows[c]["comp_latency_cycles"] for c in ("tt", "ss_hot", "ff_cold")] == [1, 2, 1]
+    assert "peakdet bench" in table["source"]
+
+
+@pytest.mark.parametrize("ss_hot", ["settle_ns = 37\n", "settle_ns = 37\ncomp_latency_cycles = 0.5\n",
+                                    "settle_ns = -3\ncomp_latency_cycles = 1\n"])
+def test_missing_or_garbled_peakdet_figure_fails(tmp_path, ss_hot):
+    folder = peakdet_logs(tmp_path, {"tt": "settle_ns = 21\ncomp_latency_cycles = 1\n", "ss_hot": ss_hot,
+                                     "ff_cold": "settle_ns = 19\ncomp_latency_cycles = 1\n"})
+    with pytest.raises(plant_table.TableError):
+        plant_table.build_table(CASES, peakdet=folder)
+
+
+def test_folder_or_base_but_not_both(tmp_path):
+    with pytest.raises(plant_table.TableError):
+        plant_table.build_table()
+    with pytest.raises(plant_table.TableError):
+        plant_table.build_table(CASES, base=ROOT / "osarq" / "plant_corners.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{}")
+    with pytest.raises(plant_table.TableError):
+        plant_table.build_table(base=garbled)

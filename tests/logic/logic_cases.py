@@ -65,7 +65,7 @@ def band_code(parameters, coarse, bias, res):
 
 def offset_for(parameters, coarse, code):
     """Frequency offset that puts 4.0 GHz at `code` of `coarse` with calibrated codes."""
-    bias = 0
+    bias = parameters.bias_stop
     res = calibrated_res(parameters, coarse, bias)
     tank = Tank(replace(parameters, offset_hz=0.0).checked())
     return F_TARGET - tank.frequency(coarse, code, bias, res)
@@ -277,7 +277,8 @@ async def nearer_band(dut):
     slow_code = MID + 11.2e6 / base.kdco_hz
     parameters = replace(base, offset_hz=offset_for(base, band, slow_code))
     reached, coarse, code = await band_case(bench, parameters)
-    faster = band_code(parameters, band + 1, 0, calibrated_res(parameters, band + 1, 0))
+    stop = parameters.bias_stop
+    faster = band_code(parameters, band + 1, stop, calibrated_res(parameters, band + 1, stop))
     figures = {"band": coarse, "band_code_offset": round(code - MID, 1),
                "faster_band_mhz": round((MID - faster) * parameters.kdco_hz / 1e6, 2)}
     record("nearer_band", reached and coarse == band + 1, figures)
