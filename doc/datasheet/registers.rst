@@ -47,25 +47,27 @@ they reach the DCO.
 2. Calibration at the start band. The bias search steps the bias code down
    from 7 at res 1023 and keeps the lowest code whose swing is above the
    target. The resistor SAR then sets res from the MSB at that bias, keeping
-   a bit while the swing is still below the target.
+   a bit while the swing is still below the target (section 4).
 3. Band search at the calibrated codes (section 5), six decisions.
 4. Calibration again at the lower band of the last pair, both steps from the
-   start codes, then the retry that chooses between the two bands.
+   start codes, then the retries that choose the band (section 5).
 5. Zero and period. 2^read_shift readings each at tdc_sel 1, 2 and 3 give
    the zero and the period, which are written to their registers.
-6. Acquisition. The divider restarts with the loop open at fine 512, and the
-   loop closes once the new K is ready and band_first cycles have passed.
+6. Acquisition. Once the new K is ready the divider restarts with the pull
+   codes of the band search (section 5) and the loop open. When the phase
+   reaches the lock point the codes return to the chosen band and fine 512,
+   and the loop closes.
 7. Fine gain. After settle_cycles cycles with the error magnitude under
    lock_window the loop opens, the fine code steps up and down around its
    mean, and the resulting gain G is written to the gain register (section 6).
 8. Lock. The locked output rises after lock_cycles consecutive cycles with
    the error magnitude under lock_window.
 
-The phase lengths at the reset values are listed below. These reset values
-give the sequence lengths of the lock-time budget. The calibration lengths
-are for a bias search that walks down to bias 0, as at tt, and the
-acquisition time depends on the start phase and on the band residual. Each
-phase change adds up to two cycles to the figures of the composition column.
+The phase lengths at the reset values are listed below. The calibration
+lengths are for a bias search that stops at bias 4, and the band search and
+acquisition depend on the start phase and on the band residual. The ranges
+come from 16 locks at each corner of the plant's corner table
+(osarq.logicbench.lock_trials, seed 1), RTL around the plant model.
 
 .. list-table::
    :header-rows: 1
@@ -75,32 +77,32 @@ phase change adds up to two cycles to the figures of the composition column.
      - CKR cycles
      - Composition
    * - Start-up
-     - 125
+     - 32
      - startup_wait
    * - Calibration at the start band
-     - 344
-     - 8 bias trials and 10 resistor trials of 19 cycles
-   * - Band search
-     - 425
-     - 7 trials, 350 to 425 cycles on average over band offsets of ±6 bands at the three corners, 142 at most a trial
+     - 332 to 350
+     - 5 bias trials and 10 resistor trials, 19 cycles a trial after a vote above and 28 after a vote below
+   * - Band search, with its retries
+     - 348 to 601
+     - 6 decisions and 1 to 4 retries, 142 cycles at most each
    * - Calibration at the chosen band
-     - 344
+     - 332 to 359
      - as at the start band
    * - Zero and period
      - 111
      - 3 selects of read_skip 4 and 32 readings, 1 to scale
    * - Acquisition
-     - 41 + pull-in + 32
-     - divider restart and the K division, the loop's pull-in, settle_cycles
+     - 141 to 538
+     - K division, pull, the loop's pull-in, settle_cycles
    * - Fine gain
      - 274
      - 16 to average, 2 × gain_half
    * - Lock
-     - 66
-     - lock_cycles, 2 of latency
-   * - Total without the pull-in
-     - 1762
-     - 14.1 µs at 125 MHz
+     - 66 to 84
+     - lock_cycles, 2 of latency, more when the error leaves the window
+   * - Total
+     - 1754 to 2200
+     - 14.0 to 17.6 µs at 125 MHz
 
 4. Amplitude trials and dead DCO
 ================================
@@ -108,16 +110,42 @@ phase change adds up to two cycles to the figures of the composition column.
 Every trial of the bias search and of the resistor SAR runs the steps below.
 
 1. The trial's codes are applied and pd_rst is held high for reset_cycles
-   cycles, while the swing settles.
+   cycles, while the DCO's swing settles.
 2. pd_rst falls and the detector charges for amp_wait cycles.
 3. comp is read amp_reads times. The swing is above the target when more than
    half of the reads are 1.
-4. pd_low rises for low_wait cycles, and comp is read once more. A 0 there
-   means the tank has stopped.
+4. After a vote below, pd_low rises for amp_wait cycles and comp is read once
+   more. A 0 there means the tank has stopped. A vote above skips this read,
+   because vpk started the trial at 0 V and only a running tank can have
+   taken it over the target.
 5. One cycle to decide and set the next trial's codes.
 
-comp passes a two-flop synchroniser, so each wait includes two cycles of it.
-low_wait must also cover the settling of the low threshold, 27 ns at most.
+The comparator decides at each rising CKR edge and the sequencer takes the
+decision three edges later, through the two-flop synchroniser. A read at the
+end of a wait of n cycles therefore sees the detector n − 3 cycles after the
+change that started the wait. Before lock one CKR cycle in about sixteen is
+7.5 ns. The worst-case timing of a trial at the reset values is given below.
+The DCO and detector settling times are present values until the DCO and
+peak detector benches measure them. pd_rst falls once the DCO has settled,
+and each read comes at least 20 % after the settling it waits for, so the
+first read sees the DCO 95 ns after the code change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Event
+     - Time
+     - Needed
+   * - pd_rst falls, after the code change
+     - 47.5 ns
+     - 40 ns, the DCO's swing settles
+   * - First target read, after pd_rst falls
+     - 47.5 ns
+     - 44.4 ns, 1.2 × 37 ns, vpk − vref settles within 1 mV at ss_hot
+   * - Low-threshold read of a trial, after pd_low rises
+     - 47.5 ns
+     - 32.4 ns, 1.2 × 27 ns, the low threshold settles at ss_hot
 
 A stopped tank is a dead DCO. So is FB stopping after it had run (the FB
 monitor's synchronised state falling), in any phase after the start-up wait.
@@ -128,11 +156,20 @@ reset value 3 allows three restarts. dco_dead clears at the next low-threshold
 reading that finds the tank running.
 
 While the loop runs (acquisition, fine gain, lock wait and locked), a
-low-threshold check runs every check_interval cycles. pd_low rises together
-with pd_rst, which is held for reset_cycles, and after amp_wait cycles comp is
-read once. The check is needed because FB can keep running from the divider
-after the tank stops, and a loss of lock then moves the sequencer back to
-acquisition before the FB monitor sees anything.
+low-threshold check runs every check_interval cycles. It raises pd_low alone,
+waits low_wait cycles and reads comp once. It never raises pd_rst, because a
+detector reset pulls vpk to 0 V, turns the detector's followers fully on and
+loads the tank, which moved the locked DCO by about 10 ps at each check. The
+wait lets a dead tank's vpk bleed below the low threshold (250 fF and 130 kΩ,
+about 33 ns a time constant) and the low threshold settle, for which 60 ns
+stands until the peak detector bench measures it. At the reset value the
+read sees the detector at least 63.5 ns after pd_low rises. A check that
+falls due during the fine-gain estimate, or once acquisition has settled and
+the estimate is about to start, waits until the estimate ends, and the
+estimate does not start while a check runs. The check is needed because FB
+can keep running from the divider after the tank stops, and a loss of lock
+then moves the sequencer back to acquisition before the FB monitor sees
+anything.
 
 5. Band search
 ==============
@@ -187,14 +224,19 @@ slip of the PFD or a wrap of the period.
 After six decisions the lower band of the last pair is reported as cal_band,
 and the sequencer calibrates the amplitude there (section 3). That band is
 then tried again at those codes with the fine code at 512 + band_half. If it
-is still slow, the higher band is chosen, otherwise the lower one, and the
-codes of that calibration are kept for either band. The retry follows the
-calibration because the codes found at the start band can shift a distant
-band by up to one band step (about 8.5 MHz at ff_cold, 19 bands below the
-start band), whereas the codes of one band move the next band by 0.4 MHz at
-most. These shifts are those of the plant model of the logic bench, whose
-amplitude shift per corner comes from the loop bench's presets (schematic). A search whose last pair would be 63 and 64 ends at band 63 without the
-retry.
+is still slow, the next band up is tried in the same way, up to three more
+times, and the first band that is fast at 512 + band_half is chosen (the
+last one tried plus one after the third slow retry). The codes of that
+calibration are kept for the chosen band. The retries follow the calibration
+because the codes found at the start band can shift a distant band by about
+one band step, whereas the codes of one band move the next band by 0.4 MHz
+at most. At ff_cold, 19 bands below the start band, the binary search
+therefore ended one band slow for a 4.0 GHz point more than about 2.3 MHz
+above the chosen band's mid-scale (note logic-lock-time-ff-cold), which a
+single retry could not mend. These shifts are those of the plant model of
+the logic bench, whose amplitude shift per corner comes from the loop bench's
+presets (schematic). A search whose last pair would be 63 and 64 ends at
+band 63 without a retry, and a retry never pulls beyond band 63.
 
 The reset value of band_half is 187 codes, the middle of the half band step
 over the corners (175 to 199 codes for steps of 8.67 to 8.94 MHz and fine
@@ -246,6 +288,15 @@ every corner (sign-off run of commit f8a8d48).
 7. Acquisition, lock and failure
 ================================
 
+Acquisition starts once the new K is ready and band_first cycles have
+passed, with the pull codes applied (the chosen band plus one, 63 at most,
+and fine 1023). The divider then restarts, which leaves FB 0.5 to 2 ns late.
+From band_first cycles after the restart, the first error that is not late
+returns the codes to the chosen band and fine 512 and closes the loop, so the
+loop starts near the lock point rather than recovering the whole lag through
+its clamped error. A pull that has not reached the lock point band_first +
+band_span cycles after the restart closes the loop anyway.
+
 During acquisition a fine-code rail counts only on the integrator (rail_low or
 rail_high), and normally only after rail_wait consecutive cycles without a
 saturated word. This keeps the saturation that follows a divider restart from
@@ -253,13 +304,13 @@ stepping the band. A band that is off by more than the fine range keeps the
 word saturated, so an integrator rail held for 16 × rail_wait consecutive
 cycles (256 at the reset value) also counts, provided no word in that time is
 saturated on the side opposite the rail. The coarse code then steps by one
-toward the rail and acquisition restarts, at most step_limit times. Each
+toward the rail and acquisition restarts with its pull, at most step_limit times. Each
 restart of acquisition restarts its time-out of acquire_limit cycles, which
 also bounds the wait for lock.
 
 Loss of lock is loss_cycles consecutive cycles with the error magnitude over loss_window.
 locked then falls, the loss-of-lock count increments, and acquisition
-restarts from fine 512, or the band search when loss_band is set.
+restarts with its pull, or the band search when loss_band is set.
 
 On a failure the sequencer holds the start codes with the loop open, sets
 cal_fail and the failure cause, and waits for a restart or for manual mode.
@@ -643,28 +694,28 @@ cycles unless stated, and a wait of 0 acts as 1.
    * - 0x20
      - startup_wait
      - 15:0
-     - 125
-     - Start-up wait at the start codes.
+     - 32
+     - Start-up wait at the start codes. It covers the FB monitor's 16 reference cycles before CKR runs retimed (cycle 18 in the logic bench) and the DCO's start, 4.5 ns at most.
    * - 0x21
      - reset_cycles
      - 7:0
-     - 4
-     - pd_rst high at the start of a trial or a check.
+     - 6
+     - pd_rst high at the start of a trial, from its code change. 6 cycles are at least 47.5 ns, so pd_rst falls after the DCO's 40 ns of settling (section 4).
    * - 0x22
      - amp_wait
      - 7:0
-     - 4
-     - Wait after pd_rst falls, before comp is read.
+     - 9
+     - Wait after pd_rst falls before comp is read, and after pd_low rises in a trial before the low-threshold read. Three cycles of it are comparator and synchroniser latency, so 9 cycles read the detector at least 47.5 ns after the change, for 37 ns of settling with 20 % to spare (section 4).
    * - 0x23
      - amp_reads
      - 3:0
      - 3
-     - Decision count. Reads of comp at the target a trial, decided by majority.
+     - Decision count. Reads of comp at the target a trial, on consecutive cycles after amp_wait, decided by majority (2 of 3 at reset).
    * - 0x24
      - low_wait
      - 7:0
-     - 6
-     - Wait after pd_low rises, before the low-threshold read. The low threshold settles in 19, 27 and 19 ns at tt, ss_hot and ff_cold (peak detector bench, schematic), and two cycles of the wait are the synchroniser's.
+     - 11
+     - Wait after pd_low rises in a running check, before its read. 11 cycles read the detector at least 63.5 ns after pd_low rises, for 60 ns in which a dead tank's vpk must bleed below the low threshold (250 fF and 130 kΩ, about 33 ns a time constant) and the low threshold must settle (27 ns at ss_hot, peak detector bench, schematic). The 60 ns stands until the peak detector bench measures the bleed.
    * - 0x25
      - restart_limit
      - 3:0
@@ -674,7 +725,7 @@ cycles unless stated, and a wait of 0 acts as 1.
      - check_interval
      - 15:0
      - 256
-     - Interval of the low-threshold check while the loop runs.
+     - Interval of the low-threshold check while the loop runs. A check due during the fine-gain estimate waits for its end.
    * - 0x27
      - band_settle
      - 7:0
@@ -684,17 +735,17 @@ cycles unless stated, and a wait of 0 acts as 1.
      - band_first
      - 7:0
      - 6
-     - Place of the first band-search reading after the restart and after the restore of the trial codes (section 5). Acquisition closes the loop no earlier.
+     - Place of the first band-search reading after the restart and after the restore of the trial codes (section 5). Acquisition restarts the divider no earlier after its pull codes are applied, and ends its pull no earlier after the restart.
    * - 0x29
      - band_span
      - 9:0
      - 64
-     - Cycles between the two readings of a band decision, and the limit of its pull (section 5).
+     - Cycles between the two readings of a band decision, and the limit of its pull (section 5). band_first + band_span also limits the pull of acquisition.
    * - 0x2A
      - band_half
      - 9:0
      - 187
-     - Fine-code raise of the retry of the last band pair, in fine codes.
+     - Fine-code raise of the band retries, in fine codes.
    * - 0x2B
      - read_skip
      - 7:0

@@ -28,18 +28,29 @@ The loop constants are listed below.
 ## 2. Model
 
 The model in `osarq/model.py` is the sampled loop of section 1 written as its
-difference equation. The model bench measures the fine gain of the DCO and
-the band step at the 4.0 GHz band and the period reading of the TDC at the
-corner, and gives them to the plant model of `osarq/plant.py`, whose swing
-tables come from `osarq/plant_corners.json`. The RTL then locks from reset
-around that plant in cocotb, sixteen times with the start phase, the band
-residual and the divider's restart delay drawn from fixed seeds, and four
-times each with the DCO gain 12 % lower and higher. Each lock leaves K in the
-logic, formed from the logic's own zero, period and fine-gain readings. The
-bandwidth and peaking are those of the loop with that K and the plant's true
-DCO gain and TDC step, and the bench prints the least and the greatest
-bandwidth and the greatest peaking of each set as the row figures. The
-worst lock time of the sixteen is the lock_time figure, and a lock that
+difference equation. The model bench (`osarq/modelbench.py`, run as
+`scripts/loop_bench.py model`) measures the fine gain of the DCO and the band
+step at the 4.0 GHz band and the period reading of the TDC at the corner, and
+gives them to the plant model of `osarq/plant.py`. The rest of the plant
+comes from `osarq/plant_corners.json`: the swing tables, the bias code at
+which calibration step 1 stops (4 at every corner until the bias DAC is
+measured), the detector's settling to 1 mV of the target after pd_rst falls
+(37 ns at every corner until the peakdet bench measures it) and the
+comparator's latency (one CKR edge). The DCO does not move while pd_low is
+high in a locked check, because the repaired check leaves the detector's load
+on the tank as it was.
+
+The RTL then locks from reset around that plant in cocotb, sixteen times with
+the start phase, the band residual and the divider's restart delay drawn from
+fixed seeds, and four times each with the DCO gain 12 % lower and higher.
+Each lock runs on 320 cycles past the lock flag, across the first
+low-threshold check, and the bench fails when a lock loses its flag or sees
+no check in that time (lost_locks, locks_without_check). Each lock leaves K
+in the logic, formed from the logic's own zero, period and fine-gain
+readings. The bandwidth and peaking are those of the loop with that K and the
+plant's true DCO gain and TDC step, and the bench prints the least and the
+greatest bandwidth and the greatest peaking of each set as the row figures.
+The worst lock time of the sixteen is the lock_time figure, and a lock that
 never came counts at the trial's cycle limit (96 us).
 
 ## 3. Closed-loop benches

@@ -10,21 +10,36 @@ worst took 18.88 and 18.56 us.
 
 ## Cause
 
-Every lock that stepped had its 4.0 GHz point more than about 2.3 MHz from
-the middle of the band that the search first kept (band 12 kept for offsets
-of +2.9 to +4.3 MHz, band 13 for -4.1 and -4.3 MHz, where 13 and 14 were
-right). The fine code then rails and the held-rail rule steps the band after
-256 cycles, and acquisition runs again, about 6.7 us in all. The plant at
-ff_cold has the largest frequency shift between the start and the calibrated
-codes (5.2 bands), and the band search keeps the codes of the calibration at
-the lower band of its last pair for the retry, so a residual of that shift
-can move the retry's decision. This reading comes from the trial records
-(band found, band stepped, final fine code, drawn offset); the sequence of
-readings inside the retry has not been traced yet.
+The sixteen draws of the model bench's nominal set (seed 1) were run again
+around the committed corner table with the settling repair's waits and the
+bias stop at 4, recording the sequencer state, and the band search's phase,
+trial band, codes and readings, each cycle. Trial 0 stepped from band 12 to
+13 in acquisition, and trials 2, 3, 7, 13 and 15 kept band 12 with their lock
+codes 253 to 326 above mid-scale. In trial 3 (drawn offset +2.91 MHz) the
+binary search judged band 12 fast at fine 512 (4001.9 MHz in the plant) and
+kept band 11. After the calibration at band 11 the plant put 4.0 GHz at fine
+1171 on band 11, 821 on band 12 and 472 on band 13, so band 13 was right. The
+retry found band 11 still slow at 512 + band_half and chose band 12, its only
+alternative.
+
+The search runs at the amplitude codes calibrated at the start band 32. At
+ff_cold the 4.0 GHz band lies about 19 bands below, where those codes give a
+swing about 6 % under the target. The plant's frequency rises by about 130
+MHz a volt of swing at ff_cold, so the search saw every band some 6 to 8 MHz
+faster than the calibration at the chosen band left it. The retry could only
+correct by one band.
+
+In the same runs the longer calibration trials of the settling repair pushed
+locks at every corner over 18 us, and acquisition after a divider restart
+took 400 to 740 cycles (note logic-acquisition-pull).
 
 ## Fix
 
-Not made yet. The row lock_time is pending with these figures. The next
-step is to trace the retry at ff_cold for one of the trials and either let
-the retry step again when the phase exits on the same side, or recalibrate
-at the band finally chosen.
+A retry that finds its band still slow at 512 + band_half retries the next
+band up, at most three more times (rtl/band_search.sv). With it every one of
+the sixteen ff_cold locks of the same set chose the band whose lock code lay
+nearest mid-scale, and none stepped a band in acquisition.
+
+## Run
+
+The model bench at each corner, figures in doc/datasheet/loop.md section 2.
