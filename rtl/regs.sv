@@ -181,13 +181,12 @@ module regs #(
   // The comparator decides on a CKR edge and the sequencer takes that decision
   // three edges later, through the synchroniser. Before lock one CKR cycle in
   // about sixteen is 7.5 ns. At these values, in the worst case, pd_rst falls
-  // 47.5 ns after a trial's code change (40 ns for the DCO to settle), the
-  // first read sees the detector 47.5 ns after pd_rst falls (37 ns to settle,
-  // 20 % to spare) and a running check reads 63.5 ns after pd_low rises (60 ns
-  // of bleed).
+  // 55.5 ns after a trial's code change (40 ns for the DCO to settle), the
+  // first read sees the detector 47.5 ns after pd_rst falls (37 ns to settle)
+  // and a running check reads 63.5 ns after pd_low rises (60 ns of bleed).
   // The start-up wait covers the FB monitor's 16 reference cycles.
   localparam logic [15:0] STARTUP_WAIT_RESET   = 16'd32;
-  localparam logic [7:0]  RESET_CYCLES_RESET   = 8'd6;
+  localparam logic [7:0]  RESET_CYCLES_RESET   = 8'd7;
   localparam logic [7:0]  AMP_WAIT_RESET       = 8'd9;
   localparam logic [3:0]  AMP_READS_RESET      = 4'd3;
   localparam logic [7:0]  LOW_WAIT_RESET       = 8'd11;

@@ -80,29 +80,29 @@ come from 16 locks at each corner of the plant's corner table
      - 32
      - startup_wait
    * - Calibration at the start band
-     - 332 to 350
-     - 5 bias trials and 10 resistor trials, 19 cycles a trial after a vote above and 28 after a vote below
+     - 347 to 365
+     - 5 bias trials and 10 resistor trials, 20 cycles a trial after a vote above and 29 after a vote below
    * - Band search, with its retries
-     - 348 to 601
+     - 349 to 607
      - 6 decisions and 1 to 4 retries, 142 cycles at most each
    * - Calibration at the chosen band
-     - 332 to 359
+     - 347 to 374
      - as at the start band
    * - Zero and period
      - 111
      - 3 selects of read_skip 4 and 32 readings, 1 to scale
    * - Acquisition
-     - 141 to 538
+     - 133 to 522
      - K division, pull, the loop's pull-in, settle_cycles
    * - Fine gain
      - 274
      - 16 to average, 2 × gain_half
    * - Lock
-     - 66 to 84
+     - 66 to 90
      - lock_cycles, 2 of latency, more when the error leaves the window
    * - Total
-     - 1754 to 2200
-     - 14.0 to 17.6 µs at 125 MHz
+     - 1745 to 2253
+     - 14.0 to 18.0 µs at 125 MHz
 
 4. Amplitude trials and dead DCO
 ================================
@@ -126,9 +126,8 @@ end of a wait of n cycles therefore sees the detector n − 3 cycles after the
 change that started the wait. Before lock one CKR cycle in about sixteen is
 7.5 ns. The worst-case timing of a trial at the reset values is given below.
 The DCO and detector settling times are present values until the DCO and
-peak detector benches measure them. pd_rst falls once the DCO has settled,
-and each read comes at least 20 % after the settling it waits for, so the
-first read sees the DCO 95 ns after the code change.
+peak detector benches measure them, and each wait leaves 20 % to spare over
+the settling it covers.
 
 .. list-table::
    :header-rows: 1
@@ -138,8 +137,8 @@ first read sees the DCO 95 ns after the code change.
      - Time
      - Needed
    * - pd_rst falls, after the code change
-     - 47.5 ns
-     - 40 ns, the DCO's swing settles
+     - 55.5 ns
+     - 48 ns, 1.2 × 40 ns, the DCO's swing settles
    * - First target read, after pd_rst falls
      - 47.5 ns
      - 44.4 ns, 1.2 × 37 ns, vpk − vref settles within 1 mV at ss_hot
@@ -699,8 +698,8 @@ cycles unless stated, and a wait of 0 acts as 1.
    * - 0x21
      - reset_cycles
      - 7:0
-     - 6
-     - pd_rst high at the start of a trial, from its code change. 6 cycles are at least 47.5 ns, so pd_rst falls after the DCO's 40 ns of settling (section 4).
+     - 7
+     - pd_rst high at the start of a trial, from its code change. 7 cycles are at least 55.5 ns, for 40 ns of DCO settling with 20 % to spare (section 4).
    * - 0x22
      - amp_wait
      - 7:0

@@ -53,6 +53,25 @@ greatest bandwidth and the greatest peaking of each set as the row figures.
 The worst lock time of the sixteen is the lock_time figure, and a lock that
 never came counts at the trial's cycle limit (96 us).
 
+The model bench's figures with the RTL of commit d9f229e are listed below,
+from `signoff sim signoff/osarq.toml model --corner C -j 2 --out
+build/signoff/logic-model-C` at each corner C. They come from the model and
+the RTL, with the block figures from the schematic and the detector and bias
+stop figures of the plant's present values.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| lock_time, worst of 16 (us) | 18.12 | 17.86 | 17.42 |
+| Median lock time (us) | 16.22 | 16.12 | 16.28 |
+| Band steps in acquisition, most of 16 | 0 | 0 | 0 |
+| Locks lost after the flag, locks without a check | 0, 0 | 0, 0 | 0, 0 |
+| Bandwidth, least and greatest of 24 locks (MHz) | 1.572 to 1.636 | 1.547 to 1.649 | 1.555 to 1.627 |
+| Peaking, greatest of 24 locks (dB) | 0.634 | 0.641 | 0.639 |
+| Loop gain error of the 16 nominal locks (%) | -1.66 to +1.87 | -3.05 to +2.58 | -2.62 to +1.40 |
+| Fine gain, band step, TDC step (kHz, MHz, ps) | 21.64, 8.909, 11.36 | 20.25, 8.937, 11.98 | 21.19, 8.670, 9.66 |
+| CPU (s): DCO, TDC, logic | 140, 288, 81 | 134, 281, 82 | 175, 426, 84 |
+| Wall time (min) | 6.5 | 6.8 | 10.5 |
+
 ## 3. Closed-loop benches
 
 The whole transistor deck (every analog block, 1,572 transistor instances,

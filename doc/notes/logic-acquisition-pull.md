@@ -23,6 +23,13 @@ chosen band at fine 512 and closes the loop once the error is no longer late,
 that is when the phase reaches the lock point. A pull that has not got there
 after band_first + band_span cycles closes the loop anyway. Acquisition then
 took 133 to 522 cycles, and the worst lock of 16 took 17.19, 18.02 and
-18.02 us at ff_cold, tt and ss_hot in the same trial sets (reset_cycles 7
-then, 6 since). Ending the pull at the first reading inside the span instead
-gave 17.20, 17.57 and 18.23 us, so the lock point stays the end of the pull.
+18.02 us at ff_cold, tt and ss_hot in the same trial sets. Ending the pull
+at the first reading inside the span instead gave 17.20, 17.57 and 18.23 us,
+so the lock point stays the end of the pull.
+
+reset_cycles 6 (pd_rst at least 47.5 ns after the code change, still after
+the DCO's 40 ns but with 19 % to spare) took the model bench's worst lock to
+17.16 us at tt and 17.47 us at ss_hot. It also moved the slow-library mapping
+of scripts/logic_sta.sh so that a loop-filter path (integrator to fine_t)
+ended 0.006 ns short, against 0.005 ns to spare at 7, so reset_cycles stays
+7.

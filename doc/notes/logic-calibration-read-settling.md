@@ -16,11 +16,11 @@ synchroniser, and sized to the plant rather than to the detector and DCO.
 
 ## Fix
 
-reset_cycles 6 holds pd_rst for at least 47.5 ns after a code change (the
+reset_cycles 7 holds pd_rst for at least 55.5 ns after a code change (the
 DCO settles in 40 ns), and amp_wait 9 puts the first read at least 47.5 ns
-after pd_rst falls, 1.2 times the 37 ns in which vpk settles within 1 mV at
-ss_hot. Both counts include a 7.5 ns CKR cycle and the three edges of
-comparator and synchroniser latency. The low-threshold read of a trial waits amp_wait after pd_low
+after pd_rst falls (vpk settles within 1 mV in 37 ns at ss_hot), each with
+20 % to spare. Both counts include a 7.5 ns CKR cycle, and the read count
+the three edges of comparator and synchroniser latency. The low-threshold read of a trial waits amp_wait after pd_low
 rises and is skipped after a vote above, which vpk can only reach on a
 running tank. The plant's detector now settles to 1 mV of the target in the
 corner's settling time, from the table osarq/plant_corners.json, and its
