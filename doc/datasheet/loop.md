@@ -69,8 +69,8 @@ stop figures of the plant's present values.
 | Peaking, greatest of 24 locks (dB) | 0.634 | 0.641 | 0.639 |
 | Loop gain error of the 16 nominal locks (%) | -1.66 to +1.87 | -3.05 to +2.58 | -2.62 to +1.40 |
 | Fine gain, band step, TDC step (kHz, MHz, ps) | 21.64, 8.909, 11.36 | 20.25, 8.937, 11.98 | 21.19, 8.670, 9.66 |
-| CPU (s): DCO, TDC, logic | 140, 288, 81 | 134, 281, 82 | 175, 426, 84 |
-| Wall time (min) | 6.5 | 6.8 | 10.5 |
+| CPU (s): DCO, TDC, logic | 154, 319, 105 | 133, 273, 88 | 175, 426, 84 |
+| Wall time (min) | 7.1 | 6.1 | 10.5 |
 
 ## 3. Closed-loop benches
 
