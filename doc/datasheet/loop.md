@@ -28,19 +28,49 @@ The loop constants are listed below.
 ## 2. Model
 
 The model in `osarq/model.py` is the sampled loop of section 1 written as its
-difference equation. The model bench measures the fine gain of the DCO and
-the band step at the 4.0 GHz band and the period reading of the TDC at the
-corner, and gives them to the plant model of `osarq/plant.py`, whose swing
-tables come from `osarq/plant_corners.json`. The RTL then locks from reset
-around that plant in cocotb, sixteen times with the start phase, the band
-residual and the divider's restart delay drawn from fixed seeds, and four
-times each with the DCO gain 12 % lower and higher. Each lock leaves K in the
-logic, formed from the logic's own zero, period and fine-gain readings. The
-bandwidth and peaking are those of the loop with that K and the plant's true
-DCO gain and TDC step, and the bench prints the least and the greatest
-bandwidth and the greatest peaking of each set as the row figures. The
-worst lock time of the sixteen is the lock_time figure, and a lock that
+difference equation. The model bench (`osarq/modelbench.py`, run as
+`scripts/loop_bench.py model`) measures the fine gain of the DCO and the band
+step at the 4.0 GHz band and the period reading of the TDC at the corner, and
+gives them to the plant model of `osarq/plant.py`. The rest of the plant
+comes from `osarq/plant_corners.json`: the swing tables, the bias code at
+which calibration step 1 stops (4 at every corner until the bias DAC is
+measured), the detector's settling to 1 mV of the target after pd_rst falls
+(37 ns at every corner until the peakdet bench measures it) and the
+comparator's latency (one CKR edge). The DCO does not move while pd_low is
+high in a locked check, because the repaired check leaves the detector's load
+on the tank as it was.
+
+The RTL then locks from reset around that plant in cocotb, sixteen times with
+the start phase, the band residual and the divider's restart delay drawn from
+fixed seeds, and four times each with the DCO gain 12 % lower and higher.
+Each lock runs on 320 cycles past the lock flag, across the first
+low-threshold check, and the bench fails when a lock loses its flag or sees
+no check in that time (lost_locks, locks_without_check). Each lock leaves K
+in the logic, formed from the logic's own zero, period and fine-gain
+readings. The bandwidth and peaking are those of the loop with that K and the
+plant's true DCO gain and TDC step, and the bench prints the least and the
+greatest bandwidth and the greatest peaking of each set as the row figures.
+The worst lock time of the sixteen is the lock_time figure, and a lock that
 never came counts at the trial's cycle limit (96 us).
+
+The model bench's figures with the RTL of commit d9f229e are listed below,
+from `signoff sim signoff/osarq.toml model --corner C -j 2 --out
+build/signoff/logic-model-C` at each corner C. They come from the model and
+the RTL, with the block figures from the schematic and the detector and bias
+stop figures of the plant's present values.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| lock_time, worst of 16 (us) | 18.12 | 17.86 | 17.42 |
+| Median lock time (us) | 16.22 | 16.12 | 16.28 |
+| Band steps in acquisition, most of 16 | 0 | 0 | 0 |
+| Locks lost after the flag, locks without a check | 0, 0 | 0, 0 | 0, 0 |
+| Bandwidth, least and greatest of 24 locks (MHz) | 1.572 to 1.636 | 1.547 to 1.649 | 1.555 to 1.627 |
+| Peaking, greatest of 24 locks (dB) | 0.634 | 0.641 | 0.639 |
+| Loop gain error of the 16 nominal locks (%) | -1.66 to +1.87 | -3.05 to +2.58 | -2.62 to +1.40 |
+| Fine gain, band step, TDC step (kHz, MHz, ps) | 21.64, 8.909, 11.36 | 20.25, 8.937, 11.98 | 21.19, 8.670, 9.66 |
+| CPU (s): DCO, TDC, logic | 154, 319, 105 | 133, 273, 88 | 175, 426, 84 |
+| Wall time (min) | 7.1 | 6.1 | 10.5 |
 
 ## 3. Closed-loop benches
 
