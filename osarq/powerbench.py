@@ -234,7 +234,7 @@ def group_power(block_power, ports):
 
 
 LOGIC_FIGURE = re.compile(r"^([a-z_]+) = ([-+0-9.eE]+)$")
-LOGIC_NEEDED = ("logic_mw", "logic_cells", "logic_flops", "logic_pins_unannotated", "window_cycles",
+LOGIC_NEEDED = ("logic_mw", "logic_cell_mw", "logic_clock_net_mw", "logic_cells", "logic_flops", "logic_pins_unannotated", "window_cycles",
                 "window_count_low", "window_count_high", "zero_steps", "window_fine_low", "window_fine_high")
 LOCK_STEPS = 3
 
@@ -261,6 +261,8 @@ def logic_figures(text):
         raise PowerError(f"TDC count {figures['window_count_low']:g} to {figures['window_count_high']:g} "
                          f"in the activity window is not within {LOCK_STEPS} steps of the zero "
                          f"{figures['zero_steps']:g}: the logic was not in lock")
+    if abs(figures["logic_mw"] - figures["logic_cell_mw"] - figures["logic_clock_net_mw"]) > 1e-5:
+        raise PowerError("logic power is not the sum of its cells and its clock net")
     if not figures["logic_mw"] > 0:
         raise PowerError(f"logic power {figures['logic_mw']:g} mW is not positive")
     return figures
@@ -354,7 +356,8 @@ def main(argv):
         say(f"{port}_mw", block_power[port] * 1e3)
     for supply in SUPPLIES:
         say(f"{supply}_mw", supply_power[supply] * 1e3)
-    for name in ("logic_cells", "logic_flops", "window_fine_low", "window_fine_high"):
+    for name in ("logic_cells", "logic_flops", "window_fine_low", "window_fine_high", "logic_cell_mw",
+                 "logic_clock_net_mw"):
         say(name.replace("window_", "logic_window_"), logic[name])
     say("logic_mw", logic["logic_mw"])
     say("total_mw", sum(supply_power.values()) * 1e3 + logic["logic_mw"])

@@ -16,6 +16,7 @@ lib="$stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 # CKR in lock is REF retimed, 125 MHz
 period=8.0
 period_ps=8000
+vdd=1.2
 
 mkdir -p "$build"
 for file in "$lib" "$stdcell/verilog/sg13g2_stdcell.v" "$stdcell/verilog/sg13g2_udp.v"; do
@@ -66,17 +67,28 @@ set_load 0.005 [all_outputs]
 read_vcd -scope logic_power_tb/u_logic $build/logic_power.vcd
 report_activity_annotation
 report_power -digits 6
+report_net -digits 5 ckr
 set power [sta::design_power [sta::cmd_scene]]
 puts [format "logic_cells = %d" [llength [get_cells *]]]
 puts [format "logic_flops = %d" [llength [all_registers]]]
-puts [format "logic_mw = %.6f" [expr {[lindex \$power 3] * 1e3}]]
+puts [format "logic_cell_mw = %.6f" [expr {[lindex \$power 3] * 1e3}]]
 TCL
 
 sta -no_splash -exit "$build/power.tcl" > "$build/power.log" 2>&1 || true
-grep -q '^logic_mw = ' "$build/power.log" || {
+cell_mw=$(sed -n 's/^logic_cell_mw = \([0-9.]*\)$/\1/p' "$build/power.log")
+clock_pf=$(sed -n 's/^ *Pin capacitance: [0-9.]*-\([0-9.]*\)$/\1/p' "$build/power.log" | head -n 1)
+[ -n "$cell_mw" ] && [ -n "$clock_pf" ] || {
     echo "power run failed, see $build/power.log" >&2
     exit 1
 }
+
+# The CKR net has no driver cell and no tree before placement, so OpenSTA
+# leaves its own charging out. It is added as C V^2 f of the clock pins.
+clock_mw=$(awk -v c="$clock_pf" -v v="$vdd" -v t="$period" 'BEGIN { printf "%.6f", c * v * v / t }')
+
 grep -E '^[a-z_]+ = ' "$build/activity.log"
 grep -E '^(unannotated|vcd) +[0-9]+$' "$build/power.log" | sed 's/^\([a-z]*\) *\([0-9]*\)$/logic_pins_\1 = \2/'
-grep -E '^logic_[a-z]+ = ' "$build/power.log"
+grep -E '^logic_[a-z_]+ = ' "$build/power.log"
+echo "logic_clock_pins_pf = $clock_pf"
+echo "logic_clock_net_mw = $clock_mw"
+awk -v a="$cell_mw" -v b="$clock_mw" 'BEGIN { printf "logic_mw = %.6f\n", a + b }'

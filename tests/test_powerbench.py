@@ -124,23 +124,28 @@ logic_pins_vcd = 56626
 logic_pins_unannotated = 0
 logic_cells = 16054
 logic_flops = 2359
-logic_mw = 16.802667
+logic_cell_mw = 16.802667
+logic_clock_pins_pf = 7.39015
+logic_clock_net_mw = 1.330227
+logic_mw = 18.132894
 """
 
 
 def test_logic_figures_read():
     figures = logic_figures(LOGIC_GOOD)
-    assert figures["logic_mw"] == pytest.approx(16.802667)
+    assert figures["logic_mw"] == pytest.approx(18.132894)
     assert figures["logic_flops"] == 2359
 
 
 @pytest.mark.parametrize("old, new", [
-    ("logic_mw = 16.802667\n", ""),
-    ("logic_mw = 16.802667", "logic_mw = 16.80.2667"),
+    ("logic_mw = 18.132894\n", ""),
+    ("logic_mw = 18.132894", "logic_mw = 18.13.2894"),
+    ("logic_mw = 18.132894", "logic_mw = 36.265788"),
+    ("logic_clock_net_mw = 1.330227\n", ""),
     ("logic_pins_unannotated = 0", "logic_pins_unannotated = 12"),
     ("window_count_high = 21", "window_count_high = 40"),
     ("window_count_low = 19", "window_count_low = 0"),
-    ("logic_mw = 16.802667", "logic_mw = 0"),
+    ("logic_mw = 18.132894", "logic_mw = 0"),
 ])
 def test_logic_figures_fail(old, new):
     with pytest.raises(PowerError):
