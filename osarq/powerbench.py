@@ -39,9 +39,9 @@ BLOCKS = {
     "tdc":         ["xtdc"],
 }
 
-# REF edges of the run; the average covers edges 1 to 5
-REF_CYCLES = 6
-WINDOW = (1, 5)
+# REF edges of the run; the average covers edges 1 to 4
+REF_CYCLES = 5
+WINDOW = (1, 4)
 FREQUENCY_TOLERANCE = 1e-3
 
 

@@ -70,7 +70,7 @@ def run_label(folder):
                                 capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return str(folder)
-    return f"{folder} (commit {commit})"
+    return f"{folder} (generated at commit {commit})"
 
 
 def build_table(folder, corners, run=None):
