@@ -7,7 +7,7 @@
 module logic_power_tb;
 
   localparam real T_REF_PS = 8000.0;
-  localparam int  SETTLE   = 96;
+  localparam int  SETTLE   = 160;
   localparam int  WINDOW   = 256;
 
   // ----------------------------------------------------------------------------
@@ -39,7 +39,7 @@ module logic_power_tb;
   logic        ckr, clk, rst_n;
   logic        boot_clk = 1'b0;
   logic        booting = 1'b1;
-  logic [39:0] tdc_word = '0;
+  logic [39:0] tdc_word;
   logic        tdc_sign = 1'b0;
   logic        tdc_done = 1'b0;
   logic        reg_we = 1'b0;
@@ -78,18 +78,20 @@ module logic_power_tb;
   // Reference with white jitter
   // ----------------------------------------------------------------------------
 
-  // REF starts on an FBR edge of the DCO model (fbr_first_ps = 8000), so the
-  // word starts at the zero and the loop starts in lock.
+  // REF starts on an FBR edge of the DCO model (fbr_first_ps = 120000), so
+  // the word starts at the zero and the loop starts in lock.
   real ref_edge_ps;
+  real ref_nominal_ps = 200000.0;
   real fbr_edge_ps = 0.0;
 
   initial begin
-    ref_edge_ps = 200000.0;
+    ref_edge_ps = ref_nominal_ps;
     #(ref_edge_ps);
     forever begin
       ref_clk = 1'b1;
       #(T_REF_PS / 2) ref_clk = 1'b0;
-      ref_edge_ps = ref_edge_ps + T_REF_PS + jitter_ps * $dist_normal(seed, 0, 1000) / 1000.0;
+      ref_nominal_ps = ref_nominal_ps + T_REF_PS;
+      ref_edge_ps = ref_nominal_ps + jitter_ps * $dist_normal(seed, 0, 1000) / 1000.0;
       #(ref_edge_ps - $realtime);
     end
   end
@@ -102,6 +104,10 @@ module logic_power_tb;
 
   integer count;
   real    offset;
+
+  // The first words read must be the lock point, or the loop starts with a
+  // clamped error and spends some hundred cycles pulling back in.
+  initial #1 tdc_word = (40'd1 << $rtoi(zero / 16.0 + 0.5)) - 40'd1;
 
   always @(posedge ref_clk) begin
     #2000;
@@ -153,10 +159,30 @@ module logic_power_tb;
       #500 boot_clk = 1'b0;
       busy++;
     end while (reg_rdata[2] && busy < 64);
-    boot_write(6'h00, CONTROL);
-    reg_addr = 6'h0C;
+    boot_write(6'h00, CONTROL & ~16'd1);
+
+    // Outputs take the preset codes on the boot clock, before the DCO model
+    // starts (fbr_first_ps = 120000), so its phase starts where REF will be
+    repeat (4) begin
+      #500 boot_clk = 1'b1;
+      #500 boot_clk = 1'b0;
+    end
+    if ($realtime > 100000.0)
+      $display("logic_power_tb: boot ran into the DCO start");
     wait (!ckr);
     booting = 1'b0;
+
+    // Loop enabled by a write on the first CKR edge, as the sequencer does
+    // after its readings, so the filter loads its integrator from the preset
+    @(posedge ckr);
+    #1;
+    reg_we    = 1'b1;
+    reg_addr  = 6'h00;
+    reg_wdata = CONTROL;
+    @(posedge ckr);
+    #1;
+    reg_we   = 1'b0;
+    reg_addr = 6'h0C;
   end
 
   // ----------------------------------------------------------------------------

@@ -47,7 +47,7 @@ rm -f "$build/logic_power.vcd"
 iverilog -g2012 -s logic_power_tb -o "$build/logic_power_tb.vvp" \
     "$root/benches/logic_power_tb.sv" "$root/benches/dco_behavioural.sv" "$build/osarq_logic.v" \
     "$stdcell/verilog/sg13g2_stdcell.v" "$stdcell/verilog/sg13g2_udp.v" > "$build/iverilog.log" 2>&1
-(cd "$build" && vvp -n logic_power_tb.vvp +f_preset_hz=4e9 +fbr_first_ps=8000 +clock_to_q_ps=40 "$@") \
+(cd "$build" && vvp -n logic_power_tb.vvp +f_preset_hz=4e9 +fbr_first_ps=120000 +clock_to_q_ps=40 "$@") \
     > "$build/activity.log" 2>&1
 [ -f "$build/logic_power.vcd" ] && grep -q '^window_cycles = ' "$build/activity.log" || {
     echo "activity run failed, see $build/activity.log" >&2
