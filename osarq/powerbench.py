@@ -39,9 +39,12 @@ BLOCKS = {
     "tdc":         ["xtdc"],
 }
 
-# REF edges of the run; the average covers edges 1 to 4
-REF_CYCLES = 5
-WINDOW = (1, 4)
+# REF edges of the run and the edges that bound the average. The TDC reads
+# saturated words for the conversions of the first four REF edges, while its
+# PFD clears the FBR edges that came before REF, so the average starts at the
+# fifth edge (REF edge 4).
+REF_CYCLES = 8
+WINDOW = (4, 7)
 FREQUENCY_TOLERANCE = 1e-3
 
 
@@ -225,6 +228,32 @@ def check_frequency(name, measured, target, tolerance=FREQUENCY_TOLERANCE):
     return error
 
 
+def window_readings(cycles, start, stop):
+    """TDC counts and fine codes that the logic read for the conversions of the window's REF edges.
+
+    Each CKR edge reads the conversion of the REF edge before it, so the
+    readings of the window lie half a cycle to one and a half cycles late.
+    """
+    cycles = np.asarray(cycles, dtype=float)
+    if cycles.ndim != 2 or cycles.shape[1] != 3:
+        raise PowerError("cycle log rows must be time, count and fine code")
+    keep = (cycles[:, 0] > start + T_REF / 2) & (cycles[:, 0] < stop + T_REF / 2)
+    if not np.any(keep):
+        raise PowerError("the logic logged no reading of the window's conversions")
+    return cycles[keep, 1], cycles[keep, 2]
+
+
+def check_readings(counts, zero_steps, expected, steps=3):
+    """Every conversion in the window read, none saturated, each within `steps` of the zero."""
+    counts = np.asarray(counts, dtype=float)
+    if counts.size != expected:
+        raise PowerError(f"{counts.size} TDC readings in the window, {expected} expected")
+    off = counts[np.abs(counts - zero_steps) > steps]
+    if off.size:
+        raise PowerError(f"TDC counts {counts.astype(int).tolist()} in the window are not all within {steps} "
+                         f"steps of the zero {zero_steps:g}: not in lock")
+
+
 def group_power(block_power, ports):
     """Sum of the blocks on each supply."""
     totals = {supply: 0.0 for supply in SUPPLIES}
@@ -328,16 +357,15 @@ def main(argv):
 
     vvp = compile_logic(env, RTL, "logic_cosim", folder / "logic_cosim.vvp")
     probe = "power_probe.txt"
-    stop = PHASE_GUESS + REF_LEAD + REF_CYCLES * T_REF + 0.5e-9
+    stop = PHASE_GUESS + REF_LEAD + REF_CYCLES * T_REF + 1e-9
     deck = transistor_deck(env, vvp, presets, tdc, PHASE_GUESS, REF_CYCLES, REF_CYCLES + 1, 0.0, stop, probe)
     note(f"whole deck, {devices} transistors, {stop * 1e9:.1f} ns")
     log = spice.run(power_deck(deck, top_path, ports, env.vdd, probe), run_folder, "power")
     cpu = spice.cpu_seconds(log)
     first_ref = spice.measures(log, ["ref_first"])["ref_first"]
     figures, block_power = measure(run_folder / probe, ports, env.vdd, first_ref)
-    cycles = cycle_log(run_folder / "logic_cycles.txt")
-    fine = cycles[(cycles[:, 0] > figures["window_start_ns"] * 1e-9)
-                  & (cycles[:, 0] < figures["window_stop_ns"] * 1e-9), 2]
+    counts, fine = window_readings(cycle_log(run_folder / "logic_cycles.txt"),
+                                   figures["window_start_ns"] * 1e-9, figures["window_stop_ns"] * 1e-9)
 
     note("logic: synthesis, activity in lock and power")
     logic_start = time.time()
@@ -348,9 +376,11 @@ def main(argv):
     say("devices", devices)
     for name, value in figures.items():
         say(name, value)
-    if fine.size:
-        say("fine_low", fine.min())
-        say("fine_high", fine.max())
+    say("count_low", counts.min())
+    say("count_high", counts.max())
+    say("zero_steps", tdc["zero"] / 16)
+    say("fine_low", fine.min())
+    say("fine_high", fine.max())
     supply_power = group_power(block_power, ports)
     for port, _, _ in ports:
         say(f"{port}_mw", block_power[port] * 1e3)
@@ -368,6 +398,7 @@ def main(argv):
     try:
         check_frequency("DCO", figures["dco_ghz"] * 1e9, F_TARGET)
         check_frequency("FB", figures["fb_mhz"] * 1e6, F_REF)
+        check_readings(counts, tdc["zero"] / 16, WINDOW[1] - WINDOW[0], LOCK_STEPS)
     except PowerError as error:
         note(str(error))
         return 1

@@ -5,8 +5,9 @@
 import numpy as np
 import pytest
 
-from osarq.powerbench import (BLOCKS, TOP, PowerError, check_frequency, frequency_and_slope, group_power,
-                              logic_figures, mean_power, power_deck, split_top, whole_cycles)
+from osarq.powerbench import (BLOCKS, TOP, PowerError, check_frequency, check_readings, frequency_and_slope,
+                              group_power, logic_figures, mean_power, power_deck, split_top, whole_cycles,
+                              window_readings)
 
 T_REF = 8e-9
 VDD = 1.2
@@ -112,6 +113,28 @@ def test_frequency_within_a_tenth_of_a_percent(measured, passes):
     else:
         with pytest.raises(PowerError):
             check_frequency("DCO", measured, 4.0e9)
+
+
+def test_window_readings_are_one_cycle_late():
+    start = 100e-9
+    log = np.array([[start + 0.4e-9 + k * T_REF, 40 - k, 147 + k] for k in range(-1, 5)])
+    counts, fine = window_readings(log, start, start + 3 * T_REF)
+    assert counts.tolist() == [39, 38, 37] and fine.tolist() == [148, 149, 150]
+    with pytest.raises(PowerError):
+        window_readings(log, 500e-9, 524e-9)
+    with pytest.raises(PowerError):
+        window_readings(log[:, :2], start, start + 3 * T_REF)
+
+
+@pytest.mark.parametrize("counts, passes", [([21, 22, 20], True), ([18, 21, 23], True),
+                                            ([21, 21, 40], False), ([0, 21, 21], False),
+                                            ([21, 25], False), ([21, 21, 24.5], False)])
+def test_readings_near_the_zero(counts, passes):
+    if passes:
+        check_readings(counts, 20.875, len(counts))
+    else:
+        with pytest.raises(PowerError):
+            check_readings(counts, 20.875, 3)
 
 
 LOGIC_GOOD = """window_cycles = 256
