@@ -338,9 +338,39 @@ def measure(probe, ports, vdd, first_ref):
     return figures, block_power
 
 
+def cycle_table(probe, vdd, first=8e-9):
+    """Power of every block in each REF period of a run, from `first` on, REF edges as found.
+
+    Before REF starts the periods are counted back from its first edge, so
+    the DCO's settling from the start can be read against the window.
+    """
+    _, ports = split_top(TOP.read_text())
+    names = ["ref", "outp", "outn", "fb"] + [port for port, _, _ in ports]
+    data = read_wrdata(probe, names)
+    time_s = data["ref"][0]
+    edges = crossings(*data["ref"], vdd / 2, "rise")
+    if edges.size == 0:
+        raise PowerError(f"{probe}: no REF edge")
+    begin = edges[0] - T_REF * np.floor((edges[0] - first) / T_REF)
+    difference = data["outp"][1] - data["outn"][1]
+    rows = []
+    while begin + T_REF <= time_s[-1]:
+        inside = (time_s >= begin) & (time_s < begin + T_REF)
+        rows.append((begin, float(difference[inside].max()),
+                     *[mean_power(*data[port], vdd, begin, begin + T_REF) for port, _, _ in ports]))
+        begin += T_REF
+    return [port for port, _, _ in ports], rows
+
+
 def main(argv):
+    if len(argv) == 2 and argv[0] == "--cycles":
+        ports, rows = cycle_table(Path(argv[1]), 1.2)
+        print("start_ns swing_v " + " ".join(f"{port}_mw" for port in ports))
+        for begin, swing, *powers in rows:
+            print(f"{begin * 1e9:8.2f} {swing:7.4f} " + " ".join(f"{1e3 * value:8.4f}" for value in powers))
+        return 0
     if argv:
-        note("usage: power_bench.py")
+        note("usage: power_bench.py [--cycles PROBE]")
         return 2
     start_wall = time.time()
     env = spice.Environment()

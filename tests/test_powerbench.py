@@ -236,3 +236,23 @@ def test_groups_sum_their_blocks():
     ports = [("vdda_dco", "vdda", "dco"), ("vdda_bias", "vdda", "bias"), ("vddc_divider", "vddc", "divider")]
     totals = group_power({"vdda_dco": 4e-3, "vdda_bias": 1e-3, "vddc_divider": 5e-3}, ports)
     assert totals == {"vdda": pytest.approx(5e-3), "vddc": pytest.approx(5e-3), "vddd": 0.0}
+
+
+def test_cycle_table_from_a_probe(tmp_path):
+    from osarq.powerbench import cycle_table
+    _, ports = split_top(TOP.read_text())
+    time = np.linspace(0.0, 40e-9, 8001)
+    phase = (time - 9e-9) % T_REF
+    reference = np.where((time > 9e-9) & (phase < T_REF / 2), VDD, 0.0)
+    swing = 0.4 * np.sin(2 * np.pi * 4e9 * time)
+    columns = [reference, swing, -swing, np.zeros_like(time)]
+    columns += [np.full(time.size, -(k + 1) * 1e-3) for k in range(len(ports))]
+    table = np.column_stack([c for column in columns for c in (time, column)])
+    probe = tmp_path / "probe.txt"
+    np.savetxt(probe, table)
+    names, rows = cycle_table(probe, VDD)
+    assert len(names) == len(ports)
+    assert rows[0][0] == pytest.approx(9e-9, abs=1e-11)
+    assert len(rows) == 3
+    assert rows[1][1] == pytest.approx(0.8, rel=1e-3)
+    assert rows[1][2] == pytest.approx(1.2e-3) and rows[1][3] == pytest.approx(2.4e-3)
