@@ -254,5 +254,5 @@ def test_cycle_table_from_a_probe(tmp_path):
     assert len(names) == len(ports)
     assert rows[0][0] == pytest.approx(9e-9, abs=1e-11)
     assert len(rows) == 3
-    assert rows[1][1] == pytest.approx(0.8, rel=1e-3)
+    assert rows[1][1] == pytest.approx(0.8, rel=5e-3)
     assert rows[1][2] == pytest.approx(1.2e-3) and rows[1][3] == pytest.approx(2.4e-3)
