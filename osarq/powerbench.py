@@ -39,10 +39,10 @@ BLOCKS = {
     "tdc":         ["xtdc"],
 }
 
-# REF edges of the run and the edges that bound the average. The TDC reads
-# saturated words for the conversions of the first four REF edges, while its
-# PFD clears the FBR edges that came before REF, so the average starts at the
-# fifth edge (REF edge 4).
+# REF edges of the run and the edges that bound the average. The average
+# starts at REF edge 4 because the DCO's swing is still settling after the
+# code change at 7 ns (note power-dco-swing-settling). Only the conversion of
+# REF edge 0 starts from a stale FBR edge.
 REF_CYCLES = 8
 WINDOW = (4, 7)
 FREQUENCY_TOLERANCE = 1e-3
@@ -229,10 +229,12 @@ def check_frequency(name, measured, target, tolerance=FREQUENCY_TOLERANCE):
 
 
 def window_readings(cycles, start, stop):
-    """TDC counts and fine codes that the logic read for the conversions of the window's REF edges.
+    """TDC counts and fine codes that the logic logged at the CKR edges of the window.
 
-    Each CKR edge reads the conversion of the REF edge before it, so the
-    readings of the window lie half a cycle to one and a half cycles late.
+    These are the CKR edges after the window's REF edges but its first. The
+    logged count lags its conversion by three CKR edges (in the loop bench's
+    transistor run the first count after REF moved came three edges after
+    the move), so they show the conversions that lead into the window.
     """
     cycles = np.asarray(cycles, dtype=float)
     if cycles.ndim != 2 or cycles.shape[1] != 3:

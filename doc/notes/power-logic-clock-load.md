@@ -3,7 +3,7 @@
 ## 1. Failure
 
 The first estimate of the logic's power at tt, from `scripts/logic_power.sh`
-on the mapped netlist held in lock, was 18.1 mW against the 4 mW of the
+on the mapped netlist held in lock, was 18.2 mW against the 4 mW of the
 architecture's budget. Of that, 16.8 mW is the cells and 1.3 mW the CKR net.
 
 ## 2. Cause
