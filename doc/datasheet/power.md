@@ -41,7 +41,7 @@ below.
 
 All analog figures come from the schematic (estimated wire loads, no block
 is drawn) in the run `signoff sim signoff/osarq.toml power --corner tt -j 1
---out build/signoff/power-tt` at commit 136b871, with the presets of
+--out build/signoff/power-tt` at commit 21e8401, with the presets of
 section 4. The logic's figure is the estimate of section 3.
 
 The lock figures over the window are listed below.
