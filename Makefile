@@ -8,7 +8,8 @@ PYTHON  ?= python3
 SIM      = signoff sim $(CONFIG)
 
 .PHONY: all test unit rtl signoff pending loop model gmid dco tdc quadrature \
-        dco-step div2-stopped retimer tspc tspc-restart peakdet comparator bias clean
+        dco-step div2-stopped retimer tspc tspc-restart peakdet comparator bias \
+        deadcheck amplitude-mc clean
 
 all: test
 
@@ -39,7 +40,7 @@ loop:
 	@mkdir -p build
 	@sh scripts/run_loop.sh $(CORNER) $(PYTHON)
 
-model dco tdc quadrature retimer tspc peakdet comparator bias:
+model dco tdc quadrature retimer tspc peakdet comparator bias deadcheck:
 	$(SIM) $@ --corner $(CORNER)
 
 dco-step:
@@ -50,6 +51,23 @@ div2-stopped:
 
 tspc-restart:
 	$(SIM) tspc_restart --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Amplitude error under mismatch, outside CI (about an hour of CPU)
+# ------------------------------------------------------------------------------
+
+MC_CORNERS := tt ss_hot
+MC_JOBS    ?= 1
+MC_OUT     := build/signoff/amplitude-mc
+
+amplitude-mc:
+	@for corner in $(MC_CORNERS); do \
+	  $(SIM) peakdet_mc --corner $$corner --samples 30 -j $(MC_JOBS) --out $(MC_OUT)-detector-$$corner || exit 1; \
+	  $(SIM) comparator --corner $$corner --samples 30 -j $(MC_JOBS) --out $(MC_OUT)-comparator-$$corner || exit 1; \
+	  $(PYTHON) scripts/amplitude_stack.py --corner $$corner \
+	    --detector $(MC_OUT)-detector-$$corner/spec/peakdet_mc \
+	    --comparator $(MC_OUT)-comparator-$$corner/spec/comparator || exit 1; \
+	done
 
 gmid:
 	$(PYTHON) scripts/gmid_sweep.py --corner $(CORNER)

@@ -35,21 +35,24 @@ xrbtb vbot  vss   vss  rppd w=1u l=10.83u
 * ------------------------------------------------------------------------------
 
 * AC coupling puts both detector gates at vb, the replica's own midpoint, so
-* the tank common mode (0.55 to 0.65 V) drops out. 150 fF against about 5 fF
-* at the gate keeps the attenuation near 0.97 and the tank load near 5 fF.
-xcca  inp   ga          cap_cmim w=10u l=10u
-xccb  inn   gb          cap_cmim w=10u l=10u
-* 23 kOhm with 150 fF puts the high-pass corner near 45 MHz
-xrga  ga    vb    vss  rhigh w=0.5u l=7u
-xrgb  gb    vb    vss  rhigh w=0.5u l=7u
+* the tank common mode (0.55 to 0.65 V) drops out. 600 fF against about
+* 20 fF at the gate keeps the attenuation near 0.97.
+xcca  inp   ga          cap_cmim w=20u l=20u
+xccb  inn   gb          cap_cmim w=20u l=20u
+* About 6 kOhm, so the gate bias recovers in under 4 ns after the followers'
+* gate charge moves it at the peaks. 23 kOhm left a 3 mV overshoot that
+* decayed with 14 ns.
+xrga  ga    vb    vss  rhigh w=0.5u l=1.8u
+xrgb  gb    vb    vss  rhigh w=0.5u l=1.8u
 
 * ------------------------------------------------------------------------------
 * Detector
 * ------------------------------------------------------------------------------
 
-* w x l = 1 um2 keeps the kit's delvto sigma at 3.9 mV a follower
-xfa   vdda  ga    vpk   vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xfb   vdda  gb    vpk   vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* w x l = 4 um2 halves the 3.9 mV delvto sigma of the first 1 um2 followers.
+* w/l stays at 4, so the conduction offset and the divider trim hold.
+xfa   vdda  ga    vpk   vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xfb   vdda  gb    vpk   vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * 250 fF hold and a 130 kOhm bleed (about 4 uA) leave 2 mV of ripple
 xchp  vpk   vss         cap_cmim w=13u l=13u
 xrbp  vpk   vss   vss  rhigh w=0.5u l=40u
@@ -60,8 +63,8 @@ xrbp  vpk   vss   vss  rhigh w=0.5u l=40u
 
 * Static followers at vsel and vlo. The bleed is 1.7 times the detector's,
 * which matches the detector's conduction offset over temperature.
-xfc   vdda  vsel  vref  vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xfd   vdda  vlo   vref  vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xfc   vdda  vsel  vref  vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xfd   vdda  vlo   vref  vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xchr  vref  vss         cap_cmim w=13u l=13u
 xrbr  vref  vss   vss  rhigh w=0.5u l=23u
 

@@ -52,15 +52,19 @@ meas tran tup   trig v(ck) val=$&half rise=1 td=10n targ v(out) val=$&half rise=
 meas tran tdown trig v(ck) val=$&half rise=1 td=18n targ v(out) val=$&half fall=1 td=18n
 let clk_to_out_ps = ((tup gt tdown) * tup + (tup le tdown) * tdown) * 1e12
 
-* first rising output edge during the ramp, read back to the clock edge
+* first rising output edge during the ramp, and the clock edge that made it.
+* There the overdrive is under 0.2 mV, the slowest decision the logic sees.
 let tflip = 1
 meas tran tflip when v(out)=$&half rise=1 from=28n
-let tsample = tflip - tup
+let t_from = tflip - 8e-9
+meas tran tck_flip when v(ck)=$&half rise=1 from=$&t_from
+let flip_latency_ps = (tflip - tck_flip) * 1e12
 let vdiff = v(inp) - v(inn)
-meas tran dflip find vdiff at=$&tsample
+meas tran dflip find vdiff at=$&tck_flip
 let offset_mv = dflip * 1e3
 
 echo "clk_to_out_ps = $&clk_to_out_ps"
+echo "flip_latency_ps = $&flip_latency_ps"
 echo "offset_mv = $&offset_mv"
 .endc
 

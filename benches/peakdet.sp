@@ -12,8 +12,9 @@ peak detector transfer, trip amplitudes and settling
 * ------------------------------------------------------------------------------
 
 vsup   vdda   0      {vdd}
-* rst is asserted for the first 5 ns and released with a 30 ps edge
-vrst   rstsrc 0      pwl(0 0 5n 0 5.03n {vdd})
+* rst is released at the 10 ns clock edge, as the logic releases it, so the
+* comparator reads fall 8, 16 and 24 ns later as in a calibration trial
+vrst   rstsrc 0      pwl(0 0 10n 0 10.03n {vdd})
 xrst   rst    rstsrc vdda   0      sg13g2_inv_1
 vck    cksrc  0      pulse(0 {vdd} 2n 30p 30p 3.97n 8n)
 xckb   ckb    cksrc  vdda   0      sg13g2_inv_1
@@ -189,51 +190,51 @@ xld16  cmpb16 cmp16  vdda   0      sg13g2_inv_1
 
 .control
 set num_threads=1
-tran 5p 50n 0 5p
+tran 5p 82n 0 5p
 let half = mean(v(vdda)) / 2
 let target = 0.6 * mean(v(vdda))
 
-* vpk - vref averaged over the last 5 ns, 40 ns after rst falls
+* vpk - vref averaged over the last clock period, 64 ns after rst falls
 let amp = vector(7)
 let dv = vector(7)
 let diff0 = v(vpk0) - v(vref0)
-meas tran dm0 avg diff0 from=45n to=50n
+meas tran dm0 avg diff0 from=74n to=82n
 let amp[0] = 0.50
 let dv[0] = dm0
 let vdiff_0p50_mv = dm0 * 1e3
 echo "vdiff_0p50_mv = $&vdiff_0p50_mv"
 let diff1 = v(vpk1) - v(vref1)
-meas tran dm1 avg diff1 from=45n to=50n
+meas tran dm1 avg diff1 from=74n to=82n
 let amp[1] = 0.60
 let dv[1] = dm1
 let vdiff_0p60_mv = dm1 * 1e3
 echo "vdiff_0p60_mv = $&vdiff_0p60_mv"
 let diff2 = v(vpk2) - v(vref2)
-meas tran dm2 avg diff2 from=45n to=50n
+meas tran dm2 avg diff2 from=74n to=82n
 let amp[2] = 0.66
 let dv[2] = dm2
 let vdiff_0p66_mv = dm2 * 1e3
 echo "vdiff_0p66_mv = $&vdiff_0p66_mv"
 let diff3 = v(vpk3) - v(vref3)
-meas tran dm3 avg diff3 from=45n to=50n
+meas tran dm3 avg diff3 from=74n to=82n
 let amp[3] = 0.72
 let dv[3] = dm3
 let vdiff_0p72_mv = dm3 * 1e3
 echo "vdiff_0p72_mv = $&vdiff_0p72_mv"
 let diff4 = v(vpk4) - v(vref4)
-meas tran dm4 avg diff4 from=45n to=50n
+meas tran dm4 avg diff4 from=74n to=82n
 let amp[4] = 0.78
 let dv[4] = dm4
 let vdiff_0p78_mv = dm4 * 1e3
 echo "vdiff_0p78_mv = $&vdiff_0p78_mv"
 let diff5 = v(vpk5) - v(vref5)
-meas tran dm5 avg diff5 from=45n to=50n
+meas tran dm5 avg diff5 from=74n to=82n
 let amp[5] = 0.90
 let dv[5] = dm5
 let vdiff_0p90_mv = dm5 * 1e3
 echo "vdiff_0p90_mv = $&vdiff_0p90_mv"
 let diff6 = v(vpk6) - v(vref6)
-meas tran dm6 avg diff6 from=45n to=50n
+meas tran dm6 avg diff6 from=74n to=82n
 let amp[6] = 1.10
 let dv[6] = dm6
 let vdiff_1p10_mv = dm6 * 1e3
@@ -254,39 +255,102 @@ let trip_error_pct = (trip_amp_v / target - 1) * 100
 echo "trip_amp_v = $&trip_amp_v"
 echo "trip_error_pct = $&trip_error_pct"
 
-* Settling of the 0.72 V detector is read from vpk - vref just before each
-* comparator clock edge, because that is what the comparator decides on. It
-* counts from the first edge after which every sample stays within 1.5 mV
-* (0.6 % of the target) of the sample at 50 ns.
+* ------------------------------------------------------------------------------
+* Settling after reset and comparator latency
+* ------------------------------------------------------------------------------
+
+* vpk - vref of the 0.72 V detector is read just before each clock edge, as
+* the comparator decides on it, averaged over the tank period before the read
+* so the 4 GHz ripple drops out. The comparator kicks its inputs at every
+* edge, so values between edges are never used. Edge 0 is the one that
+* releases rst, and edge 8 (64 ns later) gives the settled value.
 meas tran trelease when v(rst)=$&half fall=1
-let edge = vector(6) * 8e-9 + 1e-8
-let sample = vector(6)
-meas tran s0 find diff3 at=10n
-meas tran s1 find diff3 at=18n
-meas tran s2 find diff3 at=26n
-meas tran s3 find diff3 at=34n
-meas tran s4 find diff3 at=42n
-meas tran s5 find diff3 at=49.99n
-let sample[0] = s0
-let sample[1] = s1
-let sample[2] = s2
-let sample[3] = s3
-let sample[4] = s4
-let sample[5] = s5
-let settled = 5
-let inside = 1
-let k = 4
-while k ge 0
-  if abs(sample[k] - s5) gt 0.0015
-    let inside = 0
-  end
-  if inside
-    let settled = k
-  end
-  let k = k - 1
+let period = 1 / 4e9
+let t_from = trelease - 0.5e-9
+meas tran tedge0 when v(ck)=$&half rise=1 from=$&t_from
+let n_edge = 9
+let read = vector(n_edge)
+let read_t = vector(n_edge)
+let k = 0
+while k lt n_edge
+  let t_read = tedge0 + k * 8e-9 - 0.05e-9
+  let t_from = t_read - period
+  meas tran x_read avg diff3 from=$&t_from to=$&t_read
+  let read[k] = x_read
+  let read_t[k] = t_read + 0.05e-9
+  let k = k + 1
 end
-let settle_ns = (edge[settled] - trelease) * 1e9
-echo "settle_ns = $&settle_ns"
+let x_end = read[n_edge - 1]
+let detector_end_slope_mv_per_ns = (read[n_edge - 1] - read[n_edge - 2]) * 1e3 / 8
+let detector_settled_mv = x_end * 1e3
+echo "detector_end_slope_mv_per_ns = $&detector_end_slope_mv_per_ns"
+echo "detector_settled_mv = $&detector_settled_mv"
+
+* detector_read_ns is the first read from which on every read lies within
+* 1 mV of the settled value. detector_settle_ns puts the entry into that band
+* between the last read outside it and the next one, on a log scale of the
+* error as for an exponential approach.
+let last_out = -1
+let k = 0
+while k lt n_edge - 1
+  if abs(read[k] - x_end) gt 0.001
+    let last_out = k
+  end
+  let k = k + 1
+end
+let first_valid = last_out + 1
+let detector_read_ns = (read_t[first_valid] - trelease) * 1e9
+let detector_settle_ns = detector_read_ns
+if last_out ge 0
+  let e_out = abs(read[last_out] - x_end)
+  let e_in = abs(read[first_valid] - x_end)
+  if e_in gt 1e-6
+    let share = ln(e_out / 0.001) / ln(e_out / e_in)
+    if share gt 1
+      let share = 1
+    end
+    if share lt 0
+      let share = 0
+    end
+    let detector_settle_ns = (read_t[last_out] - trelease) * 1e9 + 8 * share
+  end
+end
+let read_8ns_mv = read[1] * 1e3
+let read_16ns_mv = read[2] * 1e3
+let read_24ns_mv = read[3] * 1e3
+let read_32ns_mv = read[4] * 1e3
+let read_40ns_mv = read[5] * 1e3
+echo "detector_settle_ns = $&detector_settle_ns"
+echo "detector_read_ns = $&detector_read_ns"
+echo "read_8ns_mv = $&read_8ns_mv"
+echo "read_16ns_mv = $&read_16ns_mv"
+echo "read_24ns_mv = $&read_24ns_mv"
+echo "read_32ns_mv = $&read_32ns_mv"
+echo "read_40ns_mv = $&read_40ns_mv"
+
+* Clock to output of the 0.78, 0.90 and 1.10 V comparators at their first
+* rising output after the release, measured from their own clock input. The
+* slowest counts.
+let comparator_latency_ps = 0
+meas tran tout4 when v(cmp4)=$&half rise=1 from=$&trelease
+meas tran tout5 when v(cmp5)=$&half rise=1 from=$&trelease
+meas tran tout6 when v(cmp6)=$&half rise=1 from=$&trelease
+let tout = vector(3)
+let tout[0] = tout4
+let tout[1] = tout5
+let tout[2] = tout6
+let k = 0
+while k lt 3
+  let t_out = tout[k]
+  let t_from = t_out - 8e-9
+  meas tran tck_before when v(ck)=$&half rise=1 from=$&t_from
+  let latency = (t_out - tck_before) * 1e12
+  if latency gt comparator_latency_ps
+    let comparator_latency_ps = latency
+  end
+  let k = k + 1
+end
+echo "comparator_latency_ps = $&comparator_latency_ps"
 
 * ------------------------------------------------------------------------------
 * Low threshold
@@ -295,37 +359,37 @@ echo "settle_ns = $&settle_ns"
 let low_amp = vector(6)
 let low_dv = vector(6)
 let diff7 = v(vpk7) - v(vref7)
-meas tran dm7 avg diff7 from=45n to=50n
+meas tran dm7 avg diff7 from=74n to=82n
 let low_amp[0] = 0.22
 let low_dv[0] = dm7
 let low_vdiff_0p22_mv = dm7 * 1e3
 echo "low_vdiff_0p22_mv = $&low_vdiff_0p22_mv"
 let diff8 = v(vpk8) - v(vref8)
-meas tran dm8 avg diff8 from=45n to=50n
+meas tran dm8 avg diff8 from=74n to=82n
 let low_amp[1] = 0.26
 let low_dv[1] = dm8
 let low_vdiff_0p26_mv = dm8 * 1e3
 echo "low_vdiff_0p26_mv = $&low_vdiff_0p26_mv"
 let diff9 = v(vpk9) - v(vref9)
-meas tran dm9 avg diff9 from=45n to=50n
+meas tran dm9 avg diff9 from=74n to=82n
 let low_amp[2] = 0.30
 let low_dv[2] = dm9
 let low_vdiff_0p30_mv = dm9 * 1e3
 echo "low_vdiff_0p30_mv = $&low_vdiff_0p30_mv"
 let diff10 = v(vpk10) - v(vref10)
-meas tran dm10 avg diff10 from=45n to=50n
+meas tran dm10 avg diff10 from=74n to=82n
 let low_amp[3] = 0.34
 let low_dv[3] = dm10
 let low_vdiff_0p34_mv = dm10 * 1e3
 echo "low_vdiff_0p34_mv = $&low_vdiff_0p34_mv"
 let diff11 = v(vpk11) - v(vref11)
-meas tran dm11 avg diff11 from=45n to=50n
+meas tran dm11 avg diff11 from=74n to=82n
 let low_amp[4] = 0.38
 let low_dv[4] = dm11
 let low_vdiff_0p38_mv = dm11 * 1e3
 echo "low_vdiff_0p38_mv = $&low_vdiff_0p38_mv"
 let diff12 = v(vpk12) - v(vref12)
-meas tran dm12 avg diff12 from=45n to=50n
+meas tran dm12 avg diff12 from=74n to=82n
 let low_amp[5] = 0.42
 let low_dv[5] = dm12
 let low_vdiff_0p42_mv = dm12 * 1e3
@@ -352,60 +416,52 @@ else
   echo "low_trip_mv = no sign change from 0.22 to 0.42 V"
 end
 
-* readings: vpk - vref over the last 5 ns, comp after the 42 ns edge
+* readings: vpk - vref over the last clock period, comp after the 74 ns edge
 let diff13 = v(vpk13) - v(vref13)
-meas tran dm13 avg diff13 from=45n to=50n
-meas tran comp13 find v(cmp13) at=49.9n
+meas tran dm13 avg diff13 from=74n to=82n
+meas tran comp13 find v(cmp13) at=81.9n
 let stopped_vdiff_mv = dm13 * 1e3
 let stopped_comp = comp13 gt half
 echo "stopped_vdiff_mv = $&stopped_vdiff_mv"
 echo "stopped_comp = $&stopped_comp"
 let diff14 = v(vpk14) - v(vref14)
-meas tran dm14 avg diff14 from=45n to=50n
-meas tran comp14 find v(cmp14) at=49.9n
+meas tran dm14 avg diff14 from=74n to=82n
+meas tran comp14 find v(cmp14) at=81.9n
 let running_vdiff_mv = dm14 * 1e3
 let running_comp = comp14 gt half
 echo "running_vdiff_mv = $&running_vdiff_mv"
 echo "running_comp = $&running_comp"
 
 * vref settling after low switches at 15 ns. The comparator kicks vref by
-* about 4 mV at every clock edge, so vref is read just before each edge, as
-* for settle_ns, against the sample at 50 ns with the same 1.5 mV band.
+* about 4 mV at every clock edge, so vref is read just before each edge,
+* against the sample at 82 ns with the same 1.5 mV band.
 meas tran edge_up when v(lowup)=$&half rise=1
 meas tran edge_down when v(lowdn)=$&half fall=1
-let edge = vector(5) * 8e-9 + 1.8e-8
-let up = vector(5)
-let down = vector(5)
-meas tran u0 find v(vref15) at=18n
-meas tran u1 find v(vref15) at=26n
-meas tran u2 find v(vref15) at=34n
-meas tran u3 find v(vref15) at=42n
-meas tran u4 find v(vref15) at=49.99n
-meas tran d0 find v(vref16) at=18n
-meas tran d1 find v(vref16) at=26n
-meas tran d2 find v(vref16) at=34n
-meas tran d3 find v(vref16) at=42n
-meas tran d4 find v(vref16) at=49.99n
-let up[0] = u0
-let up[1] = u1
-let up[2] = u2
-let up[3] = u3
-let up[4] = u4
-let down[0] = d0
-let down[1] = d1
-let down[2] = d2
-let down[3] = d3
-let down[4] = d4
-let settled_up = 4
-let settled_down = 4
+let n_low = 9
+let edge = vector(n_low) * 8e-9 + 1.8e-8
+let up = vector(n_low)
+let down = vector(n_low)
+let k = 0
+while k lt n_low
+  let t_read = edge[k] - 0.01e-9
+  meas tran u_k find v(vref15) at=$&t_read
+  meas tran d_k find v(vref16) at=$&t_read
+  let up[k] = u_k
+  let down[k] = d_k
+  let k = k + 1
+end
+let u_end = up[n_low - 1]
+let d_end = down[n_low - 1]
+let settled_up = n_low - 1
+let settled_down = n_low - 1
 let inside_up = 1
 let inside_down = 1
-let k = 3
+let k = n_low - 2
 while k ge 0
-  if abs(up[k] - u4) gt 0.0015
+  if abs(up[k] - u_end) gt 0.0015
     let inside_up = 0
   end
-  if abs(down[k] - d4) gt 0.0015
+  if abs(down[k] - d_end) gt 0.0015
     let inside_down = 0
   end
   if inside_up
@@ -418,7 +474,7 @@ while k ge 0
 end
 let vref_settle_low_ns = (edge[settled_up] - edge_up) * 1e9
 let vref_settle_normal_ns = (edge[settled_down] - edge_down) * 1e9
-let vref_step_mv = (d4 - u4) * 1e3
+let vref_step_mv = (d_end - u_end) * 1e3
 echo "vref_settle_low_ns = $&vref_settle_low_ns"
 echo "vref_settle_normal_ns = $&vref_settle_normal_ns"
 echo "vref_step_mv = $&vref_step_mv"
