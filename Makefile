@@ -63,10 +63,10 @@ MC_OUT     := build/signoff/amplitude-mc
 amplitude-mc:
 	@for corner in $(MC_CORNERS); do \
 	  $(SIM) peakdet_mc --corner $$corner --samples 30 -j $(MC_JOBS) --out $(MC_OUT)-detector-$$corner || exit 1; \
-	  $(SIM) comparator --corner $$corner --samples 30 -j $(MC_JOBS) --out $(MC_OUT)-comparator-$$corner || exit 1; \
+	  $(SIM) comparator_mc --corner $$corner --samples 30 -j $(MC_JOBS) --out $(MC_OUT)-comparator-$$corner || exit 1; \
 	  $(PYTHON) scripts/amplitude_stack.py --corner $$corner \
 	    --detector $(MC_OUT)-detector-$$corner/spec/peakdet_mc \
-	    --comparator $(MC_OUT)-comparator-$$corner/spec/comparator || exit 1; \
+	    --comparator $(MC_OUT)-comparator-$$corner/spec/comparator_mc || exit 1; \
 	done
 
 gmid:

@@ -24,7 +24,8 @@ xckd   ck     ckb    vdda   0      sg13g2_inv_1
 * Tank signals, one detector and comparator per amplitude
 * ------------------------------------------------------------------------------
 
-* differential peak amplitudes 0.50, 0.60, 0.66, 0.72, 0.78, 0.90 and 1.10 V
+* differential peak amplitudes 0.50, 0.60, 0.66 V, the target (0.6 VDD), 0.78,
+* 0.90 and 1.10 V
 vp0    sp0    0      sin({vcm} 0.250 {fdco})
 vn0    sn0    0      sin({vcm} -0.250 {fdco})
 rp0    sp0    inp0   {rsrc}
@@ -49,8 +50,8 @@ xpd2   inp2   inn2   vpk2   vref2  rst    0      vdda   0      peakdet
 xcmp2  vpk2   vref2  ck     cmp2   vdda   0      comparator
 xld2   cmpb2  cmp2   vdda   0      sg13g2_inv_1
 
-vp3    sp3    0      sin({vcm} 0.360 {fdco})
-vn3    sn3    0      sin({vcm} -0.360 {fdco})
+vp3    sp3    0      sin({vcm} {0.3*vdd} {fdco})
+vn3    sn3    0      sin({vcm} {-0.3*vdd} {fdco})
 rp3    sp3    inp3   {rsrc}
 rn3    sn3    inn3   {rsrc}
 xpd3   inp3   inn3   vpk3   vref3  rst    0      vdda   0      peakdet
@@ -217,10 +218,10 @@ let vdiff_0p66_mv = dm2 * 1e3
 echo "vdiff_0p66_mv = $&vdiff_0p66_mv"
 let diff3 = v(vpk3) - v(vref3)
 meas tran dm3 avg diff3 from=74n to=82n
-let amp[3] = 0.72
+let amp[3] = 0.6 * mean(v(vdda))
 let dv[3] = dm3
-let vdiff_0p72_mv = dm3 * 1e3
-echo "vdiff_0p72_mv = $&vdiff_0p72_mv"
+let vdiff_target_mv = dm3 * 1e3
+echo "vdiff_target_mv = $&vdiff_target_mv"
 let diff4 = v(vpk4) - v(vref4)
 meas tran dm4 avg diff4 from=74n to=82n
 let amp[4] = 0.78
@@ -259,7 +260,7 @@ echo "trip_error_pct = $&trip_error_pct"
 * Settling after reset and comparator latency
 * ------------------------------------------------------------------------------
 
-* vpk - vref of the 0.72 V detector is read just before each clock edge, as
+* vpk - vref of the detector at the target swing is read just before each clock edge, as
 * the comparator decides on it, averaged over the tank period before the read
 * so the 4 GHz ripple drops out. The comparator kicks its inputs at every
 * edge, so values between edges are never used. Edge 0 is the one that

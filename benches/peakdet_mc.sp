@@ -39,9 +39,9 @@ xld    cmpb   cmp    vdda   0      sg13g2_inv_1
 .control
 set num_threads=1
 
-* target swing, then 4 % above it with the same mismatch
+* target swing, then 4 % above it with the same mismatch. The first run's
+* measures stay in its own plot, tran1.
 tran 5p 82n 0 5p
-let target = 0.6 * mean(v(vdda))
 let diff = v(vpk) - v(vref)
 meas tran dv_target avg diff from=74n to=82n
 meas tran dv_prev avg diff from=66n to=74n
@@ -51,6 +51,9 @@ reset
 tran 5p 82n 0 5p
 let diff = v(vpk) - v(vref)
 meas tran dv_high avg diff from=74n to=82n
+let target = 0.6 * mean(v(vdda))
+let dv_target = tran1.dv_target
+let dv_prev = tran1.dv_prev
 
 * every figure is a share of the target swing
 let slope = (dv_high - dv_target) / (0.04 * target)

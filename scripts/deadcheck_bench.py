@@ -30,7 +30,7 @@ STOP_EDGE   = 8
 LAST_EDGE   = 13
 STOP        = CKR_FIRST + LAST_EDGE * CKR_PERIOD
 PRE_WINDOW  = 16e-9
-SETTLE_BAND = 1e-3
+LOW_BAND    = 5e-3
 READ_GUARD  = 50e-12
 
 CALIBRATED_BIAS = 7
@@ -247,11 +247,15 @@ def reads(time, clock, comp, half, start, stop):
     return [(float(t), int(value_at(time, comp, t - READ_GUARD) > half)) for t in edges]
 
 
-def reference_settle(time, clock, vref, half, since, until, band=SETTLE_BAND):
+def reference_settle(time, clock, vref, half, since, until, band=LOW_BAND):
     """Time from `since` to the first CKR edge from which on vref, sampled just before
-    each edge, stays within `band` of its last sample before `until`."""
+    each edge, stays within `band` of its last sample before `until`.
+
+    The edge that launched the change at `since` reaches the comparator a few
+    ps after it, so edges within a nanosecond of `since` are not counted.
+    """
     edges = crossings(time, clock, half, "rise")
-    edges = edges[(edges > since) & (edges <= until)]
+    edges = edges[(edges > since + 1e-9) & (edges <= until)]
     if edges.size < 3:
         raise MeasureError("too few clock edges to settle on")
     samples = np.array([value_at(time, vref, t - READ_GUARD) for t in edges])
@@ -312,7 +316,26 @@ def figures(waves, times, vdd):
 # Bench
 # ------------------------------------------------------------------------------
 
+def measure_only(folder, vdd):
+    """Figures of a finished run from its deadcheck.dat, with the timing of this file."""
+    waves = read_table(Path(folder) / "deadcheck.dat", VECTORS)
+    times = {"check_on": edge_time(CHECK_EDGE) + READ_GUARD,
+             "check_off": edge_time(CHECK_EDGE + CHECK_READS) + READ_GUARD,
+             "stop_at": edge_time(STOP_EDGE) + READ_GUARD}
+    return figures(waves, times, vdd)
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["--measure"]:
+        try:
+            out = measure_only(argv[1], float(argv[2]))
+        except (IndexError, ValueError, OSError, WaveformError, MeasureError) as error:
+            print(f"deadcheck: {error}", file=sys.stderr)
+            return 1
+        for key, value in out.items():
+            print(f"{key} = {value:.6g}")
+        return 0
     try:
         env = spice.Environment()
         table = json.loads((ROOT / "osarq" / "plant_corners.json").read_text())

@@ -92,9 +92,19 @@ def test_reference_settle_counts_to_the_edge():
     # settles from 100 mV away with 5 ns, inside 1 mV after 23 ns
     vref = 0.45 + 0.1 * np.exp(-np.clip(time - 40e-9, 0.0, None) / 5e-9) * (time >= 40e-9)
     vref = np.where(time < 40e-9, 0.55, vref)
-    settle = bench.reference_settle(time, ck, vref, 0.6, 40e-9, 110e-9)
+    settle = bench.reference_settle(time, ck, vref, 0.6, 40e-9, 110e-9, band=1e-3)
     # the first edge after 63 ns is the one at 66 ns
     assert settle == pytest.approx(26e-9, abs=0.1e-9)
+    # inside the default 5 mV after 55 ns, so the edge at 58 ns
+    assert bench.reference_settle(time, ck, vref, 0.6, 40e-9, 110e-9) == pytest.approx(18e-9, abs=0.1e-9)
+
+
+def test_launching_edge_is_not_a_read():
+    time = np.arange(0.0, 120e-9, 10e-12)
+    ck = clock(time)
+    # settled at once, so the first read is the edge after the launching one
+    vref = np.where(time < 42e-9, 0.55, 0.45)
+    assert bench.reference_settle(time, ck, vref, 0.6, 41.99e-9, 110e-9) == pytest.approx(8e-9, abs=0.1e-9)
 
 
 def test_reference_that_never_settles_fails():
@@ -155,3 +165,14 @@ def test_swing_outside_the_sweep_or_falling_fails():
         bench.code_at_swing([(224, 0.6), (300, 0.7)], 0.9)
     with pytest.raises(MeasureError):
         bench.code_at_swing([(224, 0.7), (300, 0.6)], 0.65)
+
+
+# ------------------------------------------------------------------------------
+# Finished runs
+# ------------------------------------------------------------------------------
+
+def test_missing_or_garbled_run_fails(tmp_path):
+    assert bench.main(["--measure", str(tmp_path), "1.2"]) == 1
+    (tmp_path / "deadcheck.dat").write_text("time diff_a\n0 1\n1 2\n")
+    assert bench.main(["--measure", str(tmp_path), "1.2"]) == 1
+    assert bench.main(["--measure"]) == 1

@@ -2,12 +2,16 @@
 
 ## 1. Design
 
-Two NMOS source followers (w = 2 um, l = 0.5 um) share the hold node vpk, so
+Two NMOS source followers (w = 4 um, l = 1 um) share the hold node vpk, so
 vpk follows the larger of the two tank voltages and holds their common peak.
-Each follower gate is AC coupled to the tank through 150 fF of cap_cmim and
-biased at vb through 23 kOhm of rhigh. The tank's own common mode (0.55 to
-0.65 V) therefore drops out, and only the swing reaches the detector. A
-250 fF cap_cmim and a 130 kOhm rhigh bleed make the hold node.
+Each follower gate is AC coupled to the tank through 600 fF of cap_cmim and
+biased at vb through about 6 kOhm of rhigh. The tank's own common mode (0.55
+to 0.65 V) therefore drops out, and only the swing reaches the detector. A
+250 fF cap_cmim and a 130 kOhm rhigh bleed make the hold node. The followers
+are four times the area of the first cut (w = 2 um, l = 0.5 um) at the same
+w/l, which halves their threshold mismatch. The coupling capacitors grew
+with them to keep the attenuation, and the gate resistors shrank to keep the
+gate bias time constant under 4 ns (note peakdet-gate-bias-tail).
 
 The replica is the same follower pair with static gates at vhi and vlo, on
 its own 250 fF and a bleed 1.7 times stronger. vhi, vb and vlo come from one
@@ -31,13 +35,19 @@ needed because the quadrature divider oscillates on its own when its clock
 stops, so CK0 and FB can keep running after the DCO has died. When low is
 asserted, the replica follower's gate moves from vhi to vtap, a tap of the
 upper arm, through two PMOS switches driven by two kit inverters from low.
-vpk and the detector are not touched. The low threshold lies at 0.42 to 0.47
+vpk and the detector are not touched. The low threshold lies at 0.41 to 0.47
 of the target at the three corners, rather than at a third, because the
 detector has little slope near zero swing. A stopped tank then leaves vpk at
-least 40 mV below vref, ten times the 4 mV sigma of vpk - vref, and a
-running tank at the smallest calibrated swing puts vpk at least 100 mV above
-it. With low at 0 the switches carry no DC current, so the normal threshold
-does not depend on them.
+least 40 mV below vref, and a running tank at the smallest calibrated swing
+puts vpk at least 100 mV above it. With low at 0 the switches carry no DC
+current, so the normal threshold does not depend on them.
+
+The check while locked raises low only and never asserts rst. A reset pulls
+vpk to 0 V, which turns the followers fully on, and their gate capacitance
+then loads the tank and pulls the DCO off frequency. Without a reset the
+follower bias does not change during the check. A dead tank's vpk falls
+below the low threshold through the 130 kOhm bleed, so the check needs no
+reset to see it.
 
 ## 2. Ports
 
