@@ -63,6 +63,9 @@ def stack(detector, comparator, minimum=MIN_SAMPLES):
     cmp = offset * 1e-3 / slope / target * 100
     total = det + cmp
     worst = int(np.argmax(np.abs(total)))
+    # Seed k of one bench and seed k of the other need not be independent
+    # draws, so the two parts are also added as if they were.
+    rss = 3 * np.hypot(np.std(det, ddof=1), np.std(cmp, ddof=1))
     return {
         "seeds": len(common),
         "detector_mean_pct": float(np.mean(det)),
@@ -71,6 +74,7 @@ def stack(detector, comparator, minimum=MIN_SAMPLES):
         "comparator_3sigma_pct": float(3 * np.std(cmp, ddof=1)),
         "total_mean_pct": float(np.mean(total)),
         "total_3sigma_pct": float(3 * np.std(total, ddof=1)),
+        "rss_3sigma_pct": float(rss),
         "total_min_pct": float(np.min(total)),
         "total_max_pct": float(np.max(total)),
         "worst_pct": float(total[worst]),

@@ -66,6 +66,18 @@ def test_spread_and_worst_in_both_orders(tmp_path):
     assert second["total_max_pct"] == pytest.approx(3.0)
     assert second["total_3sigma_pct"] == pytest.approx(first["total_3sigma_pct"])
     assert first["total_3sigma_pct"] == pytest.approx(3 * np.std(trips, ddof=1))
+    assert first["rss_3sigma_pct"] == pytest.approx(first["total_3sigma_pct"])
+
+
+def test_parts_add_in_squares(tmp_path):
+    trips = [1.0, -1.0] * 15
+    offsets = [2.448, -2.448] * 15
+    det, cmp = folders(tmp_path, trips, offsets[1:] + offsets[:1])
+    result = stack.stack(stack.samples(det, "tt", ("detector_trip_pct", "detector_slope", "target_v")),
+                         stack.samples(cmp, "tt", ("offset_mv",)))
+    # equal parts of 1 % each, paired against each other, still give sqrt(2)
+    assert result["total_3sigma_pct"] < 0.01
+    assert result["rss_3sigma_pct"] == pytest.approx(3 * np.sqrt(2) * np.std(trips, ddof=1), rel=1e-6)
 
 
 def test_error_over_the_limit_fails(tmp_path):
