@@ -67,3 +67,29 @@ little margin.
 Run once outside signoff at two crossed corners (models combined by hand),
 the comparator gave an offset of -0.07 mV and 1940 ps at ss, wcs, -40 C and
 1.14 V, and -0.05 mV and 1642 ps at ff, bcs, 125 C and 1.14 V.
+
+## 5. Thirty seeds
+
+`make amplitude-mc` runs benches/comparator_mc.sp, the same comparator and
+input network with a shorter ramp (-6 to +6 mV over 30 cycles, 0.4 mV a
+cycle), for 30 mismatch seeds at tt and ss_hot (schematic, run folders
+build/signoff/amplitude-mc-comparator-tt and -ss_hot). offset_mv is the
+input at the pins at the clock edge that made the first rising output, and
+flip_latency_ps runs from that edge to the output. The overdrive there is
+under 0.4 mV, so it is the slowest decision that the logic will see. The
+results are listed below.
+
+| Figure | tt | ss_hot |
+|---|---|---|
+| offset_mv, least and greatest | -2.17, +3.44 | -2.58, +3.84 |
+| offset_mv, sigma | 1.51 | 1.87 |
+| flip_latency_ps, least and greatest | 1790, 2171 | 2457, 3144 |
+| CPU time, 30 seeds (s) | 344 | 386 |
+
+The sigma is above the 1.24 mV of the eight-seed run and above the 1.6 mV
+that the 2 % budget allows at ss_hot, where the detector slope is 0.32 V/V.
+Through the detector it is 2.6 % of the target at 3 sigma at ss_hot, nearly
+as large as the detector's own part (peak detector datasheet, section 6).
+The comparator testbench now prints flip_latency_ps and takes offset_mv at
+the clock edge of the flip, and it was not run again at the three corners
+with that change.

@@ -64,119 +64,274 @@ The ports are listed below.
 
 ## 3. Results
 
+### 3.1 Trip point and settling
+
 The testbench drives seven detectors with 4 GHz differential sines (common
 mode 0.6 V) through 70 ohm a side, at differential peak amplitudes of 0.50,
-0.60, 0.66, 0.72, 0.78, 0.90 and 1.10 V, with low at 0. Each detector is loaded by its own
-comparator clocked at 125 MHz. rst is released at 5 ns, and vpk - vref is
-averaged from 45 to 50 ns. trip_amp_v interpolates the first zero crossing of
-vpk - vref against amplitude, and trip_error_pct compares it with 0.6 VDD.
-settle_ns reads vpk - vref of the 0.72 V detector just before each comparator
-clock edge, the value that the comparator decides on, and runs from rst
-falling to the first edge after which every sample stays within 1.5 mV (0.6 %
-of the target) of the sample at 50 ns. Its resolution is one clock period
-(8 ns). The figures come from `signoff sim signoff/osarq.toml peakdet
---corner CORNER` on the schematic, and are listed below. The same testbench
-also holds the low threshold detectors of section 4, which is why its CPU
-time is three times what it was with the normal threshold alone.
+0.60, 0.66 V, the target (0.6 VDD), 0.78, 0.90 and 1.10 V, with low at 0.
+Each detector is loaded by its own comparator clocked at 125 MHz, and rst is
+released at the clock edge at 10 ns, as the logic releases it. vpk - vref is
+averaged over the last clock period (74 to 82 ns). trip_amp_v interpolates
+the first zero crossing of vpk - vref against amplitude, and trip_error_pct
+compares it with 0.6 VDD.
+
+The settling figures come from the detector at the target swing. Its
+vpk - vref is read just before each clock edge, as the comparator decides
+on it, and averaged over the tank period before the edge. The comparator
+kicks both hold nodes at every edge, so values between edges are not used.
+The settled value is the read 64 ns after the release, and the slope between
+the last two reads is printed with it. detector_read_ns is the first read
+from which on every read lies within 1 mV of the settled value, and
+detector_settle_ns places the entry into that band between the reads.
+comparator_latency_ps runs from the comparator's clock input to its output
+at the first rising output of the 0.78, 0.90 and 1.10 V detectors after the
+release, and the slowest counts.
+
+The figures are listed below. They come from `signoff sim
+signoff/osarq.toml peakdet --corner CORNER -j 1 --out
+build/signoff/RUN` on the schematic.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| trip_amp_v | 0.7206 | 0.6788 | 0.7604 |
+| trip_amp_v | 0.7221 | 0.6808 | 0.7611 |
 | target 0.6 VDD | 0.720 | 0.684 | 0.756 |
-| trip_error_pct | +0.09 | -0.76 | +0.59 |
-| settle_ns | 28.9 | 36.8 | 20.9 |
-| vpk - vref at 0.72 V (mV) | -0.22 | +12.9 | -14.0 |
-| slope near the target (V/V) | 0.34 | 0.31 | 0.35 |
-| CPU time (s) | 178 | 185 | 182 |
+| trip_error_pct | +0.29 | -0.46 | +0.67 |
+| vpk - vref at the target, settled (mV) | -1.14 | +0.54 | -2.10 |
+| slope of the last two reads (mV/ns) | -0.005 | -0.007 | -0.002 |
+| read 8 ns after the release (mV) | -32.8 | -55.1 | -16.9 |
+| read at 16 ns (mV) | -5.3 | -12.5 | -2.0 |
+| read at 24 ns (mV) | -1.1 | -2.3 | -1.4 |
+| read at 32 ns (mV) | -0.7 | +0.2 | -1.7 |
+| read at 40 ns (mV) | -0.9 | +0.7 | -1.9 |
+| detector_settle_ns | 18.2 | 28.1 | 12.6 |
+| detector_read_ns | 24 | 32 | 16 |
+| comparator_latency_ps | 1395 | 1910 | 1108 |
+| slope near the target (V/V) | 0.34 | 0.32 | 0.36 |
+| CPU time (s) | 333 | 325 | 340 |
 
-Before the threshold select was added, the same testbench gave trip errors
-of +0.10, -0.75 and +0.62 % and the same settling times, so the normal
-threshold moved by 0.03 % at most.
+The run folders are peakdet-f4r6-tt, peakdet-final-ss_hot and
+peakdet-final-ff_cold. The tt run was made before the settling detector's
+drive became 0.6 VDD, which at tt is the same 0.72 V, so its deck was the
+same but for the name vdiff_0p72_mv. The slope near the target comes from
+the seeded runs of section 6.2 at tt and ss_hot and from the 0.66 and 0.78 V
+detectors at ff_cold.
+
+The reads of the first cut (1 um2 followers) at tt in the same testbench were
+-34.8, -6.3, -1.3 and -0.4 mV at 8, 16, 24 and 32 ns (run
+build/signoff/peakdet-base-tt). A calibration read must come at least
+32 ns (four CKR cycles) after the release at every corner.
 
 The averaged trip carries an uncertainty of about 0.4 % because vpk has a
 4 GHz ripple of about 2 mV and vref has none, so the value that the
 comparator sees depends on the phase of CKR against the tank.
 
-An AC analysis at tt with both inputs at 0.6 V gave an input load of 4.8 fF
-in parallel with 24 kOhm on each tank node at 4 GHz. That is the small-signal
-load with the followers idle, and it was not measured under full swing.
+### 3.2 Load on the tank
+
+An AC analysis at tt with both inputs at 0.6 V, followers idle
+(`signoff sim signoff/osarq.toml peakdet_load --corner tt`, schematic), gave
+the figures below for each tank node at 4 GHz.
+
+| Figure | First cut | Present |
+|---|---|---|
+| Input capacitance (fF) | 4.8 | 15.0 |
+| Input resistance (kOhm) | 24 | 8.8 |
+| Attenuation to the follower gate | 0.97 | 0.975 |
+
+Against the coil's 138 ohm differential parallel resistance (0.5 nH, Q = 11)
+the present load adds about 0.8 % to the tank's loss, and against about
+3.2 pF it lowers the frequency by about 0.16 %, less than one band.
 
 ## 4. Low threshold
 
-### 4.1 Testbench
+### 4.1 Testbench with sine drives
 
 The peak detector testbench also drives ten detectors with low asserted,
-each with its own comparator, in the same 50 ns run. Six of them take 4 GHz
-sines of 0.22, 0.26, 0.30, 0.34, 0.38 and 0.42 V differential peak, and
+each with its own comparator, in the same run. Six of them take 4 GHz sines
+of 0.22, 0.26, 0.30, 0.34, 0.38 and 0.42 V differential peak, and
 low_trip_mv interpolates the first zero crossing of vpk - vref (averaged
-from 45 to 50 ns) against amplitude. low_trip_share_pct compares it with the
-target of 0.6 VDD.
+over the last clock period) against amplitude. low_trip_share_pct compares
+it with the target of 0.6 VDD.
 
 The stopped tank sits at 0.6 V with two ripples on top: 10 mV differential
 peak at 8.8 GHz and 30 mV of common mode at 4.4 GHz. The div2_stopped
 testbench at ff_cold, where the divider ring is strongest, leaves 2.6 mV of
-differential ripple at 8.8 GHz on its clock inputs behind 70 ohm. The
-differential ripple is therefore taken four times larger, and the common
-mode stands for supply ripple. The running tank is at the smallest
-calibrated swing, the target less 5 % (0.57 VDD). For both, the testbench
-prints vpk - vref averaged from 45 to 50 ns and the comparator output after
-the clock edge at 42 ns (1 when vpk is above vref).
+differential ripple at 8.8 GHz on its clock inputs behind 70 ohm, so the
+differential ripple is taken four times larger, and the common mode stands
+for supply ripple. The running tank is at the smallest calibrated swing, the
+target less 5 % (0.57 VDD). For both, the testbench prints vpk - vref over
+the last clock period and the comparator output after the edge at 74 ns
+(1 when vpk is above vref).
 
 Two more detectors on the running tank have low switched at 15 ns, one up
-and one down. Each comparator clock edge kicks vref by about 4 mV, so vref
-is sampled just before each edge, as for settle_ns. vref_settle_low_ns and
-vref_settle_normal_ns run from the low edge to the first clock edge after
-which every sample stays within 1.5 mV of the sample at 50 ns. Their
-resolution is one clock period (8 ns), and the first edge after the switch
-comes 3 ns after it. vref_step_mv is the difference between vref at the two
-thresholds.
-
-### 4.2 Results
-
-The figures below come from the runs of section 3.
+and one down. vref is sampled just before each clock edge, and
+vref_settle_low_ns and vref_settle_normal_ns run from the low edge to the
+first edge after which every sample stays within 1.5 mV of the sample at
+82 ns. Their resolution is one clock period (8 ns), and the first edge after
+the switch comes 3 ns after it. vref_step_mv is the difference between vref
+at the two thresholds. The figures below come from the runs of section 3.1.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| low_trip_mv | 326 | 285 | 353 |
-| low_trip_share_pct | 45.3 | 41.6 | 46.7 |
-| stopped_vdiff_mv | -62.4 | -41.1 | -77.2 |
+| low_trip_mv | 327 | 282 | 354 |
+| low_trip_share_pct | 45.4 | 41.3 | 46.9 |
+| stopped_vdiff_mv | -64.3 | -40.8 | -80.2 |
 | stopped_comp | 0 | 0 | 0 |
-| running_vdiff_mv | +114.1 | +104.8 | +122.4 |
+| running_vdiff_mv | +116.8 | +107.1 | +125.4 |
 | running_comp | 1 | 1 | 1 |
-| vref_settle_low_ns | 19.0 | 27.0 | 19.0 |
-| vref_settle_normal_ns | 19.0 | 19.0 | 11.0 |
-| vref_step_mv | 128.1 | 114.8 | 139.0 |
+| vref_settle_low_ns | 27.0 | 27.0 | 19.0 |
+| vref_settle_normal_ns | 11.0 | 19.0 | 11.0 |
+| vref_step_mv | 130.3 | 117.1 | 141.3 |
 
-The logic must wait at least four CKR cycles (32 ns) after it changes pd_low
-before it reads comp, because vref settles within 27 ns after low rises at
-ss_hot. vref falls through its bleed when low rises, and that direction is
-the slower one at ss_hot and ff_cold. The comparator's own offset, about 0.5 % of the target,
-is below 2 mV at its input and does not reduce the margins. Mismatch was not
-run with low asserted.
+### 4.2 Dead-tank check on transistors
 
-## 5. Mismatch and crossed corners
+The check was also run on the DCO itself. The deadcheck testbench
+(`scripts/deadcheck_bench.py`, a command bench) holds three copies of the
+DCO with its coil, the divider load of the whole deck (quadrature divider,
+pre-drivers, lane drivers with their lane loads, converters and wire loads,
+`benches/divider_load.sp`), a peak detector and a comparator. One CKR,
+125 MHz through two kit inverters, clocks all three comparators throughout.
+pd_rst and pd_low reach each detector from PWL sources through kit
+inverters, and pd_rst is never asserted. Every copy starts at the start codes
+(bias 7, res 1023) from a 64 fC kick and takes its working codes at 7 ns.
+The band is the dco bench's band for 4.0 GHz at the start codes less the
+shift that the calibration brings, and the resistor codes come from the
+swing against resistor code at bias 7 of the same sign-off run
+(`osarq/plant_corners.json`). The codes are listed below.
 
-A 5-seed mismatch run at tt (`--samples 5`, CPU 654 s in all) gave the trip
-errors below. Each amplitude has its own detector, so under mismatch the
-interpolated trip mixes the 0.72 V and 0.78 V detectors. The sigma of
-vpk - vref at 0.72 V alone was 4.0 mV, which is 1.6 % of the target.
+| Corner | Band | Fine | Bias | res, target | res, target less 5 % |
+|---|---|---|---|---|---|
+| tt | 31 | 448 | 7 | 296 | 270 |
+| ss_hot | 47 | 205 | 7 | 438 | 386 |
+| ff_cold | 13 | 551 | 7 | 226 | 208 |
 
-| Seeds 1 to 5 | Sigma |
-|---|---|
-| +1.68, -1.45, +0.30, +1.27, -1.25 % | 1.42 % |
+Copy c runs at the code for the target less 5 %. Its low line rises at the
+CKR edge at 26 ns and stays high. At 66 ns its codes go to bias 0 and res 0,
+which stops the tank within a few nanoseconds. The comparator output is
+sampled just before each CKR edge, as the logic samples it. low_settle_ns
+runs from low rising to the first edge from which on vref stays within 5 mV
+of its value before the stop. A tenth of the stopped tank's margin is ample,
+and vref approaches its low value through its bleed only, about five time
+constants for 1 mV (note peakdet-low-reference-band). stop_to_zero_ns runs
+from the stop to the first edge from which on the logic samples 0. The
+results are listed below.
 
-This is the largest error of the detector and is not yet within its 2 %
-budget at 3 sigma. It comes from the follower pairs (w x l = 1 um2). Four
-times the area would halve it, at about twice the gate load behind the
-coupling capacitors, and needs the replica ratio trimmed again.
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| running swing of copy c before the stop (V) | 0.666 | 0.637 | 0.696 |
+| target less 5 % (V) | 0.684 | 0.650 | 0.718 |
+| low_settle_ns | 16.0 | 24.0 | 16.0 |
+| running_read | 1 | 1 | 1 |
+| vpk - vref before the stop (mV) | +111.5 | +108.8 | +118.2 |
+| stop_to_zero_ns | 24.0 | 32.0 | 24.0 |
+| stopped_read | 0 | 0 | 0 |
+| vpk - vref at the end, 40 ns after the stop (mV) | -59.1 | -27.7 | -81.0 |
+| CPU time (s) | 628 | 587 | 634 |
 
-The mismatch and crossed-corner runs were made before the threshold select
-and the two-piece divider arms were added, and were not repeated.
+The tt figures come from `signoff sim signoff/osarq.toml deadcheck --corner
+tt -j 1 --out build/signoff/deadcheck-tt` (schematic). The ss_hot and
+ff_cold runs (build/signoff/deadcheck-ss_hot and deadcheck-ff_cold) were made
+before the low reference band became 5 mV, and the ss_hot run stopped at the
+1 mV band. Their figures are those of the runs' own data measured again with
+the committed script (`python3 scripts/deadcheck_bench.py --measure FOLDER
+VDD`). The ff_cold run's own figures differed only in low_settle_ns (24.0).
 
-The testbench was also run once outside signoff at two crossed corners, with
-the models combined by hand, as listed below.
+The comparator decides one clock period before the logic samples its
+output, so the decision itself came 8 ns before stop_to_zero_ns. The
+running swing of copy c was below the target less 5 % at every corner,
+because the dco bench's swing against code is read 10 ns after each step and
+the swing settles slowly (review D4). Its read is therefore a harder case
+than the smallest calibrated swing. At ss_hot a common-mode step of the
+stopping tank moved vref up by about 31 mV (note peakdet-vb-common-mode).
 
-| Crossing | trip_error_pct | settle_ns |
+The logic must wait at least 24 ns (three CKR cycles after the edge that raises it) after raising pd_low before it reads
+comp, and a dead tank reads 0 at most 32 ns (four CKR cycles) after it stops.
+
+## 5. Check in lock
+
+Copies a and b of the deadcheck testbench run at the calibrated codes. Copy
+a goes through one check as the logic runs it in lock: pd_low rises at the
+CKR edge at 26 ns, comp is read four edges later, and pd_low falls at 58 ns.
+Copy b never raises pd_low. The rising zero crossings of the differential
+outputs are paired by count from the start, where both copies run alike. The
+edge shift of copy a against copy b, taken over the last eight cycles of the
+run less its mean over the 16 ns before the check, is the phase hit.
+freq_step_khz is the mean frequency difference over the check, and the
+slope of the shift before the check is printed with it. The row
+deadcheck_phase_hit holds the hit to 1 ps. The results are listed below.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| DCO frequency (GHz) | 3.987 | 3.991 | 3.994 |
+| swing before the check (V) | 0.734 | 0.715 | 0.766 |
+| swing at the end of the run (V) | 0.691 | 0.672 | 0.720 |
+| check_read | 1 | 1 | 1 |
+| slope of the shift before the check (ps/ns) | 0.0001 | 0.0001 | -0.0008 |
+| phase_hit_ps | 0.0003 | 0.0002 | 0.011 |
+| largest shift during the check (ps) | 0.124 | 0.118 | 0.115 |
+| freq_step_khz | -15.4 | -14.7 | -15.0 |
+
+The phase hit is at most 0.011 ps, and the shift never exceeded 0.12 ps during the check, against 10.1 ps for a check with a
+detector reset in the first cut (review D1).
+
+## 6. Amplitude error
+
+### 6.1 Systematic
+
+The trip errors of section 3.1 are the systematic part: +0.29, -0.46 and +0.67 % at tt, ss_hot and ff_cold. They are
+measured with no mismatch and without the comparator, whose own offset with
+no mismatch was below 0.1 mV in the comparator testbench (comparator
+datasheet).
+
+### 6.2 Random
+
+`make amplitude-mc` runs 30 mismatch seeds at tt and ss_hot of two short
+testbenches and adds them up. benches/peakdet_mc.sp holds one detector with
+its comparator, driven at the target and then 4 % above it with the same
+mismatch, and prints the detector's trip error and its slope.
+benches/comparator_mc.sp ramps the comparator input from -6 to +6 mV over 30
+cycles and prints the offset at its first rising output.
+`scripts/amplitude_stack.py` takes the comparator offset through the
+detector slope to a share of the target and adds it to the detector's trip
+error seed by seed. Seed k of one testbench and seed k of the other need not
+be independent draws, so the two parts are also added in squares, and that
+sum is the random figure. Any seed over 5 % fails the target. The results
+are listed below (schematic).
+
+| Figure | tt | ss_hot |
 |---|---|---|
-| ss, res and cap wcs, -40 C, 1.14 V | -0.98 | 28.9 |
-| ff, res and cap bcs, 125 C, 1.14 V | -0.40 | 20.9 |
+| Seeds | 30 | 30 |
+| Detector trip error, mean (%) | +0.28 | -0.47 |
+| Detector trip error, 3 sigma (%) | 2.55 | 2.96 |
+| Comparator offset, sigma (mV) | 1.51 | 1.87 |
+| Comparator offset, 3 sigma of the target (%) | 1.83 | 2.59 |
+| Sum seed by seed, least and greatest (%) | -1.36, +1.99 | -2.78, +1.58 |
+| Sum in squares, 3 sigma (%) | 3.14 | 3.93 |
+| Seeds over 5 % | 0 | 0 |
+| Comparator clock to output at the flip (ps) | 1790 to 2171 | 2457 to 3144 |
+| CPU time, detector and comparator (s) | not recorded (1), 344 | 862, 386 |
+
+(1) The tt detector seeds ran under a make that was stopped before its
+comparator step, so their CPU was not recorded. One sample alone took 29 s.
+
+### 6.3 Stack
+
+The error stack at the target is given below, as a share of the target.
+
+| Part | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Systematic trip error | +0.29 % | -0.46 % | +0.67 % |
+| Random, 3 sigma (detector and comparator in squares) | 3.1 % | 3.9 % | not run |
+| Systematic and random added | 3.4 % | 4.4 % | |
+| Specification | ±5 % | ±5 % | ±5 % |
+
+The stack leaves out the DAC step (±0.5 %) and the swing change across the
+fine range (±0.5 %) of the amplitude budget. With them the worst corner,
+ss_hot, reaches 5.4 % in the worst case of a linear sum, so the random part
+is not yet well inside the limit there. A further cut needs an auto-zero of
+the detector against its replica, or of the comparator, whose offset is now
+nearly as large as the detector's.
+
+The first cut's random part was about 5 % at 3 sigma (1 um2 followers,
+1.42 % sigma in five seeds). The crossed corners of the first cut
+(trip errors of -0.98 and -0.40 % at ss, wcs, -40 C, 1.14 V and ff, bcs,
+125 C, 1.14 V, models combined by hand) were not repeated.
