@@ -53,7 +53,7 @@ tspc-restart:
 	$(SIM) tspc_restart --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
-# Amplitude error under mismatch, outside CI (about an hour of CPU)
+# Amplitude error under mismatch, outside CI (about 40 minutes of CPU)
 # ------------------------------------------------------------------------------
 
 MC_CORNERS := tt ss_hot
