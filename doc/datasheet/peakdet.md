@@ -107,12 +107,10 @@ build/signoff/RUN` on the schematic.
 | detector_read_ns | 24 | 32 | 16 |
 | comparator_latency_ps | 1395 | 1910 | 1108 |
 | slope near the target (V/V) | 0.34 | 0.32 | 0.36 |
-| CPU time (s) | 333 | 325 | 340 |
+| CPU time (s) | 297 | 325 | 340 |
 
-The run folders are peakdet-f4r6-tt, peakdet-final-ss_hot and
-peakdet-final-ff_cold. The tt run was made before the settling detector's
-drive became 0.6 VDD, which at tt is the same 0.72 V, so its deck was the
-same but for the name vdiff_0p72_mv. The slope near the target comes from
+The run folders are peakdet-final-tt, peakdet-final-ss_hot and
+peakdet-final-ff_cold. The slope near the target comes from
 the seeded runs of section 6.2 at tt and ss_hot and from the 0.66 and 0.78 V
 detectors at ff_cold.
 
