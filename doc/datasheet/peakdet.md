@@ -223,15 +223,16 @@ results are listed below.
 | stop_to_zero_ns | 24.0 | 32.0 | 24.0 |
 | stopped_read | 0 | 0 | 0 |
 | vpk - vref at the end, 40 ns after the stop (mV) | -59.1 | -27.7 | -81.0 |
-| CPU time (s) | 628 | 587 | 634 |
+| CPU time (s) | 628 | 588 | 634 |
 
-The tt figures come from `signoff sim signoff/osarq.toml deadcheck --corner
-tt -j 1 --out build/signoff/deadcheck-tt` (schematic). The ss_hot and
-ff_cold runs (build/signoff/deadcheck-ss_hot and deadcheck-ff_cold) were made
-before the low reference band became 5 mV, and the ss_hot run stopped at the
-1 mV band. Their figures are those of the runs' own data measured again with
-the committed script (`python3 scripts/deadcheck_bench.py --measure FOLDER
-VDD`). The ff_cold run's own figures differed only in low_settle_ns (24.0).
+The tt and ss_hot figures come from `signoff sim signoff/osarq.toml
+deadcheck --corner CORNER -j 1 --out build/signoff/RUN` (schematic, run
+folders deadcheck-tt and deadcheck-final-ss_hot). The ff_cold run
+(deadcheck-ff_cold) was made before the low reference band became 5 mV, and
+its figures are those of its own data measured again with the committed
+script (`python3 scripts/deadcheck_bench.py --measure FOLDER 1.26`). The
+run's own figures differed only in low_settle_ns (24.0). The CPU times are
+those of the ngspice process.
 
 The comparator decides one clock period before the logic samples its
 output, so the decision itself came 8 ns before stop_to_zero_ns. The
