@@ -5,6 +5,7 @@
 
 import argparse
 import json
+import math
 import re
 import subprocess
 import sys
@@ -21,7 +22,10 @@ DCO_FIGURES = ("target_v", "coarse_4g", "fine_4g", "kdco_khz", "fmin_ghz", "fmax
 TDC_FIGURES = ("step_ps", "span_ps", "zero_lsb", "period_lsb", "dither_lsb", "sel2_word")
 LOOP_FIGURES = ("kdco_khz", "band_step_mhz", "tdc_step_ps", "amplitude_res", "amplitude_bias",
                 "coarse_preset", "fine_preset")
-PEAKDET_FIGURES = ("settle_ns", "comp_latency_cycles")
+PEAKDET_FIGURES = ("detector_settle_ns", "comparator_latency_ps")
+
+# shortest CKR period, one CK270 period short of 8 ns before lock
+CKR_PS = 7400.0
 
 # Detector settling to within 1 mV of the target after pd_rst falls, and the
 # comparator's latency in CKR edges, until the peakdet bench prints them. Only
@@ -73,16 +77,21 @@ def pick(figures, names, source):
 
 
 def detector_figures(folder, corner):
-    """Settling and comparator latency of one corner, from the peakdet log or the present values."""
+    """Settling and comparator latency of one corner, from the peakdet log or the present values.
+
+    The comparator decides on a CKR edge and the logic samples its output on
+    the next one, so a latency under the shortest CKR period is one edge.
+    """
     if folder is None:
         return dict(PRESENT_DETECTOR)
     log = bench_log(Path(folder), "peakdet", corner)
     figures = pick(read_figures(log), PEAKDET_FIGURES, log)
-    if not figures["settle_ns"] > 0:
-        raise TableError(f"{log}: settle_ns {figures['settle_ns']} is not a settling time")
-    if figures["comp_latency_cycles"] not in (0.0, 1.0, 2.0, 3.0):
-        raise TableError(f"{log}: comp_latency_cycles {figures['comp_latency_cycles']} is not 0 to 3 edges")
-    return figures
+    if not figures["detector_settle_ns"] > 0:
+        raise TableError(f"{log}: detector_settle_ns {figures['detector_settle_ns']} is not a settling time")
+    latency = figures["comparator_latency_ps"]
+    if not 0 < latency < 3 * CKR_PS:
+        raise TableError(f"{log}: comparator_latency_ps {latency} is not 0 to 3 CKR periods")
+    return {"settle_ns": figures["detector_settle_ns"], "comp_latency_cycles": math.ceil(latency / CKR_PS)}
 
 
 def detector_fields(peakdet, corner, bias_stop):
@@ -169,7 +178,8 @@ def base_rows(path):
         run, source.split("; ")[0]
 
 
-def build_table(folder=None, run=None, base=None, peakdet=None, bias_stop=PRESENT_BIAS_STOP):
+def build_table(folder=None, run=None, base=None, peakdet=None, bias_stop=PRESENT_BIAS_STOP,
+                bias_source="until measured"):
     if (folder is None) == (base is None):
         raise TableError("give either the spec folder of a sign-off run or a base table")
     if not 0 <= bias_stop <= 7:
@@ -188,7 +198,7 @@ def build_table(folder=None, run=None, base=None, peakdet=None, bias_stop=PRESEN
     return {
         "generator": "scripts/plant_table.py",
         "run": run,
-        "source": f"{source}; detector: {detector}; bias stop {bias_stop} at every corner until measured",
+        "source": f"{source}; detector: {detector}; bias stop {bias_stop} at every corner, {bias_source}",
         "corners": rows,
     }
 
@@ -197,14 +207,15 @@ def main(argv):
     parser = argparse.ArgumentParser(description="Plant corner table from sign-off logs")
     parser.add_argument("folder", nargs="?", help="spec folder of a whole sign-off run")
     parser.add_argument("--base", help="a table written before, whose bench rows are kept")
-    parser.add_argument("--peakdet", help="spec folder whose peakdet logs give settle_ns and comp_latency_cycles")
+    parser.add_argument("--peakdet", help="spec folder whose peakdet logs give detector_settle_ns and comparator_latency_ps")
     parser.add_argument("--bias-stop", type=int, default=PRESENT_BIAS_STOP, help="bias code where step 1 stops")
+    parser.add_argument("--bias-source", default="until measured", help="where the bias stop comes from")
     parser.add_argument("--out", default=str(Path(__file__).resolve().parents[1] / "osarq" / "plant_corners.json"))
     parser.add_argument("--run", help="label of the run, by default its folder and commit")
     arguments = parser.parse_args(argv)
     try:
         table = build_table(arguments.folder, arguments.run, arguments.base, arguments.peakdet,
-                            arguments.bias_stop)
+                            arguments.bias_stop, arguments.bias_source)
     except TableError as error:
         print(f"plant_table: {error}", file=sys.stderr)
         return 1

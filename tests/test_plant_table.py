@@ -109,9 +109,9 @@ def peakdet_logs(tmp_path, figures):
 
 
 def test_peakdet_logs_give_each_corner_its_figures(tmp_path):
-    folder = peakdet_logs(tmp_path, {"tt": "settle_ns = 21\ncomp_latency_cycles = 1\n",
-                                     "ss_hot": "settle_ns = 37\ncomp_latency_cycles = 2\n",
-                                     "ff_cold": "settle_ns = 19.5\ncomp_latency_cycles = 1\n"})
+    folder = peakdet_logs(tmp_path, {"tt": "detector_settle_ns = 21\ncomparator_latency_ps = 1395\n",
+                                     "ss_hot": "detector_settle_ns = 37\ncomparator_latency_ps = 9000\n",
+                                     "ff_cold": "detector_settle_ns = 19.5\ncomparator_latency_ps = 1108\n"})
     table = plant_table.build_table(CASES, run="cases", peakdet=folder)
     rows = table["corners"]
     assert [rows[c]["detector_settle_ns"] for c in ("tt", "ss_hot", "ff_cold")] == [21.0, 37.0, 19.5]
@@ -119,11 +119,15 @@ def test_peakdet_logs_give_each_corner_its_figures(tmp_path):
     assert "peakdet bench" in table["source"]
 
 
-@pytest.mark.parametrize("ss_hot", ["settle_ns = 37\n", "settle_ns = 37\ncomp_latency_cycles = 0.5\n",
-                                    "settle_ns = -3\ncomp_latency_cycles = 1\n"])
+@pytest.mark.parametrize("ss_hot", ["detector_settle_ns = 37\n",
+                                    "detector_settle_ns = 37\ncomparator_latency_ps = -5\n",
+                                    "detector_settle_ns = 37\ncomparator_latency_ps = 30000\n",
+                                    "detector_settle_ns = 37\ncomparator_latency_ps = fast\n",
+                                    "detector_settle_ns = -3\ncomparator_latency_ps = 1900\n"])
 def test_missing_or_garbled_peakdet_figure_fails(tmp_path, ss_hot):
-    folder = peakdet_logs(tmp_path, {"tt": "settle_ns = 21\ncomp_latency_cycles = 1\n", "ss_hot": ss_hot,
-                                     "ff_cold": "settle_ns = 19\ncomp_latency_cycles = 1\n"})
+    folder = peakdet_logs(tmp_path, {"tt": "detector_settle_ns = 21\ncomparator_latency_ps = 1395\n",
+                                     "ss_hot": ss_hot,
+                                     "ff_cold": "detector_settle_ns = 19\ncomparator_latency_ps = 1108\n"})
     with pytest.raises(plant_table.TableError):
         plant_table.build_table(CASES, peakdet=folder)
 
