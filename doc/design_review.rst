@@ -183,3 +183,45 @@ now holds the fix of each. The cases are listed below.
      - serious
      - CKR is timed at its shortest retimed period, 7.4 ns with jitter, with the 5 % derate on top.
      - scripts/logic_sta.sh times CKR at 7.4 ns with a 5 % late derate at the slow library: the word path, pipelined one more CKR cycle (note logic-word-path-timing), has +0.95 ns of slack and the register paths +0.02 ns. The OpenROAD flow (rows flow_setup and flow_hold) is not built yet.
+5. Review of the DCO repair and the logic
+=========================================
+
+The design after the DCO repair and the logic was reviewed by reading its
+netlists, logic, model, plant, benches and logs, and the faults were measured
+in short runs of the project's own cells and in the waveforms of a sign-off
+run. No limit was eased. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The running dead-tank check knocked the locked DCO. It raised pd_rst for 4 cycles, vpk fell to 0 V and the detector followers loaded the tank, so the DCO ran 1.21 MHz slow for 32 ns and 0.41 MHz slow while vpk recharged, a 10.1 ps phase hit every 266 cycles.
+     - serious
+     - The check in lock raises only pd_low and never resets the detector. A stopped tank's vpk falls below the low threshold through the detector's bleed, and the comparator is read low_wait cycles later (11, at least 63.5 ns). No check falls inside the fine-gain estimate. The plant's frequency step during a check is a parameter (check_step_hz, 0).
+     - deadcheck bench (rows deadcheck_phase_hit, deadcheck_running_read and deadcheck_stopped_read, schematic, DCO with coil, divider load, detector and comparator, control lines driven as the logic drives them): phase hit 0.0003, 0.0002 and 0.011 ps at tt, ss_hot and ff_cold against 1 ps, frequency step about -15 kHz, a running tank below the target less 5 % reads 1 and a stopped tank reads 0 within 24, 32 and 24 ns. The model bench's locks run 320 cycles past the lock flag across a check with no lost lock at every corner, and logic bench cases stop_after_lock_tt and stop_after_lock_ss_hot still end with dco_dead.
+   * - D2
+     - Calibration read the peak detector before it settled. The reads came 8, 16 and 24 ns after pd_rst fell while vpk settled in 21 to 37 ns, so the SAR ended about 5.8 % high at ss_hot with no mismatch. The plant's vpk rose in 6 ns.
+     - serious
+     - The trial's waits put pd_rst's fall 55.5 ns after a code change (reset_cycles 7) and the first read 47.5 ns after it (amp_wait 9), counting the comparator's and synchroniser's latency. The plant's detector settling and comparator latency come from the peakdet bench (scripts/plant_table.py).
+     - peakdet bench (schematic): vpk - vref within 1 mV of its settled value 18.2, 28.1 and 12.6 ns after pd_rst falls at tt, ss_hot and ff_cold, first valid read 24, 32 and 16 ns, comparator latency 1.40, 1.91 and 1.11 ns. The first read at 47.5 ns leaves 48 % to spare at ss_hot. The logic bench and the model bench run with those reads. The calibration bench measures the result on transistors (row swing_calibrated).
+   * - D3
+     - Calibration step 1 always walked the bias code to 0, because bias 0 at res 1023 still swung 0.749 V against 0.684 V at ss_hot, so 8 trials twice a lock were wasted and the margin rows were measured at bias 7 while the DCO runs at bias 0.
+     - serious
+     - Open. A gate DAC with a stiff node and a current ratio of 15 moved the swing at ff_cold, band 63 by under 6 % over its whole range while its low codes stopped the tank at ss_hot, band 0. A source-conductance bias step was built and run at ss_hot and ff_cold but not adopted (fine_step 47.3 kHz at ss_hot, step 2 outside its window, no gate bias). Note dco-bias-step-redesign.
+     - Not covered yet. The plant's bias stop is 0 at every corner, as the present DCO's searches end, so the model's lock time carries the eight trials.
+   * - D4
+     - The DCO's swing settled for about 250 ns after a code change (a time constant of 35 to 40 ns, set by the gate-bias node vbn and the 5 kohm gate resistors), while the dco bench, the loop bench's search and a calibration trial read it within 10 to 48 ns.
+     - serious
+     - Open. A stiff diode bias with a 1 pF bypass and 1 and 2 kohm gate resistors settled the swing within 0.5 % in 12.75 and 11.5 ns at ss_hot and ff_cold in the redesign of D3, which was not adopted. The present logic's waits assume a tank settled 40 ns after a code change.
+     - Not covered yet. The power bench shows the present DCO still settling in the whole deck (swing falling about 1 mV a ns in its window, note power-dco-swing-settling).
+   * - D5
+     - The quadrature row read single-ended rising edges, where a lane's samplers switch at the zero crossings of I = ph0 - ph180 and Q = ph90 - ph270 on both edges: 4.34 ps there against 2.71 ps as read at ss_hot.
+     - serious
+     - The spacing is taken at the zero crossings of every lane's two pairs, both edges, the worst lane and seed counting.
+     - quadrature bench (row quadrature_spacing, 8 seeds, schematic): worst 2.92, 4.34 and 2.69 ps at tt, ss_hot and ff_cold, so ss_hot is not met and the row is pending until the divider and lane drivers are sized for mismatch. tests/test_quadrature_post.py: a skew on one pair reads in the right spacing with its sign, a swapped pair reads 250 ps, the worst lane is taken in either order, and a missing or garbled file fails.
