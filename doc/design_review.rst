@@ -42,13 +42,13 @@ The findings and their coverage are listed below.
    * - R3
      - The CKR sampler sat at its setup limit in lock: kit flops need 0.50 to 0.56 ns of clock-to-Q and setup at ss_hot against a 0.50 ns period.
      - serious
-     - REF is sampled on CK270 by TSPC flops, about 200 ps from either edge.
-     - retimer bench (make retimer, schematic) with REF swept by 100 ps either side of lock. The least setup margin is 105 ps at tt, 33 ps at ss_hot and 151 ps at ff_cold, the least hold margin 193, 264 and 147 ps. In lock REF lands only about 133 ps before its CK270 edge at ss_hot, short of the 200 ps aim; the note retimer-ref-margin gives the cause.
+     - REF is sampled by TSPC flops on CK180 delayed by a chain of kit gates that tracks the FBR delay, so REF lands mid-window at every corner.
+     - retimer bench (make retimer, schematic) with REF swept by 100 ps either side of lock. The margins in lock are 262 and 237 ps (setup and hold) at tt, 269 and 231 ps at ss_hot and 256 and 244 ps at ff_cold against the 200 ps aim, and the least margins of the sweep 162 and 136, 168 and 131, and 156 and 144 ps. Notes retimer-ref-margin and retimer-cold-slow-op.
    * - R4
      - I carried two converter loads and Q none, delaying I by 1.6 to 4.5 ps against a 3 ps limit.
      - serious
      - Four identical converters, one on each phase, all in the quadrature bench.
-     - quadrature bench, row quadrature_spacing, 8 mismatch seeds at every corner, with the divider driven at the DCO's least calibrated swing (0.95 of 0.6 VDD) through the whole deck's wire loads.
+     - quadrature bench, row quadrature_spacing, taken at the zero crossings of each lane's I and Q pairs on both edges, 8 mismatch seeds at every corner, with the divider driven at the DCO's least calibrated swing (0.95 of 0.6 VDD) through the whole deck's wire loads: worst 2.92, 4.34 and 2.69 ps at tt, ss_hot and ff_cold, so ss_hot is pending (D5).
    * - R5
      - The divider restart delay biased the band decision by 2 to 8 MHz.
      - minor
@@ -139,8 +139,8 @@ limit was eased. The findings are listed below.
    * - B5
      - The amplitude error stack was about 5 % at 3 sigma. Detector followers of 1 um2 (about 3.9 mV each) and the comparator give about 5 % before the systematic trip error, and five mismatch samples pass such a design about 19 times in 20.
      - serious
-     - Larger followers or an auto-zero, and 30 seeds once outside CI.
-     - Not built yet. The calibration bench (row swing_calibrated) will cover it with the 30-seed run recorded outside CI.
+     - Followers of 4 um2 with 600 fF coupling and about 6 kohm gate bias. An auto-zero is not built.
+     - make amplitude-mc (30 seeds of the detector and of the comparator trip at tt and ss_hot, schematic, outside CI): random part 3.14 % at tt and 3.93 % at ss_hot at 3 sigma, the detector's part 2.55 and 2.96 %, systematic trip error +0.29, -0.46 and +0.67 % at tt, ss_hot and ff_cold, and no seed over 5 %. With the budget's DAC-step and fine-range terms ss_hot reaches 5.4 %, so the stack is not yet well inside the limit. The calibration bench (row swing_calibrated, 5 samples) measures it on transistors; its 30-seed run is not made yet.
 
 4. Cases from a reading of the plan
 ===================================
