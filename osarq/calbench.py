@@ -32,6 +32,7 @@ SLOPE_WINDOW = 40e-9
 SWING_WINDOW = 10e-9
 SETTLE_SWING = 0.005
 SETTLE_DETECTOR = 1e-3
+RIPPLE_WINDOW = 1e-9
 SLOPE_LIMIT_PCT = 0.5
 CALIBRATION_TRIALS = 20
 
@@ -152,6 +153,23 @@ def settle_time(time, value, start, end, tolerance):
     if k + 1 >= time.size:
         return float(end - start)
     return float(time[k + 1] - start)
+
+
+def smoothed(time, value, window):
+    """Moving mean over `window`, on a uniform grid of 1/100 of it, back on `time`.
+
+    The hold node carries ripple at the DCO frequency, which must not count as
+    settling.
+    """
+    time, value = _checked(time, value)
+    points = 100
+    step = window / points
+    grid = np.arange(time[0], time[-1], step)
+    if grid.size <= points:
+        raise CalibrationError("the wave is shorter than the averaging window")
+    mean = np.convolve(np.interp(grid, time, value), np.ones(points) / points, mode="valid")
+    centres = grid[:mean.size] + (points - 1) * step / 2
+    return np.interp(time, centres, mean)
 
 
 def worst(values):
@@ -398,6 +416,7 @@ def figures(time, waves, trials, finish, target, vdd, cycles):
 
     # settling within each trial, against the trial's own last read
     swing_settle, detector_settle, read_after = [], [], []
+    vpk = smoothed(time, waves["vpk"], RIPPLE_WINDOW)
     for trial in trials:
         last_read = trial["reads"][-1][0] - READ_LAG_CYCLES * CKR_PERIOD
         first_read = trial["reads"][0][0] - READ_LAG_CYCLES * CKR_PERIOD
@@ -405,7 +424,7 @@ def figures(time, waves, trials, finish, target, vdd, cycles):
         swing_settle.append(settle_time(peak_times, peaks, trial["time"], last_read,
                                         SETTLE_SWING * np.interp(last_read, peak_times, peaks)))
         released = falling_edge(time, waves["pd_rst"], trial["time"], vdd / 2)
-        detector_settle.append(settle_time(time, waves["vpk"], released, last_read, SETTLE_DETECTOR))
+        detector_settle.append(settle_time(time, vpk, released, last_read, SETTLE_DETECTOR))
         read_after.append((first_read - trial["time"], released - trial["time"]))
     first_read, reset = read_after[0]
     values.update(trial_cycles=cycles, trial_ns=cycles * CKR_PERIOD * 1e9, first_read_ns=first_read * 1e9,

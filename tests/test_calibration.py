@@ -95,6 +95,17 @@ def test_settle_time_of_an_exponential():
     assert calbench.settle_time(time, np.ones_like(time), 0.0, time[-1], 0.005) == 0.0
 
 
+def test_ripple_is_averaged_out_before_settling():
+    time = np.arange(0.0, 400e-9, STEP)
+    value = 0.5 - 0.05 * np.exp(-time / 10e-9) + 2e-3 * np.sin(2 * np.pi * FREQUENCY * time)
+    with_ripple = calbench.settle_time(time, value, 0.0, 390e-9, 1e-3)
+    assert with_ripple > 350e-9
+    settled = calbench.settle_time(time, calbench.smoothed(time, value, 1e-9), 0.0, 390e-9, 1e-3)
+    assert settled == pytest.approx(10e-9 * np.log(0.05 / 1e-3), abs=2e-9)
+    with pytest.raises(CalibrationError):
+        calbench.smoothed(time[:20], value[:20], 1e-9)
+
+
 def test_worst_settling_in_both_orders():
     assert calbench.worst([30e-9, 50e-9]) == 50e-9
     assert calbench.worst([50e-9, 30e-9]) == 50e-9
