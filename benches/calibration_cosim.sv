@@ -247,6 +247,7 @@ module calibration_cosim (
         trials = trials + 1;
         $fdisplay(trial_file, "trial %0d time %0t band %0d bias %0d res %0d",
                   trials, $time, coarse, amp_bias, amp_res);
+        $fflush(trial_file);
       end
       if (u_amp.phase == u_amp.READ)
         $fdisplay(trial_file, "read %0d time %0t comp %0d", trials, $time, comp_meta[1]);
