@@ -262,3 +262,71 @@ def test_wrapper_fails_when_the_comparator_never_trips(tmp_path):
     assert "result coarse 34 bias 7 res 1023 failed 1" in result.stdout
     trials, finish = calbench.read_trials((tmp_path / "calibration_trials.txt").read_text())
     assert len(trials) == 1 and finish["failed"] == 1
+
+
+# ------------------------------------------------------------------------------
+# Figures of a whole run
+# ------------------------------------------------------------------------------
+
+def synthetic_run():
+    """Two trials on a made-up run: swing 0.90 V before, 0.74 V from the second trial on.
+
+    The second trial starts at 400 ns and lowers the swing with a 20 ns time
+    constant. vpk settles with a 5 ns time constant after each pd_rst release,
+    32 ns into its trial.
+    """
+    time = np.arange(0.0, 900e-9, STEP)
+    starts = [212e-9, 400e-9]
+    amplitude = np.where(time < starts[1], 0.90, 0.74 + 0.16 * np.exp(-(time - starts[1]) / 20e-9))
+    carrier = np.sin(2 * np.pi * FREQUENCY * time)
+    outp = 0.6 + 0.52 * amplitude * carrier
+    outn = 0.6 - 0.48 * amplitude * carrier
+    pd_rst = np.zeros_like(time)
+    vpk = np.full_like(time, 0.45)
+    for start in starts:
+        released = start + 32e-9
+        pd_rst[(time >= start) & (time < released)] = 1.2
+        after = time >= released
+        vpk[(time >= start) & (time < released)] = 0.0
+        vpk[after] = 0.45 * (1 - np.exp(-(time[after] - released) / 5e-9))
+    waves = {"outp": outp, "outn": outn, "vpk": vpk, "vref": np.full_like(time, 0.44),
+             "pd_rst": pd_rst, "finished_s": np.zeros_like(time), "failed_s": np.zeros_like(time)}
+    text = "\n".join([
+        "trial 1 time 212000 band 34 bias 7 res 1023",
+        "read 1 time 276000 comp 1", "read 1 time 284000 comp 1", "read 1 time 292000 comp 1",
+        "decide 1 time 356000 above 1 running 1",
+        "trial 2 time 400000 band 34 bias 6 res 1023",
+        "read 2 time 464000 comp 1", "read 2 time 472000 comp 1", "read 2 time 480000 comp 1",
+        "decide 2 time 544000 above 0 running 1",
+        "finished time 700000 band 34 bias 7 res 1023 failed 0"])
+    trials, finish = calbench.read_trials(text)
+    return time, waves, trials, finish
+
+
+def test_figures_of_a_known_run():
+    time, waves, trials, finish = synthetic_run()
+    values = calbench.figures(time, waves, trials, finish, 0.72, 1.2, 19)
+    assert values["precal_swing_v"] == pytest.approx(0.90, rel=2e-3)
+    assert values["precal_error_pct"] == pytest.approx(25.0, abs=0.3)
+    assert values["swing_v"] == pytest.approx(0.74, rel=2e-3)
+    assert values["swing_error_pct"] == pytest.approx(100 * (0.74 / 0.72 - 1), abs=0.3)
+    assert values["imbalance_pct"] == pytest.approx(100 * 0.04 / 0.50, rel=0.01)
+    assert values["trials"] == 2 and values["cal_fail"] == 0
+    assert values["reset_ns"] == pytest.approx(32.0, abs=0.1)
+    assert values["first_read_ns"] == pytest.approx(40.0)
+    # against vpk at the last read, 24 ns after the release
+    detector = 5 * np.log(1 / (np.exp(-24 / 5) + 1e-3 / 0.45))
+    assert values["detector_settle_ns"] == pytest.approx(detector, abs=0.5)
+    # the second trial's swing against its value at the last read, 56 ns in
+    at_read = 0.74 + 0.16 * np.exp(-56 / 20)
+    expected = 20 * np.log(1 / (np.exp(-56 / 20) + 0.005 * at_read / 0.16))
+    assert values["swing_settle_ns"] == pytest.approx(expected, abs=1.0)
+    assert values["read_needs_ns"] == pytest.approx(max(expected, 32 + detector), abs=1.0)
+    assert values["read_margin_ns"] == pytest.approx(40 - values["read_needs_ns"])
+
+
+def test_figures_of_a_run_stopped_early_fail():
+    time, waves, trials, finish = synthetic_run()
+    cut = time < 750e-9
+    with pytest.raises(CalibrationError):
+        calbench.figures(time[cut], {k: v[cut] for k, v in waves.items()}, trials, finish, 0.72, 1.2, 19)
