@@ -133,29 +133,45 @@ The results below are from the schematic with the logic's RTL, run with
 `signoff sim signoff/osarq.toml calibration --corner C -j 1 --out
 build/signoff/cal-C`. Only the runs named in the table were made.
 
-| Figure | tt, fault run (1) | tt, nominal (2) |
+| Figure | tt, nominal (1) | tt, fault run (2) |
 |---|---|---|
-| precal_slope_pct_per_100ns | -0.003 | |
-| precal_swing_v | 0.983 | |
-| precal_error_pct | +36.5 | |
-| trials | 1 | |
-| bias, res, cal_fail | 7, 1023, 1 | |
-| swing_error_pct | +36.5 | |
-| imbalance_pct | +13.1 | |
-| reset_ns | 32.0 | |
-| first_read_ns | 40.0 | |
-| detector_settle_ns | 23.9 | |
-| read_margin_ns | -15.9 | |
-| cpu_s | 667 | |
+| precal_slope_pct_per_100ns | -0.002 | -0.003 |
+| precal_swing_v | 0.983 | 0.983 |
+| precal_error_pct | +36.5 | +36.5 |
+| trials | 18 | 1 |
+| bias, res, cal_fail | 0, 632, 0 | 7, 1023, 1 |
+| swing_slope_pct_per_100ns | -0.064 | -0.003 |
+| swing_v | 0.755 | 0.983 |
+| swing_error_pct | +4.92 | +36.5 |
+| imbalance_pct | -4.58 | +13.1 |
+| reset_ns | 32.0 | 32.0 |
+| first_read_ns | 40.0 | 40.0 |
+| swing_settle_ns | 53.9 | 0 |
+| detector_settle_ns | 24.0 | 23.9 |
+| read_margin_ns | -16.0 | -15.9 |
+| trial_min_ns | 168 | 168 |
+| cpu_s | 3,244 | 667 |
 
-(1) Nominal run at tt (no mismatch) with the planted fault of section 7
-applied to a copy of the project, `--samples 0`, folder cal-fault-tt. The
-logic read a dead tank in its first trial and held the start codes, so the
-swing after calibration is the swing at the start codes.
+(1) Nominal run at tt (no mismatch), `--samples 0`, folder cal-tt, at
+commit f572959 of the bench. The bias search walked from 7 to 0 and the SAR
+ended at res 632. The process took 3,253 s of CPU and 65 minutes of wall
+time on the shared machine. The bench at its present commit, which averages
+vpk over 1 ns before the settling test, gives 23.9 ns and -15.9 ns from the
+same run's data.
 
-(2) Nominal run at tt, `--samples 0`, folder cal-tt.
+(2) Nominal run at tt with the planted fault of section 7 applied to a copy
+of the project, `--samples 0`, folder cal-fault-tt. The logic read a dead
+tank in its first trial and held the start codes, so the swing after
+calibration is the swing at the start codes. The process took 670 s of CPU.
 
-No sample with mismatch, and no run at ss_hot or ff_cold, has been made yet.
+With no mismatch the search ended 4.9 % above the target, within 0.1 % of
+the specification's limit. Every read of a trial comes 16 ns before the
+detector has settled, and in the worst trial the tank's swing took 54 ns to
+settle after its code change against a first read 40 ns into the trial, so the early
+reads see a swing that is still falling and a vpk that is still rising. The
+early read of vpk is read as below, which keeps resistor bits set and leaves
+the swing high. No sample with mismatch, and no run at ss_hot or ff_cold,
+has been made yet.
 
 ## 7. Planted fault
 
@@ -166,14 +182,15 @@ logic fails and holds the start codes, and swing_error_pct is the
 before-calibration error (+36.5 % in the fault run at tt), far outside the
 specification's ±5 %. Under `signoff run` the row is rerun at every corner
 with its five samples, 15 runs of about 530 ns each, about 11 minutes of CPU
-each at tt.
+each at tt. The fault check needs the row to pass without the fault, which it
+does not yet.
 
 ## 8. Cost
 
-The deck costs about 1.2 s of CPU per simulated ns at a 10 ps step. A sample
-at the 4.0 GHz band simulates about 3.1 us (200 ns of start-up, 18 trials
-of 152 ns and 160 ns of hold), about 65 minutes of CPU, and sample 1 about
-twice that. This is far above the 10 minutes aimed at. Trials dominate, and
+The deck costs about 1.0 to 1.25 s of CPU per simulated ns at a 10 ps step.
+A sample at the 4.0 GHz band simulates about 3.1 us (200 ns of start-up, 18
+trials of 152 ns and 160 ns of hold), 54 minutes of CPU in the tt run, and
+sample 1 about twice that. This is far above the 10 minutes aimed at. Trials dominate, and
 their number and length are the logic's. In two short probes of the same
 DCO and loads at the start codes, a 20 ps step took about 40 % less CPU per
 simulated ns than a 10 ps step, with 4.3 Newton iterations a point, so the

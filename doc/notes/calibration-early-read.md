@@ -7,7 +7,11 @@ start codes, band 34, schematic), vpk averaged over 1 ns came within 1 mV of
 its final value 23.9 ns after pd_rst fell. At the register block's reset
 values the comparator decisions that amp_cal reads are taken 8, 16 and 24 ns
 after pd_rst falls, so the first read came 15.9 ns before the detector had
-settled (read_margin_ns = -15.9).
+settled (read_margin_ns = -15.9). The nominal run at tt (band 34, no
+mismatch) gave the same margin, a worst swing settling of 54 ns after a code
+change against a first read 40 ns into the trial, and a search that ended at
+bias 0 and res 632 with the swing 4.9 % above the target, at the edge of the
+specification's ±5 % before any mismatch.
 
 ## 2. Cause
 
