@@ -9,7 +9,7 @@ SIM      = signoff sim $(CONFIG)
 
 .PHONY: all test unit rtl signoff pending loop model gmid dco tdc quadrature \
         dco-step div2-stopped retimer tspc tspc-restart peakdet comparator bias \
-        deadcheck amplitude-mc clean
+        deadcheck amplitude-mc calibration clean
 
 all: test
 
@@ -42,6 +42,10 @@ loop:
 
 model dco tdc quadrature retimer tspc peakdet comparator bias deadcheck:
 	$(SIM) $@ --corner $(CORNER)
+
+# about an hour of CPU a mismatch sample, so outside the sign-off run
+calibration:
+	signoff sim benches/calibration.toml calibration --corner $(CORNER)
 
 dco-step:
 	$(SIM) dco_step --corner $(CORNER)
