@@ -253,7 +253,7 @@ module calibration_cosim (
         $fdisplay(trial_file, "read %0d time %0t comp %0d", trials, $time, comp_meta[1]);
       if (u_amp.phase == u_amp.DECIDE)
         $fdisplay(trial_file, "decide %0d time %0t above %0d running %0d",
-                  trials, $time, u_amp.above, u_amp.running);
+                  trials, $time, u_amp.above, !u_amp.dead_read);
       if (finished && !finished_logged) begin
         finished_logged = 1'b1;
         $fdisplay(trial_file, "finished time %0t band %0d bias %0d res %0d failed %0d",
