@@ -248,7 +248,8 @@ def test_wrapper_runs_both_steps_at_two_bands(tmp_path):
     assert [t["band"] for t in trials].count(34) == 18
     assert (finish["bias"], finish["res"], finish["failed"]) == (0, 1003, 0)
     first = trials[0]
-    assert first["reads"][0][0] - first["time"] == pytest.approx(8e-9 * 8)
+    _, waits = calbench.trial_cycles((ROOT / "rtl" / "regs.sv").read_text())
+    assert first["reads"][0][0] - first["time"] == pytest.approx(8e-9 * (waits["RESET_CYCLES"] + waits["AMP_WAIT"]))
 
 
 def test_wrapper_fails_when_the_comparator_never_trips(tmp_path):
