@@ -197,7 +197,7 @@ module regs #(
   localparam logic [9:0]  BAND_SPAN_RESET      = 10'd64;
   localparam logic [9:0]  BAND_HALF_RESET      = 10'd187;
   localparam logic [7:0]  READ_SKIP_RESET      = 8'd4;
-  localparam logic [2:0]  READ_SHIFT_RESET     = 3'd5;
+  localparam logic [2:0]  READ_SHIFT_RESET     = 3'd6;
   localparam logic [7:0]  RAIL_WAIT_RESET      = 8'd16;
   localparam logic [2:0]  STEP_LIMIT_RESET     = 3'd4;
   localparam logic [15:0] ACQUIRE_LIMIT_RESET  = 16'd2048;

@@ -89,8 +89,8 @@ come from 16 locks at each corner of the plant's corner table
      - 347 to 374
      - as at the start band
    * - Zero and period
-     - 111
-     - 3 selects of read_skip 4 and 32 readings, 1 to scale
+     - 207
+     - 3 selects of read_skip 4 and 64 readings, 1 to scale
    * - Acquisition
      - 133 to 522
      - K division, pull, the loop's pull-in, settle_cycles
@@ -753,8 +753,8 @@ cycles unless stated, and a wait of 0 acts as 1.
    * - 0x2C
      - read_shift
      - 2:0
-     - 5
-     - Readings a select as a power of two (32). Values above 6 act as 6.
+     - 6
+     - Readings a select as a power of two (64). Values above 6 act as 6. With 32 readings the period read up to 3.3 % high at ss_hot in the logic bench, which took the fine gain 5.5 % off (note logic-period-readings).
    * - 0x2D
      - rail_wait
      - 7:0
