@@ -33,7 +33,7 @@ The findings and their coverage are listed below.
      - Swing and period calibrated at the reset band: at ss_hot the reset band runs at 3.75 GHz and at ff_cold at 4.15 GHz, so the swing at 4.0 GHz is 10 to 14 % off and P is 3.7 % short (1.83 MHz bandwidth).
      - serious
      - The resistor SAR runs again at the chosen band, and zero and P are measured after the band search.
-     - logic bench (`make rtl`, cocotb cases around the plant model): the sequencer runs the bias search and the resistor SAR again from the start codes at the chosen band, and reads zero and P after the band search. Case low_capacitors starts with the reset band at 4.199 GHz and ends calibrated at band 6 with 0.737 V against 0.720 V and no cal_fail. P read within 1.14, 1.49 and 0.72 % at tt, ss_hot and ff_cold (cases lock_tt, lock_ss_hot, lock_ff_cold). The calibration bench on transistors is not built yet (row swing_calibrated is pending).
+     - logic bench (`make rtl`, cocotb cases around the plant model): the sequencer runs the bias search and the resistor SAR again from the start codes at the chosen band, and reads zero and P after the band search. Case low_capacitors starts with the reset band at 4.199 GHz and ends calibrated at band 6 with 0.737 V against 0.720 V and no cal_fail. The calibration bench on transistors (benches/calibration.toml, make calibration, outside the sign-off run for its cost of about an hour of CPU a sample) runs both steps at the reset band and again at the 4.0 GHz band in its first sample; only a nominal run at tt at the 4.0 GHz band has been made (+4.92 %, row swing_calibrated pending).
    * - R2
      - The TDC word was read while the conversion still ran: CKR rises 0.2 to 0.87 ns after REF and a conversion takes 1.1 to 2.6 ns, so P read 7 to 16 % low.
      - serious
@@ -98,7 +98,7 @@ The findings and their coverage are listed below.
      - The acquisition budget was optimistic (worst 740 cycles, fine code rails in 40 to 55 % of trials).
      - minor
      - Span of at least 275 ps, the rail rule of R7, and 800 cycles budgeted.
-     - model bench: sixteen locks from reset a corner with the start phase, band residual and restart delay drawn (fixed seeds), row lock_time, and four more a corner in the logic bench (worst 19.8, 18.66 and 19.58 us, no rail step).
+     - model bench: sixteen locks from reset a corner with the start phase, band residual and restart delay drawn (fixed seeds), row lock_time: worst 19.19, 19.27 and 19.19 us at tt, ss_hot and ff_cold with no band step, with the slow band retry stepping up to three more bands and acquisition pulling the phase in before the loop closes (notes logic-lock-time-ff-cold and logic-acquisition-pull), and four more locks a corner in the logic bench.
 
 3. Review of the first loop
 ===========================
