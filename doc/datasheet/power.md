@@ -135,9 +135,12 @@ TDC's zero and period, its lock delay and the REF buffer delay come from
 `scripts/power_presets.py` from the lines that the loop bench notes in its
 log before its closed-loop runs, and it names the run. The table in use came
 from `signoff sim signoff/osarq.toml loop --corner tt -j 1 --out
-build/signoff/power-loop-tt`, started at commit b261287 (band 32, fine 147,
-bias 0, res 595, G 5592, zero 334, P 352). That run's transistor run started
-1.5 ps from the lock point.
+build/signoff/lead-loop-tt`, started at commit 8fd51b4 with the present peak
+detector and retimer (band 32, fine 245, bias 0, res 605, G 5623, zero 332,
+P 352). That run's transistor run started 1.7 ps from the lock point. The
+figures of section 2 were measured with the earlier table, from a loop run
+at commit b261287 (band 32, fine 147, bias 0, res 595, G 5592, zero 334,
+P 352), before the peak detector's followers and the retimer changed.
 
 When the DCO or the TDC changes, the table is regenerated with one command
 after a loop bench run:
