@@ -78,5 +78,5 @@ def test_table_without_corner_or_key_fails(tmp_path):
 
 def test_committed_table_reads():
     presets, tdc, run = load_presets("tt")
-    assert "power-loop-tt" in run
+    assert "loop --corner tt" in run
     assert 0 <= presets["fine"] <= 1023 and tdc["period"] > 0
