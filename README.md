@@ -144,7 +144,8 @@ The project needs the tools below on the PATH, and the IHP SG13G2 kit under
 | signoff | sign-off of every row of the specification; only a last line of `SIGNOFF PASS` is signed off |
 | ngspice 45 with d_cosim | block benches, loop decks |
 | Icarus Verilog 13 | logic in d_cosim, reset test, logic bench |
-| Yosys with read_slang | synthesis check of the logic |
+| Yosys with read_slang | synthesis check of the logic, mapped netlist for the power bench |
+| OpenSTA (sta) | the logic's power on its mapped netlist (power bench) |
 | Python 3.11 with numpy, pytest, matplotlib, cocotb 2.1 | loop model, measurements, plots, logic bench around the plant model |
 
 The main job runs the loop bench at one corner, shows its progress while it
@@ -196,20 +197,21 @@ edge is real. The blocks are listed below with their transistor instances
 |---|---|---|---|
 | coil | p n vss | 0 | 0.5 nH pi model, Q = 11 at 4 GHz, outside the drawn block |
 | dco | outp outn coarse[5:0] fine_t[30:0] fine_b[4:0] bias[2:0] res[9:0] vdda vss | 248 | class-C current-reuse core, coarse cap_cmim bank, fine MOS array, gate-bias and source-resistor DACs |
-| peakdet | inp inn vpk vref rst vdda vss | 10 | AC-coupled peak detector with a replica reference of 0.6 x VDD |
+| peakdet | inp inn vpk vref rst low vdda vss | 16 | AC-coupled peak detector with a replica reference of 0.6 x VDD and a low threshold for a stopped tank |
 | comparator | inp inn clk out vdda vss | 35 | preamplifier, StrongARM latch and SR latch, offset untrimmed |
 | div2 | ckp ckn ip in qp qn vbn vddc vss | 14 | quadrature CML divide-by-2 |
 | phase_buffer | inp inn outp outn vbn vddc vss | 3 | CML stage, used as pre-driver (2) and lane driver (8) |
 | cml2cmos | inp inn out vddd vss | 12 | CML to CMOS, four identical copies give CK0, CK90, CK180 and CK270 |
 | tspc_div16 | ck restart fb vddd vss | 59 | TSPC divide-by-16, restart resynchronised on CK0 |
-| retimer | ref fb ck0 ck180 ck270 ckr_sel ckr fbr fbr2 vddd vss | 89 | FBR, FBR2 and CKR, glitch-free CKR switch |
+| retimer | ref fb ck0 ck180 ck270 ckr_sel ckr fbr fbr2 vddd vss | 107 | FBR, FBR2 and CKR (REF sampled on CK180 delayed to track FBR), glitch-free CKR switch |
 | tdc | ref fbr fbr2 sel[1:0] dither[1:0] clr word[39:0] sign done vddd vss | 1,022 | 40-stage vernier with custom arbiters, PFD of kit flip-flops, output register loaded by done |
 | bias | vbn vdda vss | 9 | beta multiplier with start-up, 100 uA unit for the CML tails |
-| osarq (top) | see `analog/osarq.sp` | 1,572 | whole analog IP with 16 lane-driver outputs |
+| osarq (top) | see `analog/osarq.sp` | 1,596 | whole analog IP with 16 lane-driver outputs |
 
 The coil has a vss port beside the plan's p and n, because the shunt branches
 of its pi model return to the substrate. The peak detector has a reset input
-(rst), which the calibration uses before each trial. The TDC's period
+(rst), which the calibration uses before each trial, and a threshold select
+(low), which the check for a stopped tank raises without a reset. The TDC's period
 reading P is word(sel = 2) less word(sel = 3), because FBR2 reaches the start
 side one DCO period after FBR and reads lower.
 
@@ -226,9 +228,13 @@ start-up wait, the bias search and the resistor SAR from the strongest codes,
 the band search at the calibrated codes, both calibration steps again at the
 chosen band, the zero and period readings, acquisition, the fine-gain
 estimate and lock (`sequencer`, `amp_cal`, `band_search`, `tdc_average`,
-`gain_estimate`, `lock_detect`). Each trial ends with a reading at the peak
-detector's low threshold, so a stopped tank is seen even while the divider
-runs on its own; a dead DCO restarts the sequence, and after three restarts
+`gain_estimate`, `lock_detect`). A trial resets the peak detector once the
+code has changed and reads the comparator after the detector has settled.
+A trial whose vote is below the target ends with a reading at the low
+threshold, so a stopped tank is seen even while the divider runs on its own.
+While the loop runs, the same check raises only the low threshold and never
+resets the detector, whose reset would load the tank, and no check falls
+inside the fine-gain estimate; a dead DCO restarts the sequence, and after three restarts
 the logic sets cal_fail with every register readable. `fb_monitor`, clocked
 by REF, returns CKR to REF when FB stops. `tdc_decode` and `loop_filter`
 form the error and the normalised PI filter; the proportional term reaches
@@ -245,27 +251,43 @@ bench, a Yosys synthesis, the d_cosim smoke deck and the cocotb bench
 `tests/logic/`, which closes the RTL around a cycle model of the analog side
 (`osarq/plant.py`) with each corner's block figures
 (`osarq/plant_corners.json`, written by `scripts/plant_table.py` from the
-logs of a whole sign-off run). `scripts/logic_sta.sh` maps the logic to the
+logs of a whole sign-off run, with the detector's settling and the
+comparator's latency from the peakdet bench and the bias code where the
+present DCO's step 1 ends, bias 0). The model bench (`osarq/modelbench.py`)
+locks the same RTL from reset around that plant with the blocks' figures of
+its own run. `scripts/logic_sta.sh` maps the logic to the
 slow library and times CKR at 7.4 ns, its shortest retimed period before
-lock, with a 5 % derate; the OpenROAD flow has not been run.
+lock, with a 5 % derate; the OpenROAD flow has not been run, and the quick
+mapping leaves -0.05 ns on its register paths (pending row flow_setup).
 
 ## 6. Open items
 
 `signoff/pending` lists every row that is not met yet, with its reason, and
 every part of the specification that is not built yet. In short:
 
-- The calibration runs so far only around the plant model of the logic bench;
-  the calibration bench on transistors (row swing_calibrated) is not built.
-  The lock time from reset is within a few tenths of a microsecond of its
-  limit (row lock_time).
-- The jitter estimate, the spur bench, the power bench and the OpenROAD flow of
-  the logic are not built. The quick timing estimate of the logic at the slow
-  library leaves +0.02 ns on its register paths.
-- The quadrature divider is not drawn or extracted. One fault is planted (a
-  band search that keeps the slower band), and three are not built.
-- The DCO draws 4.8 to 4.9 mA at its swing target against the 4 mA budget,
-  and 7 to 10 mA at the start codes. Its small-signal loop gain at the start
-  codes is 1.78 at band 0 at ss_hot, under the aim of 2, though it still
-  starts there in 4.5 ns. The lane edges at ss_hot are 65 to 66 ps against
-  the 60 ps aim. The REF setup margin of the retimer at ss_hot is 133 ps in
-  lock, short of the 200 ps aim.
+- The calibration bench on transistors is built (`make calibration`,
+  `benches/calibration.toml`), but a mismatch sample costs about an hour of
+  CPU, so its 15 samples are not in the sign-off run. Only its nominal run at
+  tt has been made, 4.92 % above the target (row swing_calibrated pending).
+  Its planted fault (comparator inputs swapped) is caught there but is not in
+  the sign-off run either.
+- The DCO's calibration step 1 still walks the gate-bias code to 0 and its
+  swing settles for about 250 ns after a code change (design review D3 and
+  D4). A redesign settled the swing in 12 ns but was not adopted (note
+  dco-bias-step-redesign). The logic's trial waits assume a tank settled
+  40 ns after a code change.
+- The quadrature spacing at the lanes' sampler crossings is 4.34 ps at
+  ss_hot on the schematic (row quadrature_spacing pending); the divider and
+  lane drivers are to be sized for mismatch with the drawn divider.
+- The jitter estimate, the spur bench and the OpenROAD flow of the logic are
+  not built. The quadrature divider is not drawn or extracted. Two faults
+  are planted (a band search that keeps the slower band, in the sign-off
+  run, and swapped comparator inputs, beside the calibration bench), and two
+  are not built.
+- The logic draws 18.2 mW on its mapped netlist against the 4 mW budget,
+  because nearly every flip-flop takes CKR in lock (note
+  power-logic-clock-load). The DCO draws 4.8 to 4.9 mA at its swing target
+  against the 4 mA budget. Its start-up loop gain is 1.78 at band 0 at
+  ss_hot, under the aim of 2. The lane edges at ss_hot are 62 to 66 ps
+  against the 60 ps aim, because every buffer stage passes the divider's
+  edge at a gain near one (note quadrature-buffer-edges).
