@@ -9,7 +9,7 @@ SIM      = signoff sim $(CONFIG)
 
 .PHONY: all test unit rtl signoff pending loop model gmid dco tdc quadrature \
         dco-step div2-stopped retimer tspc tspc-restart peakdet comparator bias \
-        deadcheck amplitude-mc clean
+        deadcheck amplitude-mc crossings clean
 
 all: test
 
@@ -68,6 +68,43 @@ amplitude-mc:
 	    --detector $(MC_OUT)-detector-$$corner/spec/peakdet_mc \
 	    --comparator $(MC_OUT)-comparator-$$corner/spec/comparator_mc || exit 1; \
 	done
+
+# ------------------------------------------------------------------------------
+# Corner crossings of the block benches, outside CI
+# ------------------------------------------------------------------------------
+
+# Each run gets its own folder, build/crossings/BENCH-CORNER, with its exit
+# status and the CPU of the whole process beside it. A failed run is recorded
+# and the target goes on, because failures are results here. The block
+# benches run three at once, cheap ones first. The dco bench runs two ngspice
+# processes of its own, so its runs follow one at a time.
+
+CROSS_CONFIG  := benches/crossings.toml
+CROSS_OUT     := build/crossings
+CROSS_CORNERS := ss_cold ff_hot_low ss_bcs ff_wcs
+CROSS_BENCHES := bias tspc tspc_restart comparator peakdet retimer \
+                 div2_stopped quadrature tdc
+cross_runs     = $(foreach bench,$(1),$(foreach corner,$(CROSS_CORNERS),crossing/$(bench)/$(corner)))
+
+crossings:
+	@$(MAKE) --no-print-directory -j3 $(call cross_runs,$(CROSS_BENCHES))
+	@$(MAKE) --no-print-directory -j1 $(call cross_runs,dco)
+	@for run in $(call cross_runs,$(CROSS_BENCHES) dco); do \
+	  folder=$(CROSS_OUT)/$$(echo $$run | cut -d/ -f2)-$$(echo $$run | cut -d/ -f3); \
+	  printf '%-34s exit %s\n' $$folder "$$(cat $$folder.rc)"; \
+	done
+
+$(foreach bench,$(CROSS_BENCHES) dco,crossings-$(bench)): crossings-%:
+	@$(MAKE) --no-print-directory $(call cross_runs,$*)
+
+crossing/%:
+	@mkdir -p $(CROSS_OUT)
+	@bench=$$(dirname $*); corner=$$(basename $*); folder=$(CROSS_OUT)/$$bench-$$corner; \
+	/usr/bin/time -v -o $$folder.time \
+	  signoff sim $(CROSS_CONFIG) $$bench --corner $$corner --samples 0 -j 1 \
+	  --out $$folder > $$folder.log 2>&1; \
+	echo $$? > $$folder.rc; \
+	echo "$$folder exit $$(cat $$folder.rc)"
 
 gmid:
 	$(PYTHON) scripts/gmid_sweep.py --corner $(CORNER)
