@@ -72,3 +72,37 @@ below, and the unit current leaves the 20 % window at two of them.
 This miss is open. A core current that is PTAT over R cannot hold 20 % when
 temperature and resistor corner are independent, so closing it needs a
 different reference (for example a bandgap-derived voltage across rppd).
+
+## 5. Corner crossings
+
+The bias testbench of section 3 was run once at each crossing of the
+specification's ranges, outside CI, with `make crossings` (run folders
+build/crossings/bias-CORNER, configuration benches/crossings.toml). The
+crossing corners are listed below.
+
+| Corner | Process | Supply (V) | Temperature (C) | res, cap, hbt |
+|---|---|---|---|---|
+| ss_cold | ss | 1.14 | -40 | wcs |
+| ff_hot_low | ff | 1.14 | 125 | bcs |
+| ss_bcs | ss | 1.20 | 27 | bcs |
+| ff_wcs | ff | 1.20 | 27 | wcs |
+
+The two passive-against-transistor crossings run at the typical supply and
+temperature. The schematic figures are listed below. The aim is a unit
+current within 20 % of 100 uA.
+
+| Figure | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|
+| ibias_ua | 66.6 (missed) | 133.0 (missed) | 103.7 | 90.9 |
+| vbn_v | 0.659 | 0.755 | 0.751 | 0.610 |
+| startup_held_ns | 13.7 | 12.2 | 12.8 | 9.0 |
+| startup_ok | 1 | 1 | 1 | 1 |
+| CPU time (s) | 1.7 | 1.5 | 1.6 | 1.7 |
+
+The core starts at every crossing. The unit current misses its window by
+-33 % and +33 % where the resistor corner runs against temperature, as in
+the runs of section 4, and holds it where only the process and the passives
+are crossed. The note on the bias current at the crossings gives the cause.
+CPU time here and in the other crossing sections is the user and system time
+of the `signoff sim` process and its children from `/usr/bin/time -v`.
+
