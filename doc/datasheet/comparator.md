@@ -93,3 +93,31 @@ as large as the detector's own part (peak detector datasheet, section 6).
 The comparator testbench now prints flip_latency_ps and takes offset_mv at
 the clock edge of the flip, and it was not run again at the three corners
 with that change.
+
+## 6. Corner crossings
+
+The comparator testbench of section 4 was run once at each of the four
+crossing corners, outside CI, with `make crossings` (run folders
+build/crossings/comparator-CORNER, configuration benches/crossings.toml). The
+corners are defined in section 5 of the bias datasheet (Bias: beta
+multiplier). The schematic figures are listed below.
+
+| Figure | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|
+| offset_mv | -0.08 | -0.06 | -0.06 | -0.08 |
+| clk_to_out_ps | 1940 | 1642 | 1685 | no decision (missed) |
+| flip_latency_ps | 2277 | 2152 | 2218 | 1800 |
+| CPU time (s) | 35.4 | 35.4 | 34.8 | 32.3 |
+
+At ff_wcs the output stayed low through the three decided edges, so the
++20 mV edge was decided the wrong way and clk_to_out_ps measured the flip of
+the ramp 338 ns later (the bench printed 3.378e+05). The ramp itself was
+decided correctly, with the same offset as at the other corners. A copy of
+the run's deck with a 40 ns transient (ngspice, 2.2 s of CPU) showed that at
+that edge the input at the pins was +4.7 mV while the preamplifier output
+(a1 - a2) was still +13 mV, the sign of the -20 mV input before it. The note
+on the comparator at ff_wcs gives the details. The calibration reads the
+comparator after the detector has held its level for at least four clock
+cycles, as in the ramp, but a read right after a large step of vpk - vref is
+not reliable at this crossing.
+

@@ -91,3 +91,37 @@ configuration. The figures above were made with a configuration that lists
 tspc_div16 and retimer as cells and holds those entries, for example
 
     signoff sim build/dev/tspc.toml tspc_restart --corner ff_cold
+
+## 5. Corner crossings
+
+Both testbenches were run once at each of the four crossing corners, outside
+CI, with `make crossings` (run folders build/crossings/tspc-CORNER and
+tspc_restart-CORNER, configuration benches/crossings.toml). The corners are
+defined in section 5 of the bias datasheet (Bias: beta multiplier). The
+schematic figures of the tspc testbench are listed below.
+
+| Figure | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|
+| fb_mhz | 125 | 125 | 125 | 125 |
+| fb_duty_pct | 49.99 | 50.28 | 50.03 | 50.17 |
+| first_edge_cycles | 15.36 | 14.77 | 15.14 | 14.74 |
+| idd_ua | 119.9 | 138.6 | 129.1 | 143.7 |
+| CPU time (s) | 4.4 | 4.2 | 4.4 | 4.5 |
+
+The restart sweep at the same corners is listed below.
+
+| Figure | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|
+| cases | 100 | 100 | 100 | 100 |
+| first_edge_spread_ps | 995 (missed) | 495 | 495 | 495 |
+| edge_jumps | 2 (missed) | 1 | 1 | 1 |
+| first_edge_cycles_min | 14.63 | 14.04 | 14.40 | 14.01 |
+| first_edge_cycles_max | 16.62 | 15.03 | 15.39 | 15.00 |
+| CPU time (s) | 141.8 | 135.9 | 136.7 | 149.1 |
+
+The divider runs at every crossing. At ss_cold one release phase of the 100
+put the first FB edge one CK0 period later than the phases beside it, so the
+spread reached two CK0 periods less one step. The first TDC reading after a
+restart at that phase would see FB 500 ps late. The note on the TSPC restart
+at ss_cold gives what is known of the cause.
+
