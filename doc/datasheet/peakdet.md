@@ -334,3 +334,38 @@ The first cut's random part was about 5 % at 3 sigma (1 um2 followers,
 1.42 % sigma in five seeds). The crossed corners of the first cut
 (trip errors of -0.98 and -0.40 % at ss, wcs, -40 C, 1.14 V and ff, bcs,
 125 C, 1.14 V, models combined by hand) were not repeated.
+
+## 7. Corner crossings
+
+The peakdet testbench of section 3.1 was run once at each of the four
+crossing corners, outside CI, with `make crossings` (run folders
+build/crossings/peakdet-CORNER, configuration benches/crossings.toml). The
+corners are defined in section 5 of the bias datasheet (Bias: beta
+multiplier). The schematic figures are listed below.
+
+| Figure | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|
+| trip_amp_v | 0.6760 | 0.6874 | 0.7276 | 0.7179 |
+| target 0.6 VDD | 0.684 | 0.684 | 0.720 | 0.720 |
+| trip_error_pct | -1.18 | +0.49 | +1.05 | -0.29 |
+| vpk - vref at the target, settled (mV) | +2.44 | -1.30 | -2.88 | +0.21 |
+| slope of the last two reads (mV/ns) | -0.008 | -0.001 | -0.001 | -0.007 |
+| read 8 ns after the release (mV) | -33.5 | -26.6 | -24.8 | -40.4 |
+| read at 16 ns (mV) | -5.6 | -2.9 | -4.5 | -7.2 |
+| read at 24 ns (mV) | +0.9 | -0.9 | -2.6 | -0.5 |
+| read at 32 ns (mV) | +2.4 | -1.0 | -2.6 | +0.6 |
+| read at 40 ns (mV) | +2.6 | -1.2 | -2.8 | +0.6 |
+| detector_settle_ns | 25.0 | 18.6 | 18.3 | 22.9 |
+| detector_read_ns | 32 | 24 | 24 | 24 |
+| comparator_latency_ps | 1603 | 1356 | 1624 | 1285 |
+| CPU time (s) | 360.9 | 361.6 | 371.9 | 360.4 |
+
+The detector and its comparator work at every crossing, and the first read
+within 1 mV of the settled value comes at most 32 ns after the release, so
+the four-cycle rule of section 3.1 holds. The systematic trip error grows to
+-1.18 % at ss_cold and +1.05 % at ss_bcs, against at most 0.67 % at the
+three corners. The random part was not run at the crossings. Added to the
+3.9 % of ss_hot in section 6.3, the ss_cold figure would give 5.1 %, above
+the specification's 5 %, so the random part at ss_cold is needed before the
+amplitude budget counts as closed there.
+
