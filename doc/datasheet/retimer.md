@@ -167,3 +167,36 @@ The testbench is the make target retimer (make retimer CORNER=ss_hot) and is
 not a row of the specification. It needs a [[bench]] entry named retimer with
 may_fail = ["t_edge"] in the project configuration, because the edge counting
 loops end on a measure that finds no further edge.
+
+## 6. Corner crossings
+
+The retimer testbench of section 3 was run once at each of the four crossing
+corners, outside CI, with `make crossings` (run folders
+build/crossings/retimer-CORNER, configuration benches/crossings.toml). The
+corners are defined in section 5 of the bias datasheet (Bias: beta
+multiplier). The schematic figures are listed below. The aim is 200 ps from
+REF to either sampling edge in lock.
+
+| Figure | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|
+| lock_setup_margin_ps | no operating point | 253.5 | 270.2 | 255.0 |
+| lock_hold_margin_ps | | 245.0 | 228.8 | 244.5 |
+| setup_margin_ps | | 153.7 | 169.0 | 155.3 |
+| hold_margin_ps | | 145.3 | 128.9 | 143.9 |
+| fb_setup_margin_ps | | 350.9 | 181.1 | 368.1 |
+| fb_hold_margin_ps | | 120.8 | 317.3 | 113.0 |
+| fbr_delay_ps | | 153.3 | 197.5 | 134.9 |
+| period_skew_ps | | -4.1 | -2.4 | -3.3 |
+| ckr_count_error | | 0 | 0 | 0 |
+| glitches | | 0 | 0 | 0 |
+| dead_ref_to_ckr_ps | | 125.8 | 168.7 | 110.6 |
+| CPU time (s) | 6.7 | 84.8 | 83.3 | 73.3 |
+
+At ss_cold ngspice found no operating point (gmin and source stepping and
+the transient operating point failed), and the run ended with an error. That
+corner is the one of the note on the retimer operating point at ss and
+-40 C, where the figures of a copy of the deck with uic are given (section 4,
+column ss_hot at -40 C). At the three other crossings every margin holds the
+aim in lock, the CKR switch makes no glitch and counts every edge, and the
+least FB margin is 113.0 ps of hold at ff_wcs.
+
