@@ -305,3 +305,61 @@ note on the divider with a stopped clock gives the cause.
    differential peak. No oxide stress check was run.
 7. The crossings of process and temperature (slow and cold, fast and hot at
    low supply) were not run.
+
+## 7. Corner crossings
+
+### 7.1 Nominal runs
+
+The quadrature testbench (nominal run, `--samples 0`) and the div2_stopped
+testbench were run once at each of the four crossing corners, outside CI,
+with `make crossings` (run folders build/crossings/quadrature-CORNER and
+div2_stopped-CORNER, configuration benches/crossings.toml). The corners are
+defined in section 5 of the bias datasheet (Bias: beta multiplier). Both
+testbenches take the DCO level from the supply, so the crossings at 1.14 V
+use the ss_hot level (0.50 V) and those at 1.2 V the tt level (0.58 V). The
+DCO level at the crossings themselves was not measured. The schematic
+figures of the quadrature testbench are listed below.
+
+| Figure | ss_cold | ff_hot_low | ss_bcs | ff_wcs | Aim |
+|---|---|---|---|---|---|
+| clock_swing_v | 0.6495 | 0.6502 | 0.6839 | 0.6837 | |
+| clock_cm_v | 0.500 | 0.500 | 0.580 | 0.580 | |
+| spacing_error_ps | 0.08 | 0.19 | 0.23 | 0.27 | at most 3 |
+| spacing_drift_ps | 0.04 | 0.05 | 0.08 | 0.17 | |
+| se_spacing_error_ps | 0.09 | 0.27 | 0.23 | 0.28 | |
+| swing_min_v | 0.449 | 0.385 (missed) | 0.478 | 0.576 | at least 0.4 |
+| edge_max_ps | 55.7 | 66.1 (missed) | 51.2 | 51.7 | under 60 |
+| duty_error_pct | 1.81 | 1.16 | 1.62 | 1.20 | |
+| ck_duty_error_pct | 9.06 | 1.31 | 0.81 | 0.65 | |
+| idd_mw | 26.3 | 37.1 | 36.9 | 36.1 | |
+| CPU time (s) | 59.1 | 40.2 | 41.5 | 64.0 | |
+
+The spacing holds at every crossing without mismatch. Mismatch samples were
+not run at the crossings. At ff_hot_low the lanes miss both aims, with less
+swing and slower edges than at ss_hot (section 4.2), and the note on the lane
+drivers at ff_hot_low gives what is known. At ss_cold the clock converters
+leave a duty cycle error of 9.06 % on CK0 to CK270, against at most 3.60 % at
+the corners. It has no limit, but CK0 clocks the TSPC divider and CK180 and
+CK270 clock the retimer, whose own run at ss_cold found no operating point,
+so the effect of this duty cycle there was not simulated.
+
+### 7.2 Stopped clock
+
+The div2_stopped figures at the crossings are listed below.
+
+| Figure | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|
+| self_oscillates | 1 | 0 | 1 | 1 |
+| self_freq_ghz | 3.54 | none | 4.44 | 3.75 |
+| self_swing_i_v | 0.158 | below 0.001 | 0.111 | 0.231 |
+| self_growth_i | 1.006 | 0.4 | 1.009 | 1.004 |
+| self_ck0_swing_v | 0.08 | 0.01 | 0.10 | 1.22 |
+| CPU time (s) | 30.8 | 25.1 | 30.6 | 29.6 |
+
+At ff_hot_low the kick dies out, as at ss_hot. At the three other crossings
+the divider rings on its own, and at ff_wcs CK0 follows it rail to rail, so
+FB can keep running after the DCO has stopped, as at ff_cold. The logic
+takes a dead DCO from the peak detector, so this is not a failure. At
+ff_hot_low the script printed 21.78 GHz for self_freq_ghz from crossings of a
+swing of 25 pV, which is no oscillation.
+
