@@ -14,8 +14,8 @@ The same as at ss_hot, where the figure is 1.78 (DCO datasheet, section 6).
 Band 0 has all coarse capacitors switched in, so the tank's parallel
 resistance is least there (101 ohm at this crossing against 151 ohm at band
 63), and the slow process at the low supply gives the core its least
-transconductance. The cold temperature raises the transconductance, which is
-why the figure is closer to 2 than at ss_hot.
+transconductance. The crossing differs from ss_hot only in temperature, and
+the figure is closer to 2 when cold.
 
 ## 3. Fix
 
