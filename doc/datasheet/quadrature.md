@@ -338,8 +338,8 @@ The spacing holds at every crossing without mismatch. Mismatch samples were
 not run at the crossings. At ff_hot_low the lanes miss both aims, with less
 swing and slower edges than at ss_hot (section 4.2), and the note on the lane
 drivers at ff_hot_low gives what is known. At ss_cold the clock converters
-leave a duty cycle error of 9.06 % on CK0 to CK270, against at most 3.60 % at
-the corners. It has no limit, but CK0 clocks the TSPC divider and CK180 and
+leave a duty cycle error of 9.06 % on CK0 to CK270, against 0.45 to 3.60 %
+over the mismatch samples of section 4.1. It has no limit, but CK0 clocks the TSPC divider and CK180 and
 CK270 clock the retimer, whose own run at ss_cold found no operating point,
 so the effect of this duty cycle there was not simulated.
 
