@@ -107,3 +107,43 @@ The dither spans 0.78, 1.00 and 0.84 steps at tt, ss_hot and ff_cold, so its
 four levels cover about one step at every corner. The widest bin at the lock
 point is 12 ps at every corner, against a step of 9.1 to 10.4 ps. Mismatch
 samples, the corner crossings and dither codes 1 and 2 were not run.
+
+## 5. Corner crossings
+
+The tdc testbench of section 3 was run at the crossing corners, outside CI,
+with `make crossings` (run folders build/crossings/tdc-CORNER,
+configuration benches/crossings.toml). The corners are defined in section 5
+of the bias datasheet (Bias: beta multiplier). The schematic figures are
+listed below.
+
+| Figure | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|
+| step_ps | no operating point | 6.40 | 8.35 |  |
+| span_ps |  | not printed (missed) | 326 |  |
+| zero_lsb |  | 21 | 20 |  |
+| sel2_word |  | 35 | 34 |  |
+| sel3_word |  | 0 | 7 |  |
+| period_lsb |  | 35 | 27 |  |
+| period_end_margin_lsb |  | 0 | 6 |  |
+| fbr2_lag_ps |  | 250.5 | 251.1 |  |
+| dither_lsb |  | 1.38 | 0.85 |  |
+| dnl_max_lsb |  | 0.41 | 0.18 |  |
+| inl_max_lsb |  | 0.58 | 0.83 |  |
+| bubbles |  | 0 | 0 |  |
+| lock_bin_max_ps |  | 12 | 10 |  |
+| lock_bin_min_ps |  | 2 | 6 |  |
+| lock_x_ps |  | -0.3 | -2.9 |  |
+| lock_bubbles |  | 0 | 0 |  |
+| lock_reversals |  | 0 | 6 |  |
+| conv_ns |  | 2.32 | 3.01 |  |
+| read_errors |  | 0 | 0 |  |
+| CPU of the run (s) | 174.9 | 737.2 | 803.5 | not run |
+
+At ss_cold ngspice found no operating point, and no figure was measured
+(note on the TDC at ss and -40 C). At ff_hot_low the step fell to 6.40 ps,
+the fine sweep did not reach both ends of the word, and the period reading
+at tdc_sel 3 saturated at 0, so the rows tdc_span and tdc_period_margin were
+missed (note on the TDC step at ff_hot_low). The lock bin and the bubble
+counts held there. At ss_bcs every row was met, but the sweep across the lock point
+gave 6 reversals, against none at the corners (note on the TDC reversals at
+ss_bcs).
