@@ -239,34 +239,35 @@ own figure for its ngspice runs.
 
 | Figure | ss_cold | ff_hot_low | ss_bcs | ff_wcs | Limit |
 |---|---|---|---|---|---|
-| fmin_ghz | 3.577 | 3.866 | 3.883 |  | at most 3.9 |
-| fmax_ghz | 4.172 | 4.450 | 4.492 |  | at least 4.1 |
-| band_overlap_pct | 49.1 | 42.6 | 44.3 |  | at least 20 |
-| fine_step_khz | 28.8 | 21.0 | 74.0 |  | at most 40 |
-| coarse_4g | 48 | 16 | 14 |  |  |
-| fine_4g | 361 | 593 | 412 |  |  |
-| kdco_khz | 21.3 | 18.4 | 20.3 |  |  |
-| target_v | 0.684 | 0.684 | 0.720 |  |  |
-| swing_start_v | 0.908 | 0.901 | 0.954 |  | above target |
-| idd_start_ma | 6.28 | 9.83 | 8.04 |  |  |
-| startup_ns | 2.75 | 2.25 | 2.50 |  |  |
-| res_target | 400 | 345 | 363 |  | 154 to 869 |
-| idd_target_ma | 4.12 | 5.99 | 5.12 |  | budget 4 |
-| knee_margin_pct | 22.2 | 11.8 | 20.3 |  | at least 10 at ss_hot |
-| loop_gain | 2.61 | 2.69 | 2.69 |  | at least 2 |
-| swing_start_band0_v | 0.779 | 0.875 | 0.926 |  | above target |
-| startup_band0_ns | 4.00 | 2.50 | 2.50 |  |  |
-| res_target_band0 | 695 | 395 | 404 |  | 154 to 869 |
-| loop_gain_band0 | 1.95 | 2.48 | 2.51 |  | at least 2 |
-| swing_start_band63_v | 0.948 | 0.980 | 1.052 |  | above target |
-| res_target_band63 | 359 | 267 | 264 |  | 154 to 869 |
-| loop_gain_band63 | 2.92 | 3.62 | 3.60 |  | at least 2 |
-| bank_loss_band63_pct | 1.41 | 2.08 | 2.61 |  | at most 5 |
-| cpu_s | 1420 | 1183 | 1238 |  |  |
+| fmin_ghz | 3.577 | 3.866 | 3.883 | 3.560 | at most 3.9 |
+| fmax_ghz | 4.172 | 4.450 | 4.492 | 4.133 | at least 4.1 |
+| band_overlap_pct | 49.1 | 42.6 | 44.3 | 34.5 | at least 20 |
+| fine_step_khz | 28.8 | 21.0 | 74.0 | 20.6 | at most 40 |
+| coarse_4g | 48 | 16 | 14 | 51 |  |
+| fine_4g | 361 | 593 | 412 | 564 |  |
+| kdco_khz | 21.3 | 18.4 | 20.3 | 20.2 |  |
+| target_v | 0.684 | 0.684 | 0.720 | 0.720 |  |
+| swing_start_v | 0.908 | 0.901 | 0.954 | 1.020 | above target |
+| idd_start_ma | 6.28 | 9.83 | 8.04 | 8.47 |  |
+| startup_ns | 2.75 | 2.25 | 2.50 | 2.00 |  |
+| res_target | 400 | 345 | 363 | 275 | 154 to 869 |
+| idd_target_ma | 4.12 | 5.99 | 5.12 | 4.60 | budget 4 |
+| knee_margin_pct | 22.2 | 11.8 | 20.3 | 18.5 | at least 10 at ss_hot |
+| loop_gain | 2.61 | 2.69 | 2.69 | 3.26 | at least 2 |
+| swing_start_band0_v | 0.779 | 0.875 | 0.926 | 0.924 | above target |
+| startup_band0_ns | 4.00 | 2.50 | 2.50 | 2.75 |  |
+| res_target_band0 | 695 | 395 | 404 | 429 | 154 to 869 |
+| loop_gain_band0 | 1.95 | 2.48 | 2.51 | 2.38 | at least 2 |
+| swing_start_band63_v | 0.948 | 0.980 | 1.052 | 1.042 | above target |
+| res_target_band63 | 359 | 267 | 264 | 283 | 154 to 869 |
+| loop_gain_band63 | 2.92 | 3.62 | 3.60 | 3.56 | at least 2 |
+| bank_loss_band63_pct | 1.41 | 2.08 | 2.61 | 1.04 | at most 5 |
+| cpu_s | 1420 | 1183 | 1238 | 992 |  |
 
-At ff_wcs the run had not finished when these results were written, and its column is empty. The DCO covers 3.9 to 4.1 GHz with overlapping bands at every crossing
-that was run. The margins are least at ff_hot_low (fmin 3.866 GHz) and
-ss_bcs (fmin 3.883 GHz), where the bcs capacitors raise the lowest band.
+The DCO covers 3.9 to 4.1 GHz with overlapping bands at every crossing.
+The margins are least at ss_bcs (fmin 3.883 GHz) and ff_hot_low (fmin
+3.866 GHz), where the bcs capacitors raise the lowest band, and at ff_wcs
+(fmax 4.133 GHz), where the wcs capacitors lower the highest band.
 Two rows were missed:
 
 1. fine_step at ss_bcs, 74.0 kHz against the specification's 40 kHz, at one
