@@ -122,6 +122,7 @@ The restart sweep at the same corners is listed below.
 The divider runs at every crossing. At ss_cold one release phase of the 100
 put the first FB edge one CK0 period later than the phases beside it, so the
 spread reached two CK0 periods less one step. The first TDC reading after a
-restart at that phase would see FB 500 ps late. The note on the TSPC restart
-at ss_cold gives what is known of the cause.
+restart at that phase would see FB 500 ps late. The phase is the first one
+after the boundary between the two edges (case 88), and the note on the TSPC
+restart at ss_cold gives the cause.
 

@@ -10,11 +10,15 @@ one CK0 period later than the phases beside it.
 
 ## 2. Cause
 
-Not confirmed. The release that lands on the CK0 falling edge which samples
-restart is the one expected to move, because the TSPC sampling stage
-(rx, ry, hold) is slowest to resolve at ss and -40 C at the low supply. The
-per-case first-edge times were not printed by the testbench, so which phase
-moved was not read.
+A copy of the run's deck that prints first_edge_cycles for every case (ngspice,
+154.9 s of CPU) shows which phase moved. Cases 0 to 87 land on one CK0 edge
+(15.50 falling to 14.63 cycles), and cases 89 to 99 on the next (15.61 to
+15.51). Case 88, the first release after the boundary between the two, gave
+16.62 cycles, one CK0 period after case 89. That release meets the CK0
+falling edge that samples restart, so the TSPC sampling stage (rx, ry, hold)
+resolves slowly enough to miss one more stage 1 edge. This is the slowest
+resolution of that stage at ss, -40 C and the low supply, and no other case
+of the sweep moved. How long the stage took to resolve was not measured.
 
 ## 3. Fix
 
@@ -22,7 +26,8 @@ None yet. The restart may arrive at any phase of CK0, so the resynchroniser
 must settle within half a CK0 period at this crossing, or the logic must
 discard the first TDC reading after a restart.
 
-## 4. Run
+## 4. Runs
 
 `make crossing/tspc_restart/ss_cold` (schematic, run folder
-build/crossings/tspc_restart-ss_cold, 141.8 s of CPU).
+build/crossings/tspc_restart-ss_cold, 141.8 s of CPU), and ngspice on a copy
+of its run.sp with `print late` added (copy not kept).
