@@ -15,10 +15,11 @@ A copy of the run's deck that prints first_edge_cycles for every case (ngspice,
 (15.50 falling to 14.63 cycles), and cases 89 to 99 on the next (15.61 to
 15.51). Case 88, the first release after the boundary between the two, gave
 16.62 cycles, one CK0 period after case 89. That release meets the CK0
-falling edge that samples restart, so the TSPC sampling stage (rx, ry, hold)
-resolves slowly enough to miss one more stage 1 edge. This is the slowest
-resolution of that stage at ss, -40 C and the low supply, and no other case
-of the sweep moved. How long the stage took to resolve was not measured.
+falling edge that samples restart. The likely cause is that the TSPC
+sampling stage (rx, ry, hold) resolves a marginal sample so slowly at ss,
+-40 C and the low supply that hold is released one CK0 period late. No
+other case of the sweep moved. The waveforms of rx, ry and hold were not
+read, so this is not confirmed.
 
 ## 3. Fix
 
