@@ -118,32 +118,36 @@ listed below.
 
 | Figure | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|
-| step_ps | no operating point | 6.40 | 8.35 |  |
-| span_ps |  | not printed (missed) | 326 |  |
-| zero_lsb |  | 21 | 20 |  |
-| sel2_word |  | 35 | 34 |  |
-| sel3_word |  | 0 | 7 |  |
-| period_lsb |  | 35 | 27 |  |
-| period_end_margin_lsb |  | 0 | 6 |  |
-| fbr2_lag_ps |  | 250.5 | 251.1 |  |
-| dither_lsb |  | 1.38 | 0.85 |  |
-| dnl_max_lsb |  | 0.41 | 0.18 |  |
-| inl_max_lsb |  | 0.58 | 0.83 |  |
-| bubbles |  | 0 | 0 |  |
-| lock_bin_max_ps |  | 12 | 10 |  |
-| lock_bin_min_ps |  | 2 | 6 |  |
-| lock_x_ps |  | -0.3 | -2.9 |  |
-| lock_bubbles |  | 0 | 0 |  |
-| lock_reversals |  | 0 | 6 |  |
-| conv_ns |  | 2.32 | 3.01 |  |
-| read_errors |  | 0 | 0 |  |
-| CPU of the run (s) | 174.9 | 737.2 | 803.5 | not run |
+| step_ps | no operating point | 6.40 | 8.35 | 11.65 |
+| span_ps |  | not printed (missed) | 326 | not printed |
+| zero_lsb |  | 21 | 20 | 22 |
+| sel2_word |  | 35 | 34 | 33 |
+| sel3_word |  | 0 | 7 | 13 |
+| period_lsb |  | 35 | 27 | 20 |
+| period_end_margin_lsb |  | 0 | 6 | 7 |
+| fbr2_lag_ps |  | 250.5 | 251.1 | 250.7 |
+| dither_lsb |  | 1.38 | 0.85 | 0.52 |
+| dnl_max_lsb |  | 0.41 | 0.18 | 0.28 |
+| inl_max_lsb |  | 0.58 | 0.83 | 0.05 |
+| bubbles |  | 0 | 0 | 0 |
+| lock_bin_max_ps |  | 12 | 10 | 18 (missed) |
+| lock_bin_min_ps |  | 2 | 6 | 10 |
+| lock_x_ps |  | -0.3 | -2.9 | -2.3 |
+| lock_bubbles |  | 0 | 0 | 0 |
+| lock_reversals |  | 0 | 6 | 1 |
+| conv_ns |  | 2.32 | 3.01 | 2.29 |
+| read_errors |  | 0 | 0 | 0 |
+| CPU of the run (s) | 174.9 | 737.2 | 803.5 | 590.0 |
 
 At ss_cold ngspice found no operating point, and no figure was measured
 (note on the TDC at ss and -40 C). At ff_hot_low the step fell to 6.40 ps,
 the fine sweep did not reach both ends of the word, and the period reading
 at tdc_sel 3 saturated at 0, so the rows tdc_span and tdc_period_margin were
 missed (note on the TDC step at ff_hot_low). The lock bin and the bubble
-counts held there. At ss_bcs every row was met, but the sweep across the lock point
-gave 6 reversals, against none at the corners (note on the TDC reversals at
-ss_bcs).
+counts held there. At ff_wcs the step rose to 11.65 ps, just under the 12 ps
+of the row, the widest bin across the lock point was 18 ps against the row's
+16 ps, and one reversal was counted. The fine sweep did not reach both ends
+of the word there either, so span_ps was not printed, although 39 steps of
+11.65 ps would span 454 ps (note on the TDC at ff_wcs). At ss_bcs every row
+was met, but the sweep across the lock point gave 6 reversals, against none
+at the corners (note on the TDC reversals at ss_bcs).
