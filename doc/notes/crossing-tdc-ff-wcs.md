@@ -17,8 +17,7 @@ at 27 C and the fast process does not offset it. A bin of paired codes is
 about two steps wide, so 18 ps follows from the step. The sweep range of the
 testbench was set for the corner steps and does not reach the top of the
 word with this step, which is the likely reason that no span was printed
-(not confirmed). The reversal was not
-examined.
+(not confirmed). The reversal was not examined.
 
 ## 3. Fix
 
