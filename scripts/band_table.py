@@ -46,7 +46,8 @@ def from_datasheet(text):
     """The coarse_4g and fine_4g rows of the DCO datasheet's tuning table (tt, ss_hot, ff_cold)."""
     corners = {corner: {} for corner in CORNERS}
     for name in NAMES:
-        found = re.findall(rf"^\| {name} \| (\d+) \| (\d+) \| (\d+) \|", text, re.MULTILINE)
+        # three corner columns and an empty limit column, not the crossings' table
+        found = re.findall(rf"^\| {name} \| (\d+) \| (\d+) \| (\d+) \| +\|$", text, re.MULTILINE)
         if len(found) != 1:
             raise TableError(f"the datasheet has {len(found)} rows of {name}")
         for corner, value in zip(CORNERS, found[0]):
