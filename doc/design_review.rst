@@ -162,7 +162,7 @@ now holds the fix of each. The cases are listed below.
      - A dead DCO was not detected. A CML divide-by-2 whose clock has stopped runs on its own as a two-stage ring, so CK0 and FB keep running when the tank has stopped, and a monitor on FB never sets dco_dead. A trial that stops the class-C core then leaves it stopped, every later trial reads below, and the calibration ends in cal_fail on a good part.
      - serious
      - dco_dead is taken at the tank from a second, low threshold of the peak detector and comparator. The FB monitor only switches CKR back to REF.
-     - peakdet bench (make peakdet, schematic) at every corner: the low threshold trips at 326, 285 and 353 mV (45, 42 and 47 % of the target); a stopped tank with divider ripple reads 0 with 62, 41 and 77 mV to spare and a running tank at the target less 5 % reads 1 with 114, 105 and 122 mV. The logic reads it after each trial and every 256 cycles in the loop (logic bench cases stop_at_trial_tt and stop_after_lock_tt: one restart, then lock). The div2_stopped bench shows the divider running on its own at tt and ff_cold.
+     - peakdet bench (make peakdet, schematic) at every corner: the low threshold trips at 326, 285 and 353 mV (45, 42 and 47 % of the target); a stopped tank with divider ripple reads 0 with 62, 41 and 77 mV to spare and a running tank at the target less 5 % reads 1 with 114, 105 and 122 mV. The logic reads it after each trial, and in the loop every check_interval cycles with the low threshold raised and no reset (D1); the deadcheck bench reads a running tank below the target less 5 % as 1 and a stopped tank as 0 at every corner on transistors (logic bench cases stop_at_trial_tt and stop_after_lock_tt: one restart, then lock). The div2_stopped bench shows the divider running on its own at tt and ff_cold.
    * - C2
      - The bias code was not searched again at the chosen band. With capacitors 10 % low the reset band runs near 4.2 GHz, where Rp is about 9 % higher, so a bias code found there with 3 % margin is about 6 % short at 4.0 GHz, and a resistor search alone ends at its rail with cal_fail.
      - serious
