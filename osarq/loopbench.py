@@ -15,8 +15,8 @@ from . import codes, spice
 from .codes import START_BIAS, START_RES, SWING_TARGET_K
 from .model import Loop, bandwidth_and_peaking, step_response
 from .netlist import count_transistors
-from .waveform import (WaveformError, crossings, deterministic_jitter, duty_error_pct, pair_edges,
-                       read_wrdata, settle_error)
+from .waveform import (WaveformError, crossings, deterministic_jitter, duty_error_pct, frequency_slope,
+                       pair_edges, read_wrdata, settle_error)
 
 F_REF = 125e6
 N_DIV = 32
@@ -934,6 +934,20 @@ def transistor_run(env, folder, presets, tdc, loop):
     cycles = cycle_log(folder / CYCLE_FILE)
     fine = cycles[cycles[:, 0] > shift_time, 2]
 
+    # the DCO must have settled before REF starts: its frequency and swing
+    # over the cycles before the shift
+    inner = read_wrdata(folder / f"{probe.name}.inner", ["outp", "outn", "ck0", "fb"])
+    tank_time = inner["outp"][0]
+    tank = inner["outp"][1] - inner["outn"][1]
+    track_from = first - 2 * T_REF
+    frequencies, slope = frequency_slope(tank_time, tank, track_from, shift_time)
+    keep_first = (tank_time >= track_from) & (tank_time < track_from + T_REF / 2)
+    keep_last = (tank_time >= shift_time - T_REF / 2) & (tank_time < shift_time)
+    swing_first, swing_last = tank[keep_first].max(), tank[keep_last].max()
+    swing_slope = 100.0 * (swing_last - swing_first) / swing_last * 10e-9 / (shift_time - track_from - T_REF / 2)
+    note(f"transistor: before the shift the DCO moved {slope * 10e-9 / 1e6:+.3f} MHz and its swing "
+         f"{swing_slope:+.2f} % each 10 ns, {(frequencies[-1] - F_TARGET) / 1e6:+.3f} MHz from 4.0 GHz")
+
     settled = first + (TRANSISTOR_CYCLES - 5) * T_REF
     duty = 0.0
     jitter = 0.0
@@ -955,5 +969,8 @@ def transistor_run(env, folder, presets, tdc, loop):
             "agreement_pct": agreement(response, measured, SHIFT),
             "duty_error_pct": duty,
             "dj_ps": jitter * 1e12,
+            "dco_slope_mhz_per_10ns": slope * 10e-9 / 1e6,
+            "dco_offset_before_shift_mhz": (frequencies[-1] - F_TARGET) / 1e6,
+            "swing_slope_pct_per_10ns": swing_slope,
             "transistor_shim_reversals": reversals,
             "cpu_s_transistor": cpu}

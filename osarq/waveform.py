@@ -98,3 +98,24 @@ def deterministic_jitter(edges):
     slope, intercept = np.polyfit(index, edges, 1)
     residual = edges - (slope * index + intercept)
     return float(residual.max() - residual.min())
+
+
+def frequency_slope(time, value, start, stop, windows=4):
+    """Frequency in each of `windows` equal windows of [start, stop], and its slope in Hz/s.
+
+    Each window's frequency is its whole cycles over the span of its rising
+    zero crossings; the slope is the straight line through the window centres.
+    """
+    edges = crossings(time, value, 0.0, "rise")
+    bounds = np.linspace(start, stop, windows + 1)
+    centres, frequencies = [], []
+    for low, high in zip(bounds[:-1], bounds[1:]):
+        inside = edges[(edges >= low) & (edges < high)]
+        if inside.size < 4:
+            raise WaveformError(f"{inside.size} rising crossings from {low:.4g} to {high:.4g} s")
+        centres.append(0.5 * (inside[0] + inside[-1]))
+        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+    if windows < 2:
+        raise WaveformError("a slope needs at least two windows")
+    slope = np.polyfit(np.array(centres) - centres[0], frequencies, 1)[0]
+    return np.array(frequencies), float(slope)

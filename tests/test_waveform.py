@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from osarq.waveform import WaveformError, crossings, pair_edges, read_wrdata, settle_error
+from osarq.waveform import WaveformError, crossings, frequency_slope, pair_edges, read_wrdata, settle_error
 
 
 def sine(frequency, phase=0.0, stop=10e-9, step=1e-12):
@@ -120,3 +120,34 @@ def test_deterministic_jitter_peak_to_peak():
     assert deterministic_jitter(edges) * 1e12 == pytest.approx(5.0, rel=0.05)
     with pytest.raises(WaveformError):
         deterministic_jitter(edges[:3])
+
+
+def chirp(start_hz, slope_hz_per_s, stop=40e-9, step=1e-12):
+    time = np.arange(0.0, stop, step)
+    phase = 2 * np.pi * (start_hz * time + 0.5 * slope_hz_per_s * time ** 2)
+    return time, 0.3 * np.sin(phase)
+
+
+@pytest.mark.parametrize("slope", [2.5e13, -2.5e13])
+def test_frequency_slope_of_a_chirp(slope):
+    # 0.25 MHz each 10 ns, rising and falling
+    time, value = chirp(4.0e9, slope)
+    frequencies, measured = frequency_slope(time, value, 8e-9, 40e-9, windows=4)
+    assert measured == pytest.approx(slope, rel=0.05)
+    assert frequencies[0] == pytest.approx(4.0e9 + slope * 12e-9, abs=20e3)
+
+
+def test_frequency_slope_of_a_steady_tone_is_near_zero():
+    time, value = sine(4.0e9, stop=40e-9)
+    value = value - 0.6
+    frequencies, measured = frequency_slope(time, value, 8e-9, 40e-9)
+    assert abs(measured) < 1e12
+    assert np.allclose(frequencies, 4.0e9, atol=20e3)
+
+
+def test_frequency_slope_needs_cycles_in_every_window():
+    time, value = chirp(4.0e9, 0.0, stop=20e-9)
+    with pytest.raises(WaveformError):
+        frequency_slope(time, value, 8e-9, 40e-9)
+    with pytest.raises(WaveformError):
+        frequency_slope(time, np.full_like(value, 0.3), 0.0, 20e-9)
