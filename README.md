@@ -41,30 +41,30 @@ REF ──┬──────────────────────�
 
 Every figure below was simulated on the schematic with estimated wire loads,
 and no block is drawn or extracted yet. Every figure comes from one whole
-sign-off run, `CI=true bash .ci/run` on a clean clone of commit f8a8d48. The
-loop bench run alone at each corner, `signoff sim signoff/osarq.toml loop
---corner C`, gave the same loop figures (footnote 1). The rows of the
-specification are listed below with their limits.
+sign-off run, `CI=true bash .ci/run` on a clean clone of commit 4bb570e,
+which ended `SIGNOFF OPEN` with every miss on the pending list. The rows of
+the specification are listed below with their limits.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Source |
 |---|---|---|---|---|---|---|
-| dco_fmin | at most 3.9 GHz | 3.713 | 3.581 | 3.852 | dco | schematic |
-| dco_fmax | at least 4.1 GHz | 4.305 | 4.174 | 4.431 | dco | schematic |
-| band_overlap | at least 20 % | 37.7 | 37.0 | 48.7 | dco | schematic |
-| fine_step | at most 40 kHz | 27.8 | 26.4 | 34.6 | dco | schematic |
-| quadrature_spacing, worst of 8 seeds | at most 3 ps | 2.43 | 2.71 | 2.57 | quadrature | schematic |
+| dco_fmin | at most 3.9 GHz | 3.712 | 3.580 | 3.851 | dco | schematic |
+| dco_fmax | at least 4.1 GHz | 4.303 | 4.171 | 4.430 | dco | schematic |
+| band_overlap | at least 20 % | 37.8 | 37.1 | 49.0 | dco | schematic |
+| fine_step | at most 40 kHz | 28.7 | 24.6 | 31.6 | dco | schematic |
+| quadrature_spacing at the lanes' sampler crossings, worst of 8 seeds | at most 3 ps | 2.92 | 4.34 (not met) | 2.69 | quadrature | schematic |
 | tdc_step | under 12 ps | 10.23 | 10.36 | 9.07 | tdc | schematic |
 | tdc_span | at least 250 ps | 399 | 404 | 354 | tdc | schematic |
-| loop_bandwidth, least and greatest of 24 locks (2) | 1.2 to 1.8 MHz | 1.556 to 1.642 | 1.552 to 1.629 | 1.569 to 1.619 | model | model and RTL, block figures from schematic |
-| loop_peaking, greatest of 24 locks (2) | at most 1 dB | 0.64 | 0.64 | 0.63 | model | model and RTL, block figures from schematic |
-| lock_time, worst of 16 locks from reset (2) | at most 20 us | 18.88 | 18.56 | 25.48 (not met) | model | model and RTL, block figures from schematic |
+| loop_bandwidth, least and greatest of 24 locks (2) | 1.2 to 1.8 MHz | 1.570 to 1.644 | 1.558 to 1.677 | 1.578 to 1.635 | model | model and RTL, block figures from schematic |
+| loop_peaking, greatest of 24 locks (2) | at most 1 dB | 0.63 | 0.64 | 0.63 | model | model and RTL, block figures from schematic |
+| lock_time, worst of 16 locks from reset (2) | at most 20 us | 19.19 | 19.27 | 19.19 | model | model and RTL, block figures from schematic |
+| power, whole IP in lock with 16 lane loads (3) | at most 90 mW | 61.8 | | | power | schematic, logic from its mapped netlist |
 | logic_bench, failed cases | 0 | 0 | | | logic | RTL around the plant model |
 | logic_reset, unknown outputs | 0 | 0 | | | logic | RTL |
-| lock_typical | at most 25 ps | 10.11 | | | loop (1) | settling run, schematic TDC |
-| lock_corners | at most 25 ps | 10.11 | 5.18 | 10.32 | loop (1) | settling run, schematic TDC |
-| model_agreement | at most 20 % | 2.77 | 8.88 | 4.01 | loop (1) | transistor run, schematic |
-| lane_duty (stretch, no limit) | | 1.46 % | 1.66 % | 0.92 % | loop (1) | transistor run, schematic |
-| lane_dj (stretch, no limit) | | 0.82 ps | 1.96 ps | 0.52 ps | loop (1) | transistor run, schematic |
+| lock_typical | at most 25 ps | 7.69 | | | loop (1) | settling run, schematic TDC |
+| lock_corners | at most 25 ps | 7.69 | 3.68 | 8.32 | loop (1) | settling run, schematic TDC |
+| model_agreement | at most 20 % | 2.22 | 8.33 | 3.02 | loop (1) | transistor run, schematic |
+| lane_duty (stretch, no limit) | | 1.47 % | 1.67 % | 0.92 % | loop (1) | transistor run, schematic |
+| lane_dj (stretch, no limit) | | 1.24 ps | 1.55 ps | 0.52 ps | loop (1) | transistor run, schematic |
 
 (1) The loop bench runs the two-run scheme of `doc/datasheet/loop.md`. The
 settling run (TDC on transistors, the logic in d_cosim, a behavioural DCO
@@ -72,15 +72,17 @@ and dividers fitted to the open-loop DCO runs) gives the lock rows over its
 last 32 of 80 cycles. Its figure stands only beside a ten-cycle run of every
 block on transistors that started in lock, counted ten REF and ten FBR
 edges and corrected the right way, and that run gives model_agreement. In
-the runs of the table the transistor run drifted -0.18, 0.32 and -0.26 ps in
-the cycle before the shift, stood -1.5, -7.7 and -1.9 ps from the lock point,
-counted ten and ten edges at every corner, and lowered the fine code by 127,
-149 and 111 after REF moved 100 ps later. Its response followed the model
-within 2.77, 8.88 and 4.01 % of the shift (the settling run within 4.93, 6.40
-and 3.76 %). Both runs at tt are drawn in `doc/plots/lock_transient.png`
-(`scripts/plot_lock.py`, from the sign-off run's tt folder). In the sign-off
-run the loop bench took 3,693, 3,356 and 4,064 s of CPU and 39, 36 and 39
-minutes of wall time at tt, ss_hot and ff_cold.
+the runs of the table the transistor run drifted -0.18, 0.37 and -0.18 ps in
+the cycle before the shift, stood -1.7, -7.8 and -3.0 ps from the lock point,
+counted ten and ten edges at every corner, and lowered the fine code by 126,
+147 and 110 after REF moved 100 ps later. Its response followed the model
+within 2.22, 8.33 and 3.02 % of the shift (the settling run within 4.84, 6.26
+and 2.69 %). Its DCO had not settled when REF started: the swing still fell
+by 2 to 3 % each 10 ns and, at ss_hot, the frequency rose by 0.6 MHz each
+10 ns (design review D4, open; `doc/datasheet/loop.md` section 5). The
+loop bench took 4,870, 4,351 and 5,299 s of CPU and 75, 71 and 76 minutes
+of wall time at tt, ss_hot and ff_cold, on a machine shared with other
+simulations.
 
 (2) The model bench locks the RTL from reset in cocotb around a plant model
 that takes the corner's DCO gain, band step and TDC step from the bench's own
@@ -88,51 +90,55 @@ runs, sixteen times with the start phase, the band residual and the restart
 delay drawn, and four times each with the DCO gain 12 % lower and higher. The
 bandwidth and peaking are those of the loop that each lock closed, with the K
 that the logic formed from its own readings and the plant's true gains; the
-logic's gain error stayed within -2.8 to +2.2 % (`doc/datasheet/loop.md`).
-At ff_cold 7 of the 16 locks chose a band one below or above the best one and
-stepped the band in acquisition, which costs about 6.7 us (row lock_time,
-pending). The logic bench (`make rtl`) runs 19 cases around the same plant
-model with each corner's committed block figures (`osarq/plant_corners.json`).
+logic's gain error stayed within -2.4 to +4.1 % (`doc/datasheet/loop.md`).
+The median lock took 17.86, 17.75 and 17.84 us, and no lock stepped a band
+in acquisition. The logic bench (`make rtl`) runs its cases around the same
+plant model with each corner's committed block figures
+(`osarq/plant_corners.json`).
 
-The rows swing_calibrated, ref_spur, jitter, power and the three flow rows
-have no bench yet, and `signoff/pending` lists them with the reason.
+(3) The power bench runs the whole transistor deck in lock at tt from the
+presets of a loop bench run (`osarq/power_presets.json`) with the sixteen
+lane loads, and takes the supply currents over whole reference cycles; the
+logic's 18.35 mW comes from its mapped netlist (`doc/datasheet/power.md`).
+
+The rows swing_calibrated, ref_spur, jitter and the three flow rows have no
+figure in the sign-off run, and `signoff/pending` lists them with the reason.
 
 The design's own rows, in `signoff/osarq.toml`, hold the DCO's margins for
-the calibration and the TDC near its lock point. They are listed below.
+the calibration, the TDC near its lock point and the dead-tank check in lock.
+They are listed below.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Source |
 |---|---|---|---|---|---|---|
-| dco_start_gain, 4.0 GHz band | at least 2 | 2.95 | 2.40 | 3.47 | dco | schematic |
-| dco_start_gain_band0 | at least 2 | 2.44 | 1.78 (not met) | 3.17 | dco | schematic |
-| dco_start_gain_band63 | at least 2 | 3.60 | 2.74 | 4.53 | dco | schematic |
-| dco_res_target, 4.0 GHz band | 154 to 869 | 296 | 438 | 226 | dco | schematic |
-| dco_res_target_band0 | 154 to 869 | 397 | 819 | 299 | dco | schematic |
-| dco_res_target_band63 | 154 to 869 | 262 | 370 | 166 | dco | schematic |
-| dco_knee_margin | at least 10 % at ss_hot | | 21.2 | | dco | schematic |
-| dco_bank_loss_band63 | at most 5 % | 1.80 | 1.32 | 2.34 | dco | schematic |
+| dco_start_gain, 4.0 GHz band | at least 2 | 2.92 | 2.38 | 3.43 | dco | schematic |
+| dco_start_gain_band0 | at least 2 | 2.43 | 1.77 (not met) | 3.14 | dco | schematic |
+| dco_start_gain_band63 | at least 2 | 3.56 | 2.71 | 4.47 | dco | schematic |
+| dco_res_target, 4.0 GHz band | 154 to 869 | 300 | 445 | 229 | dco | schematic |
+| dco_res_target_band0 | 154 to 869 | 400 | 830 | 303 | dco | schematic |
+| dco_res_target_band63 | 154 to 869 | 266 | 373 | 170 | dco | schematic |
+| dco_knee_margin | at least 10 % at ss_hot | | 20.9 | | dco | schematic |
+| dco_bank_loss_band63 | at most 5 % | 1.78 | 1.30 | 2.31 | dco | schematic |
 | tdc_period_margin | at least 3 steps | 7 | 5 | 5 | tdc | schematic |
 | tdc_lock_bin | at most 16 ps | 12 | 12 | 12 | tdc | schematic |
 | tdc_lock_bubbles | 0 | 0 | 0 | 0 | tdc | schematic |
+| deadcheck_phase_hit | at most 1 ps | 0.0003 | 0.0002 | 0.011 | deadcheck | schematic |
+| deadcheck_running_read | 1 | 1 | 1 | 1 | deadcheck | schematic |
+| deadcheck_stopped_read | 0 | 0 | 0 | 0 | deadcheck | schematic |
 
 The figures that the benches print beside the rows are listed below for the
 typical corner.
 
 | Figure | tt | Bench | Source |
 |---|---|---|---|
-| DCO band and fine code for 4.0 GHz at the start codes (bias 7, res 1023) | 34 / 448 | dco | schematic |
-| DCO fine gain at that band | 20.7 kHz per LSB | dco | schematic |
-| DCO swing and current at the start codes (bias 7, res 1023) | 0.998 V, 8.26 mA | dco | schematic |
-| DCO current at the swing target (0.720 V) | 4.77 mA | dco | schematic |
-| DCO start-up from a 20 mV kick, 4.0 GHz band | 2.25 ns | dco | schematic |
-| TDC zero and period readings | 21 and 23 steps | tdc | schematic |
-| TDC widest bin across the lock point, 2 ps sweep | 12 ps | tdc | schematic |
+| Loop bench's amplitude codes (bias, res) and swing against the 0.720 V target | 0, 605, 0.720 V | loop | schematic |
+| Loop bench's band and fine code for 4.0 GHz, fine gain | 32 / 245, 22.2 kHz per LSB | loop | schematic |
+| TDC zero and period readings in the loop deck | 20.75 and 22.0 steps | loop | schematic |
+| Power by supply: vdda, vddc, vddd (analog), logic | 5.40, 36.16, 1.90, 18.35 mW | power | schematic, logic mapped netlist |
+| DCO, divider, pre-drivers, lane drivers | 5.09, 4.56, 6.22, 25.38 mW | power | schematic |
 | Divider drive, differential peak (0.95 of the target) | 0.684 V | quadrature | schematic |
-| Lane swing at the loads, least | 0.52 V | quadrature | schematic |
-| Lane 20-80 % edge, worst (ss_hot 66 ps, over the 60 ps aim) | 53 ps | quadrature | schematic |
-| Divider, buffers and converters power | 36 to 38 mW | quadrature | schematic |
-| Divider with its clock stopped | runs at 4.10 GHz, 0.18 V on I (ff_cold 4.38 GHz; ss_hot stops) | div2_stopped | schematic |
-| Peak detector low threshold (dead tank), trip | 326 mV, 45 % of the target | peakdet (`signoff sim ... peakdet --corner tt`, not in the sign-off run) | schematic |
-| Lock from reset around the plant model, logic bench case lock_tt | 17.43 us, band 31 | logic | RTL |
+| Lane 20-80 % edge, slowest mean of 8 seeds (ss_hot 64.9 to 66.1 ps, over the 60 ps aim) | 50.5 to 52.6 ps | quadrature | schematic |
+| Divider with its clock stopped | runs at 4.10 GHz, 0.18 V on I (ff_cold 4.38 GHz; ss_hot stops) | div2_stopped (not in the sign-off run) | schematic |
+| Peak detector settling after pd_rst, comparator latency | 18.2 ns and 1.40 ns (ss_hot 28.1 and 1.91, ff_cold 12.6 and 1.11) | peakdet (not in the sign-off run) | schematic |
 
 ## 3. Set-up
 
@@ -155,7 +161,7 @@ status it passes on:
 
     make loop CORNER=tt
 
-It takes about 35 to 40 minutes at one corner on an 8-core machine (two
+It takes about 50 minutes at one corner on an idle 8-core machine (two
 ngspice processes at once).
 
 The tests run the unit tests, the logic tests and the whole sign-off:
@@ -170,20 +176,16 @@ bench. `.ci/run` prints the wall time of `make test` and
 the CPU time of every process under it, and each command bench prints the CPU
 time of its own ngspice runs (`cpu_s`).
 
-The sign-off run behind section 2 took 3,604 s (60 minutes) of wall time on
-8 cores and 19,762 s of CPU in all processes (328.1 min user, 1.3 min
-system). The command benches printed their CPU: dco 1,050, 999 and 1,064 s at
-tt, ss_hot and ff_cold, model 589, 536 and 633 s (of which the RTL's locks
-around the plant model 111, 114 and 145 s), loop 3,693, 3,356 and 4,064 s.
-The tdc and quadrature benches are plain decks and their CPU is not printed;
-from their run folders' file times the tdc deck ran 893, 918 and 831 s of
-wall time and the 24 quadrature samples 1,558 s in all, with the machine
-loaded. The logic bench prints no CPU either; alone on an idle machine
-`bash tests/rtl/run.sh` took 187 s of user CPU, and the planted fault's rerun
-of it took 182 s in the sign-off run. signoff starts the benches in the order
-of the specification's rows, so the loop bench, the longest, started about
-17 minutes into the run, behind the dco, tdc, quadrature and model benches,
-and the run ended 1 s past an hour.
+The sign-off run behind section 2 took 4,904 s (82 minutes) of wall time on
+8 cores and 27,396 s of CPU in all processes (454.8 min user, 1.8 min
+system). It shared the machine with three to five other ngspice processes
+for most of its length, so both times are higher than on an idle machine.
+The command benches printed their CPU: loop 4,870, 4,351 and 5,299 s at tt,
+ss_hot and ff_cold, dco 1,049, 1,067 and 1,159 s, model 602, 559 and 676 s,
+deadcheck 787, 773 and 794 s, and power 1,348 s at tt. The tdc and
+quadrature benches and the logic bench are plain decks or scripts that print
+no CPU. The loop bench starts first, and the run ended about six minutes
+after it.
 
 ## 4. Blocks
 
@@ -288,6 +290,6 @@ every part of the specification that is not built yet. In short:
   because nearly every flip-flop takes CKR in lock (note
   power-logic-clock-load). The DCO draws 4.8 to 4.9 mA at its swing target
   against the 4 mA budget. Its start-up loop gain is 1.78 at band 0 at
-  ss_hot, under the aim of 2. The lane edges at ss_hot are 62 to 66 ps
+  ss_hot, under the aim of 2. The lane edges at ss_hot are 65 to 66 ps
   against the 60 ps aim, because every buffer stage passes the divider's
   edge at a gain near one (note quadrature-buffer-edges).

@@ -132,8 +132,12 @@ loop bench runs:
    at the second CKR edge (CKR edge 1), as the sequencer will enable it after
    its readings, because the word read at the first edges is the TDC
    register's power-up state and then a conversion started by an FBR edge
-   long before REF (note loop-tdc-reset-word). The run prints the edge
-   counts, the drift before the shift, the fine code correction (negative is
+   long before REF (note loop-tdc-reset-word). Before any figure it prints
+   the DCO's frequency slope and swing slope over the two and a half
+   reference cycles before the shift (four windows of the differential
+   tank's rising zero crossings, and the swing peak of the first and last
+   half cycle), and the frequency offset from 4.0 GHz in the last window.
+   It then prints the edge counts, the drift before the shift, the fine code correction (negative is
    the right sign for a later REF), and `agreement_pct`, the largest
    difference between its REF-to-FBR response and the model's, sampled each
    cycle, as a share of the shift. The lane duty cycle and deterministic
@@ -180,25 +184,41 @@ them.
 ## 5. Runs at the three corners
 
 The figures below come from the loop bench in the whole sign-off run on a
-clean clone of commit f8a8d48 (`CI=true bash .ci/run`, schematic, estimated
-wire loads), with the proportional term two cycles late.
+clean clone of commit 4bb570e (`CI=true bash .ci/run`, schematic, estimated
+wire loads), with the proportional term two cycles late. That run shared the
+machine with other simulations, so its CPU and wall times are about a third
+higher than on an idle machine. The DCO slopes were read afterwards from that
+run's transistor waveforms by the bench's own measurement, which the bench
+prints from the next run on.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Amplitude codes (bias, res) | 0, 595 | 0, 903 | 0, 430 |
-| Swing at them against the target (V) | 0.719 / 0.720 | 0.684 / 0.684 | 0.756 / 0.756 |
-| Band and fine code for 4.0 GHz | 32, 147 | 46, 636 | 14, 147 |
-| Check run's error before the fine correction (kHz) | +240 | -290 | +830 |
-| Fine gain (kHz per LSB) | 22.35 | 22.81 | 24.80 |
-| TDC zero and period readings (steps) | 20.9, 22.0 | 21.0, 21.0 | 20.0, 26.0 |
-| Settling run: lock error (ps), agreement (%) | 10.11, 4.93 | 5.18, 6.40 | 10.32, 3.76 |
-| Transistor run: drift before the shift (ps) | -0.18 | 0.32 | -0.26 |
-| Transistor run: offset from the lock point (ps) | -1.5 | -7.7 | -1.9 |
-| Transistor run: fine code change after the shift | -127 | -149 | -111 |
-| Transistor run: agreement with the model (%) | 2.77 | 8.88 | 4.01 |
-| Lane duty error (%), deterministic jitter (ps) | 1.46, 0.82 | 1.66, 1.96 | 0.92, 0.52 |
-| CPU (s): DCO chain, TDC, settling, transistor | 944, 657, 823, 1,269 | 905, 581, 732, 1,138 | 950, 799, 1,016, 1,298 |
-| Wall time (min) | 39 | 36 | 39 |
+| Amplitude codes (bias, res) | 0, 605 | 0, 903 | 0, 436 |
+| Swing at them against the target (V) | 0.720 / 0.720 | 0.683 / 0.684 | 0.756 / 0.756 |
+| Band and fine code for 4.0 GHz | 32, 245 | 46, 744 | 14, 239 |
+| Check run's error before the fine correction (kHz) | +150 | -560 | +610 |
+| Fine gain (kHz per LSB) | 22.23 | 22.94 | 24.77 |
+| TDC zero and period readings (steps) | 20.75, 22.0 | 20.9, 20.9 | 19.9, 25.9 |
+| Settling run: lock error (ps), agreement (%) | 7.69, 4.84 | 3.68, 6.26 | 8.32, 2.69 |
+| Transistor run: DCO frequency slope before the shift (MHz per 10 ns) | +0.15 | +0.62 | -0.03 |
+| Transistor run: swing slope before the shift (% per 10 ns) | -2.3 | -2.1 | -2.8 |
+| Transistor run: drift before the shift (ps) | -0.18 | 0.37 | -0.18 |
+| Transistor run: offset from the lock point (ps) | -1.7 | -7.8 | -3.0 |
+| Transistor run: fine code change after the shift | -126 | -147 | -110 |
+| Transistor run: agreement with the model (%) | 2.22 | 8.33 | 3.02 |
+| Lane duty error (%), deterministic jitter (ps) | 1.47, 1.24 | 1.67, 1.55 | 0.92, 0.52 |
+| CPU (s): DCO chain, TDC, settling, transistor | 1,226, 839, 1,157, 1,648 | 1,157, 738, 1,018, 1,438 | 1,230, 1,004, 1,360, 1,706 |
+| Wall time (min) | 75 | 71 | 76 |
+
+The slopes show that the transistor run does not yet start from a settled
+DCO. The swing still falls by about 2 to 3 % each 10 ns at the shift, and at
+ss_hot the frequency still rises by 0.6 MHz each 10 ns, because the core's
+gate-bias node settles for about 250 ns after the calibrated codes are
+written at 7 ns (design review D4, open). Starting REF after that settling
+would add about 180 ns of the whole deck, about 1,800 s of CPU a corner, so
+the run keeps its 67 ns pause until the bias network is repaired.
+
+The amplitude search at tt took 820 s of the DCO chain's 1,226 s.
 
 With the proportional term one cycle late (commit b8a86a8) the settling run
 gave 8.83, 6.46 and 7.79 ps and the transistor run agreed within 2.56, 8.65
