@@ -1,12 +1,12 @@
-# DCO bias step and swing settling: first redesign, not adopted
+# DCO bias step and swing settling: two redesigns, not adopted
 
 ## 1. Failure
 
 Calibration step 1 walks the gate-bias code to 0 at every corner, and the
 swing settles for about 250 ns after a code change (design review of the DCO
-repair and the logic, D3 and D4). A redesign of the core's bias network was
-built and run at ss_hot and ff_cold. It settled the swing, but it missed
-rows that the present DCO meets, so the present DCO stays in the product and
+repair and the logic, D3 and D4). Two redesigns of the core's bias network
+were built and run. Both settled the swing, but neither made step 1 do the
+coarse part of the calibration, so the present DCO stays in the product and
 D3 and D4 stay open.
 
 ## 2. Cause
@@ -35,7 +35,7 @@ At ff_cold, band 63, every code stays far above the 0.756 V target, while at
 ss_hot, band 0, the low codes stop the oscillation. No gate voltage range
 serves both.
 
-## 3. Redesign that was run
+## 3. First attempt, not adopted
 
 The NMOS gate took a fixed 0.78 V from a diode-connected NMOS bypassed by
 1 pF, the gate resistors became 1 kohm (NMOS) and 2 kohm (PMOS) of rppd, and
@@ -69,16 +69,66 @@ It was not adopted for four reasons.
    sets the gate bias of the negative-Gm pair.
 4. The bench was not run at tt, and its CPU doubled.
 
-## 4. Fix
+## 4. Second attempt, not adopted
 
-Open. The next attempt keeps the stiff gate network (the settling fix above
-holds regardless of the code's topology), traces the frequency drift before
-the fine weights are read, and settles the code split between the bias and
-resistor steps together with the logic's step 1 start code.
+The second attempt kept the 3-bit code on the NMOS gate. A pull-up into a
+diode-connected NMOS, bypassed by 0.5 pF, set the gate-bias node, and seven
+pull-down segments decoded from the code by kit gates set its level, so the
+node stayed under 0.8 kohm at every code. The NMOS gate resistor became
+750 ohm, and the PMOS gate was biased through 1 kohm from outn instead of
+5 kohm from outp. outn sits at the DC level of outp across the coil and
+swings in phase with gp, so the resistor loads the tank by about 0.3 %. The
+tank, coil, bank, fine array and resistor DAC were unchanged. Its figures
+from the dco bench (schematic, three corners) are listed below.
 
-## 5. Runs
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Swing settling to 0.5 % after start codes to calibrated codes (ns) | 13.5 | 14.0 | 9.75 |
+| Step 1 stop, 4.0 GHz band, band 0, band 63 | 5, 5, 5 | 5, 5, 5 | 5, 5, 5 |
+| Step 2 result, 4.0 GHz band, band 0, band 63 | 368, 452, 317 | 470, 842, 388 | 323, 345, 228 |
+| fine_step (kHz) | 21.4 | 19.7 | 21.2 |
+| band_overlap (%) | 35.1 | 29.2 | 50.2 |
+| Start-up loop gain, band 0 | 2.49 | 1.87 | 3.15 |
+| Loop gain at the calibrated codes, 4.0 GHz band | 1.78 | 1.70 | 1.96 |
+| DCO current at the target, 4.0 GHz band (mA) | 5.01 | 4.92 | 5.43 |
+| dco bench CPU (s) | 2,118 | 1,956 | 2,212 |
 
-`signoff sim signoff/osarq.toml dco --corner C -j 1` at ss_hot and ff_cold
-on the redesign (schematic), and scratch transients of the DCO with the coil
-and the whole deck's tank loads at 5 ps for the gate DAC table and the
-settling causes.
+The swing settled in 10 to 14 ns, and the fine-step drift of the first
+attempt turned out to be the normal settling of the core and the divider
+input after start-up. It was not adopted for three reasons.
+
+1. At res 1023 the swing stays near the tank's voltage limit down to the
+   gate voltage at which the oscillation collapses (0.43 to 0.67 V over the
+   corners and bands), so no gate voltage gives a swing near the target
+   there. The levels were therefore set in two groups, 0.76 to 0.82 V at
+   bias 5 to 7 and 0.10 to 0.38 V at bias 0 to 4, and step 1 ends at bias 5
+   everywhere. The code then only separates live codes from dead ones, and
+   the resistor DAC does the whole calibration.
+2. Step 1 reaches bias 5 only through a trial at bias 4, which stops the
+   tank. The logic reads a stopped tank in a trial as a dead DCO and
+   restarts the sequence, which would repeat without end (the same failure
+   as note calibration-ss-hot-tank-stops).
+3. The dco bench's CPU doubled, the start-up gain at band 0 at ss_hot
+   stayed under 2 (1.87), and the DCO current at the target rose to 5.4 mA
+   at ff_cold.
+
+## 5. Fix
+
+Open. Both attempts show that step 1 cannot do the coarse part at res 1023,
+because the tank is voltage limited there at every live gate bias. Step 1
+has to search where the tank is current limited (a lower resistor code, or
+a core whose voltage limit lies well above the target at the start codes),
+and every code that either search tries must keep the tank oscillating. The
+stiff gate network of the second attempt (bypassed diode node, 750 ohm NMOS
+gate resistor, PMOS gate biased from outn through 1 kohm) settles the swing
+in 10 to 14 ns and can be kept with any code topology.
+
+## 6. Runs
+
+First attempt: `signoff sim signoff/osarq.toml dco --corner C -j 1` at
+ss_hot and ff_cold on the redesign (schematic), and scratch transients of
+the DCO with the coil and the whole deck's tank loads at 5 ps for the gate
+DAC table and the settling causes. Second attempt: the same command at tt,
+ss_hot and ff_cold on its final netlist, and scratch transients and DC runs
+of the gate-bias node. Neither attempt ran the calibration, loop, model,
+power or deadcheck benches.
