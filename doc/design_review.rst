@@ -214,7 +214,7 @@ run. No limit was eased. The findings are listed below.
      - Calibration step 1 always walked the bias code to 0, because bias 0 at res 1023 still swung 0.749 V against 0.684 V at ss_hot, so 8 trials twice a lock were wasted and the margin rows were measured at bias 7 while the DCO runs at bias 0.
      - serious
      - Open. A gate DAC with a stiff node and a current ratio of 15 moved the swing at ff_cold, band 63 by under 6 % over its whole range while its low codes stopped the tank at ss_hot, band 0. A source-conductance bias step was built and run at ss_hot and ff_cold but not adopted (fine_step 47.3 kHz at ss_hot, step 2 outside its window, no gate bias). A segmented gate-bias DAC on a stiff node ended step 1 at bias 5 and step 2 inside its window at every corner and end band, but only by putting bias 0 to 4 below the gate voltage at which the tank stops, so step 1's trial at bias 4 stops the tank, which the logic reads as a dead DCO; it was not adopted either. At res 1023 the tank is voltage limited at every live gate bias, so step 1 has to search where the tank is current limited. Note dco-bias-step-redesign.
-     - Not covered yet. The plant's bias stop is 0 at every corner, as the present DCO's searches end, so the model's lock time carries the eight trials. The calibration bench's nominal run at ss_hot (schematic, logic in d_cosim, detector and comparator on transistors) shows the fault's worst effect: after the walk to bias 0 the first resistor trial (res 512) stopped the tank, the logic read a dead tank and set cal_fail (note calibration-ss-hot-tank-stops). The loop bench's own searches, whose 48 ns trials read the decaying tank before it was gone, and the plant, which has no code at which the tank stops, did not show it.
+     - Not covered yet. The plant's bias stop is 0 at every corner, as the present DCO's searches end, so the model's lock time carries the eight trials. The calibration bench's nominal runs (schematic, logic in d_cosim, detector and comparator on transistors) show the fault's worst effect: after the walk to bias 0, a resistor trial stopped the tank at ss_hot (res 512) and left it running under the low threshold at ff_cold (res 256, 0.295 V), the logic read a dead tank at both and set cal_fail (note calibration-dead-read-in-trial). The loop bench's own searches, which read the tank directly in 32 and 48 ns trials, and the plant, which has no code at which the tank stops or falls under the low threshold, did not show it.
    * - D4
      - The DCO's swing settled for about 250 ns after a code change (a time constant of 35 to 40 ns, set by the gate-bias node vbn and the 5 kohm gate resistors), while the dco bench, the loop bench's search and a calibration trial read it within 10 to 48 ns.
      - serious

@@ -275,9 +275,16 @@ every part of the specification that is not built yet. In short:
   the sign-off run either.
 - The DCO's calibration step 1 still walks the gate-bias code to 0 and its
   swing settles for about 250 ns after a code change (design review D3 and
-  D4). A redesign settled the swing in 12 ns but was not adopted (note
-  dco-bias-step-redesign). The logic's trial waits assume a tank settled
-  40 ns after a code change.
+  D4). Two redesigns settled the swing in 10 to 14 ns, but neither made
+  step 1 do the coarse part, because at res 1023 the tank is voltage limited
+  at every gate bias that keeps it running (note dco-bias-step-redesign).
+  After the walk to bias 0 a resistor trial stops the tank at ss_hot and
+  leaves it running under the dead-tank threshold at ff_cold, so the
+  calibration on transistors ends with cal_fail at both corners (note
+  calibration-dead-read-in-trial). The loop bench's own searches and the
+  plant model do not show this, so the loop bench's lock rows at ss_hot and
+  ff_cold stand on codes that the logic does not reach, and the model bench's
+  lock_time there comes from a plant that lacks the fault.
 - The quadrature spacing at the lanes' sampler crossings is 4.34 ps at
   ss_hot on the schematic (row quadrature_spacing pending); the divider and
   lane drivers are to be sized for mismatch with the drawn divider.

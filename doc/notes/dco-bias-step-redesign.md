@@ -107,7 +107,7 @@ input after start-up. It was not adopted for three reasons.
 2. Step 1 reaches bias 5 only through a trial at bias 4, which stops the
    tank. The logic reads a stopped tank in a trial as a dead DCO and
    restarts the sequence, which would repeat without end (the same failure
-   as note calibration-ss-hot-tank-stops).
+   as note calibration-dead-read-in-trial).
 3. The dco bench's CPU doubled, the start-up gain at band 0 at ss_hot
    stayed under 2 (1.87), and the DCO current at the target rose to 5.4 mA
    at ff_cold.
