@@ -115,63 +115,57 @@ The trial waits at the register block's reset values are listed below
 
 | Phase | Register | Cycles |
 |---|---|---|
-| detector reset | reset_cycles | 4 |
-| wait after reset | amp_wait | 4 |
+| detector reset | reset_cycles | 7 |
+| wait after reset | amp_wait | 9 |
 | comparator reads, 2 of 3 | amp_reads | 3 |
-| wait at the low threshold | low_wait | 6 |
+| wait at the low threshold, after a vote below | amp_wait | 9 |
 | low-threshold read and decision | | 2 |
-| whole trial | | 19 (152 ns) |
+| whole trial, vote above or below | | 20 or 28 (160 or 224 ns) |
 
-pd_rst falls 32 ns after the trial starts, and the comparator decisions that
-amp_cal reads are taken 8, 16 and 24 ns after that. Step 1 walks the bias
-from 7 to 0 at every corner (eight trials) and step 2 takes ten, so one
-search lasts about 2.7 us.
+low_wait (11) applies only to the check in lock. pd_rst falls 56 ns after
+the trial starts, and the comparator decisions that amp_cal reads are taken
+104, 112 and 120 ns after the trial starts, 48 to 64 ns after pd_rst falls.
+The bench reserves 32 cycles a trial for its stop time. Step 1 walks the
+bias from 7 to 0 at every corner (eight trials) and step 2 takes ten, so one
+search lasts about 3.3 us.
 
 ## 6. Results
 
-The results below are from the schematic with the logic's RTL, run with
-`signoff sim signoff/osarq.toml calibration --corner C -j 1 --out
-build/signoff/cal-C`. Only the runs named in the table were made.
+The results below are from the schematic with the logic's RTL. The nominal
+runs (no mismatch) were made with `signoff sim benches/calibration.toml
+calibration --corner C -j 1 --samples 0` on a clone of commit 4d330e5, with
+the trial waits of section 5, three at a time on a machine shared with other
+simulations. No mismatch sample has been run.
 
-| Figure | tt, nominal (1) | tt, fault run (2) |
-|---|---|---|
-| precal_slope_pct_per_100ns | -0.002 | -0.003 |
-| precal_swing_v | 0.983 | 0.983 |
-| precal_error_pct | +36.5 | +36.5 |
-| trials | 18 | 1 |
-| bias, res, cal_fail | 0, 632, 0 | 7, 1023, 1 |
-| swing_slope_pct_per_100ns | -0.064 | -0.003 |
-| swing_v | 0.755 | 0.983 |
-| swing_error_pct | +4.92 | +36.5 |
-| imbalance_pct | -4.58 | +13.1 |
-| reset_ns | 32.0 | 32.0 |
-| first_read_ns | 40.0 | 40.0 |
-| swing_settle_ns | 53.9 | 0 |
-| detector_settle_ns | 24.0 | 23.9 |
-| read_margin_ns | -16.0 | -15.9 |
-| trial_min_ns | 168 | 168 |
-| cpu_s | 3,244 | 667 |
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| precal_swing_v | 0.980 | 0.859 | 1.079 |
+| precal_error_pct | +36.2 | +25.6 | +42.8 |
+| trials | 18 | 9 | 10 |
+| bias, res, cal_fail | 0, 618, 0 | 7, 1023, 1 | 7, 1023, 1 |
+| swing_slope_pct_per_100ns | -0.009 | -0.028 | -0.040 |
+| swing_v | 0.728 | 0.859 | 1.079 |
+| swing_error_pct | +1.10 | +25.6 | +42.7 |
+| imbalance_pct | -4.25 | +16.3 | +9.01 |
+| reset_ns | 56.0 | 56.0 | 56.0 |
+| first_read_ns | 104 | 104 | 104 |
+| swing_settle_ns | 104.5 | 119.6 | 76.4 |
+| detector_settle_ns (1) | 63.9 | 63.8 | 63.9 |
+| read_margin_ns | -15.9 | -15.9 | -15.9 |
+| cpu_s | 4,124 | 2,083 | 3,021 |
 
-(1) Nominal run at tt (no mismatch), `--samples 0`, folder cal-tt, at
-commit f572959 of the bench. The bias search walked from 7 to 0 and the SAR
-ended at res 632. The process took 3,253 s of CPU and 65 minutes of wall
-time on the shared machine. The bench at its present commit, which averages
-vpk over 1 ns before the settling test, gives 23.9 ns and -15.9 ns from the
-same run's data.
+(1) At every corner the worst trial's vpk was still moving by more than 1 mV
+at its last read, 64 ns after pd_rst fell, so the figure is the end of the
+window and the true settling is longer. In the tt run the tank's own swing
+was still settling (design review D4), and vpk follows it.
 
-(2) Nominal run at tt with the planted fault of section 7 applied to a copy
-of the project, `--samples 0`, folder cal-fault-tt. The logic read a dead
-tank in its first trial and held the start codes, so the swing after
-calibration is the swing at the start codes. The process took 670 s of CPU.
-
-With no mismatch the search ended 4.9 % above the target, within 0.1 % of
-the specification's limit. Every read of a trial comes 16 ns before the
-detector has settled, and in the worst trial the tank's swing took 54 ns to
-settle after its code change against a first read 40 ns into the trial, so the early
-reads see a swing that is still falling and a vpk that is still rising. The
-early read of vpk is read as below, which keeps resistor bits set and leaves
-the swing high. No sample with mismatch, and no run at ss_hot or ff_cold,
-has been made yet.
+At tt the search ended 1.1 % above the target, against 4.9 % with the
+earlier waits (reads 8 to 24 ns after pd_rst fell, commit f572959). At
+ss_hot and ff_cold the logic read a dead tank in a resistor trial at bias 0
+and set cal_fail: at ss_hot res 512 stopped the tank, and at ff_cold res 256
+left it running at 0.295 V, under the low threshold (note
+calibration-dead-read-in-trial). The start codes stayed, so the swing after
+calibration is the swing before it.
 
 ## 7. Planted fault
 
@@ -188,9 +182,9 @@ does not yet.
 ## 8. Cost
 
 The deck costs about 1.0 to 1.25 s of CPU per simulated ns at a 10 ps step.
-A sample at the 4.0 GHz band simulates about 3.1 us (200 ns of start-up, 18
-trials of 152 ns and 160 ns of hold), 54 minutes of CPU in the tt run, and
-sample 1 about twice that. This is far above the 10 minutes aimed at. Trials dominate, and
+A sample at the 4.0 GHz band simulates about 3.5 us (200 ns of start-up, 18
+trials of 160 or 224 ns and 160 ns of hold), 69 minutes of CPU in the tt
+nominal run of section 6, and sample 1 about twice that. This is far above the 10 minutes aimed at. Trials dominate, and
 their number and length are the logic's. In two short probes of the same
 DCO and loads at the start codes, a 20 ps step took about 40 % less CPU per
 simulated ns than a 10 ps step, with 4.3 Newton iterations a point, so the
