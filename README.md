@@ -269,8 +269,9 @@ every part of the specification that is not built yet. In short:
 
 - The calibration bench on transistors is built (`make calibration`,
   `benches/calibration.toml`), but a mismatch sample costs about an hour of
-  CPU, so its 15 samples are not in the sign-off run. Only its nominal run at
-  tt has been made, 4.92 % above the target (row swing_calibrated pending).
+  CPU, so its 15 samples are not in the sign-off run. Its nominal runs ended
+  1.1 % above the target at tt and with cal_fail at ss_hot and ff_cold (row
+  swing_calibrated pending, `doc/datasheet/calibration.md` section 6).
   Its planted fault (comparator inputs swapped) is caught there but is not in
   the sign-off run either.
 - The DCO's calibration step 1 still walks the gate-bias code to 0 and its
