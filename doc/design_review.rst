@@ -209,7 +209,7 @@ run. No limit was eased. The findings are listed below.
      - Calibration read the peak detector before it settled. The reads came 8, 16 and 24 ns after pd_rst fell while vpk settled in 21 to 37 ns, so the SAR ended about 5.8 % high at ss_hot with no mismatch. The plant's vpk rose in 6 ns.
      - serious
      - The trial's waits put pd_rst's fall 55.5 ns after a code change (reset_cycles 7) and the first read 47.5 ns after it (amp_wait 9), counting the comparator's and synchroniser's latency. The plant's detector settling and comparator latency come from the peakdet bench (scripts/plant_table.py).
-     - peakdet bench (schematic): vpk - vref within 1 mV of its settled value 18.2, 28.1 and 12.6 ns after pd_rst falls at tt, ss_hot and ff_cold, first valid read 24, 32 and 16 ns, comparator latency 1.40, 1.91 and 1.11 ns. The first read at 47.5 ns leaves 48 % to spare at ss_hot. The logic bench and the model bench run with those reads. The calibration bench measures the result on transistors (row swing_calibrated).
+     - peakdet bench (schematic): vpk - vref within 1 mV of its settled value 18.2, 28.1 and 12.6 ns after pd_rst falls at tt, ss_hot and ff_cold, first valid read 24, 32 and 16 ns, comparator latency 1.40, 1.91 and 1.11 ns. The first read at 47.5 ns leaves 48 % to spare at ss_hot. The logic bench and the model bench run with those reads. The calibration bench measures the result on transistors (row swing_calibrated): its nominal run at tt ended 1.10 % above the target, against 4.92 % with the earlier reads; at ss_hot and ff_cold it ended with cal_fail for another cause (D3, note calibration-dead-read-in-trial), and no mismatch sample has been run.
    * - D3
      - Calibration step 1 always walked the bias code to 0, because bias 0 at res 1023 still swung 0.749 V against 0.684 V at ss_hot, so 8 trials twice a lock were wasted and the margin rows were measured at bias 7 while the DCO runs at bias 0.
      - serious
