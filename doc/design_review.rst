@@ -219,7 +219,7 @@ run. No limit was eased. The findings are listed below.
      - The DCO's swing settled for about 250 ns after a code change (a time constant of 35 to 40 ns, set by the gate-bias node vbn and the 5 kohm gate resistors), while the dco bench, the loop bench's search and a calibration trial read it within 10 to 48 ns.
      - serious
      - Open. A stiff diode bias with a 1 pF bypass and 1 and 2 kohm gate resistors settled the swing within 0.5 % in 12.75 and 11.5 ns at ss_hot and ff_cold in the first redesign of D3, and a bypassed diode node with a 750 ohm NMOS gate resistor and the PMOS gate biased from outn through 1 kohm settled it in 13.5, 14.0 and 9.75 ns at tt, ss_hot and ff_cold in the second; neither was adopted, for their bias step. The present logic's first read comes 104 ns after a code change.
-     - Not covered yet. The power bench shows the present DCO still settling in the whole deck (swing falling about 1 mV a ns in its window, note power-dco-swing-settling). The loop bench's transistor run prints the DCO's frequency and swing slopes over the cycles before the shift; read by that measurement from the transistor waveforms of the sign-off run of 4bb570e, the swing fell 2.3, 2.1 and 2.8 % each 10 ns and the frequency moved +0.15, +0.62 and -0.03 MHz each 10 ns at tt, ss_hot and ff_cold, so that run starts before the DCO has settled.
+     - Not covered yet. The power bench shows the present DCO still settling in the whole deck (swing falling about 1 mV a ns in its window, note power-dco-swing-settling). The loop bench's transistor run prints the DCO's frequency and swing slopes over the cycles before the shift; in the sign-off run of dd9f02a the swing fell 2.3, 2.1 and 2.8 % each 10 ns and the frequency moved +0.15, +0.62 and -0.03 MHz each 10 ns at tt, ss_hot and ff_cold, so that run starts before the DCO has settled.
    * - D5
      - The quadrature row read single-ended rising edges, where a lane's samplers switch at the zero crossings of I = ph0 - ph180 and Q = ph90 - ph270 on both edges: 4.34 ps there against 2.71 ps as read at ss_hot.
      - serious

@@ -184,12 +184,10 @@ them.
 ## 5. Runs at the three corners
 
 The figures below come from the loop bench in the whole sign-off run on a
-clean clone of commit 4bb570e (`CI=true bash .ci/run`, schematic, estimated
-wire loads), with the proportional term two cycles late. That run shared the
-machine with other simulations, so its CPU and wall times are about a third
-higher than on an idle machine. The DCO slopes were read afterwards from that
-run's transistor waveforms by the bench's own measurement, which the bench
-prints from the next run on.
+clean clone of commit dd9f02a (`CI=true bash .ci/run`, schematic, estimated
+wire loads), with the proportional term two cycles late. The run of commit
+4bb570e gave the same figures at about a quarter more CPU, on a machine
+shared with other simulations.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -207,8 +205,8 @@ prints from the next run on.
 | Transistor run: fine code change after the shift | -126 | -147 | -110 |
 | Transistor run: agreement with the model (%) | 2.22 | 8.33 | 3.02 |
 | Lane duty error (%), deterministic jitter (ps) | 1.47, 1.24 | 1.67, 1.55 | 0.92, 0.52 |
-| CPU (s): DCO chain, TDC, settling, transistor | 1,226, 839, 1,157, 1,648 | 1,157, 738, 1,018, 1,438 | 1,230, 1,004, 1,360, 1,706 |
-| Wall time (min) | 75 | 71 | 76 |
+| CPU (s): DCO chain, TDC, settling, transistor | 1,046, 729, 910, 1,252 | 986, 646, 812, 1,238 | 1,050, 853, 1,085, 1,317 |
+| Wall time (min) | 52 | 51 | 54 |
 
 The slopes show that the transistor run does not yet start from a settled
 DCO. The swing still falls by about 2 to 3 % each 10 ns at the shift, and at
@@ -218,7 +216,7 @@ written at 7 ns (design review D4, open). Starting REF after that settling
 would add about 180 ns of the whole deck, about 1,800 s of CPU a corner, so
 the run keeps its 67 ns pause until the bias network is repaired.
 
-The amplitude search at tt took 820 s of the DCO chain's 1,226 s.
+The amplitude search at tt took 820 s of the DCO chain's 1,226 s in the run of 4bb570e.
 
 With the proportional term one cycle late (commit b8a86a8) the settling run
 gave 8.83, 6.46 and 7.79 ps and the transistor run agreed within 2.56, 8.65
