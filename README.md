@@ -67,7 +67,11 @@ the specification are listed below with their limits.
 | lane_duty (stretch, no limit) | | 1.47 % | 1.67 % | 0.92 % | loop (1) | transistor run, schematic |
 | lane_dj (stretch, no limit) | | 1.24 ps | 1.55 ps | 0.52 ps | loop (1) | transistor run, schematic |
 
-(1) The loop bench runs the two-run scheme of `doc/datasheet/loop.md`. The
+(1) The loop bench runs the two-run scheme of `doc/datasheet/loop.md` at
+the amplitude codes of its own searches on the light deck. At ss_hot and
+ff_cold the calibration logic on transistors does not reach those codes: it
+ends with cal_fail (section 6), so the lock rows there hold only once the
+calibration is repaired. The
 settling run (TDC on transistors, the logic in d_cosim, a behavioural DCO
 and dividers fitted to the open-loop DCO runs) gives the lock rows over its
 last 32 of 80 cycles. Its figure stands only beside a ten-cycle run of every
@@ -92,7 +96,9 @@ bandwidth and peaking are those of the loop that each lock closed, with the K
 that the logic formed from its own readings and the plant's true gains; the
 logic's gain error stayed within -2.4 to +4.1 % (`doc/datasheet/loop.md`).
 The median lock took 17.86, 17.75 and 17.84 us, and no lock stepped a band
-in acquisition. The logic bench (`make rtl`) runs its cases around the same
+in acquisition. The plant has no code at which the tank stops or falls
+under the low threshold, so these locks do not show the calibration failure
+at ss_hot and ff_cold (note calibration-dead-read-in-trial). The logic bench (`make rtl`) runs its cases around the same
 plant model with each corner's committed block figures
 (`osarq/plant_corners.json`).
 
