@@ -934,8 +934,7 @@ def transistor_run(env, folder, presets, tdc, loop):
     cycles = cycle_log(folder / CYCLE_FILE)
     fine = cycles[cycles[:, 0] > shift_time, 2]
 
-    # the DCO must have settled before REF starts: its frequency and swing
-    # over the cycles before the shift
+    # DCO frequency and swing over the cycles before the shift
     inner = read_wrdata(folder / f"{probe.name}.inner", ["outp", "outn", "ck0", "fb"])
     tank_time = inner["outp"][0]
     tank = inner["outp"][1] - inner["outn"][1]

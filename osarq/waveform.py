@@ -106,6 +106,8 @@ def frequency_slope(time, value, start, stop, windows=4):
     Each window's frequency is its whole cycles over the span of its rising
     zero crossings; the slope is the straight line through the window centres.
     """
+    if windows < 2:
+        raise WaveformError("a slope needs at least two windows")
     edges = crossings(time, value, 0.0, "rise")
     bounds = np.linspace(start, stop, windows + 1)
     centres, frequencies = [], []
@@ -115,7 +117,5 @@ def frequency_slope(time, value, start, stop, windows=4):
             raise WaveformError(f"{inside.size} rising crossings from {low:.4g} to {high:.4g} s")
         centres.append(0.5 * (inside[0] + inside[-1]))
         frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
-    if windows < 2:
-        raise WaveformError("a slope needs at least two windows")
     slope = np.polyfit(np.array(centres) - centres[0], frequencies, 1)[0]
     return np.array(frequencies), float(slope)

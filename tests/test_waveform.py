@@ -151,3 +151,5 @@ def test_frequency_slope_needs_cycles_in_every_window():
         frequency_slope(time, value, 8e-9, 40e-9)
     with pytest.raises(WaveformError):
         frequency_slope(time, np.full_like(value, 0.3), 0.0, 20e-9)
+    with pytest.raises(WaveformError):
+        frequency_slope(time, value, 0.0, 20e-9, windows=1)
