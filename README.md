@@ -41,9 +41,9 @@ REF ──┬──────────────────────�
 
 Every figure below was simulated on the schematic with estimated wire loads,
 and no block is drawn or extracted yet. Every figure comes from one whole
-sign-off run, `CI=true bash .ci/run` on a clean clone of commit dd9f02a,
+sign-off run, `CI=true bash .ci/run` on a clean clone of commit 67b9b1e,
 which ended `SIGNOFF OPEN` with every miss on the pending list. The same
-run on commit 4bb570e gave the same figures. The rows of
+run on commits 4bb570e and dd9f02a gave the same figures. The rows of
 the specification are listed below with their limits.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Source |
@@ -85,7 +85,7 @@ within 2.22, 8.33 and 3.02 % of the shift (the settling run within 4.84, 6.26
 and 2.69 %). Its DCO had not settled when REF started: the swing still fell
 by 2 to 3 % each 10 ns and, at ss_hot, the frequency rose by 0.6 MHz each
 10 ns (design review D4, open; `doc/datasheet/loop.md` section 5). The
-loop bench took 3,937, 3,682 and 4,306 s of CPU and 52, 51 and 54 minutes
+loop bench took 3,566, 3,245 and 3,922 s of CPU and 46, 44 and 47 minutes
 of wall time at tt, ss_hot and ff_cold.
 
 (2) The model bench locks the RTL from reset in cocotb around a plant model
@@ -167,7 +167,7 @@ status it passes on:
 
     make loop CORNER=tt
 
-It takes about 50 minutes at one corner on an idle 8-core machine (two
+It takes about 45 minutes at one corner on an idle 8-core machine (two
 ngspice processes at once).
 
 The tests run the unit tests, the logic tests and the whole sign-off:
@@ -182,17 +182,16 @@ bench. `.ci/run` prints the wall time of `make test` and
 the CPU time of every process under it, and each command bench prints the CPU
 time of its own ngspice runs (`cpu_s`).
 
-The sign-off run behind section 2 took 3,519 s (59 minutes) of wall time on
-8 cores and 22,760 s of CPU in all processes (378.0 min user, 1.3 min
-system); two other ngspice processes shared the machine for its first half
-hour. The command benches printed their CPU: loop 3,937, 3,682 and 4,306 s
-at tt, ss_hot and ff_cold, dco 920, 830 and 914 s, model 586, 529 and 637 s,
-deadcheck 654, 594 and 639 s, and power 1,203 s at tt. The tdc and
-quadrature benches and the logic bench are plain decks or scripts that print
-no CPU. The loop bench starts first, and the run ended about five minutes
-after it. The earlier run on commit 4bb570e shared the machine with three to
-five other ngspice processes and took 4,904 s of wall time and 27,396 s of
-CPU for the same figures.
+The sign-off run behind section 2 took 3,088 s (51 minutes) of wall time on
+an otherwise idle 8-core machine and 20,659 s of CPU in all processes (343.1
+min user, 1.2 min system). The command benches printed their CPU: loop
+3,566, 3,245 and 3,922 s at tt, ss_hot and ff_cold, dco 862, 827 and 889 s,
+model 518, 472 and 572 s, deadcheck 559, 519 and 535 s, and power 1,101 s
+at tt. The tdc and quadrature benches and the logic bench are plain decks or
+scripts that print no CPU. The loop bench starts first, and the run ended
+about five minutes after it. The runs on commits 4bb570e and dd9f02a, which
+shared the machine with other simulations, took 4,904 and 3,519 s of wall
+time and 27,396 and 22,760 s of CPU for the same figures.
 
 ## 4. Blocks
 
