@@ -16,7 +16,7 @@ from .codes import START_BIAS, START_RES, SWING_TARGET_K
 from .model import Loop, bandwidth_and_peaking, step_response
 from .netlist import count_transistors
 from .waveform import (WaveformError, crossings, deterministic_jitter, duty_error_pct, frequency_slope,
-                       pair_edges, read_wrdata, settle_error)
+                       pair_edges, read_wrdata, settle_error, swing_slope)
 
 F_REF = 125e6
 N_DIV = 32
@@ -940,12 +940,9 @@ def transistor_run(env, folder, presets, tdc, loop):
     tank = inner["outp"][1] - inner["outn"][1]
     track_from = first - 2 * T_REF
     frequencies, slope = frequency_slope(tank_time, tank, track_from, shift_time)
-    keep_first = (tank_time >= track_from) & (tank_time < track_from + T_REF / 2)
-    keep_last = (tank_time >= shift_time - T_REF / 2) & (tank_time < shift_time)
-    swing_first, swing_last = tank[keep_first].max(), tank[keep_last].max()
-    swing_slope = 100.0 * (swing_last - swing_first) / swing_last * 10e-9 / (shift_time - track_from - T_REF / 2)
+    swing_change = swing_slope(tank_time, tank, track_from, shift_time, T_REF / 2) * 10e-9
     note(f"transistor: before the shift the DCO moved {slope * 10e-9 / 1e6:+.3f} MHz and its swing "
-         f"{swing_slope:+.2f} % each 10 ns, {(frequencies[-1] - F_TARGET) / 1e6:+.3f} MHz from 4.0 GHz")
+         f"{swing_change:+.2f} % each 10 ns, {(frequencies[-1] - F_TARGET) / 1e6:+.3f} MHz from 4.0 GHz")
 
     settled = first + (TRANSISTOR_CYCLES - 5) * T_REF
     duty = 0.0
@@ -970,6 +967,6 @@ def transistor_run(env, folder, presets, tdc, loop):
             "dj_ps": jitter * 1e12,
             "dco_slope_mhz_per_10ns": slope * 10e-9 / 1e6,
             "dco_offset_before_shift_mhz": (frequencies[-1] - F_TARGET) / 1e6,
-            "swing_slope_pct_per_10ns": swing_slope,
+            "swing_slope_pct_per_10ns": swing_change,
             "transistor_shim_reversals": reversals,
             "cpu_s_transistor": cpu}

@@ -119,3 +119,16 @@ def frequency_slope(time, value, start, stop, windows=4):
         frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
     slope = np.polyfit(np.array(centres) - centres[0], frequencies, 1)[0]
     return np.array(frequencies), float(slope)
+
+
+def swing_slope(time, value, start, stop, window):
+    """Change of the peak from the first `window` of [start, stop] to the last, in % of the last a second."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if stop - start < 2 * window:
+        raise WaveformError("the span must hold two windows")
+    first = value[(time >= start) & (time < start + window)]
+    last = value[(time >= stop - window) & (time < stop)]
+    if first.size < 2 or last.size < 2 or last.max() <= 0:
+        raise WaveformError(f"no swing to read from {start:.4g} to {stop:.4g} s")
+    return float(100.0 * (last.max() - first.max()) / last.max() / (stop - start - window))

@@ -5,7 +5,8 @@
 import numpy as np
 import pytest
 
-from osarq.waveform import WaveformError, crossings, frequency_slope, pair_edges, read_wrdata, settle_error
+from osarq.waveform import (WaveformError, crossings, frequency_slope, pair_edges, read_wrdata, settle_error,
+                            swing_slope)
 
 
 def sine(frequency, phase=0.0, stop=10e-9, step=1e-12):
@@ -153,3 +154,25 @@ def test_frequency_slope_needs_cycles_in_every_window():
         frequency_slope(time, np.full_like(value, 0.3), 0.0, 20e-9)
     with pytest.raises(WaveformError):
         frequency_slope(time, value, 0.0, 20e-9, windows=1)
+
+
+@pytest.mark.parametrize("rate", [-0.2e7, 0.1e7])
+def test_swing_slope_of_a_changing_amplitude(rate):
+    # peak 0.8 V at 10 ns, changing by rate V/s; windows centred at 12 and 28 ns
+    time = np.arange(0.0, 40e-9, 1e-12)
+    amplitude = 0.8 + rate * (time - 10e-9)
+    value = amplitude * np.sin(2 * np.pi * 4.0e9 * time)
+    measured = swing_slope(time, value, 10e-9, 30e-9, 4e-9)
+    first, last = 0.8 + rate * 2e-9, 0.8 + rate * 18e-9
+    assert measured == pytest.approx(100.0 * (last - first) / last / 16e-9, rel=0.05)
+    assert np.sign(measured) == np.sign(rate)
+
+
+def test_swing_slope_needs_samples_and_a_swing():
+    time = np.arange(0.0, 40e-9, 1e-12)
+    with pytest.raises(WaveformError):
+        swing_slope(time, np.sin(2 * np.pi * 4e9 * time), 50e-9, 70e-9, 4e-9)
+    with pytest.raises(WaveformError):
+        swing_slope(time, np.zeros_like(time), 10e-9, 30e-9, 4e-9)
+    with pytest.raises(WaveformError):
+        swing_slope(time, np.sin(2 * np.pi * 4e9 * time), 10e-9, 15e-9, 4e-9)
