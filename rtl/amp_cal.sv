@@ -3,8 +3,9 @@
 // ------------------------------------------------------------------------------
 
 module amp_cal #(
-  parameter int BIAS_START = 7,
-  parameter int RES_START  = 1023
+  parameter int BIAS_START  = 7,
+  parameter int RES_START   = 1023,
+  parameter int KICK_CYCLES = 3
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -58,6 +59,9 @@ module amp_cal #(
   logic       above, above_next, dead_read;
   logic [3:0] ones_next;
   logic [9:0] res_kept;
+  logic [2:0] bias_code;
+  logic [9:0] res_code;
+  logic       kick, last_trial;
 
   // A phase lasts its register's number of cycles, and at least one.
   function automatic logic phase_end(input logic [7:0] counted, input logic [7:0] limit);
@@ -67,11 +71,18 @@ module amp_cal #(
   assign ones_next  = ones + 4'(comp_sync);
   assign above      = ({ones, 1'b0} > {1'b0, amp_reads});
   assign above_next = ({ones_next, 1'b0} > {1'b0, amp_reads});
-  assign res_kept   = above ? res - bit_weight : res;
+  assign res_kept   = above ? res_code - bit_weight : res_code;
+  assign last_trial = (mode == SEARCH_RES) && bit_weight[0];
 
   // vpk starts each trial from 0, so a vote above the target proves the tank
   // running and its low-threshold read is skipped. ones is stale in a check.
   assign dead_read  = (mode == CHECK_ONLY || !above) && !comp_sync;
+
+  // A class-C tank that a weak trial code stopped need not restart at the
+  // next, stronger code, so the trial after a dead read opens with the
+  // start-up codes for KICK_CYCLES of its detector reset.
+  assign bias = kick ? 3'(BIAS_START) : bias_code;
+  assign res  = kick ? 10'(RES_START) : res_code;
 
   // ----------------------------------------------------------------------------
   // Sequence
@@ -84,8 +95,9 @@ module amp_cal #(
       cycles     <= '0;
       ones       <= '0;
       bit_weight <= '0;
-      bias       <= 3'(BIAS_START);
-      res        <= 10'(RES_START);
+      bias_code  <= 3'(BIAS_START);
+      res_code   <= 10'(RES_START);
+      kick       <= 1'b0;
       pd_rst     <= 1'b0;
       pd_low     <= 1'b0;
       done       <= 1'b0;
@@ -99,18 +111,20 @@ module amp_cal #(
       alive <= 1'b0;
 
       if (clear) begin
-        phase  <= IDLE;
-        bias   <= 3'(BIAS_START);
-        res    <= 10'(RES_START);
-        pd_rst <= 1'b0;
+        phase     <= IDLE;
+        bias_code <= 3'(BIAS_START);
+        res_code  <= 10'(RES_START);
+        kick      <= 1'b0;
+        pd_rst    <= 1'b0;
         pd_low <= 1'b0;
       end else begin
         case (phase)
           IDLE: begin
             if (start) begin
               mode      <= SEARCH_BIAS;
-              bias      <= 3'(BIAS_START);
-              res       <= 10'(RES_START);
+              bias_code <= 3'(BIAS_START);
+              res_code  <= 10'(RES_START);
+              kick      <= 1'b0;
               fail_bias <= 1'b0;
               fail_rail <= 1'b0;
               phase     <= RESET;
@@ -129,6 +143,8 @@ module amp_cal #(
 
           RESET: begin
             cycles <= cycles + 8'd1;
+            if (phase_end(cycles, 8'(KICK_CYCLES)))
+              kick <= 1'b0;
             if (phase_end(cycles, reset_cycles)) begin
               pd_rst <= 1'b0;
               phase  <= WAIT;
@@ -169,46 +185,51 @@ module amp_cal #(
             end
           end
 
-          // Low-threshold read after a vote below, then the next trial's codes or the end
+          // Low-threshold read after a vote below, then the next trial's codes
+          // or the end. Inside a search a stopped tank counts as below; only a
+          // dead read at the start codes or at the code the SAR keeps ends the
+          // calibration.
           DECIDE: begin
             cycles <= '0;
             pd_low <= 1'b0;
-            if (dead_read) begin
+            if (mode == CHECK_ONLY) begin
+              dead  <= dead_read;
+              alive <= !dead_read;
+              phase <= IDLE;
+            end else if (dead_read && (last_trial || bias_code == 3'(BIAS_START))) begin
               dead  <= 1'b1;
               phase <= IDLE;
-            end else if (mode == CHECK_ONLY) begin
-              alive <= 1'b1;
-              phase <= IDLE;
             end else begin
-              alive  <= 1'b1;
+              alive  <= !dead_read;
+              kick   <= dead_read;
               pd_rst <= 1'b1;
               phase  <= RESET;
 
               if (mode == SEARCH_BIAS) begin
-                if (above && bias != 3'd0) begin
-                  bias <= bias - 3'd1;
-                end else if (!above && bias == 3'(BIAS_START)) begin
+                if (above && bias_code != 3'd0) begin
+                  bias_code <= bias_code - 3'd1;
+                end else if (!above && bias_code == 3'(BIAS_START)) begin
                   fail_bias <= 1'b1;
                   done      <= 1'b1;
                   pd_rst    <= 1'b0;
                   phase     <= IDLE;
                 end else begin
                   if (!above)
-                    bias <= bias + 3'd1;
+                    bias_code <= bias_code + 3'd1;
                   mode       <= SEARCH_RES;
-                  res        <= 10'd512;
+                  res_code   <= 10'd512;
                   bit_weight <= 10'd512;
                 end
               end else begin
                 bit_weight <= bit_weight >> 1;
-                if (bit_weight[0]) begin
-                  res       <= res_kept;
+                if (last_trial) begin
+                  res_code  <= res_kept;
                   fail_rail <= (res_kept == 10'd0) || (res_kept == 10'd1023);
                   done      <= 1'b1;
                   pd_rst    <= 1'b0;
                   phase     <= IDLE;
                 end else begin
-                  res <= res_kept + (bit_weight >> 1);
+                  res_code <= res_kept + (bit_weight >> 1);
                 end
               end
             end

@@ -178,7 +178,8 @@ async def calibration_fails(dut):
 async def dco_stops(dut):
     bench = Bench(dut)
 
-    # one stop at the fifth amplitude trial, FB still running from the divider
+    # A stop in a bias trial counts as below. The next trial opens with the
+    # start codes, which restart the tank, so the sequence goes on.
     parameters = corner_parameters("tt")
     plant = Plant(parameters, SEED)
     plant.stop_at_trial = 5
@@ -187,9 +188,23 @@ async def dco_stops(dut):
     registers = await bench.read()
     dead = bench.first("dco_dead")
     figures = {"dead_cycle": dead, "restarts": registers["restarts"], "lock_cycles": bench.cycle,
-               "tank_restarts": plant.restarts}
-    record("stop_at_trial_tt", locked and bench.out["locked"] and dead is not None and registers["restarts"] == 1,
-           figures)
+               "tank_stops": plant.stops, "tank_restarts": plant.restarts}
+    record("stop_at_trial_tt", locked and bench.out["locked"] and dead is None and registers["restarts"] == 0
+           and plant.stops == 1 and plant.restarts >= 1, figures)
+
+    # A stop at the last resistor trial of the first calibration leaves the
+    # kept code dead, so the sequence restarts. The plant walks step 1 over
+    # all eight bias codes at tt, so that trial is the eighteenth.
+    plant = Plant(corner_parameters("tt"), SEED)
+    plant.stop_at_trial = 18
+    await bench.start(plant)
+    locked = await bench.run(LOCK_LIMIT, until=lambda b: b.out["locked"] or b.out["cal_fail"])
+    registers = await bench.read()
+    dead = bench.first("dco_dead")
+    figures = {"dead_cycle": dead, "restarts": registers["restarts"], "lock_cycles": bench.cycle,
+               "tank_stops": plant.stops, "tank_restarts": plant.restarts}
+    record("stop_at_last_trial_tt", locked and bench.out["locked"] and dead is not None
+           and registers["restarts"] == 1, figures)
 
     # stop after lock; at ss_hot FB and the retimed CKR stop with the tank
     # At ss_hot the first Monte Carlo draw is used, because it locks
