@@ -245,8 +245,9 @@ module calibration_cosim (
     if (trial_file != 0 && rst_n) begin
       if (amp_pd_rst && u_amp.phase == u_amp.RESET && u_amp.cycles == 8'd0) begin
         trials = trials + 1;
+        // the trial's own codes, which a restart after a dead read hides at first
         $fdisplay(trial_file, "trial %0d time %0t band %0d bias %0d res %0d",
-                  trials, $time, coarse, amp_bias, amp_res);
+                  trials, $time, coarse, u_amp.bias_code, u_amp.res_code);
         $fflush(trial_file);
       end
       if (u_amp.phase == u_amp.READ)

@@ -265,6 +265,41 @@ def test_wrapper_fails_when_the_comparator_never_trips(tmp_path):
     assert len(trials) == 1 and finish["failed"] == 1
 
 
+def test_wrapper_goes_on_after_a_trial_stops_the_tank(tmp_path):
+    output = tmp_path / "tb.vvp"
+    sources = [str(p) for p in sorted((ROOT / "rtl").glob("*.sv"))]
+    sources += [str(ROOT / "benches" / "calibration_cosim.sv"), str(ROOT / "tests" / "rtl" / "calibration_cosim_tb.sv")]
+    subprocess.run(["iverilog", "-g2012", "-s", "calibration_cosim_tb", "-o", str(output)] + sources,
+                   check=True, capture_output=True)
+
+    # res 512 at bias 0 swings 573 mV, under the 600 mV at which the model stops
+    result = subprocess.run(["vvp", "-n", str(output), "+trials=1", "+band_first=34", "+stop_mv=600"],
+                            cwd=tmp_path, check=True, capture_output=True, text=True)
+    assert "result coarse 34 bias 0 res 1003 failed 0 restarts 1" in result.stdout
+    trials, finish = calbench.read_trials((tmp_path / "calibration_trials.txt").read_text())
+    stopped = [k for k, t in enumerate(trials) if not t["running"]]
+    assert [(trials[k]["bias"], trials[k]["res"]) for k in stopped] == [(0, 512)]
+    assert (trials[stopped[0] + 1]["bias"], trials[stopped[0] + 1]["res"]) == (0, 768)
+    assert len(trials) == 18 and finish["failed"] == 0
+
+
+def test_wrapper_fails_when_the_kept_code_stops_the_tank(tmp_path):
+    output = tmp_path / "tb.vvp"
+    sources = [str(p) for p in sorted((ROOT / "rtl").glob("*.sv"))]
+    sources += [str(ROOT / "benches" / "calibration_cosim.sv"), str(ROOT / "tests" / "rtl" / "calibration_cosim_tb.sv")]
+    subprocess.run(["iverilog", "-g2012", "-s", "calibration_cosim_tb", "-o", str(output)] + sources,
+                   check=True, capture_output=True)
+
+    # Bias 0 at res 1023 swings 726 mV, so step 1 ends at bias 1 after a stop.
+    # There a code stops the tank whenever it swings under 727 mV, 7 mV over
+    # the target, so the SAR closes on a stopped code.
+    result = subprocess.run(["vvp", "-n", str(output), "+trials=1", "+band_first=34", "+stop_mv=727"],
+                            cwd=tmp_path, check=True, capture_output=True, text=True)
+    assert "result coarse 34 bias 7 res 1023 failed 1" in result.stdout
+    trials, finish = calbench.read_trials((tmp_path / "calibration_trials.txt").read_text())
+    assert not trials[-1]["running"] and trials[-1]["bias"] == 1 and finish["failed"] == 1
+
+
 # ------------------------------------------------------------------------------
 # Figures of a whole run
 # ------------------------------------------------------------------------------

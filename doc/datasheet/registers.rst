@@ -146,8 +146,17 @@ the settling it covers.
      - 47.5 ns
      - 32.4 ns, 1.2 × 27 ns, the low threshold settles at ss_hot
 
-A stopped tank is a dead DCO. So is FB stopping after it had run (the FB
-monitor's synchronised state falling), in any phase after the start-up wait.
+A trial inside a search whose low-threshold read finds no tank counts as
+below, because a weak code can stop a class-C tank or leave it under the low
+threshold. The next trial then holds the start codes (bias 7, res 1023) for
+the first three cycles of its detector reset, which restarts the tank before
+the trial's own codes are applied, since a tank stopped by a weak code need
+not restart at a stronger one. A dead read at the start codes, or at the
+last resistor trial, whose code the SAR keeps, is a dead DCO.
+
+A stopped tank in the check while the loop runs is a dead DCO too. So is FB
+stopping after it had run (the FB monitor's synchronised state falling), in
+any phase after the start-up wait.
 A dead DCO sets dco_dead, and the sequence restarts from the start-up wait
 with the restart count incremented. When the count already equals
 restart_limit, the sequencer instead stops with cal_fail (cause 3), so the

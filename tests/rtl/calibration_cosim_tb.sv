@@ -12,7 +12,8 @@ module calibration_cosim_tb;
   logic [2:0]  bias;
   logic [9:0]  res;
   logic        pd_rst, pd_low, finished, failed;
-  int          swing_mv, target_mv, threshold_mv;
+  int          swing_mv, target_mv, threshold_mv, stop_mv, restarts;
+  logic        stopped = 1'b0;
 
   calibration_cosim u_dut (.in_bus({ckr, comp}), .out_bus(out_bus));
 
@@ -22,11 +23,26 @@ module calibration_cosim_tb;
   initial begin
     if (!$value$plusargs("target_mv=%d", target_mv))
       target_mv = 720;
+    if (!$value$plusargs("stop_mv=%d", stop_mv))
+      stop_mv = 0;
+    restarts = 0;
   end
 
+  // A code that would swing under stop_mv stops the tank, and only the start
+  // codes restart it
   always @* begin
-    swing_mv     = 420 + 40 * bias + (res * 3) / 10 + (coarse == 6'd32 ? 20 : 0);
+    swing_mv     = stopped ? 0 : 420 + 40 * bias + (res * 3) / 10 + (coarse == 6'd32 ? 20 : 0);
     threshold_mv = pd_low ? target_mv * 45 / 100 : target_mv;
+  end
+
+  always @(posedge ckr) begin
+    if (bias == 3'd7 && res == 10'd1023) begin
+      if (stopped)
+        restarts <= restarts + 1;
+      stopped <= 1'b0;
+    end else if (420 + 40 * bias + (res * 3) / 10 < stop_mv) begin
+      stopped <= 1'b1;
+    end
   end
 
   // The comparator decides on the rising clock edge
@@ -38,7 +54,7 @@ module calibration_cosim_tb;
   initial begin
     wait (finished);
     #20000;
-    $display("result coarse %0d bias %0d res %0d failed %0d", coarse, bias, res, failed);
+    $display("result coarse %0d bias %0d res %0d failed %0d restarts %0d", coarse, bias, res, failed, restarts);
     $finish;
   end
 

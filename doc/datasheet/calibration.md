@@ -21,8 +21,10 @@ and the codes, pd_rst and pd_low are registered once more, as the sequencer
 registers them. The wrapper starts amp_cal once, which runs step 1 (bias
 search at res 1023) and then step 2 (resistor SAR), as the sequencer does.
 A failed search (no bias code above the target, or the SAR at a rail) or a
-dead tank at the low-threshold read ends the run with the start codes held,
-as the sequencer holds them in its fail state. The sequencer's start-up wait
+dead tank at the start codes or at the kept resistor code ends the run with
+the start codes held, as the sequencer holds them in its fail state. A dead
+read in any other trial counts as below, and the next trial opens with three
+cycles at the start codes. The sequencer's start-up wait
 (125 cycles) and band search are replaced by counts of the bench's own, so a
 run pays only for what it measures.
 
