@@ -68,10 +68,10 @@ the specification are listed below with their limits.
 | lane_dj (stretch, no limit) | | 1.24 ps | 1.55 ps | 0.52 ps | loop (1) | transistor run, schematic |
 
 (1) The loop bench runs the two-run scheme of `doc/datasheet/loop.md` at
-the amplitude codes of its own searches on the light deck. At ss_hot and
-ff_cold the calibration logic on transistors does not reach those codes: it
-ends with cal_fail (section 6), so the lock rows there hold only once the
-calibration is repaired. The
+the amplitude codes of its own searches on the light deck. The calibration logic on
+transistors ends near them, at bias 0 and res 618, 946 and 445 against the
+searches' 605, 903 and 436 in the sign-off run of 67b9b1e
+(`doc/datasheet/calibration.md` section 6). The
 settling run (TDC on transistors, the logic in d_cosim, a behavioural DCO
 and dividers fitted to the open-loop DCO runs) gives the lock rows over its
 last 32 of 80 cycles. Its figure stands only beside a ten-cycle run of every
@@ -97,8 +97,9 @@ that the logic formed from its own readings and the plant's true gains; the
 logic's gain error stayed within -2.4 to +4.1 % (`doc/datasheet/loop.md`).
 The median lock took 17.86, 17.75 and 17.84 us, and no lock stepped a band
 in acquisition. The plant has no code at which the tank stops or falls
-under the low threshold, so these locks do not show the calibration failure
-at ss_hot and ff_cold (note calibration-dead-read-in-trial). The logic bench (`make rtl`) runs its cases around the same
+under the low threshold, so these locks do not take the restart that the
+calibration on transistors takes at ss_hot and ff_cold (note
+calibration-dead-read-in-trial). The logic bench (`make rtl`) runs its cases around the same
 plant model with each corner's committed block figures
 (`osarq/plant_corners.json`).
 
@@ -276,7 +277,7 @@ every part of the specification that is not built yet. In short:
 - The calibration bench on transistors is built (`make calibration`,
   `benches/calibration.toml`), but a mismatch sample costs about an hour of
   CPU, so its 15 samples are not in the sign-off run. Its nominal runs ended
-  1.1 % above the target at tt and with cal_fail at ss_hot and ff_cold (row
+  1.10, 0.37 and 1.40 % above the target at tt, ss_hot and ff_cold (row
   swing_calibrated pending, `doc/datasheet/calibration.md` section 6).
   Its planted fault (comparator inputs swapped) is caught there but is not in
   the sign-off run either.
@@ -286,12 +287,12 @@ every part of the specification that is not built yet. In short:
   step 1 do the coarse part, because at res 1023 the tank is voltage limited
   at every gate bias that keeps it running (note dco-bias-step-redesign).
   After the walk to bias 0 a resistor trial stops the tank at ss_hot and
-  leaves it running under the dead-tank threshold at ff_cold, so the
-  calibration on transistors ends with cal_fail at both corners (note
+  leaves it running under the dead-tank threshold at ff_cold. The logic
+  counts such a trial as below and restarts the tank at the next trial, so
+  the calibration on transistors now ends on the target at every corner,
+  but at ss_hot at res 946, outside the resistor window (note
   calibration-dead-read-in-trial). The loop bench's own searches and the
-  plant model do not show this, so the loop bench's lock rows at ss_hot and
-  ff_cold stand on codes that the logic does not reach, and the model bench's
-  lock_time there comes from a plant that lacks the fault.
+  plant model take no such restart.
 - The quadrature spacing at the lanes' sampler crossings is 4.34 ps at
   ss_hot on the schematic (row quadrature_spacing pending); the divider and
   lane drivers are to be sized for mismatch with the drawn divider.

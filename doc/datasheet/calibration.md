@@ -135,7 +135,7 @@ search lasts about 3.3 us.
 
 The results below are from the schematic with the logic's RTL. The nominal
 runs (no mismatch) were made with `signoff sim benches/calibration.toml
-calibration --corner C -j 1 --samples 0` on a clone of commit 4d330e5, with
+calibration --corner C -j 1 --samples 0` on a clone of commit 78fe0b4, with
 the trial waits of section 5, three at a time on a machine shared with other
 simulations. No mismatch sample has been run.
 
@@ -143,31 +143,38 @@ simulations. No mismatch sample has been run.
 |---|---|---|---|
 | precal_swing_v | 0.980 | 0.859 | 1.079 |
 | precal_error_pct | +36.2 | +25.6 | +42.8 |
-| trials | 18 | 9 | 10 |
-| bias, res, cal_fail | 0, 618, 0 | 7, 1023, 1 | 7, 1023, 1 |
-| swing_slope_pct_per_100ns | -0.009 | -0.028 | -0.040 |
-| swing_v | 0.728 | 0.859 | 1.079 |
-| swing_error_pct | +1.10 | +25.6 | +42.7 |
-| imbalance_pct | -4.25 | +16.3 | +9.01 |
+| trials | 18 | 18 | 18 |
+| bias, res, cal_fail | 0, 618, 0 | 0, 946, 0 | 0, 445, 0 |
+| swing_slope_pct_per_100ns | -0.009 | -0.012 | +0.015 |
+| swing_v | 0.728 | 0.687 | 0.767 |
+| swing_error_pct | +1.10 | +0.37 | +1.40 |
+| imbalance_pct | -4.25 | -3.43 | -5.29 |
 | reset_ns | 56.0 | 56.0 | 56.0 |
 | first_read_ns | 104 | 104 | 104 |
-| swing_settle_ns | 104.5 | 119.6 | 76.4 |
+| swing_settle_ns | 104.5 | 119.6 | 116.0 |
 | detector_settle_ns (1) | 63.9 | 63.8 | 63.9 |
 | read_margin_ns | -15.9 | -15.9 | -15.9 |
-| cpu_s | 4,124 | 2,083 | 3,021 |
+| cpu_s | 3,254 | 2,930 | 4,092 |
 
 (1) At every corner the worst trial's vpk was still moving by more than 1 mV
 at its last read, 64 ns after pd_rst fell, so the figure is the end of the
-window and the true settling is longer. In the tt run the tank's own swing
-was still settling (design review D4), and vpk follows it.
+window and the true settling is longer. The tank's own swing was still
+settling (design review D4), and vpk follows it.
 
-At tt the search ended 1.1 % above the target, against 4.9 % with the
-earlier waits (reads 8 to 24 ns after pd_rst fell, commit f572959). At
-ss_hot and ff_cold the logic read a dead tank in a resistor trial at bias 0
-and set cal_fail: at ss_hot res 512 stopped the tank, and at ff_cold res 256
-left it running at 0.295 V, under the low threshold (note
-calibration-dead-read-in-trial). The start codes stayed, so the swing after
-calibration is the swing before it.
+Step 1 walked the bias code from 7 to 0 at every corner (design review D3),
+and step 2 took ten trials. At ss_hot the SAR's first trial (res 512)
+stopped the tank, and at ff_cold its second (res 256) left it running at
+about 0.3 V, under the low threshold. Both counted as below, and the next
+trial opened with three cycles at the start codes and found the tank
+running. The trial log of these runs still printed a restarted trial with
+the start codes, which commit 5d4685a changed to the trial's own codes.
+ss_hot ended at res 946, outside the resistor window of 154 to 869.
+
+The earlier logic read a dead tank in those trials as a dead DCO, set
+cal_fail and held the start codes at ss_hot and ff_cold (commit 4d330e5,
+note calibration-dead-read-in-trial). At tt both logics gave the same
+trials. With the earlier waits (reads 8 to 24 ns after pd_rst fell, commit
+f572959) tt ended 4.9 % above the target.
 
 ## 7. Planted fault
 
@@ -185,8 +192,8 @@ does not yet.
 
 The deck costs about 1.0 to 1.25 s of CPU per simulated ns at a 10 ps step.
 A sample at the 4.0 GHz band simulates about 3.5 us (200 ns of start-up, 18
-trials of 160 or 224 ns and 160 ns of hold), 69 minutes of CPU in the tt
-nominal run of section 6, and sample 1 about twice that. This is far above the 10 minutes aimed at. Trials dominate, and
+trials of 160 or 224 ns and 160 ns of hold), 49 to 68 minutes of CPU in
+the nominal runs of section 6, and sample 1 about twice that. This is far above the 10 minutes aimed at. Trials dominate, and
 their number and length are the logic's. In two short probes of the same
 DCO and loads at the start codes, a 20 ps step took about 40 % less CPU per
 simulated ns than a 10 ps step, with 4.3 Newton iterations a point, so the

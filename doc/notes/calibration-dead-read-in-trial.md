@@ -44,15 +44,38 @@ lock at every corner. The dco bench sweeps the swing at bias 7 only.
 
 ## 3. Fix
 
-Open. Every code that either search can try must keep the tank running
-above the low threshold at every corner and band, or the logic must not end
-the calibration on a low read inside the SAR and must check the tank at the
-codes found instead. The bias DAC that repairs D3 is the first part. The
-plant is to take the codes at which the tank stops or falls under the low
-threshold from the dco bench, and the loop bench is to read its trials as
-late as the logic does, or to take the calibration bench's codes.
+The logic now follows the rule that a trial which stops the oscillation
+counts as below. A dead read inside either search counts as below, and the
+next trial holds the start codes (bias 7, res 1023) for the first three
+cycles of its detector reset, which restarts the tank before the trial's
+own codes are applied. A class-C tank stopped by a weak code need not start
+again at a stronger one, so the restart is not left to the next code. A dead
+read at the start codes, or at the last resistor trial, whose code the SAR
+keeps, still counts as a dead DCO and restarts the sequence. The logic bench
+covers both (stop_at_trial_tt and stop_at_last_trial_tt), and so do two
+tests of the calibration wrapper around a swing model that stops under a set
+swing.
+
+The nominal runs of the calibration bench with this logic (schematic,
+`signoff sim benches/calibration.toml calibration --corner C -j 1 --samples
+0`, commit 78fe0b4) ended on the target at every corner, as listed below.
+
+| Corner | Dead reads in the SAR | Codes found | Swing error (%) |
+|---|---|---|---|
+| tt | none | bias 0, res 618 | +1.10 |
+| ss_hot | res 512, tank stopped | bias 0, res 946 | +0.37 |
+| ff_cold | res 256, under the low threshold | bias 0, res 445 | +1.40 |
+
+At ss_hot the trial after the stop (res 768) found the tank running again,
+below the target. The cause behind it stays open. Step 1 still walks to
+bias 0 (design review D3), so the SAR spans the whole resistor range at the
+weakest gate bias, and ss_hot ends at res 946, outside the resistor window
+of 154 to 869. The plant of the logic and model benches still has no code
+at which the tank stops or falls under the low threshold, so the restart
+path is exercised there only by the injected stop.
 
 ## 4. Runs
 
-The same bench's nominal run at tt was made alongside (results in the
-calibration datasheet). The loop bench was not rerun.
+The runs of section 1 were made on commit 4d330e5 and the runs of section 3
+on commit 78fe0b4. Neither set ran a mismatch sample. The loop bench was not
+rerun.
