@@ -232,18 +232,24 @@ def test_committed_band_table_matches_its_source():
 # Wrapper in Icarus
 # ------------------------------------------------------------------------------
 
-def test_wrapper_runs_both_steps_at_two_bands(tmp_path):
+def run_wrapper(folder, *plusargs):
+    """The wrapper around the swing model of calibration_cosim_tb; its output and trial log."""
     iverilog = shutil.which("iverilog")
     assert iverilog, "iverilog is needed for the wrapper test"
-    output = tmp_path / "tb.vvp"
+    output = folder / "tb.vvp"
     sources = [str(p) for p in sorted((ROOT / "rtl").glob("*.sv"))]
     sources += [str(ROOT / "benches" / "calibration_cosim.sv"), str(ROOT / "tests" / "rtl" / "calibration_cosim_tb.sv")]
     subprocess.run([iverilog, "-g2012", "-s", "calibration_cosim_tb", "-o", str(output)] + sources,
                    check=True, capture_output=True)
-    result = subprocess.run(["vvp", "-n", str(output), "+trials=1", "+band_first=32", "+band_second=34"],
-                            cwd=tmp_path, check=True, capture_output=True, text=True)
-    assert "result coarse 34 bias 0 res 1003 failed 0" in result.stdout
-    trials, finish = calbench.read_trials((tmp_path / "calibration_trials.txt").read_text())
+    result = subprocess.run(["vvp", "-n", str(output), "+trials=1", *plusargs],
+                            cwd=folder, check=True, capture_output=True, text=True)
+    trials, finish = calbench.read_trials((folder / "calibration_trials.txt").read_text())
+    return result.stdout, trials, finish
+
+
+def test_wrapper_runs_both_steps_at_two_bands(tmp_path):
+    output, trials, finish = run_wrapper(tmp_path, "+band_first=32", "+band_second=34")
+    assert "result coarse 34 bias 0 res 1003 failed 0" in output
     assert [t["band"] for t in trials].count(32) == 18
     assert [t["band"] for t in trials].count(34) == 18
     assert (finish["bias"], finish["res"], finish["failed"]) == (0, 1003, 0)
@@ -253,30 +259,15 @@ def test_wrapper_runs_both_steps_at_two_bands(tmp_path):
 
 
 def test_wrapper_fails_when_the_comparator_never_trips(tmp_path):
-    output = tmp_path / "tb.vvp"
-    sources = [str(p) for p in sorted((ROOT / "rtl").glob("*.sv"))]
-    sources += [str(ROOT / "benches" / "calibration_cosim.sv"), str(ROOT / "tests" / "rtl" / "calibration_cosim_tb.sv")]
-    subprocess.run(["iverilog", "-g2012", "-s", "calibration_cosim_tb", "-o", str(output)] + sources,
-                   check=True, capture_output=True)
-    result = subprocess.run(["vvp", "-n", str(output), "+trials=1", "+band_first=34", "+target_mv=5000"],
-                            cwd=tmp_path, check=True, capture_output=True, text=True)
-    assert "result coarse 34 bias 7 res 1023 failed 1" in result.stdout
-    trials, finish = calbench.read_trials((tmp_path / "calibration_trials.txt").read_text())
+    output, trials, finish = run_wrapper(tmp_path, "+band_first=34", "+target_mv=5000")
+    assert "result coarse 34 bias 7 res 1023 failed 1" in output
     assert len(trials) == 1 and finish["failed"] == 1
 
 
 def test_wrapper_goes_on_after_a_trial_stops_the_tank(tmp_path):
-    output = tmp_path / "tb.vvp"
-    sources = [str(p) for p in sorted((ROOT / "rtl").glob("*.sv"))]
-    sources += [str(ROOT / "benches" / "calibration_cosim.sv"), str(ROOT / "tests" / "rtl" / "calibration_cosim_tb.sv")]
-    subprocess.run(["iverilog", "-g2012", "-s", "calibration_cosim_tb", "-o", str(output)] + sources,
-                   check=True, capture_output=True)
-
     # res 512 at bias 0 swings 573 mV, under the 600 mV at which the model stops
-    result = subprocess.run(["vvp", "-n", str(output), "+trials=1", "+band_first=34", "+stop_mv=600"],
-                            cwd=tmp_path, check=True, capture_output=True, text=True)
-    assert "result coarse 34 bias 0 res 1003 failed 0 restarts 1" in result.stdout
-    trials, finish = calbench.read_trials((tmp_path / "calibration_trials.txt").read_text())
+    output, trials, finish = run_wrapper(tmp_path, "+band_first=34", "+stop_mv=600")
+    assert "result coarse 34 bias 0 res 1003 failed 0 restarts 1" in output
     stopped = [k for k, t in enumerate(trials) if not t["running"]]
     assert [(trials[k]["bias"], trials[k]["res"]) for k in stopped] == [(0, 512)]
     assert (trials[stopped[0] + 1]["bias"], trials[stopped[0] + 1]["res"]) == (0, 768)
@@ -284,19 +275,11 @@ def test_wrapper_goes_on_after_a_trial_stops_the_tank(tmp_path):
 
 
 def test_wrapper_fails_when_the_kept_code_stops_the_tank(tmp_path):
-    output = tmp_path / "tb.vvp"
-    sources = [str(p) for p in sorted((ROOT / "rtl").glob("*.sv"))]
-    sources += [str(ROOT / "benches" / "calibration_cosim.sv"), str(ROOT / "tests" / "rtl" / "calibration_cosim_tb.sv")]
-    subprocess.run(["iverilog", "-g2012", "-s", "calibration_cosim_tb", "-o", str(output)] + sources,
-                   check=True, capture_output=True)
-
     # Bias 0 at res 1023 swings 726 mV, so step 1 ends at bias 1 after a stop.
     # There a code stops the tank whenever it swings under 727 mV, 7 mV over
     # the target, so the SAR closes on a stopped code.
-    result = subprocess.run(["vvp", "-n", str(output), "+trials=1", "+band_first=34", "+stop_mv=727"],
-                            cwd=tmp_path, check=True, capture_output=True, text=True)
-    assert "result coarse 34 bias 7 res 1023 failed 1" in result.stdout
-    trials, finish = calbench.read_trials((tmp_path / "calibration_trials.txt").read_text())
+    output, trials, finish = run_wrapper(tmp_path, "+band_first=34", "+stop_mv=727")
+    assert "result coarse 34 bias 7 res 1023 failed 1" in output
     assert not trials[-1]["running"] and trials[-1]["bias"] == 1 and finish["failed"] == 1
 
 

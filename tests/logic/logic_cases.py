@@ -174,37 +174,35 @@ async def calibration_fails(dut):
 # DCO stops at a trial and after lock
 # ------------------------------------------------------------------------------
 
+async def stop_at_trial(bench, trial):
+    """Locks at tt with the tank stopped at one amplitude trial."""
+    plant = Plant(corner_parameters("tt"), SEED)
+    plant.stop_at_trial = trial
+    await bench.start(plant)
+    await bench.run(LOCK_LIMIT, until=lambda b: b.out["locked"] or b.out["cal_fail"])
+    registers = await bench.read()
+    dead = bench.first("dco_dead")
+    figures = {"dead_cycle": dead, "restarts": registers["restarts"], "lock_cycles": bench.cycle,
+               "tank_stops": plant.stops, "tank_restarts": plant.restarts}
+    return plant, registers, dead, figures
+
+
 @cocotb.test()
 async def dco_stops(dut):
     bench = Bench(dut)
 
     # A stop in a bias trial counts as below. The next trial opens with the
     # start codes, which restart the tank, so the sequence goes on.
-    parameters = corner_parameters("tt")
-    plant = Plant(parameters, SEED)
-    plant.stop_at_trial = 5
-    await bench.start(plant)
-    locked = await bench.run(LOCK_LIMIT, until=lambda b: b.out["locked"] or b.out["cal_fail"])
-    registers = await bench.read()
-    dead = bench.first("dco_dead")
-    figures = {"dead_cycle": dead, "restarts": registers["restarts"], "lock_cycles": bench.cycle,
-               "tank_stops": plant.stops, "tank_restarts": plant.restarts}
-    record("stop_at_trial_tt", locked and bench.out["locked"] and dead is None and registers["restarts"] == 0
+    plant, registers, dead, figures = await stop_at_trial(bench, 5)
+    record("stop_at_trial_tt", bench.out["locked"] and dead is None and registers["restarts"] == 0
            and plant.stops == 1 and plant.restarts >= 1, figures)
 
     # A stop at the last resistor trial of the first calibration leaves the
     # kept code dead, so the sequence restarts. The plant walks step 1 over
     # all eight bias codes at tt, so that trial is the eighteenth.
-    plant = Plant(corner_parameters("tt"), SEED)
-    plant.stop_at_trial = 18
-    await bench.start(plant)
-    locked = await bench.run(LOCK_LIMIT, until=lambda b: b.out["locked"] or b.out["cal_fail"])
-    registers = await bench.read()
-    dead = bench.first("dco_dead")
-    figures = {"dead_cycle": dead, "restarts": registers["restarts"], "lock_cycles": bench.cycle,
-               "tank_stops": plant.stops, "tank_restarts": plant.restarts}
-    record("stop_at_last_trial_tt", locked and bench.out["locked"] and dead is not None
-           and registers["restarts"] == 1, figures)
+    plant, registers, dead, figures = await stop_at_trial(bench, 18)
+    record("stop_at_last_trial_tt", bench.out["locked"] and dead is not None and registers["restarts"] == 1,
+           figures)
 
     # stop after lock; at ss_hot FB and the retimed CKR stop with the tank
     # At ss_hot the first Monte Carlo draw is used, because it locks
