@@ -213,7 +213,7 @@ run. No limit was eased. The findings are listed below.
    * - D3
      - Calibration step 1 always walked the bias code to 0, because bias 0 at res 1023 still swung 0.749 V against 0.684 V at ss_hot, so 8 trials twice a lock were wasted and the margin rows were measured at bias 7 while the DCO runs at bias 0.
      - serious
-     - Open. A gate DAC with a stiff node and a current ratio of 15 moved the swing at ff_cold, band 63 by under 6 % over its whole range while its low codes stopped the tank at ss_hot, band 0. A source-conductance bias step was built and run at ss_hot and ff_cold but not adopted (fine_step 47.3 kHz at ss_hot, step 2 outside its window, no gate bias). A segmented gate-bias DAC on a stiff node ended step 1 at bias 5 and step 2 inside its window at every corner and end band, but only by putting bias 0 to 4 below the gate voltage at which the tank stops, so step 1's trial at bias 4 stops the tank, which the logic reads as a dead DCO; it was not adopted either. At res 1023 the tank is voltage limited at every live gate bias, so step 1 has to search where the tank is current limited. Note dco-bias-step-redesign.
+     - Open. A gate DAC with a stiff node and a current ratio of 15 moved the swing at ff_cold, band 63 by under 6 % over its whole range while its low codes stopped the tank at ss_hot, band 0. A source-conductance bias step was built and run at ss_hot and ff_cold but not adopted (fine_step 47.3 kHz at ss_hot, step 2 outside its window, no gate bias). A segmented gate-bias DAC on a stiff node ended step 1 at bias 5 and step 2 inside its window at every corner and end band, but only by putting bias 0 to 4 below the gate voltage at which the tank stops, so step 1's trial at bias 4 stops the tank, which the logic reads as a dead DCO; it was not adopted either. At res 1023 the tank is voltage limited at every live gate bias, so step 1 has to search where the tank is current limited. A third redesign walked step 1 at res 869 and ended it inside the bias range at every corner and end band with every trial above the low threshold, but step 2 ended at 869 at three of nine, the swing settled in 22 to 28 ns and the current at the target rose to 5.7 to 6.8 mA, so it was not adopted. Note dco-bias-step-redesign.
      - Not covered yet. The plant's bias stop is 0 at every corner, as the present DCO's searches end, so the model's lock time carries the eight trials. The calibration bench's nominal runs (schematic, logic in d_cosim, detector and comparator on transistors) show the fault's worst effect: after the walk to bias 0, a resistor trial stopped the tank at ss_hot (res 512) and left it running under the low threshold at ff_cold (res 256, 0.295 V), the logic read a dead tank at both and set cal_fail (note calibration-dead-read-in-trial). The logic now counts a dead read inside a search as below and opens the next trial with three cycles at the start codes, which restarted the tank at ss_hot; the nominal runs then ended on the target at every corner, at bias 0 and res 618, 946 and 445, ss_hot outside the resistor window. The logic bench's stop_at_trial_tt and stop_at_last_trial_tt cases cover the restart and the dead kept code. The loop bench's own searches, which read the tank directly in 32 and 48 ns trials, and the plant, which has no code at which the tank stops or falls under the low threshold, did not show it.
    * - D4
      - The DCO's swing settled for about 250 ns after a code change (a time constant of 35 to 40 ns, set by the gate-bias node vbn and the 5 kohm gate resistors), while the dco bench, the loop bench's search and a calibration trial read it within 10 to 48 ns.

@@ -285,7 +285,10 @@ every part of the specification that is not built yet. In short:
   swing settles for about 250 ns after a code change (design review D3 and
   D4). Two redesigns settled the swing in 10 to 14 ns, but neither made
   step 1 do the coarse part, because at res 1023 the tank is voltage limited
-  at every gate bias that keeps it running (note dco-bias-step-redesign).
+  at every gate bias that keeps it running. A third walked step 1 at res
+  869 and ended it inside the bias range everywhere, but left step 2 at the
+  window's upper edge at three of nine corners and bands and settled in 22
+  to 28 ns (note dco-bias-step-redesign).
   After the walk to bias 0 a resistor trial stops the tank at ss_hot and
   leaves it running under the dead-tank threshold at ff_cold. The logic
   counts such a trial as below and restarts the tank at the next trial, so

@@ -1,13 +1,14 @@
-# DCO bias step and swing settling: two redesigns, not adopted
+# DCO bias step and swing settling: three redesigns, not adopted
 
 ## 1. Failure
 
 Calibration step 1 walks the gate-bias code to 0 at every corner, and the
 swing settles for about 250 ns after a code change (design review of the DCO
-repair and the logic, D3 and D4). Two redesigns of the core's bias network
-were built and run. Both settled the swing, but neither made step 1 do the
-coarse part of the calibration, so the present DCO stays in the product and
-D3 and D4 stay open.
+repair and the logic, D3 and D4). Three redesigns of the core's bias
+network were built and run. All settled the swing far sooner, and the third
+made step 1 do the coarse part at a lower resistor code, but none met every
+requirement, so the present DCO stays in the product and D3 and D4 stay
+open.
 
 ## 2. Cause
 
@@ -112,23 +113,65 @@ input after start-up. It was not adopted for three reasons.
    stayed under 2 (1.87), and the DCO current at the target rose to 5.4 mA
    at ff_cold.
 
-## 5. Fix
+## 5. Third attempt, not adopted
 
-Open. Both attempts show that step 1 cannot do the coarse part at res 1023,
-because the tank is voltage limited there at every live gate bias. Step 1
-has to search where the tank is current limited (a lower resistor code, or
-a core whose voltage limit lies well above the target at the start codes),
-and every code that either search tries must keep the tank oscillating. The
+The third attempt kept the stiff gate network of the second and moved step 1
+to where the tank is current limited. Step 1 walked the bias code at res 869
+instead of res 1023 (start-up stayed at bias 7, res 1023), the eight gate
+levels were spread in steps of 40 to 70 mV from 0.84 V down to 0.49 V at tt,
+the NMOS coupling capacitor was cut from 36 um to 26 um a side, so that the
+DC current grows less with the swing, and 2.5 kohm from the PMOS gate to vss
+held gp about 30 % below outn for drain headroom at ss_hot, band 0. Its
+figures from the dco bench (schematic) are listed below, for the 4.0 GHz
+band, band 0 and band 63 where three figures are given.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Step 1 stop | 3, 4, 2 | 4, 6, 3 | 3, 3, 2 |
+| Step 2 result | 869, 869, 855 | 716, 802, 756 | 777, 869, 649 |
+| Least swing of any trial (V) | 0.443, 0.443, 0.463 | 0.518, 0.495, 0.487 | 0.542, 0.478, 0.621 |
+| Swing settling to 0.5 % after a code step (ns) | 28.25 | 26.0 | 22.0 |
+| Start-up loop gain, start codes | 2.76, 2.31, 3.37 | 2.40, 1.79, 2.73 | 3.07, 2.83, 3.98 |
+| Loop gain at the calibrated codes | 1.53, 1.50, 1.59 | 1.48, 1.47, 1.49 | 1.75, 1.68, 1.85 |
+| DCO current at the target, bias 7 (mA) | 5.94 | 5.70 | 6.78 |
+| fine_step (kHz) | 20.6 | 19.5 | 27.2 |
+| dco bench CPU (s) | 1,851 | 2,083 | 1,897 |
+
+Step 1 ended strictly inside the bias range at every corner and band, and
+every trial kept the tank well above the low threshold (0.29 to 0.35 V).
+It was not adopted for four reasons.
+
+1. Step 2 ended at res 869, its step-1 code, at three of the nine corners
+   and bands, so the SAR found the swing at the step-1 code barely above the
+   target and the window's upper spare was used up.
+2. The swing settled in 22 to 28 ns, against about 14 ns in the second
+   attempt and the 20 ns the attempt aimed at.
+3. The DCO current at the target rose to 5.7 to 6.8 mA, and the start-up
+   gain at band 0, ss_hot stayed under 2 (1.79).
+4. The dco bench's CPU doubled, and the logic, which still walks step 1 at
+   the start-up code, was not changed to match.
+
+## 6. Fix
+
+Open. The first two attempts show that step 1 cannot do the coarse part at
+res 1023, because the tank is voltage limited there at every live gate bias.
+The third shows that it can at a lower resistor code, where the tank is
+current limited and every trial keeps it running. What is left is step 2's
+upper spare (step 1 at a code below 869, or a bias step that leaves the
+swing at the step-1 code clear of the target), the settling, the current
+and the logic's step-1 code. The
 stiff gate network of the second attempt (bypassed diode node, 750 ohm NMOS
 gate resistor, PMOS gate biased from outn through 1 kohm) settles the swing
 in 10 to 14 ns and can be kept with any code topology.
 
-## 6. Runs
+## 7. Runs
 
 First attempt: `signoff sim signoff/osarq.toml dco --corner C -j 1` at
 ss_hot and ff_cold on the redesign (schematic), and scratch transients of
 the DCO with the coil and the whole deck's tank loads at 5 ps for the gate
 DAC table and the settling causes. Second attempt: the same command at tt,
 ss_hot and ff_cold on its final netlist, and scratch transients and DC runs
-of the gate-bias node. Neither attempt ran the calibration, loop, model,
-power or deadcheck benches.
+of the gate-bias node. Third attempt: the same command at tt, ss_hot and
+ff_cold on its final netlist, which is not in the product, with
+scratch transients for the gate levels. None of the attempts ran the
+calibration, loop, model, power or deadcheck benches.
