@@ -139,6 +139,11 @@ band, band 0 and band 63 where three figures are given.
 
 Step 1 ended strictly inside the bias range at every corner and band, and
 every trial kept the tank well above the low threshold (0.29 to 0.35 V).
+Scratch runs with the gate driven from a source showed why step 1 has to
+walk near the top of the resistor range: at ss_hot, band 0 no gate voltage
+reaches the target below about res 800, because the NMOS runs out of drain
+headroom, while at ff_cold, band 63 the tank stayed voltage limited down to
+about 0.53 V of gate with the larger coupling capacitor.
 It was not adopted for four reasons.
 
 1. Step 2 ended at res 869, its step-1 code, at three of the nine corners
