@@ -116,7 +116,7 @@ module amp_cal #(
         res_code  <= 10'(RES_START);
         kick      <= 1'b0;
         pd_rst    <= 1'b0;
-        pd_low <= 1'b0;
+        pd_low    <= 1'b0;
       end else begin
         case (phase)
           IDLE: begin
@@ -196,7 +196,7 @@ module amp_cal #(
               dead  <= dead_read;
               alive <= !dead_read;
               phase <= IDLE;
-            end else if (dead_read && (last_trial || bias_code == 3'(BIAS_START))) begin
+            end else if (dead_read && (last_trial || (mode == SEARCH_BIAS && bias_code == 3'(BIAS_START)))) begin
               dead  <= 1'b1;
               phase <= IDLE;
             end else begin

@@ -274,6 +274,15 @@ def test_wrapper_goes_on_after_a_trial_stops_the_tank(tmp_path):
     assert len(trials) == 18 and finish["failed"] == 0
 
 
+def test_wrapper_goes_on_after_a_stop_at_bias_7(tmp_path):
+    # Bias 6 at res 1023 swings 966 mV against 990, so step 1 ends at bias 7,
+    # and the SAR's first trial (853 mV) stops the tank there
+    output, trials, finish = run_wrapper(tmp_path, "+band_first=34", "+target_mv=990", "+stop_mv=860")
+    assert "failed 0 restarts 1" in output
+    stopped = [(t["bias"], t["res"]) for t in trials if not t["running"]]
+    assert stopped == [(7, 512)] and finish["bias"] == 7 and 960 <= finish["res"] <= 970
+
+
 def test_wrapper_fails_when_the_kept_code_stops_the_tank(tmp_path):
     # Bias 0 at res 1023 swings 726 mV, so step 1 ends at bias 1 after a stop.
     # There a code stops the tank whenever it swings under 727 mV, 7 mV over
