@@ -5,10 +5,13 @@
 import numpy as np
 
 from dco_post import MeasureError
+from osarq.calbench import CalibrationError, cycle_peaks
 
 KNEE_SLOPE = 0.5
 ENVELOPE_STEP = 0.25e-9
 ENVELOPE_WINDOW = 0.5e-9
+FINAL_WINDOW = 5e-9
+SLOPE_WINDOW = 20e-9
 
 
 # ------------------------------------------------------------------------------
@@ -38,6 +41,31 @@ def startup_time(time, wave, kick, final, share=0.9):
         if peak(time, wave, start, start + ENVELOPE_WINDOW) >= share * final:
             return float(start + ENVELOPE_WINDOW - kick)
     raise MeasureError("the swing never reaches its final value")
+
+
+def swing_settling(time, wave, step_at, stop, tolerance=0.005):
+    """Settling of the swing after a code step at `step_at`.
+
+    Returns the time from the step after which every cycle peak stays within
+    `tolerance` of the final swing (the mean peak over the last FINAL_WINDOW),
+    that swing, and the slope of the peaks over the last SLOPE_WINDOW in % a ns,
+    which tells whether the run ended settled.
+    """
+    try:
+        times, peaks = cycle_peaks(time, wave, step_at, stop)
+    except CalibrationError as error:
+        raise MeasureError(str(error)) from None
+    recent = times >= stop - FINAL_WINDOW
+    if np.count_nonzero(recent) < 2 or not np.all(peaks > 0):
+        raise MeasureError("no settled swing at the end of the step run")
+    final = float(peaks[recent].mean())
+    outside = np.nonzero(np.abs(peaks / final - 1.0) > tolerance)[0]
+    if outside.size and outside[-1] + 1 >= peaks.size:
+        raise MeasureError("the swing has not settled by the end of the step run")
+    settle = 0.0 if outside.size == 0 else float(times[outside[-1] + 1] - step_at)
+    late = times >= stop - SLOPE_WINDOW
+    slope = np.polyfit(times[late] * 1e9, peaks[late], 1)[0]
+    return settle, final, float(100.0 * slope / final)
 
 
 # ------------------------------------------------------------------------------

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import dco_amplitude as amplitude  # noqa: E402
 import dco_post as tuning  # noqa: E402
 from dco_post import MeasureError  # noqa: E402
-from osarq.codes import START_BIAS, START_RES, SWING_TARGET_K  # noqa: E402
+from osarq.codes import START_BIAS, START_RES, SWING_TARGET_K, CodeTableError, calibrated_codes  # noqa: E402
 from osarq.spice import Environment, SpiceError, cpu_seconds, measures, run  # noqa: E402
 
 MID_FINE = 512
@@ -35,6 +35,13 @@ LOW_BIAS = (6, 4)
 LOW_BIAS_RES = (1023, 512, 300)
 EDGE = 30e-12
 WORKERS = 2
+
+# The swing settles for about 250 ns after the calibrated codes are written,
+# so the step run lasts 375 ns after them, at a 10 ps step (25 points a
+# cycle, each peak read off the parabola through its top three points).
+STEP_HOLD = 25e-9
+STEP_RUN = 375e-9
+STEP_TIME = 10e-12
 
 INPUTS = ([f"coarse{k}" for k in range(5, -1, -1)] + [f"fine_t{k}" for k in range(30, -1, -1)]
           + [f"fine_b{k}" for k in range(4, -1, -1)] + [f"bias{k}" for k in range(2, -1, -1)]
@@ -80,7 +87,7 @@ def fixture(model="dco"):
     return text + "\n"
 
 
-def transient(env, name, schedule, extra_saves=()):
+def transient(env, name, schedule, extra_saves=(), time_step=5e-12):
     stop = sum(step[0] for step in schedule)
     vectors = " ".join(["v(outp)", "v(outn)", "i(Vdda)"] + [f"v({s})" for s in extra_saves])
     return "\n".join([
@@ -88,12 +95,12 @@ def transient(env, name, schedule, extra_saves=()):
         f".include {ROOT / 'benches' / 'tank_loads.sp'}",
         fixture(),
         drivers(schedule),
-        "* trap at a fixed 5 ps step, as in the loop deck",
+        "* trap at a fixed step, 5 ps as in the loop deck",
         ".option method=trap trtol=40",
         f".save {vectors}",
         ".control",
         "set num_threads=1",
-        f"tran 5p {stop:.4g} 0 5p",
+        f"tran {time_step:.3g} {stop:.4g} 0 {time_step:.3g}",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {name}.dat {vectors}",
@@ -169,8 +176,8 @@ class Bench:
         self.cpu.append(cpu_seconds(log))
         return log
 
-    def waves(self, name, schedule, saves=()):
-        self.run(transient(self.env, name, schedule, saves), name)
+    def waves(self, name, schedule, saves=(), step=5e-12):
+        self.run(transient(self.env, name, schedule, saves, step), name)
         return tuning.read_waves(str(self.folder / f"{name}.dat"))
 
     def impedance(self, name, codes, model="dco", extra="", hold=None):
@@ -232,6 +239,17 @@ class Bench:
         start = amplitude.startup_time(time, wave, KICK, rows[0][2])
         return rows, start
 
+    # swing settling after the start codes give way to the calibrated codes
+    def settling(self):
+        (bias, res), band, _ = calibrated_codes(self.env.corner)
+        schedule = [(STEP_HOLD, band, MID_FINE, START_BIAS, START_RES),
+                    (STEP_RUN, band, MID_FINE, bias, res)]
+        time, waves = self.waves(f"settling_{band}", schedule, step=STEP_TIME)
+        settle, final, slope = amplitude.swing_settling(time, waves["outp"] - waves["outn"], STEP_HOLD,
+                                                        STEP_HOLD + STEP_RUN)
+        return {"settle_band": band, "settle_bias": bias, "settle_res": res, "settle_ns": settle * 1e9,
+                "settle_swing_v": final, "settle_slope_pct_ns": slope}
+
     # small-signal loop gain at the start codes, and the bank's share of the loss
     def small(self, band):
         codes = (band, MID_FINE, START_BIAS, START_RES)
@@ -266,7 +284,7 @@ def main():
         return 2
     try:
         values = measure(Bench(env))
-    except (MeasureError, SpiceError) as error:
+    except (MeasureError, SpiceError, CodeTableError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():
@@ -285,6 +303,7 @@ def measure(bench):
         swept = pool.submit(bench.sweep, base, True)
         end_sweeps = {band: pool.submit(bench.sweep, band, False) for band in (0, 63)}
         at_base = pool.submit(bench.small, base)
+        settled = pool.submit(bench.settling)
         figures, _ = tuned.result()
         if not tuning.holds_target(figures):
             # the survey's straight line missed, so the tuning run's own
@@ -332,6 +351,9 @@ def measure(bench):
         found, _ = swing_figures(end_rows, bench.target, f"_band{band}")
         values.update(found)
         values[f"startup_band{band}_ns"] = end_start * 1e9
+
+    # swing settling after a step from the start codes to the calibrated codes
+    values.update(settled.result())
 
     # small signal
     values["loop_gain"] = small_base["loop_gain"]

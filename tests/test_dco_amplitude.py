@@ -137,3 +137,48 @@ def test_mean_current_is_time_weighted():
     time = np.concatenate((np.linspace(0, 1.999e-9, 5), np.linspace(2.001e-9, 4e-9, 200)))
     wave = np.where(time < 2e-9, 1e-3, 3e-3)
     assert dco_amplitude.mean(time, wave, 0.0, 4e-9) == pytest.approx(2e-3, rel=2e-3)
+
+
+# ------------------------------------------------------------------------------
+# Swing settling after a code step
+# ------------------------------------------------------------------------------
+
+def stepped(before=0.9, after=0.72, tau=6e-9, step_at=25e-9, stop=105e-9, step=5e-12):
+    time = np.arange(0.0, stop, step)
+    envelope = np.where(time < step_at, before, after + (before - after) * np.exp(-(time - step_at) / tau))
+    return time, envelope * np.sin(2 * np.pi * 4e9 * time)
+
+
+def test_settling_of_a_known_step():
+    # 0.18 V falling with 6 ns to within 0.5 % of 0.72 V: 6 ns * ln(0.18 / 0.0036) = 23.5 ns
+    time, wave = stepped()
+    settle, final, slope = dco_amplitude.swing_settling(time, wave, 25e-9, 105e-9)
+    assert settle == pytest.approx(23.5e-9, abs=0.3e-9)
+    assert final == pytest.approx(0.72, rel=1e-3)
+    assert abs(slope) < 0.001
+
+
+def test_slower_settling_reads_longer_and_rising_steps_count():
+    time, wave = stepped(tau=12e-9)
+    slow, _, _ = dco_amplitude.swing_settling(time, wave, 25e-9, 105e-9)
+    # the final read 80 ns on is still 0.3 mV high, so 12 ns * ln(0.18 / 0.0039)
+    assert slow == pytest.approx(46.0e-9, abs=0.5e-9)
+    time, wave = stepped(before=0.5, after=0.72)
+    rising, _, _ = dco_amplitude.swing_settling(time, wave, 25e-9, 105e-9)
+    assert rising == pytest.approx(6e-9 * np.log(0.22 / 0.0036), abs=0.3e-9)
+
+
+def test_unsettled_end_shows_in_the_slope():
+    # a 250 ns settling read over 80 ns: the slope, not the time, tells
+    time, wave = stepped(tau=60e-9)
+    _, final, slope = dco_amplitude.swing_settling(time, wave, 25e-9, 105e-9)
+    assert slope < -0.05
+    assert final > 0.75
+
+
+def test_settling_without_cycles_fails():
+    time = np.arange(0.0, 105e-9, 5e-12)
+    with pytest.raises(MeasureError):
+        dco_amplitude.swing_settling(time, np.zeros_like(time), 25e-9, 105e-9)
+    with pytest.raises(MeasureError):
+        dco_amplitude.swing_settling(time[:100], np.zeros(100), 25e-9, 105e-9)
