@@ -1,14 +1,14 @@
-# DCO bias step and swing settling: three redesigns, not adopted
+# DCO bias step and swing settling: four redesigns, not adopted
 
 ## 1. Failure
 
 Calibration step 1 walks the gate-bias code to 0 at every corner, and the
 swing settles for about 250 ns after a code change (design review of the DCO
-repair and the logic, D3 and D4). Three redesigns of the core's bias
+repair and the logic, D3 and D4). Four redesigns of the core's bias
 network were built and run. All settled the swing far sooner, and the third
-made step 1 do the coarse part at a lower resistor code, but none met every
-requirement, so the present DCO stays in the product and D3 and D4 stay
-open.
+and fourth made step 1 do the coarse part at a lower resistor code, but none
+met every requirement or was carried through the calibration, loop and power
+benches, so the present DCO stays in the product and D3 and D4 stay open.
 
 ## 2. Cause
 
@@ -156,7 +156,94 @@ It was not adopted for four reasons.
 4. The dco bench's CPU doubled, and the logic, which still walks step 1 at
    the start-up code, was not changed to match.
 
-## 6. Fix
+## 6. Fourth attempt, not adopted
+
+The fourth attempt keeps the stiff gate network of the second and the
+smaller NMOS coupling capacitor of the third, walks step 1 at res 840, and
+strengthens the resistor DAC so that ss_hot, band 0 reaches the target with
+its source lower. Its changes to the present netlist are listed below. The
+coil, coarse bank and fine array are unchanged. The netlist is not in the
+product, so the table holds what is needed to build it again.
+
+| Part | Present DCO | Fourth attempt |
+|---|---|---|
+| Gate-bias node vbn | rhigh divider into a 2/0.5 diode, three binary pull-down branches | rhigh pull-up (w 1u, l 0.95u) into a 5/1 diode to vss, 18u x 18u cmim bypass |
+| Bias code decode | three inverters | thermometer decode of kit gates (nor3, nor2, a21oi, inv, o21ai, nand2, nand3), segment k on below code k |
+| Pull-down segments | 38.6u rhigh, m 4, 2 and 1 | seven rhigh segments (w 0.5u, l 1.92, 2.17, 2.43, 2.68, 2.94, 3.19 and 1.35u for segments 1 to 7), each through a 1/0.13 NMOS switch |
+| NMOS gate resistor | 5 kohm rhigh from vbn | 0.8 kohm rppd (w 1u, l 2.9u) |
+| PMOS gate bias | 5 kohm rhigh from outp | 1.06 kohm rppd (w 1u, l 3.85u) from outn, 2.9 kohm rhigh (w 1u, l 1.84u) to vss |
+| NMOS coupling cap | 36u x 36u | 26u x 26u |
+| Resistor DAC branches | rppd l 36u, switches w 0.5u | rppd l 26u, switches w 0.7u (1.4 times the conductance a code) |
+
+The gate levels per bias code (DC, gate-bias section alone) are listed below.
+The network draws about 370 uA at tt, averaged over the codes.
+
+| Bias | tt (V) | ss_hot (V) | ff_cold (V) |
+|---|---|---|---|
+| 7 | 0.792 | 0.844 | 0.761 |
+| 6 | 0.706 | 0.740 | 0.688 |
+| 5 | 0.669 | 0.694 | 0.656 |
+| 4 | 0.632 | 0.649 | 0.624 |
+| 3 | 0.595 | 0.605 | 0.591 |
+| 2 | 0.558 | 0.563 | 0.557 |
+| 1 | 0.520 | 0.522 | 0.523 |
+| 0 | 0.483 | 0.481 | 0.488 |
+
+Scratch transients of the DCO with the coil and the whole deck's tank loads
+at 5 ps gave the calibration figures below. Step 1 read each code 15 ns
+after its change at res 840, step 2 applied the logic's SAR to a resistor
+sweep at the kept code, and the settling is the time after a step from the
+start codes to the calibrated codes until the swing stays within 0.5 % of
+its final value.
+
+| Corner, band | Step 1 stop | Step 2 result | Least trial swing (V) | Settling (ns) | Current at calibrated codes (mA) |
+|---|---|---|---|---|---|
+| tt, band 35 | 3 | 667 | 0.581 | 27.5 | 5.61 |
+| tt, band 0 | 4 | 714 | 0.546 | 24.3 | 6.46 |
+| tt, band 63 | 2 | 652 | 0.594 | 31.0 | 4.86 |
+| ss_hot, band 48 | 3 | 738 | 0.487 | 31.5 | 5.38 |
+| ss_hot, band 0 | 5 | 773 | 0.473 | 22.3 | 7.05 |
+| ff_cold, band 19 | 3 | 673 | 0.617 | 22.8 | 6.42 |
+| ff_cold, band 63 | 1 | 778 | 0.535 | 30.3 | 5.28 |
+
+ss_hot, band 63 and ff_cold, band 0 were not run. The dco bench (`signoff
+sim signoff/osarq.toml dco --corner C -j 1`, schematic) gave the figures
+below, with every row of the specification met at the three corners.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| fmin / fmax (GHz) | 3.723 / 4.301 | 3.586 / 4.165 | 3.870 / 4.440 |
+| band_overlap (%) | 29.4 | 29.2 | 45.1 |
+| fine_step (kHz) | 35.2 | 20.0 | 38.4 |
+| Start-up loop gain, 4.0 GHz band, band 0, band 63 | 2.85, 2.38, 3.47 | 2.66, 1.96, 3.01 | 2.96, 2.74, 3.86 |
+| bank_loss_band63 (%) | 1.73 | 1.26 | 2.23 |
+| knee_margin (%) | 21.3 | 16.1 | 22.4 |
+| dco bench CPU (s) | 1,420 | 1,550 | 1,379 |
+
+Step 1 ended inside the bias range and step 2 inside its window at every case
+run, and no trial came near the low threshold. The settling of 22 to 32 ns
+fits well inside a calibration trial, whose first read comes 104 ns after a
+code change. With the gate driven from a source the settling at tt was still
+24 ns, so it is set by the swing's own recovery near the kept gate level and
+not by the gate network. The design was not adopted for four reasons.
+
+1. The step 1 reads near the kept code still moved by 0.5 to 4 % over their
+   last 3 ns, so the kept codes come from reads that had not settled. At
+   ss_hot, band 0 the read at the kept code was 0.713 V against 0.684 V and
+   still falling, and the code may end one lower.
+2. The DCO current at the calibrated codes is 4.9 to 7.1 mA, against about
+   4.2 mA settled at tt at the present design's calibrated codes, because the 2.9 kohm from gp
+   and the 0.8 kohm gate resistor load the tank, and the gate network adds
+   about 0.37 mA.
+3. band_overlap fell from about 37 % to 29 % at tt and ss_hot, fine_step rose
+   to 35.2 kHz at tt and 38.4 kHz at ff_cold against a limit of 40 kHz, and
+   the start-up gain at band 0, ff_cold fell from 3.17 to 2.74. The start-up
+   gain at band 0, ss_hot rose from 1.78 to 1.96, still under 2.
+4. Adoption needs the logic to walk step 1 at res 840, new calibration runs
+   at every corner, the loop bench's search and presets, the plant table and
+   the power presets, none of which was run on this netlist.
+
+## 7. Fix
 
 Open. The first two attempts show that step 1 cannot do the coarse part at
 res 1023, because the tank is voltage limited there at every live gate bias.
@@ -167,9 +254,13 @@ swing at the step-1 code clear of the target), the settling, the current
 and the logic's step-1 code. The
 stiff gate network of the second attempt (bypassed diode node, 750 ohm NMOS
 gate resistor, PMOS gate biased from outn through 1 kohm) settles the swing
-in 10 to 14 ns and can be kept with any code topology.
+in 10 to 14 ns and can be kept with any code topology. The fourth attempt
+walks step 1 at res 840 with a resistor DAC 1.4 times as strong and ends
+both steps inside their ranges at every case run; what it leaves is step 1's
+reads taken after settling, its current and its fine step and band overlap,
+and the benches downstream of the DCO.
 
-## 7. Runs
+## 8. Runs
 
 First attempt: `signoff sim signoff/osarq.toml dco --corner C -j 1` at
 ss_hot and ff_cold on the redesign (schematic), and scratch transients of
@@ -178,5 +269,7 @@ DAC table and the settling causes. Second attempt: the same command at tt,
 ss_hot and ff_cold on its final netlist, and scratch transients and DC runs
 of the gate-bias node. Third attempt: the same command at tt, ss_hot and
 ff_cold on its final netlist, which is not in the product, with
-scratch transients for the gate levels. None of the attempts ran the
-calibration, loop, model, power or deadcheck benches.
+scratch transients for the gate levels. Fourth attempt: the same command at
+the three corners, with scratch transients for the gate levels, the searches
+and the settling. None of the attempts ran the calibration, loop, model,
+power or deadcheck benches.
