@@ -15,21 +15,30 @@ of dd9f02a. The run was `signoff sim signoff/osarq.toml loop --corner tt -j 1`
 on a trial commit (schematic, 4,237 s of CPU on a loaded machine). It was
 not adopted, and the loop bench keeps its own search.
 
+A second trial estimated the band at the calibrated codes from a reading
+300 ns after they were written, where the swing has settled, and otherwise
+ran as the first. At tt it chose the same centre band (31) and ended with the
+same check error. At ss_hot and ff_cold the check runs were 170 kHz low and
+80 kHz high. The trial runs were stopped after the presets, before their
+closed-loop runs.
+
 ## 2. Cause
 
-The DCO is still settling when the preset runs read it (design review D4).
-The five readings of the presets run lie 9 ns apart from 71 to 111 ns, and
-the frequency at calibrated codes still moves by about 1 to 2 MHz each 10 ns
-there, as the swing falls towards its final value (about 200 ns to settle
-within 0.5 % at tt, dco bench). The fine gain comes from two readings 9 ns
-apart, so the drift entered it, and the fine correction of the check run was
-scaled by the wrong gain. The bench's own search ended with a reading about
-900 ns after the start, where the DCO had settled, and the band estimate from
-that reading put the chosen band in the same place of the presets run as in
-the runs that the lock rows were signed off with.
+The presets run reads band c - 1, c and c + 1 at mid fine code and then the
+fine codes 256 and 768 in band c, 9 ns apart, each read 4 ns after its code
+change. With the centre band c at 31, the step from band 32 back to band 31
+before the fine code 256 flips all six coarse bits, and the bank's nodes
+take about 20 ns to settle (note dco-coarse-settling). The read at fine code
+256 came out about 2.8 MHz low and the fine gain 20 % high, and the check
+run's correction was scaled by that gain. The bench's own search puts the
+centre at band 32 at tt (46 at ss_hot, 14 at ff_cold), where the same step
+flips one coarse bit. The DCO also still settles at the readings (design
+review D4): the frequency at the calibrated codes moves by roughly 1 MHz each
+10 ns near 70 to 110 ns, so the readings carry some drift as well.
 
 ## 3. Fix
 
-Open. The presets can be taken at the calibration bench's codes once the DCO
-settles within a trial (D4); until then the loop bench runs its own search.
-The table of calibrated codes stays, and the dco bench's step run uses it.
+Open. The presets run has to read the fine gain in band c before any coarse
+step, or after the bank has settled, and the DCO has to settle within a
+trial (D4). Until then the loop bench runs its own search. The table of
+calibrated codes stays, and the dco bench's step run uses it.
