@@ -209,17 +209,17 @@ run. No limit was eased. The findings are listed below.
      - Calibration read the peak detector before it settled. The reads came 8, 16 and 24 ns after pd_rst fell while vpk settled in 21 to 37 ns, so the SAR ended about 5.8 % high at ss_hot with no mismatch. The plant's vpk rose in 6 ns.
      - serious
      - The trial's waits put pd_rst's fall 55.5 ns after a code change (reset_cycles 7) and the first read 47.5 ns after it (amp_wait 9), counting the comparator's and synchroniser's latency. The plant's detector settling and comparator latency come from the peakdet bench (scripts/plant_table.py).
-     - peakdet bench (schematic): vpk - vref within 1 mV of its settled value 18.2, 28.1 and 12.6 ns after pd_rst falls at tt, ss_hot and ff_cold, first valid read 24, 32 and 16 ns, comparator latency 1.40, 1.91 and 1.11 ns. The first read at 47.5 ns leaves 48 % to spare at ss_hot. The logic bench and the model bench run with those reads. The calibration bench measures the result on transistors (row swing_calibrated): its nominal runs ended 1.10, 0.37 and 1.40 % above the target at tt, ss_hot and ff_cold (commit 78fe0b4), against 4.92 % at tt with the earlier reads. No mismatch sample has been run.
+     - peakdet bench (schematic): vpk - vref within 1 mV of its settled value 18.2, 28.1 and 12.6 ns after pd_rst falls at tt, ss_hot and ff_cold, first valid read 24, 32 and 16 ns, comparator latency 1.40, 1.91 and 1.11 ns. The first read at 47.5 ns leaves 48 % to spare at ss_hot. The logic bench and the model bench run with those reads. The calibration bench measures the result on transistors (row swing_calibrated): its nominal runs ended 1.10, 0.37 and 1.40 % above the target at tt, ss_hot and ff_cold (commit 78fe0b4), against 4.92 % at tt with the earlier reads. In the first mismatch sample (ss_hot, sample 2, clone of 5a7e6fa) the trial after a restart kick read the falling swing high and the calibration ended 12.9 % below the target (note calibration-kick-decay-read).
    * - D3
      - Calibration step 1 always walked the bias code to 0, because bias 0 at res 1023 still swung 0.749 V against 0.684 V at ss_hot, so 8 trials twice a lock were wasted and the margin rows were measured at bias 7 while the DCO runs at bias 0.
      - serious
-     - Open. A gate DAC with a stiff node and a current ratio of 15 moved the swing at ff_cold, band 63 by under 6 % over its whole range while its low codes stopped the tank at ss_hot, band 0. A source-conductance bias step was built and run at ss_hot and ff_cold but not adopted (fine_step 47.3 kHz at ss_hot, step 2 outside its window, no gate bias). A segmented gate-bias DAC on a stiff node ended step 1 at bias 5 and step 2 inside its window at every corner and end band, but only by putting bias 0 to 4 below the gate voltage at which the tank stops, so step 1's trial at bias 4 stops the tank, which the logic reads as a dead DCO; it was not adopted either. At res 1023 the tank is voltage limited at every live gate bias, so step 1 has to search where the tank is current limited. A third redesign walked step 1 at res 869 and ended it inside the bias range at every corner and end band with every trial above the low threshold, but step 2 ended at 869 at three of nine, the swing settled in 22 to 28 ns and the current at the target rose to 5.7 to 6.8 mA, so it was not adopted. Note dco-bias-step-redesign.
+     - Open. A gate DAC with a stiff node and a current ratio of 15 moved the swing at ff_cold, band 63 by under 6 % over its whole range while its low codes stopped the tank at ss_hot, band 0. A source-conductance bias step was built and run at ss_hot and ff_cold but not adopted (fine_step 47.3 kHz at ss_hot, step 2 outside its window, no gate bias). A segmented gate-bias DAC on a stiff node ended step 1 at bias 5 and step 2 inside its window at every corner and end band, but only by putting bias 0 to 4 below the gate voltage at which the tank stops, so step 1's trial at bias 4 stops the tank, which the logic reads as a dead DCO; it was not adopted either. At res 1023 the tank is voltage limited at every live gate bias, so step 1 has to search where the tank is current limited. A third redesign walked step 1 at res 869 and ended it inside the bias range at every corner and end band with every trial above the low threshold, but step 2 ended at 869 at three of nine, the swing settled in 22 to 28 ns and the current at the target rose to 5.7 to 6.8 mA, so it was not adopted. A fourth walked step 1 at res 840 with a resistor DAC 1.4 times as strong and a thermometer gate-bias network, and ended step 1 at bias 1 to 5 and step 2 at 652 to 778 in the seven corners and bands run, with the swing settled in 22 to 32 ns; its step 1 reads came before the swing settled, its current at the calibrated codes was 4.9 to 7.1 mA and its fine step rose to 38.4 kHz, and no bench downstream of the DCO was run on it, so it was not adopted either. Note dco-bias-step-redesign.
      - Not covered yet. The plant's bias stop is 0 at every corner, as the present DCO's searches end, so the model's lock time carries the eight trials. The calibration bench's nominal runs (schematic, logic in d_cosim, detector and comparator on transistors) show the fault's worst effect: after the walk to bias 0, a resistor trial stopped the tank at ss_hot (res 512) and left it running under the low threshold at ff_cold (res 256, 0.295 V), the logic read a dead tank at both and set cal_fail (note calibration-dead-read-in-trial). The logic now counts a dead read inside a search as below and opens the next trial with three cycles at the start codes, which restarted the tank at ss_hot; the nominal runs then ended on the target at every corner, at bias 0 and res 618, 946 and 445, ss_hot outside the resistor window. The logic bench's stop_at_trial_tt and stop_at_last_trial_tt cases cover the restart and the dead kept code. The loop bench's own searches, which read the tank directly in 32 and 48 ns trials, and the plant, which has no code at which the tank stops or falls under the low threshold, did not show it.
    * - D4
      - The DCO's swing settled for about 250 ns after a code change (a time constant of 35 to 40 ns, set by the gate-bias node vbn and the 5 kohm gate resistors), while the dco bench, the loop bench's search and a calibration trial read it within 10 to 48 ns.
      - serious
      - Open. A stiff diode bias with a 1 pF bypass and 1 and 2 kohm gate resistors settled the swing within 0.5 % in 12.75 and 11.5 ns at ss_hot and ff_cold in the first redesign of D3, and a bypassed diode node with a 750 ohm NMOS gate resistor and the PMOS gate biased from outn through 1 kohm settled it in 13.5, 14.0 and 9.75 ns at tt, ss_hot and ff_cold in the second; neither was adopted, for their bias step. The present logic's first read comes 104 ns after a code change.
-     - Not covered yet. The power bench shows the present DCO still settling in the whole deck (swing falling about 1 mV a ns in its window, note power-dco-swing-settling). The loop bench's transistor run prints the DCO's frequency and swing slopes over the cycles before the shift; in the sign-off run of dd9f02a the swing fell 2.3, 2.1 and 2.8 % each 10 ns and the frequency moved +0.15, +0.62 and -0.03 MHz each 10 ns at tt, ss_hot and ff_cold, so that run starts before the DCO has settled.
+     - Not covered yet. The dco bench's step run (start codes to the calibrated codes of the calibration bench, 375 ns at 10 ps) prints the settling within 0.5 % at every corner: 197.6, 218.8 and 152.3 ns at tt, ss_hot and ff_cold in the sign-off run of 9ded4f2, against the logic's first read 104 ns after a code change. Presets for the loop bench at the calibration bench's codes, in place of its own searches, were tried at tt and not adopted, because the preset runs read the DCO while it still settles (note loop-calibrated-presets-drift). The power bench shows the present DCO still settling in the whole deck (swing falling about 1 mV a ns in its window, note power-dco-swing-settling). The loop bench's transistor run prints the DCO's frequency and swing slopes over the cycles before the shift; in the sign-off run of dd9f02a the swing fell 2.3, 2.1 and 2.8 % each 10 ns and the frequency moved +0.15, +0.62 and -0.03 MHz each 10 ns at tt, ss_hot and ff_cold, so that run starts before the DCO has settled.
    * - D5
      - The quadrature row read single-ended rising edges, where a lane's samplers switch at the zero crossings of I = ph0 - ph180 and Q = ph90 - ph270 on both edges: 4.34 ps there against 2.71 ps as read at ss_hot.
      - serious

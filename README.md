@@ -288,14 +288,22 @@ every part of the specification that is not built yet. In short:
   at every gate bias that keeps it running. A third walked step 1 at res
   869 and ended it inside the bias range everywhere, but left step 2 at the
   window's upper edge at three of nine corners and bands and settled in 22
-  to 28 ns (note dco-bias-step-redesign).
+  to 28 ns. A fourth walked step 1 at res 840 with a stronger resistor DAC
+  and ended both steps inside their ranges in every case run, but from step
+  1 reads taken before the swing settled, at 4.9 to 7.1 mA, and with no run
+  of the benches downstream of the DCO (note dco-bias-step-redesign). The
+  dco bench now prints the settling after a step to the calibrated codes:
+  197.6, 218.8 and 152.3 ns to within 0.5 % at tt, ss_hot and ff_cold
+  (sign-off run of 9ded4f2, schematic), against the logic's first read
+  104 ns after a code change. A mismatch sample at ss_hot ended 12.9 %
+  below the target, because a trial after a restart kick read the falling
+  swing high (note calibration-kick-decay-read).
   After the walk to bias 0 a resistor trial stops the tank at ss_hot and
   leaves it running under the dead-tank threshold at ff_cold. The logic
   counts such a trial as below and restarts the tank at the next trial, so
   the calibration on transistors now ends on the target at every corner,
   but at ss_hot at res 946, outside the resistor window (note
-  calibration-dead-read-in-trial). The loop bench's own searches and the
-  plant model take no such restart.
+  calibration-dead-read-in-trial). The plant model takes no such restart.
 - The quadrature spacing at the lanes' sampler crossings is 4.34 ps at
   ss_hot on the schematic (row quadrature_spacing pending); the divider and
   lane drivers are to be sized for mismatch with the drawn divider.

@@ -137,7 +137,12 @@ The results below are from the schematic with the logic's RTL. The nominal
 runs (no mismatch) were made with `signoff sim benches/calibration.toml
 calibration --corner C -j 1 --samples 0` on a clone of commit 78fe0b4, with
 the trial waits of section 5, three at a time on a machine shared with other
-simulations. No mismatch sample has been run.
+simulations. The same runs on a clone of commit 5a7e6fa, whose logic reads
+a dead tank as a dead DCO only at the first bias trial or the last resistor
+trial, gave the same trial counts, codes and swings, at 3,679, 3,294 and 4,787 s
+of CPU. `make calibrated-codes` makes these runs and writes their codes to
+`osarq/calibrated_codes.json` (scripts/calibrated_codes.py), which the dco
+bench's step run reads.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -169,6 +174,16 @@ trial opened with three cycles at the start codes and found the tank
 running. The trial log of these runs still printed a restarted trial with
 the start codes, which commit 5d4685a changed to the trial's own codes.
 ss_hot ended at res 946, outside the resistor window of 154 to 869.
+
+The first mismatch samples were run at ss_hot only, with `signoff sim
+benches/calibration.toml calibration --corner ss_hot -j 2 --samples 2` on a
+clone of commit 5a7e6fa. Sample 2 ended at bias 0 and res 767, 12.9 % below
+the target (swing 0.595 V, imbalance -3.09 %, 4,281 s of CPU). Its first SAR
+trial stopped the tank as in the nominal run, the restart kick left the
+swing falling through the next trial's reads, and the detector read it high
+(note calibration-kick-decay-read). Sample 1, the case that starts at the reset band (band 32, then band 48), ran at
+the lowest priority beside a sign-off run and was stopped unfinished. Its step 1
+at band 32 ended at bias 1. No sample has been run at tt or ff_cold.
 
 The earlier logic read a dead tank in those trials as a dead DCO, set
 cal_fail and held the start codes at ss_hot and ff_cold (commit 4d330e5,

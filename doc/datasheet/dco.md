@@ -205,6 +205,30 @@ The end bands gave the figures below, with the same start codes.
 | rp_band63_ohm | 159.5 | 149.7 | 169.0 |  |
 | bank_loss_band63_pct | 1.80 | 1.32 | 2.34 | at most 5 |
 
+A last run measures how the swing settles after the calibrated codes are
+written. At the band and codes that the calibration logic kept in the
+calibration bench (`osarq/calibrated_codes.json`, calibration datasheet
+section 6)
+the DCO starts at the start codes, holds them for 25 ns and then takes the
+calibrated codes for 375 ns, at a 10 ps step. Each cycle's peak is read off
+the parabola through its top three samples. settle_ns is the time from the
+code change after which every peak stays within 0.5 % of the final swing
+(the mean peak over the last 5 ns), and settle_slope_pct_ns is the slope of
+the peaks over the last 20 ns, which shows whether the run ended settled.
+The figures below come from the dco bench in the whole sign-off run on a
+clean clone of commit 9ded4f2 (schematic).
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| settle_band, settle_bias, settle_res | 34, 0, 618 | 48, 0, 946 | 18, 0, 445 |
+| settle_ns | 197.6 | 218.8 | 152.3 |
+| settle_swing_v | 0.729 | 0.689 | 0.766 |
+| settle_slope_pct_ns | -0.0002 | -0.0004 | -0.0000 |
+
+Every calibration trial reads the comparator 104 to 120 ns after its code
+change, well before the swing has settled (design review D4). The step run
+took 420, 407 and 444 s of the bench's CPU in that run.
+
 ## 6. Limitations
 
 The current at the target is 4.8 to 4.9 mA against the 4 mA budget, and the
@@ -222,7 +246,9 @@ calibration step that searches the bias at res 1023 will therefore often walk
 down to a low bias code, and the resistor code then ends high in its range.
 Only bias 6 and bias 4 were run in the bench, at three codes each.
 
-The dco bench took 18 to 20 minutes of CPU a corner with the machine loaded
+In the sign-off run of 9ded4f2 the dco bench took 1,418, 1,501 and 1,604 s of
+CPU at tt, ss_hot and ff_cold, on a machine loaded beyond its cores. Before
+the step run it took 18 to 20 minutes of CPU a corner with the machine loaded
 (load average near 8 on 8 cores), above the 15 minutes aimed at. The phase
 noise goal of -104 dBc/Hz at 1 MHz has not been estimated. Mismatch, the
 crossings of the corners and the dco_step bench were not run with this
