@@ -181,9 +181,10 @@ clone of commit 5a7e6fa. Sample 2 ended at bias 0 and res 767, 12.9 % below
 the target (swing 0.595 V, imbalance -3.09 %, 4,281 s of CPU). Its first SAR
 trial stopped the tank as in the nominal run, the restart kick left the
 swing falling through the next trial's reads, and the detector read it high
-(note calibration-kick-decay-read). Sample 1, the case that starts at the reset band (band 32, then band 48), ran at
-the lowest priority beside a sign-off run and was stopped unfinished. Its step 1
-at band 32 ended at bias 1. No sample has been run at tt or ff_cold.
+(note calibration-kick-decay-read). Sample 1, the case that starts at the reset band, ended step 1 at bias 1 and
+step 2 at res 1019 at band 32, and then bias 0 and res 942 at band 48, 0.40 %
+below the target (imbalance -3.34 %, 7,547 s of CPU, run partly at the lowest
+priority beside a sign-off run). No sample has been run at tt or ff_cold.
 
 The earlier logic read a dead tank in those trials as a dead DCO, set
 cal_fail and held the start codes at ss_hot and ff_cold (commit 4d330e5,
