@@ -49,10 +49,10 @@ def corner_row(path):
         raise TableError(f"{path}: the swing had not settled after calibration")
     if values["seed"] != 0:
         raise TableError(f"{path}: seed {values['seed']:g} is a mismatch sample, not the nominal run")
-    bias, res = int(values["bias"]), int(values["res"])
-    if not (0 <= bias <= 7 and 0 <= res <= 1023):
-        raise TableError(f"{path}: codes bias {bias}, res {res} out of range")
-    return {"bias": bias, "res": res, "band": int(values["band"]),
+    bias, res, band = int(values["bias"]), int(values["res"]), int(values["band"])
+    if not (0 <= bias <= 7 and 0 <= res <= 1023 and 0 <= band <= 63):
+        raise TableError(f"{path}: codes bias {bias}, res {res}, band {band} out of range")
+    return {"bias": bias, "res": res, "band": band,
             "swing_error_pct": round(values["swing_error_pct"], 3)}
 
 

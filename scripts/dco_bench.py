@@ -36,7 +36,7 @@ LOW_BIAS_RES = (1023, 512, 300)
 EDGE = 30e-12
 WORKERS = 2
 
-# The swing settles for about 250 ns after the calibrated codes are written,
+# The swing settles for 150 to 220 ns after the calibrated codes are written,
 # so the step run lasts 375 ns after them, at a 10 ps step (25 points a
 # cycle, each peak read off the parabola through its top three points).
 STEP_HOLD = 25e-9

@@ -50,6 +50,7 @@ def test_table_round_trip(tmp_path):
     lambda text: text.replace("seed = 0", "seed = 3"),
     lambda text: text.replace("res = 618", "res = 1618"),
     lambda text: text.replace("res = 618", "res = 6l8"),
+    lambda text: text.replace("band = 34", "band = 64"),
     lambda text: text.replace("bias = 3\n", ""),
 ])
 def test_failed_unsettled_sample_garbled_or_missing_fails(tmp_path, edit):
