@@ -7,6 +7,11 @@ CORNER  ?= tt
 PYTHON  ?= python3
 SIM      = signoff sim $(CONFIG)
 
+# The loop bench runs two ngspice processes at each of its three corners,
+# so signoff gets three cores fewer than the machine has.
+CORES   := $(shell nproc)
+JOBS    ?= $(shell n=$(CORES); if [ $$n -ge 6 ]; then echo $$((n - 3)); else echo $$(((n + 1) / 2)); fi)
+
 .PHONY: all test unit rtl signoff pending loop model gmid dco tdc quadrature \
         dco-step div2-stopped retimer tspc tspc-restart peakdet comparator bias \
         deadcheck amplitude-mc calibration calibrated-codes crossings clean
@@ -17,7 +22,9 @@ all: test
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: unit rtl pending signoff
+# The sign-off's logic bench runs tests/rtl/run.sh, so the logic tests are
+# not run a second time here.
+test: unit pending signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -30,7 +37,7 @@ pending:
 	@cat signoff/pending
 
 signoff:
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -j $(JOBS)
 
 # ------------------------------------------------------------------------------
 # Benches at one corner (CORNER=tt, ss_hot or ff_cold)

@@ -191,6 +191,15 @@ def centre_band(env, folder, amplitude):
     return int(np.clip(round(low + (F_TARGET - f_low) / slope), 1, 62)), slope, cpu
 
 
+def fine_gain(env, folder, band, amplitude):
+    """Fine gain at mid range of one band, from fine codes 256 and 768, light deck."""
+    (low, high), cpu = dco_frequencies(env, folder, [(band, 256), (band, 768)], amplitude)
+    kdco = (high - low) / 512
+    if kdco <= 0:
+        raise spice.SpiceError(f"fine gain {kdco:.3g} Hz/LSB is not positive")
+    return kdco, cpu
+
+
 def dco_presets(env, folder, centre, amplitude, slope, check=False):
     """Band nearest 4.0 GHz at mid fine code, the fine code there and the fine gain.
 
@@ -726,6 +735,11 @@ def dco_chain(env, folder, searches):
     start = (START_BIAS, START_RES)
     centre, band_hz, cpu = centre_band(env, folder / "dco", start)
     note(f"dco: band {centre} estimated for 4.0 GHz at the start codes, {band_hz / 1e6:.2f} MHz a band")
+    if not searches:
+        kdco, seconds = fine_gain(env, folder / "dco", centre, start)
+        note(f"dco: fine gain {kdco / 1e3:.3f} kHz at band {centre}")
+        return {"kdco_hz": kdco, "band_hz": band_hz, "bias": START_BIAS, "res": START_RES, "amplitude": None,
+                "cpu_s": cpu + seconds}
     amplitude = None
     calibrated = start
     if searches:
@@ -795,8 +809,9 @@ def block_figures(env, folder, mode):
 def say_presets(presets, loop):
     say("kdco_khz", presets["kdco_hz"] / 1e3)
     say("band_step_mhz", presets["band_hz"] / 1e6)
-    say("coarse_preset", presets["coarse"])
-    say("fine_preset", presets["fine"])
+    if "coarse" in presets:
+        say("coarse_preset", presets["coarse"])
+        say("fine_preset", presets["fine"])
     if "preset_check_khz" in presets:
         say("preset_check_khz", presets["preset_check_khz"])
     say("tdc_step_ps", loop.step_s * 1e12)

@@ -11,6 +11,7 @@ mkdir -p "$build"
 cd "$root" || exit 2
 
 status=0
+started=$(date +%s)
 
 # Pick one "name = value" figure out of a log, empty if absent
 figure() {
@@ -120,5 +121,19 @@ else
     grep -E '^miss: ' "$build/logic_bench.log"
     echo "failures = $logic_failures"
 fi
+
+# ------------------------------------------------------------------------------
+# Cost
+# ------------------------------------------------------------------------------
+
+# CPU of every process this script waited for, from the second line of
+# times, which must run in this shell and not in a pipeline's subshell
+times > "$build/times.txt"
+awk 'NR == 2 {
+    total = 0
+    for (k = 1; k <= 2; k++) { split($k, part, "m"); total += part[1] * 60 + part[2] }
+    printf "cpu_s = %.1f\n", total
+}' "$build/times.txt"
+echo "wall_s = $(( $(date +%s) - started ))"
 
 exit $status
