@@ -225,3 +225,58 @@ run. No limit was eased. The findings are listed below.
      - serious
      - The spacing is taken at the zero crossings of every lane's two pairs, both edges, the worst lane and seed counting.
      - quadrature bench (row quadrature_spacing, 8 seeds, schematic): worst 2.92, 4.34 and 2.69 ps at tt, ss_hot and ff_cold, so ss_hot is not met and the row is pending until the divider and lane drivers are sized for mismatch. tests/test_quadrature_post.py: a skew on one pair reads in the right spacing with its sign, a swapped pair reads 250 ps, the worst lane is taken in either order, and a missing or garbled file fails.
+
+6. Review of the calibration on transistors
+===========================================
+
+The design after the repairs of section 5 was reviewed by reading the logic,
+the calibration, deadcheck and power benches, their datasheets and notes and
+the four DCO redesigns that were not adopted, with one logic bench run of a
+tank stopped inside a trial at ss_hot and a count of the flip-flops. No limit
+was eased. The findings are listed below, with a clean-clone sign-off run
+on a machine about half as fast that timed out (finding F1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - A trial that stops the tank at ss_hot also stops CK0 and FB, fb_monitor drops fb_running, and the sequencer counts a stopped FB during calibration as a dead DCO and restarts, so after restart_limit restarts the IP holds the start codes with cal_fail set.
+     - serious
+     - Open. No trial code may stop the tank (E2), and the sequencer must leave a stopped FB to amp_cal while it searches.
+     - Not covered yet. The logic bench has no stop inside a trial at ss_hot, and the calibration bench runs amp_cal without the sequencer and fb_monitor.
+   * - E2
+     - The resistor search visits codes where the tank stops (ss_hot, res 512) or runs under the low threshold (ff_cold, res 256), and the trial after a restart kick reads a swing still falling. Mismatch sample 2 at ss_hot ended 12.9 % under the target.
+     - serious
+     - Open. Amplitude DACs whose every trial code keeps the tank above the low threshold, and reads after the swing and the detector have settled (D3, D4).
+     - Not covered yet. Note calibration-kick-decay-read and the pending row swing_calibrated hold the sample.
+   * - E3
+     - The calibration bench runs amp_cal alone on a clean 8 ns CKR at a band from a committed table, two to four bands from the band that the logic finds, so it hides E1.
+     - serious
+     - Open. Samples under the whole sequence from reset at the band that the logic finds.
+     - Not covered yet.
+   * - E4
+     - The logic holds 2,359 flip-flops and draws 18.2 mW against its 4 mW share, most of it at each CKR edge.
+     - serious against the budget
+     - Open. One multiply-add a cycle in the loop filter and clock gating in lock.
+     - Not covered yet. The power bench prints the logic's power from its mapped netlist.
+   * - E5
+     - The fourth DCO redesign loads the tank through its 0.8 kohm NMOS gate resistor and 2.9 kohm PMOS gate path, unequally on the two sides.
+     - serious against the budget
+     - The redesign was not adopted. A stiff bias node must come with gate resistors that load the tank no more than today's 5 kohm and alike on both sides.
+     - Note dco-bias-step-redesign, section 6.
+   * - E6
+     - Committed tables from earlier runs feed three rows: osarq/plant_corners.json (model bench), osarq/power_presets.json (power bench) and benches/calibration_bands.json (calibration bench).
+     - serious
+     - Open. Each bench measures what its figure needs in its own run. The power row reads power.total_mw, which only a bench named power prints, and benches share no results, so the power cannot be taken from the loop bench's transistor run while the row names that figure.
+     - Not covered yet. The deadcheck bench also reads its codes from osarq/plant_corners.json.
+   * - F1
+     - A clean-clone sign-off run took 114 minutes and 631 CPU-minutes on a machine about half as fast and failed on three time-outs (loop at tt, dco and power).
+     - serious
+     - The sign-off gives signoff three cores fewer than the machine has, so no more ngspice processes run than cores. .ci/run prints every bench run's CPU and wall time (scripts/bench_cost.py). The benches' cost is cut as doc/datasheet/loop.md section 6 lists.
+     - doc/datasheet/loop.md section 6 and the table that .ci/run prints after the verdict.
