@@ -4,7 +4,10 @@
 # ------------------------------------------------------------------------------
 
 import json
+import re
 import sys
+import time as clock_time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -13,38 +16,48 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from osarq import codes, spice  # noqa: E402
-from osarq.codes import START_BIAS, START_RES, SWING_TARGET_K  # noqa: E402
+from osarq.codes import SWING_TARGET_K  # noqa: E402
 from osarq.waveform import WaveformError, crossings  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Timing
 # ------------------------------------------------------------------------------
 
-CKR_PERIOD  = 8e-9
-CKR_FIRST   = 2e-9
-EDGE        = 30e-12
-CALIBRATE   = 7e-9
-CHECK_EDGE  = 3
-CHECK_READS = 4
-STOP_EDGE   = 8
-LAST_EDGE   = 13
-STOP        = CKR_FIRST + LAST_EDGE * CKR_PERIOD
-PRE_WINDOW  = 16e-9
-LOW_BAND    = 5e-3
-READ_GUARD  = 50e-12
+CKR_PERIOD   = 8e-9
+CKR_FIRST    = 2e-9
+EDGE         = 30e-12
+READ_GUARD   = 50e-12
+KICK         = "pwl(0 0 0.5n 0 0.51n 1.6m 0.55n 1.6m 0.56n 0)"
+
+CHECK_EDGE   = 2
+LOW_EDGE     = 1
+STOP_CYCLES  = 5
+PRE_WINDOW   = 8e-9
+SETTLE_AFTER = 16e-9
+HIT_WINDOW   = 4e-9
+LOW_BAND     = 5e-3
 
 CALIBRATED_BIAS = 7
 SMALLEST_SWING  = 0.95
 STOPPED_BIAS    = 0
 STOPPED_RES     = 0
 
+REGISTERS = ROOT / "rtl" / "regs.sv"
+
+# The phase hit is read at a 5 ps step. Copy c reads levels only, and 10 ps
+# moved its figures by under 2 mV in a run at both steps.
 COPIES = ("a", "b", "c")
-VECTORS = ["diff_a", "diff_b", "diff_c", "v(ck)", "v(low_a)", "v(low_c)", "v(vpk_a)",
-           "v(vref_a)", "v(vpk_c)", "v(vref_c)", "v(comp_a)", "v(comp_c)"]
+LOADS = {"a": "divider_core", "b": "divider_core", "c": "divider_core"}
+STEPS = {"a": 5e-12, "b": 5e-12, "c": 10e-12}
+WORKERS = 2
 
 
 class MeasureError(RuntimeError):
     pass
+
+
+def vectors(copy):
+    return [f"diff_{copy}", "v(ck)", f"v(low_{copy})", f"v(vpk_{copy})", f"v(vref_{copy})", f"v(comp_{copy})"]
 
 
 # ------------------------------------------------------------------------------
@@ -91,12 +104,48 @@ def edge_time(index):
     return CKR_FIRST + index * CKR_PERIOD
 
 
+def low_wait(text):
+    """low_wait at its reset value in the register block's source."""
+    found = re.findall(r"^\s*localparam\s+logic\s*\[[^\]]+\]\s*LOW_WAIT_RESET\s*=\s*\d+'d(\d+)\s*;",
+                       text, re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError("LOW_WAIT_RESET is not found once in the register block")
+    return max(1, int(found[0]))
+
+
+def timing(wait):
+    """Event times of the three runs, from the CKR edges that the logic acts on.
+
+    The check holds pd_low for low_wait + 1 cycles after the edge that raises
+    it, and the logic's read is comp before edge low_wait - 2 after it (two
+    synchroniser stages and the decide cycle). Copy c raises pd_low the same
+    way and stops within that check, so its last read is the check's own.
+    """
+    if wait - 2 <= STOP_CYCLES:
+        raise MeasureError(f"low_wait {wait} leaves copy c no read after its stop")
+    check_on = edge_time(CHECK_EDGE) + READ_GUARD
+    check_off = edge_time(CHECK_EDGE + wait + 1) + READ_GUARD
+    return {"check_on": check_on,
+            "check_off": check_off,
+            "check_read": edge_time(CHECK_EDGE + wait - 2),
+            "end_ab": check_off + SETTLE_AFTER + HIT_WINDOW,
+            "low_on": edge_time(LOW_EDGE) + READ_GUARD,
+            "stop_at": edge_time(LOW_EDGE + STOP_CYCLES) + READ_GUARD,
+            "stopped_read": edge_time(LOW_EDGE + wait - 2),
+            "end_c": edge_time(LOW_EDGE + wait - 1)}
+
+
 def pwl(points, vdd):
     return " ".join(f"{t:.5e} {vdd * v:g}" for t, v in points)
 
 
 def logic_line(name, changes, vdd):
-    """A logic output: PWL source into a kit inverter, so the line is the source inverted."""
+    """A logic output: PWL source into a kit inverter, so the line is the source inverted.
+
+    A change to the level it already has still puts its corners in the
+    source, so two runs that differ only in that line take the same time
+    points.
+    """
     points = [(0.0, 1 - changes[0][1])]
     for time, level in changes[1:]:
         points += [(time, points[-1][1]), (time + EDGE, 1 - level)]
@@ -105,16 +154,23 @@ def logic_line(name, changes, vdd):
 
 
 def code_lines(copy, schedule, vdd):
-    """Code lines through 1 kohm from PWL sources, for a list of (time, bits)."""
+    """Code lines through 1 kohm from their sources, for a list of (time, bits)."""
     lines = []
     for node in schedule[0][1]:
         points = [(0.0, schedule[0][1][node])]
         for time, bits in schedule[1:]:
             if bits[node] != points[-1][1]:
                 points += [(time, points[-1][1]), (time + EDGE, bits[node])]
-        lines += [f"vc{copy}_{node} {node}_{copy}_s 0 pwl({pwl(points, vdd)})",
+        source = f"pwl({pwl(points, vdd)})" if len(points) > 1 else f"{vdd * points[0][1]:g}"
+        lines += [f"vc{copy}_{node} {node}_{copy}_s 0 {source}",
                   f"rc{copy}_{node} {node}_{copy}_s {node}_{copy} 1k"]
     return lines
+
+
+def load_line(copy):
+    if LOADS[copy] == "divider_load":
+        return f"xload_{copy} outp_{copy} outn_{copy} vdda vddc vddd 0 divider_load"
+    return f"xload_{copy} outp_{copy} outn_{copy} vdda vddc 0 divider_core"
 
 
 def copy_lines(copy, schedule, vdd):
@@ -122,50 +178,50 @@ def copy_lines(copy, schedule, vdd):
     return [f"* copy {copy}",
             f"xdco_{copy} outp_{copy} outn_{copy} {ports} vdda 0 dco",
             f"xcoil_{copy} outp_{copy} outn_{copy} 0 coil",
-            f"xload_{copy} outp_{copy} outn_{copy} vdda vddc vddd 0 divider_load",
+            load_line(copy),
             f"xpk_{copy} outp_{copy} outn_{copy} vpk_{copy} vref_{copy} rst_{copy} low_{copy} vdda 0 peakdet",
             f"xcmp_{copy} vpk_{copy} vref_{copy} ck comp_{copy} vdda 0 comparator",
             f"xcl_{copy} compb_{copy} comp_{copy} vdda 0 sg13g2_inv_1",
             "* start-up kick of 64 fC, as in the dco bench",
-            f"ikick_{copy} outn_{copy} outp_{copy} pwl(0 0 0.5n 0 0.51n 1.6m 0.55n 1.6m 0.56n 0)",
+            f"ikick_{copy} outn_{copy} outp_{copy} {KICK}",
             *code_lines(copy, schedule, vdd), ""]
 
 
-def deck(env, found):
+def deck(env, found, copy, times):
+    """One copy in a run of its own: a and b run to the hit window, c through its stop."""
     vdd = env.vdd
-    start = codes.dco_bits(found["band"], found["fine"], START_BIAS, START_RES)
-    calibrated = codes.dco_bits(found["band"], found["fine"], found["bias"], found["res"])
+    working = codes.dco_bits(found["band"], found["fine"], found["bias"], found["res"])
     smallest = codes.dco_bits(found["band"], found["fine"], found["bias"], found["res_low"])
     stopped = codes.dco_bits(found["band"], found["fine"], STOPPED_BIAS, STOPPED_RES)
-    check_on = edge_time(CHECK_EDGE) + READ_GUARD
-    check_off = edge_time(CHECK_EDGE + CHECK_READS) + READ_GUARD
-    stop_at = edge_time(STOP_EDGE) + READ_GUARD
-    lines = [env.preamble("Dead-tank check in lock: DCO, coil, divider load, detector, comparator"),
-             f".include {ROOT / 'benches' / 'divider_load.sp'}",
+    on, off = times["check_on"], times["check_off"]
+    if copy == "a":
+        low, schedule, stop = [(0.0, 0), (on, 1), (off, 0)], [(0.0, working)], times["end_ab"]
+    elif copy == "b":
+        low, schedule, stop = [(0.0, 0), (on, 0), (off, 0)], [(0.0, working)], times["end_ab"]
+    else:
+        low = [(0.0, 0), (times["low_on"], 1)]
+        schedule, stop = [(0.0, smallest), (times["stop_at"], stopped)], times["end_c"]
+    load_file = "divider_load.sp" if LOADS[copy] == "divider_load" else "divider_core.sp"
+    lines = [env.preamble(f"Dead-tank check in lock, copy {copy}: DCO, coil, divider, detector, comparator"),
+             f".include {ROOT / 'benches' / load_file}",
              f"vdda vdda 0 {vdd}", f"vddc vddc 0 {vdd}", f"vddd vddd 0 {vdd}", "",
              "* CKR through two kit inverters",
              f"vck ck_s 0 pulse(0 {vdd} {CKR_FIRST:.4e} {EDGE:.4e} {EDGE:.4e} "
              f"{CKR_PERIOD / 2 - EDGE:.4e} {CKR_PERIOD:.4e})",
              "xckb ckb ck_s vdda 0 sg13g2_inv_1", "xckd ck ckb vdda 0 sg13g2_inv_1", ""]
-    lines += logic_line("rst_a", [(0.0, 0)], vdd) + logic_line("rst_b", [(0.0, 0)], vdd)
-    lines += logic_line("rst_c", [(0.0, 0)], vdd)
-    lines += logic_line("low_a", [(0.0, 0), (check_on, 1), (check_off, 0)], vdd)
-    lines += logic_line("low_b", [(0.0, 0)], vdd)
-    lines += logic_line("low_c", [(0.0, 0), (check_on, 1)], vdd)
+    lines += logic_line(f"rst_{copy}", [(0.0, 0)], vdd) + logic_line(f"low_{copy}", low, vdd)
     lines.append("")
-    lines += copy_lines("a", [(0.0, start), (CALIBRATE, calibrated)], vdd)
-    lines += copy_lines("b", [(0.0, start), (CALIBRATE, calibrated)], vdd)
-    lines += copy_lines("c", [(0.0, start), (CALIBRATE, smallest), (stop_at, stopped)], vdd)
-    saved = [f"v(out{side}_{c})" for c in COPIES for side in "pn"] + VECTORS[3:]
+    lines += copy_lines(copy, schedule, vdd)
+    names = vectors(copy)
     lines += [".option method=trap trtol=40",
-              f".save {' '.join(saved)}",
+              f".save v(outp_{copy}) v(outn_{copy}) {' '.join(names[1:])}",
               ".control", "set num_threads=1",
-              f"tran 5p {STOP:.5e} 0 5p",
-              *[f"let diff_{c} = v(outp_{c}) - v(outn_{c})" for c in COPIES],
+              f"tran {STEPS[copy] * 1e12:g}p {stop:.5e} 0 {STEPS[copy] * 1e12:g}p",
+              f"let diff_{copy} = v(outp_{copy}) - v(outn_{copy})",
               "set wr_singlescale", "set wr_vecnames",
-              f"wrdata deadcheck.dat {' '.join(VECTORS)}",
+              f"wrdata deadcheck_{copy}.dat {' '.join(names)}",
               ".endc", ".end", ""]
-    return "\n".join(lines), {"check_on": check_on, "check_off": check_off, "stop_at": stop_at}
+    return "\n".join(lines)
 
 
 # ------------------------------------------------------------------------------
@@ -187,41 +243,49 @@ def read_table(path, names):
     return {name: (table[:, 0], table[:, i + 1]) for i, name in enumerate(names)}
 
 
-def phase_hit(time, checked, reference, check_on, check_off, end, window=PRE_WINDOW):
+def phase_hit(checked, reference, check_on, check_off, end, window=PRE_WINDOW, hit_window=HIT_WINDOW):
     """Edge shift of the checked copy against the reference, and the frequency step.
 
-    Rising zero crossings of the two differential outputs are paired by count
-    from the start, where both copies run alike, so both must make the same
-    number of edges until `end`. The shift before the check is the mean over
-    `window` before it. The frequency step is the mean frequency difference
-    over the check. A positive shift is a later edge.
+    `checked` and `reference` are rising zero crossings of the two
+    differential outputs, paired by count from the start, where both copies
+    run alike, so both must make the same number of edges until `end`. The
+    shift before the check is the mean over `window` before it, and the hit is
+    the mean shift over the last `hit_window` before `end` less that. The
+    frequency step is the mean frequency difference over the check. A
+    positive shift is a later edge.
     """
-    edges_c = crossings(time, checked, 0.0, "rise")
-    edges_r = crossings(time, reference, 0.0, "rise")
-    edges_r = edges_r[edges_r <= end]
-    if edges_r.size < 20 or edges_c.size < edges_r.size:
-        raise MeasureError(f"{edges_c.size} and {edges_r.size} edges: the copies did not run together")
-    edges_c = edges_c[:edges_r.size]
-    keep = edges_r >= check_on - window
-    edges_c, edges_r = edges_c[keep], edges_r[keep]
-    period = float(np.median(np.diff(edges_r)))
-    shift = edges_c - edges_r
+    checked = np.asarray(checked, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    reference = reference[reference <= end]
+    if reference.size < 20 or checked.size < reference.size:
+        raise MeasureError(f"{checked.size} and {reference.size} edges: the copies did not run together")
+    if end - hit_window < check_off:
+        raise MeasureError("the hit window starts before the check has ended")
+    checked = checked[:reference.size]
+    keep = reference >= check_on - window
+    checked, reference = checked[keep], reference[keep]
+    period = float(np.median(np.diff(reference)))
+    shift = checked - reference
     if np.max(np.abs(shift)) > period / 4:
         raise MeasureError("the copies are more than a quarter period apart")
-    before = shift[edges_r < check_on]
-    during = (edges_r >= check_on) & (edges_r <= check_off)
-    if before.size < 4 or np.count_nonzero(during) < 4:
-        raise MeasureError("too few edges before or during the check")
-    slope_before = np.polyfit(edges_r[edges_r < check_on], before, 1)[0]
-    hit = float(np.mean(shift[-8:]) - np.mean(before))
+    early = reference < check_on
+    during = (reference >= check_on) & (reference <= check_off)
+    late = reference >= end - hit_window
+    if np.count_nonzero(early) < 4 or np.count_nonzero(during) < 4 or np.count_nonzero(late) < 4:
+        raise MeasureError("too few edges before, during or after the check")
+    base = np.mean(shift[early])
+    slope_before = np.polyfit(reference[early], shift[early], 1)[0]
+    slope_after = np.polyfit(reference[late], shift[late], 1)[0]
+    hit = float(np.mean(shift[late]) - base)
     inside = np.nonzero(during)[0]
-    span = edges_r[inside[-1]] - edges_r[inside[0]]
+    span = reference[inside[-1]] - reference[inside[0]]
     drift = shift[inside[-1]] - shift[inside[0]]
     step = -drift / span / period
-    worst = float(np.max(np.abs(shift - np.mean(before))))
-    return {"phase_hit_ps": abs(hit) * 1e12, "phase_shift_ps": hit * 1e12, "worst_shift_ps": worst * 1e12,
-            "freq_step_khz": step * 1e-3, "slope_before_ps_per_ns": slope_before * 1e12 * 1e-9,
-            "f_ghz": 1e-9 / period}
+    worst = float(np.max(np.abs(shift - base)))
+    return {"slope_before_ps_per_ns": slope_before * 1e12 * 1e-9,
+            "slope_after_ps_per_ns": slope_after * 1e12 * 1e-9,
+            "phase_hit_ps": abs(hit) * 1e12, "phase_shift_ps": hit * 1e12, "worst_shift_ps": worst * 1e12,
+            "freq_step_khz": step * 1e-3, "f_ghz": 1e-9 / period}
 
 
 def swing(time, diff, start, stop):
@@ -237,6 +301,24 @@ def value_at(time, value, at):
     return float(np.interp(at, time, value))
 
 
+def cycle_mean(time, value, start, stop):
+    inside = (time >= start) & (time < stop)
+    if start < time[0] or stop > time[-1] or np.count_nonzero(inside) < 10:
+        raise MeasureError(f"{start:.4g} to {stop:.4g} s is not inside the run")
+    return float(np.mean(value[inside]))
+
+
+def cycle_drift(time, value, end, period=CKR_PERIOD):
+    """Drift of `value` per second: its mean over the period before `end` less its mean over the one before.
+
+    Whole periods of the clock leave out the ripple that each edge puts on
+    the detector's hold nodes.
+    """
+    last = cycle_mean(time, value, end - period, end)
+    first = cycle_mean(time, value, end - 2 * period, end - period)
+    return (last - first) / period
+
+
 def reads(time, clock, comp, half, start, stop):
     """Comparator output just before each CKR edge in (start, stop], as the logic samples it.
 
@@ -245,6 +327,14 @@ def reads(time, clock, comp, half, start, stop):
     edges = crossings(time, clock, half, "rise")
     edges = edges[(edges > start) & (edges <= stop)]
     return [(float(t), int(value_at(time, comp, t - READ_GUARD) > half)) for t in edges]
+
+
+def read_at(read_list, at):
+    """The read at the CKR edge nominally at `at`."""
+    near = [bit for t, bit in read_list if abs(t - at) < CKR_PERIOD / 4]
+    if len(near) != 1:
+        raise MeasureError(f"no single read at the edge at {at * 1e9:.2f} ns")
+    return near[0]
 
 
 def reference_settle(time, clock, vref, half, since, until, band=LOW_BAND):
@@ -277,52 +367,82 @@ def first_zero(read_list, since):
     return later[index][0] - since
 
 
-def figures(waves, times, vdd):
-    time = waves["diff_a"][0]
-    get = {name: value for name, (_, value) in waves.items()}
+def check_figures(wave_a, wave_b, times, vdd):
+    """Phase hit, detector level and the logic's read of the check in lock (copies a and b)."""
+    time_a, time_b = wave_a["diff_a"][0], wave_b["diff_b"][0]
+    a = {name: value for name, (_, value) in wave_a.items()}
+    b = {name: value for name, (_, value) in wave_b.items()}
+    on, off, end = times["check_on"], times["check_off"], min(time_a[-1], time_b[-1])
+    out = phase_hit(crossings(time_a, a["diff_a"], 0.0, "rise"), crossings(time_b, b["diff_b"], 0.0, "rise"),
+                    on, off, end)
+    level = b["v(vpk_b)"] - b["v(vref_b)"]
+    out["detector_at_check_mv"] = cycle_mean(time_b, level, on - CKR_PERIOD, on) * 1e3
+    out["detector_at_end_mv"] = cycle_mean(time_b, level, end - CKR_PERIOD, end) * 1e3
+    out["swing_v"] = swing(time_b, b["diff_b"], on - PRE_WINDOW, on)
+    out["swing_end_v"] = swing(time_b, b["diff_b"], end - HIT_WINDOW, end)
+    read_a = reads(time_a, a["v(ck)"], a["v(comp_a)"], vdd / 2, on, off)
+    out["check_read"] = read_at(read_a, times["check_read"])
+    return out
+
+
+def stop_figures(wave_c, times, vdd):
+    """Low reference settling, the running read and the stopped read (copy c)."""
+    time = wave_c["diff_c"][0]
+    c = {name: value for name, (_, value) in wave_c.items()}
     half = vdd / 2
-    check_on, check_off, stop_at = times["check_on"], times["check_off"], times["stop_at"]
-    clock = get["v(ck)"]
-
-    hit = phase_hit(time, get["diff_a"], get["diff_b"], check_on, check_off, time[-1] - 1e-9)
-    out = {f"{key}": value for key, value in hit.items()}
-    out["swing_v"] = swing(time, get["diff_b"], check_on - PRE_WINDOW, check_on)
-    out["swing_end_v"] = swing(time, get["diff_b"], time[-1] - 4e-9, time[-1])
-
-    check_reads = reads(time, clock, get["v(comp_a)"], half, check_on, check_off + CKR_PERIOD)
-    out["check_read"] = check_reads[-1][1] if check_reads else -1
-    low_on = crossings(time, get["v(low_c)"], half, "rise")
+    stop_at = times["stop_at"]
+    clock = c["v(ck)"]
+    low_on = crossings(time, c["v(low_c)"], half, "rise")
     if low_on.size != 1:
         raise MeasureError("low of copy c must rise once")
-    out["low_settle_ns"] = reference_settle(time, clock, get["v(vref_c)"], half, low_on[0], stop_at) * 1e9
-    read_c = reads(time, clock, get["v(comp_c)"], half, low_on[0], time[-1])
+    out = {"low_settle_ns": reference_settle(time, clock, c["v(vref_c)"], half, low_on[0], stop_at) * 1e9}
+    read_c = reads(time, clock, c["v(comp_c)"], half, low_on[0], time[-1])
     before_stop = [bit for t, bit in read_c if low_on[0] + out["low_settle_ns"] * 1e-9 <= t <= stop_at]
     if not before_stop:
         raise MeasureError("no read of copy c between the settled reference and the stop")
+    level = c["v(vpk_c)"] - c["v(vref_c)"]
+    out["running_drift_mv_per_ns"] = cycle_drift(time, level, stop_at) * 1e3 * 1e-9
     out["running_read"] = min(before_stop)
-    out["running_swing_v"] = swing(time, get["diff_c"], stop_at - PRE_WINDOW, stop_at)
-    margin_at = stop_at - READ_GUARD
-    out["running_margin_mv"] = (value_at(time, get["v(vpk_c)"], margin_at)
-                                - value_at(time, get["v(vref_c)"], margin_at)) * 1e3
+    out["running_swing_v"] = swing(time, c["diff_c"], stop_at - PRE_WINDOW, stop_at)
+    out["running_margin_mv"] = value_at(time, level, stop_at - READ_GUARD) * 1e3
     out["stop_to_zero_ns"] = first_zero(read_c, stop_at) * 1e9
-    out["stopped_read"] = read_c[-1][1]
-    out["stopped_swing_mv"] = swing(time, get["diff_c"], time[-1] - 4e-9, time[-1]) * 1e3
-    out["stopped_margin_mv"] = (value_at(time, get["v(vpk_c)"], time[-1] - READ_GUARD)
-                                - value_at(time, get["v(vref_c)"], time[-1] - READ_GUARD)) * 1e3
+    out["stopped_read"] = read_at(read_c, times["stopped_read"])
+    out["stopped_swing_mv"] = swing(time, c["diff_c"], time[-1] - 4e-9, time[-1]) * 1e3
+    out["stopped_margin_mv"] = value_at(time, level, time[-1] - READ_GUARD) * 1e3
     return out
+
+
+def figures(waves, times, vdd):
+    return {**check_figures(waves["a"], waves["b"], times, vdd), **stop_figures(waves["c"], times, vdd)}
 
 
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
 
+def read_runs(folder):
+    return {copy: read_table(Path(folder) / f"deadcheck_{copy}.dat", vectors(copy)) for copy in COPIES}
+
+
+def simulate(env, found, times):
+    """The three runs, two at a time, longest first; their CPU seconds by copy."""
+    logs = {}
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = {copy: pool.submit(spice.run, deck(env, found, copy, times), env.folder, f"deadcheck_{copy}",
+                                  timeout=3000) for copy in COPIES}
+        try:
+            for copy, job in jobs.items():
+                logs[copy] = job.result()
+        except BaseException:
+            for job in jobs.values():
+                job.cancel()
+            raise
+    return {copy: spice.cpu_seconds(log) for copy, log in logs.items()}
+
+
 def measure_only(folder, vdd):
-    """Figures of a finished run from its deadcheck.dat, with the timing of this file."""
-    waves = read_table(Path(folder) / "deadcheck.dat", VECTORS)
-    times = {"check_on": edge_time(CHECK_EDGE) + READ_GUARD,
-             "check_off": edge_time(CHECK_EDGE + CHECK_READS) + READ_GUARD,
-             "stop_at": edge_time(STOP_EDGE) + READ_GUARD}
-    return figures(waves, times, vdd)
+    """Figures of a finished run from its three data files, with the timing of this file."""
+    return figures(read_runs(folder), timing(low_wait(REGISTERS.read_text())), vdd)
 
 
 def main(argv=None):
@@ -336,14 +456,14 @@ def main(argv=None):
         for key, value in out.items():
             print(f"{key} = {value:.6g}")
         return 0
+    started = clock_time.monotonic()
     try:
         env = spice.Environment()
         table = json.loads((ROOT / "osarq" / "plant_corners.json").read_text())
         found = corner_codes(table, env.corner)
-        text, times = deck(env, found)
-        log = spice.run(text, env.folder, "deadcheck", timeout=3000)
-        waves = read_table(env.folder / "deadcheck.dat", VECTORS)
-        out = figures(waves, times, env.vdd)
+        times = timing(low_wait(REGISTERS.read_text()))
+        cpu = simulate(env, found, times)
+        out = figures(read_runs(env.folder), times, env.vdd)
     except (spice.SpiceError, WaveformError, MeasureError, OSError, ValueError) as error:
         print(f"deadcheck: {error}", file=sys.stderr)
         return 1
@@ -353,7 +473,10 @@ def main(argv=None):
     print(f"swing_target_share = {out['swing_v'] / (SWING_TARGET_K * env.vdd):.4f}")
     for key, value in out.items():
         print(f"{key} = {value:.6g}")
-    print(f"cpu_s = {spice.cpu_seconds(log):.1f}")
+    for copy in COPIES:
+        print(f"cpu_{copy}_s = {cpu[copy]:.1f}")
+    print(f"cpu_s = {sum(cpu.values()):.1f}")
+    print(f"wall_s = {clock_time.monotonic() - started:.1f}")
     return 0
 
 
