@@ -44,8 +44,8 @@ STOPPED_RES     = 0
 
 REGISTERS = ROOT / "rtl" / "regs.sv"
 
-# The phase hit is read at a 5 ps step. Copy c reads levels only, and 10 ps
-# moved its figures by under 2 mV in a run at both steps.
+# Copy c reads levels only, so it runs at 10 ps. The phase hit of copies a
+# and b is read at 5 ps.
 COPIES = ("a", "b", "c")
 LOADS = {"a": "divider_core", "b": "divider_core", "c": "divider_core"}
 STEPS = {"a": 5e-12, "b": 5e-12, "c": 10e-12}
