@@ -404,6 +404,11 @@ def stop_figures(wave_c, times, vdd):
     out["running_drift_mv_per_ns"] = cycle_drift(time, level, stop_at) * 1e3 * 1e-9
     out["running_read"] = min(before_stop)
     out["running_swing_v"] = swing(time, c["diff_c"], stop_at - PRE_WINDOW, stop_at)
+    # The table's code only places the tank, so the run itself shows that the
+    # read was of a tank at or below the target less 5 %.
+    out["running_swing_share"] = out["running_swing_v"] / (SMALLEST_SWING * SWING_TARGET_K * vdd)
+    if out["running_swing_share"] > 1:
+        raise MeasureError(f"copy c ran at {out['running_swing_v']:.4f} V, above the target less 5 %")
     out["running_margin_mv"] = value_at(time, level, stop_at - READ_GUARD) * 1e3
     out["stop_to_zero_ns"] = first_zero(read_c, stop_at) * 1e9
     out["stopped_read"] = read_at(read_c, times["stopped_read"])

@@ -339,6 +339,15 @@ def test_finished_run_gives_the_known_figures(tmp_path):
     assert out["stopped_margin_mv"] < 0
 
 
+def test_running_read_above_the_target_less_5_pct_fails(tmp_path):
+    synthetic_run(tmp_path)
+    # 0.66 V against 0.95 x 0.6 x 1.2 V
+    assert bench.measure_only(tmp_path, 1.2)["running_swing_share"] == pytest.approx(0.66 / 0.684, rel=5e-3)
+    # at 1.1 V the target less 5 % is 0.627 V, under the tank's 0.66 V
+    with pytest.raises(MeasureError):
+        bench.measure_only(tmp_path, 1.1)
+
+
 def test_missing_or_garbled_run_fails(tmp_path):
     assert bench.main(["--measure", str(tmp_path), "1.2"]) == 1
     synthetic_run(tmp_path)

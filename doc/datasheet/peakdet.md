@@ -184,17 +184,21 @@ at the two thresholds. The figures below come from the runs of section 3.1.
 
 The check was also run on the DCO itself. The deadcheck testbench
 (`scripts/deadcheck_bench.py`, a command bench) holds three copies of the
-DCO with its coil, the divider load of the whole deck (quadrature divider,
-pre-drivers, lane drivers with their lane loads, converters and wire loads,
-`benches/divider_load.sp`), a peak detector and a comparator. One CKR,
-125 MHz through two kit inverters, clocks all three comparators throughout.
-pd_rst and pd_low reach each detector from PWL sources through kit
-inverters, and pd_rst is never asserted. Every copy starts at the start codes
-(bias 7, res 1023) from a 64 fC kick and takes its working codes at 7 ns.
-The band is the dco bench's band for 4.0 GHz at the start codes less the
-shift that the calibration brings, and the resistor codes come from the
-swing against resistor code at bias 7 of the same sign-off run
-(`osarq/plant_corners.json`). The codes are listed below.
+DCO with its coil, the divider core (quadrature divider with its bias cell
+and the wire loads on its outputs, `benches/divider_core.sp`), a peak
+detector and a comparator. Each copy runs in an ngspice run of its own, two
+runs at a time. In each run CKR, 125 MHz through two kit inverters, clocks
+the comparator throughout. pd_rst and pd_low reach the detector from PWL
+sources through kit inverters. pd_rst stays at its reset value, 0. pd_low
+follows the logic's running check: it rises just after a CKR edge and stays
+high for low_wait + 1 cycles, and the logic reads comp once, on the decision
+taken eight cycles after pd_low rose. The testbench takes low_wait from the
+register block's reset value (11, so pd_low is high for 96 ns). Every copy
+starts at its working codes from a 64 fC kick. The band is the dco bench's
+band for 4.0 GHz at the start codes less the shift that the calibration
+brings, and the resistor codes come from the swing against resistor code at
+bias 7 of one sign-off run (`osarq/plant_corners.json`). The codes are
+listed below.
 
 | Corner | Band | Fine | Bias | res, target | res, target less 5 % |
 |---|---|---|---|---|---|
@@ -202,37 +206,48 @@ swing against resistor code at bias 7 of the same sign-off run
 | ss_hot | 47 | 205 | 7 | 438 | 386 |
 | ff_cold | 13 | 551 | 7 | 226 | 208 |
 
-Copy c runs at the code for the target less 5 %. Its low line rises at the
-CKR edge at 26 ns and stays high. At 66 ns its codes go to bias 0 and res 0,
-which stops the tank within a few nanoseconds. The comparator output is
+The codes only place the tank. The run itself measures the swing that copy
+c is read at over the cycle before its stop, and fails when it lies above
+the target less 5 % (running_swing_share above 1), because such a read would
+not show the row. A search for the codes inside the testbench would cost
+several DCO runs of the slowly settling swing, more than the testbench's
+whole budget, so the committed table stays.
+
+Copy c runs at the code for the target less 5 %. Its pd_low rises after the
+CKR edge at 10 ns. Five cycles later, at 50 ns, its codes go to bias 0 and
+res 0, which stops the tank within a few nanoseconds. The run ends at 90 ns,
+before the check would lower pd_low, and its read at the edge at 82 ns is
+the one that the logic takes in this check. The comparator output is
 sampled just before each CKR edge, as the logic samples it. low_settle_ns
-runs from low rising to the first edge from which on vref stays within 5 mV
-of its value before the stop. A tenth of the stopped tank's margin is ample,
-and vref approaches its low value through its bleed only, about five time
-constants for 1 mV (note peakdet-low-reference-band). stop_to_zero_ns runs
-from the stop to the first edge from which on the logic samples 0. The
-results are listed below.
+runs from pd_low rising to the first edge from which on vref stays within
+5 mV of its value before the stop. A tenth of the stopped tank's margin is
+ample, and vref approaches its low value through its bleed only, about five
+time constants for 1 mV (note peakdet-low-reference-band). running_read is
+the least of the reads from that edge to the stop, and the drift of
+vpk - vref over the last cycle before the stop is printed with its margin.
+stop_to_zero_ns runs from the stop to the first edge from which on the
+logic samples 0. The results are listed below.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| running swing of copy c before the stop (V) | 0.666 | 0.637 | 0.696 |
+| running swing of copy c before the stop (V) | 0.656 | 0.633 | 0.684 |
 | target less 5 % (V) | 0.684 | 0.650 | 0.718 |
+| running_swing_share | 0.959 | 0.973 | 0.953 |
 | low_settle_ns | 16.0 | 24.0 | 16.0 |
+| drift of vpk - vref before the stop (mV/ns) | -0.16 | -0.06 | -0.17 |
 | running_read | 1 | 1 | 1 |
-| vpk - vref before the stop (mV) | +111.5 | +108.8 | +118.2 |
+| vpk - vref before the stop (mV) | +110.5 | +104.8 | +113.5 |
 | stop_to_zero_ns | 24.0 | 32.0 | 24.0 |
-| stopped_read | 0 | 0 | 0 |
-| vpk - vref at the end, 40 ns after the stop (mV) | -59.1 | -27.7 | -81.0 |
-| CPU time (s) | 628 | 588 | 634 |
+| stopped_read, the logic's read 32 ns after the stop | 0 | 0 | 0 |
+| vpk - vref at the end, 40 ns after the stop (mV) | -59.2 | -27.9 | -81.1 |
 
-The tt and ss_hot figures come from `signoff sim signoff/osarq.toml
-deadcheck --corner CORNER -j 1 --out build/signoff/RUN` (schematic, run
-folders deadcheck-tt and deadcheck-final-ss_hot). The ff_cold run
-(deadcheck-ff_cold) was made before the low reference band became 5 mV, and
-its figures are those of its own data measured again with the committed
-script (`python3 scripts/deadcheck_bench.py --measure FOLDER 1.26`). The
-run's own figures differed only in low_settle_ns (24.0). The CPU times are
-those of the ngspice process.
+The figures come from `signoff sim signoff/osarq.toml deadcheck --corner
+CORNER --out build/deadcheck-RUN` (schematic), run deadcheck-tt2 at commit
+23f7249 and runs deadcheck-ss_hot and deadcheck-ff_cold at commit 57a2893,
+which changed a comment only. running_swing_share was added after these
+runs. Its values come from the same runs' data measured again with the
+committed script (`python3 scripts/deadcheck_bench.py --measure FOLDER
+VDD`), which gave every other figure unchanged.
 
 The comparator decides one clock period before the logic samples its
 output, so the decision itself came 8 ns before stop_to_zero_ns. The
@@ -242,35 +257,138 @@ the swing settles slowly (review D4). Its read is therefore a harder case
 than the smallest calibrated swing. At ss_hot a common-mode step of the
 stopping tank moved vref up by about 31 mV (note peakdet-vb-common-mode).
 
-The logic must wait at least 24 ns (three CKR cycles after the edge that raises it) after raising pd_low before it reads
-comp, and a dead tank reads 0 at most 32 ns (four CKR cycles) after it stops.
+The logic must wait at least 24 ns (three CKR cycles after the edge that
+raises it) after raising pd_low before it reads comp, and a dead tank reads
+0 at most 32 ns (four CKR cycles) after it stops. At ss_hot a tank that
+stops five cycles into a check is read 0 on the check's own read, with no
+cycle to spare, and a tank that stops later in a check is found by the next
+one.
 
 ## 5. Check in lock
 
 Copies a and b of the deadcheck testbench run at the calibrated codes. Copy
-a goes through one check as the logic runs it in lock: pd_low rises at the
-CKR edge at 26 ns, comp is read four edges later, and pd_low falls at 58 ns.
-Copy b never raises pd_low. The rising zero crossings of the differential
-outputs are paired by count from the start, where both copies run alike. The
-edge shift of copy a against copy b, taken over the last eight cycles of the
-run less its mean over the 16 ns before the check, is the phase hit.
-freq_step_khz is the mean frequency difference over the check, and the
-slope of the shift before the check is printed with it. The row
-deadcheck_phase_hit holds the hit to 1 ps. The results are listed below.
+a goes through one check as the logic runs it in lock: pd_low rises after
+the CKR edge at 18 ns, the logic reads comp at the edge at 90 ns, and pd_low
+falls after the edge at 114 ns. Copy b never raises pd_low, and its pd_low
+source has the same corners, so both runs take the same time points and are
+identical until the check. Both runs end 20 ns after pd_low falls. The
+rising zero crossings of the differential outputs are paired by count from
+the start. The edge shift of copy a against copy b, taken over the last
+4 ns of the run less its mean over the CKR cycle before the check, is the
+phase hit, and the slopes of the shift over those two windows are printed
+with it. freq_step_khz is the mean frequency difference over the check.
+vpk - vref of copy b, averaged over the cycle before the check and over the
+last cycle of the run, shows how near its lock level the detector was when
+the check began. The row deadcheck_phase_hit holds the hit to 1 ps. The
+results are listed below.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| DCO frequency (GHz) | 3.987 | 3.991 | 3.994 |
-| swing before the check (V) | 0.734 | 0.715 | 0.766 |
-| swing at the end of the run (V) | 0.691 | 0.672 | 0.720 |
+| DCO frequency (GHz) | 3.987 | 3.992 | 3.994 |
+| swing before the check (V) | 0.699 | 0.677 | 0.731 |
+| swing at the end of the run (V) | 0.687 | 0.670 | 0.717 |
+| vpk - vref of copy b before the check (mV) | -11.2 | -13.1 | -7.3 |
+| vpk - vref of copy b at the end of the run (mV) | -10.0 | +1.1 | -14.6 |
 | check_read | 1 | 1 | 1 |
-| slope of the shift before the check (ps/ns) | 0.0001 | 0.0001 | -0.0008 |
-| phase_hit_ps | 0.0003 | 0.0002 | 0.011 |
-| largest shift during the check (ps) | 0.124 | 0.118 | 0.115 |
-| freq_step_khz | -15.4 | -14.7 | -15.0 |
+| slope of the shift before the check (ps/ns) | 0 | 0 | 0 |
+| largest shift during the check (ps) | 0.124 | 0.119 | 0.124 |
+| freq_step_khz | -5.1 | -4.9 | -5.0 |
+| slope of the shift over the last 4 ns (ps/ns) | -0.0013 | -0.0024 | -0.0005 |
+| phase_shift_ps | -0.0004 | +0.0074 | -0.0088 |
+| phase_hit_ps | 0.0004 | 0.0074 | 0.0088 |
 
-The phase hit is at most 0.011 ps, and the shift never exceeded 0.12 ps during the check, against 10.1 ps for a check with a
-detector reset in the first cut (review D1).
+The runs are those of section 4.2. At tt the shift rose to 0.124 ps while
+vref fell, stayed between 0.115 and 0.124 ps while pd_low was high, and fell
+back to 0.008 ps 12 to 16 ns after pd_low fell. It follows vref and not its
+time at the low level, so a longer check leaves no larger hit. The phase
+hit is at most 0.009 ps, and the shift never exceeded 0.124 ps during the
+check, against 10.1 ps for a check with a detector reset in the first cut
+(review D1). At ss_hot the shift was still falling toward 0 by
+0.0024 ps/ns over the last 4 ns, so its hit holds a residue of the check of
+about that size, and at ff_cold it moved by 0.0005 ps/ns. Both are a
+hundred times below the limit.
+
+### 5.1 Changes since commit f1b24c0 and CPU time
+
+The testbench of commit f1b24c0 ran all three copies in one deck for 106 ns,
+from the start codes, with the whole divider load of the deck
+(`benches/divider_load.sp`) and a check four cycles long. Its figures are
+listed below beside the present ones.
+
+| Figure | tt then | tt now | ss_hot then | ss_hot now | ff_cold then | ff_cold now |
+|---|---|---|---|---|---|---|
+| phase_hit_ps | 0.0003 | 0.0004 | 0.0002 | 0.0074 | 0.011 | 0.0088 |
+| largest shift during the check (ps) | 0.124 | 0.124 | 0.118 | 0.119 | 0.115 | 0.124 |
+| freq_step_khz | -15.4 | -5.1 | -14.7 | -4.9 | -15.0 | -5.0 |
+| running_read | 1 | 1 | 1 | 1 | 1 | 1 |
+| low_settle_ns | 16.0 | 16.0 | 24.0 | 24.0 | 16.0 | 16.0 |
+| vpk - vref before the stop (mV) | +111.5 | +110.5 | +108.8 | +104.8 | +118.2 | +113.5 |
+| stop_to_zero_ns | 24.0 | 24.0 | 32.0 | 32.0 | 24.0 | 24.0 |
+| stopped_read | 0 | 0 | 0 | 0 | 0 | 0 |
+| vpk - vref at the end (mV) | -59.1 | -59.2 | -27.7 | -27.9 | -81.0 | -81.1 |
+| CPU time (s) | 558 | 313 | 519 | 336 | 535 | 313 |
+| wall time (s) | about 560 | 192 | | 194 | | 182 |
+
+The f1b24c0 figures of tt come from the yardstick run of f1b24c0 alone on the
+machine of the present runs (Notes on signoff, ngspice and the kit, section
+4), a single ngspice run whose wall time was close to its CPU time. Those of
+ss_hot and ff_cold come from sections 4.2 and 5 of this datasheet at that
+commit, with their CPU times from the sign-off run of commit 67b9b1e, whose
+testbench and cells were the same, and were not run again. The changes and
+their reasons are listed below.
+
+1. The check is the logic's, 96 ns instead of 32 ns (note
+   deadcheck-check-length). The same shift of about 0.12 ps now spreads
+   over three times the time, so freq_step_khz is a third of its old value.
+   The phase hit of the old testbench was below the drift of its
+   three-copy deck, in which copies a and b stood 0.055 ps apart before the
+   check and drifted by 0.0001 ps/ns. The new hits are residues of the
+   shift's return, all under 0.01 ps.
+2. Each copy runs alone. Copies a and b are identical until the check, so
+   the shift before it is exactly 0. In short probe decks at tt, which were
+   not kept, three copies in one deck took 3.3 times the CPU of one copy
+   alone over the same 12 ns.
+3. The divider core replaces the whole divider load. A tt run with the
+   whole load on every copy (`build/deadcheck-tt-whole`, commit 23f7249
+   with LOADS set to divider_load) gave the frequency within 0.007 %, every
+   swing within 0.2 %, the largest shift 0.1242 against 0.1244 ps,
+   vpk - vref before the stop +111.3 against +110.5 mV, the same
+   stop_to_zero_ns and stopped margin, and 455 s of CPU against 313 s. The
+   stopped tank kept a ripple of 0.19 mV from the divider with the core
+   against 0.11 mV with the whole load, which makes the stopped read no
+   easier.
+4. The copies start at their working codes. From the start codes the swing
+   before the check stood about 6 % above its value at the end of the run,
+   and at tt vpk - vref of copy a was +33 mV over the cycle before the
+   check, against -8 mV at the end. From the working codes the DCO reaches
+   its swing within 6 ns, the swing before the check stands within 2 % of
+   its end value, and at tt and ff_cold vpk - vref is within 8 mV of its
+   end value. At ss_hot it is 14 mV below it, because vpk charges more
+   slowly there. The largest shift moved by at most 8 % against the old
+   testbench's at any corner, although at tt the detector stood 44 mV
+   apart at the two checks (+33 against -11 mV), so the check's effect does
+   not hang on that level.
+5. The idle time before the checks is shorter. Copy a's check starts at
+   18 ns instead of 26 ns, once vpk has charged, and copy c raises pd_low at
+   10 ns instead of 26 ns. Copy c then stops after 50 ns at its working
+   code instead of 59 ns, and its swing before the stop is 0.7 to 1.7 %
+   lower, nearer its lock value. Its margin before the stop is 1 to 5 mV
+   smaller, a harder running read. Its timing from pd_low to the stop and
+   to the end is that of the old testbench.
+6. Copy c runs at a 10 ps step, since it reads levels and no edge time.
+   The same copy c deck at 5 ps (`build/deadcheck-tt`, commit 23f7249 with
+   copy c at 5 ps) gave low_settle_ns, stop_to_zero_ns, the swings and the
+   stopped margin within 0.3 %, vpk - vref before the stop +108.4 against
+   +110.5 mV, and took 81 s against 51 s of CPU. Copies a and b stay at
+   5 ps.
+
+The simulation budget (Osarq architecture, section 5) gives the testbench 4
+CPU-minutes a corner at the yardstick, 239 s on this machine, and the
+present testbench stays above it at 313 to 336 s. Copies a and b alone must
+run 134 ns at 5 ps to hold the logic's check and read the hit after it, at
+119 to 143 s of CPU each. The runs shared the machine with other
+simulations, and the same tt decks of copies a and b took 119 s each in run
+deadcheck-tt and 131 s in run deadcheck-tt2.
 
 ## 6. Amplitude error
 
