@@ -21,12 +21,15 @@ Osarq TDC transfer, lock-point bins, zero, period and register read timing
 .param dckr   = {500p / nsweep}
 .param tckrf  = 250p
 .param tswap  = {kfine*tref - 2n}
+.param tstop  = {(ncyc - 1)*tref + tedge + 1n}
 
 * Coarse sweep: FBR runs dx slower than REF, so the REF lead grows by dx each
 * cycle and reaches x0 at the first sweep cycle, while CKR walks from 0 to
 * 500 ps after REF. Fine sweep: from cycle kfine a second pair of sources
 * steps the REF lead by dxf from xf0 with CKR held tckrf after REF. The swap comes
 * 2 ns before a cycle, while every source is high.
+* The last cycle only reads the conversion before it, so the run ends 1 ns after
+* its REF edge.
 
 * ------------------------------------------------------------------------------
 * Supplies and drivers
@@ -123,10 +126,23 @@ cdone done 0 4f
 
 * A 50 ps maximum step moved the codes by several steps, so it stays at 20 ps.
 .option method=trap
-.tran 20p {ncyc*tref} 0 20p
+.tran 20p {tstop} 0 20p
 
 .control
 set num_threads=1
+
+* saved nodes
+* Only the nodes read below are kept, which holds the run near 50 MB instead of
+* about 850 MB.
+save v(vddd) v(ref) v(fbr) v(fbr2) v(ckr) v(done) v(sign) v(xtdc.done_late)
+save v(xtdc.start_clk) v(xtdc.stop_clk) v(xtdc.arb_start0) v(xtdc.start0) v(xtdc.stop0)
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39
+  save v(w$k)
+end
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40
+  save v(xtdc.arb$k) v(xtdc.start$k) v(xtdc.stop$k)
+end
+
 run
 * ------------------------------------------------------------------------------
 * Word probes
@@ -183,83 +199,87 @@ let ncyc = floor((tend - t_first) / (t_second - t_first)) + 1
 while k < ncyc and more > 0
   let kk = k + 1
   let t_ref = -1
+  let t_ckr = -1
   meas tran t_ref when v(ref)=half rise=$&kk
-  if t_ref < 0
-    echo "cycle $&k: no REF edge"
+  meas tran t_ckr when v(ckr)=half rise=$&kk
+  if t_ref < 0 or t_ckr < 0
+    echo "cycle $&k: no REF or CKR edge"
     let errors = errors + 1
     let more = 0
   else
-    let t_fbr = -1
-    let t_done = -1
-    let t_late = -1
-    let t_ckr = -1
-    let t_sclk = -1
-    let t_pclk = -1
-    meas tran t_fbr when v(fbr)=half rise=$&kk
-    meas tran t_done when v(done)=half rise=$&kk
-    meas tran t_late when v(xtdc.done_late)=half rise=$&kk
-    meas tran t_ckr when v(ckr)=half rise=$&kk
-    meas tran t_sclk when v(xtdc.start_clk)=half rise=$&kk
-    meas tran t_pclk when v(xtdc.stop_clk)=half rise=$&kk
-    if t_fbr < 0 or t_done < 0 or t_late < 0 or t_ckr < 0 or t_sclk < 0 or t_pclk < 0
-      echo "cycle $&k: an edge is missing"
-      let errors = errors + 1
-      let more = 0
-    else
-      let xin[k] = t_fbr - t_ref
-      let conv[k] = t_done - t_ref
-      let skew[k] = t_pclk - t_sclk
-      meas tran a_count find arb_count at=$&t_late
-      meas tran a_sig find arb_sig at=$&t_late
-      meas tran a_sign find arb_sign at=$&t_late
-      let acount[k] = a_count
-      let asig[k] = a_sig
-      let asign[k] = a_sign
 
-      * CKR of this cycle reads the previous conversion: at the edge, 100 ps
-      * before it and 50 ps after it
-      if k > 0
-        let kp = k - 1
-        let expect_count = acount[kp]
-        let expect_sig = asig[kp]
-        let expect_sign = asign[kp]
-        let bad = 0
-        let t_read = t_ckr - 100p
-        let pass = 0
-        while pass < 3
-          meas tran r_count find reg_count at=$&t_read
-          meas tran r_sig find reg_sig at=$&t_read
-          meas tran r_bad find reg_bad at=$&t_read
-          meas tran r_sign find reg_sign at=$&t_read
-          if abs(r_count - expect_count) > 0.5 or abs(r_sig - expect_sig) > 0.5 or r_bad > 0.5
-            let bad = 1
-          end
-          if abs(r_sign - expect_sign) > 0.5
-            let bad = 1
-          end
-          if pass = 0
-            let t_read = t_ckr
-          else
-            let t_read = t_ckr + 50p
-          end
-          let pass = pass + 1
+    * CKR of this cycle reads the previous conversion: at the edge, 100 ps
+    * before it and 50 ps after it
+    if k > 0
+      let kp = k - 1
+      let expect_count = acount[kp]
+      let expect_sig = asig[kp]
+      let expect_sign = asign[kp]
+      let bad = 0
+      let t_read = t_ckr - 100p
+      let pass = 0
+      while pass < 3
+        meas tran r_count find reg_count at=$&t_read
+        meas tran r_sig find reg_sig at=$&t_read
+        meas tran r_bad find reg_bad at=$&t_read
+        meas tran r_sign find reg_sign at=$&t_read
+        if abs(r_count - expect_count) > 0.5 or abs(r_sig - expect_sig) > 0.5 or r_bad > 0.5
+          let bad = 1
         end
-        meas tran r_count find reg_count at=$&t_ckr
-        let rword[kp] = r_count
-        if bad > 0
-          echo "cycle $&k: read $&r_count, conversion $&expect_count"
+        if abs(r_sign - expect_sign) > 0.5
+          let bad = 1
         end
-        let errors = errors + bad
+        if pass = 0
+          let t_read = t_ckr
+        else
+          let t_read = t_ckr + 50p
+        end
+        let pass = pass + 1
       end
-
-      * bubbles in the conversion itself are counted apart from read errors
-      if abs(a_sig - a_count * (a_count + 1) / 2) > 0.5
-        echo "cycle $&k: conversion $&a_count has a bubble"
-        let bubbles = bubbles + 1
-        let bubbly[k] = 1
+      meas tran r_count find reg_count at=$&t_ckr
+      let rword[kp] = r_count
+      if bad > 0
+        echo "cycle $&k: read $&r_count, conversion $&expect_count"
       end
-      let k = k + 1
+      let errors = errors + bad
     end
+
+    * conversion, in every cycle but the last
+    if k < ncyc - 1
+      let t_fbr = -1
+      let t_done = -1
+      let t_late = -1
+      let t_sclk = -1
+      let t_pclk = -1
+      meas tran t_fbr when v(fbr)=half rise=$&kk
+      meas tran t_done when v(done)=half rise=$&kk
+      meas tran t_late when v(xtdc.done_late)=half rise=$&kk
+      meas tran t_sclk when v(xtdc.start_clk)=half rise=$&kk
+      meas tran t_pclk when v(xtdc.stop_clk)=half rise=$&kk
+      if t_fbr < 0 or t_done < 0 or t_late < 0 or t_sclk < 0 or t_pclk < 0
+        echo "cycle $&k: an edge is missing"
+        let errors = errors + 1
+        let more = 0
+      else
+        let xin[k] = t_fbr - t_ref
+        let conv[k] = t_done - t_ref
+        let skew[k] = t_pclk - t_sclk
+        meas tran a_count find arb_count at=$&t_late
+        meas tran a_sig find arb_sig at=$&t_late
+        meas tran a_sign find arb_sign at=$&t_late
+        let acount[k] = a_count
+        let asig[k] = a_sig
+        let asign[k] = a_sign
+
+        * bubbles in the conversion itself are counted apart from read errors
+        if abs(a_sig - a_count * (a_count + 1) / 2) > 0.5
+          echo "cycle $&k: conversion $&a_count has a bubble"
+          let bubbles = bubbles + 1
+          let bubbly[k] = 1
+        end
+      end
+    end
+    let k = k + 1
   end
 end
 
