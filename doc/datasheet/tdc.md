@@ -51,7 +51,8 @@ at least 3 steps from either end of the word, so that P is never clipped.
 
 The tdc bench reads every conversion through the register with CKR, 100 ps
 before, at and 50 ps after its edge, and checks the word against the arbiter
-decisions. It runs 53 reference cycles at 8 ns, laid out as below.
+decisions. It runs 52 reference cycles at 8 ns and stops 1 ns into a 53rd,
+which only reads the last conversion. The cycles are laid out as below.
 
 | Cycles | Stimulus | Figures |
 |---|---|---|
@@ -59,6 +60,7 @@ decisions. It runs 53 reference cycles at 8 ns, laid out as below.
 | 1 to 4 | sel 1, sel 2, sel 3, then sel 1 with dither 3 | zero, period and dither readings |
 | 5 to 20 | sel 0, FBR from 250 ps before to 275 ps after REF in 35 ps steps, CKR from 0 to 500 ps after REF | step fit, span, INL, read timing |
 | 21 to 51 | sel 0, FBR from 30 ps before to 30 ps after REF in 2 ps steps, CKR 250 ps after REF | bins across the lock point |
+| 52 | CKR read only, first 1 ns | read of cycle 51 |
 
 A bin is the input range that gives one code, taken as the number of 2 ps
 points that read it. Only codes with a neighbour on both sides count, and a
@@ -68,15 +70,22 @@ time step the simulator moves a crossing by about 1 ps from cycle to cycle,
 and the stages, which are identical, show steps that differ by up to 0.4 LSB,
 so the bins carry about ±2 ps of numerical error.
 
+The transient sets the bench's cost. Each conversion is followed by a reset
+that sends a falling edge down both lines, and the conversion and the reset
+take about 5 ns of the 8 ns cycle at tt, with twice the Newton iterations per
+time point of the quiet span. The bench saves only the nodes that its
+measures read. At 520 to 550 s of CPU a corner (section 4) it is over its
+budget of 300 s (note on the TDC bench over its CPU budget).
+
 ## 4. Results
 
-The figures below come from the tdc bench on the schematic, one run a corner:
-`signoff sim signoff/osarq.toml tdc --corner CORNER --out build/tdc/t4-CORNER`
-at tt and ss_hot, and the same command with `--out build/tdc/t3-ff_cold` at
-ff_cold. The ff_cold run used the bench before its check on the fine-sweep
-increments was widened from 1 to 1.5 ps, a check that it passed, and the
-netlist was the same. CPU is the user time of the run, taken with
-/usr/bin/time, on a shared machine.
+The figures below come from the tdc bench on the schematic at commit 53b0f67,
+one run a corner: `signoff sim signoff/osarq.toml tdc --corner CORNER -j 1
+--out build/tdc-new-CORNER`. Every figure equals that of the runs at f1b24c0,
+which simulated a whole 53rd cycle and saved every node. CPU is the user time
+of the run, taken with /usr/bin/time, on a shared and loaded machine. The
+f1b24c0 deck took 538 s at tt on the same machine (`--out
+build/tdc-base-tt`).
 
 The results at each corner are listed below.
 
@@ -101,7 +110,7 @@ The results at each corner are listed below.
 | lock_reversals | 0 | 0 | 0 |
 | conv_ns (worst) | 2.61 | 3.41 | 2.02 |
 | read_errors | 0 | 0 | 0 |
-| CPU of the run (s) | 729 | 780 | 808 |
+| CPU of the run (s) | 519 | 548 | 540 |
 
 The dither spans 0.78, 1.00 and 0.84 steps at tt, ss_hot and ff_cold, so its
 four levels cover about one step at every corner. The widest bin at the lock
