@@ -232,25 +232,234 @@ def dco_presets(env, folder, centre, amplitude, slope, check=False):
 
 
 # ------------------------------------------------------------------------------
-# Amplitude codes: the calibration's two searches, on the light deck
+# Amplitude codes: the calibration's two searches, on the search deck
 # ------------------------------------------------------------------------------
 
 # The output level settles through the 5 kohm PMOS gate return and 2 pF of
 # coupling, and the swing follows with a time constant of about 11 ns. A
 # 24 ns trial left 12 % of the first resistor step (1023 to 512) unsettled
 # at tt, read 0.730 V where the swing was falling to 0.70 V, cleared the MSB
-# and ended 21 % below the target. 48 ns leaves under 2 %. The search runs
-# at a 10 ps step: trap keeps the tank's amplitude, and the peak read from
-# 25 points a cycle is at most 0.8 % low.
+# and ended 21 % below the target. 48 ns leaves under 2 %.
 AMPLITUDE_START = 30e-9
 BIAS_TRIAL = 32e-9
 RES_TRIAL = 48e-9
 SWING_WINDOW = 3e-9
 AMPLITUDE_TRIALS = 20
-AMPLITUDE_STEP = 10e-12
+
+# The searches run on the search deck (fixture amplitude_loads) at 20 ps,
+# where the light deck runs at 10 ps. Trap keeps the tank's amplitude at
+# both steps but slows the tank by its phase error, so the search's
+# frequency is converted to what a 10 ps step reads (trap_frequency). At
+# 12.7 samples a cycle the largest sample of a window lies up to 3 % below
+# the top, and the current pulse at each top bends it, so that a single
+# parabola vertex scatters by 0.2 %. Each reading is therefore the mean of
+# the window's cycle tops, which matched the light deck's to 0.07 % at tt.
+AMPLITUDE_STEP = 20e-12
+LIGHT_STEP = 10e-12
+
+SEARCH_DECK = """
+.include {fixture}
+xdco outp outn {ports} vdda 0 dco
+xcoil outp outn 0 coil
+xloads outp outn vdda vddc vddd 0 amplitude_loads {sizes}
+vdda vdda 0 {vdd}
+vddc vddc 0 {vdd}
+vddd vddd 0 {vdd}
+"""
+
+STAND_INS = ("lane", "converter_r", "converter_c", "comparator_peak", "comparator_reference")
 
 
-def amplitude_control(target, vdd):
+def stand_in_sizes(lengths):
+    return " ".join(f"{name}={lengths[name]:.4e}" for name in STAND_INS)
+
+
+def search_deck_lines(env, lengths):
+    """Deck body of the search deck, with its stand-ins at the fitted lengths."""
+    body = SEARCH_DECK.format(fixture=env.root / "benches" / "amplitude_loads.sp",
+                              ports=" ".join(codes.dco_ports()), vdd=env.vdd, sizes=stand_in_sizes(lengths))
+    return [body, tank_kick("outp", "outn", START_KICK)]
+
+
+def trap_frequency(frequency, step, reference):
+    """What a trap transient at step `reference` reads for a tank that reads `frequency` at `step`.
+
+    Trap turns a lossless LC by 2 atan(w h / 2) a step in place of w h, so a
+    tank of angular frequency w reads f with tan(pi f h) = w h / 2.
+    """
+    if not (step > 0 and reference > 0 and 0 < frequency * step < 0.5):
+        raise spice.SpiceError(f"{frequency:.4g} Hz at a {step:.3g} s step has no trap equivalent")
+    return float(np.arctan(np.tan(np.pi * frequency * step) * reference / step) / (np.pi * reference))
+
+
+def swing_lines(name, vector, begin, end):
+    """ngspice control lines that set `name` to the mean cycle top of `vector` from `begin` to `end`.
+
+    A top is a sample above its neighbours and above half the window's
+    largest, and reads as the vertex of the parabola through the three. A
+    window without one reads its largest sample.
+    """
+    return [f"let {name}_lo = floor(length(time) * mean(time lt {begin}) + 0.5)",
+            f"let {name}_hi = floor(length(time) * mean(time le {end}) + 0.5) - 1",
+            f"let {name}_mid = {vector}[{name}_lo, {name}_hi - 1]",
+            f"let {name}_left = {vector}[{name}_lo - 1, {name}_hi - 2]",
+            f"let {name}_right = {vector}[{name}_lo + 1, {name}_hi]",
+            f"let {name}_bend = {name}_left - 2 * {name}_mid + {name}_right",
+            f"let {name}_top = ({name}_mid ge {name}_left) * ({name}_mid gt {name}_right) * ({name}_bend lt 0)"
+            f" * ({name}_mid gt 0.5 * vecmax({name}_mid))",
+            f"let {name}_bend = {name}_bend * {name}_top + {name}_top - 1",
+            f"let {name}_vertex = {name}_mid - {name}_top * ({name}_left - {name}_right)"
+            f" * ({name}_left - {name}_right) / (8 * {name}_bend)",
+            f"let {name} = vecmax({name}_mid)",
+            f"if mean({name}_top) gt 0",
+            f"let {name} = mean({name}_top * {name}_vertex) / mean({name}_top)",
+            "end"]
+
+
+def crossing_lines(name, vector, begin, end):
+    """ngspice control lines that measure three rising zero crossings of a window, whole cycles apart.
+
+    meas can misplace a crossing by some ps in the first steps after `from`,
+    so the second crossing after each `from` is taken.
+    """
+    return [f"meas tran {name}_fa when {vector}=0 rise=2 from={begin} to={end}",
+            f"meas tran {name}_fb when {vector}=0 rise=3 from={begin} to={end}",
+            f"let {name}_last = {end} - 2.5 * ({name}_fb - {name}_fa)",
+            f"meas tran {name}_fz when {vector}=0 rise=2 from=$&{name}_last to={end}"]
+
+
+def crossing_frequency(first, second, last):
+    """Whole cycles from the first crossing to the last, the second fixing the period."""
+    period = second - first
+    if not 0 < period <= last - first:
+        raise spice.SpiceError(f"crossings {first:.4e}, {second:.4e}, {last:.4e} s are out of order")
+    return round((last - first) / period) / (last - first)
+
+
+# ------------------------------------------------------------------------------
+# Amplitude codes: stand-ins fitted to the light deck's loads
+# ------------------------------------------------------------------------------
+
+# Admittance at the lane frequency of what the stand-ins replace. The
+# comparator and the lane drivers are read as differences: currents go into
+# a node of the light deck's loads (fixture tank_loads) and into the same
+# node of the search deck's (fixture amplitude_loads), whose stand-ins sit at
+# the short reference length. No stand-in draws DC current, so both copies
+# share one operating point, and the rest of the node cancels. These
+# stand-ins are capacitors: the lane drivers add under 1 % to their node's
+# conductance, and the comparator's 0.02 to 0.04 mS on the held detector
+# outputs did not reach the tank (loop datasheet, section 4). The
+# divider outputs cannot be read so, because the divider at its operating
+# point is a regenerative loop through all four outputs. One converter is
+# therefore driven from sources and loaded as tank_loads loads each one (two
+# inverter gates and 10 fF of wire). Its inputs are AC-coupled, so their
+# level is immaterial, and at 2 GHz they are mostly a conductance through
+# the feedback resistors, so its stand-in is a resistor in series with a
+# capacitor. The tank nodes sit at a DC level, which the divider's
+# AC-coupled clock does not see. Reference resistors and capacitors give
+# the kit's values against length at the corner.
+FIT_HZ = 2e9
+FIT_CAPACITORS = (5e-6, 20e-6)
+FIT_RESISTORS = (4e-6, 12e-6)
+FIT_PROBES = {"lane": ("pi_p", "pi_n"), "comparator_peak": ("vpk", None), "comparator_reference": ("vref", None)}
+FIT_NAMES = ([f"fit_{probe}_{deck}" for probe in FIT_PROBES for deck in ("light", "search")]
+             + ["fit_converter_g", "fit_converter_b", "fit_capacitor_short", "fit_capacitor_long",
+                "fit_resistor_short", "fit_resistor_long"])
+
+
+def load_fit_deck(env):
+    short = {name: FIT_CAPACITORS[0] for name in STAND_INS}
+    short["converter_r"] = FIT_RESISTORS[0]
+    lines = [env.preamble("Amplitude search deck: stand-ins against the light deck's loads, small signal"),
+             f".include {env.root / 'benches' / 'tank_loads.sp'}",
+             f".include {env.root / 'benches' / 'amplitude_loads.sp'}",
+             f"vdda vdda 0 {env.vdd}", f"vddc vddc 0 {env.vdd}", f"vddd vddd 0 {env.vdd}",
+             f"vtank tank 0 {env.vdd / 2:g}"]
+    measures = []
+    for probe, (plus, minus) in FIT_PROBES.items():
+        for deck, cell in (("light", "tank_loads"), ("search", f"amplitude_loads {stand_in_sizes(short)}")):
+            name = f"x{probe}_{deck}"
+            lines += [f"{name} tank tank vdda vddc vddd 0 {cell}", f"i{probe}_{deck}_p 0 {name}.{plus} dc 0 ac 1"]
+            if minus:
+                lines.append(f"i{probe}_{deck}_n 0 {name}.{minus} dc 0 ac 1 180")
+                voltage = f"(v({name}.{plus}) - v({name}.{minus})) / 2"
+            else:
+                voltage = f"v({name}.{plus})"
+            measures.append(f"let fit_{probe}_{deck} = imag(1 / ({voltage})) / fit_w")
+    lines += ["vconverter_p cplus 0 dc 0 ac 1", "vconverter_n cminus 0 dc 0 ac 1 180",
+              "xconverter cplus cminus cout vddd 0 cml2cmos",
+              "xconverter_a da cout vddd 0 sg13g2_inv_2", "xconverter_b db cout vddd 0 sg13g2_inv_2",
+              "cw_converter cout 0 10f"]
+    for name, length in zip(("short", "long"), FIT_CAPACITORS):
+        lines += [f"vcapacitor_{name} c{name} 0 dc 0 ac 1", f"xcapacitor_{name} c{name} 0 cap_cmim w=4u l={length:.4e}"]
+    for name, length in zip(("short", "long"), FIT_RESISTORS):
+        lines += [f"vresistor_{name} r{name} 0 dc 0 ac 1", f"xresistor_{name} r{name} 0 0 rppd w=0.5u l={length:.4e}"]
+    lines += [".control",
+              "set num_threads=1",
+              f"ac lin 1 {FIT_HZ:g} {FIT_HZ:g}",
+              "let fit_w = 2 * pi * real(frequency)",
+              *measures,
+              # a divider output drives the plus input of one converter and the minus input of another
+              "let fit_converter = i(vconverter_n) - i(vconverter_p)",
+              "let fit_converter_g = real(fit_converter)",
+              "let fit_converter_b = imag(fit_converter)",
+              "let fit_capacitor_short = imag(-i(vcapacitor_short)) / fit_w",
+              "let fit_capacitor_long = imag(-i(vcapacitor_long)) / fit_w",
+              "let fit_resistor_short = real(1 / (-i(vresistor_short)))",
+              "let fit_resistor_long = real(1 / (-i(vresistor_long)))",
+              *[f'echo "{name} = $&{name}"' for name in FIT_NAMES],
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def linear_length(values, lengths, wanted, what):
+    """Length at which a kit part linear in length reads `wanted`, from two reference readings."""
+    slope = (values[1] - values[0]) / (lengths[1] - lengths[0])
+    if not (slope > 0 and values[0] > 0):
+        raise spice.SpiceError(f"reference {what}s read {values[0]:.4g} and {values[1]:.4g}")
+    length = lengths[0] + (wanted - values[0]) / slope
+    if not (wanted > 0 and length > 0):
+        raise spice.SpiceError(f"a {what} of {wanted:.4g} has no kit length")
+    return length
+
+
+def stand_in_lengths(found):
+    """Stand-in lengths, with the capacitances and the resistance they stand for.
+
+    A node read as a difference carries the short reference capacitor in
+    the search deck's copy, so its stand-in needs that capacitance plus what
+    the light deck's copy has more. A divider output's conductance and
+    susceptance become a series resistor and capacitor of the same
+    admittance.
+    """
+    capacitors = (found["fit_capacitor_short"], found["fit_capacitor_long"])
+    resistors = (found["fit_resistor_short"], found["fit_resistor_long"])
+    conductance, susceptance = found["fit_converter_g"], found["fit_converter_b"]
+    if not (conductance > 0 and susceptance > 0):
+        raise spice.SpiceError(f"converter inputs read {conductance:.4g} S and {susceptance:.4g} S")
+    magnitude = conductance ** 2 + susceptance ** 2
+    result = {"converter_ohm": conductance / magnitude,
+              "converter_f": magnitude / (2 * np.pi * FIT_HZ * susceptance)}
+    result["converter_r"] = linear_length(resistors, FIT_RESISTORS, result["converter_ohm"], "resistor")
+    result["converter_c"] = linear_length(capacitors, FIT_CAPACITORS, result["converter_f"], "capacitor")
+    for probe in FIT_PROBES:
+        result[f"{probe}_f"] = capacitors[0] + found[f"fit_{probe}_light"] - found[f"fit_{probe}_search"]
+        result[probe] = linear_length(capacitors, FIT_CAPACITORS, result[f"{probe}_f"], "capacitor")
+    return result
+
+
+def amplitude_load_fit(env, folder):
+    log = spice.run(load_fit_deck(env), folder, "load_fit")
+    fitted = stand_in_lengths(spice.measures(log, FIT_NAMES))
+    fitted["cpu_s"] = spice.cpu_seconds(log)
+    return fitted
+
+
+# ------------------------------------------------------------------------------
+# Amplitude codes: the searches
+# ------------------------------------------------------------------------------
+
+def amplitude_control(target, vdd, step=AMPLITUDE_STEP):
     """ngspice control lines of the two searches, one trial a stop of the transient.
 
     Step 1 lowers the bias code from the start codes while the differential
@@ -272,7 +481,7 @@ def amplitude_control(target, vdd):
     trial = ["if cal_phase lt 4",
              "let cal_diff = v(outp) - v(outn)",
              f"let cal_from = cal_next - {SWING_WINDOW}",
-             "meas tran cal_swing max cal_diff from=$&cal_from to=$&cal_next",
+             *swing_lines("cal_swing", "cal_diff", "cal_from", "cal_next"),
              'echo "trial bias $&cal_bias res $&cal_res swing $&cal_swing"',
              "let cal_wait = 0",
 
@@ -309,10 +518,7 @@ def amplitude_control(target, vdd):
              f"let cal_wait = {RES_TRIAL}",
              "else",
              "let cal_final = cal_swing",
-             "meas tran cal_fa when cal_diff=0 rise=1 from=$&cal_from to=$&cal_next",
-             "meas tran cal_fb when cal_diff=0 rise=2 from=$&cal_from to=$&cal_next",
-             "let cal_from = cal_next - 1.5 * (cal_fb - cal_fa)",
-             "meas tran cal_fz when cal_diff=0 rise=1 from=$&cal_from to=$&cal_next",
+             *crossing_lines("cal", "cal_diff", "$&cal_from", "$&cal_next"),
              "let cal_phase = 4",
              "end",
              "end",
@@ -331,7 +537,9 @@ def amplitude_control(target, vdd):
              "let cal_fa = 0", "let cal_fb = 0", "let cal_fz = 0",
              f"let cal_next = {AMPLITUDE_START}",
              "stop when time = $&cal_next",
-             f"tran {AMPLITUDE_STEP:.3e} {amplitude_stop():.4e} 0 {AMPLITUDE_STEP:.3e}"]
+             # the searches read the tank alone
+             "save outp outn",
+             f"tran {step:.3e} {amplitude_stop():.4e} 0 {step:.3e}"]
     for _ in range(AMPLITUDE_TRIALS):
         lines += trial
     lines += ['echo "amplitude_phase = $&cal_phase"', 'echo "amplitude_bias = $&cal_bias"',
@@ -346,7 +554,7 @@ def amplitude_stop():
 
 
 def amplitude_result(log):
-    """Codes, failure flag, swing, trials and, after a last reading, its frequency."""
+    """Codes, failure flag, swing, trials and, after a last reading, its frequency at the search's step."""
     found = spice.measures(log, ["amplitude_phase", "amplitude_bias", "amplitude_res", "amplitude_failed",
                                  "amplitude_swing", "amplitude_rise_first", "amplitude_rise_second",
                                  "amplitude_rise_last"])
@@ -357,25 +565,121 @@ def amplitude_result(log):
     failed = int(found["amplitude_failed"])
     frequency = None
     if not failed:
-        # whole cycles from the first rising crossing of the last window to its last one
-        first, second, last = (found[f"amplitude_rise_{k}"] for k in ("first", "second", "last"))
-        period = second - first
-        if not 0 < period <= last - first:
-            raise spice.SpiceError(f"last reading's crossings {first:.4e}, {second:.4e}, {last:.4e} s "
-                                   "are out of order")
-        frequency = round((last - first) / period) / (last - first)
+        frequency = crossing_frequency(*(found[f"amplitude_rise_{k}"] for k in ("first", "second", "last")))
     return {"bias": int(found["amplitude_bias"]), "res": int(found["amplitude_res"]),
             "failed": failed, "swing_v": found["amplitude_swing"], "frequency_hz": frequency,
             "trials": [(int(b), int(r), float(v)) for b, r, v in trials]}
 
 
+# ------------------------------------------------------------------------------
+# Amplitude codes: the search deck against the light deck
+# ------------------------------------------------------------------------------
+
+# Both decks run at the search's band from the start codes and the 20 mV
+# kick, and take the codes found at CALIBRATE_AT, as every light-deck run at
+# calibrated codes does. Each reads its swing and frequency over the last
+# SWING_WINDOW of one resistor trial at those codes, and the window before
+# gives the slopes. The swing is still settling there (note
+# loop-amplitude-check-settling), on the same path in both decks.
+CHECK_LIMIT_PCT = 0.2
+
+
+def check_deck(env, kind, coarse, fine, found, lengths):
+    stop = CALIBRATE_AT + RES_TRIAL
+    start = codes.dco_bits(coarse, fine, START_BIAS, START_RES)
+    final = codes.dco_bits(coarse, fine, *found)
+    drivers = []
+    for node, level in start.items():
+        points = [(0.0, level)]
+        if final[node] != level:
+            points += [(CALIBRATE_AT, level), (CALIBRATE_AT + EDGE, final[node])]
+        body = " ".join(f"{t:.4e} {env.vdd * v:g}" for t, v in points)
+        drivers += [f"vc_{node} {node}_s 0 pwl({body})", f"rc_{node} {node}_s {node} 1k"]
+    if kind == "light":
+        body, _ = open_loop_lines(env, "light", stop)
+        step = LIGHT_STEP
+    else:
+        body = search_deck_lines(env, lengths)
+        step = AMPLITUDE_STEP
+    lines = [env.preamble(f"Amplitude check, {kind} deck, band {coarse}, codes bias {found[0]} res {found[1]}"),
+             *body,
+             *drivers,
+             ".option method=trap",
+             ".control",
+             "set num_threads=1",
+             "save outp outn",
+             f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
+             "let chk_diff = v(outp) - v(outn)"]
+    for k in range(2):
+        name = f"chk_{k}"
+        end = stop - (1 - k) * SWING_WINDOW
+        begin, end = f"{end - SWING_WINDOW:.4e}", f"{end:.4e}"
+        lines += [*swing_lines(f"{name}_swing", "chk_diff", begin, end),
+                  *crossing_lines(name, "chk_diff", begin, end),
+                  *[f'echo "{name}_{value} = $&{name}_{value}"' for value in ("swing", "fa", "fb", "fz")]]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def check_readings(log, step):
+    """Swing, frequency at the light deck's step and both slopes each 10 ns, from a check run."""
+    pair = []
+    for k in range(2):
+        found = spice.measures(log, [f"chk_{k}_{value}" for value in ("swing", "fa", "fb", "fz")])
+        frequency = crossing_frequency(found[f"chk_{k}_fa"], found[f"chk_{k}_fb"], found[f"chk_{k}_fz"])
+        if not found[f"chk_{k}_swing"] > 0:
+            raise spice.SpiceError(f"check window {k} reads a swing of {found[f'chk_{k}_swing']:.4g} V")
+        pair.append((found[f"chk_{k}_swing"], trap_frequency(frequency, step, LIGHT_STEP)))
+    (swing_before, frequency_before), (swing, frequency) = pair
+    return {"swing": swing, "frequency": frequency,
+            "swing_slope_pct": 100 * (swing / swing_before - 1) * 10e-9 / SWING_WINDOW,
+            "frequency_slope_hz": (frequency - frequency_before) * 10e-9 / SWING_WINDOW}
+
+
+def deck_agreement(light, search, limit=CHECK_LIMIT_PCT):
+    """The search deck's swing and frequency against the light deck's, in %; fails past `limit`."""
+    figures = {}
+    for quantity in ("swing", "frequency"):
+        reference, reading = light[quantity], search[quantity]
+        if not (reference > 0 and reading > 0):
+            raise spice.SpiceError(f"check reads a {quantity} of {reference:.4g} and {reading:.4g}")
+        figures[f"{quantity}_pct"] = 100 * (reading / reference - 1)
+    worst = max(figures, key=lambda name: abs(figures[name]))
+    if abs(figures[worst]) > limit:
+        raise spice.SpiceError(f"the search deck's {worst.removesuffix('_pct')} differs from the light deck's "
+                               f"by {figures[worst]:+.3f} %, more than {limit} %")
+    return figures
+
+
+def amplitude_check(env, folder, coarse, fine, found, lengths):
+    readings, cpu = {}, 0.0
+    for kind, step in (("light", LIGHT_STEP), ("search", AMPLITUDE_STEP)):
+        log = spice.run(check_deck(env, kind, coarse, fine, found, lengths), folder, f"check_{kind}")
+        readings[kind] = check_readings(log, step)
+        cpu += spice.cpu_seconds(log)
+        values = readings[kind]
+        note(f"amplitude check: {kind} deck, swing {values['swing']:.4f} V "
+             f"({values['swing_slope_pct']:+.3f} % each 10 ns), {values['frequency'] / 1e9:.5f} GHz "
+             f"({values['frequency_slope_hz'] / 1e6:+.3f} MHz each 10 ns)")
+    return readings, cpu
+
+
 def amplitude_codes(env, folder, coarse, fine):
-    """Bias and resistor codes that the calibration would choose at this band, light deck."""
+    """Bias and resistor codes that the calibration would choose at this band, search deck.
+
+    The stand-ins are fitted first, and the search deck is checked against
+    the light deck at the codes found afterwards; the check fails the bench
+    where they differ by more than CHECK_LIMIT_PCT.
+    """
     target = SWING_TARGET_K * env.vdd
-    body, _ = open_loop_lines(env, "light", amplitude_stop())
+    lengths = amplitude_load_fit(env, folder)
+    note(f"amplitude: stand-ins {lengths['comparator_peak_f'] * 1e15:.1f} and "
+         f"{lengths['comparator_reference_f'] * 1e15:.1f} fF on the detector outputs, "
+         f"{lengths['converter_ohm']:.0f} ohm and {lengths['converter_f'] * 1e15:.1f} fF on a divider output, "
+         f"{lengths['lane_f'] * 1e15:.1f} fF on a pre-driver output")
+
     bits = codes.dco_bits(coarse, fine, START_BIAS, START_RES)
-    deck = [env.preamble(f"DCO amplitude searches at band {coarse}, fine {fine}"),
-            *body,
+    deck = [env.preamble(f"DCO amplitude searches at band {coarse}, fine {fine}, search deck"),
+            *search_deck_lines(env, lengths),
             *codes.static_drivers(bits, env.vdd),
             ".option method=trap",
             ".control",
@@ -384,7 +688,16 @@ def amplitude_codes(env, folder, coarse, fine):
             ".endc", ".end", ""]
     log = spice.run("\n".join(deck), folder, f"amplitude_{coarse}_{fine}")
     result = amplitude_result(log)
-    result.update({"target_v": target, "cpu_s": spice.cpu_seconds(log)})
+    search_cpu = spice.cpu_seconds(log)
+    result["search_frequency_hz"] = result["frequency_hz"]
+    if result["frequency_hz"] is not None:
+        result["frequency_hz"] = trap_frequency(result["frequency_hz"], AMPLITUDE_STEP, LIGHT_STEP)
+
+    readings, check_cpu = amplitude_check(env, folder, coarse, fine, (result["bias"], result["res"]), lengths)
+    result.update({"target_v": target, "stand_ins": lengths,
+                   "cpu_s_fit": lengths["cpu_s"], "cpu_s_search": search_cpu, "cpu_s_check": check_cpu,
+                   "cpu_s": lengths["cpu_s"] + search_cpu + check_cpu})
+    result["check"] = deck_agreement(readings["light"], readings["search"])
     return result
 
 
@@ -716,12 +1029,13 @@ def settling_run(env, folder, vvp, presets, tdc, loop, first=2e-9):
 def dco_chain(env, folder, searches):
     """Band estimate, the calibration's amplitude codes there, then the presets.
 
-    Every run is on the light deck, which hangs on the tank what the whole
-    deck hangs on it: at tt, bias 0, res 595, its frequencies at bands 30 to
-    32 and two fine codes lay 10 to 30 kHz (about one fine LSB) below those
-    of the whole deck with the loop open, at a sixth of the CPU. The model
-    needs only the DCO gain, so for it the searches are left out and the
-    gain is taken at the start codes.
+    The frequency runs are on the light deck, which hangs on the tank what
+    the whole deck hangs on it: at tt, bias 0, res 595, its frequencies at
+    bands 30 to 32 and two fine codes lay 10 to 30 kHz (about one fine LSB)
+    below those of the whole deck with the loop open, at a sixth of the CPU.
+    The searches run on the lighter search deck, checked against the light
+    deck in the same call. The model needs only the DCO gain, so for it the
+    searches are left out and the gain is taken at the start codes.
     """
     start = (START_BIAS, START_RES)
     centre, band_hz, cpu = centre_band(env, folder / "dco", start)
@@ -733,6 +1047,10 @@ def dco_chain(env, folder, searches):
         amplitude = amplitude_codes(env, folder / "amplitude", centre, 512)
         note(f"amplitude: bias {amplitude['bias']}, res {amplitude['res']}, {amplitude['swing_v']:.3f} V "
              f"against {amplitude['target_v']:.3f} V, failed {amplitude['failed']}")
+        for name, value in amplitude["check"].items():
+            say(f"amplitude_check_{name}", value)
+        for name in ("fit", "search", "check"):
+            say(f"amplitude_cpu_s_{name}", amplitude[f"cpu_s_{name}"])
         cpu += amplitude["cpu_s"]
 
         # The calibrated codes run about three bands faster, so the band is
