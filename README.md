@@ -68,7 +68,8 @@ the specification are listed below with their limits.
 | lane_dj (stretch, no limit) | | 1.24 ps | 1.55 ps | 0.52 ps | loop (1) | transistor run, schematic |
 
 (1) The loop bench runs the two-run scheme of `doc/datasheet/loop.md` at
-the amplitude codes of its own searches on the light deck. The calibration logic on
+the amplitude codes of its own searches on a lighter deck checked against the light
+deck. The calibration logic on
 transistors ends near them, at bias 0 and res 618, 946 and 445 against the
 searches' 605, 903 and 436 in the sign-off run of 67b9b1e
 (`doc/datasheet/calibration.md` section 6). The

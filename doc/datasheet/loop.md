@@ -87,7 +87,8 @@ loop bench runs:
    drivers with their sixteen lane loads, converters and wire loads). It
    gives the coarse gain from bands 24 and 40 at the start codes and so a
    band estimate for 4.0 GHz. The amplitude codes come from the
-   calibration's own two searches on the light deck at that band (section
+   calibration's own two searches at that band on the search deck, a
+   lighter deck checked against the light deck in the same run (section
    4). The calibrated codes run about three bands faster than the start
    codes (note loop-calibration-moves-band), so the band is estimated again
    from the frequency of the search's last reading. The band and fine code
@@ -163,23 +164,140 @@ every other error fails the run.
 ## 4. Amplitude codes
 
 The loop bench sets the DCO's bias and resistor codes by the searches that
-the calibration logic will make, in one transient of the light deck that
-pauses at the end of each trial. The target is the peak detector's, a
-differential peak of 0.6 VDD, and each trial reads the differential peak
-over its last 3 ns. The search starts at the strongest codes (bias 7, res
-1023). Step 1 lowers the bias code while the swing stays above the target
-and keeps the lowest code above it (32 ns a trial). Step 2 sets the resistor
-code by successive approximation from the MSB at that bias, a bit staying set
-while the swing is below the target (48 ns a trial). The swing follows a code
-step with a time constant of about 11 ns, so a trial leaves under 2 % of its
-step unsettled. The transient runs at a 10 ps step, where trap keeps the
-tank's amplitude and the peak read is at most 0.8 % low. A last trial reads the swing at the
-codes found. A swing below the target at the strongest codes is a
-calibration failure, and the strongest codes are kept, as the logic will
-keep its start-up codes. The search reads the tank directly, not through the
-peak detector and comparator, so it carries neither's error. Once the
-calibration logic exists, its own bench closes the same searches through
-them.
+the calibration logic will make, in one transient that pauses at the end of
+each trial. The target is the peak detector's, a differential peak of 0.6
+VDD. The search starts at the strongest codes (bias 7, res 1023). Step 1
+lowers the bias code while the swing stays above the target and keeps the
+lowest code above it (32 ns a trial). Step 2 sets the resistor code by
+successive approximation from the MSB at that bias, a bit staying set while
+the swing is below the target (48 ns a trial). A last trial reads the swing
+and the frequency at the codes found. A swing below the target at the
+strongest codes is a calibration failure, and the strongest codes are kept,
+as the logic will keep its start-up codes. The search reads the tank
+directly, not through the peak detector and comparator, so it carries
+neither's error. The calibration bench closes the same searches through
+them (Calibration bench datasheet).
+
+### 4.1 Search deck
+
+The searches run on the search deck: the DCO, the coil and
+`benches/amplitude_loads.sp`. That fixture keeps the peak detector, the bias
+cell, the quadrature divider and both pre-drivers on transistors and puts
+kit capacitors and resistors in place of what they drive. A short AC
+analysis at 2 GHz, the lane frequency, sizes them in every run at the
+corner (load fit, 1.8 to 2.3 s of CPU). The comparator and the lane drivers
+are read as differences: currents go into the same node of a copy of the
+light deck's loads (`benches/tank_loads.sp`) and of a copy of the search
+deck's, whose stand-ins sit at a reference size. The stand-ins draw no DC
+current, so both copies share one operating point and the rest of the node
+cancels. The divider outputs cannot be read so, because the divider at its
+operating point is a regenerative loop through all four outputs (note
+loop-amplitude-divider-fit). One converter, loaded with two inverter gates
+and 10 fF of wire as in the light deck, is driven from sources instead. Its
+AC-coupled inputs are mostly a conductance at 2 GHz, so its stand-in is a
+resistor in series with a capacitor of the same admittance. Two reference
+capacitors and two reference resistors in the same analysis give the kit's
+values against length.
+
+The stand-ins of the final runs were as follows.
+
+| Stand-in, on each node | In place of | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Capacitor on the detector outputs (vpk, vref) | the idle comparator | 46.7, 40.3 fF | 47.9, 43.7 fF | 47.3, 40.0 fF |
+| Resistor and capacitor in series on each divider output | the inputs of two converters with their loads | 3,317 ohm, 206 fF | 4,396 ohm, 109 fF | 2,197 ohm, 313 fF |
+| Capacitor on each pre-driver output | four lane drivers with their lane loads | 150.7 fF | 139.9 fF | 163.0 fF |
+
+The lane drivers add under 1 % to their node's conductance at 2 GHz, and
+are stood in for by capacitors alone. The comparator adds 0.02 to 0.04 mS
+to the held detector outputs, and its input capacitance falls from 48 fF
+at 100 MHz, where its Miller capacitance acts, to 16 fF above the reference
+at 1 to 10 GHz (peak input, tt). Neither reaches the tank: at tt the search
+deck run at 10 ps read the light deck's swing and frequency to 0.004 % over
+36 to 39 ns at the codes found, on the schedule of the check (section 4.3).
+
+### 4.2 Step and readings
+
+The search deck runs at a 20 ps step and the light deck at 10 ps. A
+simulated ns costs 0.28 s of CPU on the search deck against 0.87 s on the
+light deck (the check runs at tt). Trap keeps the tank's amplitude, but its
+phase error slows the tank: at step h a tank of angular frequency w reads f
+with tan(pi f h) = w h / 2, 0.5 % low at 10 ps and 2.0 % low at 20 ps. The
+search's last reading is therefore converted to what a 10 ps step reads,
+f10 = atan(tan(pi f20 h20) h10 / h20) / (pi h10), because the band estimate
+at the calibrated codes has always been made from the 10 ps reading
+(section 3). On a lossless LC at 4 GHz the conversion holds to 2e-4
+(`tests/test_amplitude_search.py`).
+
+Each trial reads the mean of the cycle tops of the differential tank
+voltage over its last 3 ns, each top read as the vertex of the parabola
+through its highest sample and the two beside it. The largest sample, which
+the searches read at 10 ps, lies up to 3 % below the top at 12.7 samples a
+cycle, and the core's current pulse bends each top, so that a single
+vertex scatters by 0.2 % (note loop-amplitude-check-settling). In a settled
+window the mean top equals the largest. In a trial still settling it reads
+lower by half the change over the window, under 0.05 % in the last
+resistor trials. The frequency is taken from the second and third rising
+zero crossings after the window's start and from one near its end, never
+from a crossing in the first steps after a measurement window opens (note
+loop-amplitude-meas-crossing).
+
+### 4.3 Check against the light deck
+
+After the searches, the light deck (10 ps) and the search deck (20 ps) run
+at the search's band from the start codes and the 20 mV kick, take the
+codes found at 7 ns, as every light-deck run at calibrated codes does, and
+read the swing and the frequency over 52 to 55 ns, one resistor trial
+later. The window before gives the slopes. The swing is still settling
+there on the same path in both decks (design review D4), so the check
+compares the decks, not a settled swing. The bench fails where either
+reading differs by more than 0.2 %. The check's CPU counts in the search's
+cost. In the final runs the two decks read as follows.
+
+| Check reading | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Light deck: swing (V), slope (% per 10 ns) | 0.8519, -1.87 | 0.8111, -1.68 | 0.8649, -2.79 |
+| Search deck: swing (V), slope (% per 10 ns) | 0.8525, -1.61 | 0.8109, -1.75 | 0.8651, -2.60 |
+| Swing difference (%) | +0.073 | -0.026 | +0.028 |
+| Light deck: frequency (GHz), slope (MHz per 10 ns) | 4.01606, +0.60 | 4.02091, +1.08 | 4.03298, +0.60 |
+| Search deck: frequency at 10 ps (GHz), slope (MHz per 10 ns) | 4.01647, +1.21 | 4.02135, +1.64 | 4.03328, 0.00 |
+| Frequency difference (%) | +0.010 | +0.011 | +0.007 |
+
+### 4.4 Codes and cost
+
+The searches were run alone at each corner, before on commit f1b24c0 (light
+deck, 10 ps, largest sample) and after on commit c5de97a, with a scratch
+configuration that includes `signoff/osarq.limits.toml` as
+`signoff/osarq.toml` does and holds one command bench with the loop bench's
+cells. Its command runs `centre_band` at the start codes and then
+`amplitude_codes` at that band and fine code 512, as the loop bench does
+(`signoff sim CONFIG amp --corner C`, schematic, one run each). This
+machine's yardstick factor was 0.997. CPU is that of the ngspice processes;
+wall time is the search's alone, without the band estimate. The CPU of one
+process varied with the machine's load by about 15 %: a second run of
+f1b24c0 at tt, side by side with the run of c5de97a, took 700.3 s, of which
+the latter's 269.8 s is 38.5 %.
+
+| Figure | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+|---|---|---|---|---|---|---|
+| Band of the searches | 35 | 35 | 50 | 50 | 19 | 19 |
+| Codes (bias, res) | 0, 605 | 0, 605 | 0, 903 | 0, 903 | 0, 436 | 0, 436 |
+| Swing of the last reading (V) | 0.71963 | 0.71944 | 0.68291 | 0.68298 | 0.75556 | 0.75515 |
+| Frequency of the last reading at 10 ps (GHz) | 4.0175 | 4.0163 | 4.0234 | 4.0236 | 4.0323 | 4.0327 |
+| Band estimated at the calibrated codes | 33 | 33 | 47 | 47 | 15 | 15 |
+| CPU (s): load fit, search, check | -, 610.3, - | 1.8, 204.7, 63.4 | -, 641.1, - | 2.0, 206.3, 64.4 | -, 663.6, - | 2.3, 215.7, 59.2 |
+| CPU, all (s) | 610.3 | 269.8 | 641.1 | 272.7 | 663.6 | 277.2 |
+| CPU against before (%) | | 44.2 | | 42.5 | | 41.8 |
+| Wall time (s) | 613 | 270 | 654 | 273 | 664 | 278 |
+
+Every search took the same path of codes as before. The trial readings
+differ from the earlier ones by up to 0.46 % in step 1, where every reading
+lies at least 15 % above the target, by -0.31, -1.56 and -0.09 % in the
+first resistor trial (res 512, 0.23 V at ss_hot), and by at most 0.10 % in
+the other resistor trials and 0.054 % in the last five. The frequency moved
+by at most 0.03 % (1.2 MHz at tt, a seventh of a band), so the band
+estimate at the calibrated codes is unchanged. The whole loop bench was not
+run on c5de97a; its presets (bands 32, 46 and 14 in section 5) follow from
+these codes and bands on the light deck.
 
 ## 5. Runs at the three corners
 
