@@ -1054,27 +1054,24 @@ def dco_chain(env, folder, searches):
         note(f"dco: fine gain {kdco / 1e3:.3f} kHz at band {centre}")
         return {"kdco_hz": kdco, "band_hz": band_hz, "bias": START_BIAS, "res": START_RES, "amplitude": None,
                 "cpu_s": cpu + seconds}
-    amplitude = None
-    calibrated = start
-    if searches:
-        note(f"amplitude: searches at band {centre}")
-        amplitude = amplitude_codes(env, folder / "amplitude", centre, 512)
-        note(f"amplitude: bias {amplitude['bias']}, res {amplitude['res']}, {amplitude['swing_v']:.3f} V "
-             f"against {amplitude['target_v']:.3f} V, failed {amplitude['failed']}")
-        for name, value in amplitude["check"].items():
-            say(f"amplitude_check_{name}", value)
-        for name in ("fit", "search", "check"):
-            say(f"amplitude_cpu_s_{name}", amplitude[f"cpu_s_{name}"])
-        cpu += amplitude["cpu_s"]
+    note(f"amplitude: searches at band {centre}")
+    amplitude = amplitude_codes(env, folder / "amplitude", centre, 512)
+    note(f"amplitude: bias {amplitude['bias']}, res {amplitude['res']}, {amplitude['swing_v']:.3f} V "
+         f"against {amplitude['target_v']:.3f} V, failed {amplitude['failed']}")
+    for name, value in amplitude["check"].items():
+        say(f"amplitude_check_{name}", value)
+    for name in ("fit", "search", "check"):
+        say(f"amplitude_cpu_s_{name}", amplitude[f"cpu_s_{name}"])
+    cpu += amplitude["cpu_s"]
 
-        # The calibrated codes run about three bands faster, so the band is
-        # estimated again from the frequency of the search's last reading.
-        calibrated = (amplitude["bias"], amplitude["res"])
-        if not amplitude["failed"]:
-            centre = int(np.clip(round(centre + (F_TARGET - amplitude["frequency_hz"]) / band_hz), 1, 62))
-            note(f"dco: band {centre} estimated for 4.0 GHz at the calibrated codes, "
-                 f"{amplitude['frequency_hz'] / 1e9:.4f} GHz in the last reading")
-    presets = dco_presets(env, folder / "dco", centre, calibrated, band_hz, check=searches)
+    # The calibrated codes run about three bands faster, so the band is
+    # estimated again from the frequency of the search's last reading.
+    calibrated = (amplitude["bias"], amplitude["res"])
+    if not amplitude["failed"]:
+        centre = int(np.clip(round(centre + (F_TARGET - amplitude["frequency_hz"]) / band_hz), 1, 62))
+        note(f"dco: band {centre} estimated for 4.0 GHz at the calibrated codes, "
+             f"{amplitude['frequency_hz'] / 1e9:.4f} GHz in the last reading")
+    presets = dco_presets(env, folder / "dco", centre, calibrated, band_hz, check=True)
     note(f"dco: presets band {presets['coarse']}, fine {presets['fine']}")
     presets.update({"bias": calibrated[0], "res": calibrated[1], "band_hz": band_hz, "amplitude": amplitude,
                     "cpu_s": cpu + presets["cpu_s"]})
