@@ -172,9 +172,18 @@ status it passes on:
 It takes about 45 minutes at one corner on an idle 8-core machine (two
 ngspice processes at once).
 
-The tests run the unit tests, the logic tests and the whole sign-off:
+The tests run the unit tests and the whole sign-off, whose logic bench runs
+the logic tests:
 
     make test
+
+The sign-off gives signoff three cores fewer than the machine has (`-j 5` on
+8 cores, half the cores below 6), because the loop bench runs two ngspice
+processes at each of its three corners and no more processes than cores
+should run. After the verdict `.ci/run` prints the CPU and wall time of every
+bench run and corner (`scripts/bench_cost.py` over the run folders): command
+benches print their own `cpu_s` and `wall_s`, and a deck bench, which prints
+no CPU, is timed by its files.
 
 `signoff` is a tool that the project needs and does not contain. Its last line
 is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means

@@ -156,3 +156,10 @@ ngspice CPU for 132.3 ns (1,578 transistor instances), read from the process
 other runs. The logic's synthesis, gate-level run and OpenSTA took 25 s more.
 The loop bench run that made the preset table took 4,429 s of CPU
 (`cpu_s` of that run) and 48 minutes of wall time.
+
+The loop bench's transistor run at tt runs the same whole deck in lock, so
+measuring the supplies there would save this bench's whole-deck run and its
+preset table. The specification's power row reads the figure `total_mw` of
+a bench named power, though, and a bench never reads another bench's run,
+so the power stays in a run of its own, on the committed presets of section
+4 (design review E6, open).
