@@ -4,12 +4,10 @@
 
 import numpy as np
 
-from dco_post import MeasureError
+from dco_post import MeasureError, rising_zeros
 from osarq.calbench import CalibrationError, cycle_peaks
 
 KNEE_SLOPE = 0.5
-ENVELOPE_STEP = 0.25e-9
-ENVELOPE_WINDOW = 0.5e-9
 FINAL_WINDOW = 5e-9
 SLOPE_WINDOW = 20e-9
 
@@ -33,14 +31,73 @@ def mean(time, wave, start, stop):
     return float(np.trapezoid(wave[window], time[window]) / (time[window][-1] - time[window][0]))
 
 
+def crest(time, wave, start, stop):
+    """Half the peak-to-peak of a wave about zero over a window, from its cycle peaks.
+
+    Each cycle peak is the vertex of the parabola through its top samples, so a
+    run at 12 to 25 points a cycle reads the crest as a fine step would.
+    """
+    highs = _peaks(time, wave, start, stop)[1]
+    lows = _peaks(time, -np.asarray(wave, dtype=float), start, stop)[1]
+    return 0.5 * float(highs.max() + lows.max())
+
+
+def cycle_mean(time, wave, reference, start, stop):
+    """Mean of a wave over the whole cycles of a reference wave inside a window."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    zeros = rising_zeros(time, reference)
+    zeros = zeros[(zeros >= start) & (zeros <= stop)]
+    if zeros.size < 3:
+        raise MeasureError(f"fewer than two whole cycles between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    first, last = zeros[0], zeros[-1]
+    inside = (time > first) & (time < last)
+    points = np.concatenate(([first], time[inside], [last]))
+    values = np.interp(points, time, wave)
+    return float(np.trapezoid(values, points) / (last - first))
+
+
 def startup_time(time, wave, kick, final, share=0.9):
-    """Time from the kick until the envelope first reaches a share of its final swing."""
+    """Time from the kick until a cycle's crest first reaches a share of the final swing.
+
+    The crest of a cycle is the mean of its positive peak and the negative
+    peak that follows it.
+    """
     if not final > 0:
         raise MeasureError("no final swing")
-    for start in np.arange(kick, time[-1] - ENVELOPE_WINDOW, ENVELOPE_STEP):
-        if peak(time, wave, start, start + ENVELOPE_WINDOW) >= share * final:
-            return float(start + ENVELOPE_WINDOW - kick)
+    high_times, highs = _peaks(time, wave, kick, time[-1])
+    low_times, lows = _peaks(time, -np.asarray(wave, dtype=float), kick, time[-1])
+    for at, high in zip(high_times, highs):
+        later = np.nonzero(low_times > at)[0]
+        if later.size and 0.5 * (high + lows[later[0]]) >= share * final:
+            return float(low_times[later[0]] - kick)
     raise MeasureError("the swing never reaches its final value")
+
+
+def _peaks(time, wave, start, stop):
+    try:
+        return cycle_peaks(time, wave, start, stop)
+    except CalibrationError as error:
+        raise MeasureError(str(error)) from None
+
+
+def cycle_rms(time, wave, start, stop):
+    """Mid time and rms of every whole cycle of a wave about zero inside a window.
+
+    The running integral of the squared wave is read at the interpolated
+    rising zero crossings, so the rms holds at 12 points a cycle, where the
+    parabola through a cycle's top samples scatters by 0.2 %.
+    """
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    zeros = rising_zeros(time, wave)
+    zeros = zeros[(zeros >= start) & (zeros <= stop)]
+    if zeros.size < 3:
+        raise MeasureError(f"fewer than two whole cycles between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    square = wave ** 2
+    energy = np.concatenate(([0.0], np.cumsum(np.diff(time) * 0.5 * (square[1:] + square[:-1]))))
+    at = np.interp(zeros, time, energy)
+    return 0.5 * (zeros[1:] + zeros[:-1]), np.sqrt(np.diff(at) / np.diff(zeros))
 
 
 def swing_settling(time, wave, step_at, stop, tolerance=0.005):
@@ -48,13 +105,10 @@ def swing_settling(time, wave, step_at, stop, tolerance=0.005):
 
     Returns the time from the step after which every cycle peak stays within
     `tolerance` of the final swing (the mean peak over the last FINAL_WINDOW),
-    that swing, and the slope of the peaks over the last SLOPE_WINDOW in % a ns,
-    which tells whether the run ended settled.
+    that swing, and the slope of the cycles' rms over the last SLOPE_WINDOW in
+    % a ns, which tells whether the run ended settled.
     """
-    try:
-        times, peaks = cycle_peaks(time, wave, step_at, stop)
-    except CalibrationError as error:
-        raise MeasureError(str(error)) from None
+    times, peaks = _peaks(time, wave, step_at, stop)
     recent = times >= stop - FINAL_WINDOW
     if np.count_nonzero(recent) < 2 or not np.all(peaks > 0):
         raise MeasureError("no settled swing at the end of the step run")
@@ -63,9 +117,9 @@ def swing_settling(time, wave, step_at, stop, tolerance=0.005):
     if outside.size and outside[-1] + 1 >= peaks.size:
         raise MeasureError("the swing has not settled by the end of the step run")
     settle = 0.0 if outside.size == 0 else float(times[outside[-1] + 1] - step_at)
-    late = times >= stop - SLOPE_WINDOW
-    slope = np.polyfit(times[late] * 1e9, peaks[late], 1)[0]
-    return settle, final, float(100.0 * slope / final)
+    late, rms = cycle_rms(time, wave, stop - SLOPE_WINDOW, stop)
+    slope = np.polyfit(late * 1e9, rms, 1)[0]
+    return settle, final, float(100.0 * slope / rms.mean())
 
 
 # ------------------------------------------------------------------------------

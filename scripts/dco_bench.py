@@ -7,6 +7,7 @@ import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from time import monotonic
 
 import numpy as np
 
@@ -22,26 +23,41 @@ from osarq.spice import Environment, SpiceError, cpu_seconds, measures, run  # n
 
 MID_FINE = 512
 KICK = 0.5e-9
-START_TIME = 25e-9
+START_TIME = 15e-9
 CODE_TIME = 10e-9
 COARSE_TIME = 14e-9
 CODE_WINDOW = 4e-9
 SURVEY_BANDS = (0, 16, 32, 48, 63)
-SURVEY_TIME = 12e-9
-SURVEY_WINDOW = 6e-9
+SURVEY_START = 14e-9
+SURVEY_TIME = 10e-9
+SURVEY_WINDOW = 4e-9
 SWEEP_RES = (869, 768, 640, 512, 400, 300, 224, 154)
 END_RES = (869, 640, 400, 154)
-LOW_BIAS = (6, 4)
-LOW_BIAS_RES = (1023, 512, 300)
 EDGE = 30e-12
 WORKERS = 2
 
-# The swing settles for 150 to 220 ns after the calibrated codes are written,
-# so the step run lasts 375 ns after them, at a 10 ps step (25 points a
-# cycle, each peak read off the parabola through its top three points).
-STEP_HOLD = 25e-9
-STEP_RUN = 375e-9
-STEP_TIME = 10e-12
+# The swing runs take 20 ps steps (12 to 14 points a cycle). Every crest is
+# read off the parabola through a cycle's top samples, and every frequency has
+# the trapezoidal slowdown of its own steps removed.
+SWING_STEP = 20e-12
+
+# The end-band runs start at the fine code of the band's outer edge, which
+# gives fmin and fmax, and move to fine 512 before the start codes' swing is read.
+EDGE_FINE = {0: 0, 63: 1023}
+EDGE_TIME = 12e-9
+EDGE_HOLD = 8e-9
+
+# The swing settles for 150 to 220 ns after the calibrated codes are written
+# (218.8 ns at ss_hot in a 375 ns run), so the step run lasts 300 ns after
+# them. The bench fails unless the settling ends at least 60 ns before the run
+# does and the swing then moves by less than 0.005 % a ns. The run never
+# pauses, because ngspice restarts its integration after a pause and the swing
+# dips by about 0.3 %.
+STEP_HOLD = 10e-9
+STEP_RUN = 300e-9
+STEP_TIME = 20e-12
+SETTLED_SLOPE = 0.005
+SETTLED_MARGIN = 60e-9
 
 INPUTS = ([f"coarse{k}" for k in range(5, -1, -1)] + [f"fine_t{k}" for k in range(30, -1, -1)]
           + [f"fine_b{k}" for k in range(4, -1, -1)] + [f"bias{k}" for k in range(2, -1, -1)]
@@ -73,8 +89,8 @@ def drivers(schedule):
         points = [f"0 {{vdd*{states[0][name]}}}"]
         for start, before, after in zip(starts[1:], states[:-1], states[1:]):
             if before[name] != after[name]:
-                points.append(f"{start:.4g} {{vdd*{before[name]}}}")
-                points.append(f"{start + EDGE:.4g} {{vdd*{after[name]}}}")
+                points.append(f"{start:.7g} {{vdd*{before[name]}}}")
+                points.append(f"{start + EDGE:.7g} {{vdd*{after[name]}}}")
         lines.append(f"Vd{name} d{name} 0 PWL({' '.join(points)})")
         lines.append(f"Rd{name} d{name} {name} 1k")
     return "\n".join(lines)
@@ -95,7 +111,7 @@ def transient(env, name, schedule, extra_saves=(), time_step=5e-12):
         f".include {ROOT / 'benches' / 'tank_loads.sp'}",
         fixture(),
         drivers(schedule),
-        "* trap at a fixed step, 5 ps as in the loop deck",
+        "* trap at a fixed step",
         ".option method=trap trtol=40",
         f".save {vectors}",
         ".control",
@@ -193,7 +209,7 @@ class Bench:
 
     # band survey
     def survey(self):
-        schedule = [(SURVEY_TIME + (8e-9 if i == 0 else 0), band, MID_FINE, START_BIAS, START_RES)
+        schedule = [(SURVEY_TIME if i else SURVEY_START, band, MID_FINE, START_BIAS, START_RES)
                     for i, band in enumerate(SURVEY_BANDS)]
         time, waves = self.waves("survey", schedule)
         wave = waves["outp"] - waves["outn"]
@@ -212,32 +228,32 @@ class Bench:
             schedule += [(5e-9, base, fine, START_BIAS, START_RES),
                          (5e-9, base, 512, START_BIAS, START_RES)]
         schedule += [(6e-9, base, 0, START_BIAS, START_RES), (6e-9, base, 1023, START_BIAS, START_RES)]
-        coarse = [base ^ (1 << k) for k in range(6)] + [base, 0]
+        coarse = [base ^ (1 << k) for k in range(6)]
         schedule += [(COARSE_TIME, c, 0, START_BIAS, START_RES) for c in coarse]
-        schedule += [(COARSE_TIME, 63, 1023, START_BIAS, START_RES)]
         name = f"tuning_{base}"
-        self.waves(name, schedule, SAVED_CODES)
-        return tuning.measure_file(str(self.folder / f"{name}.dat"), base)
+        time, waves = self.waves(name, schedule, SAVED_CODES)
+        return tuning.measure_waves(time, waves)
 
-    # swing against the resistor code
-    def sweep(self, band, lower_bias):
-        schedule = [(START_TIME, band, MID_FINE, START_BIAS, START_RES)]
-        schedule += [(CODE_TIME, band, MID_FINE, START_BIAS, res)
-                     for res in (SWEEP_RES if lower_bias else END_RES)]
-        if lower_bias:
-            schedule += [(CODE_TIME, band, MID_FINE, bias, res)
-                         for bias in LOW_BIAS for res in LOW_BIAS_RES]
-        time, waves = self.waves(f"swing_{band}", schedule)
+    # swing against the resistor code at bias 7; an end band first runs at its
+    # edge fine code
+    def sweep(self, band):
+        if band in EDGE_FINE:
+            codes, saves = END_RES, SAVED_CODES
+            schedule = [(EDGE_TIME, band, EDGE_FINE[band], START_BIAS, START_RES),
+                        (EDGE_HOLD, band, MID_FINE, START_BIAS, START_RES)]
+        else:
+            codes, saves = SWEEP_RES, ()
+            schedule = [(START_TIME, band, MID_FINE, START_BIAS, START_RES)]
+        schedule += [(CODE_TIME, band, MID_FINE, START_BIAS, res) for res in codes]
+        time, waves = self.waves(f"swing_{band}", schedule, saves, SWING_STEP)
         wave = waves["outp"] - waves["outn"]
         current = -waves["vdda"]
-        rows = []
-        end = 0.0
-        for duration, _, _, bias, res in schedule:
-            end += duration
-            rows.append((bias, res, amplitude.peak(time, wave, end - CODE_WINDOW, end),
-                         amplitude.mean(time, current, end - CODE_WINDOW, end)))
-        start = amplitude.startup_time(time, wave, KICK, rows[0][2])
-        return rows, start
+        ends = np.cumsum([step[0] for step in schedule])[-len(codes) - 1:]
+        rows = [(res, amplitude.crest(time, wave, end - CODE_WINDOW, end),
+                 amplitude.cycle_mean(time, current, wave, end - CODE_WINDOW, end))
+                for res, end in zip((START_RES,) + codes, ends)]
+        edge = tuning.measure_waves(time, waves, first_only=True)[0] if band in EDGE_FINE else None
+        return rows, amplitude.startup_time(time, wave, KICK, rows[0][1]), edge
 
     # swing settling after the start codes give way to the calibrated codes
     def settling(self):
@@ -245,21 +261,26 @@ class Bench:
         schedule = [(STEP_HOLD, band, MID_FINE, START_BIAS, START_RES),
                     (STEP_RUN, band, MID_FINE, bias, res)]
         time, waves = self.waves(f"settling_{band}", schedule, step=STEP_TIME)
-        settle, final, slope = amplitude.swing_settling(time, waves["outp"] - waves["outn"], STEP_HOLD,
-                                                        STEP_HOLD + STEP_RUN)
-        return {"settle_band": band, "settle_bias": bias, "settle_res": res, "settle_ns": settle * 1e9,
-                "settle_swing_v": final, "settle_slope_pct_ns": slope}
+        end = STEP_HOLD + STEP_RUN
+        settle, final, slope = amplitude.swing_settling(time, waves["outp"] - waves["outn"], STEP_HOLD, end)
+        if abs(slope) > SETTLED_SLOPE or STEP_RUN - settle < SETTLED_MARGIN:
+            raise MeasureError(f"the swing settles {settle * 1e9:.0f} ns into a {STEP_RUN * 1e9:.0f} ns step run "
+                               f"and ends at {slope:.4f} % a ns")
+        return {"settle_slope_pct_ns": slope, "settle_band": band, "settle_bias": bias, "settle_res": res,
+                "settle_ns": settle * 1e9, "settle_swing_v": final}
 
     # small-signal loop gain at the start codes, and the bank's share of the loss
-    def small(self, band):
+    def small(self, band, bank=False):
         codes = (band, MID_FINE, START_BIAS, START_RES)
         (f_net, g_net), hold = self.impedance(f"ac_core_{band}", codes)
         (f_tank, g_tank), _ = self.impedance(f"ac_tank_{band}", codes, "dco_passive",
                                              self.passive, hold)
-        (_, g_bare), _ = self.impedance(f"ac_bare_{band}", codes, "dco_bare", self.bare, hold)
-        return {"loop_gain": amplitude.loop_gain(g_tank, g_net), "rp_ohm": 1.0 / g_tank,
-                "bank_loss_pct": 100.0 * (g_tank - g_bare) / g_tank,
-                "f_small_ghz": f_net / 1e9, "f_tank_ghz": f_tank / 1e9}
+        found = {"loop_gain": amplitude.loop_gain(g_tank, g_net), "rp_ohm": 1.0 / g_tank,
+                 "f_small_ghz": f_net / 1e9, "f_tank_ghz": f_tank / 1e9}
+        if bank:
+            (_, g_bare), _ = self.impedance(f"ac_bare_{band}", codes, "dco_bare", self.bare, hold)
+            found["bank_loss_pct"] = 100.0 * (g_tank - g_bare) / g_tank
+        return found
 
 
 # ------------------------------------------------------------------------------
@@ -267,16 +288,14 @@ class Bench:
 # ------------------------------------------------------------------------------
 
 def swing_figures(rows, target, suffix):
-    top = [r for r in rows if r[0] == START_BIAS]
-    codes = [r[1] for r in top]
-    swings = [r[2] for r in top]
-    code = amplitude.code_at(codes, swings, target)
-    values = {f"swing_start{suffix}_v": top[0][2], f"idd_start{suffix}_ma": top[0][3] * 1e3,
+    code = amplitude.code_at([r[0] for r in rows], [r[1] for r in rows], target)
+    values = {f"swing_start{suffix}_v": rows[0][1], f"idd_start{suffix}_ma": rows[0][2] * 1e3,
               f"res_target{suffix}": -1 if code is None else code}
     return values, code
 
 
 def main():
+    began = monotonic()
     try:
         env = Environment()
     except SpiceError as error:
@@ -287,6 +306,7 @@ def main():
     except (MeasureError, SpiceError, CodeTableError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    values["wall_s"] = monotonic() - began
     for name, value in values.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.5g}")
     return 0
@@ -295,27 +315,32 @@ def main():
 def measure(bench):
     values = {"target_v": bench.target}
     with ThreadPoolExecutor(WORKERS) as pool:
+        # the survey and the step run first, so the tuning run follows the survey at once
         survey = pool.submit(bench.survey)
-        ends = {band: pool.submit(bench.small, band) for band in (0, 63)}
+        settled = pool.submit(bench.settling)
         base = survey.result()
         values["swing_band"] = base
         tuned = pool.submit(bench.tuning, base)
-        swept = pool.submit(bench.sweep, base, True)
-        end_sweeps = {band: pool.submit(bench.sweep, band, False) for band in (0, 63)}
+        swept = pool.submit(bench.sweep, base)
+        ends = {band: pool.submit(bench.sweep, band) for band in EDGE_FINE}
         at_base = pool.submit(bench.small, base)
-        settled = pool.submit(bench.settling)
-        figures, _ = tuned.result()
+        # the bank's share of the loss has a row at band 63 alone
+        small_ends = {band: pool.submit(bench.small, band, band == 63) for band in EDGE_FINE}
+        end_results = {band: ends[band].result() for band in ends}
+        edges = [edge for _, _, edge in end_results.values()]
+        segments = tuned.result()
+        figures = tuning.figures(segments + edges, base)
         if not tuning.holds_target(figures):
             # the survey's straight line missed, so the tuning run's own
             # coarse model picks the band once more
             base = figures["coarse_4g"]
-            figures, _ = pool.submit(bench.tuning, base).result()
+            figures = tuning.figures(pool.submit(bench.tuning, base).result() + edges, base)
             if not tuning.holds_target(figures):
                 raise MeasureError(f"band {base} does not hold 4.0 GHz either")
-        rows, start = swept.result()
+        rows, start, _ = swept.result()
         small_base = at_base.result()
-        small_ends = {band: ends[band].result() for band in ends}
-        end_results = {band: end_sweeps[band].result() for band in end_sweeps}
+        small_ends = {band: small_ends[band].result() for band in small_ends}
+        settling = settled.result()
 
     for name in ("fmin_ghz", "fmax_ghz", "band_overlap_pct", "fine_step_khz", "coarse_4g",
                  "fine_4g", "kdco_khz", "lsb_khz", "lsb_direct_khz", "superposition_error_mhz",
@@ -323,37 +348,30 @@ def measure(bench):
         values[name] = figures[name]
 
     # swing and current against the resistor code at the 4.0 GHz band, bias 7
-    top = [r for r in rows if r[0] == START_BIAS]
-    for bias, res, swing, current in top:
+    for res, swing, current in rows:
         values[f"swing_res{res}_v"] = swing
         values[f"idd_res{res}_ma"] = current * 1e3
     found, code = swing_figures(rows, bench.target, "")
     values.update(found)
-    knee_swing, reached = amplitude.knee([r[3] for r in top], [r[2] for r in top])
+    knee_swing, reached = amplitude.knee([r[2] for r in rows], [r[1] for r in rows])
     values["knee_v"] = knee_swing
     values["knee_reached"] = int(reached)
     values["knee_margin_pct"] = 100.0 * (1.0 - bench.target / knee_swing)
     if code is not None:
-        codes = [r[1] for r in top]
+        codes = [r[0] for r in rows]
         order = np.argsort(codes)
         values["idd_target_ma"] = 1e3 * float(np.interp(code, np.array(codes)[order],
-                                                        np.array([r[3] for r in top])[order]))
+                                                        np.array([r[2] for r in rows])[order]))
     values["startup_ns"] = start * 1e9
 
-    # lower bias codes at the 4.0 GHz band
-    for bias in LOW_BIAS:
-        picked = [r for r in rows if r[0] == bias]
-        code = amplitude.code_at([r[1] for r in picked], [r[2] for r in picked], bench.target)
-        values[f"res_target_bias{bias}"] = -1 if code is None else code
-
     # end bands
-    for band, (end_rows, end_start) in end_results.items():
+    for band, (end_rows, end_start, _) in end_results.items():
         found, _ = swing_figures(end_rows, bench.target, f"_band{band}")
         values.update(found)
         values[f"startup_band{band}_ns"] = end_start * 1e9
 
     # swing settling after a step from the start codes to the calibrated codes
-    values.update(settled.result())
+    values.update(settling)
 
     # small signal
     values["loop_gain"] = small_base["loop_gain"]
@@ -361,7 +379,7 @@ def measure(bench):
     for band, small in small_ends.items():
         values[f"loop_gain_band{band}"] = small["loop_gain"]
         values[f"rp_band{band}_ohm"] = small["rp_ohm"]
-        values[f"bank_loss_band{band}_pct"] = small["bank_loss_pct"]
+    values["bank_loss_band63_pct"] = small_ends[63]["bank_loss_pct"]
     values["cpu_s"] = sum(bench.cpu)
     return values
 

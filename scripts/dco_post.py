@@ -49,9 +49,12 @@ def read_waves(path):
              for name in header]
     waves = {name: data[:, column] for column, name in enumerate(names)}
     time = waves.pop(names[0])
-    if np.any(np.diff(time) <= 0):
+    if np.any(np.diff(time) < 0):
         raise MeasureError("time is not increasing")
-    return time, waves
+    # A run whose stop time falls on its step grid may end with a point of
+    # zero length, so a repeated time point is dropped.
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    return time[keep], {name: wave[keep] for name, wave in waves.items()}
 
 
 # ------------------------------------------------------------------------------
@@ -167,12 +170,17 @@ def measure_segments(time, wave, schedule):
         settle = SETTLE if previous is None or previous == coarse else SETTLE_COARSE
         begin = max(start + settle, stop - START_WINDOW) if index == 0 else start + settle
         previous = coarse
-        inside = (time >= begin) & (time <= stop)
-        measured = frequency(time, wave, begin, stop)
-        results.append({"coarse": coarse, "fine": fine, "time": 0.5 * (begin + stop),
-                        "f": trap_corrected(measured, np.diff(time[inside])),
-                        "f_simulated": measured, "begin": begin, "stop": stop})
+        results.append(segment(time, wave, coarse, fine, begin, stop))
     return results
+
+
+def segment(time, wave, coarse, fine, begin, stop):
+    """Frequency of one window at one code, with and without the trapezoidal slowdown."""
+    inside = (time >= begin) & (time <= stop)
+    measured = frequency(time, wave, begin, stop)
+    return {"coarse": coarse, "fine": fine, "time": 0.5 * (begin + stop),
+            "f": trap_corrected(measured, np.diff(time[inside])),
+            "f_simulated": measured, "begin": begin, "stop": stop}
 
 
 # ------------------------------------------------------------------------------
@@ -350,14 +358,20 @@ def figures(results, base):
 # Command line
 # ------------------------------------------------------------------------------
 
-def measure_file(path, base):
-    time, waves = read_waves(path)
+def measure_waves(time, waves, first_only=False):
+    """Segments of a run with its code inputs saved; the first one alone if asked."""
     for name in ("outp", "outn"):
         if name not in waves:
             raise MeasureError(f"missing signal {name}")
-    wave = waves["outp"] - waves["outn"]
     schedule = segments(time, *decode_codes(waves))
-    results = measure_segments(time, wave, schedule)
+    return measure_segments(time, waves["outp"] - waves["outn"], schedule[:1] if first_only else schedule)
+
+
+def measure_file(path, base, edge_paths=()):
+    """Figures of a tuning run, with the band-edge segments that open each edge run."""
+    results = measure_waves(*read_waves(path))
+    for edge in edge_paths:
+        results += measure_waves(*read_waves(edge), first_only=True)
     return figures(results, base), results
 
 
@@ -370,11 +384,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("waves")
     parser.add_argument("--base", type=int, required=True, help="band of the fine weights")
+    parser.add_argument("--edge", action="append", default=[], help="end-band run that opens at fmin or fmax")
     parser.add_argument("--segments", action="store_true", help="print every segment")
     args = parser.parse_args(argv)
 
     try:
-        values, results = measure_file(args.waves, args.base)
+        values, results = measure_file(args.waves, args.base, args.edge)
         if not holds_target(values):
             raise MeasureError(f"band {args.base} does not hold {F_TARGET / 1e9:.1f} GHz")
     except MeasureError as error:

@@ -24,20 +24,31 @@ def growing(final=0.7, rise=4e-9, kick=0.5e-9, stop=30e-9, step=5e-12):
     return time, envelope * np.sin(2 * np.pi * 4e9 * time)
 
 
-def test_peak_is_half_the_peak_to_peak():
-    time = np.arange(0.0, 10e-9, 5e-12)
-    wave = 0.1 + 0.6 * np.sin(2 * np.pi * 4e9 * time)
-    # 50 points a cycle read the crest up to 0.2 % low
-    assert dco_amplitude.peak(time, wave, 2e-9, 8e-9) == pytest.approx(0.6, rel=3e-3)
+def test_crest_of_a_sparse_sine():
+    # 12.5 and 25 points a cycle, with a second harmonic that lifts the
+    # negative peaks (0.615 V) above the positive ones (0.585 V)
+    for step in (10e-12, 20e-12):
+        time = np.arange(0.0, 10e-9, step)
+        phase = 2 * np.pi * 4.01e9 * time
+        wave = 0.6 * np.sin(phase) - 0.015 * np.cos(2 * phase)
+        assert dco_amplitude.crest(time, wave, 2e-9, 8e-9) == pytest.approx(0.6, rel=2e-3)
+
+
+def test_crest_takes_the_largest_cycle_in_the_window():
+    # the swing steps from 0.8 to 0.6 V at 6 ns
+    time = np.arange(0.0, 10e-9, 10e-12)
+    wave = np.where(time < 6e-9, 0.8, 0.6) * np.sin(2 * np.pi * 4e9 * time)
+    assert dco_amplitude.crest(time, wave, 4e-9, 8e-9) == pytest.approx(0.8, rel=2e-3)
+    assert dco_amplitude.crest(time, wave, 6.5e-9, 10e-9) == pytest.approx(0.6, rel=2e-3)
 
 
 def test_startup_time_of_an_exponential_envelope():
-    # 90 % of the final swing after 2.3 time constants, within one envelope window
+    # 90 % of the final swing after 2.3 time constants, within a cycle
     for rise in (2e-9, 5e-9):
-        time, wave = growing(rise=rise)
-        final = dco_amplitude.peak(time, wave, 27e-9, 30e-9)
+        time, wave = growing(rise=rise, step=20e-12)
+        final = dco_amplitude.crest(time, wave, 27e-9, 30e-9)
         found = dco_amplitude.startup_time(time, wave, 0.5e-9, final)
-        assert found == pytest.approx(rise * np.log(10), abs=0.6e-9)
+        assert found == pytest.approx(rise * np.log(10), abs=0.3e-9)
 
 
 def test_startup_of_a_dead_tank_fails():
@@ -51,7 +62,25 @@ def test_startup_of_a_dead_tank_fails():
 def test_empty_window_fails():
     time, wave = growing()
     with pytest.raises(MeasureError):
-        dco_amplitude.peak(time, wave, 40e-9, 50e-9)
+        dco_amplitude.crest(time, wave, 40e-9, 50e-9)
+    with pytest.raises(MeasureError):
+        dco_amplitude.cycle_mean(time, wave, wave, 40e-9, 50e-9)
+    with pytest.raises(MeasureError):
+        dco_amplitude.crest(time, np.zeros_like(wave), 5e-9, 10e-9)
+
+
+def test_cycle_mean_is_time_weighted_over_whole_cycles():
+    # a supply current of 3 mA with a 2 mA pulse in each cycle's first quarter
+    # averages 3.5 mA, which a window of 4.3 cycles would miss by 3 %
+    for step in (5e-12, 20e-12):
+        time = np.arange(0.0, 6e-9, step)
+        phase = (4e9 * time) % 1.0
+        reference = np.sin(2 * np.pi * 4e9 * time)
+        current = np.where(phase < 0.25, 5e-3, 3e-3)
+        found = dco_amplitude.cycle_mean(time, current, reference, 1.0e-9, 2.07e-9 + 1.0e-9)
+        assert found == pytest.approx(3.5e-3, rel=1e-2)
+        shifted = dco_amplitude.cycle_mean(time, np.where(phase < 0.25, 3e-3, 5e-3), reference, 1.0e-9, 4e-9)
+        assert shifted == pytest.approx(4.5e-3, rel=1e-2)
 
 
 # ------------------------------------------------------------------------------
@@ -132,13 +161,6 @@ def test_no_resonance_fails():
         dco_amplitude.loop_gain(0.0, -1e-3)
 
 
-def test_mean_current_is_time_weighted():
-    # uneven steps: 1 mA for the first 2 ns, 3 mA for the next 2 ns
-    time = np.concatenate((np.linspace(0, 1.999e-9, 5), np.linspace(2.001e-9, 4e-9, 200)))
-    wave = np.where(time < 2e-9, 1e-3, 3e-3)
-    assert dco_amplitude.mean(time, wave, 0.0, 4e-9) == pytest.approx(2e-3, rel=2e-3)
-
-
 # ------------------------------------------------------------------------------
 # Swing settling after a code step
 # ------------------------------------------------------------------------------
@@ -182,3 +204,32 @@ def test_settling_without_cycles_fails():
         dco_amplitude.swing_settling(time, np.zeros_like(time), 25e-9, 105e-9)
     with pytest.raises(MeasureError):
         dco_amplitude.swing_settling(time[:100], np.zeros(100), 25e-9, 105e-9)
+
+
+def test_settling_at_twenty_picoseconds():
+    # 12.5 points a cycle read the same settling as 50
+    time, wave = stepped(step=20e-12)
+    settle, final, slope = dco_amplitude.swing_settling(time, wave, 25e-9, 105e-9)
+    assert settle == pytest.approx(23.5e-9, abs=0.5e-9)
+    assert final == pytest.approx(0.72, rel=3e-3)
+    assert abs(slope) < 0.001
+
+
+def test_slope_sign_follows_the_swing():
+    falling = dco_amplitude.swing_settling(*stepped(tau=60e-9, step=20e-12), 25e-9, 105e-9)[2]
+    rising = dco_amplitude.swing_settling(*stepped(before=0.5, after=0.72, tau=60e-9, step=20e-12),
+                                          25e-9, 105e-9)[2]
+    assert falling < -0.05 and rising > 0.05
+
+
+def test_cycle_rms_of_a_sparse_sine():
+    # 0.6 V peak reads 0.424 V rms at 12.5 points a cycle, not 0.6 or 0.3
+    time = np.arange(0.0, 10e-9, 20e-12)
+    wave = 0.6 * np.sin(2 * np.pi * 4.01e9 * time + 0.3)
+    times, rms = dco_amplitude.cycle_rms(time, wave, 1e-9, 9e-9)
+    assert rms.size >= 30
+    assert np.allclose(rms, 0.6 / np.sqrt(2), rtol=2e-3)
+    assert np.all(np.diff(times) > 0)
+    with pytest.raises(MeasureError):
+        dco_amplitude.cycle_rms(time, np.zeros_like(time), 1e-9, 9e-9)
+

@@ -6,6 +6,7 @@ import os
 import re
 import sys
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
@@ -82,3 +83,105 @@ def test_fixture_swaps_the_dco_for_the_passive_tank():
     assert re.search(r"vdda 0 dco\s*$", plain)
     assert swapped.rstrip().endswith("vdda 0 dco_passive")
     assert swapped.count("dco_passive") == 1
+
+
+# ------------------------------------------------------------------------------
+# Runs on synthetic waves
+# ------------------------------------------------------------------------------
+
+SWING = {1023: 0.9, 869: 0.8, 768: 0.78, 640: 0.7, 512: 0.66, 400: 0.6, 300: 0.55, 224: 0.5, 154: 0.4}
+CURRENT = {1023: 8e-3, 869: 7e-3, 768: 6.7e-3, 640: 6e-3, 512: 5.5e-3, 400: 5e-3, 300: 4.2e-3,
+           224: 3.5e-3, 154: 3e-3}
+
+
+def schedule_waves(schedule, step, envelope=None):
+    """A trapezoidal tank through a code schedule: 3.7 GHz at fine 0, 3.71 GHz
+    otherwise, the swing and current of each resistor code, the codes saved."""
+    durations = [part[0] for part in schedule]
+    ends = np.cumsum(durations)
+    time = np.arange(0.0, ends[-1] + step / 2, step)
+    index = np.minimum(np.searchsorted(ends, time, side="right"), len(schedule) - 1)
+    coarse = np.array([schedule[k][1] for k in index])
+    fine = np.array([schedule[k][2] for k in index])
+    res = np.array([schedule[k][4] for k in index])
+    frequency = np.where(fine == 0, 3.7e9, 3.71e9)
+    phase = np.concatenate(([0.0], np.cumsum(2 * np.arctan(np.pi * frequency[:-1] * step))))
+    swing = np.array([SWING[r] for r in res]) if envelope is None else envelope(time)
+    waves = {"outp": 0.6 + 0.5 * swing * np.sin(phase), "outn": 0.6 - 0.5 * swing * np.sin(phase),
+             "vdda": -np.array([CURRENT.get(r, 4e-3) for r in res])}
+    for k in range(6):
+        waves[f"coarse{k}"] = 1.2 * ((coarse >> k) & 1)
+    for k in range(5):
+        waves[f"fine_b{k}"] = 1.2 * ((fine >> k) & 1)
+    units = fine >> 5
+    waves["fine_t0"], waves["fine_t16"], waves["fine_t17"] = (1.2 * (units > 0), 1.2 * (units > 16),
+                                                              1.2 * (units > 17))
+    return time, waves
+
+
+class Corner:
+    corner = "tt"
+    vdd = 1.2
+
+
+def bench_on(envelope=None):
+    bench = object.__new__(dco_bench.Bench)
+    bench.env = Corner()
+    bench.target = 0.72
+    bench.cpu = []
+    bench.schedules = []
+
+    def waves(name, schedule, saves=(), step=5e-12):
+        bench.schedules.append((name, schedule, step))
+        return schedule_waves(schedule, step, envelope)
+
+    bench.waves = waves
+    return bench
+
+
+def test_end_band_run_reads_fmin_and_the_swing_of_every_code():
+    bench = bench_on()
+    rows, start, edge = bench.sweep(0)
+    name, schedule, step = bench.schedules[0]
+    assert step == dco_bench.SWING_STEP
+    assert [part[2] for part in schedule[:2]] == [0, dco_bench.MID_FINE]
+    assert [part[0] for part in schedule[:2]] == [dco_bench.EDGE_TIME, dco_bench.EDGE_HOLD]
+    assert [row[0] for row in rows] == [1023, 869, 640, 400, 154]
+    for res, swing, current in rows:
+        assert swing == pytest.approx(SWING[res], rel=3e-3)
+        assert current == pytest.approx(CURRENT[res], rel=1e-6)
+    assert (edge["coarse"], edge["fine"]) == (0, 0)
+    assert edge["f"] == pytest.approx(3.7e9, rel=1e-6)
+    assert 0 < start < 1e-9
+
+
+def test_base_band_run_has_no_edge_segment():
+    bench = bench_on()
+    rows, _, edge = bench.sweep(35)
+    assert edge is None
+    assert [row[0] for row in rows] == [1023] + list(dco_bench.SWEEP_RES)
+    assert bench.schedules[0][1][0][:3] == (dco_bench.START_TIME, 35, dco_bench.MID_FINE)
+
+
+def step_envelope(tau):
+    def envelope(time):
+        after = np.exp(-np.clip(time - dco_bench.STEP_HOLD, 0.0, None) / tau)
+        return np.where(time < dco_bench.STEP_HOLD, 0.9, 0.72 + 0.18 * after)
+    return envelope
+
+
+def test_settling_prints_its_slope_first():
+    # 0.18 V falling with 30 ns to within 0.5 % of 0.72 V: 30 ns * ln(50) = 117 ns,
+    # read within 3 ns at 12.5 points a cycle
+    values = bench_on(step_envelope(30e-9)).settling()
+    assert list(values)[0] == "settle_slope_pct_ns"
+    assert values["settle_ns"] == pytest.approx(117.4, abs=3.0)
+    assert values["settle_swing_v"] == pytest.approx(0.72, rel=3e-3)
+    assert abs(values["settle_slope_pct_ns"]) < dco_bench.SETTLED_SLOPE
+
+
+def test_settling_too_close_to_the_end_fails():
+    # 80 ns settles after 313 ns, too close to the end of the run
+    with pytest.raises(MeasureError):
+        bench_on(step_envelope(80e-9)).settling()
+

@@ -237,6 +237,72 @@ def test_missing_and_garbled_files_fail(tmp_path):
     assert dco_post.main([str(tmp_path / "none.dat"), "--base", "32"]) != 0
 
 
+def trap_run(parts, step=20e-12):
+    """Waves of a trapezoidal LC run through (duration, coarse, fine, frequency) parts, codes saved."""
+    times, phases, coarse, fine = [], [], [], []
+    now, phase = 0.0, 0.0
+    for duration, c, f, frequency in parts:
+        count = int(round(duration / step))
+        advance = 2 * np.arctan(2 * np.pi * frequency * step / 2)
+        for _ in range(count):
+            times.append(now)
+            phases.append(phase)
+            coarse.append(c)
+            fine.append(f)
+            now += step
+            phase += advance
+    waves = driven_inputs(coarse, fine)
+    waves["outp"] = 0.6 + 0.3 * np.sin(np.array(phases))
+    waves["outn"] = 0.6 - 0.3 * np.sin(np.array(phases))
+    return np.array(times), waves
+
+
+def write_waves(path, time, waves):
+    names = list(waves)
+    header = "time " + " ".join(f"v({name})" for name in names)
+    np.savetxt(path, np.column_stack([time] + [waves[name] for name in names]), header=header, comments="")
+
+
+def test_edge_run_gives_its_first_segment_alone():
+    time, waves = trap_run([(14e-9, 0, 0, 3.7e9), (11e-9, 0, 512, 3.71e9), (10e-9, 0, 512, 3.71e9)])
+    found = dco_post.measure_waves(time, waves, first_only=True)
+    assert len(found) == 1
+    assert (found[0]["coarse"], found[0]["fine"]) == (0, 0)
+    assert found[0]["f"] == pytest.approx(3.7e9, rel=1e-6)
+    assert found[0]["begin"] == pytest.approx(9e-9, abs=0.05e-9) and found[0]["stop"] <= 14e-9
+    both = dco_post.measure_waves(time, waves)
+    assert [(r["coarse"], r["fine"]) for r in both] == [(0, 0), (0, 512)]
+    assert both[1]["f"] == pytest.approx(3.71e9, rel=1e-6)
+
+
+def test_figures_take_the_band_edges_from_the_edge_runs(tmp_path):
+    results = results_for()
+    plain = [r for r in results if (r["coarse"], r["fine"]) not in ((0, 0), (63, 1023))]
+    with pytest.raises(MeasureError):
+        dco_post.figures(plain, 32)
+    low = tank_f(capacitance(0, 0))
+    high = tank_f(capacitance(63, 1023))
+    for band, fine, frequency in ((0, 0, low), (63, 1023, high)):
+        time, waves = trap_run([(14e-9, band, fine, frequency), (11e-9, band, 512, 4e9)])
+        write_waves(tmp_path / f"swing_{band}.dat", time, waves)
+        plain += dco_post.measure_waves(*dco_post.read_waves(str(tmp_path / f"swing_{band}.dat")),
+                                        first_only=True)
+    values = dco_post.figures(plain, 32)
+    assert values["fmin_ghz"] == pytest.approx(low / 1e9, rel=1e-6)
+    assert values["fmax_ghz"] == pytest.approx(high / 1e9, rel=1e-6)
+
+
+def test_repeated_time_point_is_dropped_and_a_reversal_fails(tmp_path):
+    path = tmp_path / "end.dat"
+    rows = [f"{k * 1e-11:.10e} {0.5 + 0.1 * np.sin(k):.6f} {0.5:.6f}" for k in range(20)]
+    path.write_text("time v(outp) v(outn)\n" + "\n".join(rows + [rows[-1]]) + "\n")
+    time, waves = dco_post.read_waves(str(path))
+    assert time.size == 20 and waves["outp"].size == 20
+    path.write_text("time v(outp) v(outn)\n" + "\n".join(rows[:10] + [rows[3]] + rows[10:]) + "\n")
+    with pytest.raises(MeasureError):
+        dco_post.read_waves(str(path))
+
+
 # ------------------------------------------------------------------------------
 # Trapezoidal slowdown
 # ------------------------------------------------------------------------------
