@@ -28,13 +28,18 @@ CODE_TIME = 10e-9
 COARSE_TIME = 14e-9
 CODE_WINDOW = 4e-9
 SURVEY_BANDS = (0, 16, 32, 48, 63)
-SURVEY_START = 14e-9
-SURVEY_TIME = 10e-9
-SURVEY_WINDOW = 4e-9
 SWEEP_RES = (869, 768, 640, 512, 400, 300, 224, 154)
 END_RES = (869, 640, 400, 154)
 EDGE = 30e-12
 WORKERS = 2
+
+# The survey's windows move the band it picks. At ss_hot its line crosses
+# 4.0 GHz close to the rounding point between bands 48 and 49, and 10 ns
+# segments read over their last 4 ns moved the pick to band 49, so its timing
+# is kept as it was.
+SURVEY_START = 20e-9
+SURVEY_TIME = 12e-9
+SURVEY_WINDOW = 6e-9
 
 # The swing runs take 20 ps steps (12 to 14 points a cycle). Every crest is
 # read off the parabola through a cycle's top samples, and every frequency has
@@ -48,13 +53,13 @@ EDGE_TIME = 12e-9
 EDGE_HOLD = 8e-9
 
 # The swing settles for 150 to 220 ns after the calibrated codes are written
-# (218.8 ns at ss_hot in a 375 ns run), so the step run lasts 300 ns after
+# (218.8 ns at ss_hot in a 375 ns run), so the step run lasts 280 ns after
 # them. The bench fails unless the settling ends at least 60 ns before the run
 # does and the swing then moves by less than 0.005 % a ns. The run never
 # pauses, because ngspice restarts its integration after a pause and the swing
 # dips by about 0.3 %.
 STEP_HOLD = 10e-9
-STEP_RUN = 300e-9
+STEP_RUN = 280e-9
 STEP_TIME = 20e-12
 SETTLED_SLOPE = 0.005
 SETTLED_MARGIN = 60e-9

@@ -20,7 +20,7 @@ tests.
 
 ## 3. Fix
 
-The step run never pauses. It lasts 300 ns after the step, about 80 ns past
+The step run never pauses. It lasts 280 ns after the step, about 60 ns past
 the longest settling measured (218.8 ns at ss_hot), and the bench fails
 unless the settling ends at least 60 ns before the run does and the rms
 swing of the last 20 ns moves by less than 0.005 % a ns.
