@@ -16,26 +16,11 @@ SLOPE_WINDOW = 20e-9
 # Swing and current
 # ------------------------------------------------------------------------------
 
-def peak(time, wave, start, stop):
-    """Differential peak amplitude, half the peak-to-peak over a window."""
-    window = (time >= start) & (time <= stop)
-    if np.count_nonzero(window) < 10:
-        raise MeasureError(f"no points between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
-    return 0.5 * float(np.max(wave[window]) - np.min(wave[window]))
-
-
-def mean(time, wave, start, stop):
-    window = (time >= start) & (time <= stop)
-    if np.count_nonzero(window) < 10:
-        raise MeasureError(f"no points between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
-    return float(np.trapezoid(wave[window], time[window]) / (time[window][-1] - time[window][0]))
-
-
 def crest(time, wave, start, stop):
     """Half the peak-to-peak of a wave about zero over a window, from its cycle peaks.
 
     Each cycle peak is the vertex of the parabola through its top samples, so a
-    run at 12 to 25 points a cycle reads the crest as a fine step would.
+    run at 11 to 25 points a cycle reads the crest as a fine step would.
     """
     highs = _peaks(time, wave, start, stop)[1]
     lows = _peaks(time, -np.asarray(wave, dtype=float), start, stop)[1]
@@ -85,8 +70,8 @@ def cycle_rms(time, wave, start, stop):
     """Mid time and rms of every whole cycle of a wave about zero inside a window.
 
     The running integral of the squared wave is read at the interpolated
-    rising zero crossings, so the rms holds at 12 points a cycle, where the
-    parabola through a cycle's top samples scatters by 0.2 %.
+    rising zero crossings, so the rms holds at 11 to 14 points a cycle, where
+    the parabola through a cycle's top samples scatters by 0.2 %.
     """
     time = np.asarray(time, dtype=float)
     wave = np.asarray(wave, dtype=float)

@@ -41,7 +41,7 @@ SURVEY_START = 20e-9
 SURVEY_TIME = 12e-9
 SURVEY_WINDOW = 6e-9
 
-# The swing runs take 20 ps steps (12 to 14 points a cycle). Every crest is
+# The swing runs take 20 ps steps (11 to 14 points a cycle). Every crest is
 # read off the parabola through a cycle's top samples, and every frequency has
 # the trapezoidal slowdown of its own steps removed.
 SWING_STEP = 20e-12

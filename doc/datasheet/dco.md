@@ -78,27 +78,32 @@ The dco bench is a command bench (`python3 scripts/dco_bench.py`) that runs
 its decks on the DCO with the coil and the whole deck's tank loads (the
 tank_loads fixture: peak detector and comparator, quadrature divider,
 pre-drivers, lane drivers with their sixteen lane loads, converters and wire
-loads). Every transient uses trap at a fixed 5 ps step and starts from a
-20 mV differential kick at 0.5 ns. Each code input is driven through 1 kohm
-with 30 ps edges. The bench first finds the band that holds 4.0 GHz from a
-survey of bands 0, 16, 32, 48 and 63 at fine 512 (a straight line of 1/f^2
-against the band). A tuning run at that band then measures the fine weights
-between windows of the base code 512, the band at fine 0 and 1023, the six
-bands with one coarse bit flipped from it (14 ns each, 8 ns of settling),
-band 0 at fine 0 and band 63 at fine 1023. fmin_ghz and fmax_ghz are those two
-last segments, measured directly. The band edges for the overlap come from
-the single-bit changes by superposition in 1/f^2, and
+loads). Every transient uses trap at a fixed step and starts from a 20 mV
+differential kick at 0.5 ns. The survey and the tuning run take 5 ps, and
+the swing and step runs of section 5 take 20 ps. Each code input is driven
+through 1 kohm with 30 ps edges. The bench first finds the band that holds
+4.0 GHz from a survey of bands 0, 16, 32, 48 and 63 at fine 512 (20 ns at
+band 0 and 12 ns at each other band, the frequency over the last 6 ns, and a
+straight line of 1/f^2 against the band). A tuning run at that band then
+measures the fine weights between windows of the base code 512, the band at
+fine 0 and 1023, and the six bands with one coarse bit flipped from it
+(14 ns each, 8 ns of settling). fmin_ghz and fmax_ghz come from the end-band
+runs of section 5, which spend their first 12 ns at band 0, fine 0 and at
+band 63, fine 1023, each read over its last 5 ns. The band edges for the
+overlap come from the single-bit changes by superposition in 1/f^2, and
 superposition_error_mhz gives the largest difference between a directly
 measured band edge and the model. The 1, 2 and 4 LSB weights are derived from
 a fit of all binary weights against their device count (see the note on the
 fine step). The slowdown of trapezoidal integration is removed from every
 window using its own time steps.
 
-The table gives the tuning figures at each corner, all at bias 7 and res
-1023, from `signoff sim CONFIG dco --corner C`, where CONFIG runs the bench
-as `python3 scripts/dco_bench.py` with the cells coil, dco, peakdet,
-comparator, div2, phase_buffer, cml2cmos and bias (schematic). The tables of
-section 5 come from the same three runs.
+The table gives the tuning figures of an earlier design and bench at each
+corner, all at bias 7 and res 1023, from `signoff sim CONFIG dco --corner C`,
+where CONFIG runs the bench as `python3 scripts/dco_bench.py` with the cells
+coil, dco, peakdet, comparator, div2, phase_buffer, cml2cmos and bias
+(schematic). The tables of section 5 come from the same three runs, and the
+calibration bench takes its band table from the coarse_4g and fine_4g rows.
+Section 8 gives the figures of the present bench.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -115,25 +120,32 @@ section 5 come from the same three runs.
 | lsb_direct_khz | 26.6 | 25.4 | 22.9 |  |
 | superposition_error_mhz | 2.6 | 4.0 | 1.5 |  |
 
-Each corner took 1,060 to 1,190 s of CPU (ngspice processes, user and
-system time, with the machine loaded), listed as cpu_s by the bench.
+That bench took 1,060 to 1,190 s of CPU a corner (ngspice processes, user
+and system time, with the machine loaded), listed as cpu_s by the bench.
 
 ## 5. Amplitude, start-up and loss
 
-At the band that holds 4.0 GHz the bench starts the DCO at bias 7 and
-res 1023, holds it for 25 ns, and then steps the resistor code down through
-869, 768, 640, 512, 400, 300, 224 and 154, 10 ns each. Swing is the
-differential peak over the last 4 ns of a segment, and the current is the mean
-supply current over the same window. It then repeats res 1023, 512 and 300 at
-bias 6 and bias 4. At band 0 and band 63 it starts at the same codes and steps
-through 869, 640, 400 and 154. The start-up time is the time from the kick
-until the envelope (0.5 ns windows) first reaches 90 % of the swing at the end
-of the first segment. The code at the target is the lowest code whose swing
-reaches 0.6 VDD, interpolated linearly between the codes run, and -1 means
-that even the strongest code run stays below it. The sweeps run at the band
-that the survey picks (swing_band). Should the tuning run find that this band
-misses 4.0 GHz, the bench reruns the tuning at the band its own model picks,
-and base_band then differs from swing_band by one.
+At the band that holds 4.0 GHz the bench starts the DCO at bias 7 and res
+1023, holds it for 15 ns, and then steps the resistor code down through 869,
+768, 640, 512, 400, 300, 224 and 154, 10 ns each, at a 20 ps step. Swing is
+half the differential peak-to-peak over the last 4 ns of a segment, taken from
+the largest positive and the largest negative cycle peak there. Each cycle
+peak is the vertex of the parabola through its top three samples, so 11 to 14
+points a cycle read the crest about as the 5 ps runs did (section 8). The
+current is the mean supply current over the whole cycles of the same window.
+At band 0 and band 63 the run first holds the band's outer fine code (fine 0
+at band 0, fine 1023 at band 63) for 12 ns, which gives fmin and fmax, then
+fine 512 for 8 ns, and steps through 869, 640, 400 and 154. The start-up time
+is the time from the kick until the crest of a cycle (the mean of a positive
+peak and the negative peak after it) first reaches 90 % of the swing at the
+end of the start segment. The bench no longer runs bias 6 and bias 4, whose
+target codes (res_target_bias6 and res_target_bias4) no row reads, and section
+6 gives their last figures. The code at the target is the lowest code whose
+swing reaches 0.6 VDD, interpolated linearly between the codes run, and -1
+means that even the strongest code run stays below it. The sweeps run at the
+band that the survey picks (swing_band). Should the tuning run find that this
+band misses 4.0 GHz, the bench reruns the tuning at the band its own model
+picks, and base_band then differs from swing_band by one.
 
 The knee of swing against current is the swing at the first point, going up
 in current, after which the slope falls below half of the current-limited
@@ -150,11 +162,14 @@ admittance turns capacitive. The second has the two core transistors removed
 (the coupling capacitors, gate resistors, bank, fine array and loads stay) and
 the outputs held at the core's operating level through 1 Mohm, and gives the
 tank's conductance G_tank at its own resonance. The loop gain is
-(G_tank - G_net) / G_tank, and rp_ohm is 1 / G_tank. A third AC run has every
-bank pull-up resistor replaced by 1 Gohm, and bank_loss_pct is the share of
-G_tank that the pull-ups add.
+(G_tank - G_net) / G_tank, and rp_ohm is 1 / G_tank. A third AC run, at
+band 63 alone, has every bank pull-up resistor replaced by 1 Gohm, and
+bank_loss_band63_pct is the share of G_tank that the pull-ups add. At band 0
+every coarse bit is clear and the same figure read 0.00 at every corner, so
+that run was dropped.
 
-The sweep at the band that holds 4.0 GHz gave the swing and current below.
+The earlier bench's sweep at the band that holds 4.0 GHz (5 ps, swing as
+half the largest sample less the smallest) gave the swing and current below.
 
 | res | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -188,7 +203,8 @@ and a value of 300 means that the target is reached at 300 or lower.
 | loop_gain | 2.95 | 2.40 | 3.47 | at least 2 at ss_hot |
 | rp_ohm | 131.3 | 131.1 | 131.0 |  |
 
-The end bands gave the figures below, with the same start codes.
+The earlier bench's end-band runs gave the figures below, with the same
+start codes.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -208,15 +224,22 @@ The end bands gave the figures below, with the same start codes.
 A last run measures how the swing settles after the calibrated codes are
 written. At the band and codes that the calibration logic kept in the
 calibration bench (`osarq/calibrated_codes.json`, calibration datasheet
-section 6)
-the DCO starts at the start codes, holds them for 25 ns and then takes the
-calibrated codes for 375 ns, at a 10 ps step. Each cycle's peak is read off
-the parabola through its top three samples. settle_ns is the time from the
-code change after which every peak stays within 0.5 % of the final swing
-(the mean peak over the last 5 ns), and settle_slope_pct_ns is the slope of
-the peaks over the last 20 ns, which shows whether the run ended settled.
-The figures below come from the dco bench in the whole sign-off run on a
-clean clone of commit 9ded4f2 (schematic).
+section 6) the DCO starts at the start codes, holds them for 10 ns and then
+takes the calibrated codes for 280 ns, at a 20 ps step. Each cycle's peak is
+read off the parabola through its top three samples. settle_ns is the time
+from the code change after which every peak stays within 0.5 % of the final
+swing (the mean peak over the last 5 ns). settle_slope_pct_ns, printed
+first, is the slope over the last 20 ns of the rms swing of each whole cycle,
+which shows whether the run ended settled. The rms comes from the running
+integral of the squared swing read at the zero crossings, because at 11 to
+14 points a cycle the parabola scatters by about 0.2 % from cycle to cycle.
+The bench fails unless the settling ends at least 60 ns before the run does
+and the slope stays within 0.005 % a ns. The run is not paused to end it
+sooner, because a paused transient damps the tank (note on the DCO step run
+ended by a paused transient). The figures below come from the earlier bench
+(25 ns, then 375 ns at 10 ps, slope of the peaks) in the whole sign-off run
+on a clean clone of commit 9ded4f2 (schematic), and section 8 gives those of
+the present bench.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -244,13 +267,13 @@ to 4.6 mA at bias 0 (ss_hot, band 48, where bias 0 and res 1023 still swing
 0.749 V, in a scratch deck of 35 ns in build/dco, schematic). A first
 calibration step that searches the bias at res 1023 will therefore often walk
 down to a low bias code, and the resistor code then ends high in its range.
-Only bias 6 and bias 4 were run in the bench, at three codes each.
+Bias 6 and bias 4 were run in the bench at three codes each up to commit
+f1b24c0 (at tt there 308 and 335 against 300 at bias 7) and are no longer
+run.
 
 In the sign-off run of 9ded4f2 the dco bench took 1,418, 1,501 and 1,604 s of
-CPU at tt, ss_hot and ff_cold, on a machine loaded beyond its cores. Before
-the step run it took 18 to 20 minutes of CPU a corner with the machine loaded
-(load average near 8 on 8 cores), above the 15 minutes aimed at. The phase
-noise goal of -104 dBc/Hz at 1 MHz has not been estimated. Mismatch, the
+CPU at tt, ss_hot and ff_cold, on a machine loaded beyond its cores, and
+section 8 gives its present cost. The phase noise goal of -104 dBc/Hz at 1 MHz has not been estimated. Mismatch, the
 crossings of the corners and the dco_step bench were not run with this
 design.
 
@@ -311,3 +334,109 @@ resistor codes from the committed table of the three corners
 stop before its first simulation. Its codes at the crossings would come
 from these dco runs.
 
+
+## 8. Bench runs and cost
+
+The dco bench must stay within 12 CPU-minutes a corner at the yardstick of
+the notes on signoff, ngspice and the kit (section 4), which is 718 s on the
+machine of the runs below (yardstick factor 0.997). The bench prints cpu_s, the user and
+system time of its ngspice processes, and wall_s, its own wall time. It
+runs at most two ngspice processes at once, and starts the survey and the
+step run first, so the tuning run follows the survey at once.
+
+The table lists the runs of the present bench at commit ba7350a, from
+`signoff sim signoff/osarq.toml dco --corner C --out build/v2-C`, one corner
+at a time (schematic), beside the same bench at commit f1b24c0 at tt
+(`--out build/base-tt`). The machine carried the other work of the project
+during both, and the same survey deck took 95 s in one run and 98 s in the
+other, so CPU figures hold to about 5 %.
+
+| Run | f1b24c0 | ba7350a | CPU f1b24c0, tt | CPU tt | CPU ss_hot | CPU ff_cold |
+|---|---|---|---|---|---|---|
+| survey | 68 ns at 5 ps | unchanged | 94.9 s | 98.5 s | 107.0 s | 110.9 s |
+| tuning | 228 ns at 5 ps | 186 ns at 5 ps | 307.9 s | 263.3 s | 248.6 s | 285.8 s |
+| swing at the 4.0 GHz band | 165 ns at 5 ps | 95 ns at 20 ps | 213.0 s | 45.0 s | 41.4 s | 49.6 s |
+| swing at band 0 | 65 ns at 5 ps | 60 ns at 20 ps | 90.9 s | 27.2 s | 25.7 s | 32.3 s |
+| swing at band 63 | 65 ns at 5 ps | 60 ns at 20 ps | 86.3 s | 27.1 s | 25.3 s | 31.5 s |
+| step run | 400 ns at 10 ps | 290 ns at 20 ps | 301.0 s | 139.1 s | 144.7 s | 157.2 s |
+| AC runs | 9 | 7 | 17.6 s | 13.3 s | 12.7 s | 17.7 s |
+| cpu_s | | | 1,112 s | 613 s | 605 s | 685 s |
+| wall_s | | | 717 s (signoff) | 365 s | 358 s | 400 s |
+
+The cost came down in these steps:
+
+1. The swing runs take 20 ps instead of 5 ps, with the crest read from
+   cycle peaks and the current over whole cycles (section 5). A scratch run
+   of the f1b24c0 sweep without bias 6 and 4 at 20 ps at tt (build/exp2) read crests
+   0.02 to 0.16 % above the 5 ps run's largest sample less its smallest,
+   and 0.46 % above at res 154, where the swing still falls across the
+   window. The whole-cycle currents of the two runs agree within 0.05 %,
+   while the 5 ps run's mean over its 4 ns window stood up to 0.9 % off its
+   own whole-cycle mean, so the idd figures move by up to that much.
+2. The sweep at the 4.0 GHz band no longer runs bias 6 and bias 4 (60 ns),
+   and starts its resistor steps after 15 ns instead of 25 ns.
+3. fmin and fmax come from the first 12 ns of the end-band runs, so the
+   tuning run drops its band 0 and band 63 segments and its repeated base
+   segment (42 ns at 5 ps). The tuning run is otherwise unchanged, because
+   its fine weights move by several percent with any change of step or
+   window (fine_step read 26.8 kHz in a scratch run of the tuning deck at
+   6 ps at tt, against 28.7 kHz at 5 ps).
+4. The step run holds the start codes for 10 ns instead of 25 ns and lasts
+   280 ns after the step at 20 ps instead of 375 ns at 10 ps.
+5. The bare-tank AC runs at band 0 and at the 4.0 GHz band were dropped. The
+   first gave bank_loss_band0_pct, 0.00 at every corner, and the second a
+   figure that the bench never printed.
+
+The survey keeps its windows. Windows of 4 ns in 10 ns segments moved its
+straight line at ss_hot across the rounding point to band 49, where the
+tuning run then missed 4.0 GHz and ran a second time.
+
+The row figures of the two benches are listed below. Those of f1b24c0 at
+ss_hot and ff_cold are the ones given in section 2 of the Osarq overview,
+rounded to three digits. knee_margin_pct has its row at ss_hot alone.
+
+| Row figure | tt, f1b24c0 | tt | ss_hot, f1b24c0 | ss_hot | ff_cold, f1b24c0 | ff_cold |
+|---|---|---|---|---|---|---|
+| fmin_ghz | 3.7116 | 3.7099 | 3.580 | 3.5768 | 3.851 | 3.8538 |
+| fmax_ghz | 4.3032 | 4.3063 | 4.171 | 4.1716 | 4.430 | 4.4408 |
+| band_overlap_pct | 37.82 | 37.79 | 37.1 | 37.12 | 49.0 | 48.91 |
+| fine_step_khz | 28.67 | 28.67 | 24.6 | 24.58 | 31.6 | 31.58 |
+| loop_gain | 2.923 | 2.923 | 2.38 | 2.381 | 3.43 | 3.434 |
+| loop_gain_band0 | 2.427 | 2.427 | 1.77 | 1.769 | 3.14 | 3.143 |
+| loop_gain_band63 | 3.558 | 3.558 | 2.71 | 2.712 | 4.47 | 4.471 |
+| res_target | 299.5 | 299.3 | 445 | 445.0 | 229 | 229.0 |
+| res_target_band0 | 399.5 | 399.5 | 830 | 830.2 | 303 | 301.9 |
+| res_target_band63 | 266.2 | 265.9 | 373 | 372.9 | 170 | 169.7 |
+| knee_margin_pct | 16.40 | 16.45 | 20.9 | 20.91 |  | 9.87 |
+| bank_loss_band63_pct | 1.784 | 1.784 | 1.30 | 1.303 | 2.31 | 2.309 |
+
+Every row figure stays within 1 % of f1b24c0. The largest moves are fmax at
+ff_cold (+0.24 %) and res_target_band0 at ff_cold (-0.35 % against a
+rounded 303). fmin and fmax are now read 7 to 12 ns after the kick at
+20 ps. The frequency still rises by about 0.01 % in 10 ns there, and the
+trapezoidal error left after the correction grows with frequency, so fmin
+reads 0.05 to 0.09 % low at tt and ss_hot and 0.07 % high at ff_cold, and
+fmax 0.01 to 0.24 % high. For the same reason superposition_error_mhz,
+which compares those two segments with the coarse model of the tuning run,
+rose to 1.7, 3.7 and 9.8 MHz (tt, ss_hot, ff_cold) and now holds that error
+as well as the model's. The coarse segments after 100 ns moved by up to 7 kHz when their
+code edges got back their 30 ps (note on the DCO bench code edges after
+100 ns).
+
+The step run gave the settling figures below, against the 375 ns run of
+f1b24c0 (197.6 ns at tt from build/base-tt, and the 218.8 and 152.3 ns of
+section 5 at ss_hot and ff_cold). settle_ns moved by -1.5 to +1.1 %. The
+shorter run reads the final swing a little high, which shortens the
+settling most where it is slowest, and the peaks at 20 ps lengthen it by
+about 1 %.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| settle_slope_pct_ns | -0.0019 | -0.0040 | 0.0001 |
+| settle_ns | 198.7 | 215.5 | 153.9 |
+| settle_swing_v | 0.7289 | 0.6901 | 0.7664 |
+| settle_ns, f1b24c0 | 197.6 | 218.8 | 152.3 |
+
+At ff_cold the bench uses 95 % of its CPU budget, and the survey and the
+tuning run (5 ps), which were kept as they were for the band pick and the
+fine weights, take 58 % of it.
