@@ -41,23 +41,25 @@ REF ──┬──────────────────────�
 
 Every figure below was simulated on the schematic with estimated wire loads,
 and no block is drawn or extracted yet. Every figure comes from one whole
-sign-off run, `CI=true bash .ci/run` on a clean clone of commit 67b9b1e,
-which ended `SIGNOFF OPEN` with every miss on the pending list. The same
-run on commits 4bb570e and dd9f02a gave the same figures. The rows of
+sign-off run, `CI=true bash .ci/run` on a clean clone of commit 7b47af9,
+which ended `SIGNOFF OPEN` with every miss on the pending list. The loop
+rows are the same as in the runs of commits 67b9b1e, 4bb570e and dd9f02a;
+the model rows moved within the draws of its locks, and the dco and
+deadcheck rows with those benches' shorter runs (their datasheets). The rows of
 the specification are listed below with their limits.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Source |
 |---|---|---|---|---|---|---|
-| dco_fmin | at most 3.9 GHz | 3.712 | 3.580 | 3.851 | dco | schematic |
-| dco_fmax | at least 4.1 GHz | 4.303 | 4.171 | 4.430 | dco | schematic |
-| band_overlap | at least 20 % | 37.8 | 37.1 | 49.0 | dco | schematic |
+| dco_fmin | at most 3.9 GHz | 3.710 | 3.577 | 3.854 | dco | schematic |
+| dco_fmax | at least 4.1 GHz | 4.306 | 4.172 | 4.441 | dco | schematic |
+| band_overlap | at least 20 % | 37.8 | 37.1 | 48.9 | dco | schematic |
 | fine_step | at most 40 kHz | 28.7 | 24.6 | 31.6 | dco | schematic |
 | quadrature_spacing at the lanes' sampler crossings, worst of 8 seeds | at most 3 ps | 2.92 | 4.34 (not met) | 2.69 | quadrature | schematic |
 | tdc_step | under 12 ps | 10.23 | 10.36 | 9.07 | tdc | schematic |
 | tdc_span | at least 250 ps | 399 | 404 | 354 | tdc | schematic |
-| loop_bandwidth, least and greatest of 24 locks (2) | 1.2 to 1.8 MHz | 1.570 to 1.644 | 1.558 to 1.677 | 1.578 to 1.635 | model | model and RTL, block figures from schematic |
-| loop_peaking, greatest of 24 locks (2) | at most 1 dB | 0.63 | 0.64 | 0.63 | model | model and RTL, block figures from schematic |
-| lock_time, worst of 16 locks from reset (2) | at most 20 us | 19.19 | 19.27 | 19.19 | model | model and RTL, block figures from schematic |
+| loop_bandwidth, least and greatest of 24 locks (2) | 1.2 to 1.8 MHz | 1.557 to 1.653 | 1.557 to 1.664 | 1.562 to 1.636 | model | model and RTL, block figures from schematic |
+| loop_peaking, greatest of 24 locks (2) | at most 1 dB | 0.64 | 0.64 | 0.64 | model | model and RTL, block figures from schematic |
+| lock_time, worst of 16 locks from reset (2) | at most 20 us | 19.08 | 19.07 | 18.97 | model | model and RTL, block figures from schematic |
 | power, whole IP in lock with 16 lane loads (3) | at most 90 mW | 61.8 | | | power | schematic, logic from its mapped netlist |
 | logic_bench, failed cases | 0 | 0 | | | logic | RTL around the plant model |
 | logic_reset, unknown outputs | 0 | 0 | | | logic | RTL |
@@ -71,7 +73,7 @@ the specification are listed below with their limits.
 the amplitude codes of its own searches on a lighter deck checked against the light
 deck. The calibration logic on
 transistors ends near them, at bias 0 and res 618, 946 and 445 against the
-searches' 605, 903 and 436 in the sign-off run of 67b9b1e
+searches' 605, 903 and 436 in the sign-off run of 7b47af9
 (`doc/datasheet/calibration.md` section 6). The
 settling run (TDC on transistors, the logic in d_cosim, a behavioural DCO
 and dividers fitted to the open-loop DCO runs) gives the lock rows over its
@@ -86,8 +88,8 @@ within 2.22, 8.33 and 3.02 % of the shift (the settling run within 4.84, 6.26
 and 2.69 %). Its DCO had not settled when REF started: the swing still fell
 by 2 to 3 % each 10 ns and, at ss_hot, the frequency rose by 0.6 MHz each
 10 ns (design review D4, open; `doc/datasheet/loop.md` section 5). The
-loop bench took 3,566, 3,245 and 3,922 s of CPU and 46, 44 and 47 minutes
-of wall time at tt, ss_hot and ff_cold.
+loop bench took 3,972, 3,617 and 4,516 s of CPU and 40, 37 and 44 minutes
+of wall time at tt, ss_hot and ff_cold (section 3).
 
 (2) The model bench locks the RTL from reset in cocotb around a plant model
 that takes the corner's DCO gain, band step and TDC step from the bench's own
@@ -95,8 +97,8 @@ runs, sixteen times with the start phase, the band residual and the restart
 delay drawn, and four times each with the DCO gain 12 % lower and higher. The
 bandwidth and peaking are those of the loop that each lock closed, with the K
 that the logic formed from its own readings and the plant's true gains; the
-logic's gain error stayed within -2.4 to +4.1 % (`doc/datasheet/loop.md`).
-The median lock took 17.86, 17.75 and 17.84 us, and no lock stepped a band
+logic's gain error stayed within -2.5 to +3.4 % (`doc/datasheet/loop.md`).
+The median lock took 17.78, 17.62 and 17.82 us, and no lock stepped a band
 in acquisition. The plant has no code at which the tank stops or falls
 under the low threshold, so these locks do not take the restart that the
 calibration on transistors takes at ss_hot and ff_cold (note
@@ -121,15 +123,15 @@ They are listed below.
 | dco_start_gain, 4.0 GHz band | at least 2 | 2.92 | 2.38 | 3.43 | dco | schematic |
 | dco_start_gain_band0 | at least 2 | 2.43 | 1.77 (not met) | 3.14 | dco | schematic |
 | dco_start_gain_band63 | at least 2 | 3.56 | 2.71 | 4.47 | dco | schematic |
-| dco_res_target, 4.0 GHz band | 154 to 869 | 300 | 445 | 229 | dco | schematic |
-| dco_res_target_band0 | 154 to 869 | 400 | 830 | 303 | dco | schematic |
+| dco_res_target, 4.0 GHz band | 154 to 869 | 299 | 445 | 229 | dco | schematic |
+| dco_res_target_band0 | 154 to 869 | 400 | 830 | 302 | dco | schematic |
 | dco_res_target_band63 | 154 to 869 | 266 | 373 | 170 | dco | schematic |
 | dco_knee_margin | at least 10 % at ss_hot | | 20.9 | | dco | schematic |
 | dco_bank_loss_band63 | at most 5 % | 1.78 | 1.30 | 2.31 | dco | schematic |
 | tdc_period_margin | at least 3 steps | 7 | 5 | 5 | tdc | schematic |
 | tdc_lock_bin | at most 16 ps | 12 | 12 | 12 | tdc | schematic |
 | tdc_lock_bubbles | 0 | 0 | 0 | 0 | tdc | schematic |
-| deadcheck_phase_hit | at most 1 ps | 0.0003 | 0.0002 | 0.011 | deadcheck | schematic |
+| deadcheck_phase_hit | at most 1 ps | 0.0004 | 0.0074 | 0.0088 | deadcheck | schematic |
 | deadcheck_running_read | 1 | 1 | 1 | 1 | deadcheck | schematic |
 | deadcheck_stopped_read | 0 | 0 | 0 | 0 | deadcheck | schematic |
 
@@ -169,8 +171,9 @@ status it passes on:
 
     make loop CORNER=tt
 
-It takes about 45 minutes at one corner on an idle 8-core machine (two
-ngspice processes at once).
+It takes about 40 minutes at one corner on an 8-core machine at the
+yardstick (two ngspice processes at once; 40 minutes at tt inside the
+sign-off run of 7b47af9).
 
 The tests run the unit tests and the whole sign-off, whose logic bench runs
 the logic tests:
@@ -193,16 +196,17 @@ bench. `.ci/run` prints the wall time of `make test` and
 the CPU time of every process under it, and each command bench prints the CPU
 time of its own ngspice runs (`cpu_s`).
 
-The sign-off run behind section 2 took 3,088 s (51 minutes) of wall time on
-an otherwise idle 8-core machine and 20,659 s of CPU in all processes (343.1
-min user, 1.2 min system). The command benches printed their CPU: loop
-3,566, 3,245 and 3,922 s at tt, ss_hot and ff_cold, dco 862, 827 and 889 s,
-model 518, 472 and 572 s, deadcheck 559, 519 and 535 s, and power 1,101 s
-at tt. The tdc and quadrature benches and the logic bench are plain decks or
-scripts that print no CPU. The loop bench starts first, and the run ended
-about five minutes after it. The runs on commits 4bb570e and dd9f02a, which
-shared the machine with other simulations, took 4,904 and 3,519 s of wall
-time and 27,396 and 22,760 s of CPU for the same figures.
+The sign-off run behind section 2 (commit 7b47af9, `CI=true bash .ci/run`
+on a clean clone, nothing else running) took 3,413 s (56.9 minutes) of wall
+time for `make test` and 22,146 s of CPU in all processes (367.8 min user,
+1.4 min system), on a machine whose yardstick, the deadcheck bench of
+f1b24c0 at tt run alone (`signoff sim signoff/osarq.toml deadcheck --corner
+tt -j 1`), took 558 s of CPU, as the reference machine's 560 s. The run is
+therefore 57 minutes and 369 CPU-minutes at the yardstick, against 40
+minutes and about 200 CPU-minutes that leave a machine half as fast inside
+CI's 120 minutes. The table that `.ci/run` printed is in
+`doc/datasheet/loop.md` section 6, bench by bench against its budget. The
+loop bench starts first, and its three corners took 40, 37 and 44 minutes.
 
 ## 4. Blocks
 

@@ -341,3 +341,74 @@ gave 8.83, 6.46 and 7.79 ps and the transistor run agreed within 2.56, 8.65
 and 3.43 %. In that run the deviation of the transistor run after the shift was -100.3, -95.9, -90.0,
 -84.1, -78.7, -73.4 and -68.5 ps at tt in cycles 0 and 2 to 7 against the
 model's -100.0, -93.8, -87.5, -81.6, -76.1, -71.0 and -66.1 ps.
+
+## 6. Simulation cost
+
+The sign-off run must leave a machine half as fast as the yardstick inside
+CI's 120 minutes: about 200 CPU-minutes and 40 minutes of wall time at the
+yardstick, and no bench past 40 % of its `minutes`. The yardstick is the
+deadcheck bench of commit f1b24c0 at tt, run alone; it took 558 s of CPU on
+the machine of the run below against 560 s on the reference machine, so
+the figures below need no scaling. `make test` gives signoff three cores
+fewer than the machine has (`-j 5` on 8 cores), because the loop bench runs
+two ngspice processes at each of its three corners, and after the verdict
+`.ci/run` prints the table of every bench run (`scripts/bench_cost.py`).
+
+The table below is the one that the sign-off run of commit 7b47af9 printed
+(`CI=true bash .ci/run` on a clean clone, nothing else running), in
+CPU-minutes a corner against the budget. A deck bench prints no CPU, so the
+tdc and quadrature figures are those of their own runs alone (tdc
+datasheet; quadrature `signoff sim signoff/osarq.toml quadrature --corner tt
+-j 1` at f1b24c0, 281 s for the eight samples while other simulations ran).
+
+| Bench | Budget | tt | ss_hot | ff_cold | Wall (min), of `minutes` |
+|---|---|---|---|---|---|
+| loop | 30 | 66.2 | 60.3 | 75.3 | 40, 37, 44 of 100 |
+| dco | 12 | 12.6 | 12.2 | 13.0 | 9, 8, 8 of 45 |
+| model | 8 | 9.0 | 8.1 | 9.8 | 7, 7, 8 of 45 |
+| tdc (alone) | 5 | 8.7 | 9.1 | 9.0 | 12, 13, 12 of 30 |
+| deadcheck | 4 | 6.9 | 6.6 | 6.9 | 4, 4, 4 of 40 |
+| quadrature, 8 samples | 5 | 4.7 (alone) | | | 6, 6, 6 of 30 |
+| logic and unit tests, in all | 5 | 2.8 for the logic bench, 3.0 for its fault, 0.1 for the unit tests | | | 3 |
+| power (tt), no budget line | | 20.9 | | | 22 of 45 |
+
+The whole run took 369 CPU-minutes and 57 minutes of wall time. Nine to ten
+ngspice processes ran on the eight cores while the loop, dco and model
+benches overlapped, and every deck took 10 to 20 % more CPU than alone: the
+dco bench 613, 605 and 685 s alone against 753, 730 and 780 s in the run,
+the loop's settling run at ff_cold 1,266 s against 1,085 s in the run of
+dd9f02a. The loop's three corners end after 37 to 44 minutes, and the tdc
+bench, whose rows come late in the specification, starts only then and
+ends the run 12 minutes later.
+
+The loop bench's parts at tt, ss_hot and ff_cold in that run are listed
+below, in seconds of CPU.
+
+| Part | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| DCO chain (band, searches, presets) | 695 | 673 | 701 |
+| of which the amplitude searches with their fit and check | 304 | 302 | 315 |
+| TDC readings and REF buffer delay | 784 | 738 | 949 |
+| Settling run | 980 | 849 | 1,266 |
+| Transistor run | 1,514 | 1,358 | 1,600 |
+
+The attempts at each bench over its budget are recorded below.
+
+- loop: the amplitude searches now cost 42 to 44 % of their f1b24c0 CPU
+  (section 4). The model bench takes the DCO gain from two fine codes, not
+  five settings (85.6 s against 154 s at tt). A larger maximum step in the
+  settling deck and a behavioural DCO with computed edges saved nothing
+  (note loop-settle-deck-cost). The transistor run and the settling run are
+  more than half of the bench and are not cut: the first spends 67 ns of the
+  whole deck waiting for the DCO to settle (design review D4), the second is
+  80 cycles of the TDC on transistors.
+- tdc: the run stops after the last read and saves only the nodes that the
+  measures read, 3.5 % less (note tdc-bench-cost). A larger step between
+  conversions and looser tolerances saved 0 and 2.5 to 5 %.
+- deadcheck: three single-copy runs two at a time, the divider core as the
+  tank load and the working codes from the start, 313 to 336 s alone
+  against 558 s, while the check now lasts as long as the logic holds it,
+  three times as long as before (notes deadcheck-check-length and
+  deadcheck-run-cost).
+- power: the whole-deck run stays a bench of its own (power datasheet,
+  section 5).
