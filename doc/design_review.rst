@@ -204,7 +204,7 @@ run. No limit was eased. The findings are listed below.
      - The running dead-tank check knocked the locked DCO. It raised pd_rst for 4 cycles, vpk fell to 0 V and the detector followers loaded the tank, so the DCO ran 1.21 MHz slow for 32 ns and 0.41 MHz slow while vpk recharged, a 10.1 ps phase hit every 266 cycles.
      - serious
      - The check in lock raises only pd_low and never resets the detector. A stopped tank's vpk falls below the low threshold through the detector's bleed, and the comparator is read low_wait cycles later (11, at least 63.5 ns). No check falls inside the fine-gain estimate. The plant's frequency step during a check is a parameter (check_step_hz, 0).
-     - deadcheck bench (rows deadcheck_phase_hit, deadcheck_running_read and deadcheck_stopped_read, schematic, DCO with coil, divider load, detector and comparator, control lines driven as the logic drives them): phase hit 0.0003, 0.0002 and 0.011 ps at tt, ss_hot and ff_cold against 1 ps, frequency step about -15 kHz, a running tank below the target less 5 % reads 1 and a stopped tank reads 0 within 24, 32 and 24 ns. The model bench's locks run 320 cycles past the lock flag across a check with no lost lock at every corner, and logic bench cases stop_after_lock_tt and stop_after_lock_ss_hot still end with dco_dead.
+     - deadcheck bench (rows deadcheck_phase_hit, deadcheck_running_read and deadcheck_stopped_read, schematic, DCO with coil, divider load, detector and comparator, control lines driven as the logic drives them): phase hit 0.0004, 0.0074 and 0.0088 ps at tt, ss_hot and ff_cold against 1 ps in the sign-off run of 7b47af9, with the check held for low_wait + 1 cycles as the logic holds it (frequency step about -5 kHz), a running tank below the target less 5 % reads 1 and a stopped tank reads 0 within 24, 32 and 24 ns. The model bench's locks run 320 cycles past the lock flag across a check with no lost lock at every corner, and logic bench cases stop_after_lock_tt and stop_after_lock_ss_hot still end with dco_dead.
    * - D2
      - Calibration read the peak detector before it settled. The reads came 8, 16 and 24 ns after pd_rst fell while vpk settled in 21 to 37 ns, so the SAR ended about 5.8 % high at ss_hot with no mismatch. The plant's vpk rose in 6 ns.
      - serious
