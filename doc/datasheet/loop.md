@@ -412,3 +412,49 @@ The attempts at each bench over its budget are recorded below.
   deadcheck-run-cost).
 - power: the whole-deck run stays a bench of its own (power datasheet,
   section 5).
+
+### Where the run's CPU goes, and what bench cuts cannot reach
+
+The sign-off run of 7b47af9 spent its CPU on three kinds of simulation
+(CPU seconds from the bench tables and the loop and model benches' parts;
+the tdc bench's from its runs alone):
+
+| Kind | Runs | CPU-min |
+|---|---|---|
+| TDC on transistors, about 615 conversions | loop readings 2,471 s (4 selects of 12 cycles at each corner), settling runs 3,095 s (80 cycles at each corner), model readings 1,001 s (2 selects of 12 cycles), tdc bench 1,607 s (53 cycles at each corner) | 136 |
+| Whole transistor deck | loop transistor runs 4,472 s, power 1,254 s | 95 |
+| DCO, coil and tank loads, and the rest | loop DCO chains 2,069 s, dco 2,263 s, deadcheck 1,224 s, model DCO and logic runs 614 s, quadrature, logic, faults and unit tests | about 138 |
+
+A TDC conversion costs 12 to 16 s of CPU wherever it runs, because the
+conversion and the reset wave that follows it hold the step near 20 ps for
+about 5 ns of each 8 ns cycle (notes loop-settle-deck-cost and
+tdc-bench-cost); larger steps or looser tolerances shifted the readings or
+saved under 5 %. The loop, model and tdc benches each measure the TDC in
+their own run, as benches share no results. The lock rows read the last 32
+reference cycles of a settling run whose response to the 100 ps shift is
+still moving late in the run (in that run at tt, -0.8 ps 40 cycles after
+the shift and +7.7 ps after 71, where the model gives +0.9 and +7.2 ps;
+settle_response.txt of the settling run), so those 80 cycles are what the
+row needs. The two kinds above already come to 231 CPU-minutes against the 200
+of the budget before any DCO bench runs.
+
+Design changes and a specification change would each take a share of it:
+
+- A DCO that settles within a few tens of ns (design review D4) shortens
+  the transistor run's 67 ns pause, the power run's wait before its window
+  at 106 ns, the amplitude searches' 32 and 48 ns trials and the dco bench's
+  step run: about 40 CPU-minutes of the run, estimated from the share of
+  each run spent waiting.
+- The power row reads `power.total_mw`, a figure of a bench named power, so
+  the loop bench's transistor run at tt cannot give it and the whole deck
+  runs a second time (power datasheet, section 5). A power row read from
+  the loop bench would drop 21 CPU-minutes and the preset table with it.
+- A TDC with a shorter conversion and reset would cut every conversion's
+  cost, at most by about half (the quiet part of the cycle already takes a
+  sixth of its iterations).
+
+With the first two, the floor is still about 250 CPU-minutes (TDC 136,
+whole deck about 40, DCO benches about 50, quadrature, logic and unit tests
+about 21), so the budget of 200 needs fewer TDC conversions on transistors
+in the run as well, which changes what the lock and TDC figures mean, or a
+larger budget.
