@@ -248,8 +248,8 @@ on a machine about half as fast that timed out (finding F1).
    * - E1
      - A trial that stops the tank at ss_hot also stops CK0 and FB, fb_monitor drops fb_running, and the sequencer counts a stopped FB during calibration as a dead DCO and restarts, so after restart_limit restarts the IP holds the start codes with cal_fail set.
      - serious
-     - Open. No trial code may stop the tank (E2), and the sequencer must leave a stopped FB to amp_cal while it searches.
-     - Not covered yet. The logic bench has no stop inside a trial at ss_hot, and the calibration bench runs amp_cal without the sequencer and fb_monitor.
+     - The sequencer's part is repaired: in the calibration states a stopped FB no longer counts as a dead DCO, and amp_cal's dead read, restart kick and dead kept code handle it (note logic-search-fb-stop). Still open: no trial code may stop the tank (E2).
+     - Logic bench case stop_at_trial_ss_hot (plant at ss_hot, FB stopping with the tank, tank stopped at the resistor search's first trial, bias 0 and res 512): lock with no restart and no dco_dead. The sequencer before the repair failed it (dco_dead at cycle 196, one restart). The calibration bench still runs amp_cal without the sequencer and fb_monitor (E3).
    * - E2
      - The resistor search visits codes where the tank stops (ss_hot, res 512) or runs under the low threshold (ff_cold, res 256), and the trial after a restart kick reads a swing still falling. Mismatch sample 2 at ss_hot ended 12.9 % under the target.
      - serious

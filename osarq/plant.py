@@ -322,6 +322,7 @@ class Plant:
 
         # injected events and counters
         self.stop_at_trial = None
+        self.stop_codes = None
         self.trials = 0
         self.stops = 0
         self.restarts = 0
@@ -345,6 +346,7 @@ class Plant:
         if self.running:
             self.running = False
             self.stops += 1
+            self.stop_codes = self.codes
         self._arm_restart()
 
     def _arm_restart(self):

@@ -295,11 +295,16 @@ module sequencer #(
 
   // FB stopping after it had run counts as a dead DCO. FB that never started
   // does not, so a bench with FB tied low still runs the sequence.
-  logic fb_was_running, fb_stopped, active, dead_event;
+  // While the amplitude searches run, a trial code may stop the tank, and
+  // where the divider does not run on its own (ss_hot) FB stops with it.
+  // amp_cal counts that trial's read as below and kicks the tank at the next
+  // trial, and reports a dead kept code itself, so FB is not watched there.
+  logic fb_was_running, fb_stopped, active, searching, dead_event;
 
   assign active     = !(state == IDLE || state == STARTUP || state == FAIL);
+  assign searching  = (state == CALIBRATE || state == RECALIBRATE);
   assign fb_stopped = fb_was_running && !fb_running;
-  assign dead_event = active && (amp_dead || fb_stopped);
+  assign dead_event = active && (amp_dead || (fb_stopped && !searching));
 
   // ----------------------------------------------------------------------------
   // Sequence

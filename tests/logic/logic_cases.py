@@ -174,16 +174,18 @@ async def calibration_fails(dut):
 # DCO stops at a trial and after lock
 # ------------------------------------------------------------------------------
 
-async def stop_at_trial(bench, trial):
-    """Locks at tt with the tank stopped at one amplitude trial."""
-    plant = Plant(corner_parameters("tt"), SEED)
+async def stop_at_trial(bench, trial, corner="tt"):
+    """Locks at a corner with the tank stopped at one amplitude trial."""
+    plant = Plant(corner_parameters(corner), SEED)
     plant.stop_at_trial = trial
     await bench.start(plant)
     await bench.run(LOCK_LIMIT, until=lambda b: b.out["locked"] or b.out["cal_fail"])
     registers = await bench.read()
     dead = bench.first("dco_dead")
+    stop_bias, stop_res = plant.stop_codes[2:] if plant.stop_codes else (None, None)
     figures = {"dead_cycle": dead, "restarts": registers["restarts"], "lock_cycles": bench.cycle,
-               "tank_stops": plant.stops, "tank_restarts": plant.restarts}
+               "tank_stops": plant.stops, "tank_restarts": plant.restarts,
+               "stop_bias": stop_bias, "stop_res": stop_res, "ckr_stalled": int(bench.stalled)}
     return plant, registers, dead, figures
 
 
@@ -196,6 +198,15 @@ async def dco_stops(dut):
     plant, registers, dead, figures = await stop_at_trial(bench, 5)
     record("stop_at_trial_tt", bench.out["locked"] and dead is None and registers["restarts"] == 0
            and plant.stops == 1 and plant.restarts >= 1, figures)
+
+    # At ss_hot the divider does not run on its own, so FB and the retimed CKR
+    # stop with the tank. A stop at the resistor search's first trial (bias 0,
+    # res 512; the plant walks step 1 over all eight bias codes there too) is
+    # left to amp_cal, which counts it as below and kicks the tank at the next
+    # trial: the sequence must go on to lock with no restart.
+    plant, registers, dead, figures = await stop_at_trial(bench, 9, "ss_hot")
+    record("stop_at_trial_ss_hot", bench.out["locked"] and dead is None and registers["restarts"] == 0
+           and plant.stops == 1 and plant.restarts >= 1 and figures["stop_res"] == 512, figures)
 
     # A stop at the last resistor trial of the first calibration leaves the
     # kept code dead, so the sequence restarts. The plant walks step 1 over
