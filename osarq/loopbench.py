@@ -191,13 +191,50 @@ def centre_band(env, folder, amplitude):
     return int(np.clip(round(low + (F_TARGET - f_low) / slope), 1, 62)), slope, cpu
 
 
+# At the start codes the frequency still rises after start-up: at tt, band 35,
+# by 2.3 MHz from 25 ns to 200 ns, about 40 ns a time constant, and by
+# 0.05 MHz from 155 ns on (light deck, note model-dco-gain-drift).
+FINE_GAIN_SETTLE = 150e-9
+FINE_GAIN_WINDOW = 9e-9
+
+
 def fine_gain(env, folder, band, amplitude):
-    """Fine gain at mid range of one band, from fine codes 256 and 768, light deck."""
-    (low, high), cpu = dco_frequencies(env, folder, [(band, 256), (band, 768)], amplitude)
-    kdco = (high - low) / 512
-    if kdco <= 0:
+    """Fine gain at mid range of one band and the frequency at fine code 512, light deck.
+
+    The DCO settles at fine code 256 for FINE_GAIN_SETTLE, then takes 768 and
+    256 again for a window each, so a drift that is still linear cancels from
+    the gain. The drift itself, from the two windows at 256, is returned as a
+    slope in Hz a second.
+    """
+    frequencies, cpu = dco_frequencies(env, folder, [(band, 256), (band, 768), (band, 256)], amplitude,
+                                       startup=FINE_GAIN_SETTLE, window=FINE_GAIN_WINDOW)
+    return (*drift_cancelled_gain(*frequencies, FINE_GAIN_WINDOW), cpu)
+
+
+def drift_cancelled_gain(first, high, last, window, span=512):
+    """Gain, mid frequency and drift from windows at the low code, the high code and the low code again."""
+    low = 0.5 * (first + last)
+    kdco = (high - low) / span
+    if not kdco > 0:
         raise spice.SpiceError(f"fine gain {kdco:.3g} Hz/LSB is not positive")
-    return kdco, cpu
+    return kdco, 0.5 * (low + high), (last - first) / (2 * window)
+
+
+def reference_point(band, f_mid, kdco, band_hz):
+    """Band and fine code of 4.0 GHz, from the frequency at fine code 512 of one band.
+
+    The band is moved by whole band steps until the fine code lies within
+    half a band of mid range, then the fine gain gives the code.
+    """
+    if not (kdco > 0 and band_hz > 0 and f_mid > 0):
+        raise spice.SpiceError(f"fine gain {kdco:.3g}, band step {band_hz:.3g} and frequency {f_mid:.4g} "
+                               "must be positive")
+    bands = int(round((F_TARGET - f_mid) / band_hz))
+    coarse = band + bands
+    if not 0 <= coarse <= 63:
+        raise spice.SpiceError(f"4.0 GHz lies at band {coarse}, outside the coarse range")
+    fine = 512.0 + (F_TARGET - f_mid - bands * band_hz) / kdco
+    return coarse, fine
 
 
 def dco_presets(env, folder, centre, amplitude, slope, check=False):
@@ -1050,10 +1087,13 @@ def dco_chain(env, folder, searches):
     centre, band_hz, cpu = centre_band(env, folder / "dco", start)
     note(f"dco: band {centre} estimated for 4.0 GHz at the start codes, {band_hz / 1e6:.2f} MHz a band")
     if not searches:
-        kdco, seconds = fine_gain(env, folder / "dco", centre, start)
-        note(f"dco: fine gain {kdco / 1e3:.3f} kHz at band {centre}")
+        kdco, f_mid, slope, seconds = fine_gain(env, folder / "dco", centre, start)
+        say("fine_gain_slope_khz_per_ns", slope * 1e-12)
+        coarse_4g, fine_4g = reference_point(centre, f_mid, kdco, band_hz)
+        note(f"dco: fine gain {kdco / 1e3:.3f} kHz at band {centre} with the frequency moving "
+             f"{slope * 1e-12:+.3f} kHz a ns, 4.0 GHz at band {coarse_4g}, fine {fine_4g:.1f}")
         return {"kdco_hz": kdco, "band_hz": band_hz, "bias": START_BIAS, "res": START_RES, "amplitude": None,
-                "cpu_s": cpu + seconds}
+                "coarse_4g": coarse_4g, "fine_4g": fine_4g, "cpu_s": cpu + seconds}
     note(f"amplitude: searches at band {centre}")
     amplitude = amplitude_codes(env, folder / "amplitude", centre, 512)
     note(f"amplitude: bias {amplitude['bias']}, res {amplitude['res']}, {amplitude['swing_v']:.3f} V "

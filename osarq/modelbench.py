@@ -7,6 +7,7 @@ import time
 import numpy as np
 
 from . import spice
+from .codes import SWING_TARGET_K
 from .loopbench import (F_REF, F_TARGET, LOGIC_LAG, N_DIV, T_REF, block_figures, model_loop, note, say,
                         say_presets)
 from .model import Loop, bandwidth_and_peaking
@@ -42,9 +43,10 @@ def held_lock(results):
 def logic_model(env, folder, presets, tdc):
     """Locks from reset of the RTL around this corner's plant, and the loop that each one closed.
 
-    The plant takes the DCO gain and band step at the 4.0 GHz band and the TDC
-    step from the period readings measured here; the swing tables and the
-    rest come from the committed corner table. K is read from the logic after
+    The plant takes the DCO gain, the band step and the band and fine code of
+    4.0 GHz at the start codes, and the TDC step from the period readings,
+    measured here, and the swing target from the corner's supply; the swing
+    tables and the rest come from the committed corner table. K is read from the logic after
     its own zero, period and fine-gain readings, so the loop gain is one only
     as far as those readings are right. K_DCO is then moved by 12 % either way.
     Every lock runs on past its first low-threshold check and must hold.
@@ -52,15 +54,16 @@ def logic_model(env, folder, presets, tdc):
     from .logicbench import TRIAL_LIMIT, lock_trials
     from .plant import corner_parameters
 
-    base = corner_parameters(env.corner, kdco_hz=presets["kdco_hz"], band_step_hz=presets["band_hz"],
-                             step_ps=1e12 / (F_TARGET * tdc["period_steps"]))
+    measured = {"band_step_hz": presets["band_hz"], "coarse_4g": presets["coarse_4g"],
+                "fine_4g": presets["fine_4g"], "step_ps": 1e12 / (F_TARGET * tdc["period_steps"]),
+                "target_v": SWING_TARGET_K * env.vdd}
+    base = corner_parameters(env.corner, kdco_hz=presets["kdco_hz"], **measured)
     sets = [("nominal", 1.0, MODEL_TRIALS, 1)] + [(f"kdco_{scale:.2f}", scale, SWEEP_TRIALS, 2 + k)
                                                   for k, scale in enumerate(KDCO_SWEEP)]
     figures, cpu = {"lost_locks": 0, "locks_without_check": 0}, 0.0
     for name, scale, trials, seed in sets:
         parameters = base if scale == 1.0 else corner_parameters(
-            env.corner, kdco_hz=presets["kdco_hz"] * scale, band_step_hz=presets["band_hz"],
-            step_ps=base.step_ps)
+            env.corner, kdco_hz=presets["kdco_hz"] * scale, **measured)
         results = lock_trials(parameters, trials, seed, folder / "logic" / name)
         cpu += sum(result["cpu_s"] for result in results)
         locked = [result for result in results if result["lock_us"] is not None]
@@ -125,6 +128,8 @@ def main(argv):
     figures = logic_model(env, folder, presets, tdc)
     say_logic_model(figures)
     say_presets(presets, loop)
+    say("coarse_4g", presets["coarse_4g"])
+    say("fine_4g", presets["fine_4g"])
     held = figures["lost_locks"] == 0 and figures["locks_without_check"] == 0
     if not held:
         note(f"{figures['lost_locks']} locks lost the flag and {figures['locks_without_check']} saw no check")

@@ -92,3 +92,47 @@ def test_transistor_deck_matches_the_top(top_ports):
     assert cell == "osarq"
     assert nodes == top_ports
     assert driven_level(deck, "pd_low") == 0
+
+
+# ------------------------------------------------------------------------------
+# Band and fine code of 4.0 GHz from one band's mid-range frequency
+# ------------------------------------------------------------------------------
+
+def test_reference_point_known_answers():
+    from osarq.loopbench import reference_point
+    # 2.2 MHz slow at band 35: same band, 100 codes up at 22 kHz a code
+    coarse, fine = reference_point(35, 4.0e9 - 2.2e6, 22e3, 8.9e6)
+    assert coarse == 35 and fine == pytest.approx(612.0)
+    # 20 MHz fast: two bands down (17.8 MHz), then 2.2 MHz down in fine codes
+    coarse, fine = reference_point(35, 4.0e9 + 20e6, 22e3, 8.9e6)
+    assert coarse == 33 and fine == pytest.approx(412.0)
+
+
+def test_reference_point_refuses_garbled_figures():
+    from osarq.loopbench import reference_point
+    from osarq.spice import SpiceError
+    for args in ((35, 4.0e9, 0.0, 8.9e6), (35, 4.0e9, 22e3, -8.9e6), (35, float("nan"), 22e3, 8.9e6)):
+        with pytest.raises(SpiceError):
+            reference_point(*args)
+    # 4.0 GHz forty bands below band 10
+    with pytest.raises(SpiceError):
+        reference_point(10, 4.0e9 + 40 * 8.9e6, 22e3, 8.9e6)
+
+
+def test_drift_cancelled_gain():
+    from osarq.loopbench import drift_cancelled_gain
+    from osarq.spice import SpiceError
+    # 20 kHz a code over 512 codes, with the frequency rising 50 kHz a window
+    window = 9e-9
+    first, high, last = 3.990e9, 3.990e9 + 50e3 + 512 * 20e3, 3.990e9 + 100e3
+    kdco, middle, slope = drift_cancelled_gain(first, high, last, window)
+    assert kdco == pytest.approx(20e3)
+    assert middle == pytest.approx(3.990e9 + 50e3 + 256 * 20e3)
+    assert slope == pytest.approx(50e3 / window)
+    # a falling drift reads as a falling slope, and the gain is the same
+    kdco, _, slope = drift_cancelled_gain(last, high, first, window)
+    assert kdco == pytest.approx(20e3) and slope == pytest.approx(-50e3 / window)
+    # swapped codes or a missing window
+    for args in ((high, first, high), (first, float("nan"), last)):
+        with pytest.raises(SpiceError):
+            drift_cancelled_gain(*args, window)
