@@ -274,7 +274,7 @@ on a machine about half as fast that timed out (finding F1).
      - Committed tables from earlier runs feed three rows: osarq/plant_corners.json (model bench), osarq/power_presets.json (power bench) and benches/calibration_bands.json (calibration bench).
      - serious
      - Open. Each bench measures what its figure needs in its own run. The power row reads power.total_mw, which only a bench named power prints, and benches share no results, so the power cannot be taken from the loop bench's transistor run while the row names that figure.
-     - Not covered yet. The deadcheck bench also reads its codes from osarq/plant_corners.json.
+     - In part. The model bench now measures in its own run the DCO gain (after the frequency has settled), the band step, the band and fine code of 4.0 GHz at the start codes and the TDC step, and takes the swing target from the corner's supply (note model-dco-gain-drift); the swing tables, the bias stop, the frequency shift of the calibrated codes, the detector settling, the comparator latency and the TDC's zero and span still come from osarq/plant_corners.json. The deadcheck bench also reads its codes from that table, and the power and calibration benches read theirs.
    * - F1
      - A clean-clone sign-off run took 114 minutes and 631 CPU-minutes on a machine about half as fast and failed on three time-outs (loop at tt, dco and power).
      - serious

@@ -92,8 +92,9 @@ loop bench took 3,972, 3,617 and 4,516 s of CPU and 40, 37 and 44 minutes
 of wall time at tt, ss_hot and ff_cold (section 3).
 
 (2) The model bench locks the RTL from reset in cocotb around a plant model
-that takes the corner's DCO gain, band step and TDC step from the bench's own
-runs, sixteen times with the start phase, the band residual and the restart
+that takes the corner's DCO gain (read after the frequency has settled),
+band step, band and fine code of 4.0 GHz and TDC step from the bench's own
+runs and the rest from the committed corner table, sixteen times with the start phase, the band residual and the restart
 delay drawn, and four times each with the DCO gain 12 % lower and higher. The
 bandwidth and peaking are those of the loop that each lock closed, with the K
 that the logic formed from its own readings and the plant's true gains; the

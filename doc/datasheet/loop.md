@@ -29,16 +29,21 @@ The loop constants are listed below.
 
 The model in `osarq/model.py` is the sampled loop of section 1 written as its
 difference equation. The model bench (`osarq/modelbench.py`, run as
-`scripts/loop_bench.py model`) measures the fine gain of the DCO and the band
-step at the 4.0 GHz band and the period reading of the TDC at the corner, and
-gives them to the plant model of `osarq/plant.py`. The rest of the plant
-comes from `osarq/plant_corners.json`: the swing tables, the bias code at
-which calibration step 1 stops (4 at every corner until the bias DAC is
-measured), the detector's settling to 1 mV of the target after pd_rst falls
-(37 ns at every corner until the peakdet bench measures it) and the
-comparator's latency (one CKR edge). The DCO does not move while pd_low is
-high in a locked check, because the repaired check leaves the detector's load
-on the tank as it was.
+`scripts/loop_bench.py model`) measures at the corner, on the light deck at
+the start codes, the band step, the fine gain and the band and fine code of
+4.0 GHz, and the period reading of the TDC, and gives them to the plant
+model of `osarq/plant.py` with the swing target of the corner's supply. The
+fine gain is read after 150 ns at fine code 256, from windows at 768 and at
+256 again, so that a drift still under way cancels, and the bench prints
+that drift first (`fine_gain_slope_khz_per_ns`): at the start codes the
+frequency rises by about 2.3 MHz over the first 200 ns at tt (note
+model-dco-gain-drift). The rest of the plant still comes from
+`osarq/plant_corners.json` (design review E6): the swing tables, the bias
+code at which calibration step 1 stops, the frequency shift of the
+calibrated codes, the detector's settling after pd_rst falls, the
+comparator's latency and the TDC's zero and span. The DCO does not move
+while pd_low is high in a locked check, because the repaired check leaves
+the detector's load on the tank as it was.
 
 The RTL then locks from reset around that plant in cocotb, sixteen times with
 the start phase, the band residual and the divider's restart delay drawn from
@@ -53,24 +58,33 @@ greatest bandwidth and the greatest peaking of each set as the row figures.
 The worst lock time of the sixteen is the lock_time figure, and a lock that
 never came counts at the trial's cycle limit (96 us).
 
-The model bench's figures with the RTL of commit d9f229e are listed below,
-from `signoff sim signoff/osarq.toml model --corner C -j 2 --out
-build/signoff/logic-model-C` at each corner C. They come from the model and
-the RTL, with the block figures from the schematic and the detector and bias
-stop figures of the plant's present values.
+The model bench's figures at commit 0d52e01 are listed below, from
+`signoff sim signoff/osarq.toml model --corner C -j 1 --out build/model-C`
+at each corner C, nothing else running but the other two corners. They come
+from the model and the RTL, with the block figures from the schematic and
+the rest of the plant from the corner table.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| lock_time, worst of 16 (us) | 18.12 | 17.86 | 17.42 |
-| Median lock time (us) | 16.22 | 16.12 | 16.28 |
+| Drift of the frequency at the start codes after 150 ns (kHz a ns) | 0.000 | +2.610 | -0.000 |
+| Fine gain, band step, TDC step (kHz, MHz, ps) | 20.73, 8.896, 11.36 | 19.72, 8.919, 11.98 | 20.62, 8.655, 9.66 |
+| 4.0 GHz at the start codes: band, fine code | 35, 381.3 | 48, 464.7 | 19, 519.4 |
+| lock_time, worst of 16 (us) | 19.26 | 19.65 | 19.36 |
+| Median lock time (us) | 17.20 | 18.36 | 18.19 |
 | Band steps in acquisition, most of 16 | 0 | 0 | 0 |
 | Locks lost after the flag, locks without a check | 0, 0 | 0, 0 | 0, 0 |
-| Bandwidth, least and greatest of 24 locks (MHz) | 1.572 to 1.636 | 1.547 to 1.649 | 1.555 to 1.627 |
-| Peaking, greatest of 24 locks (dB) | 0.634 | 0.641 | 0.639 |
-| Loop gain error of the 16 nominal locks (%) | -1.66 to +1.87 | -3.05 to +2.58 | -2.62 to +1.40 |
-| Fine gain, band step, TDC step (kHz, MHz, ps) | 21.64, 8.909, 11.36 | 20.25, 8.937, 11.98 | 21.19, 8.670, 9.66 |
-| CPU (s): DCO, TDC, logic | 154, 319, 105 | 133, 273, 88 | 175, 426, 84 |
-| Wall time (min) | 7.1 | 6.1 | 10.5 |
+| Bandwidth, least and greatest of 24 locks (MHz) | 1.565 to 1.639 | 1.546 to 1.654 | 1.568 to 1.648 |
+| Peaking, greatest of 24 locks (dB) | 0.636 | 0.641 | 0.635 |
+| Loop gain error of the 16 nominal locks (%) | -2.07 to +2.05 | -3.13 to +2.88 | -1.52 to +2.54 |
+| CPU (s): DCO, TDC, logic | 358, 328, 88 | 333, 279, 92 | 358, 381, 88 |
+| Wall time (min) | 7.5 | 7.1 | 7.8 |
+
+Against the sign-off run of 7b47af9, where the fine gain came from windows
+at 18 to 31.5 ns and the 4.0 GHz band and fine code from the corner table
+(34, 448 at tt; 48, 205 at ss_hot; 18, 551 at ff_cold), the fine gain fell
+from 21.67, 20.73 and 20.87 kHz, and the worst lock time rose from 19.08,
+19.07 and 18.97 us, which leaves 0.35 us of the 20 us limit at ss_hot. The
+bench's CPU rose by about 250 s a corner.
 
 ## 3. Closed-loop benches
 
