@@ -94,6 +94,7 @@ class Bench:
         self.history = []
         self.fine_trace = []
         self.state = 0
+        self.states = []
         self.stalled = False
         self.dut.rst_n.value = 0
         self.dut.reg_we.value = 0
@@ -165,6 +166,8 @@ class Bench:
         self.out = out
         if not self.write_active:
             self.state = self.dut.reg_rdata.value.to_unsigned() & 15
+            if self.released is not None and (not self.states or self.states[-1][1] != self.state):
+                self.states.append((self.cycle, self.state))
         self.deferred.update(self.plant.outputs(out["coarse"], out["fine"], out["bias"], out["res"],
                                                 out["tdc_sel"], out["dither"], out["div_restart"],
                                                 out["pd_rst"], out["pd_low"]))
@@ -288,6 +291,7 @@ async def lock_trial(bench, parameters, seed=1, limit=TRIAL_LIMIT, after_lock=AF
         "plant_restarts": plant.restarts,
         "registers": registers,
         "cycles": bench.cycle,
+        "states": list(bench.states),
     }
 
 

@@ -508,8 +508,8 @@ def amplitude_load_fit(env, folder):
 def amplitude_control(target, vdd, step=AMPLITUDE_STEP):
     """ngspice control lines of the two searches, one trial a stop of the transient.
 
-    Step 1 lowers the bias code from the start codes while the differential
-    peak stays above the target, and keeps the lowest code above it. Step 2
+    Step 1 finds the lowest bias code whose differential peak is above the
+    target by a binary search below the start codes, as amp_cal does. Step 2
     sets the resistor code from the MSB at that bias: a bit stays set while
     the swing is still below the target. Both read the peak over the last
     SWING_WINDOW of a trial. A swing below the target at the start codes is a
@@ -531,21 +531,28 @@ def amplitude_control(target, vdd, step=AMPLITUDE_STEP):
              'echo "trial bias $&cal_bias res $&cal_res swing $&cal_swing"',
              "let cal_wait = 0",
 
-             # step 1, bias
+             # step 1, bias: the start trial, then a binary search between
+             # cal_low and cal_high, as amp_cal runs it
              "if cal_phase eq 1",
-             "if cal_swing gt cal_target",
-             "if cal_bias gt 0",
-             "let cal_bias = cal_bias - 1",
-             f"let cal_wait = {BIAS_TRIAL}",
-             "else",
-             "let cal_phase = 2", "let cal_res = 512", "let cal_bit = 512", f"let cal_wait = {RES_TRIAL}",
+             "if cal_first eq 1",
+             "let cal_first = 0",
+             "if cal_swing le cal_target",
+             "let cal_failed = 1", "let cal_phase = 4",
              "end",
              "else",
-             f"if cal_bias eq {START_BIAS}",
-             "let cal_failed = 1", "let cal_phase = 4",
+             "if cal_swing gt cal_target",
+             "let cal_high = cal_bias",
              "else",
-             "let cal_bias = cal_bias + 1", "let cal_phase = 2", "let cal_res = 512", "let cal_bit = 512",
+             "let cal_low = cal_bias + 1",
+             "end",
+             "end",
+             "if cal_phase eq 1",
+             "if cal_low lt cal_high",
+             "let cal_bias = floor((cal_low + cal_high) / 2)",
              f"let cal_wait = {BIAS_TRIAL}",
+             "else",
+             "let cal_bias = cal_high",
+             "let cal_phase = 2", "let cal_res = 512", "let cal_bit = 512", f"let cal_wait = {RES_TRIAL}",
              "end",
              "end",
              "else",
@@ -579,6 +586,7 @@ def amplitude_control(target, vdd, step=AMPLITUDE_STEP):
              "end",
              "end"]
     lines = [f"let cal_target = {target}", "let cal_phase = 1", f"let cal_bias = {START_BIAS}",
+             "let cal_first = 1", "let cal_low = 0", f"let cal_high = {START_BIAS}",
              f"let cal_res = {START_RES}", "let cal_bit = 0", "let cal_failed = 0", "let cal_final = 0",
              "let cal_fa = 0", "let cal_fb = 0", "let cal_fz = 0",
              f"let cal_next = {AMPLITUDE_START}",
@@ -596,7 +604,8 @@ def amplitude_control(target, vdd, step=AMPLITUDE_STEP):
 
 
 def amplitude_stop():
-    return AMPLITUDE_START + (2 ** codes.WIDTHS["bias"] + 1) * BIAS_TRIAL + (codes.WIDTHS["res"] + 2) * RES_TRIAL
+    """End of the longest search: the start trial and one a bias bit, one a resistor bit and the last reading."""
+    return AMPLITUDE_START + (codes.WIDTHS["bias"] + 1) * BIAS_TRIAL + (codes.WIDTHS["res"] + 1) * RES_TRIAL
 
 
 def amplitude_result(log):

@@ -60,6 +60,9 @@ module amp_cal #(
   logic [3:0] ones_next;
   logic [9:0] res_kept;
   logic [2:0] bias_code;
+  logic [2:0] bias_low, bias_high;      // bias search bounds; bias_high is above
+  logic [2:0] low_next, high_next;
+  logic       bias_first;
   logic [9:0] res_code;
   logic       kick, last_trial;
 
@@ -73,6 +76,14 @@ module amp_cal #(
   assign above_next = ({ones_next, 1'b0} > {1'b0, amp_reads});
   assign res_kept   = above ? res_code - bit_weight : res_code;
   assign last_trial = (mode == SEARCH_RES) && bit_weight[0];
+
+  // Step 1 is a binary search for the lowest bias code whose swing is above
+  // the target, between bias_low and bias_high, which the start trial at
+  // BIAS_START has shown above: three trials where a walk down takes up to
+  // seven. A trial above lowers the upper bound to its code, a trial below
+  // (or with the tank stopped) raises the lower bound past it.
+  assign high_next  = (above && !bias_first) ? bias_code : bias_high;
+  assign low_next   = (!above && !bias_first) ? bias_code + 3'd1 : bias_low;
 
   // vpk starts each trial from 0, so a vote above the target proves the tank
   // running and its low-threshold read is skipped. ones is stale in a check.
@@ -96,6 +107,9 @@ module amp_cal #(
       ones       <= '0;
       bit_weight <= '0;
       bias_code  <= 3'(BIAS_START);
+      bias_low   <= 3'd0;
+      bias_high  <= 3'(BIAS_START);
+      bias_first <= 1'b1;
       res_code   <= 10'(RES_START);
       kick       <= 1'b0;
       pd_rst     <= 1'b0;
@@ -121,9 +135,12 @@ module amp_cal #(
         case (phase)
           IDLE: begin
             if (start) begin
-              mode      <= SEARCH_BIAS;
-              bias_code <= 3'(BIAS_START);
-              res_code  <= 10'(RES_START);
+              mode       <= SEARCH_BIAS;
+              bias_code  <= 3'(BIAS_START);
+              bias_low   <= 3'd0;
+              bias_high  <= 3'(BIAS_START);
+              bias_first <= 1'b1;
+              res_code   <= 10'(RES_START);
               kick      <= 1'b0;
               fail_bias <= 1'b0;
               fail_rail <= 1'b0;
@@ -196,7 +213,7 @@ module amp_cal #(
               dead  <= dead_read;
               alive <= !dead_read;
               phase <= IDLE;
-            end else if (dead_read && (last_trial || (mode == SEARCH_BIAS && bias_code == 3'(BIAS_START)))) begin
+            end else if (dead_read && (last_trial || (mode == SEARCH_BIAS && bias_first))) begin
               dead  <= 1'b1;
               phase <= IDLE;
             end else begin
@@ -206,16 +223,18 @@ module amp_cal #(
               phase  <= RESET;
 
               if (mode == SEARCH_BIAS) begin
-                if (above && bias_code != 3'd0) begin
-                  bias_code <= bias_code - 3'd1;
-                end else if (!above && bias_code == 3'(BIAS_START)) begin
+                bias_first <= 1'b0;
+                bias_low   <= low_next;
+                bias_high  <= high_next;
+                if (!above && bias_first) begin
                   fail_bias <= 1'b1;
                   done      <= 1'b1;
                   pd_rst    <= 1'b0;
                   phase     <= IDLE;
+                end else if (low_next < high_next) begin
+                  bias_code <= 3'(({1'b0, low_next} + {1'b0, high_next}) >> 1);
                 end else begin
-                  if (!above)
-                    bias_code <= bias_code + 3'd1;
+                  bias_code  <= high_next;
                   mode       <= SEARCH_RES;
                   res_code   <= 10'd512;
                   bit_weight <= 10'd512;

@@ -76,10 +76,23 @@ def test_weakest_bias_still_above_clears_every_resistor_bit(tmp_path):
 
 @needs_ngspice
 def test_search_time_covers_the_longest_search(tmp_path):
-    # eight bias trials, ten resistor trials and the last reading all fit
+    # the start trial and three bias trials (7, 3, 1, 0), ten resistor trials
+    # and the last reading all fit
     found = search(tmp_path, "0.8 + 0.01 * v(bcode) + 0.0001 * v(rcode)")
-    assert len(found["trials"]) == 8 + 10 + 1
+    assert [bias for bias, _, _ in found["trials"][:5]] == [7, 3, 1, 0, 0]
+    assert len(found["trials"]) == 4 + 10 + 1
     assert amplitude_stop() > 0
+
+
+@needs_ngspice
+@pytest.mark.parametrize("lowest", [0, 1, 2, 3, 4, 5, 6, 7])
+def test_bias_search_finds_the_lowest_code_above(tmp_path, lowest):
+    # above the target from bias `lowest` up, at every resistor code; the
+    # search takes the start trial and three more
+    found = search(tmp_path, f"(v(bcode) > {lowest - 0.5}) * (0.75 + 0.0001 * v(rcode)) + 0.1")
+    assert found["bias"] == lowest
+    bias_trials = [bias for bias, res, _ in found["trials"] if res == START_RES]
+    assert bias_trials[0] == START_BIAS and len(bias_trials) == 4
 
 
 def test_unfinished_or_missing_search_fails():

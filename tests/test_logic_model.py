@@ -2,11 +2,15 @@
 # test_logic_model.py    Loop formed from the logic's K and the plant
 # ------------------------------------------------------------------------------
 
+from pathlib import Path
+
 import pytest
 
 from osarq.logicbench import true_values
 from osarq.modelbench import held_lock, logic_loop, say_logic_model
 from osarq.plant import corner_parameters
+
+ROOT_SCRIPTS = Path(__file__).resolve().parent.parent / "scripts"
 
 
 def trial(parameters, k_scale):
@@ -60,3 +64,23 @@ def test_lost_and_unchecked_locks_are_counted():
 def test_a_lock_without_its_record_fails():
     with pytest.raises(KeyError):
         held_lock([{"lock_us": 15.0}])
+
+
+# ------------------------------------------------------------------------------
+# Phase lengths from the sequencer's state changes
+# ------------------------------------------------------------------------------
+
+def test_phase_cycles_known_answer():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("phase_lengths", ROOT_SCRIPTS / "phase_lengths.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    # start-up 0..32, calibration 32..380, band 380..500, recalibration 500..850,
+    # band again 850..900, then a state that starts after the lock is left out
+    states = [(0, 1), (32, 2), (380, 3), (500, 4), (850, 3), (900, 5), (1200, 9)]
+    assert module.phase_cycles(states, 1100) == {1: 32, 2: 348, 3: 170, 4: 350, 5: 200}
+    # a state cut by the lock counts up to the lock only
+    assert module.phase_cycles([(0, 1), (10, 2)], 25) == {1: 10, 2: 15}
+    for bad in (([], 100), ([(0, 1)], None), ([(0, 1), (50, 2), (40, 3)], 100)):
+        with pytest.raises(ValueError):
+            module.phase_cycles(*bad)
