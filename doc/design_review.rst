@@ -211,10 +211,10 @@ run. No limit was eased. The findings are listed below.
      - The trial's waits put pd_rst's fall 55.5 ns after a code change (reset_cycles 7) and the first read 47.5 ns after it (amp_wait 9), counting the comparator's and synchroniser's latency. The plant's detector settling and comparator latency come from the peakdet bench (scripts/plant_table.py).
      - peakdet bench (schematic): vpk - vref within 1 mV of its settled value 18.2, 28.1 and 12.6 ns after pd_rst falls at tt, ss_hot and ff_cold, first valid read 24, 32 and 16 ns, comparator latency 1.40, 1.91 and 1.11 ns. The first read at 47.5 ns leaves 48 % to spare at ss_hot. The logic bench and the model bench run with those reads. The calibration bench measures the result on transistors (row swing_calibrated): its nominal runs ended 1.10, 0.37 and 1.40 % above the target at tt, ss_hot and ff_cold (commit 78fe0b4), against 4.92 % at tt with the earlier reads. In the first mismatch sample (ss_hot, sample 2, clone of 5a7e6fa) the trial after a restart kick read the falling swing high and the calibration ended 12.9 % below the target (note calibration-kick-decay-read).
    * - D3
-     - Calibration step 1 always walked the bias code to 0, because bias 0 at res 1023 still swung 0.749 V against 0.684 V at ss_hot, so 8 trials twice a lock were wasted and the margin rows were measured at bias 7 while the DCO runs at bias 0.
+     - Calibration step 1 always walked the bias code to 0, because bias 0 at res 1023 still swung 0.749 V against 0.684 V at ss_hot, so 8 trials twice a lock were spent reaching it (4 since step 1 became a binary search, which ends at bias 0 in the start trial and three more) and the margin rows were measured at bias 7 while the DCO runs at bias 0.
      - serious
      - Open. A gate DAC with a stiff node and a current ratio of 15 moved the swing at ff_cold, band 63 by under 6 % over its whole range while its low codes stopped the tank at ss_hot, band 0. A source-conductance bias step was built and run at ss_hot and ff_cold but not adopted (fine_step 47.3 kHz at ss_hot, step 2 outside its window, no gate bias). A segmented gate-bias DAC on a stiff node ended step 1 at bias 5 and step 2 inside its window at every corner and end band, but only by putting bias 0 to 4 below the gate voltage at which the tank stops, so step 1's trial at bias 4 stops the tank, which the logic reads as a dead DCO; it was not adopted either. At res 1023 the tank is voltage limited at every live gate bias, so step 1 has to search where the tank is current limited. A third redesign walked step 1 at res 869 and ended it inside the bias range at every corner and end band with every trial above the low threshold, but step 2 ended at 869 at three of nine, the swing settled in 22 to 28 ns and the current at the target rose to 5.7 to 6.8 mA, so it was not adopted. A fourth walked step 1 at res 840 with a resistor DAC 1.4 times as strong and a thermometer gate-bias network, and ended step 1 at bias 1 to 5 and step 2 at 652 to 778 in the seven corners and bands run, with the swing settled in 22 to 32 ns; its step 1 reads came before the swing settled, its current at the calibrated codes was 4.9 to 7.1 mA and its fine step rose to 38.4 kHz, and no bench downstream of the DCO was run on it, so it was not adopted either. Note dco-bias-step-redesign.
-     - Not covered yet. The plant's bias stop is 0 at every corner, as the present DCO's searches end, so the model's lock time carries the eight trials. The calibration bench's nominal runs (schematic, logic in d_cosim, detector and comparator on transistors) show the fault's worst effect: after the walk to bias 0, a resistor trial stopped the tank at ss_hot (res 512) and left it running under the low threshold at ff_cold (res 256, 0.295 V), the logic read a dead tank at both and set cal_fail (note calibration-dead-read-in-trial). The logic now counts a dead read inside a search as below and opens the next trial with three cycles at the start codes, which restarted the tank at ss_hot; the nominal runs then ended on the target at every corner, at bias 0 and res 618, 946 and 445, ss_hot outside the resistor window. The logic bench's stop_at_trial_tt and stop_at_last_trial_tt cases cover the restart and the dead kept code. The loop bench's own searches, which read the tank directly in 32 and 48 ns trials, and the plant, which has no code at which the tank stops or falls under the low threshold, did not show it.
+     - Not covered yet. The plant's bias stop is 0 at every corner, as the present DCO's searches end, so the model's lock time carries the bias search's four trials (eight before it became a binary search; scripts/phase_lengths.py gives 318 to 327 cycles for the first calibration at the three corners). The calibration bench's nominal runs (schematic, logic in d_cosim, detector and comparator on transistors) show the fault's worst effect: after the walk to bias 0, a resistor trial stopped the tank at ss_hot (res 512) and left it running under the low threshold at ff_cold (res 256, 0.295 V), the logic read a dead tank at both and set cal_fail (note calibration-dead-read-in-trial). The logic now counts a dead read inside a search as below and opens the next trial with three cycles at the start codes, which restarted the tank at ss_hot; the nominal runs then ended on the target at every corner, at bias 0 and res 618, 946 and 445, ss_hot outside the resistor window. The logic bench's stop_at_trial_tt and stop_at_last_trial_tt cases cover the restart and the dead kept code. The loop bench's own searches, which read the tank directly in 32 and 48 ns trials, and the plant, which has no code at which the tank stops or falls under the low threshold, did not show it.
    * - D4
      - The DCO's swing settled for about 250 ns after a code change (a time constant of 35 to 40 ns, set by the gate-bias node vbn and the 5 kohm gate resistors), while the dco bench, the loop bench's search and a calibration trial read it within 10 to 48 ns.
      - serious

@@ -44,10 +44,11 @@ they reach the DCO.
 
 1. Start-up. The start codes (coarse 32, fine 512, bias 7, res 1023) are held
    for startup_wait cycles.
-2. Calibration at the start band. The bias search steps the bias code down
-   from 7 at res 1023 and keeps the lowest code whose swing is above the
-   target. The resistor SAR then sets res from the MSB at that bias, keeping
-   a bit while the swing is still below the target (section 4).
+2. Calibration at the start band. The bias search finds the lowest bias
+   code whose swing is above the target at res 1023: a start trial at bias 7,
+   then a binary search below it in three trials (bias 3, then 1 or 5, then
+   the last bit). The resistor SAR then sets res from the MSB at that bias,
+   keeping a bit while the swing is still below the target (section 4).
 3. Band search at the calibrated codes (section 5), six decisions.
 4. Calibration again at the lower band of the last pair, both steps from the
    start codes, then the retries that choose the band (section 5).
@@ -63,11 +64,12 @@ they reach the DCO.
 8. Lock. The locked output rises after lock_cycles consecutive cycles with
    the error magnitude under lock_window.
 
-The phase lengths at the reset values are listed below. The calibration
-lengths are for a bias search that stops at bias 4, and the band search and
+The phase lengths at the reset values are listed below, in CKR cycles from
+the logic's release from reset to the lock flag. The band search and
 acquisition depend on the start phase and on the band residual. The ranges
 come from 16 locks at each corner of the plant's corner table
-(osarq.logicbench.lock_trials, seed 1), RTL around the plant model.
+(`python3 scripts/phase_lengths.py C`, seed 1, at commit cec45e3: RTL around
+the plant model, whose step 1 ends at bias 0 at every corner).
 
 .. list-table::
    :header-rows: 1
@@ -77,32 +79,32 @@ come from 16 locks at each corner of the plant's corner table
      - CKR cycles
      - Composition
    * - Start-up
-     - 32
-     - startup_wait
+     - 30
+     - startup_wait, counted from the first CKR edge after reset
    * - Calibration at the start band
-     - 347 to 365
-     - 5 bias trials and 10 resistor trials, 20 cycles a trial after a vote above and 29 after a vote below
+     - 318 to 327
+     - 4 bias trials (the start trial and three of the binary search) and 10 resistor trials, 20 cycles a trial after a vote above and 29 after a vote below
    * - Band search, with its retries
-     - 349 to 607
+     - 356 to 592
      - 6 decisions and 1 to 4 retries, 142 cycles at most each
-   * - Calibration at the chosen band
-     - 347 to 374
-     - as at the start band
+   * - Calibration at the bands of the search
+     - 309 to 336
+     - as at the start band, once or twice
    * - Zero and period
      - 207
      - 3 selects of read_skip 4 and 64 readings, 1 to scale
    * - Acquisition
-     - 133 to 522
+     - 139 to 550
      - K division, pull, the loop's pull-in, settle_cycles
    * - Fine gain
      - 274
      - 16 to average, 2 × gain_half
    * - Lock
-     - 66 to 90
+     - 66 to 87
      - lock_cycles, 2 of latency, more when the error leaves the window
    * - Total
-     - 1745 to 2253
-     - 14.0 to 18.0 µs at 125 MHz
+     - 1788 to 2283
+     - 14.3 to 18.3 µs at 125 MHz
 
 4. Amplitude trials and dead DCO
 ================================

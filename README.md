@@ -296,7 +296,8 @@ every part of the specification that is not built yet. In short:
   swing_calibrated pending, `doc/datasheet/calibration.md` section 6).
   Its planted fault (comparator inputs swapped) is caught there but is not in
   the sign-off run either.
-- The DCO's calibration step 1 still walks the gate-bias code to 0 and its
+- The DCO's calibration step 1 still ends at gate-bias code 0 (a binary
+  search, four trials) and its
   swing settles for about 250 ns after a code change (design review D3 and
   D4). Two redesigns settled the swing in 10 to 14 ns, but neither made
   step 1 do the coarse part, because at res 1023 the tank is voltage limited
@@ -313,7 +314,7 @@ every part of the specification that is not built yet. In short:
   104 ns after a code change. A mismatch sample at ss_hot ended 12.9 %
   below the target, because a trial after a restart kick read the falling
   swing high (note calibration-kick-decay-read).
-  After the walk to bias 0 a resistor trial stops the tank at ss_hot and
+  After step 1 ends at bias 0 a resistor trial stops the tank at ss_hot and
   leaves it running under the dead-tank threshold at ff_cold. The logic
   counts such a trial as below and restarts the tank at the next trial, so
   the calibration on transistors now ends on the target at every corner,

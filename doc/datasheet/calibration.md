@@ -127,9 +127,12 @@ The trial waits at the register block's reset values are listed below
 low_wait (11) applies only to the check in lock. pd_rst falls 56 ns after
 the trial starts, and the comparator decisions that amp_cal reads are taken
 104, 112 and 120 ns after the trial starts, 48 to 64 ns after pd_rst falls.
-The bench reserves 32 cycles a trial for its stop time. Step 1 walks the
-bias from 7 to 0 at every corner (eight trials) and step 2 takes ten, so one
-search lasts about 3.3 us.
+The bench reserves 32 cycles a trial for its stop time and stops when the
+logic finishes. Step 1 is a binary search: a start trial at bias 7 and three
+more, which end at bias 0 at every corner with the present DCO; step 2 takes
+ten, so one search lasts about 2.6 us. The runs of section 6 were made while
+step 1 still walked the bias down one code a trial (eight trials, about
+3.3 us a search).
 
 ## 6. Results
 
