@@ -58,33 +58,38 @@ greatest bandwidth and the greatest peaking of each set as the row figures.
 The worst lock time of the sixteen is the lock_time figure, and a lock that
 never came counts at the trial's cycle limit (96 us).
 
-The model bench's figures at commit 0d52e01 are listed below, from
-`signoff sim signoff/osarq.toml model --corner C -j 1 --out build/model-C`
-at each corner C, nothing else running but the other two corners. They come
-from the model and the RTL, with the block figures from the schematic and
-the rest of the plant from the corner table.
+The model bench's figures at commit cec45e3 are listed below, from
+`signoff sim signoff/osarq.toml model --corner C -j 1 --out build/model3-C`
+at each corner C, the three corners side by side. They come from the model
+and the RTL, with the block figures from the schematic and the rest of the
+plant from the corner table.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Drift of the frequency at the start codes after 150 ns (kHz a ns) | 0.000 | +2.610 | -0.000 |
 | Fine gain, band step, TDC step (kHz, MHz, ps) | 20.73, 8.896, 11.36 | 19.72, 8.919, 11.98 | 20.62, 8.655, 9.66 |
 | 4.0 GHz at the start codes: band, fine code | 35, 381.3 | 48, 464.7 | 19, 519.4 |
-| lock_time, worst of 16 (us) | 19.26 | 19.65 | 19.36 |
-| Median lock time (us) | 17.20 | 18.36 | 18.19 |
+| lock_time, worst of 16 (us) | 17.91 | 18.28 | 18.00 |
+| Median lock time (us) | 15.78 | 16.84 | 16.96 |
 | Band steps in acquisition, most of 16 | 0 | 0 | 0 |
 | Locks lost after the flag, locks without a check | 0, 0 | 0, 0 | 0, 0 |
-| Bandwidth, least and greatest of 24 locks (MHz) | 1.565 to 1.639 | 1.546 to 1.654 | 1.568 to 1.648 |
-| Peaking, greatest of 24 locks (dB) | 0.636 | 0.641 | 0.635 |
-| Loop gain error of the 16 nominal locks (%) | -2.07 to +2.05 | -3.13 to +2.88 | -1.52 to +2.54 |
-| CPU (s): DCO, TDC, logic | 358, 328, 88 | 333, 279, 92 | 358, 381, 88 |
-| Wall time (min) | 7.5 | 7.1 | 7.8 |
+| Bandwidth, least and greatest of 24 locks (MHz) | 1.572 to 1.653 | 1.556 to 1.636 | 1.564 to 1.645 |
+| Peaking, greatest of 24 locks (dB) | 0.634 | 0.638 | 0.636 |
+| Loop gain error of the 16 nominal locks (%) | -1.69 to +1.13 | -2.56 to +1.85 | -2.12 to +2.39 |
+| CPU (s): DCO, TDC, logic | 295, 280, 88 | 279, 237, 86 | 301, 321, 84 |
+| Wall time (min) | 6.4 | 6.1 | 6.8 |
 
 Against the sign-off run of 7b47af9, where the fine gain came from windows
-at 18 to 31.5 ns and the 4.0 GHz band and fine code from the corner table
-(34, 448 at tt; 48, 205 at ss_hot; 18, 551 at ff_cold), the fine gain fell
-from 21.67, 20.73 and 20.87 kHz, and the worst lock time rose from 19.08,
-19.07 and 18.97 us, which leaves 0.35 us of the 20 us limit at ss_hot. The
-bench's CPU rose by about 250 s a corner.
+at 18 to 31.5 ns, the 4.0 GHz band and fine code from the corner table (34,
+448 at tt; 48, 205 at ss_hot; 18, 551 at ff_cold) and step 1 walked the bias
+down one code a trial, the fine gain fell from 21.67, 20.73 and 20.87 kHz.
+With the reference point and gain of the bench's own run alone (commit
+0d52e01, step 1 still a walk) the worst lock time rose from 19.08, 19.07 and
+18.97 us to 19.26, 19.65 and 19.36 us; the binary search of step 1 (four
+trials where the walk took eight, twice a lock) brought it to 17.91, 18.28
+and 18.00 us. The fine-gain run costs about 250 s more CPU a corner, and
+the search's shorter trials give about 40 s of it back in the logic's
+locks.
 
 ## 3. Closed-loop benches
 
@@ -181,8 +186,9 @@ The loop bench sets the DCO's bias and resistor codes by the searches that
 the calibration logic will make, in one transient that pauses at the end of
 each trial. The target is the peak detector's, a differential peak of 0.6
 VDD. The search starts at the strongest codes (bias 7, res 1023). Step 1
-lowers the bias code while the swing stays above the target and keeps the
-lowest code above it (32 ns a trial). Step 2 sets the resistor code by
+finds the lowest bias code whose swing is above the target by a start trial
+at bias 7 and a binary search below it in three more trials, as amp_cal
+does (32 ns a trial). Step 2 sets the resistor code by
 successive approximation from the MSB at that bias, a bit staying set while
 the swing is below the target (48 ns a trial). A last trial reads the swing
 and the frequency at the codes found. A swing below the target at the
@@ -312,6 +318,14 @@ by at most 0.03 % (1.2 MHz at tt, a seventh of a band), so the band
 estimate at the calibrated codes is unchanged. The whole loop bench was not
 run on c5de97a; its presets (bands 32, 46 and 14 in section 5) follow from
 these codes and bands on the light deck.
+
+Since commit cec45e3 step 1 is a binary search. At tt (the same scratch
+search by hand through `loopbench.amplitude_codes` at band 35, fine 512,
+with the model bench's cells and seven other simulations running) it tried
+bias 7, 3, 1 and 0, all above the target (0.981, 0.979, 0.969 and 0.951 V),
+took the ten resistor trials of before and ended at bias 0, res 605 with
+0.71939 V, in 15 trials against 19; the search took 191.4 s of CPU, the
+check 63.9 s.
 
 ## 5. Runs at the three corners
 
