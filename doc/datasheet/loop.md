@@ -87,9 +87,9 @@ With the reference point and gain of the bench's own run alone (commit
 0d52e01, step 1 still a walk) the worst lock time rose from 19.08, 19.07 and
 18.97 us to 19.26, 19.65 and 19.36 us; the binary search of step 1 (four
 trials where the walk took eight, twice a lock) brought it to 17.91, 18.28
-and 18.00 us. The fine-gain run costs about 250 s more CPU a corner, and
-the search's shorter trials give about 40 s of it back in the logic's
-locks.
+and 18.00 us. The fine-gain run is now 177 ns of the light deck where it was
+32 ns, and the DCO part of the bench took 279 to 301 s of CPU against 97 to
+110 s in the sign-off run of 7b47af9.
 
 ## 3. Closed-loop benches
 
