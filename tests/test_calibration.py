@@ -250,8 +250,9 @@ def run_wrapper(folder, *plusargs):
 def test_wrapper_runs_both_steps_at_two_bands(tmp_path):
     output, trials, finish = run_wrapper(tmp_path, "+band_first=32", "+band_second=34")
     assert "result coarse 34 bias 0 res 1003 failed 0" in output
-    assert [t["band"] for t in trials].count(32) == 18
-    assert [t["band"] for t in trials].count(34) == 18
+    # step 1: the start trial and three of the binary search; step 2: ten
+    assert [t["band"] for t in trials].count(32) == 14
+    assert [t["band"] for t in trials].count(34) == 14
     assert (finish["bias"], finish["res"], finish["failed"]) == (0, 1003, 0)
     first = trials[0]
     _, waits = calbench.trial_cycles((ROOT / "rtl" / "regs.sv").read_text())
@@ -271,16 +272,19 @@ def test_wrapper_goes_on_after_a_trial_stops_the_tank(tmp_path):
     stopped = [k for k, t in enumerate(trials) if not t["running"]]
     assert [(trials[k]["bias"], trials[k]["res"]) for k in stopped] == [(0, 512)]
     assert (trials[stopped[0] + 1]["bias"], trials[stopped[0] + 1]["res"]) == (0, 768)
-    assert len(trials) == 18 and finish["failed"] == 0
+    assert len(trials) == 14 and finish["failed"] == 0
 
 
 def test_wrapper_goes_on_after_a_stop_at_bias_7(tmp_path):
-    # Bias 6 at res 1023 swings 966 mV against 990, so step 1 ends at bias 7,
-    # and the SAR's first trial (853 mV) stops the tank there
+    # Bias 6 at res 1023 swings 966 mV against 990, so step 1 ends at bias 7.
+    # Its binary search tries bias 3 first (847 mV), which stops the tank, then
+    # 5 and 6, and the SAR's first trial at bias 7 (853 mV) stops it again
     output, trials, finish = run_wrapper(tmp_path, "+band_first=34", "+target_mv=990", "+stop_mv=860")
-    assert "failed 0 restarts 1" in output
+    assert "failed 0 restarts 2" in output
     stopped = [(t["bias"], t["res"]) for t in trials if not t["running"]]
-    assert stopped == [(7, 512)] and finish["bias"] == 7 and 960 <= finish["res"] <= 970
+    assert stopped == [(3, 1023), (7, 512)]
+    assert [t["bias"] for t in trials[:4]] == [7, 3, 5, 6]
+    assert finish["bias"] == 7 and 960 <= finish["res"] <= 970
 
 
 def test_wrapper_fails_when_the_kept_code_stops_the_tank(tmp_path):
