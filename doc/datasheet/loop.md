@@ -325,7 +325,13 @@ with the model bench's cells and seven other simulations running) it tried
 bias 7, 3, 1 and 0, all above the target (0.981, 0.979, 0.969 and 0.951 V),
 took the ten resistor trials of before and ended at bias 0, res 605 with
 0.71939 V, in 15 trials against 19; the search took 191.4 s of CPU, the
-check 63.9 s.
+check 63.9 s. The whole loop bench at tt on commit 6d73ef5 (`signoff sim
+signoff/osarq.toml loop --corner tt -j 1 --out build/loop-tt`, schematic,
+three calibration runs beside it) kept the same codes and presets (band 32,
+fine 245) and gave the same settling error (7.686 ps) and model agreement
+(2.224 %) as the sign-off run of 7b47af9. Its search took 176.2 s of CPU
+against 226.7 s there, and the bench 3,278 s and 31.4 minutes against
+3,972 s and 40 minutes.
 
 ## 5. Runs at the three corners
 
