@@ -137,13 +137,10 @@ step 1 still walked the bias down one code a trial (eight trials, about
 ## 6. Results
 
 The results below are from the schematic with the logic's RTL. The nominal
-runs (no mismatch) were made with `signoff sim benches/calibration.toml
-calibration --corner C -j 1 --samples 0` on a clone of commit 78fe0b4, with
-the trial waits of section 5, three at a time on a machine shared with other
-simulations. The same runs on a clone of commit 5a7e6fa, whose logic reads
-a dead tank as a dead DCO only at the first bias trial or the last resistor
-trial, gave the same trial counts, codes and swings, at 3,679, 3,294 and 4,787 s
-of CPU. `make calibrated-codes` makes these runs and writes their codes to
+runs (no mismatch) were made with `make calibrated-codes` on a worktree of
+commit 6d73ef5, whose step 1 is the binary search of section 5: `signoff sim
+benches/calibration.toml calibration --corner C --samples 0 -j 1`, the three
+corners at once beside a loop bench run. The target writes their codes to
 `osarq/calibrated_codes.json` (scripts/calibrated_codes.py), which the dco
 bench's step run reads.
 
@@ -151,32 +148,34 @@ bench's step run reads.
 |---|---|---|---|
 | precal_swing_v | 0.980 | 0.859 | 1.079 |
 | precal_error_pct | +36.2 | +25.6 | +42.8 |
-| trials | 18 | 18 | 18 |
+| trials | 14 | 14 | 14 |
 | bias, res, cal_fail | 0, 618, 0 | 0, 946, 0 | 0, 445, 0 |
-| swing_slope_pct_per_100ns | -0.009 | -0.012 | +0.015 |
-| swing_v | 0.728 | 0.687 | 0.767 |
-| swing_error_pct | +1.10 | +0.37 | +1.40 |
+| swing_slope_pct_per_100ns | +0.046 | -0.043 | +0.001 |
+| swing_v | 0.728 | 0.686 | 0.767 |
+| swing_error_pct | +1.12 | +0.36 | +1.39 |
 | imbalance_pct | -4.25 | -3.43 | -5.29 |
 | reset_ns | 56.0 | 56.0 | 56.0 |
 | first_read_ns | 104 | 104 | 104 |
-| swing_settle_ns | 104.5 | 119.6 | 116.0 |
+| swing_settle_ns | 105.9 | 119.6 | 115.9 |
 | detector_settle_ns (1) | 63.9 | 63.8 | 63.9 |
 | read_margin_ns | -15.9 | -15.9 | -15.9 |
-| cpu_s | 3,254 | 2,930 | 4,092 |
+| cpu_s | 2,829 | 2,584 | 3,556 |
 
 (1) At every corner the worst trial's vpk was still moving by more than 1 mV
 at its last read, 64 ns after pd_rst fell, so the figure is the end of the
 window and the true settling is longer. The tank's own swing was still
 settling (design review D4), and vpk follows it.
 
-Step 1 walked the bias code from 7 to 0 at every corner (design review D3),
-and step 2 took ten trials. At ss_hot the SAR's first trial (res 512)
-stopped the tank, and at ff_cold its second (res 256) left it running at
-about 0.3 V, under the low threshold. Both counted as below, and the next
-trial opened with three cycles at the start codes and found the tank
-running. The trial log of these runs still printed a restarted trial with
-the start codes, which commit 5d4685a changed to the trial's own codes.
-ss_hot ended at res 946, outside the resistor window of 154 to 869.
+Step 1 tried bias 7, 3, 1 and 0, all above the target at res 1023, and
+ended at bias 0 at every corner (design review D3); step 2 took ten trials.
+At ss_hot the SAR's first trial (res 512) stopped the tank, and at ff_cold
+its second (res 256) left it running at about 0.3 V, under the low
+threshold. Both counted as below, and the next trial opened with three
+cycles at the start codes and found the tank running. ss_hot ended at res
+946, outside the resistor window of 154 to 869. The same runs with the walk
+of step 1 (eight trials, a clone of commit 78fe0b4, and again on 5a7e6fa)
+kept the same codes, with swing errors of +1.10, +0.37 and +1.40 % and 3,254,
+2,930 and 4,092 s of CPU.
 
 The first mismatch samples were run at ss_hot only, with `signoff sim
 benches/calibration.toml calibration --corner ss_hot -j 2 --samples 2` on a
