@@ -291,9 +291,10 @@ every part of the specification that is not built yet. In short:
 
 - The calibration bench on transistors is built (`make calibration`,
   `benches/calibration.toml`), but a mismatch sample costs about an hour of
-  CPU, so its 15 samples are not in the sign-off run. Its nominal runs ended
-  1.10, 0.37 and 1.40 % above the target at tt, ss_hot and ff_cold (row
-  swing_calibrated pending, `doc/datasheet/calibration.md` section 6).
+  CPU, so its 15 samples are not in the sign-off run. Its nominal runs
+  (commit 6d73ef5, schematic) ended 1.12, 0.36 and 1.39 % above the target at
+  tt, ss_hot and ff_cold, in 2,584 to 3,556 s of CPU (row swing_calibrated
+  pending, `doc/datasheet/calibration.md` section 6).
   Its planted fault (comparator inputs swapped) is caught there but is not in
   the sign-off run either.
 - The DCO's calibration step 1 still ends at gate-bias code 0 (a binary
