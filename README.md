@@ -41,11 +41,12 @@ REF ──┬──────────────────────�
 
 Every figure below was simulated on the schematic with estimated wire loads,
 and no block is drawn or extracted yet. Every figure comes from one whole
-sign-off run, `CI=true bash .ci/run` on a clean clone of commit 7b47af9,
-which ended `SIGNOFF OPEN` with every miss on the pending list. The loop
-rows are the same as in the runs of commits 67b9b1e, 4bb570e and dd9f02a;
-the model rows moved within the draws of its locks, and the dco and
-deadcheck rows with those benches' shorter runs (their datasheets). The rows of
+sign-off run, `CI=true bash .ci/run` on a clean clone of commit 21bdc2a,
+which ended `SIGNOFF OPEN` with every miss on the pending list. The loop,
+dco, tdc, quadrature and deadcheck rows are the same as in the run of
+commit 7b47af9; the model rows moved with the model bench's settled DCO
+gain and its own 4.0 GHz band and fine code, and with the binary search of
+calibration step 1 (`doc/datasheet/loop.md` section 2). The rows of
 the specification are listed below with their limits.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Source |
@@ -57,10 +58,10 @@ the specification are listed below with their limits.
 | quadrature_spacing at the lanes' sampler crossings, worst of 8 seeds | at most 3 ps | 2.92 | 4.34 (not met) | 2.69 | quadrature | schematic |
 | tdc_step | under 12 ps | 10.23 | 10.36 | 9.07 | tdc | schematic |
 | tdc_span | at least 250 ps | 399 | 404 | 354 | tdc | schematic |
-| loop_bandwidth, least and greatest of 24 locks (2) | 1.2 to 1.8 MHz | 1.557 to 1.653 | 1.557 to 1.664 | 1.562 to 1.636 | model | model and RTL, block figures from schematic |
+| loop_bandwidth, least and greatest of 24 locks (2) | 1.2 to 1.8 MHz | 1.572 to 1.653 | 1.556 to 1.636 | 1.564 to 1.645 | model | model and RTL, block figures from schematic |
 | loop_peaking, greatest of 24 locks (2) | at most 1 dB | 0.64 | 0.64 | 0.64 | model | model and RTL, block figures from schematic |
-| lock_time, worst of 16 locks from reset (2) | at most 20 us | 19.08 | 19.07 | 18.97 | model | model and RTL, block figures from schematic |
-| power, whole IP in lock with 16 lane loads (3) | at most 90 mW | 61.8 | | | power | schematic, logic from its mapped netlist |
+| lock_time, worst of 16 locks from reset (2) | at most 20 us | 17.91 | 18.28 | 18.00 | model | model and RTL, block figures from schematic |
+| power, whole IP in lock with 16 lane loads (3) | at most 90 mW | 61.9 | | | power | schematic, logic from its mapped netlist |
 | logic_bench, failed cases | 0 | 0 | | | logic | RTL around the plant model |
 | logic_reset, unknown outputs | 0 | 0 | | | logic | RTL |
 | lock_typical | at most 25 ps | 7.69 | | | loop (1) | settling run, schematic TDC |
@@ -73,7 +74,7 @@ the specification are listed below with their limits.
 the amplitude codes of its own searches on a lighter deck checked against the light
 deck. The calibration logic on
 transistors ends near them, at bias 0 and res 618, 946 and 445 against the
-searches' 605, 903 and 436 in the sign-off run of 7b47af9
+searches' 605, 903 and 436 in the sign-off run of 21bdc2a
 (`doc/datasheet/calibration.md` section 6). The
 settling run (TDC on transistors, the logic in d_cosim, a behavioural DCO
 and dividers fitted to the open-loop DCO runs) gives the lock rows over its
@@ -88,7 +89,7 @@ within 2.22, 8.33 and 3.02 % of the shift (the settling run within 4.84, 6.26
 and 2.69 %). Its DCO had not settled when REF started: the swing still fell
 by 2 to 3 % each 10 ns and, at ss_hot, the frequency rose by 0.6 MHz each
 10 ns (design review D4, open; `doc/datasheet/loop.md` section 5). The
-loop bench took 3,972, 3,617 and 4,516 s of CPU and 40, 37 and 44 minutes
+loop bench took 3,235, 2,905 and 3,595 s of CPU and 34, 30 and 36 minutes
 of wall time at tt, ss_hot and ff_cold (section 3).
 
 (2) The model bench locks the RTL from reset in cocotb around a plant model
@@ -98,8 +99,8 @@ runs and the rest from the committed corner table, sixteen times with the start 
 delay drawn, and four times each with the DCO gain 12 % lower and higher. The
 bandwidth and peaking are those of the loop that each lock closed, with the K
 that the logic formed from its own readings and the plant's true gains; the
-logic's gain error stayed within -2.5 to +3.4 % (`doc/datasheet/loop.md`).
-The median lock took 17.78, 17.62 and 17.82 us, and no lock stepped a band
+logic's gain error stayed within -2.6 to +2.4 % (`doc/datasheet/loop.md`).
+The median lock took 15.78, 16.84 and 16.96 us, and no lock stepped a band
 in acquisition. The plant has no code at which the tank stops or falls
 under the low threshold, so these locks do not take the restart that the
 calibration on transistors takes at ss_hot and ff_cold (note
@@ -110,7 +111,7 @@ plant model with each corner's committed block figures
 (3) The power bench runs the whole transistor deck in lock at tt from the
 presets of a loop bench run (`osarq/power_presets.json`) with the sixteen
 lane loads, and takes the supply currents over whole reference cycles; the
-logic's 18.35 mW comes from its mapped netlist (`doc/datasheet/power.md`).
+logic's 18.41 mW comes from its mapped netlist (`doc/datasheet/power.md`).
 
 The rows swing_calibrated, ref_spur, jitter and the three flow rows have no
 figure in the sign-off run, and `signoff/pending` lists them with the reason.
@@ -144,7 +145,7 @@ typical corner.
 | Loop bench's amplitude codes (bias, res) and swing against the 0.720 V target | 0, 605, 0.720 V | loop | schematic |
 | Loop bench's band and fine code for 4.0 GHz, fine gain | 32 / 245, 22.2 kHz per LSB | loop | schematic |
 | TDC zero and period readings in the loop deck | 20.75 and 22.0 steps | loop | schematic |
-| Power by supply: vdda, vddc, vddd (analog), logic | 5.40, 36.16, 1.90, 18.35 mW | power | schematic, logic mapped netlist |
+| Power by supply: vdda, vddc, vddd (analog), logic | 5.40, 36.16, 1.90, 18.41 mW | power | schematic, logic mapped netlist |
 | DCO, divider, pre-drivers, lane drivers | 5.09, 4.56, 6.22, 25.38 mW | power | schematic |
 | Divider drive, differential peak (0.95 of the target) | 0.684 V | quadrature | schematic |
 | Lane 20-80 % edge, slowest mean of 8 seeds (ss_hot 64.9 to 66.1 ps, over the 60 ps aim) | 50.5 to 52.6 ps | quadrature | schematic |
@@ -173,8 +174,8 @@ status it passes on:
     make loop CORNER=tt
 
 It takes about 40 minutes at one corner on an 8-core machine at the
-yardstick (two ngspice processes at once; 40 minutes at tt inside the
-sign-off run of 7b47af9).
+yardstick (two ngspice processes at once; 34 minutes at tt inside the
+sign-off run of 21bdc2a).
 
 The tests run the unit tests and the whole sign-off, whose logic bench runs
 the logic tests:
@@ -197,17 +198,19 @@ bench. `.ci/run` prints the wall time of `make test` and
 the CPU time of every process under it, and each command bench prints the CPU
 time of its own ngspice runs (`cpu_s`).
 
-The sign-off run behind section 2 (commit 7b47af9, `CI=true bash .ci/run`
-on a clean clone, nothing else running) took 3,413 s (56.9 minutes) of wall
-time for `make test` and 22,146 s of CPU in all processes (367.8 min user,
-1.4 min system), on a machine whose yardstick, the deadcheck bench of
+The sign-off run behind section 2 (commit 21bdc2a, `CI=true bash .ci/run`
+on a clean clone, nothing else running) took 2,833 s (47.2 minutes) of wall
+time for `make test` and 18,415 s of CPU in all processes (305.8 min user,
+1.2 min system), on a machine whose yardstick, the deadcheck bench of
 f1b24c0 at tt run alone (`signoff sim signoff/osarq.toml deadcheck --corner
 tt -j 1`), took 558 s of CPU, as the reference machine's 560 s. The run is
-therefore 57 minutes and 369 CPU-minutes at the yardstick, against 40
-minutes and about 200 CPU-minutes that leave a machine half as fast inside
-CI's 120 minutes. The table that `.ci/run` printed is in
-`doc/datasheet/loop.md` section 6, bench by bench against its budget. The
-loop bench starts first, and its three corners took 40, 37 and 44 minutes.
+therefore 47 minutes and 307 CPU-minutes at the yardstick, against 40
+minutes and about 200 CPU-minutes that would leave a machine half as fast
+well inside CI's 120 minutes; on such a machine it would take about 95
+minutes. The table that `.ci/run` printed is in `doc/datasheet/loop.md`
+section 6, bench by bench against its budget, with the floor that bench
+cuts alone cannot go below. The loop bench starts first, and its three
+corners took 34, 30 and 36 minutes.
 
 ## 4. Blocks
 

@@ -388,43 +388,44 @@ fewer than the machine has (`-j 5` on 8 cores), because the loop bench runs
 two ngspice processes at each of its three corners, and after the verdict
 `.ci/run` prints the table of every bench run (`scripts/bench_cost.py`).
 
-The table below is the one that the sign-off run of commit 7b47af9 printed
+The table below is the one that the sign-off run of commit 21bdc2a printed
 (`CI=true bash .ci/run` on a clean clone, nothing else running), in
-CPU-minutes a corner against the budget. A deck bench prints no CPU, so the
-tdc and quadrature figures are those of their own runs alone (tdc
-datasheet; quadrature `signoff sim signoff/osarq.toml quadrature --corner tt
--j 1` at f1b24c0, 281 s for the eight samples while other simulations ran).
+CPU-minutes a corner against the budget, with the run of 7b47af9 in
+brackets. A deck bench prints no CPU, so the tdc and quadrature figures are
+those of their own runs alone (tdc datasheet; quadrature `signoff sim
+signoff/osarq.toml quadrature --corner tt -j 1` at f1b24c0, 281 s for the
+eight samples while other simulations ran).
 
 | Bench | Budget | tt | ss_hot | ff_cold | Wall (min), of `minutes` |
 |---|---|---|---|---|---|
-| loop | 30 | 66.2 | 60.3 | 75.3 | 40, 37, 44 of 100 |
-| dco | 12 | 12.6 | 12.2 | 13.0 | 9, 8, 8 of 45 |
-| model | 8 | 9.0 | 8.1 | 9.8 | 7, 7, 8 of 45 |
-| tdc (alone) | 5 | 8.7 | 9.1 | 9.0 | 12, 13, 12 of 30 |
-| deadcheck | 4 | 6.9 | 6.6 | 6.9 | 4, 4, 4 of 40 |
-| quadrature, 8 samples | 5 | 4.7 (alone) | | | 6, 6, 6 of 30 |
-| logic and unit tests, in all | 5 | 2.8 for the logic bench, 3.0 for its fault, 0.1 for the unit tests | | | 3 |
-| power (tt), no budget line | | 20.9 | | | 22 of 45 |
+| loop | 30 | 53.9 (66.2) | 48.4 (60.3) | 59.9 (75.3) | 34, 30, 36 of 100 |
+| dco | 12 | 10.1 (12.6) | 9.6 (12.2) | 10.9 (13.0) | 7, 6, 6 of 45 |
+| model | 8 | 10.5 (9.0) | 9.4 (8.1) | 12.3 (9.8) | 7, 6, 8 of 45 |
+| tdc (alone) | 5 | 8.7 | 9.1 | 9.0 | 9, 10, 9 of 30 |
+| deadcheck | 4 | 5.6 (6.9) | 5.4 (6.6) | 5.2 (6.9) | 3, 3, 3 of 40 |
+| quadrature, 8 samples | 5 | 4.7 (alone) | | | 5, 5, 5 of 30 |
+| logic and unit tests, in all | 5 | 2.4 for the logic bench, 2.9 for its fault, 0.2 for the unit tests | | | 3 |
+| power (tt), no budget line | | 17.0 (20.9) | | | 19 of 45 |
 
-The whole run took 369 CPU-minutes and 57 minutes of wall time. Nine to ten
-ngspice processes ran on the eight cores while the loop, dco and model
-benches overlapped, and every deck took 10 to 20 % more CPU than alone: the
-dco bench 613, 605 and 685 s alone against 753, 730 and 780 s in the run,
-the loop's settling run at ff_cold 1,266 s against 1,085 s in the run of
-dd9f02a. The loop's three corners end after 37 to 44 minutes, and the tdc
-bench, whose rows come late in the specification, starts only then and
-ends the run 12 minutes later.
+The whole run took 307 CPU-minutes (369 in the run of 7b47af9) and 47
+minutes of wall time (57). The run's benches printed 260.6 CPU-minutes
+between them. The loop bench's transistor run started at 11 minutes where
+it started at 13.6 (the shorter amplitude search), and the loop's corners
+ended 34, 30 and 36 minutes in. The model bench grew by the 150 ns that its
+fine-gain run now waits for the frequency to settle (section 2). Benches
+whose decks did not change (dco, deadcheck, power, the settling run) also
+took 15 to 20 % less CPU than in the run of 7b47af9, so that part of the
+fall comes from a lighter load on the machine, not from the benches.
 
-The loop bench's parts at tt, ss_hot and ff_cold in that run are listed
-below, in seconds of CPU.
+The loop bench's parts at tt, ss_hot and ff_cold in the run of 21bdc2a are
+listed below, in seconds of CPU, with the run of 7b47af9 in brackets.
 
 | Part | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| DCO chain (band, searches, presets) | 695 | 673 | 701 |
-| of which the amplitude searches with their fit and check | 304 | 302 | 315 |
-| TDC readings and REF buffer delay | 784 | 738 | 949 |
-| Settling run | 980 | 849 | 1,266 |
-| Transistor run | 1,514 | 1,358 | 1,600 |
+| DCO chain (band, searches, presets) | 525 (695) | 505 (673) | 531 (701) |
+| TDC readings and REF buffer delay | 621 (784) | 555 (738) | 748 (949) |
+| Settling run | 823 (980) | 721 (849) | 1,031 (1,266) |
+| Transistor run | 1,267 (1,514) | 1,124 (1,358) | 1,285 (1,600) |
 
 The attempts at each bench over its budget are recorded below.
 
