@@ -141,13 +141,13 @@ module amp_cal #(
               bias_high  <= 3'(BIAS_START);
               bias_first <= 1'b1;
               res_code   <= 10'(RES_START);
-              kick      <= 1'b0;
-              fail_bias <= 1'b0;
-              fail_rail <= 1'b0;
-              phase     <= RESET;
-              pd_rst    <= 1'b1;
-              pd_low    <= 1'b0;
-              cycles    <= '0;
+              kick       <= 1'b0;
+              fail_bias  <= 1'b0;
+              fail_rail  <= 1'b0;
+              phase      <= RESET;
+              pd_rst     <= 1'b1;
+              pd_low     <= 1'b0;
+              cycles     <= '0;
             end else if (check) begin
               // A reset here would load the running tank, so the check only
               // lowers the threshold and lets a dead tank's vpk bleed below it.
