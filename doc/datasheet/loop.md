@@ -416,6 +416,14 @@ fine-gain run now waits for the frequency to settle (section 2). Benches
 whose decks did not change (dco, deadcheck, power, the settling run) also
 took 15 to 20 % less CPU than in the run of 7b47af9, so that part of the
 fall comes from a lighter load on the machine, not from the benches.
+A second clean-clone sign-off run on the same machine, of commit 48f30e1,
+whose changes against 21bdc2a are documents, one whitespace-only line
+block of the RTL and a pending row, took 387 CPU-minutes and 60 minutes of
+wall time. Every bench took 20 to 30 % more CPU there, the unchanged ones
+included, and the loop bench at ff_cold took 46 minutes of wall time, over
+40 % of its 100 minutes. The two runs show how much the same machine's
+speed moves between runs, and the margin against the 40 % rule is not
+enough to absorb it.
 
 The loop bench's parts at tt, ss_hot and ff_cold in the run of 21bdc2a are
 listed below, in seconds of CPU, with the run of 7b47af9 in brackets.
