@@ -13,7 +13,8 @@
 * Code inputs
 * ------------------------------------------------------------------------------
 
-* A set coarse, fine or bias bit pulls its control node low. The resistor DAC
+* A set coarse or fine bit pulls its control node low. The bias code drives
+* the decode of the gate-bias section directly. The resistor DAC
 * bits pass through buffers instead, because its NMOS switches must close on a
 * set bit and a PMOS switch would have no gate drive at the source node.
 Xic5        cc5 coarse5 vdda vss sg13g2_inv_1
@@ -58,9 +59,6 @@ Xib3        cb3 fine_b3 vdda vss sg13g2_inv_1
 Xib2        cb2 fine_b2 vdda vss sg13g2_inv_1
 Xib1        cb1 fine_b1 vdda vss sg13g2_inv_1
 Xib0        cb0 fine_b0 vdda vss sg13g2_inv_1
-Xig2        cg2 bias2 vdda vss sg13g2_inv_1
-Xig1        cg1 bias1 vdda vss sg13g2_inv_1
-Xig0        cg0 bias0 vdda vss sg13g2_inv_1
 Xir9        cr9 res9 vdda vss sg13g2_buf_1
 Xir8        cr8 res8 vdda vss sg13g2_buf_1
 Xir7        cr7 res7 vdda vss sg13g2_buf_1
@@ -82,14 +80,23 @@ Xir0        cr0 res0 vdda vss sg13g2_buf_1
 Xmp         outp gp vdda vdda sg13_lv_pmos w=480u l=0.13u ng=96 ad=81.6p as=83.3p pd=512.6u ps=523.3u
 Xmn         outn gn src vss sg13_lv_nmos w=320u l=0.13u ng=64 ad=54.4p as=56.1p pd=341.8u ps=352.4u
 
-* coupling caps about 2 to 3 times the gate capacitance
+* coupling caps about 2 to 3 times the gate capacitance; the NMOS one smaller,
+* so that the gate's DC level moves less with the swing and the current grows
+* less with it
 Xccp        outn gp cap_cmim w=36u l=36u
-Xccn        outp gn cap_cmim w=36u l=36u
+Xccn        outp gn cap_cmim w=26u l=26u
 
-* The PMOS gate is biased from outp, so the PMOS carries the NMOS current.
-* 5 kohm settles the gates in about 10 ns and loads the tank by under 3 %.
-Xrgp        outp gp vss rhigh w=0.5u l=1.84u
-Xrgn        vbn gn vss rhigh w=0.5u l=1.84u
+* The PMOS gate follows outn (same DC level as outp across the coil) through
+* 1.06 kohm. gp swings in phase with outn through Xccp, so that resistor
+* carries almost no signal. 2.9 kohm to vss holds gp about 30 % below the
+* outputs for the NMOS drain headroom at ss_hot, band 0, and is the one
+* resistive load of outn. The NMOS gate takes the stiff vbn node through the
+* same 2.9 kohm, so both outputs see the same bias load, lighter than the
+* 5 kohm gate resistors of the seed design (5 kohm from outp to gp sees twice
+* the single-ended swing). Gate time constant about 2.9 kohm x 1.5 pF.
+Xrgp        outn gp vss rppd w=1u l=3.85u
+Xrgq        gp vss vss rhigh w=1u l=1.84u
+Xrgn        vbn gn vss rhigh w=1u l=1.84u
 
 * class-C tail capacitor
 Xctail      src vss cap_cmim w=80u l=80u
@@ -98,48 +105,72 @@ Xctail      src vss cap_cmim w=80u l=80u
 * Gate-bias DAC
 * ------------------------------------------------------------------------------
 
-* A diode under the divider lets the NMOS gate follow the core's own threshold,
-* which narrows the current spread of the corners. Bias 7 gives about 0.79 V,
-* and each clear bit adds a pull-down branch.
-Xrbup       vdda vbn vss rhigh w=0.5u l=4.0u
-Xmbd        vbn vbn vbd vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xrbdn       vbd vss vss rhigh w=0.5u l=2.5u
-Xrb2        vbn gb2 vss rhigh w=0.5u l=38.6u m=4
-Xmb2        gb2 cg2 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=4
-Xrb1        vbn gb1 vss rhigh w=0.5u l=38.6u m=2
-Xmb1        gb1 cg1 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=2
-Xrb0        vbn gb0 vss rhigh w=0.5u l=38.6u
-Xmb0        gb0 cg0 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* A pull-up into a diode-connected NMOS sets vbn, so the NMOS gate follows the
+* core's own threshold over the corners. The diode and an 18 um square bypass
+* hold vbn stiff (under about 1 kohm at every code), so a code step settles
+* in a few ns instead of the 30 ns of a divider node. Each code below 7 adds
+* pull-down segments (segment k on below code k), about 40 mV a code from
+* 0.79 V at bias 7 to 0.48 V at bias 0 at tt; segment 7 alone drops about
+* 90 mV so that step 1's first halving lands where the tank is current
+* limited. The section draws about 0.37 mA averaged over the codes.
+Xrbup       vdda vbn vss rhigh w=1u l=0.95u
+Xmbd        vbn vbn vss vss sg13_lv_nmos w=5u l=1u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+Xcbn        vbn vss cap_cmim w=18u l=18u
+
+* thermometer decode: sgk is high while the bias code is below k
+Xds1        sg1 bias2 bias1 bias0 vdda vss sg13g2_nor3_1
+Xds2        sg2 bias2 bias1 vdda vss sg13g2_nor2_1
+Xds3        sg3 bias1 bias0 bias2 vdda vss sg13g2_a21oi_1
+Xds4        sg4 bias2 vdda vss sg13g2_inv_1
+Xds5        sg5 bias1 bias0 bias2 vdda vss sg13g2_o21ai_1
+Xds6        sg6 bias2 bias1 vdda vss sg13g2_nand2_1
+Xds7        sg7 bias2 bias1 bias0 vdda vss sg13g2_nand3_1
+
+* pull-down segments, rhigh through a 1/0.13 switch; lengths set the levels
+Xrb1        vbn gb1 vss rhigh w=0.5u l=1.92u
+Xmb1        gb1 sg1 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xrb2        vbn gb2 vss rhigh w=0.5u l=2.17u
+Xmb2        gb2 sg2 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xrb3        vbn gb3 vss rhigh w=0.5u l=2.43u
+Xmb3        gb3 sg3 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xrb4        vbn gb4 vss rhigh w=0.5u l=2.68u
+Xmb4        gb4 sg4 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xrb5        vbn gb5 vss rhigh w=0.5u l=2.94u
+Xmb5        gb5 sg5 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xrb6        vbn gb6 vss rhigh w=0.5u l=3.19u
+Xmb6        gb6 sg6 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xrb7        vbn gb7 vss rhigh w=0.5u l=1.35u
+Xmb7        gb7 sg7 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * ------------------------------------------------------------------------------
 * Source-resistor DAC
 * ------------------------------------------------------------------------------
 
 * The 5 kohm base branch is weak, so the current follows the binary branches
-* (18.7 kohm / 2^k, the switch scaled alike) over a ratio of 2.6 to 2.9
-* between res 154 and 869. That span covers the corners and both end bands
-* at bias 7.
+* (13.5 kohm / 2^k, the switch scaled alike). Branches 1.4 times as strong as
+* a bias-7-only DAC let step 2 reach the target at ss_hot, band 0 with the
+* gate lowered by step 1.
 Xrs         src vss vss rppd w=0.5u l=10.0u
-Xrs9        src sr9 vss rppd w=0.5u l=36.0u m=512
-Xms9        sr9 cr9 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=512
-Xrs8        src sr8 vss rppd w=0.5u l=36.0u m=256
-Xms8        sr8 cr8 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=256
-Xrs7        src sr7 vss rppd w=0.5u l=36.0u m=128
-Xms7        sr7 cr7 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=128
-Xrs6        src sr6 vss rppd w=0.5u l=36.0u m=64
-Xms6        sr6 cr6 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=64
-Xrs5        src sr5 vss rppd w=0.5u l=36.0u m=32
-Xms5        sr5 cr5 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=32
-Xrs4        src sr4 vss rppd w=0.5u l=36.0u m=16
-Xms4        sr4 cr4 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=16
-Xrs3        src sr3 vss rppd w=0.5u l=36.0u m=8
-Xms3        sr3 cr3 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=8
-Xrs2        src sr2 vss rppd w=0.5u l=36.0u m=4
-Xms2        sr2 cr2 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=4
-Xrs1        src sr1 vss rppd w=0.5u l=36.0u m=2
-Xms1        sr1 cr1 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=2
-Xrs0        src sr0 vss rppd w=0.5u l=36.0u
-Xms0        sr0 cr0 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Xrs9        src sr9 vss rppd w=0.5u l=26.0u m=512
+Xms9        sr9 cr9 vss vss sg13_lv_nmos w=0.7u l=0.13u ad=0.238p as=0.238p pd=2.08u ps=2.08u m=512
+Xrs8        src sr8 vss rppd w=0.5u l=26.0u m=256
+Xms8        sr8 cr8 vss vss sg13_lv_nmos w=0.7u l=0.13u ad=0.238p as=0.238p pd=2.08u ps=2.08u m=256
+Xrs7        src sr7 vss rppd w=0.5u l=26.0u m=128
+Xms7        sr7 cr7 vss vss sg13_lv_nmos w=0.7u l=0.13u ad=0.238p as=0.238p pd=2.08u ps=2.08u m=128
+Xrs6        src sr6 vss rppd w=0.5u l=26.0u m=64
+Xms6        sr6 cr6 vss vss sg13_lv_nmos w=0.7u l=0.13u ad=0.238p as=0.238p pd=2.08u ps=2.08u m=64
+Xrs5        src sr5 vss rppd w=0.5u l=26.0u m=32
+Xms5        sr5 cr5 vss vss sg13_lv_nmos w=0.7u l=0.13u ad=0.238p as=0.238p pd=2.08u ps=2.08u m=32
+Xrs4        src sr4 vss rppd w=0.5u l=26.0u m=16
+Xms4        sr4 cr4 vss vss sg13_lv_nmos w=0.7u l=0.13u ad=0.238p as=0.238p pd=2.08u ps=2.08u m=16
+Xrs3        src sr3 vss rppd w=0.5u l=26.0u m=8
+Xms3        sr3 cr3 vss vss sg13_lv_nmos w=0.7u l=0.13u ad=0.238p as=0.238p pd=2.08u ps=2.08u m=8
+Xrs2        src sr2 vss rppd w=0.5u l=26.0u m=4
+Xms2        sr2 cr2 vss vss sg13_lv_nmos w=0.7u l=0.13u ad=0.238p as=0.238p pd=2.08u ps=2.08u m=4
+Xrs1        src sr1 vss rppd w=0.5u l=26.0u m=2
+Xms1        sr1 cr1 vss vss sg13_lv_nmos w=0.7u l=0.13u ad=0.238p as=0.238p pd=2.08u ps=2.08u m=2
+Xrs0        src sr0 vss rppd w=0.5u l=26.0u
+Xms0        sr0 cr0 vss vss sg13_lv_nmos w=0.7u l=0.13u ad=0.238p as=0.238p pd=2.08u ps=2.08u
 
 * ------------------------------------------------------------------------------
 * Coarse bank
