@@ -63,6 +63,7 @@ module calibration_cosim (
 
   localparam int BIAS_START = 7;
   localparam int RES_START  = 1023;
+  localparam int RES_STEP1  = 840;
 
   logic       amp_start, amp_clear;
   logic [2:0] amp_bias;
@@ -72,7 +73,8 @@ module calibration_cosim (
 
   amp_cal #(
     .BIAS_START (BIAS_START),
-    .RES_START  (RES_START)
+    .RES_START  (RES_START),
+    .RES_STEP1  (RES_STEP1)
   ) u_amp (
     .clk          (ckr),
     .rst_n        (rst_n),
@@ -247,7 +249,7 @@ module calibration_cosim (
         trials = trials + 1;
         // the trial's own codes, which a restart after a dead read hides at first
         $fdisplay(trial_file, "trial %0d time %0t band %0d bias %0d res %0d",
-                  trials, $time, coarse, u_amp.bias_code, u_amp.res_code);
+                  trials, $time, coarse, u_amp.bias_code, u_amp.res_trial);
         $fflush(trial_file);
       end
       if (u_amp.phase == u_amp.READ)

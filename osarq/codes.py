@@ -13,6 +13,10 @@ TDC_BITS = 40
 START_BIAS = 7
 START_RES = 1023
 
+# resistor code of every step-1 trial, below the top, where the tank is
+# current limited (RES_STEP1 of amp_cal)
+STEP1_RES = 840
+
 # differential peak target of the amplitude loop over VDD, set by the peak
 # detector's replica divider
 SWING_TARGET_K = 0.6

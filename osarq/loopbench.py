@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from . import codes, spice
-from .codes import START_BIAS, START_RES, SWING_TARGET_K
+from .codes import START_BIAS, START_RES, STEP1_RES, SWING_TARGET_K
 from .model import Loop, bandwidth_and_peaking, step_response
 from .netlist import count_transistors
 from .waveform import (WaveformError, crossings, deterministic_jitter, duty_error_pct, frequency_slope,
@@ -285,7 +285,9 @@ def dco_presets(env, folder, centre, amplitude, slope, check=False):
 # coupling, and the swing follows with a time constant of about 11 ns. A
 # 24 ns trial left 12 % of the first resistor step (1023 to 512) unsettled
 # at tt, read 0.730 V where the swing was falling to 0.70 V, cleared the MSB
-# and ended 21 % below the target. 48 ns leaves under 2 %.
+# and ended 21 % below the target. 48 ns leaves under 2 %. The tank starts
+# at the start codes and takes the first trial's codes at AMPLITUDE_START.
+# That trial is a resistor step (1023 to STEP1_RES), so it waits RES_TRIAL.
 AMPLITUDE_START = 30e-9
 BIAS_TRIAL = 32e-9
 RES_TRIAL = 48e-9
@@ -508,15 +510,16 @@ def amplitude_load_fit(env, folder):
 def amplitude_control(target, vdd, step=AMPLITUDE_STEP):
     """ngspice control lines of the two searches, one trial a stop of the transient.
 
-    Step 1 finds the lowest bias code whose differential peak is above the
-    target by a binary search below the start codes, as amp_cal does. Step 2
-    sets the resistor code from the MSB at that bias: a bit stays set while
-    the swing is still below the target. Both read the peak over the last
-    SWING_WINDOW of a trial. A swing below the target at the start codes is a
-    calibration failure, and the start codes stay. A last trial (phase 3)
-    reads the swing at the codes found, and phase 4 is the end. Control
-    vectors carry a cal_ prefix, because a bare name that is also a node
-    would be read as that node's voltage.
+    The tank runs at the start codes until AMPLITUDE_START. Step 1 then
+    finds the lowest bias code whose differential peak is above the target
+    at res STEP1_RES, by a start trial at bias 7 and a binary search below
+    it, as amp_cal does. Step 2 sets the resistor code from the MSB at that
+    bias: a bit stays set while the swing is still below the target. Both
+    read the peak over the last SWING_WINDOW of a trial. A swing below the
+    target in the start trial is a calibration failure, which reports the
+    start codes. A last trial (phase 3) reads the swing at the codes found,
+    and phase 4 is the end. Control vectors carry a cal_ prefix, because a
+    bare name that is also a node would be read as that node's voltage.
     """
     set_codes = []
     for name in ("bias", "res"):
@@ -537,7 +540,7 @@ def amplitude_control(target, vdd, step=AMPLITUDE_STEP):
              "if cal_first eq 1",
              "let cal_first = 0",
              "if cal_swing le cal_target",
-             "let cal_failed = 1", "let cal_phase = 4",
+             "let cal_failed = 1", "let cal_phase = 4", f"let cal_res = {START_RES}",
              "end",
              "else",
              "if cal_swing gt cal_target",
@@ -587,13 +590,20 @@ def amplitude_control(target, vdd, step=AMPLITUDE_STEP):
              "end"]
     lines = [f"let cal_target = {target}", "let cal_phase = 1", f"let cal_bias = {START_BIAS}",
              "let cal_first = 1", "let cal_low = 0", f"let cal_high = {START_BIAS}",
-             f"let cal_res = {START_RES}", "let cal_bit = 0", "let cal_failed = 0", "let cal_final = 0",
+             f"let cal_res = {STEP1_RES}", "let cal_bit = 0", "let cal_failed = 0", "let cal_final = 0",
              "let cal_fa = 0", "let cal_fb = 0", "let cal_fz = 0",
              f"let cal_next = {AMPLITUDE_START}",
              "stop when time = $&cal_next",
              # the searches read the tank alone
              "save outp outn",
-             f"tran {step:.3e} {amplitude_stop():.4e} 0 {step:.3e}"]
+             f"tran {step:.3e} {amplitude_stop():.4e} 0 {step:.3e}",
+
+             # start trial's codes
+             *set_codes,
+             f"let cal_next = cal_next + {RES_TRIAL}",
+             "delete all",
+             "stop when time = $&cal_next",
+             "resume"]
     for _ in range(AMPLITUDE_TRIALS):
         lines += trial
     lines += ['echo "amplitude_phase = $&cal_phase"', 'echo "amplitude_bias = $&cal_bias"',
@@ -604,8 +614,10 @@ def amplitude_control(target, vdd, step=AMPLITUDE_STEP):
 
 
 def amplitude_stop():
-    """End of the longest search: the start trial and one a bias bit, one a resistor bit and the last reading."""
-    return AMPLITUDE_START + (codes.WIDTHS["bias"] + 1) * BIAS_TRIAL + (codes.WIDTHS["res"] + 1) * RES_TRIAL
+    """End of the longest search: the start-up, the start trial, one trial a bias bit and a resistor bit, and the
+    last reading, with a bias trial to spare."""
+    return (AMPLITUDE_START + RES_TRIAL + (codes.WIDTHS["bias"] + 1) * BIAS_TRIAL
+            + (codes.WIDTHS["res"] + 1) * RES_TRIAL)
 
 
 def amplitude_result(log):

@@ -43,12 +43,12 @@ import random
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
+from .codes import START_BIAS, START_RES
+
 F_TARGET = 4.0e9
 N_DIV = 32
 T_REF = 8000.0
 TDC_BITS = 40
-START_BIAS = 7
-START_RES = 1023
 CORNER_TABLE = Path(__file__).with_name("plant_corners.json")
 
 # Scale of the resistor code a bias code below the stop

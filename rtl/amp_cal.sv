@@ -5,6 +5,7 @@
 module amp_cal #(
   parameter int BIAS_START  = 7,
   parameter int RES_START   = 1023,
+  parameter int RES_STEP1   = 840,
   parameter int KICK_CYCLES = 3
 ) (
   input  logic       clk,
@@ -63,7 +64,7 @@ module amp_cal #(
   logic [2:0] bias_low, bias_high;      // bias search bounds; bias_high is above
   logic [2:0] low_next, high_next;
   logic       bias_first;
-  logic [9:0] res_code;
+  logic [9:0] res_code, res_trial;
   logic       kick, last_trial;
 
   // A phase lasts its register's number of cycles, and at least one.
@@ -89,11 +90,16 @@ module amp_cal #(
   // running and its low-threshold read is skipped. ones is stale in a check.
   assign dead_read  = (mode == CHECK_ONLY || !above) && !comp_sync;
 
+  // Step 1 runs at RES_STEP1, because at RES_START the tank is voltage
+  // limited at every live bias. res_code holds RES_START meanwhile, so the
+  // outputs idle at the start codes, also after a failed step 1.
+  assign res_trial = (mode == SEARCH_BIAS && phase != IDLE) ? 10'(RES_STEP1) : res_code;
+
   // A class-C tank that a weak trial code stopped need not restart at the
   // next, stronger code, so the trial after a dead read opens with the
   // start-up codes for KICK_CYCLES of its detector reset.
   assign bias = kick ? 3'(BIAS_START) : bias_code;
-  assign res  = kick ? 10'(RES_START) : res_code;
+  assign res  = kick ? 10'(RES_START) : res_trial;
 
   // ----------------------------------------------------------------------------
   // Sequence
@@ -204,7 +210,7 @@ module amp_cal #(
 
           // Low-threshold read after a vote below, then the next trial's codes
           // or the end. Inside a search a stopped tank counts as below; only a
-          // dead read at the start codes or at the code the SAR keeps ends the
+          // dead read in the start trial or at the code the SAR keeps ends the
           // calibration.
           DECIDE: begin
             cycles <= '0;

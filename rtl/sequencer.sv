@@ -8,7 +8,8 @@ module sequencer #(
   parameter int COARSE_START = 32,
   parameter int FINE_START   = 512,
   parameter int BIAS_START   = 7,
-  parameter int RES_START    = 1023
+  parameter int RES_START    = 1023,
+  parameter int RES_STEP1    = 840
 ) (
   input  logic                      clk,
   input  logic                      rst_n,
@@ -148,7 +149,8 @@ module sequencer #(
 
   amp_cal #(
     .BIAS_START (BIAS_START),
-    .RES_START  (RES_START)
+    .RES_START  (RES_START),
+    .RES_STEP1  (RES_STEP1)
   ) u_amp_cal (
     .clk          (clk),
     .rst_n        (rst_n),

@@ -12,6 +12,7 @@ import numpy as np
 import pytest
 
 from osarq import codes
+from osarq.codes import STEP1_RES
 from osarq.loopbench import (FIT_NAMES, STAND_INS, START_BIAS, START_RES, amplitude_control, amplitude_result,
                              amplitude_stop, check_readings, crossing_frequency, crossing_lines, deck_agreement,
                              search_deck_lines, stand_in_lengths, swing_lines, trap_frequency)
@@ -48,13 +49,17 @@ def search(tmp_path, swing):
 
 @needs_ngspice
 def test_bias_then_resistor_code(tmp_path):
-    # 0.709 V at bias 0 is below 0.72 V, so bias 1; then 0.36 + 0.0004 res = 0.72 at res 900
+    # At res 840 bias 1 reads 0.696 V and bias 2 0.756 V, so step 1 ends at
+    # bias 2, where at res 1023 it would end at bias 1 (0.769 V). Then
+    # 0.42 + 0.0004 res = 0.72 at res 750.
     found = search(tmp_path, "0.3 + 0.06 * v(bcode) + 0.0004 * v(rcode)")
     assert found["failed"] == 0
-    assert found["bias"] == 1
-    assert abs(found["res"] - 900) <= 2
+    assert found["bias"] == 2
+    assert abs(found["res"] - 750) <= 2
     assert found["swing_v"] == pytest.approx(TARGET, abs=0.002)
-    assert found["trials"][0][:2] == (START_BIAS, START_RES)
+    assert [trial[:2] for trial in found["trials"][:4]] == [(7, STEP1_RES), (3, STEP1_RES), (1, STEP1_RES),
+                                                           (2, STEP1_RES)]
+    assert found["trials"][4][:2] == (2, 512)
     # the stand-in rings at 4 GHz: a factor of two or a miscounted cycle would show
     assert found["frequency_hz"] == pytest.approx(4e9, rel=1e-3)
 
@@ -66,6 +71,16 @@ def test_start_codes_below_target_fail(tmp_path):
     assert (found["bias"], found["res"]) == (START_BIAS, START_RES)
     assert len(found["trials"]) == 1
     assert found["frequency_hz"] is None
+
+
+@needs_ngspice
+def test_start_trial_runs_at_the_step_one_code(tmp_path):
+    # 0.779 V at bias 7, res 1023 but 0.706 V at res 840: the start trial fails
+    found = search(tmp_path, "0.3 + 0.01 * v(bcode) + 0.0004 * v(rcode)")
+    assert found["failed"] == 1
+    assert [trial[:2] for trial in found["trials"]] == [(START_BIAS, STEP1_RES)]
+    assert found["trials"][0][2] == pytest.approx(0.706, abs=0.002)
+    assert (found["bias"], found["res"]) == (START_BIAS, START_RES)
 
 
 @needs_ngspice
@@ -91,14 +106,15 @@ def test_bias_search_finds_the_lowest_code_above(tmp_path, lowest):
     # search takes the start trial and three more
     found = search(tmp_path, f"(v(bcode) > {lowest - 0.5}) * (0.75 + 0.0001 * v(rcode)) + 0.1")
     assert found["bias"] == lowest
-    bias_trials = [bias for bias, res, _ in found["trials"] if res == START_RES]
+    bias_trials = [bias for bias, res, _ in found["trials"] if res == STEP1_RES]
     assert bias_trials[0] == START_BIAS and len(bias_trials) == 4
+    assert found["trials"][4][:2] == (lowest, 512)
 
 
 def test_unfinished_or_missing_search_fails():
     with pytest.raises(SpiceError):
         amplitude_result("no search here")
-    unfinished = "\n".join(["trial bias 7 res 1023 swing 0.8", "amplitude_phase = 3", "amplitude_bias = 6",
+    unfinished = "\n".join(["trial bias 7 res 840 swing 0.8", "amplitude_phase = 3", "amplitude_bias = 6",
                             "amplitude_res = 1023", "amplitude_failed = 0", "amplitude_swing = 0",
                             "amplitude_rise_first = 0", "amplitude_rise_second = 0", "amplitude_rise_last = 0"])
     with pytest.raises(SpiceError):

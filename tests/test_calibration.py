@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import band_table  # noqa: E402
 from osarq import calbench  # noqa: E402
 from osarq.calbench import CalibrationError  # noqa: E402
+from osarq.codes import STEP1_RES  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "calibration"
 STEP = 10e-12
@@ -248,12 +249,20 @@ def run_wrapper(folder, *plusargs):
 
 
 def test_wrapper_runs_both_steps_at_two_bands(tmp_path):
+    # At res 840 the model swings 692 mV + 40 mV a bias code at band 32 and
+    # 20 mV less at band 34, so step 1 ends at bias 1 and 2, where res 1023
+    # would pass bias 0 at both bands.
     output, trials, finish = run_wrapper(tmp_path, "+band_first=32", "+band_second=34")
-    assert "result coarse 34 bias 0 res 1003 failed 0" in output
+    assert "result coarse 34 bias 2 res 736 failed 0" in output
     # step 1: the start trial and three of the binary search; step 2: ten
     assert [t["band"] for t in trials].count(32) == 14
     assert [t["band"] for t in trials].count(34) == 14
-    assert (finish["bias"], finish["res"], finish["failed"]) == (0, 1003, 0)
+    step_one = trials[:4] + trials[14:18]
+    assert [(t["bias"], t["res"]) for t in step_one] == [(7, STEP1_RES), (3, STEP1_RES), (1, STEP1_RES),
+                                                        (0, STEP1_RES), (7, STEP1_RES), (3, STEP1_RES),
+                                                        (1, STEP1_RES), (2, STEP1_RES)]
+    assert (trials[4]["bias"], trials[4]["res"]) == (1, 512)
+    assert (finish["bias"], finish["res"], finish["failed"]) == (2, 736, 0)
     first = trials[0]
     _, waits = calbench.trial_cycles((ROOT / "rtl" / "regs.sv").read_text())
     assert first["reads"][0][0] - first["time"] == pytest.approx(8e-9 * (waits["RESET_CYCLES"] + waits["AMP_WAIT"]))
@@ -263,37 +272,39 @@ def test_wrapper_fails_when_the_comparator_never_trips(tmp_path):
     output, trials, finish = run_wrapper(tmp_path, "+band_first=34", "+target_mv=5000")
     assert "result coarse 34 bias 7 res 1023 failed 1" in output
     assert len(trials) == 1 and finish["failed"] == 1
+    assert (trials[0]["bias"], trials[0]["res"]) == (7, STEP1_RES)
 
 
 def test_wrapper_goes_on_after_a_trial_stops_the_tank(tmp_path):
-    # res 512 at bias 0 swings 573 mV, under the 600 mV at which the model stops
-    output, trials, finish = run_wrapper(tmp_path, "+band_first=34", "+stop_mv=600")
-    assert "result coarse 34 bias 0 res 1003 failed 0 restarts 1" in output
+    # res 512 at bias 2 swings 653 mV, under the 660 mV at which the model stops
+    output, trials, finish = run_wrapper(tmp_path, "+band_first=34", "+stop_mv=660")
+    assert "result coarse 34 bias 2 res 736 failed 0 restarts 1" in output
     stopped = [k for k, t in enumerate(trials) if not t["running"]]
-    assert [(trials[k]["bias"], trials[k]["res"]) for k in stopped] == [(0, 512)]
-    assert (trials[stopped[0] + 1]["bias"], trials[stopped[0] + 1]["res"]) == (0, 768)
+    assert [(trials[k]["bias"], trials[k]["res"]) for k in stopped] == [(2, 512)]
+    assert (trials[stopped[0] + 1]["bias"], trials[stopped[0] + 1]["res"]) == (2, 768)
     assert len(trials) == 14 and finish["failed"] == 0
 
 
 def test_wrapper_goes_on_after_a_stop_at_bias_7(tmp_path):
-    # Bias 6 at res 1023 swings 966 mV against 990, so step 1 ends at bias 7.
-    # Its binary search tries bias 3 first (847 mV), which stops the tank, then
+    # Bias 6 at res 840 swings 912 mV against 930, so step 1 ends at bias 7.
+    # Its binary search tries bias 3 first (792 mV), which stops the tank, then
     # 5 and 6, and the SAR's first trial at bias 7 (853 mV) stops it again
-    output, trials, finish = run_wrapper(tmp_path, "+band_first=34", "+target_mv=990", "+stop_mv=860")
+    output, trials, finish = run_wrapper(tmp_path, "+band_first=34", "+target_mv=930", "+stop_mv=860")
     assert "failed 0 restarts 2" in output
     stopped = [(t["bias"], t["res"]) for t in trials if not t["running"]]
-    assert stopped == [(3, 1023), (7, 512)]
+    assert stopped == [(3, STEP1_RES), (7, 512)]
     assert [t["bias"] for t in trials[:4]] == [7, 3, 5, 6]
-    assert finish["bias"] == 7 and 960 <= finish["res"] <= 970
+    assert finish["bias"] == 7 and 765 <= finish["res"] <= 772
 
 
 def test_wrapper_fails_when_the_kept_code_stops_the_tank(tmp_path):
-    # Bias 0 at res 1023 swings 726 mV, so step 1 ends at bias 1 after a stop.
-    # There a code stops the tank whenever it swings under 727 mV, 7 mV over
+    # Bias 2 at res 840 swings 752 mV, so step 1 ends at bias 3 after a stop.
+    # There a code stops the tank whenever it swings under 760 mV, 40 mV over
     # the target, so the SAR closes on a stopped code.
-    output, trials, finish = run_wrapper(tmp_path, "+band_first=34", "+stop_mv=727")
+    output, trials, finish = run_wrapper(tmp_path, "+band_first=34", "+stop_mv=760")
     assert "result coarse 34 bias 7 res 1023 failed 1" in output
-    assert not trials[-1]["running"] and trials[-1]["bias"] == 1 and finish["failed"] == 1
+    assert [(t["bias"], t["res"], t["running"]) for t in trials[2:4]] == [(1, STEP1_RES, 0), (2, STEP1_RES, 0)]
+    assert not trials[-1]["running"] and trials[-1]["bias"] == 3 and finish["failed"] == 1
 
 
 # ------------------------------------------------------------------------------
@@ -324,10 +335,10 @@ def synthetic_run():
     waves = {"outp": outp, "outn": outn, "vpk": vpk, "vref": np.full_like(time, 0.44),
              "pd_rst": pd_rst, "finished_s": np.zeros_like(time), "failed_s": np.zeros_like(time)}
     text = "\n".join([
-        "trial 1 time 212000 band 34 bias 7 res 1023",
+        "trial 1 time 212000 band 34 bias 7 res 840",
         "read 1 time 276000 comp 1", "read 1 time 284000 comp 1", "read 1 time 292000 comp 1",
         "decide 1 time 356000 above 1 running 1",
-        "trial 2 time 400000 band 34 bias 6 res 1023",
+        "trial 2 time 400000 band 34 bias 6 res 840",
         "read 2 time 464000 comp 1", "read 2 time 472000 comp 1", "read 2 time 480000 comp 1",
         "decide 2 time 544000 above 0 running 1",
         "finished time 700000 band 34 bias 7 res 1023 failed 0"])

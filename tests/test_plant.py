@@ -4,6 +4,7 @@
 
 import pytest
 
+from osarq.codes import STEP1_RES
 from osarq.plant import (CORNER_TABLE, START_BIAS, START_RES, TDC_BITS, Parameters, Plant, PlantError,
                          Tank, corner_parameters)
 
@@ -224,10 +225,10 @@ def test_committed_corners_load():
 def test_bias_search_stops_at_its_code(stop):
     parameters = Parameters(bias_stop=stop).checked()
     tank = Tank(parameters)
-    above = [b for b in range(8) if tank.swing(b, START_RES, 4.0e9) > parameters.target_v]
+    above = [b for b in range(8) if tank.swing(b, STEP1_RES, 4.0e9) > parameters.target_v]
     assert min(above) == stop and above == list(range(stop, 8))
     # the code below the stop still swings above the low threshold
-    assert tank.swing(stop - 1, START_RES, 4.0e9) > parameters.low_v
+    assert tank.swing(stop - 1, STEP1_RES, 4.0e9) > parameters.low_v
 
 
 def settle_error_mv(settle_ns, at_ns):

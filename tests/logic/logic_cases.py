@@ -10,6 +10,7 @@ from dataclasses import replace
 
 import cocotb
 
+from osarq.codes import STEP1_RES
 from osarq.logicbench import Bench, calibrated_res, lock_trial, trial_parameters, true_values, true_zero
 from osarq.plant import F_TARGET, START_BIAS, START_RES, Plant, Tank, corner_parameters
 
@@ -195,12 +196,12 @@ async def dco_stops(dut):
 
     # A stop in a bias trial counts as below. The next trial opens with the
     # start codes, which restart the tank, so the sequence goes on. Step 1's
-    # binary search tries bias 7, 3, 1 and 0 at tt, so the second trial is
-    # at bias 3.
+    # binary search tries bias 7, 3, 1 and 0 at tt, all at STEP1_RES, so the
+    # second trial is at bias 3.
     plant, registers, dead, figures = await stop_at_trial(bench, 2)
     record("stop_at_trial_tt", bench.out["locked"] and dead is None and registers["restarts"] == 0
            and plant.stops == 1 and plant.restarts >= 1
-           and (figures["stop_bias"], figures["stop_res"]) == (3, 1023), figures)
+           and (figures["stop_bias"], figures["stop_res"]) == (3, STEP1_RES), figures)
 
     # At ss_hot the divider does not run on its own, so FB and the retimed CKR
     # stop with the tank. A stop at the resistor search's first trial (bias 0,
@@ -216,7 +217,7 @@ async def dco_stops(dut):
     # tt, so that trial is the fourteenth.
     plant, registers, dead, figures = await stop_at_trial(bench, 14)
     record("stop_at_last_trial_tt", bench.out["locked"] and dead is not None and registers["restarts"] == 1
-           and figures["stop_bias"] == 0 and figures["stop_res"] != 1023, figures)
+           and figures["stop_bias"] == 0 and figures["stop_res"] != STEP1_RES, figures)
 
     # stop after lock; at ss_hot FB and the retimed CKR stop with the tank
     # At ss_hot the first Monte Carlo draw is used, because it locks
