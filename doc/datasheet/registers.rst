@@ -45,10 +45,13 @@ they reach the DCO.
 1. Start-up. The start codes (coarse 32, fine 512, bias 7, res 1023) are held
    for startup_wait cycles.
 2. Calibration at the start band. The bias search finds the lowest bias
-   code whose swing is above the target at res 1023: a start trial at bias 7,
+   code whose swing is above the target at res 840: a start trial at bias 7,
    then a binary search below it in three trials (bias 3, then 1 or 5, then
-   the last bit). The resistor SAR then sets res from the MSB at that bias,
-   keeping a bit while the swing is still below the target (section 4).
+   the last bit). Every trial of this step runs at res 840, below the top
+   code, because at res 1023 the tank is voltage limited at every bias code
+   that keeps it running. The resistor SAR then sets res from the MSB at
+   that bias, keeping a bit while the swing is still below the target
+   (section 4).
 3. Band search at the calibrated codes (section 5), six decisions.
 4. Calibration again at the lower band of the last pair, both steps from the
    start codes, then the retries that choose the band (section 5).
@@ -68,8 +71,8 @@ The phase lengths at the reset values are listed below, in CKR cycles from
 the logic's release from reset to the lock flag. The band search and
 acquisition depend on the start phase and on the band residual. The ranges
 come from 16 locks at each corner of the plant's corner table
-(`python3 scripts/phase_lengths.py C`, seed 1, at commit cec45e3: RTL around
-the plant model, whose step 1 ends at bias 0 at every corner).
+(`python3 scripts/phase_lengths.py C`, seed 1, at commit e5abdc5: RTL around
+the plant model, whose step 1 at res 840 ends at bias 0 at every corner).
 
 .. list-table::
    :header-rows: 1
@@ -85,7 +88,7 @@ the plant model, whose step 1 ends at bias 0 at every corner).
      - 318 to 327
      - 4 bias trials (the start trial and three of the binary search) and 10 resistor trials, 20 cycles a trial after a vote above and 29 after a vote below
    * - Band search, with its retries
-     - 356 to 592
+     - 355 to 586
      - 6 decisions and 1 to 4 retries, 142 cycles at most each
    * - Calibration at the bands of the search
      - 309 to 336
@@ -94,7 +97,7 @@ the plant model, whose step 1 ends at bias 0 at every corner).
      - 207
      - 3 selects of read_skip 4 and 64 readings, 1 to scale
    * - Acquisition
-     - 139 to 550
+     - 128 to 503
      - K division, pull, the loop's pull-in, settle_cycles
    * - Fine gain
      - 274
@@ -103,8 +106,8 @@ the plant model, whose step 1 ends at bias 0 at every corner).
      - 66 to 87
      - lock_cycles, 2 of latency, more when the error leaves the window
    * - Total
-     - 1788 to 2283
-     - 14.3 to 18.3 µs at 125 MHz
+     - 1746 to 2283
+     - 14.0 to 18.3 µs at 125 MHz
 
 4. Amplitude trials and dead DCO
 ================================
@@ -153,8 +156,8 @@ below, because a weak code can stop a class-C tank or leave it under the low
 threshold. The next trial then holds the start codes (bias 7, res 1023) for
 the first three cycles of its detector reset, which restarts the tank before
 the trial's own codes are applied, since a tank stopped by a weak code need
-not restart at a stronger one. A dead read at the start codes, or at the
-last resistor trial, whose code the SAR keeps, is a dead DCO.
+not restart at a stronger one. A dead read in the start trial (bias 7, res
+840), or at the last resistor trial, whose code the SAR keeps, is a dead DCO.
 
 A stopped tank in the check while the loop runs is a dead DCO too. So is FB
 stopping after it had run (the FB monitor's synchronised state falling), in
@@ -333,7 +336,7 @@ Every register stays readable. The causes are listed below.
    * - Cause
      - Condition
    * - 1
-     - The swing at bias 7, res 1023 is below the target.
+     - The swing at bias 7, res 840 (the start trial) is below the target.
    * - 2
      - The resistor SAR ended at 0 or 1023.
    * - 3

@@ -19,9 +19,9 @@ registers' reset values and the bench follows them when they change. The
 comparator output passes the same two synchroniser flops as in osarq_logic,
 and the codes, pd_rst and pd_low are registered once more, as the sequencer
 registers them. The wrapper starts amp_cal once, which runs step 1 (bias
-search at res 1023) and then step 2 (resistor SAR), as the sequencer does.
+search at res 840) and then step 2 (resistor SAR), as the sequencer does.
 A failed search (no bias code above the target, or the SAR at a rail) or a
-dead tank at the start codes or at the kept resistor code ends the run with
+dead tank in the start trial or at the kept resistor code ends the run with
 the start codes held, as the sequencer holds them in its fail state. A dead
 read in any other trial counts as below, and the next trial opens with three
 cycles at the start codes. The sequencer's start-up wait
@@ -128,11 +128,11 @@ low_wait (11) applies only to the check in lock. pd_rst falls 56 ns after
 the trial starts, and the comparator decisions that amp_cal reads are taken
 104, 112 and 120 ns after the trial starts, 48 to 64 ns after pd_rst falls.
 The bench reserves 32 cycles a trial for its stop time and stops when the
-logic finishes. Step 1 is a binary search: a start trial at bias 7 and three
-more, which end at bias 0 at every corner with the present DCO; step 2 takes
-ten, so one search lasts about 2.6 us. The runs of section 6 were made while
-step 1 still walked the bias down one code a trial (eight trials, about
-3.3 us a search).
+logic finishes. Step 1 is a binary search at res 840: a start trial at
+bias 7 and three more. With step 1 at res 1023 they ended at bias 0 at every
+corner with the present DCO. Step 2 takes ten, so one search lasts about
+2.6 us. The runs of section 6 were made while step 1 still walked the bias
+down one code a trial (eight trials, about 3.3 us a search).
 
 ## 6. Results
 
@@ -142,7 +142,8 @@ commit 6d73ef5, whose step 1 is the binary search of section 5: `signoff sim
 benches/calibration.toml calibration --corner C --samples 0 -j 1`, the three
 corners at once beside a loop bench run. The target writes their codes to
 `osarq/calibrated_codes.json` (scripts/calibrated_codes.py), which the dco
-bench's step run reads.
+bench's step run reads. Every run in this section searched step 1 at res
+1023. The bench has not been run with step 1 at res 840.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|

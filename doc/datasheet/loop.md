@@ -185,15 +185,16 @@ every other error fails the run.
 The loop bench sets the DCO's bias and resistor codes by the searches that
 the calibration logic will make, in one transient that pauses at the end of
 each trial. The target is the peak detector's, a differential peak of 0.6
-VDD. The search starts at the strongest codes (bias 7, res 1023). Step 1
-finds the lowest bias code whose swing is above the target by a start trial
-at bias 7 and a binary search below it in three more trials, as amp_cal
-does (32 ns a trial). Step 2 sets the resistor code by
-successive approximation from the MSB at that bias, a bit staying set while
-the swing is below the target (48 ns a trial). A last trial reads the swing
-and the frequency at the codes found. A swing below the target at the
-strongest codes is a calibration failure, and the strongest codes are kept,
-as the logic will keep its start-up codes. The search reads the tank
+VDD. The DCO starts at the strongest codes (bias 7, res 1023) and runs
+there for 30 ns. Step 1 then finds the lowest bias code whose swing is above
+the target at res 840 by a start trial at bias 7 (48 ns, a resistor step)
+and a binary search below it in three more trials, as amp_cal does (32 ns a
+trial). Step 2 sets the resistor code by successive approximation from the
+MSB at that bias, a bit staying set while the swing is below the target
+(48 ns a trial). A last trial reads the swing and the frequency at the codes
+found. A swing below the target in the start trial is a calibration
+failure, and the strongest codes are kept, as the logic will keep its
+start-up codes. The search reads the tank
 directly, not through the peak detector and comparator, so it carries
 neither's error. The calibration bench closes the same searches through
 them (Calibration bench datasheet).
