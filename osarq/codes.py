@@ -12,6 +12,7 @@ TDC_BITS = 40
 # resistor code
 START_BIAS = 7
 START_RES = 1023
+STEP1_RES = 840
 
 # differential peak target of the amplitude loop over VDD, set by the peak
 # detector's replica divider

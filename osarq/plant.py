@@ -13,13 +13,14 @@ fine code of 4.0 GHz at the start codes (coarse_4g, fine_4g):
 The last term raises the frequency as the swing s falls from its value at the
 start codes to the target, by amplitude_shift at the target.
 
-Swing, from the table at bias 7 and 4.0 GHz, with Rp growing as f^2:
+Swing, from two lines measured at 4.0 GHz, with Rp growing as f^2: walk, the
+swing at STEP1_RES for every bias code, and sweep, the swing against the
+resistor code at sweep_bias (both read through linear interpolation):
 
-    s = swing_scale * table(res * bias_factor(bias)) * (f_cap / F)^2
+    s = swing_scale * walk(bias) * sweep(res) / sweep(STEP1_RES) * (f_cap / F)^2
 
-bias_factor follows the measured res_target_bias line down to bias_stop.
-Below it every code takes BELOW_STOP off the scale at which res 1023 just
-reaches the target, so the bias search ends at bias_stop.
+which holds exactly on both lines. The bias code that calibration step 1
+keeps (bias_stop) follows from walk and the target.
 
 Peak detector, after pd_rst falls, towards the swing s:
 
@@ -43,6 +44,8 @@ import random
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
+from .codes import STEP1_RES
+
 F_TARGET = 4.0e9
 N_DIV = 32
 T_REF = 8000.0
@@ -51,13 +54,15 @@ START_BIAS = 7
 START_RES = 1023
 CORNER_TABLE = Path(__file__).with_name("plant_corners.json")
 
-# Scale of the resistor code a bias code below the stop
-BELOW_STOP = 0.7
-
 # Frequency at which the CML divide-by-2 runs on its own with the tank stopped,
 # from the div2_stopped bench. At ss_hot it does not run, so FB and the
 # retimed CKR stop with the tank.
 DIVIDER_FREE_RUN = {"tt": 4.10e9, "ss_hot": 0.0, "ff_cold": 4.38e9}
+
+# Swing lines of the tt row of the corner table, for tests and the defaults
+DEFAULT_WALK = {0: 0.45, 1: 0.55, 2: 0.62, 3: 0.68, 4: 0.73, 5: 0.77, 6: 0.80, 7: 0.83}
+DEFAULT_SWEEP = {128: 0.25, 256: 0.45, 512: 0.62, 768: 0.71, 840: 0.73, 1023: 0.76}
+DEFAULT_SWEEP_BIAS = 4
 
 
 class PlantError(ValueError):
@@ -82,11 +87,9 @@ class Parameters:
     offset_hz: float = 0.0
 
     # amplitude
-    swing_table: dict = field(default_factory=lambda: {
-        154: 0.41968, 224: 0.62239, 300: 0.72473, 400: 0.80518, 512: 0.86429,
-        640: 0.91222, 768: 0.94777, 869: 0.97017, 1023: 0.99766})
-    res_target_bias: dict = field(default_factory=lambda: {7: 296.48, 6: 301.69, 4: 328.35})
-    bias_stop: int = 4
+    swing_walk: dict = field(default_factory=lambda: dict(DEFAULT_WALK))
+    swing_sweep: dict = field(default_factory=lambda: dict(DEFAULT_SWEEP))
+    sweep_bias: int = DEFAULT_SWEEP_BIAS
     target_v: float = 0.72
     low_v: float = 0.30
     swing_scale: float = 1.0
@@ -124,38 +127,101 @@ class Parameters:
 
     def checked(self):
         """The same parameters, or PlantError when a table is garbled."""
-        table = swing_points(self.swing_table)
-        targets = {int(b): float(r) for b, r in self.res_target_bias.items()}
-        if START_BIAS not in targets or len(targets) < 2:
-            raise PlantError(f"res_target_bias needs bias 7 and one more code: {self.res_target_bias}")
-        if not all(r > 0 for r in targets.values()):
-            raise PlantError(f"res_target_bias holds a code at or below zero: {targets}")
+        walk = walk_points(self.swing_walk)
+        sweep = swing_points(self.swing_sweep)
+        if self.sweep_bias not in walk:
+            raise PlantError(f"sweep bias {self.sweep_bias} is not a bias code")
+        if not sweep_value(sweep, STEP1_RES) > 0:
+            raise PlantError(f"the sweep gives no swing at res {STEP1_RES}")
         for name in ("band_step_hz", "kdco_hz", "step_ps", "span_steps", "target_v"):
             if not getattr(self, name) > 0:
                 raise PlantError(f"{name} must be positive, not {getattr(self, name)}")
         if not 0 < self.zero_steps < self.span_steps:
             raise PlantError(f"zero {self.zero_steps} lies outside the span {self.span_steps}")
-        if not 0 <= self.bias_stop <= START_BIAS:
-            raise PlantError(f"bias_stop {self.bias_stop} is not a bias code")
         if not (self.settle_ns > 0 and self.target_v > 1e-3):
             raise PlantError(f"detector settling {self.settle_ns} ns at {self.target_v} V can't be fitted")
         if self.comp_latency not in (0, 1, 2, 3):
             raise PlantError(f"comparator latency {self.comp_latency} is not 0 to 3 edges")
-        return replace(self, swing_table=dict(table), res_target_bias=targets)
+        return replace(self, swing_walk=walk, swing_sweep=dict(sweep))
+
+    @property
+    def bias_stop(self):
+        """Bias code that step 1 keeps at 4.0 GHz, the start code where the start trial is not above."""
+        return Tank(self.checked()).bias_stop()
+
+
+def walk_points(walk):
+    """Swing at STEP1_RES as {bias: volts}, one finite value at or above zero for every bias code."""
+    try:
+        points = {int(bias): float(volts) for bias, volts in walk.items()}
+    except (AttributeError, TypeError, ValueError) as error:
+        raise PlantError(f"swing walk is not a map of bias to volts: {error}") from None
+    if sorted(points) != list(range(START_BIAS + 1)):
+        raise PlantError(f"swing walk needs every bias code 0 to {START_BIAS}, not {sorted(points)}")
+    if not all(math.isfinite(v) and v >= 0 for v in points.values()) or not points[START_BIAS] > 0:
+        raise PlantError(f"swing walk holds a value that is not a swing: {points}")
+    return points
 
 
 def swing_points(table):
-    """Swing table as (res, volts) pairs sorted by res, rising."""
+    """Swing sweep as (res, volts) pairs sorted by res, rising."""
     try:
         points = sorted((float(res), float(volts)) for res, volts in table.items())
     except (AttributeError, TypeError, ValueError) as error:
         raise PlantError(f"swing table is not a map of res to volts: {error}") from None
     if len(points) < 3:
         raise PlantError(f"swing table has {len(points)} points, at least 3 are needed")
+    if not (0 <= points[0][0] and points[-1][0] <= START_RES):
+        raise PlantError(f"swing table runs outside the resistor codes: {points[0][0]:g} to {points[-1][0]:g}")
+    # codes at the foot where the tank stopped read zero, so zeros may repeat
     for (r0, v0), (r1, v1) in zip(points, points[1:]):
-        if r1 == r0 or v1 <= v0 or not (math.isfinite(v0) and math.isfinite(v1)):
+        if r1 == r0 or not (math.isfinite(v0) and math.isfinite(v1)) or v0 < 0 or v1 < v0 or v1 == v0 > 0:
             raise PlantError(f"swing table does not rise with res at {r0:g} and {r1:g}")
+    if not points[-1][1] > 0:
+        raise PlantError("swing table holds no running code")
     return points
+
+
+def sweep_value(points, res):
+    """Swing of the sweep at a resistor code, flat above its top and straight below its foot."""
+    if res >= points[-1][0]:
+        return points[-1][1]
+    if res <= points[0][0]:
+        (r0, v0), (r1, v1) = points[0], points[1]
+        return max(0.0, v0 + (res - r0) * (v1 - v0) / (r1 - r0))
+    for (r0, v0), (r1, v1) in zip(points, points[1:]):
+        if res <= r1:
+            return v0 + (res - r0) * (v1 - v0) / (r1 - r0)
+    raise AssertionError("unreachable")
+
+
+def bias_search(swings, target):
+    """Bias code that step 1 keeps, from the swing at each code, or None when the start trial is not above.
+
+    The start trial at START_BIAS, then a binary search between 0 and
+    START_BIAS: a trial above the target lowers the upper bound to its code,
+    one below raises the lower bound past it.
+    """
+    if not swings[START_BIAS] > target:
+        return None
+    low, high = 0, START_BIAS
+    while low < high:
+        middle = (low + high) // 2
+        if swings[middle] > target:
+            high = middle
+        else:
+            low = middle + 1
+    return high
+
+
+def resistor_sar(swing, target, bits=10):
+    """Resistor code that step 2 keeps for a swing function of the code: a bit stays unless the swing is above."""
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        if not swing(trial) > target:
+            code = trial
+    return code
 
 
 def corner_parameters(corner, table_path=CORNER_TABLE, **changes):
@@ -163,29 +229,36 @@ def corner_parameters(corner, table_path=CORNER_TABLE, **changes):
     data = json.loads(Path(table_path).read_text())
     if corner not in data.get("corners", {}):
         raise PlantError(f"corner {corner} is not in {table_path}")
-    row = data["corners"][corner]
-    parameters = Parameters(
-        corner=corner,
-        coarse_4g=row["coarse_4g"],
-        fine_4g=row["fine_4g"],
-        band_step_hz=row["band_step_mhz"] * 1e6,
-        kdco_hz=row["kdco_khz"] * 1e3,
-        amplitude_shift_hz=row["amplitude_shift_mhz"] * 1e6,
-        swing_table={int(res): v for res, v in row["swing_res_v"].items()},
-        res_target_bias={int(b): r for b, r in row["res_target_bias"].items()},
-        target_v=row["target_v"],
-        startup_ns=row["startup_ns"],
-        free_run_hz=DIVIDER_FREE_RUN[corner],
-        step_ps=row["tdc_step_ps"],
-        span_steps=row["span_steps"],
-        zero_steps=row["zero_steps"],
-        sel2_steps=row["sel2_steps"],
-        dither_steps=row["dither_steps"],
-        bias_stop=row["bias_stop"],
-        settle_ns=row["detector_settle_ns"],
-        comp_latency=row["comp_latency_cycles"],
-    )
-    return replace(parameters, **changes).checked()
+    return row_parameters(corner, data["corners"][corner], **changes)
+
+
+# Parameters from a row of the table: field, row key, scale
+ROW_FIELDS = (("coarse_4g", "coarse_4g", None), ("fine_4g", "fine_4g", None),
+              ("band_step_hz", "band_step_mhz", 1e6), ("kdco_hz", "kdco_khz", 1e3),
+              ("amplitude_shift_hz", "amplitude_shift_mhz", 1e6), ("swing_walk", "swing_walk_v", dict),
+              ("swing_sweep", "swing_sweep_v", dict), ("sweep_bias", "sweep_bias", None),
+              ("target_v", "target_v", None), ("startup_ns", "startup_ns", None), ("step_ps", "tdc_step_ps", None),
+              ("span_steps", "span_steps", None), ("zero_steps", "zero_steps", None),
+              ("sel2_steps", "sel2_steps", None), ("dither_steps", "dither_steps", None),
+              ("settle_ns", "detector_settle_ns", None), ("comp_latency", "comp_latency_cycles", None))
+
+
+def row_parameters(corner, row, **changes):
+    """Plant parameters of one corner from its row of the table; a field given in `changes` need not be there."""
+    if corner not in DIVIDER_FREE_RUN:
+        raise PlantError(f"{corner} is not a corner of the plant")
+    values = {"corner": corner, "free_run_hz": DIVIDER_FREE_RUN[corner]}
+    try:
+        for name, key, scale in ROW_FIELDS:
+            if name in changes:
+                continue
+            if key not in row:
+                raise PlantError(f"corner {corner} has no {key} entry")
+            value = row[key]
+            values[name] = scale(value) if scale is dict else value * scale if scale else value
+    except (TypeError, ValueError, AttributeError) as error:
+        raise PlantError(f"corner {corner}: {error}") from None
+    return replace(Parameters(**values), **changes).checked()
 
 
 # ------------------------------------------------------------------------------
@@ -195,38 +268,16 @@ def corner_parameters(corner, table_path=CORNER_TABLE, **changes):
 class Tank:
     def __init__(self, parameters):
         self.p = parameters
-        self.points = swing_points(parameters.swing_table)
-        self.bias_slope, self.bias_intercept = self._bias_line(parameters.res_target_bias)
+        self.walk = walk_points(parameters.swing_walk)
+        self.points = swing_points(parameters.swing_sweep)
+        self.reference = sweep_value(self.points, STEP1_RES)
 
-    @staticmethod
-    def _bias_line(targets):
-        # Least-squares line of the res scale against bias, through the codes
-        # the table gives; the bias search extrapolates it down to bias 0.
-        reference = targets[START_BIAS]
-        points = [(b, reference / r) for b, r in targets.items()]
-        mean_b = sum(b for b, _ in points) / len(points)
-        mean_s = sum(s for _, s in points) / len(points)
-        spread = sum((b - mean_b) ** 2 for b, _ in points)
-        slope = sum((b - mean_b) * (s - mean_s) for b, s in points) / spread
-        return slope, mean_s - slope * mean_b
+    def table(self, bias, res):
+        return self.walk[bias] * sweep_value(self.points, res) / self.reference
 
-    def bias_factor(self, bias):
-        stop = self.p.bias_stop
-        if bias >= stop:
-            return self.bias_intercept + self.bias_slope * bias
-        return BELOW_STOP ** (stop - bias) * self.p.res_target_bias[START_BIAS] / START_RES
-
-    def table(self, res):
-        points = self.points
-        if res >= points[-1][0]:
-            return points[-1][1]
-        if res <= points[0][0]:
-            (r0, v0), (r1, v1) = points[0], points[1]
-            return max(0.0, v0 + (res - r0) * (v1 - v0) / (r1 - r0))
-        for (r0, v0), (r1, v1) in zip(points, points[1:]):
-            if res <= r1:
-                return v0 + (res - r0) * (v1 - v0) / (r1 - r0)
-        raise AssertionError("unreachable")
+    def bias_stop(self):
+        found = bias_search({bias: self.swing(bias, STEP1_RES, F_TARGET) for bias in self.walk}, self.p.target_v)
+        return START_BIAS if found is None else found
 
     def capacitance_frequency(self, coarse, fine):
         p = self.p
@@ -236,7 +287,7 @@ class Tank:
 
     def swing(self, bias, res, f_cap):
         p = self.p
-        return p.swing_scale * self.table(res * self.bias_factor(bias)) * (f_cap / F_TARGET) ** 2
+        return p.swing_scale * self.table(bias, res) * (f_cap / F_TARGET) ** 2
 
     def frequency(self, coarse, fine, bias, res):
         p = self.p

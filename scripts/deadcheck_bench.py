@@ -37,7 +37,6 @@ SETTLE_AFTER = 16e-9
 HIT_WINDOW   = 4e-9
 LOW_BAND     = 5e-3
 
-CALIBRATED_BIAS = 7
 SMALLEST_SWING  = 0.95
 STOPPED_BIAS    = 0
 STOPPED_RES     = 0
@@ -68,21 +67,24 @@ def corner_codes(table, corner):
     """Band, fine, bias and the resistor codes at the target and at its smallest calibrated swing.
 
     The band is the start-code band for 4.0 GHz less the shift that the
-    calibrated codes bring, and the resistor codes come from the swing
-    against resistor code at bias 7 in the same sign-off run.
+    calibrated codes bring. The bias is the one that step 1 kept in the
+    model bench's run, and the resistor codes come from that run's swing
+    against the resistor code at this bias. Codes where the tank stopped
+    (zero swing) are left out of the line.
     """
     try:
         row = table["corners"][corner]
         band = int(row["coarse_4g"] - round(row["amplitude_shift_mhz"] / row["band_step_mhz"]))
-        fine = int(row["fine_4g"])
+        fine = int(round(row["fine_4g"]))
         target = float(row["target_v"])
-        res_target = int(round(row["res_target_bias"][str(CALIBRATED_BIAS)]))
-        points = sorted((int(code), float(swing)) for code, swing in row["swing_res_v"].items())
-    except (KeyError, TypeError, ValueError) as error:
+        bias = int(row["sweep_bias"])
+        points = sorted((int(code), float(swing)) for code, swing in row["swing_sweep_v"].items() if float(swing) > 0)
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
         raise MeasureError(f"corner {corner}: no usable codes ({error})") from error
-    res_low = code_at_swing(points, SMALLEST_SWING * target)
-    return {"band": band, "fine": fine, "bias": CALIBRATED_BIAS, "res": res_target,
-            "res_low": res_low, "target": target}
+    if not 0 <= bias <= 7:
+        raise MeasureError(f"corner {corner}: bias {bias} is not a bias code")
+    return {"band": band, "fine": fine, "bias": bias, "res": code_at_swing(points, target),
+            "res_low": code_at_swing(points, SMALLEST_SWING * target), "target": target}
 
 
 def code_at_swing(points, swing):

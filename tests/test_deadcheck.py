@@ -259,16 +259,18 @@ def test_decks_differ_only_in_the_check():
 # Codes
 # ------------------------------------------------------------------------------
 
-TABLE = {"corners": {"tt": {"coarse_4g": 34, "fine_4g": 448, "band_step_mhz": 8.9,
-                            "amplitude_shift_mhz": 24.5, "target_v": 0.72,
-                            "res_target_bias": {"7": 296.48},
-                            "swing_res_v": {"224": 0.6, "300": 0.7, "400": 0.8}}}}
+TABLE = {"corners": {"tt": {"coarse_4g": 34, "fine_4g": 447.7, "band_step_mhz": 8.9,
+                            "amplitude_shift_mhz": 24.5, "target_v": 0.72, "sweep_bias": 3,
+                            "swing_sweep_v": {"128": 0.0, "224": 0.6, "300": 0.7, "400": 0.8, "840": 0.9}}}}
 
 
 def test_codes_of_a_corner():
     found = bench.corner_codes(TABLE, "tt")
     assert found["band"] == 31
-    assert found["res"] == 296
+    assert found["fine"] == 448
+    assert found["bias"] == 3
+    # 0.72 V lies a fifth of the way from 300 to 400
+    assert found["res"] == 320
     # 0.95 x 0.72 = 0.684 V lies 84 % of the way from 224 to 300
     assert found["res_low"] == 288
 
@@ -276,9 +278,9 @@ def test_codes_of_a_corner():
 def test_unknown_corner_or_garbled_table_fails():
     with pytest.raises(MeasureError):
         bench.corner_codes(TABLE, "nokit")
-    broken = {"corners": {"tt": dict(TABLE["corners"]["tt"], res_target_bias={})}}
-    with pytest.raises(MeasureError):
-        bench.corner_codes(broken, "tt")
+    for broken in ({"swing_sweep_v": {}}, {"sweep_bias": 9}, {"sweep_bias": None}, {"swing_sweep_v": [0.6, 0.7]}):
+        with pytest.raises(MeasureError):
+            bench.corner_codes({"corners": {"tt": dict(TABLE["corners"]["tt"], **broken)}}, "tt")
 
 
 def test_swing_outside_the_sweep_or_falling_fails():

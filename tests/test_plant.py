@@ -4,8 +4,8 @@
 
 import pytest
 
-from osarq.plant import (CORNER_TABLE, START_BIAS, START_RES, TDC_BITS, Parameters, Plant, PlantError,
-                         Tank, corner_parameters)
+from osarq.plant import (CORNER_TABLE, START_BIAS, START_RES, STEP1_RES, TDC_BITS, Parameters, Plant, PlantError,
+                         Tank, bias_search, corner_parameters, resistor_sar, row_parameters)
 
 
 def run_cycles(plant, cycles, codes=None):
@@ -152,27 +152,56 @@ def test_period_pair_is_one_dco_period():
 # Amplitude
 # ------------------------------------------------------------------------------
 
-def test_swing_interpolation_in_both_orders():
-    table = {154: 0.42, 300: 0.72, 1023: 1.0}
-    rising = Parameters(swing_table=table, res_target_bias={7: 300.0, 4: 330.0}).checked()
-    falling = Parameters(swing_table=dict(reversed(list(table.items()))),
-                         res_target_bias={4: 330.0, 7: 300.0}).checked()
-    for parameters in (rising, falling):
-        tank = Tank(parameters)
-        assert tank.swing(START_BIAS, 227, 4.0e9) == pytest.approx(0.57, rel=1e-6)
-        assert tank.swing(START_BIAS, 300, 4.0e9) == pytest.approx(0.72, rel=1e-6)
-        assert tank.bias_factor(4) == pytest.approx(300.0 / 330.0)
+WALK = {0: 0.40, 1: 0.48, 2: 0.55, 3: 0.61, 4: 0.66, 5: 0.70, 6: 0.73, 7: 0.75}
+SWEEP = {128: 0.30, 512: 0.60, 840: 0.66, 1023: 0.70}
+
+
+def test_swing_is_exact_on_both_lines_in_both_orders():
+    for walk, sweep in ((WALK, SWEEP), (dict(reversed(list(WALK.items()))), dict(reversed(list(SWEEP.items()))))):
+        tank = Tank(Parameters(swing_walk=walk, swing_sweep=sweep, sweep_bias=4).checked())
+        for bias, volts in WALK.items():
+            assert tank.swing(bias, STEP1_RES, 4.0e9) == pytest.approx(volts, rel=1e-12)
+        for res, volts in SWEEP.items():
+            assert tank.swing(4, res, 4.0e9) == pytest.approx(volts, rel=1e-12)
+        # halfway from 128 to 512, and bias 7 scaled by its walk
+        assert tank.swing(4, 320, 4.0e9) == pytest.approx(0.45, rel=1e-12)
+        assert tank.swing(7, 320, 4.0e9) == pytest.approx(0.45 * 0.75 / 0.66, rel=1e-12)
+        # flat above the top, straight below the foot and never below zero
+        assert tank.swing(4, 1023, 4.0e9) == tank.swing(4, 1100, 4.0e9)
+        assert tank.swing(4, 64, 4.0e9) == pytest.approx(0.30 - 64 * 0.30 / 384, rel=1e-12)
+        assert tank.swing(4, 0, 4.0e9) >= 0.0
 
 
 @pytest.mark.parametrize("table", [
     {154: 0.42, 300: 0.72},
     {154: 0.72, 300: 0.42, 1023: 1.0},
     {154: 0.42, 300: "x", 1023: 1.0},
+    {154: 0.42, 300: 0.72, 1500: 1.0},
     [0.42, 0.72, 1.0],
 ])
-def test_garbled_swing_table_fails(table):
+def test_garbled_swing_sweep_fails(table):
     with pytest.raises(PlantError):
-        Parameters(swing_table=table).checked()
+        Parameters(swing_sweep=table).checked()
+
+
+@pytest.mark.parametrize("walk", [
+    {b: v for b, v in WALK.items() if b != 3},
+    {**WALK, 8: 0.8},
+    {**WALK, 2: float("nan")},
+    {**WALK, 0: -0.1},
+    {**WALK, 7: 0.0},
+    [0.4, 0.5],
+])
+def test_garbled_swing_walk_fails(walk):
+    with pytest.raises(PlantError):
+        Parameters(swing_walk=walk).checked()
+
+
+def test_sweep_needs_a_swing_at_the_step1_code():
+    with pytest.raises(PlantError):
+        Parameters(swing_sweep={880: 0.1, 900: 0.2, 1023: 0.3}).checked()
+    with pytest.raises(PlantError):
+        Parameters(sweep_bias=8).checked()
 
 
 def test_stop_and_restart_only_at_start_codes():
@@ -220,14 +249,35 @@ def test_committed_corners_load():
 # Bias stop, detector settling, comparator latency and the locked check
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("stop", [4, 2, 6])
+@pytest.mark.parametrize("stop", [4, 2, 6, 1])
 def test_bias_search_stops_at_its_code(stop):
-    parameters = Parameters(bias_stop=stop).checked()
+    walk = {bias: 0.5 + 0.05 * (bias - stop) + 0.01 for bias in range(8)}
+    parameters = Parameters(swing_walk=walk, target_v=0.5).checked()
+    assert parameters.bias_stop == stop
     tank = Tank(parameters)
-    above = [b for b in range(8) if tank.swing(b, START_RES, 4.0e9) > parameters.target_v]
+    above = [b for b in range(8) if tank.swing(b, STEP1_RES, 4.0e9) > parameters.target_v]
     assert min(above) == stop and above == list(range(stop, 8))
-    # the code below the stop still swings above the low threshold
-    assert tank.swing(stop - 1, START_RES, 4.0e9) > parameters.low_v
+
+
+def test_bias_search_is_binary_not_a_walk():
+    # bias 1 is above but the search never tries it: 3 is below, then 5 above, 4 above
+    walk = {0: 0.1, 1: 0.9, 2: 0.2, 3: 0.3, 4: 0.8, 5: 0.85, 6: 0.9, 7: 0.95}
+    assert bias_search(walk, 0.5) == 4
+    # a trial exactly at the target is not above
+    assert bias_search({**walk, 4: 0.5}, 0.5) == 5
+    # the start trial not above fails the search
+    assert bias_search({**walk, 7: 0.4}, 0.5) is None
+    assert Parameters(swing_walk={**walk, 7: 0.4}, target_v=0.5).bias_stop == START_BIAS
+
+
+def test_resistor_sar_keeps_the_highest_code_not_above():
+    assert resistor_sar(lambda res: 0.001 * res, 0.6005) == 600
+    assert resistor_sar(lambda res: 0.001 * res, 0.6) == 600
+    # a falling swing ends at the top code, a swing always above at zero
+    assert resistor_sar(lambda res: 1.0 - 0.001 * res, 0.5) == 1023
+    assert resistor_sar(lambda res: 2.0, 0.5) == 0
+    # a step that rises only from code 700 is met from either side of the MSB
+    assert resistor_sar(lambda res: 0.7 if res >= 700 else 0.4, 0.6) == 699
 
 
 def settle_error_mv(settle_ns, at_ns):
@@ -286,6 +336,26 @@ def test_locked_check_steps_the_dco_only_with_pd_low(step):
 
 
 def test_garbled_detector_figures_fail():
-    for changes in ({"settle_ns": 0.0}, {"comp_latency": 5}, {"bias_stop": 8}):
+    for changes in ({"settle_ns": 0.0}, {"comp_latency": 5}, {"target_v": 0.0}):
         with pytest.raises(PlantError):
             Parameters(**changes).checked()
+
+
+def test_a_row_needs_every_field_the_changes_leave_out():
+    row = {"coarse_4g": 35, "fine_4g": 447.7, "band_step_mhz": 8.65, "kdco_khz": 20.3,
+           "amplitude_shift_mhz": 26.0, "swing_walk_v": {str(b): v for b, v in WALK.items()},
+           "swing_sweep_v": {str(r): v for r, v in SWEEP.items()}, "sweep_bias": 4, "target_v": 0.72,
+           "startup_ns": 2.1, "tdc_step_ps": 11.36, "span_steps": 39.0, "zero_steps": 21.0, "sel2_steps": 12.0,
+           "dither_steps": 0.78, "detector_settle_ns": 18.2, "comp_latency_cycles": 1}
+    parameters = row_parameters("ss_hot", row)
+    assert parameters.band_step_hz == pytest.approx(8.65e6) and parameters.free_run_hz == 0.0
+    # 0.73 V at bias 6 is the lowest above 0.72 V
+    assert parameters.bias_stop == 6
+    bare = {k: v for k, v in row.items() if k not in ("swing_walk_v", "swing_sweep_v", "sweep_bias")}
+    with pytest.raises(PlantError, match="swing_walk_v"):
+        row_parameters("tt", bare)
+    assert row_parameters("tt", bare, swing_walk=WALK, swing_sweep=SWEEP, sweep_bias=4).bias_stop == 6
+    with pytest.raises(PlantError):
+        row_parameters("tt", {**row, "kdco_khz": "fast"})
+    with pytest.raises(PlantError):
+        row_parameters("ss_cold", row)
