@@ -60,9 +60,10 @@ CORNER_TABLE = Path(__file__).with_name("plant_corners.json")
 DIVIDER_FREE_RUN = {"tt": 4.10e9, "ss_hot": 0.0, "ff_cold": 4.38e9}
 
 # Swing lines of the tt row of the corner table, for tests and the defaults
-DEFAULT_WALK = {0: 0.45, 1: 0.55, 2: 0.62, 3: 0.68, 4: 0.73, 5: 0.77, 6: 0.80, 7: 0.83}
-DEFAULT_SWEEP = {128: 0.25, 256: 0.45, 512: 0.62, 768: 0.71, 840: 0.73, 1023: 0.76}
-DEFAULT_SWEEP_BIAS = 4
+DEFAULT_WALK = {0: 0.0, 1: 0.43421, 2: 0.67405, 3: 0.84717, 4: 0.93297, 5: 0.96757, 6: 0.98826, 7: 1.00806}
+DEFAULT_SWEEP = {256: 0.22608, 384: 0.44301, 512: 0.59132, 640: 0.71033, 768: 0.80424, 840: 0.84717,
+                 896: 0.87477}
+DEFAULT_SWEEP_BIAS = 3
 
 
 class PlantError(ValueError):
@@ -78,11 +79,11 @@ class Parameters:
     corner: str = "tt"
 
     # DCO tuning
-    coarse_4g: int = 34
-    fine_4g: int = 448
-    band_step_hz: float = 8.91e6
-    kdco_hz: float = 22.3e3
-    amplitude_shift_hz: float = 24.5e6
+    coarse_4g: int = 35
+    fine_4g: float = 447.69
+    band_step_hz: float = 8.65e6
+    kdco_hz: float = 20.33e3
+    amplitude_shift_hz: float = 26.35e6
     cap_scale: float = 1.0
     offset_hz: float = 0.0
 
@@ -94,7 +95,7 @@ class Parameters:
     low_v: float = 0.30
     swing_scale: float = 1.0
     stop_v: float = 0.15
-    startup_ns: float = 2.25
+    startup_ns: float = 2.12
     free_run_hz: float = 4.10e9
 
     # peak detector and comparator

@@ -68,7 +68,10 @@ def model_row(path, data):
         raise TableError(f"{path} lacks {', '.join(missing)}")
     if data["changes"]:
         raise TableError(f"{path}: the run had uncommitted changes, so its commit does not name it")
-    return {name: data[name] for name in MODEL_FIELDS}
+    row = {name: data[name] for name in MODEL_FIELDS}
+    if isinstance(row["target_v"], float):
+        row["target_v"] = round(row["target_v"], 6)
+    return row
 
 
 def run_label(commits):

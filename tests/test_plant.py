@@ -92,7 +92,7 @@ def test_low_capacitance_raises_rp_as_f_squared():
     f = tank.capacitance_frequency(32, 512)
     assert f == pytest.approx(4.2e9, rel=0.01)
     nominal = Tank(Parameters().checked())
-    ratio = tank.swing(0, 400, f) / nominal.swing(0, 400, 4.0e9)
+    ratio = tank.swing(3, 400, f) / nominal.swing(3, 400, 4.0e9)
     assert ratio == pytest.approx((f / 4.0e9) ** 2, rel=1e-9)
 
 
@@ -291,7 +291,9 @@ def settle_error_mv(settle_ns, at_ns):
 
 
 def test_detector_settles_within_1mv_at_its_time():
-    assert 0.5 < settle_error_mv(37.0, 37.0) < 1.4
+    # the start codes' swing, 1 mV short of the target in the scale of the target
+    start = Tank(Parameters().checked()).swing(START_BIAS, START_RES, 4.0e9)
+    assert settle_error_mv(37.0, 37.0) == pytest.approx(start / 0.72, rel=1e-3)
     assert settle_error_mv(37.0, 30.0) > 3.0
     # half the settling time settles twice as fast
     assert settle_error_mv(18.5, 18.5) == pytest.approx(settle_error_mv(37.0, 37.0), rel=1e-6)
