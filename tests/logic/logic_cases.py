@@ -195,7 +195,7 @@ async def dco_stops(dut):
 
     # A stop in a bias trial counts as below. The next trial opens with the
     # start codes, which restart the tank, so the sequence goes on. Step 1's
-    # binary search tries bias 7, 3, 1 and 0 at tt, so the second trial is
+    # binary search tries bias 7, 3, 1 and 2 at tt, so the second trial is
     # at bias 3.
     plant, registers, dead, figures = await stop_at_trial(bench, 2)
     record("stop_at_trial_tt", bench.out["locked"] and dead is None and registers["restarts"] == 0
@@ -203,8 +203,8 @@ async def dco_stops(dut):
            and (figures["stop_bias"], figures["stop_res"]) == (3, 1023), figures)
 
     # At ss_hot the divider does not run on its own, so FB and the retimed CKR
-    # stop with the tank. A stop at the resistor search's first trial (bias 0,
-    # res 512; step 1 tries bias 7, 3, 1 and 0 there too) is left to amp_cal,
+    # stop with the tank. A stop at the resistor search's first trial (bias 3,
+    # res 512; step 1 tries bias 7, 3, 1 and 2 there too) is left to amp_cal,
     # which counts it as below and kicks the tank at the next trial: the
     # sequence must go on to lock with no restart.
     plant, registers, dead, figures = await stop_at_trial(bench, 5, "ss_hot")
@@ -216,7 +216,7 @@ async def dco_stops(dut):
     # tt, so that trial is the fourteenth.
     plant, registers, dead, figures = await stop_at_trial(bench, 14)
     record("stop_at_last_trial_tt", bench.out["locked"] and dead is not None and registers["restarts"] == 1
-           and figures["stop_bias"] == 0 and figures["stop_res"] != 1023, figures)
+           and figures["stop_bias"] == corner_parameters("tt").bias_stop and figures["stop_res"] != 1023, figures)
 
     # stop after lock; at ss_hot FB and the retimed CKR stop with the tank
     # At ss_hot the first Monte Carlo draw is used, because it locks
