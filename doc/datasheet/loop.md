@@ -31,19 +31,19 @@ The model in `osarq/model.py` is the sampled loop of section 1 written as its
 difference equation. The model bench (`osarq/modelbench.py`, run as
 `scripts/loop_bench.py model`) measures at the corner, on the light deck at
 the start codes, the band step, the fine gain and the band and fine code of
-4.0 GHz, and the period reading of the TDC, and gives them to the plant
-model of `osarq/plant.py` with the swing target of the corner's supply. The
-fine gain is read after 150 ns at fine code 256, from windows at 768 and at
-256 again, so that a drift still under way cancels, and the bench prints
-that drift first (`fine_gain_slope_khz_per_ns`): at the start codes the
-frequency rises by about 2.3 MHz over the first 200 ns at tt (note
-model-dco-gain-drift). The rest of the plant still comes from
-`osarq/plant_corners.json` (design review E6): the swing tables, the bias
-code at which calibration step 1 stops, the frequency shift of the
-calibrated codes, the detector's settling after pd_rst falls, the
-comparator's latency and the TDC's zero and span. The DCO does not move
-while pd_low is high in a locked check, because the repaired check leaves
-the detector's load on the tank as it was.
+4.0 GHz, and the period reading of the TDC. A second light-deck run at that
+band gives the swing against the amplitude codes, the start-up time and the
+frequency shift of the calibrated codes (section 2.1). The plant model of
+`osarq/plant.py` takes all of these with the swing target of the corner's
+supply. The fine gain is read after 150 ns at fine code 256, from windows at
+768 and at 256 again, so that a drift still under way cancels, and the bench
+prints that drift first (`fine_gain_slope_khz_per_ns`): at the start codes
+the frequency rises by about 2.3 MHz over the first 200 ns at tt (note
+model-dco-gain-drift). Only the detector's settling after pd_rst falls, the
+comparator's latency and the TDC's zero, span, second-select offset and
+dither still come from `osarq/plant_corners.json` (design review E6). The
+DCO does not move while pd_low is high in a locked check, because the
+repaired check leaves the detector's load on the tank as it was.
 
 The RTL then locks from reset around that plant in cocotb, sixteen times with
 the start phase, the band residual and the divider's restart delay drawn from
@@ -58,38 +58,117 @@ greatest bandwidth and the greatest peaking of each set as the row figures.
 The worst lock time of the sixteen is the lock_time figure, and a lock that
 never came counts at the trial's cycle limit (96 us).
 
-The model bench's figures at commit cec45e3 are listed below, from
-`signoff sim signoff/osarq.toml model --corner C -j 1 --out build/model3-C`
-at each corner C, the three corners side by side. They come from the model
-and the RTL, with the block figures from the schematic and the rest of the
-plant from the corner table.
+### 2.1 Swing against the amplitude codes
+
+The swing run is one transient of the light deck at the band of 4.0 GHz and
+fine code 512, at 20 ps steps. It holds the start codes (bias 7, res 1023)
+for 25 ns, walks the bias code from 7 down to 0 at res 840 (STEP1_RES, the
+resistor code of calibration step 1), 42 ns a code, and holds the start
+codes again for 10 ns. There the run pauses once, and its control script
+runs step 1's binary search on the walk's swings as amp_cal does (start
+trial at 7, then between 0 and 7, a trial above the target lowering the
+upper bound to its code) and sets the bias code it keeps. Res 896, 768, 640,
+512, 384 and 256 follow at that bias, 42 ns each. Step 2 keeps a code below
+840, because the kept bias is above the target there, so its trials never
+pass 896.
+
+Each code's swing is the mean crest over the last 8 ns of its segment, a
+cycle's crest being the mean of its positive peak and the trough after it,
+each read as the vertex of the parabola through its top samples. The bench
+prints the slope of the crests over that window ahead of every swing. It
+also prints the longest settling after a code step (the time after which
+every crest stays within 0.5 % of the segment's final swing), the number of
+codes still outside that band when their reading window began, and the
+number of codes that stopped the tank (a swing below 0.1 V, taken as zero).
+The start-up time is the time from the 20 mV kick until a crest first
+reaches 90 % of the start codes' swing. The amplitude shift is the
+frequency at the calibrated codes less the frequency over the last 8 ns of
+the start segment, both converted from 20 ps to what the 5 ps runs of the
+band and fine code read. The calibrated codes are the kept bias and the
+resistor code that step 2's SAR keeps on the sweep (a bit stays unless the
+swing there is above the target), and their frequency is read off the
+sweep's frequencies by the resistor code.
+
+The plant's swing at bias b and res r, at 4.0 GHz, is
+
+    s(b, r) = walk(b) * sweep(r) / sweep(840)
+
+with both lines read through linear interpolation, so it is exact on both
+measured lines. The sweep is flat above 896 and straight below 256, and
+step 1's stop follows from the walk and the target. The bench writes these
+figures to `plant_figures.json` in its run folder, from which
+`scripts/plant_table.py` builds the logic bench's corner table.
+
+The swing run's figures at commit 71c6a50 are listed below, from `signoff
+sim signoff/osarq.toml model --corner C -j 1 --out build/model-C` at each
+corner C (schematic).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Drift of the frequency at the start codes after 150 ns (kHz a ns) | 0.000 | +2.610 | -0.000 |
-| Fine gain, band step, TDC step (kHz, MHz, ps) | 20.73, 8.896, 11.36 | 19.72, 8.919, 11.98 | 20.62, 8.655, 9.66 |
-| 4.0 GHz at the start codes: band, fine code | 35, 381.3 | 48, 464.7 | 19, 519.4 |
-| lock_time, worst of 16 (us) | 17.91 | 18.28 | 18.00 |
-| Median lock time (us) | 15.78 | 16.84 | 16.96 |
-| Band steps in acquisition, most of 16 | 0 | 0 | 0 |
-| Locks lost after the flag, locks without a check | 0, 0 | 0, 0 | 0, 0 |
-| Bandwidth, least and greatest of 24 locks (MHz) | 1.572 to 1.653 | 1.556 to 1.636 | 1.564 to 1.645 |
-| Peaking, greatest of 24 locks (dB) | 0.634 | 0.638 | 0.636 |
-| Loop gain error of the 16 nominal locks (%) | -1.69 to +1.13 | -2.56 to +1.85 | -2.12 to +2.39 |
-| CPU (s): DCO, TDC, logic | 295, 280, 88 | 279, 237, 86 | 301, 321, 84 |
-| Wall time (min) | 6.4 | 6.1 | 6.8 |
+| Band, target (V) | 35, 0.720 | 49, 0.684 | 18, 0.756 |
+| Start codes, bias 7 and res 1023 (V) | 1.038 | 0.924 | 1.107 |
+| Walk at res 840, bias 7 to 4 (V) | 1.008, 0.988, 0.968, 0.933 | 0.897, 0.898, 0.882, 0.845 | 1.082, 1.052, 1.024, 0.977 |
+| Walk at res 840, bias 3 to 0 (V) | 0.847, 0.674, 0.434, stopped | 0.754, 0.568, 0.299, stopped | 0.877, 0.716, 0.522, 0.298 |
+| Bias kept by step 1 | 3 | 3 | 3 |
+| Sweep at it, res 896, 768, 640 (V) | 0.875, 0.804, 0.710 | 0.781, 0.711, 0.620 | 0.908, 0.832, 0.738 |
+| Sweep at it, res 512, 384, 256 (V) | 0.591, 0.443, 0.226 | 0.502, 0.351, stopped | 0.624, 0.486, 0.312 |
+| Resistor code kept by step 2 | 653 | 729 | 664 |
+| Largest slope in a reading window of a running code (% a ns) | -0.298 (bias 1) | -0.655 (bias 1) | -0.276 (bias 0) |
+| Longest settling of those that settled (ns) | 34.1 (bias 2) | 33.8 (res 384) | 35.7 (bias 7) |
+| Codes unsettled in their window, codes stopped | 2, 1 | 2, 2 | 2, 0 |
+| Start-up time (ns) | 2.11 | 2.37 | 2.11 |
+| Amplitude shift (MHz) | 26.35 | 23.59 | 27.19 |
+| CPU of the swing run (s) | 338 | 271 | 310 |
 
-Against the sign-off run of 7b47af9, where the fine gain came from windows
-at 18 to 31.5 ns, the 4.0 GHz band and fine code from the corner table (34,
-448 at tt; 48, 205 at ss_hot; 18, 551 at ff_cold) and step 1 walked the bias
-down one code a trial, the fine gain fell from 21.67, 20.73 and 20.87 kHz.
-With the reference point and gain of the bench's own run alone (commit
-0d52e01, step 1 still a walk) the worst lock time rose from 19.08, 19.07 and
-18.97 us to 19.26, 19.65 and 19.36 us; the binary search of step 1 (four
-trials where the walk took eight, twice a lock) brought it to 17.91, 18.28
-and 18.00 us. The fine-gain run is now 177 ns of the light deck where it was
-32 ns, and the DCO part of the bench took 279 to 301 s of CPU against 97 to
-110 s in the sign-off run of 7b47af9.
+Every running code of the sweep settled inside its segment at every
+corner. The unsettled codes are bias 1 and 2 at tt and ss_hot, which the
+binary search reads there but which lie far below the target, and at
+ff_cold bias 0, which the search does not read, and bias 7, whose swing
+rises by 0.02 % a ns at the end of its segment (note
+model-swing-weak-bias-codes). The frequency follows the bias code
+more than the swing, as the segments' frequencies read afterwards from the
+same run's waveforms show: at tt bias 7 at res 840 runs 6.3 MHz
+above the start codes, bias 6 21.6 MHz, bias 3 26.1 MHz, and the sweep at
+bias 3 from 896 to 256 26.0 to 27.1 MHz. The plant raises the frequency in
+proportion to the fall of the swing, so it is exact at the calibrated codes
+but places the step-1 trials up to about 10 MHz low (15.9 MHz against 26.1
+at bias 3, tt). The calibration's decisions do not read the frequency. The
+start segment's frequency is read 17 to 25 ns after the kick, before the
+drift that the fine-gain run waits out, which at ss_hot is still
+5.9 kHz a ns at 150 ns.
+
+### 2.2 Figures
+
+The model bench's figures at commit 71c6a50 are listed below, from
+`signoff sim signoff/osarq.toml model --corner C -j 1 --out build/model-C`
+at each corner C, with those of commit cec45e3 (the earlier DCO, and the
+swing tables, the bias stop, the amplitude shift and the start-up time from
+the corner table) in brackets. They come from the model and the RTL, with
+every plant figure but the detector and TDC fields from the schematic in the
+same run. The RTL of 71c6a50 still runs step 1's trials at res 1023, where
+the plant's sweep is flat above 896, so these figures must be taken again
+once step 1 runs at res 840 in the RTL.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Drift of the frequency at the start codes after 150 ns (kHz a ns) | 0.000 (0.000) | +5.944 (+2.610) | -0.000 (-0.000) |
+| Fine gain, band step, TDC step (kHz, MHz, ps) | 20.33, 8.650, 11.36 (20.73, 8.896, 11.36) | 19.38, 8.712, 11.98 (19.72, 8.919, 11.98) | 19.74, 8.500, 9.66 (20.62, 8.655, 9.66) |
+| 4.0 GHz at the start codes: band, fine code | 35, 447.7 (35, 381.3) | 49, 394.1 (48, 464.7) | 18, 443.3 (19, 519.4) |
+| lock_time, worst of 16 (us) | 18.42 (17.91) | 18.55 (18.28) | 18.74 (18.00) |
+| Median lock time (us) | 16.45 (15.78) | 16.80 (16.84) | 17.09 (16.96) |
+| Band steps in acquisition, most of 16 | 0 (0) | 0 (0) | 0 (0) |
+| Locks lost after the flag, locks without a check | 0, 0 (0, 0) | 0, 0 (0, 0) | 0, 0 (0, 0) |
+| Bandwidth, least and greatest of 24 locks (MHz) | 1.553 to 1.630 (1.572 to 1.653) | 1.549 to 1.634 (1.556 to 1.636) | 1.562 to 1.649 (1.564 to 1.645) |
+| Peaking, greatest of 24 locks (dB) | 0.639 (0.634) | 0.641 (0.638) | 0.637 (0.636) |
+| Loop gain error of the 16 nominal locks (%) | -1.70 to +1.56 (-1.69 to +1.13) | -2.97 to +1.78 (-2.56 to +1.85) | -2.23 to +1.87 (-2.12 to +2.39) |
+| CPU (s): DCO, swing, TDC, logic | 464, 338, 405, 92 (295, -, 280, 88) | 294, 271, 234, 88 (279, -, 237, 86) | 312, 310, 302, 87 (301, -, 321, 84) |
+| Wall time (min) | 15.0 (6.4) | 10.9 (6.1) | 11.9 (6.8) |
+
+The swing run adds 271 to 338 s of CPU and about 5 minutes of wall time a
+corner, so the bench takes 15 to 22 CPU-minutes against its budget of 8.
+At tt the TDC readings, whose deck did not change, took 405 s against 280 s
+at cec45e3, so that run met a slower machine. The 4.0 GHz band and fine
+code moved because the DCO changed between the two commits.
 
 ## 3. Closed-loop benches
 
