@@ -12,6 +12,7 @@ TDC_BITS = 40
 # resistor code
 START_BIAS = 7
 START_RES = 1023
+STEP1_RES = 840
 
 # resistor code of every step-1 trial, below the top, where the tank is
 # current limited (RES_STEP1 of amp_cal)
