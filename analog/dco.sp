@@ -80,11 +80,11 @@ Xir0        cr0 res0 vdda vss sg13g2_buf_1
 Xmp         outp gp vdda vdda sg13_lv_pmos w=480u l=0.13u ng=96 ad=81.6p as=83.3p pd=512.6u ps=523.3u
 Xmn         outn gn src vss sg13_lv_nmos w=320u l=0.13u ng=64 ad=54.4p as=56.1p pd=341.8u ps=352.4u
 
-* coupling caps about 2 to 3 times the gate capacitance; the NMOS one smaller,
-* so that the gate's DC level moves less with the swing and the current grows
-* less with it
+* coupling caps about 2 to 3 times the gate capacitance. A 26 um NMOS cap cut
+* the gate drive, so the calibrated codes drew more current and bias 1 at
+* ss_hot swung under 0.6 of the target.
 Xccp        outn gp cap_cmim w=36u l=36u
-Xccn        outp gn cap_cmim w=26u l=26u
+Xccn        outp gn cap_cmim w=36u l=36u
 
 * The PMOS gate follows outn (same DC level as outp across the coil) through
 * 1.06 kohm. gp swings in phase with outn through Xccp, so that resistor
