@@ -14,7 +14,7 @@ JOBS    ?= $(shell n=$(CORES); if [ $$n -ge 6 ]; then echo $$((n - 3)); else ech
 
 .PHONY: all test unit rtl signoff pending loop model gmid dco tdc quadrature \
         dco-step div2-stopped retimer tspc tspc-restart peakdet comparator bias \
-        deadcheck amplitude-mc calibration calibrated-codes crossings clean
+        deadcheck amplitude-mc calibration crossings clean
 
 all: test
 
@@ -53,19 +53,6 @@ model dco tdc quadrature retimer tspc peakdet comparator bias deadcheck:
 # about an hour of CPU a mismatch sample, so outside the sign-off run
 calibration:
 	signoff sim benches/calibration.toml calibration --corner $(CORNER)
-
-# nominal calibration at every corner, then the table of its kept codes
-# (about three hours of CPU, one core a corner)
-CAL_OUT := build/signoff/calibration
-
-calibrated-codes:
-	@mkdir -p build/signoff
-	@for corner in tt ss_hot ff_cold; do \
-	  signoff sim benches/calibration.toml calibration --corner $$corner --samples 0 -j 1 \
-	    --out $(CAL_OUT)-$$corner > $(CAL_OUT)-$$corner.verdict 2>&1 & \
-	done; wait
-	$(PYTHON) scripts/calibrated_codes.py --run-folder tt $(CAL_OUT)-tt \
-	  --run-folder ss_hot $(CAL_OUT)-ss_hot --run-folder ff_cold $(CAL_OUT)-ff_cold
 
 dco-step:
 	$(SIM) dco_step --corner $(CORNER)

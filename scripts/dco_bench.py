@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import dco_amplitude as amplitude  # noqa: E402
 import dco_post as tuning  # noqa: E402
 from dco_post import MeasureError  # noqa: E402
-from osarq.codes import START_BIAS, START_RES, SWING_TARGET_K, CodeTableError, calibrated_codes  # noqa: E402
+from osarq.codes import START_BIAS, START_RES, STEP1_RES, SWING_TARGET_K  # noqa: E402
 from osarq.spice import Environment, SpiceError, cpu_seconds, measures, run  # noqa: E402
 
 MID_FINE = 512
@@ -52,17 +52,23 @@ EDGE_FINE = {0: 0, 63: 1023}
 EDGE_TIME = 12e-9
 EDGE_HOLD = 8e-9
 
-# The swing settles for 150 to 220 ns after the calibrated codes are written
-# (218.8 ns at ss_hot in a 375 ns run), so the step run lasts 280 ns after
-# them. The bench fails unless the settling ends at least 60 ns before the run
-# does and the swing then moves by less than 0.005 % a ns. The run never
-# pauses, because ngspice restarts its integration after a pause and the swing
-# dips by about 0.3 %.
-STEP_HOLD = 10e-9
-STEP_RUN = 280e-9
-STEP_TIME = 20e-12
+# Calibration runs at the band that holds 4.0 GHz, as amp_cal searches: step 1
+# walks the bias code down at STEP1_RES, step 2 is a SAR of the resistor code
+# at the kept bias. Every code holds CAL_TIME, and its swing is read over the
+# last CAL_READ after the slope there is printed. A code counts as settled
+# once every crest stays within 0.5 % of the code's final swing. The run from
+# the start codes to the calibrated codes lasts CAL_FINAL, and the bench fails
+# unless its swing settles SETTLED_MARGIN before the end and then moves by
+# under SETTLED_SLOPE % a ns. The runs never pause, because ngspice restarts
+# its integration after a pause and the swing dips by about 0.3 %.
+CAL_START = 25e-9
+CAL_TIME = 60e-9
+CAL_READ = 8e-9
+CAL_FINAL = 100e-9
+CAL_RES = (1023, 869, 768, 640, 512, 384, 256)
+CAL_TOLERANCE = 0.005
 SETTLED_SLOPE = 0.005
-SETTLED_MARGIN = 60e-9
+SETTLED_MARGIN = 40e-9
 
 INPUTS = ([f"coarse{k}" for k in range(5, -1, -1)] + [f"fine_t{k}" for k in range(30, -1, -1)]
           + [f"fine_b{k}" for k in range(4, -1, -1)] + [f"bias{k}" for k in range(2, -1, -1)]
@@ -260,19 +266,48 @@ class Bench:
         edge = tuning.measure_waves(time, waves, first_only=True)[0] if band in EDGE_FINE else None
         return rows, amplitude.startup_time(time, wave, KICK, rows[0][1]), edge
 
-    # swing settling after the start codes give way to the calibrated codes
-    def settling(self):
-        (bias, res), band, _ = calibrated_codes(self.env.corner)
-        schedule = [(STEP_HOLD, band, MID_FINE, START_BIAS, START_RES),
-                    (STEP_RUN, band, MID_FINE, bias, res)]
-        time, waves = self.waves(f"settling_{band}", schedule, step=STEP_TIME)
-        end = STEP_HOLD + STEP_RUN
-        settle, final, slope = amplitude.swing_settling(time, waves["outp"] - waves["outn"], STEP_HOLD, end)
-        if abs(slope) > SETTLED_SLOPE or STEP_RUN - settle < SETTLED_MARGIN:
-            raise MeasureError(f"the swing settles {settle * 1e9:.0f} ns into a {STEP_RUN * 1e9:.0f} ns step run "
-                               f"and ends at {slope:.4f} % a ns")
-        return {"settle_slope_pct_ns": slope, "settle_band": band, "settle_bias": bias, "settle_res": res,
-                "settle_ns": settle * 1e9, "settle_swing_v": final}
+    # both calibration steps at one band, then the step from the start codes
+    # to the codes they keep
+    def calibration(self, band):
+        walk = [(CAL_START, band, MID_FINE, START_BIAS, START_RES)]
+        walk += [(CAL_TIME, band, MID_FINE, bias, STEP1_RES) for bias in range(START_BIAS, -1, -1)]
+        time, waves = self.waves(f"cal_walk_{band}", walk, step=SWING_STEP)
+        steps = code_reads(time, waves, walk)
+        walked = {code[3]: read for code, read in zip(walk[1:], steps)}
+        bias, bias_trials = bias_search({b: read["swing"] for b, read in walked.items()}, self.target)
+
+        sweep = [(CAL_START, band, MID_FINE, START_BIAS, START_RES)]
+        sweep += [(CAL_TIME, band, MID_FINE, bias, res) for res in CAL_RES]
+        time, waves = self.waves(f"cal_sweep_{band}", sweep, step=SWING_STEP)
+        swept = {code[4]: read for code, read in zip(sweep[1:], code_reads(time, waves, sweep))}
+        res, res_trials = res_search({r: read["swing"] for r, read in swept.items()}, self.target)
+
+        final = [(CAL_START, band, MID_FINE, START_BIAS, START_RES), (CAL_FINAL, band, MID_FINE, bias, res)]
+        time, waves = self.waves(f"cal_final_{band}", final, step=SWING_STEP)
+        end = CAL_START + CAL_FINAL
+        wave = waves["outp"] - waves["outn"]
+        settle, swing, slope = amplitude.swing_settling(time, wave, CAL_START, end, CAL_TOLERANCE)
+        if abs(slope) > SETTLED_SLOPE or CAL_FINAL - settle < SETTLED_MARGIN:
+            raise MeasureError(f"the swing settles {settle * 1e9:.0f} ns into a {CAL_FINAL * 1e9:.0f} ns run "
+                               f"at the calibrated codes and ends at {slope:.4f} % a ns")
+        plus, minus = (single_ended(time, waves[node], end - CAL_READ, end) for node in ("outp", "outn"))
+
+        visited = [walked[b]["swing"] for b in bias_trials] + [interpolated(swept, r) for r in res_trials]
+        live = list(walked.values()) + list(swept.values())
+        return {
+            "cal_slope_pct_ns": max((read["slope"] for read in live), key=abs),
+            "cal_band": band, "cal_bias": bias, "cal_res": res,
+            "cal_bias_trials": len(bias_trials),
+            **{f"cal_walk_bias{b}_v": walked[b]["swing"] for b in walked},
+            **{f"cal_sweep_res{r}_v": swept[r]["swing"] for r in swept},
+            "cal_least_trial_v": min(visited),
+            "cal_least_trial_ratio": min(visited) / self.target,
+            "cal_code_settle_ns": max(read["settle"] for read in live) * 1e9,
+            "settle_slope_pct_ns": slope, "settle_ns": settle * 1e9, "settle_swing_v": swing,
+            "cal_error_pct": 100.0 * (swing / self.target - 1.0),
+            "cal_imbalance_pct": 100.0 * abs(plus - minus) / (0.5 * (plus + minus)),
+            "cal_idd_ma": 1e3 * amplitude.cycle_mean(time, -waves["vdda"], wave, end - CAL_READ, end),
+        }
 
     # small-signal loop gain at the start codes, and the bank's share of the loss
     def small(self, band, bank=False):
@@ -291,6 +326,72 @@ class Bench:
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
+
+def code_reads(time, waves, schedule):
+    """Swing, current, slope and settling of every code after the first of a schedule.
+
+    A code that stopped the tank reads a swing of zero and counts as settled
+    at once.
+    """
+    wave = waves["outp"] - waves["outn"]
+    ends = np.cumsum([part[0] for part in schedule])
+    reads = []
+    for begin, end in zip(ends[:-1], ends[1:]):
+        try:
+            settle, _, slope = amplitude.swing_settling(time, wave, begin, end, CAL_TOLERANCE)
+            swing = amplitude.crest(time, wave, end - CAL_READ, end)
+        except MeasureError:
+            if np.ptp(wave[(time > end - CAL_READ) & (time <= end)]) > 0.05:
+                raise
+            settle, slope, swing = 0.0, 0.0, 0.0
+        reads.append({"swing": swing, "slope": slope, "settle": settle})
+    return reads
+
+
+def single_ended(time, wave, start, stop):
+    """Crest of one output about its own mean over a window."""
+    inside = (time >= start) & (time <= stop)
+    return amplitude.crest(time, wave - wave[inside].mean(), start, stop)
+
+
+def bias_search(swings, target):
+    """Kept bias and the codes tried, as amp_cal's binary search runs.
+
+    The start trial at bias 7 must be above the target; then the lowest code
+    above it is found between 0 and 7.
+    """
+    if not swings[START_BIAS] > target:
+        raise MeasureError(f"bias {START_BIAS} at res {STEP1_RES} swings {swings[START_BIAS]:.4g} V, "
+                           f"not above the target {target:.4g} V")
+    low, high, tried = 0, START_BIAS, [START_BIAS]
+    while low < high:
+        middle = (low + high) // 2
+        tried.append(middle)
+        if swings[middle] > target:
+            high = middle
+        else:
+            low = middle + 1
+    return high, tried
+
+
+def interpolated(reads, res):
+    codes = sorted(reads)
+    return float(np.interp(res, codes, [reads[code]["swing"] for code in codes]))
+
+
+def res_search(swings, target, bits=10):
+    """Kept resistor code and the codes tried, as amp_cal's SAR runs on the swept swings."""
+    codes = sorted(swings)
+    if any(swings[a] >= swings[b] for a, b in zip(codes[:-1], codes[1:]) if swings[a] > 0):
+        raise MeasureError("the swing does not rise with the resistor code")
+    kept, tried = 0, []
+    for bit in range(bits - 1, -1, -1):
+        trial = kept | (1 << bit)
+        tried.append(trial)
+        if not np.interp(trial, codes, [swings[c] for c in codes]) > target:
+            kept = trial
+    return kept, tried
+
 
 def swing_figures(rows, target, suffix):
     code = amplitude.code_at([r[0] for r in rows], [r[1] for r in rows], target)
@@ -322,8 +423,8 @@ def measure(bench):
     with ThreadPoolExecutor(WORKERS) as pool:
         # the survey and the step run first, so the tuning run follows the survey at once
         survey = pool.submit(bench.survey)
-        settled = pool.submit(bench.settling)
         base = survey.result()
+        calibrated = pool.submit(bench.calibration, base)
         values["swing_band"] = base
         tuned = pool.submit(bench.tuning, base)
         swept = pool.submit(bench.sweep, base)
@@ -345,7 +446,7 @@ def measure(bench):
         rows, start, _ = swept.result()
         small_base = at_base.result()
         small_ends = {band: small_ends[band].result() for band in small_ends}
-        settling = settled.result()
+        calibration = calibrated.result()
 
     for name in ("fmin_ghz", "fmax_ghz", "band_overlap_pct", "fine_step_khz", "coarse_4g",
                  "fine_4g", "kdco_khz", "lsb_khz", "lsb_direct_khz", "superposition_error_mhz",
@@ -375,8 +476,8 @@ def measure(bench):
         values.update(found)
         values[f"startup_band{band}_ns"] = end_start * 1e9
 
-    # swing settling after a step from the start codes to the calibrated codes
-    values.update(settling)
+    # calibration at the band of the survey, and the settling after each code
+    values.update(calibration)
 
     # small signal
     values["loop_gain"] = small_base["loop_gain"]

@@ -163,25 +163,68 @@ def test_base_band_run_has_no_edge_segment():
     assert bench.schedules[0][1][0][:3] == (dco_bench.START_TIME, 35, dco_bench.MID_FINE)
 
 
-def step_envelope(tau):
-    def envelope(time):
-        after = np.exp(-np.clip(time - dco_bench.STEP_HOLD, 0.0, None) / tau)
-        return np.where(time < dco_bench.STEP_HOLD, 0.9, 0.72 + 0.18 * after)
-    return envelope
+# ------------------------------------------------------------------------------
+# Calibration searches
+# ------------------------------------------------------------------------------
+
+def test_bias_search_is_binary_from_bias_7():
+    swings = {7: 0.95, 6: 0.9, 5: 0.85, 4: 0.8, 3: 0.76, 2: 0.7, 1: 0.6, 0: 0.5}
+    assert dco_bench.bias_search(swings, 0.72) == (3, [7, 3, 1, 2])
+    # a lower target ends lower, through another path
+    assert dco_bench.bias_search(swings, 0.45) == (0, [7, 3, 1, 0])
+    assert dco_bench.bias_search(swings, 0.55) == (1, [7, 3, 1, 0])
+    assert dco_bench.bias_search(swings, 0.88) == (6, [7, 3, 5, 6])
 
 
-def test_settling_prints_its_slope_first():
-    # 0.18 V falling with 30 ns to within 0.5 % of 0.72 V: 30 ns * ln(50) = 117 ns,
-    # read within 3 ns at 12.5 points a cycle
-    values = bench_on(step_envelope(30e-9)).settling()
-    assert list(values)[0] == "settle_slope_pct_ns"
-    assert values["settle_ns"] == pytest.approx(117.4, abs=3.0)
-    assert values["settle_swing_v"] == pytest.approx(0.72, rel=3e-3)
-    assert abs(values["settle_slope_pct_ns"]) < dco_bench.SETTLED_SLOPE
-
-
-def test_settling_too_close_to_the_end_fails():
-    # 80 ns settles after 313 ns, too close to the end of the run
+def test_bias_search_fails_when_the_start_trial_is_below():
     with pytest.raises(MeasureError):
-        bench_on(step_envelope(80e-9)).settling()
+        dco_bench.bias_search({b: 0.5 for b in range(8)}, 0.72)
 
+
+def test_res_search_keeps_the_highest_code_not_above():
+    swings = {256: 0.256, 512: 0.512, 768: 0.768, 1023: 1.023}
+    kept, tried = dco_bench.res_search(swings, 0.6005)
+    assert kept == 600 and tried[:2] == [512, 768] and len(tried) == 10
+    assert dco_bench.res_search(swings, 0.3)[0] == 300
+
+
+def test_res_search_fails_on_a_falling_sweep():
+    with pytest.raises(MeasureError):
+        dco_bench.res_search({256: 0.8, 512: 0.7, 768: 0.6}, 0.65)
+
+
+def tone_waves(segments, step=20e-12, frequency=4.0e9):
+    """A tank wave whose swing moves exponentially (tau) to each segment's level."""
+    ends = np.cumsum([part[0] for part in segments])
+    time = np.arange(0.0, ends[-1] + step / 2, step)
+    swing = np.zeros_like(time)
+    level = segments[0][1]
+    for begin, (duration, target, tau) in zip(np.concatenate(([0.0], ends[:-1])), segments):
+        inside = (time >= begin) & (time < begin + duration + step / 2)
+        swing[inside] = target + (level - target) * np.exp(-(time[inside] - begin) / tau)
+        level = target
+    phase = 2 * np.pi * frequency * time
+    return time, {"outp": 0.6 + 0.5 * swing * np.sin(phase), "outn": 0.6 - 0.5 * swing * np.sin(phase),
+                  "vdda": -5e-3 * np.ones_like(time)}
+
+
+def test_code_reads_give_swing_and_settling_of_each_code():
+    # 5 ns to within 0.5 % of a 0.2 V step from 0.9 to 0.7: 5 ns * ln(0.2 / 0.0035) = 20.2 ns
+    time, waves = tone_waves([(25e-9, 0.9, 1e-9), (60e-9, 0.7, 5e-9), (60e-9, 0.8, 2e-9)])
+    schedule = [(25e-9,), (60e-9,), (60e-9,)]
+    reads = dco_bench.code_reads(time, waves, schedule)
+    assert [round(read["swing"], 3) for read in reads] == [0.7, 0.8]
+    assert reads[0]["settle"] == pytest.approx(20.2e-9, abs=1e-9)
+    assert reads[1]["settle"] < reads[0]["settle"]
+    assert abs(reads[0]["slope"]) < 1e-3
+
+
+def test_code_reads_count_a_stopped_tank_as_zero():
+    time, waves = tone_waves([(25e-9, 0.9, 1e-9), (60e-9, 0.0, 2e-9)])
+    assert dco_bench.code_reads(time, waves, [(25e-9,), (60e-9,)])[0]["swing"] == 0.0
+
+
+def test_code_reads_fail_on_a_swing_still_moving():
+    time, waves = tone_waves([(25e-9, 0.9, 1e-9), (60e-9, 0.5, 40e-9)])
+    with pytest.raises(MeasureError):
+        dco_bench.code_reads(time, waves, [(25e-9,), (60e-9,)])
