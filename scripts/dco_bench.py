@@ -67,6 +67,8 @@ CAL_READ = 8e-9
 CAL_FINAL = 100e-9
 CAL_RES = (1023, 869, 768, 640, 512, 384, 256)
 CAL_TOLERANCE = 0.005
+CAL_SLOPE = 0.02
+STOPPED_V = 0.05
 SETTLED_SLOPE = 0.005
 SETTLED_MARGIN = 40e-9
 
@@ -302,7 +304,10 @@ class Bench:
             **{f"cal_sweep_res{r}_v": swept[r]["swing"] for r in swept},
             "cal_least_trial_v": min(visited),
             "cal_least_trial_ratio": min(visited) / self.target,
-            "cal_code_settle_ns": max(read["settle"] for read in live) * 1e9,
+            "cal_code_settle_ns": max(read["settle"] for read in live if read["settle"] is not None) * 1e9,
+            "cal_unsettled_codes": sum(read["settle"] is None for read in live),
+            "cal_unsettled_ratio": max([read["swing"] / self.target for read in live if read["settle"] is None],
+                                       default=0.0),
             "settle_slope_pct_ns": slope, "settle_ns": settle * 1e9, "settle_swing_v": swing,
             "cal_error_pct": 100.0 * (swing / self.target - 1.0),
             "cal_imbalance_pct": 100.0 * abs(plus - minus) / (0.5 * (plus + minus)),
@@ -330,21 +335,31 @@ class Bench:
 def code_reads(time, waves, schedule):
     """Swing, current, slope and settling of every code after the first of a schedule.
 
-    A code that stopped the tank reads a swing of zero and counts as settled
-    at once.
+    Settling is read on the rms of each whole cycle, which scatters far less
+    than the cycle peaks at a swing near the tank's voltage limit. A code whose
+    rms still moves by more than CAL_SLOPE % a ns over its read window is
+    marked unsettled (settle None). A code that leaves under STOPPED_V of
+    swing in its read window stopped the tank; it reads a swing of zero and counts as settled at once.
     """
     wave = waves["outp"] - waves["outn"]
     ends = np.cumsum([part[0] for part in schedule])
     reads = []
+    if time[-1] < ends[-1] - 0.5 * (time[-1] - time[-2]):
+        raise MeasureError(f"the run ends at {time[-1] * 1e9:.1f} ns, before its last code at {ends[-1] * 1e9:.1f} ns")
     for begin, end in zip(ends[:-1], ends[1:]):
-        try:
-            settle, _, slope = amplitude.swing_settling(time, wave, begin, end, CAL_TOLERANCE)
-            swing = amplitude.crest(time, wave, end - CAL_READ, end)
-        except MeasureError:
-            if np.ptp(wave[(time > end - CAL_READ) & (time <= end)]) > 0.05:
-                raise
-            settle, slope, swing = 0.0, 0.0, 0.0
-        reads.append({"swing": swing, "slope": slope, "settle": settle})
+        if np.ptp(wave[(time > end - CAL_READ) & (time <= end)]) < 2 * STOPPED_V:
+            reads.append({"swing": 0.0, "slope": 0.0, "settle": 0.0})
+            continue
+        swing = amplitude.crest(time, wave, end - CAL_READ, end)
+        mid, rms = amplitude.cycle_rms(time, wave, begin, end)
+        late = mid >= end - CAL_READ
+        if np.count_nonzero(late) < 3:
+            raise MeasureError(f"too few cycles in the read window ending at {end * 1e9:.1f} ns")
+        final = rms[late].mean()
+        slope = 100.0 * np.polyfit(mid[late] * 1e9, rms[late], 1)[0] / final
+        outside = np.nonzero(np.abs(rms / final - 1.0) > CAL_TOLERANCE)[0]
+        settle = 0.0 if outside.size == 0 else float(mid[min(outside[-1] + 1, mid.size - 1)] - begin)
+        reads.append({"swing": swing, "slope": float(slope), "settle": settle if abs(slope) <= CAL_SLOPE else None})
     return reads
 
 
@@ -409,7 +424,7 @@ def main():
         return 2
     try:
         values = measure(Bench(env))
-    except (MeasureError, SpiceError, CodeTableError) as error:
+    except (MeasureError, SpiceError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     values["wall_s"] = monotonic() - began

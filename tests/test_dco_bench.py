@@ -224,7 +224,13 @@ def test_code_reads_count_a_stopped_tank_as_zero():
     assert dco_bench.code_reads(time, waves, [(25e-9,), (60e-9,)])[0]["swing"] == 0.0
 
 
-def test_code_reads_fail_on_a_swing_still_moving():
+def test_code_reads_mark_a_swing_still_moving():
     time, waves = tone_waves([(25e-9, 0.9, 1e-9), (60e-9, 0.5, 40e-9)])
+    read = dco_bench.code_reads(time, waves, [(25e-9,), (60e-9,)])[0]
+    assert read["settle"] is None and read["slope"] < -dco_bench.CAL_SLOPE
+
+
+def test_code_reads_fail_on_a_short_run():
+    time, waves = tone_waves([(25e-9, 0.9, 1e-9), (40e-9, 0.5, 1e-9)])
     with pytest.raises(MeasureError):
         dco_bench.code_reads(time, waves, [(25e-9,), (60e-9,)])

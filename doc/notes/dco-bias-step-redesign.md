@@ -1,14 +1,14 @@
-# DCO bias step and swing settling: four redesigns, not adopted
+# DCO bias step and swing settling: five redesigns, the fifth adopted
 
 ## 1. Failure
 
 Calibration step 1 walks the gate-bias code to 0 at every corner, and the
 swing settles for about 250 ns after a code change (design review of the DCO
-repair and the logic, D3 and D4). Four redesigns of the core's bias
+repair and the logic, D3 and D4). Five redesigns of the core's bias
 network were built and run. All settled the swing far sooner, and the third
-and fourth made step 1 do the coarse part at a lower resistor code, but none
-met every requirement or was carried through the calibration, loop and power
-benches, so the present DCO stays in the product and D3 and D4 stay open.
+to fifth made step 1 do the coarse part at a lower resistor code. The fifth
+is in the product (section 7); its current at the calibrated codes is still
+above the seed design's.
 
 ## 2. Cause
 
@@ -243,24 +243,55 @@ not by the gate network. The design was not adopted for four reasons.
    at every corner, the loop bench's search and presets, the plant table and
    the power presets, none of which was run on this netlist.
 
-## 7. Fix
+## 7. Fifth attempt, adopted
 
-Open. The first two attempts show that step 1 cannot do the coarse part at
-res 1023, because the tank is voltage limited there at every live gate bias.
-The third shows that it can at a lower resistor code, where the tank is
-current limited and every trial keeps it running. What is left is step 2's
-upper spare (step 1 at a code below 869, or a bias step that leaves the
-swing at the step-1 code clear of the target), the settling, the current
-and the logic's step-1 code. The
-stiff gate network of the second attempt (bypassed diode node, 750 ohm NMOS
-gate resistor, PMOS gate biased from outn through 1 kohm) settles the swing
-in 10 to 14 ns and can be kept with any code topology. The fourth attempt
-walks step 1 at res 840 with a resistor DAC 1.4 times as strong and ends
-both steps inside their ranges at every case run; what it leaves is step 1's
-reads taken after settling, its current and its fine step and band overlap,
-and the benches downstream of the DCO.
+The fifth attempt is the fourth with two changes. The NMOS gate takes vbn
+through 2.9 kohm of rhigh instead of 0.8 kohm of rppd, so both outputs see
+the same 2.9 kohm bias load (gn follows outp through Xccn, gp follows outn
+through Xccp), lighter than the seed design's 5 kohm from vbn plus 5 kohm from
+outp to gp across the two outputs. The NMOS coupling cap is back at 36 um,
+because at 26 um the gate drive fell and bias 1 swung only 0.29 V at ss_hot,
+under 0.6 of the target, in a trial that step 1's binary search makes. Step 1
+runs its trials at res 840 (amp_cal parameter RES_STEP1).
 
-## 8. Runs
+Scratch transients (light deck, 20 ps steps, 45 ns a code, each code read over
+its last 8 ns, from a scratch script that is not committed) gave
+the figures below for the three variants at the 4.0 GHz band. Variant A is
+the fourth attempt, B has the 2.9 kohm NMOS gate resistor, C is B with the
+36 um coupling cap.
+
+| Variant, corner, band | Step 1 stop (trials) | Least trial swing (share of target) | Step 2 result | Current at target (mA) | Longest settling (ns) |
+|---|---|---|---|---|---|
+| A, tt, 34 | 3 (7, 3, 1, 2) | 0.54 | 685 | 5.72 | 34 |
+| B, tt, 34 | 3 (7, 3, 1, 2) | 0.59 | 660 | 5.66 | 41 |
+| C, tt, 34 | 2 (7, 3, 1, 2) | 0.80 | 640 | 5.45 | 37 |
+| A, ss_hot, 48 | 3 (7, 3, 1, 2) | 0.34 | 765 | 5.49 | 32 |
+| B, ss_hot, 48 | 3 (7, 3, 1, 2) | 0.42 | 738 | 5.44 | 39 |
+| C, ss_hot, 48 | 2 (7, 3, 1, 2) | 0.63 | 785 | 5.24 | 39 |
+| C, ss_hot, 0 | 4 (7, 3, 5, 4) | 0.67 | 778 | 6.77 | 38 |
+| B, ff_cold, 18 | 3 | 0.82 | 663 | 6.50 | 40 |
+| B, ff_cold, 63 | 1 | 0.72 | 795 | 5.32 | 39 |
+
+The least trial swing counts step 1's trials and step 2's SAR codes
+(interpolated on the sweep). C meets the 0.6 share in every case run, ends
+step 1 strictly inside the bias range and step 2 under 869, and settles every
+code step in under 40 ns, inside the 56 ns before pd_rst falls. It was
+adopted. The dco bench now runs both calibration steps at the 4.0 GHz band in
+its own run and prints these figures (DCO datasheet, section 5).
+
+What is still missed: the current at the calibrated codes is 5.2 to 6.8 mA
+against about 4.2 mA for the seed design at the same swing. The gate-bias
+section draws about 0.37 mA, the 2.9 kohm from gp about 0.15 mA, and the rest
+comes from a wider conduction angle at the higher gate bias that step 1
+keeps. The end bands were run at ss_hot, band 0 (C) and ff_cold (B) only.
+
+## 8. Fix
+
+The fifth attempt is in the product. The current at the calibrated codes
+stays pending (dco_bias_step). A deeper class-C bias at the kept code, or a
+gate-bias section with less static current, are the directions left.
+
+## 9. Runs
 
 First attempt: `signoff sim signoff/osarq.toml dco --corner C -j 1` at
 ss_hot and ff_cold on the redesign (schematic), and scratch transients of
@@ -271,5 +302,9 @@ of the gate-bias node. Third attempt: the same command at tt, ss_hot and
 ff_cold on its final netlist, which is not in the product, with
 scratch transients for the gate levels. Fourth attempt: the same command at
 the three corners, with scratch transients for the gate levels, the searches
-and the settling. None of the attempts ran the calibration, loop, model,
+and the settling. None of the first four ran the calibration, loop, model,
 power or deadcheck benches.
+
+Fifth attempt: scratch transients at tt, ss_hot and ff_cold for the three
+variants as listed in section 7, then the dco, loop and model benches on the
+adopted netlist (DCO datasheet, section 5; loop datasheet).
