@@ -213,13 +213,13 @@ run. No limit was eased. The findings are listed below.
    * - D3
      - Calibration step 1 always walked the bias code to 0, because bias 0 at res 1023 still swung 0.749 V against 0.684 V at ss_hot, so 8 trials twice a lock were spent reaching it (4 since step 1 became a binary search, which ends at bias 0 in the start trial and three more) and the margin rows were measured at bias 7 while the DCO runs at bias 0.
      - serious
-     - Open. A gate DAC with a stiff node and a current ratio of 15 moved the swing at ff_cold, band 63 by under 6 % over its whole range while its low codes stopped the tank at ss_hot, band 0. A source-conductance bias step was built and run at ss_hot and ff_cold but not adopted (fine_step 47.3 kHz at ss_hot, step 2 outside its window, no gate bias). A segmented gate-bias DAC on a stiff node ended step 1 at bias 5 and step 2 inside its window at every corner and end band, but only by putting bias 0 to 4 below the gate voltage at which the tank stops, so step 1's trial at bias 4 stops the tank, which the logic reads as a dead DCO; it was not adopted either. At res 1023 the tank is voltage limited at every live gate bias, so step 1 has to search where the tank is current limited. A third redesign walked step 1 at res 869 and ended it inside the bias range at every corner and end band with every trial above the low threshold, but step 2 ended at 869 at three of nine, the swing settled in 22 to 28 ns and the current at the target rose to 5.7 to 6.8 mA, so it was not adopted. A fourth walked step 1 at res 840 with a resistor DAC 1.4 times as strong and a thermometer gate-bias network, and ended step 1 at bias 1 to 5 and step 2 at 652 to 778 in the seven corners and bands run, with the swing settled in 22 to 32 ns; its step 1 reads came before the swing settled, its current at the calibrated codes was 4.9 to 7.1 mA and its fine step rose to 38.4 kHz, and no bench downstream of the DCO was run on it, so it was not adopted either. Note dco-bias-step-redesign.
-     - Not covered yet. The plant's bias stop is 0 at every corner, as the present DCO's searches end, so the model's lock time carries the bias search's four trials (eight before it became a binary search; scripts/phase_lengths.py gives 318 to 327 cycles for the first calibration at the three corners). The calibration bench's nominal runs (schematic, logic in d_cosim, detector and comparator on transistors) show the fault's worst effect: after the walk to bias 0, a resistor trial stopped the tank at ss_hot (res 512) and left it running under the low threshold at ff_cold (res 256, 0.295 V), the logic read a dead tank at both and set cal_fail (note calibration-dead-read-in-trial). The logic now counts a dead read inside a search as below and opens the next trial with three cycles at the start codes, which restarted the tank at ss_hot; the nominal runs then ended on the target at every corner, at bias 0 and res 618, 946 and 445, ss_hot outside the resistor window. The logic bench's stop_at_trial_tt and stop_at_last_trial_tt cases cover the restart and the dead kept code. The loop bench's own searches, which read the tank directly in 32 and 48 ns trials, and the plant, which has no code at which the tank stops or falls under the low threshold, did not show it.
+     - Fixed in the fifth redesign (note dco-bias-step-redesign, section 7). Step 1 searches the gate bias at res 840 (amp_cal parameter RES_STEP1), where the tank is current limited. The gate-bias node vbn is a pull-up into a bypassed diode with a thermometer of seven pull-down segments, both gates see 2.9 kohm of bias load, and the resistor DAC is 1.4 times as strong. In scratch runs step 1 ended at bias 2 to 4 and step 2 at 640 to 785, with every trial above 0.6 of the target, at the 4.0 GHz band (tt, ss_hot) and band 0 at ss_hot. Still open: the current at the calibrated codes is 5.2 to 6.8 mA against about 4.2 mA before (pending dco_bias_step), and the end bands are not run by a bench.
+     - dco bench (sign-off run, schematic): both calibration steps at the 4.0 GHz band in its own run, printing the step-1 stop and trials, the step-2 code, the least trial swing against the target, the settling of every code step, the current and imbalance at the calibrated codes. The model bench measures the same two lines in its own run and its plant searches them. The calibration bench's recorded runs were made on the earlier DCO and are not repeated on this one.
    * - D4
      - The DCO's swing settled for about 250 ns after a code change (a time constant of 35 to 40 ns, set by the gate-bias node vbn and the 5 kohm gate resistors), while the dco bench, the loop bench's search and a calibration trial read it within 10 to 48 ns.
      - serious
-     - Open. A stiff diode bias with a 1 pF bypass and 1 and 2 kohm gate resistors settled the swing within 0.5 % in 12.75 and 11.5 ns at ss_hot and ff_cold in the first redesign of D3, and a bypassed diode node with a 750 ohm NMOS gate resistor and the PMOS gate biased from outn through 1 kohm settled it in 13.5, 14.0 and 9.75 ns at tt, ss_hot and ff_cold in the second; neither was adopted, for their bias step. The present logic's first read comes 104 ns after a code change.
-     - Not covered yet. The dco bench's step run (start codes to the calibrated codes of the calibration bench, 375 ns at 10 ps) prints the settling within 0.5 % at every corner: 197.6, 218.8 and 152.3 ns at tt, ss_hot and ff_cold in the sign-off run of 9ded4f2, against the logic's first read 104 ns after a code change. Presets for the loop bench at the calibration bench's codes, in place of its own searches, were tried at tt and not adopted, because the preset runs read the DCO while it still settles (note loop-calibrated-presets-drift). The power bench shows the present DCO still settling in the whole deck (swing falling about 1 mV a ns in its window, note power-dco-swing-settling). The loop bench's transistor run prints the DCO's frequency and swing slopes over the cycles before the shift; in the sign-off run of dd9f02a the swing fell 2.3, 2.1 and 2.8 % each 10 ns and the frequency moved +0.15, +0.62 and -0.03 MHz each 10 ns at tt, ss_hot and ff_cold, so that run starts before the DCO has settled.
+     - Fixed in the fifth redesign: the stiff vbn node and 2.9 kohm gate resistors settle every code step that the searches make within 0.5 % in under about 45 ns on the cycle rms, inside the 55.5 ns before pd_rst falls. Codes far below the target near the edge of oscillation (bias 1 and 0 at tt) still fall after 60 ns; they read below the target either way, and the dco bench counts them.
+     - dco bench: cal_code_settle_ns (longest settling over the codes of both searches), cal_unsettled_codes and the largest swing of an unsettled code against the target, and settle_ns after the step from the start codes to the calibrated codes, with its slope printed first.
    * - D5
      - The quadrature row read single-ended rising edges, where a lane's samplers switch at the zero crossings of I = ph0 - ph180 and Q = ph90 - ph270 on both edges: 4.34 ps there against 2.71 ps as read at ss_hot.
      - serious
@@ -253,8 +253,8 @@ on a machine about half as fast that timed out (finding F1).
    * - E2
      - The resistor search visits codes where the tank stops (ss_hot, res 512) or runs under the low threshold (ff_cold, res 256), and the trial after a restart kick reads a swing still falling. Mismatch sample 2 at ss_hot ended 12.9 % under the target.
      - serious
-     - Open. Amplitude DACs whose every trial code keeps the tank above the low threshold, and reads after the swing and the detector have settled (D3, D4).
-     - Not covered yet. Note calibration-kick-decay-read and the pending row swing_calibrated hold the sample.
+     - In part. With the fifth DCO redesign every code that the searches tried in the scratch and dco bench runs kept the tank at 0.6 of the target or more, and each code step settles before pd_rst falls (D3, D4). No mismatch sample has been run on it.
+     - dco bench figures cal_least_trial_v and cal_least_trial_ratio at the 4.0 GHz band. Note calibration-kick-decay-read and the pending row swing_calibrated hold the earlier sample.
    * - E3
      - The calibration bench runs amp_cal alone on a clean 8 ns CKR at a band from a committed table, two to four bands from the band that the logic finds, so it hides E1.
      - serious
@@ -268,13 +268,13 @@ on a machine about half as fast that timed out (finding F1).
    * - E5
      - The fourth DCO redesign loads the tank through its 0.8 kohm NMOS gate resistor and 2.9 kohm PMOS gate path, unequally on the two sides.
      - serious against the budget
-     - The redesign was not adopted. A stiff bias node must come with gate resistors that load the tank no more than today's 5 kohm and alike on both sides.
-     - Note dco-bias-step-redesign, section 6.
+     - The adopted fifth redesign takes both gates' bias through 2.9 kohm (NMOS gate from vbn, PMOS gate to vss), alike on the two sides and lighter than the earlier 5 kohm from vbn plus 5 kohm from outp to gp. The current at the calibrated codes stays above the earlier design's (pending dco_bias_step).
+     - Note dco-bias-step-redesign, section 7; dco bench figures cal_idd_ma and cal_imbalance_pct.
    * - E6
      - Committed tables from earlier runs feed three rows: osarq/plant_corners.json (model bench), osarq/power_presets.json (power bench) and benches/calibration_bands.json (calibration bench).
      - serious
      - Open. Each bench measures what its figure needs in its own run. The power row reads power.total_mw, which only a bench named power prints, and benches share no results, so the power cannot be taken from the loop bench's transistor run while the row names that figure.
-     - In part. The model bench now measures in its own run the DCO gain (after the frequency has settled), the band step, the band and fine code of 4.0 GHz at the start codes and the TDC step, and takes the swing target from the corner's supply (note model-dco-gain-drift); the swing tables, the bias stop, the frequency shift of the calibrated codes, the detector settling, the comparator latency and the TDC's zero and span still come from osarq/plant_corners.json. The deadcheck bench also reads its codes from that table, and the power and calibration benches read theirs.
+     - In part. The model bench measures in its own run the DCO gain, the band step, the band and fine code of 4.0 GHz, the TDC step, and the swing against both searches' codes (step 1 at res 840 and the resistor sweep at the kept bias), the settling of each code, the start-up time and the frequency shift of the calibrated codes; osarq/plant_corners.json stays as the logic bench's fixture, made by scripts/plant_table.py from model bench runs, and still gives the model bench the detector settling, the comparator latency and the TDC zero and span. The dco bench measures its calibrated codes in its own run, so osarq/calibrated_codes.json is gone. The deadcheck bench still reads its codes from the fixture, and the power and calibration benches read theirs.
    * - F1
      - A clean-clone sign-off run took 114 minutes and 631 CPU-minutes on a machine about half as fast and failed on three time-outs (loop at tt, dco and power).
      - serious

@@ -56,7 +56,9 @@ EDGE_HOLD = 8e-9
 # walks the bias code down at STEP1_RES, step 2 is a SAR of the resistor code
 # at the kept bias. Every code holds CAL_TIME, and its swing is read over the
 # last CAL_READ after the slope there is printed. A code counts as settled
-# once every crest stays within 0.5 % of the code's final swing. The run from
+# once every cycle's rms stays within 0.5 % of the code's final value. The
+# step from the start codes to the calibrated codes settles with a time
+# constant of about 20 ns at tt, in about 90 ns, so the run from
 # the start codes to the calibrated codes lasts CAL_FINAL, and the bench fails
 # unless its swing settles SETTLED_MARGIN before the end and then moves by
 # under SETTLED_SLOPE % a ns. The runs never pause, because ngspice restarts
@@ -64,7 +66,7 @@ EDGE_HOLD = 8e-9
 CAL_START = 25e-9
 CAL_TIME = 60e-9
 CAL_READ = 8e-9
-CAL_FINAL = 100e-9
+CAL_FINAL = 200e-9
 CAL_RES = (1023, 869, 768, 640, 512, 384, 256)
 CAL_TOLERANCE = 0.005
 CAL_SLOPE = 0.02

@@ -300,30 +300,18 @@ every part of the specification that is not built yet. In short:
   pending, `doc/datasheet/calibration.md` section 6).
   Its planted fault (comparator inputs swapped) is caught there but is not in
   the sign-off run either.
-- The DCO's calibration step 1 still ends at gate-bias code 0 (a binary
-  search, four trials) and its
-  swing settles for about 250 ns after a code change (design review D3 and
-  D4). Two redesigns settled the swing in 10 to 14 ns, but neither made
-  step 1 do the coarse part, because at res 1023 the tank is voltage limited
-  at every gate bias that keeps it running. A third walked step 1 at res
-  869 and ended it inside the bias range everywhere, but left step 2 at the
-  window's upper edge at three of nine corners and bands and settled in 22
-  to 28 ns. A fourth walked step 1 at res 840 with a stronger resistor DAC
-  and ended both steps inside their ranges in every case run, but from step
-  1 reads taken before the swing settled, at 4.9 to 7.1 mA, and with no run
-  of the benches downstream of the DCO (note dco-bias-step-redesign). The
-  dco bench now prints the settling after a step to the calibrated codes:
-  197.6, 218.8 and 152.3 ns to within 0.5 % at tt, ss_hot and ff_cold
-  (sign-off run of 9ded4f2, schematic), against the logic's first read
-  104 ns after a code change. A mismatch sample at ss_hot ended 12.9 %
-  below the target, because a trial after a restart kick read the falling
-  swing high (note calibration-kick-decay-read).
-  After step 1 ends at bias 0 a resistor trial stops the tank at ss_hot and
-  leaves it running under the dead-tank threshold at ff_cold. The logic
-  counts such a trial as below and restarts the tank at the next trial, so
-  the calibration on transistors now ends on the target at every corner,
-  but at ss_hot at res 946, outside the resistor window (note
-  calibration-dead-read-in-trial). The plant model takes no such restart.
+- The DCO's gate-bias network was redesigned (note dco-bias-step-redesign,
+  section 7): calibration step 1 searches the gate bias at res 840, where the
+  tank is current limited, on a stiff thermometer-decoded bias node, and
+  both gates see 2.9 kohm of bias load. In scratch runs step 1 ended at
+  bias 2 to 4 and step 2 at 640 to 785, every trial kept the tank at 0.6 of
+  the target or more, and each code step settled in under about 45 ns. The
+  dco bench runs both searches at the 4.0 GHz band in its own run and prints
+  these figures. The current at the calibrated codes is 5.2 to 6.8 mA,
+  above the earlier design's 4.2 mA (pending dco_bias_step). The calibration
+  bench's recorded runs, including a mismatch sample at ss_hot that ended
+  12.9 % below the target (note calibration-kick-decay-read), were made on
+  the earlier DCO and have not been repeated on this one.
 - The quadrature spacing at the lanes' sampler crossings is 4.34 ps at
   ss_hot on the schematic (row quadrature_spacing pending); the divider and
   lane drivers are to be sized for mismatch with the drawn divider.

@@ -136,14 +136,14 @@ down one code a trial (eight trials, about 3.3 us a search).
 
 ## 6. Results
 
-The results below are from the schematic with the logic's RTL. The nominal
-runs (no mismatch) were made with `make calibrated-codes` on a worktree of
-commit 6d73ef5, whose step 1 is the binary search of section 5: `signoff sim
-benches/calibration.toml calibration --corner C --samples 0 -j 1`, the three
-corners at once beside a loop bench run. The target writes their codes to
-`osarq/calibrated_codes.json` (scripts/calibrated_codes.py), which the dco
-bench's step run reads. Every run in this section searched step 1 at res
-1023. The bench has not been run with step 1 at res 840.
+The results below are from the schematic with the logic's RTL, on the DCO
+before its fifth bias redesign (note dco-bias-step-redesign). The nominal
+runs (no mismatch) were made on a worktree of commit 6d73ef5, whose step 1
+is the binary search of section 5: `signoff sim benches/calibration.toml
+calibration --corner C --samples 0 -j 1`, the three corners at once beside a
+loop bench run. Every run in this section searched step 1 at res 1023. The
+bench has not been run on the redesigned DCO or with step 1 at res 840, and
+its band table (section 3) still comes from the earlier DCO's datasheet.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
