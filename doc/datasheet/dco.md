@@ -8,20 +8,22 @@ Current-Reuse VCO With 2-Step Auto Amplitude Calibration (AAC) Loop"
 varactor. One PMOS (480 um) drives outp from vdda and one NMOS (320 um) pulls
 outn to the source node, so the coil between outp and outn carries the only DC
 path. Each gate is driven from the opposite output through a 1.9 pF cap_cmim.
-The PMOS gate is biased from outp through 5 kohm, so the PMOS carries whatever
-current the NMOS sets and the outputs sit at 0.51 to 0.65 V (ss_hot to
-ff_cold, start codes). The NMOS gate is biased
-through 5 kohm from the 3-bit gate-bias DAC, and its source returns to vss
-through the 10-bit source-resistor DAC, bypassed by a 9.6 pF tail capacitor.
+The PMOS gate is biased from outn through 1.06 kohm and held about 30 % lower
+by 2.9 kohm to vss, so the PMOS carries whatever current the NMOS sets and
+the NMOS keeps its drain headroom at ss_hot. The NMOS gate takes the gate-bias
+node vbn through 2.9 kohm, so both outputs see the same bias load. Its
+source returns to vss through the 10-bit source-resistor DAC, bypassed by a
+9.6 pF tail capacitor.
 
-The gate-bias DAC is a divider of rhigh from vdda into a diode-connected NMOS
-(2 um / 0.5 um) and a resistor, so the gate voltage follows the core's own
-threshold over the corners. Bias 7 gives about 0.79 V at tt, and each clear
-bias bit adds a pull-down branch. The source-resistor DAC is a weak 5 kohm
-base branch in parallel with binary rppd branches of 18.7 kohm / 2^k, each
-with its own switch. Because the base branch is weak, the current follows the
-code over a wide ratio, which lets one resistor range cover the corners and
-the end bands at bias 7.
+The gate-bias node vbn is a pull-up into a diode-connected NMOS (5 um /
+1 um) with an 18 um square bypass, so the gate voltage follows the core's
+own threshold over the corners and a code step settles in a few ns. Seven
+pull-down segments, decoded from the 3-bit code by kit gates, set the
+levels from about 0.79 V at bias 7 to 0.48 V at bias 0 at tt. The
+source-resistor DAC is a weak 5 kohm base branch in parallel with binary
+rppd branches of 13.5 kohm / 2^k, each with its own switch. Calibration
+step 1 searches the gate bias at res 840, where the tank is current limited,
+and step 2 searches the resistor code at the kept bias.
 
 The tank is the 0.5 nH coil (Q = 11 at 4 GHz, pi model outside the block)
 with about 3.2 pF. A 6-bit binary bank of switched cap_cmim pairs (LSB about
@@ -31,8 +33,8 @@ the MSB and doubling for each lower bit, so the removed capacitor floats and
 adds almost no loss (see section 5). The fine array of minimum PMOS
 capacitors hangs behind a 4.5 pF cap_cmim on each side, with its gates
 returned to vss through 1 kohm, which brings one device down to about 22 kHz.
-Every code input passes a kit inverter, or a kit buffer for the resistor
-DAC, inside the block.
+Every coarse and fine input passes a kit inverter, and every resistor DAC
+input a kit buffer, inside the block.
 
 ## 2. Ports
 
@@ -221,36 +223,36 @@ start codes.
 | rp_band63_ohm | 159.5 | 149.7 | 169.0 |  |
 | bank_loss_band63_pct | 1.80 | 1.32 | 2.34 | at most 5 |
 
-A last run measures how the swing settles after the calibrated codes are
-written. At the band and codes that the calibration logic kept in the
-calibration bench (`osarq/calibrated_codes.json`, calibration datasheet
-section 6) the DCO starts at the start codes, holds them for 10 ns and then
-takes the calibrated codes for 280 ns, at a 20 ps step. Each cycle's peak is
-read off the parabola through its top three samples. settle_ns is the time
-from the code change after which every peak stays within 0.5 % of the final
-swing (the mean peak over the last 5 ns). settle_slope_pct_ns, printed
-first, is the slope over the last 20 ns of the rms swing of each whole cycle,
-which shows whether the run ended settled. The rms comes from the running
-integral of the squared swing read at the zero crossings, because at 11 to
-14 points a cycle the parabola scatters by about 0.2 % from cycle to cycle.
-The bench fails unless the settling ends at least 60 ns before the run does
-and the slope stays within 0.005 % a ns. The run is not paused to end it
-sooner, because a paused transient damps the tank (note on the DCO step run
-ended by a paused transient). The figures below come from the earlier bench
-(25 ns, then 375 ns at 10 ps, slope of the peaks) in the whole sign-off run
-on a clean clone of commit 9ded4f2 (schematic), and section 8 gives those of
-the present bench.
+Three runs at the band of the survey search the amplitude codes as the
+calibration logic does, on the light deck at 20 ps steps. The first holds
+the start codes for 25 ns, then steps the gate bias from 7 down to 0 at
+res 840, 60 ns a code. The bench applies step 1's binary search (7, then
+halving between 0 and 7) to the swings read there. The second run sweeps the
+resistor code from 1023 down to 256 at the kept bias, and the bench applies
+step 2's SAR to that line. The third starts at the start codes and takes the
+two kept codes for 200 ns. Each code's swing is read over its last 8 ns,
+after its slope, and a code counts as settled once every cycle's rms stays
+within 0.5 % of its final value. A code whose rms still moves by over
+0.02 % a ns at its read is counted as unsettled, and one that stopped the
+tank reads zero. The bench fails unless the run at the calibrated codes
+settles 40 ns before its end. The figures printed are listed below.
 
-| Figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| settle_band, settle_bias, settle_res | 34, 0, 618 | 48, 0, 946 | 18, 0, 445 |
-| settle_ns | 197.6 | 218.8 | 152.3 |
-| settle_swing_v | 0.729 | 0.689 | 0.766 |
-| settle_slope_pct_ns | -0.0002 | -0.0004 | -0.0000 |
+| Figure | Meaning |
+|---|---|
+| cal_slope_pct_ns | largest slope of a code's rms at its read (printed first) |
+| cal_bias, cal_bias_trials | kept bias and the number of step-1 trials |
+| cal_res | kept resistor code |
+| cal_walk_biasN_v, cal_sweep_resN_v | swing at each code of the two runs |
+| cal_least_trial_v, cal_least_trial_ratio | least swing of a code that either search tries, and its share of the target |
+| cal_code_settle_ns | longest settling of a code step in the two runs |
+| cal_unsettled_codes, cal_unsettled_ratio | codes not settled at their read, and the largest swing among them as a share of the target |
+| settle_ns, settle_swing_v, settle_slope_pct_ns | settling after the step from the start codes to the kept codes, the swing there and its end slope |
+| cal_error_pct, cal_imbalance_pct, cal_idd_ma | swing error, output imbalance and current at the kept codes |
 
-Every calibration trial reads the comparator 104 to 120 ns after its code
-change, well before the swing has settled (design review D4). The step run
-took 420, 407 and 444 s of the bench's CPU in that run.
+The DCO was redesigned after the figures of the tables above and of
+section 8 were taken (note dco-bias-step-redesign, section 7). Those
+tables describe the earlier DCO. The sign-off run's log gives the present
+figures at every corner.
 
 ## 6. Limitations
 
