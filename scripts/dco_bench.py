@@ -28,6 +28,12 @@ CODE_TIME = 10e-9
 COARSE_TIME = 14e-9
 CODE_WINDOW = 4e-9
 SURVEY_BANDS = (0, 16, 32, 48, 63)
+
+# After start-up the frequency at the start codes falls by about 2.5 MHz with
+# a time constant of about 10 ns (tt) while the gate networks settle. The
+# weights interpolate a linear drift only, so the tuning run first holds the
+# start codes this long.
+TUNING_SETTLE = 70e-9
 SWEEP_RES = (869, 768, 640, 512, 400, 300, 224, 154)
 END_RES = (869, 640, 400, 154)
 EDGE = 30e-12
@@ -238,7 +244,7 @@ class Bench:
 
     # tuning about a base band
     def tuning(self, base):
-        schedule = [(20e-9, base, 512, START_BIAS, START_RES)]
+        schedule = [(TUNING_SETTLE, base, 512, START_BIAS, START_RES)]
         for fine in (543, 528, 520, 516, 514, 513, 544):
             schedule += [(5e-9, base, fine, START_BIAS, START_RES),
                          (5e-9, base, 512, START_BIAS, START_RES)]
