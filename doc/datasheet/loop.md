@@ -415,6 +415,22 @@ against 226.7 s there, and the bench 3,278 s and 31.4 minutes against
 
 ## 5. Runs at the three corners
 
+The DCO's fifth bias redesign (DCO datasheet, section 1) was run in the
+loop bench at the three corners on commit d485cf8, three corners at once on
+one machine (`signoff sim signoff/osarq.toml loop --corner C -j 1`,
+schematic), and every corner locked. Its figures are below. The tables
+after them are of the earlier DCO.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Amplitude codes (bias, res) | 1, 911 | 2, 742 | 1, 797 |
+| Band and fine code for 4.0 GHz | 32, 562 | 47, 586 | 15, 414 |
+| lock_corners (ps) | 7.06 | 3.48 | 7.24 |
+| model_agreement (%) | 5.23 | 6.28 | 3.86 |
+| cpu_s | 3,923 | 3,478 | 4,460 |
+| wall_s | 2,285 | 2,028 | 2,568 |
+
+
 The figures below come from the loop bench in the whole sign-off run on a
 clean clone of commit dd9f02a (`CI=true bash .ci/run`, schematic, estimated
 wire loads), with the proportional term two cycles late. The run of commit
