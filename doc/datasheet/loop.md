@@ -426,7 +426,7 @@ after them are of the earlier DCO.
 | Amplitude codes (bias, res) | 1, 911 | 2, 742 | 1, 797 |
 | Band and fine code for 4.0 GHz | 32, 562 | 47, 586 | 15, 414 |
 | lock_corners (ps) | 7.06 | 3.48 | 7.24 |
-| model_agreement (%) | 5.23 | 6.28 | 3.86 |
+| model_agreement (%) | 2.54 | 1.36 | 4.30 |
 | cpu_s | 3,923 | 3,478 | 4,460 |
 | wall_s | 2,285 | 2,028 | 2,568 |
 
