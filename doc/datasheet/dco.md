@@ -125,6 +125,12 @@ Section 8 gives the figures of the present bench.
 That bench took 1,060 to 1,190 s of CPU a corner (ngspice processes, user
 and system time, with the machine loaded), listed as cpu_s by the bench.
 
+The tuning run holds the start codes for 70 ns before the first fine
+weight. In the redesigned DCO the frequency there falls by about 2.5 MHz
+with a time constant of about 10 ns after start-up (tt), and with 20 ns the
+carry step read 224 kHz; with 70 ns it read 23.2 kHz (tuning run alone at
+tt, commit 6f21c00 with the longer hold, schematic).
+
 ## 5. Amplitude, start-up and loss
 
 At the band that holds 4.0 GHz the bench starts the DCO at bias 7 and res
