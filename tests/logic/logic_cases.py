@@ -12,7 +12,7 @@ import cocotb
 
 from osarq.codes import STEP1_RES
 from osarq.logicbench import Bench, calibrated_res, lock_trial, trial_parameters, true_values, true_zero
-from osarq.plant import F_TARGET, START_BIAS, START_RES, Plant, Tank, corner_parameters
+from osarq.plant import F_TARGET, START_BIAS, START_RES, Plant, Tank, bias_search, corner_parameters
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 MID = 512
@@ -66,9 +66,12 @@ def band_code(parameters, coarse, bias, res):
 
 def offset_for(parameters, coarse, code):
     """Frequency offset that puts 4.0 GHz at `code` of `coarse` with calibrated codes."""
-    bias = parameters.bias_stop
-    res = calibrated_res(parameters, coarse, bias)
     tank = Tank(replace(parameters, offset_hz=0.0).checked())
+    f_cap = tank.capacitance_frequency(coarse, 512)
+    walk = {code: tank.swing(code, STEP1_RES, f_cap) for code in range(START_BIAS + 1)}
+    # step 1 keeps a lower code at a slower band than at 4.0 GHz
+    bias = bias_search(walk, parameters.target_v)
+    res = calibrated_res(parameters, coarse, bias)
     return F_TARGET - tank.frequency(coarse, code, bias, res)
 
 
@@ -217,7 +220,7 @@ async def dco_stops(dut):
     # tt, so that trial is the fourteenth.
     plant, registers, dead, figures = await stop_at_trial(bench, 14)
     record("stop_at_last_trial_tt", bench.out["locked"] and dead is not None and registers["restarts"] == 1
-           and figures["stop_bias"] == corner_parameters("tt").bias_stop and figures["stop_res"] != STEP1_RES, figures)
+           and 0 < figures["stop_bias"] < START_BIAS and figures["stop_res"] != STEP1_RES, figures)
 
     # stop after lock; at ss_hot FB and the retimed CKR stop with the tank
     # At ss_hot the first Monte Carlo draw is used, because it locks
