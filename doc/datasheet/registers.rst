@@ -71,8 +71,9 @@ The phase lengths at the reset values are listed below, in CKR cycles from
 the logic's release from reset to the lock flag. The band search and
 acquisition depend on the start phase and on the band residual. The ranges
 come from 16 locks at each corner of the plant's corner table
-(`python3 scripts/phase_lengths.py C`, seed 1, at commit e5abdc5: RTL around
-the plant model, whose step 1 at res 840 ends at bias 0 at every corner).
+(`python3 scripts/phase_lengths.py C`, seed 1, at commit 3b5dace: RTL around
+the plant model, whose swing lines come from the model bench's runs on the
+redesigned DCO).
 
 .. list-table::
    :header-rows: 1
@@ -85,29 +86,29 @@ the plant model, whose step 1 at res 840 ends at bias 0 at every corner).
      - 30
      - startup_wait, counted from the first CKR edge after reset
    * - Calibration at the start band
-     - 318 to 327
+     - 327 to 345
      - 4 bias trials (the start trial and three of the binary search) and 10 resistor trials, 20 cycles a trial after a vote above and 29 after a vote below
    * - Band search, with its retries
-     - 355 to 586
+     - 283 to 663
      - 6 decisions and 1 to 4 retries, 142 cycles at most each
    * - Calibration at the bands of the search
-     - 309 to 336
+     - 327 to 354
      - as at the start band, once or twice
    * - Zero and period
      - 207
      - 3 selects of read_skip 4 and 64 readings, 1 to scale
    * - Acquisition
-     - 128 to 503
+     - 132 to 538
      - K division, pull, the loop's pull-in, settle_cycles
    * - Fine gain
      - 274
      - 16 to average, 2 × gain_half
    * - Lock
-     - 66 to 87
+     - 66 to 93
      - lock_cycles, 2 of latency, more when the error leaves the window
    * - Total
-     - 1746 to 2283
-     - 14.0 to 18.3 µs at 125 MHz
+     - 1696 to 2399
+     - 13.6 to 19.2 µs at 125 MHz
 
 4. Amplitude trials and dead DCO
 ================================
