@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import dco_amplitude as amplitude  # noqa: E402
 import dco_post as tuning  # noqa: E402
 from dco_post import MeasureError  # noqa: E402
+from osarq import plant  # noqa: E402
 from osarq.codes import START_BIAS, START_RES, STEP1_RES, SWING_TARGET_K  # noqa: E402
 from osarq.spice import Environment, SpiceError, cpu_seconds, measures, run  # noqa: E402
 
@@ -377,24 +378,27 @@ def single_ended(time, wave, start, stop):
     return amplitude.crest(time, wave - wave[inside].mean(), start, stop)
 
 
-def bias_search(swings, target):
-    """Kept bias and the codes tried, as amp_cal's binary search runs.
+class _Trials(dict):
+    """Swings by code that remember the codes a search reads, in order."""
 
-    The start trial at bias 7 must be above the target; then the lowest code
-    above it is found between 0 and 7.
-    """
-    if not swings[START_BIAS] > target:
+    def __init__(self, swings):
+        super().__init__(swings)
+        self.tried = []
+
+    def __getitem__(self, code):
+        if code not in self.tried:
+            self.tried.append(code)
+        return super().__getitem__(code)
+
+
+def bias_search(swings, target):
+    """Kept bias and the codes tried, by the plant's copy of amp_cal's binary search."""
+    trials = _Trials(swings)
+    kept = plant.bias_search(trials, target)
+    if kept is None:
         raise MeasureError(f"bias {START_BIAS} at res {STEP1_RES} swings {swings[START_BIAS]:.4g} V, "
                            f"not above the target {target:.4g} V")
-    low, high, tried = 0, START_BIAS, [START_BIAS]
-    while low < high:
-        middle = (low + high) // 2
-        tried.append(middle)
-        if swings[middle] > target:
-            high = middle
-        else:
-            low = middle + 1
-    return high, tried
+    return kept, trials.tried
 
 
 def interpolated(reads, res):
@@ -403,17 +407,17 @@ def interpolated(reads, res):
 
 
 def res_search(swings, target, bits=10):
-    """Kept resistor code and the codes tried, as amp_cal's SAR runs on the swept swings."""
+    """Kept resistor code and the codes tried, by the plant's copy of amp_cal's SAR on the swept swings."""
     codes = sorted(swings)
     if any(swings[a] >= swings[b] for a, b in zip(codes[:-1], codes[1:]) if swings[a] > 0):
         raise MeasureError("the swing does not rise with the resistor code")
-    kept, tried = 0, []
-    for bit in range(bits - 1, -1, -1):
-        trial = kept | (1 << bit)
-        tried.append(trial)
-        if not np.interp(trial, codes, [swings[c] for c in codes]) > target:
-            kept = trial
-    return kept, tried
+    tried = []
+
+    def swing(code):
+        tried.append(code)
+        return np.interp(code, codes, [swings[c] for c in codes])
+
+    return plant.resistor_sar(swing, target, bits), tried
 
 
 def swing_figures(rows, target, suffix):
