@@ -234,7 +234,7 @@ the calibration, deadcheck and power benches, their datasheets and notes and
 the four DCO redesigns that were not adopted, with one logic bench run of a
 tank stopped inside a trial at ss_hot and a count of the flip-flops. No limit
 was eased. The findings are listed below, with a clean-clone sign-off run
-on a machine about half as fast that timed out (finding F1).
+on a machine about half as fast that timed out (row Run time).
 
 .. list-table::
    :header-rows: 1
@@ -275,7 +275,7 @@ on a machine about half as fast that timed out (finding F1).
      - serious
      - Open. Each bench measures what its figure needs in its own run. The power row reads power.total_mw, which only a bench named power prints, and benches share no results, so the power cannot be taken from the loop bench's transistor run while the row names that figure.
      - In part. The model bench measures in its own run the DCO gain, the band step, the band and fine code of 4.0 GHz, the TDC step, and the swing against both searches' codes (step 1 at res 840 and the resistor sweep at the kept bias), the settling of each code, the start-up time and the frequency shift of the calibrated codes; osarq/plant_corners.json stays as the logic bench's fixture, made by scripts/plant_table.py from model bench runs, and still gives the model bench the detector settling, the comparator latency and the TDC zero and span. The dco bench measures its calibrated codes in its own run, so osarq/calibrated_codes.json is gone. The deadcheck bench still reads its codes from the fixture, and the power and calibration benches read theirs.
-   * - F1
+   * - Run time
      - A clean-clone sign-off run took 114 minutes and 631 CPU-minutes on a machine about half as fast and failed on three time-outs (loop at tt, dco and power).
      - serious
      - The sign-off gives signoff three cores fewer than the machine has, so no more ngspice processes run than cores. .ci/run prints every bench run's CPU and wall time (scripts/bench_cost.py). The benches' cost is cut as doc/datasheet/loop.md section 6 lists.
