@@ -63,7 +63,8 @@ module gain_estimate #(
   logic             windows_ok;
 
   assign spacing    = $signed({1'b0, gain_half}) - $signed(9'(gain_window)) - $signed(9'(gain_guard));
-  assign windows_ok = (spacing > 0) && (gain_window != '0);
+  // Each window must hold whole periods of the four-cycle dither count
+  assign windows_ok = (spacing > 0) && (gain_window != '0) && (gain_window[1:0] == 2'b00);
   assign in_early   = ({1'b0, cycles} >= 9'(gain_guard))
                    && ({1'b0, cycles} < 9'(gain_guard) + 9'(gain_window));
   assign in_late    = ({1'b0, cycles} + 9'(gain_window) >= {1'b0, gain_half});

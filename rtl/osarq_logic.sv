@@ -70,7 +70,7 @@ module osarq_logic #(
   // Registers
   // ----------------------------------------------------------------------------
 
-  logic               loop_en, dither_en;
+  logic               loop_en, dither_en, dither_count;
   logic [9:0]         fine_preset, fine_code;
   logic [9:0]         zero, limit;
   logic [15:0]        period, gain;
@@ -84,7 +84,7 @@ module osarq_logic #(
   logic [COUNT_W-1:0] count;
   logic signed [ERROR_W-1:0] error;
 
-  logic               reg_loop_en, reg_dither_en, reg_ckr_sel, reg_div_restart;
+  logic               reg_loop_en, reg_dither_en, reg_dither_count, reg_ckr_sel, reg_div_restart;
   logic               reg_pd_rst, reg_tdc_clr, lock_flag, manual, reg_pd_low;
   logic               loss_band, gain_skip, restart;
   logic [1:0]         reg_tdc_sel;
@@ -107,7 +107,7 @@ module osarq_logic #(
   logic [2:0]         seq_bias;
   logic [9:0]         seq_res, seq_fine;
   logic [1:0]         seq_tdc_sel;
-  logic               seq_div_restart, seq_pd_rst, seq_pd_low, seq_dither_en;
+  logic               seq_div_restart, seq_pd_rst, seq_pd_low, seq_dither_en, seq_dither_count;
   logic               seq_locked, seq_loop_en;
   logic               seq_loop_write, seq_gain_write;
   logic [9:0]         seq_zero;
@@ -139,6 +139,7 @@ module osarq_logic #(
     .reg_rdata         (reg_rdata),
     .loop_en           (reg_loop_en),
     .dither_en         (reg_dither_en),
+    .dither_count      (reg_dither_count),
     .tdc_sel           (reg_tdc_sel),
     .ckr_sel           (reg_ckr_sel),
     .div_restart       (reg_div_restart),
@@ -294,6 +295,7 @@ module osarq_logic #(
     .pd_rst         (seq_pd_rst),
     .pd_low         (seq_pd_low),
     .dither_en      (seq_dither_en),
+    .dither_count   (seq_dither_count),
     .locked         (seq_locked),
     .cal_fail       (cal_fail),
     .dco_dead       (dco_dead),
@@ -322,19 +324,20 @@ module osarq_logic #(
 
   // In auto mode ckr_sel comes straight from the REF-clocked monitor, so it
   // can fall while CKR is stopped.
-  assign coarse      = manual ? reg_coarse      : seq_coarse;
-  assign bias        = manual ? reg_bias        : seq_bias;
-  assign res         = manual ? reg_res         : seq_res;
-  assign tdc_sel     = manual ? reg_tdc_sel     : seq_tdc_sel;
-  assign ckr_sel     = manual ? reg_ckr_sel     : fb_running;
-  assign div_restart = manual ? reg_div_restart : seq_div_restart;
-  assign pd_rst      = manual ? reg_pd_rst      : seq_pd_rst;
-  assign pd_low      = manual ? reg_pd_low      : seq_pd_low;
-  assign tdc_clr     = manual ? reg_tdc_clr     : 1'b0;
-  assign locked      = manual ? lock_flag       : seq_locked;
-  assign dither_en   = manual ? reg_dither_en   : seq_dither_en;
-  assign loop_en     = manual ? reg_loop_en     : seq_loop_en;
-  assign fine_preset = manual ? reg_fine        : seq_fine;
+  assign coarse       = manual ? reg_coarse       : seq_coarse;
+  assign bias         = manual ? reg_bias         : seq_bias;
+  assign res          = manual ? reg_res          : seq_res;
+  assign tdc_sel      = manual ? reg_tdc_sel      : seq_tdc_sel;
+  assign ckr_sel      = manual ? reg_ckr_sel      : fb_running;
+  assign div_restart  = manual ? reg_div_restart  : seq_div_restart;
+  assign pd_rst       = manual ? reg_pd_rst       : seq_pd_rst;
+  assign pd_low       = manual ? reg_pd_low       : seq_pd_low;
+  assign tdc_clr      = manual ? reg_tdc_clr      : 1'b0;
+  assign locked       = manual ? lock_flag        : seq_locked;
+  assign dither_en    = manual ? reg_dither_en    : seq_dither_en;
+  assign dither_count = manual ? reg_dither_count : seq_dither_count;
+  assign loop_en      = manual ? reg_loop_en      : seq_loop_en;
+  assign fine_preset  = manual ? reg_fine         : seq_fine;
 
   // ----------------------------------------------------------------------------
   // Phase error
@@ -345,22 +348,23 @@ module osarq_logic #(
     .COUNT_W  (COUNT_W),
     .ERROR_W  (ERROR_W)
   ) u_tdc_decode (
-    .clk        (ckr),
-    .rst_n      (rst_n),
-    .tdc_word   (tdc_word),
-    .tdc_sign   (tdc_sign),
-    .zero       (zero),
-    .period     (period),
-    .dither_en  (dither_en),
-    .ones       (ones),
-    .clamp_high (clamp_high),
-    .clamp_low  (clamp_low),
-    .limit      (limit),
-    .error      (error),
-    .count      (count),
-    .sat_low    (sat_low),
-    .sat_high   (sat_high),
-    .dither     (dither)
+    .clk          (ckr),
+    .rst_n        (rst_n),
+    .tdc_word     (tdc_word),
+    .tdc_sign     (tdc_sign),
+    .zero         (zero),
+    .period       (period),
+    .dither_en    (dither_en),
+    .dither_count (dither_count),
+    .ones         (ones),
+    .clamp_high   (clamp_high),
+    .clamp_low    (clamp_low),
+    .limit        (limit),
+    .error        (error),
+    .count        (count),
+    .sat_low      (sat_low),
+    .sat_high     (sat_high),
+    .dither       (dither)
   );
 
   // ----------------------------------------------------------------------------

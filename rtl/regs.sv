@@ -26,6 +26,7 @@ module regs #(
   // Control
   output logic               loop_en,
   output logic               dither_en,
+  output logic               dither_count,
   output logic [1:0]         tdc_sel,
   output logic               ckr_sel,
   output logic               div_restart,
@@ -215,20 +216,21 @@ module regs #(
   // Control
   // ----------------------------------------------------------------------------
 
-  logic [12:0] control;
+  logic [13:0] control;
 
-  assign loop_en     = control[0];
-  assign dither_en   = control[1];
-  assign tdc_sel     = control[3:2];
-  assign ckr_sel     = control[4];
-  assign div_restart = control[5];
-  assign pd_rst      = control[6];
-  assign tdc_clr     = control[7];
-  assign lock_flag   = control[8];
-  assign manual      = control[9];
-  assign pd_low      = control[10];
-  assign loss_band   = control[11];
-  assign gain_skip   = control[12];
+  assign loop_en      = control[0];
+  assign dither_en    = control[1];
+  assign tdc_sel      = control[3:2];
+  assign ckr_sel      = control[4];
+  assign div_restart  = control[5];
+  assign pd_rst       = control[6];
+  assign tdc_clr      = control[7];
+  assign lock_flag    = control[8];
+  assign manual       = control[9];
+  assign pd_low       = control[10];
+  assign loss_band    = control[11];
+  assign gain_skip    = control[12];
+  assign dither_count = control[13];
 
   logic write_control;
 
@@ -294,7 +296,7 @@ module regs #(
 
       if (reg_we) begin
         case (reg_addr)
-          ADDR_CONTROL:        control        <= reg_wdata[12:0];
+          ADDR_CONTROL:        control        <= reg_wdata[13:0];
           ADDR_COARSE:         coarse         <= reg_wdata[5:0];
           ADDR_FINE:           fine           <= reg_wdata[9:0];
           ADDR_BIAS:           bias           <= reg_wdata[2:0];
@@ -350,7 +352,7 @@ module regs #(
 
   always_comb begin
     case (reg_addr)
-      ADDR_CONTROL:        reg_rdata = {3'b0, control};
+      ADDR_CONTROL:        reg_rdata = {2'b0, control};
       ADDR_COARSE:         reg_rdata = {10'b0, coarse};
       ADDR_FINE:           reg_rdata = {6'b0, fine};
       ADDR_BIAS:           reg_rdata = {13'b0, bias};

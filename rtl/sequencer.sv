@@ -69,6 +69,7 @@ module sequencer #(
   output logic                      pd_rst,
   output logic                      pd_low,
   output logic                      dither_en,
+  output logic                      dither_count,
   output logic                      locked,
   output logic                      cal_fail,
   output logic                      dco_dead,
@@ -608,16 +609,17 @@ module sequencer #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      coarse      <= 6'(COARSE_START);
-      bias        <= 3'(BIAS_START);
-      res         <= 10'(RES_START);
-      tdc_sel     <= 2'd0;
-      div_restart <= 1'b0;
-      pd_rst      <= 1'b0;
-      pd_low      <= 1'b0;
-      dither_en   <= 1'b0;
-      locked      <= 1'b0;
-      cal_fail    <= 1'b0;
+      coarse       <= 6'(COARSE_START);
+      bias         <= 3'(BIAS_START);
+      res          <= 10'(RES_START);
+      tdc_sel      <= 2'd0;
+      div_restart  <= 1'b0;
+      pd_rst       <= 1'b0;
+      pd_low       <= 1'b0;
+      dither_en    <= 1'b0;
+      dither_count <= 1'b0;
+      locked       <= 1'b0;
+      cal_fail     <= 1'b0;
     end else begin
       case (state)
         IDLE, STARTUP, FAIL, CALIBRATE: coarse <= 6'(COARSE_START);
@@ -637,13 +639,14 @@ module sequencer #(
         res  <= cal_res;
       end
 
-      tdc_sel     <= (state == READ) ? read_sel : 2'd0;
-      div_restart <= (state == BAND && band_restart) || restart_flag;
-      pd_rst      <= amp_pd_rst && !amp_clear;
-      pd_low      <= amp_pd_low && !amp_clear;
-      dither_en   <= !at_start;
-      locked      <= (state == LOCKED) && !loss && !dead_event && !manual;
-      cal_fail    <= (state == FAIL);
+      tdc_sel      <= (state == READ) ? read_sel : 2'd0;
+      div_restart  <= (state == BAND && band_restart) || restart_flag;
+      pd_rst       <= amp_pd_rst && !amp_clear;
+      pd_low       <= amp_pd_low && !amp_clear;
+      dither_en    <= !at_start;
+      dither_count <= (state == READ || state == GAIN);
+      locked       <= (state == LOCKED) && !loss && !dead_event && !manual;
+      cal_fail     <= (state == FAIL);
     end
   end
 

@@ -47,7 +47,8 @@ module tdc_average #(
   logic [2:0]       shift;
   logic [6:0]       readings;
 
-  assign shift    = (read_shift > 3'd6) ? 3'd6 : read_shift;
+  // At least four readings a set, one period of the dither count
+  assign shift    = (read_shift > 3'd6) ? 3'd6 : (read_shift < 3'd2) ? 3'd2 : read_shift;
   assign readings = 7'd1 << shift;
 
   // Scaled to steps with four fractional bits

@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------------------
-// tdc_decode.sv    TDC word to clamped phase error, dither LFSR
+// tdc_decode.sv    TDC word to clamped phase error, TDC dither
 // ------------------------------------------------------------------------------
 
 module tdc_decode #(
@@ -15,6 +15,7 @@ module tdc_decode #(
   input  logic [9:0]                zero,
   input  logic [15:0]               period,
   input  logic                      dither_en,
+  input  logic                      dither_count,
 
   output logic [COUNT_W-1:0]        ones,
   output logic                      clamp_high,
@@ -162,19 +163,27 @@ module tdc_decode #(
   end
 
   // ----------------------------------------------------------------------------
-  // Dither LFSR
+  // Dither
   // ----------------------------------------------------------------------------
 
-  // x^15 + x^14 + 1, maximal length (32767 states)
+  // Consecutive LFSR outputs share a bit, so over a few dozen readings its four
+  // values are far from equal in number and an averaged reading moves with
+  // its phase. Averaged readings therefore take the count, which holds every
+  // value once in any four cycles, and tracking keeps the LFSR. The count is
+  // bit-reversed so that two consecutive values span half the dither range.
   logic [14:0] lfsr;
+  logic [1:0]  turn;
 
+  // x^15 + x^14 + 1, maximal length (32767 states)
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       lfsr   <= 15'h0001;
+      turn   <= 2'd0;
       dither <= 2'b00;
     end else if (dither_en) begin
       lfsr   <= {lfsr[13:0], lfsr[14] ^ lfsr[13]};
-      dither <= lfsr[1:0];
+      turn   <= turn + 2'd1;
+      dither <= dither_count ? {turn[0], turn[1]} : lfsr[1:0];
     end else begin
       dither <= 2'b00;
     end

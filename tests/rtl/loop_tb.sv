@@ -48,6 +48,7 @@ module loop_tb;
   logic [15:0]               period = 16'd500;
   logic [15:0]               gain = 16'd5000;
   logic                      dither_en = 1'b0;
+  logic                      dither_count = 1'b0;
   logic                      loop_en = 1'b0;
   logic [9:0]                fine_preset = 10'd512;
   logic                      coefficient_write = 1'b0;
@@ -68,7 +69,7 @@ module loop_tb;
   logic                      k_busy, rail_low, rail_high;
 
   tdc_decode #(.TDC_BITS(TDC_BITS), .ERROR_W(ERROR_W)) u_decode (
-    .clk (ckr), .rst_n, .tdc_word, .tdc_sign, .zero, .period, .dither_en,
+    .clk (ckr), .rst_n, .tdc_word, .tdc_sign, .zero, .period, .dither_en, .dither_count,
     .ones (ones_now), .clamp_high, .clamp_low, .limit,
     .error, .count, .sat_low, .sat_high, .dither
   );
@@ -290,6 +291,8 @@ module loop_tb;
   real locked_delta, deviation, worst, rms, best_rms, best_gain, bw_mhz, peak_db;
   real gain_scale;
   int  codes_sum, seen, ones, length, expected;
+  int  tally [4];
+  int  previous;
   bit  sign;
   logic [14:0] lfsr_start;
 
@@ -499,6 +502,32 @@ module loop_tb;
           $sformatf("acquired REF-to-FB %.1f ps against %.1f ps", mean(trace_acq, 536, 599),
                     locked_delta));
     check(!rail_low && !rail_high, "integrator at a rail after acquisition");
+
+    // Dither count: every value once in any four cycles, bit-reversed order,
+    // and the LFSR again once the count is off
+    loop_en = 1'b0;
+    dither_en = 1'b1;
+    dither_count = 1'b1;
+    repeat (2) @(posedge ckr);
+    #10 previous = dither;
+    for (int i = 0; i < 64; i++) begin
+      if (i % 4 == 0)
+        for (int v = 0; v < 4; v++)
+          tally[v] = 0;
+      @(posedge ckr) #10;
+      tally[dither]++;
+      check(dither == {~previous[1], previous[0] ^ previous[1]},
+            $sformatf("dither count %0d after %0d", dither, previous));
+      previous = dither;
+      if (i % 4 == 3)
+        check(tally[0] == 1 && tally[1] == 1 && tally[2] == 1 && tally[3] == 1,
+              $sformatf("dither count tally %0d %0d %0d %0d", tally[0], tally[1], tally[2], tally[3]));
+    end
+    dither_count = 1'b0;
+    @(posedge ckr) #10;
+    lfsr_start = u_decode.lfsr;
+    @(posedge ckr) #10;
+    check(dither == lfsr_start[1:0], $sformatf("dither %0d is not the LFSR's %0d", dither, lfsr_start[1:0]));
 
     $display("failures = %0d", failures);
     $finish;
