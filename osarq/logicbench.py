@@ -41,6 +41,7 @@ REGISTERS = {
     "restarts":     0x16,
     "losses":       0x17,
     "coarse_steps": 0x18,
+    "read_skip":    0x2B,
 }
 SEQUENCE_ADDRESS = REGISTERS["sequence"]
 
@@ -93,6 +94,7 @@ class Bench:
         self.out = None
         self.history = []
         self.fine_trace = []
+        self.dither_trace = []
         self.state = 0
         self.states = []
         self.stalled = False
@@ -159,6 +161,7 @@ class Bench:
         if self.released is not None:
             self.cycle += 1
             self.fine_trace.append(out["fine"])
+            self.dither_trace.append(out["dither"])
             if self.out is not None:
                 for name in WATCHED:
                     if out[name] != self.out[name]:
@@ -265,9 +268,12 @@ def calibrated_res(parameters, coarse, bias):
 # One lock from reset
 # ------------------------------------------------------------------------------
 
-async def lock_trial(bench, parameters, seed=1, limit=TRIAL_LIMIT, after_lock=AFTER_LOCK):
+async def lock_trial(bench, parameters, seed=1, limit=TRIAL_LIMIT, after_lock=AFTER_LOCK, writes=()):
+    """One lock from reset; `writes` are (register, value) pairs written after the reset's release."""
     plant = Plant(parameters, seed)
     await bench.start(plant)
+    for name, value in writes:
+        bench.write(name, value)
     settled = await bench.run(limit, until=lambda b: b.out["locked"] or b.out["cal_fail"])
     lock_cycle = bench.cycle if settled and bench.out["locked"] else None
     lock_us = bench.microseconds() if lock_cycle else None

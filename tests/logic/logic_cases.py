@@ -32,6 +32,8 @@ LOCK_LIMIT        = 12000     # CKR cycles to lock
 SEARCH_LIMIT      = 4000      # CKR cycles to the end of the band search
 HOLD_CYCLES       = 300       # cycles that cal_fail must hold
 MONTE_CARLO       = 4         # trials a corner
+PHASE_TRIALS      = 8         # start phases a corner
+READ_SKIP         = 4         # reset value of read_skip
 SEED              = 11
 
 # sequencer states
@@ -389,3 +391,46 @@ async def lock_monte_carlo(dut):
                    "worst_gain_error_pct": round(worst_gain, 2)}
         passed = (not failures and max(times) <= LOCK_TIME_US and abs(worst_gain) <= GAIN_TOLERANCE)
         record(f"monte_carlo_{corner}", passed, figures)
+
+
+# ------------------------------------------------------------------------------
+# Period and gain estimates over start phases
+# ------------------------------------------------------------------------------
+
+def worst_signed(values):
+    """The value farthest from zero, keeping its sign."""
+    return max(values, key=abs)
+
+
+@cocotb.test()
+async def estimate_phases(dut):
+    # Each trial starts the plant at its own phase, and read_skip of 4 to 7
+    # moves the dither count's phase at the first reading of each set.
+    bench = Bench(dut)
+    for corner in ("tt", "ss_hot"):
+        base = corner_parameters(corner)
+        errors = {"period_error_pct": [], "gain_error_pct": [], "k_error_pct": []}
+        phases, misses = set(), []
+        for trial in range(PHASE_TRIALS):
+            parameters = replace(base, start_phase=(trial + 0.5) / PHASE_TRIALS)
+            skip = READ_SKIP + trial % 4
+            result = await lock_trial(bench, parameters, seed=SEED + trial, limit=LOCK_LIMIT,
+                                      writes=(("read_skip", skip),))
+            passed, figures = lock_checks(parameters, result)
+            if result["registers"]["read_skip"] != skip:
+                passed = False
+                figures["read_skip"] = result["registers"]["read_skip"]
+            read_at = next((cycle for cycle, state in result["states"] if state == STATE_READ), None)
+            if read_at is not None and read_at + skip <= len(bench.dither_trace):
+                phases.add(bench.dither_trace[read_at + skip - 1])
+            for name, values in errors.items():
+                if name in figures:
+                    values.append(figures[name])
+            if not passed:
+                misses.append(f"phase {parameters.start_phase:.4f} read_skip {skip}: {figures}")
+        figures = {"trials": PHASE_TRIALS, "read_phases": len(phases)}
+        for name, values in errors.items():
+            figures[f"worst_{name}"] = worst_signed(values) if values else None
+            figures[f"spread_{name}"] = round(max(values) - min(values), 2) if values else None
+        record(f"estimate_phases_{corner}", not misses and len(phases) == 4, figures, "; ".join(misses))
+

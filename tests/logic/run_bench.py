@@ -22,7 +22,8 @@ BUILD = Path(os.environ.get("LOGIC_BUILD", ROOT / "build" / "logic")).resolve()
 CASES = ("lock_tt", "loss_of_lock", "lock_ss_hot", "lock_ff_cold", "comp_stuck_high", "comp_stuck_low",
          "weak_tank", "stop_at_trial_tt", "stop_at_trial_ss_hot", "stop_at_last_trial_tt", "stop_after_lock_tt", "stop_after_lock_ss_hot", "band_end_low",
          "band_end_high", "band_sweep", "nearer_band", "phase_and_offset", "low_capacitors",
-         "monte_carlo_tt", "monte_carlo_ss_hot", "monte_carlo_ff_cold")
+         "monte_carlo_tt", "monte_carlo_ss_hot", "monte_carlo_ff_cold", "estimate_phases_tt",
+         "estimate_phases_ss_hot")
 
 
 def crashed_tests(xml_path):
