@@ -95,3 +95,14 @@ def step_response(loop, shift_s, cycles, shift_at=8, quantize=False):
         code = k * (loop.alpha * previous + loop.rho * total)
         feedback -= seconds_per_code * code
     return edge_error
+
+
+def error_spread(errors):
+    """Least, greatest and rms of a set of errors, the rms taken about zero."""
+    values = np.asarray(list(errors), dtype=float)
+    if values.size == 0:
+        raise ValueError("no errors to spread")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"errors that are not numbers: {values}")
+    return float(values.min()), float(values.max()), float(np.sqrt(np.mean(values ** 2)))
+

@@ -13,7 +13,7 @@ from .calbench import CalibrationError, cycle_peaks
 from .codes import START_BIAS, START_RES, STEP1_RES, SWING_TARGET_K
 from .loopbench import (EDGE, F_REF, F_TARGET, LOGIC_LAG, N_DIV, T_REF, block_figures, model_loop, note,
                         open_loop_lines, say, say_presets, swing_lines, trap_frequency)
-from .model import Loop, bandwidth_and_peaking
+from .model import Loop, bandwidth_and_peaking, error_spread
 from .plant import bias_search, resistor_sar, swing_points, sweep_value
 from .waveform import WaveformError, crossings, read_wrdata
 
@@ -416,7 +416,9 @@ def logic_model(env, folder, presets, tdc, swing):
             errors.append(100.0 * (loop.gain - 1.0))
         figures[f"bandwidth_{name}_mhz"] = (min(bandwidths), max(bandwidths))
         figures[f"peaking_{name}_db"] = max(peakings)
-        figures[f"gain_error_{name}_pct"] = (min(errors), max(errors))
+        least, greatest, rms = error_spread(errors)
+        figures[f"gain_error_{name}_pct"] = (least, greatest)
+        figures[f"gain_error_{name}_rms_pct"] = rms
     figures["cpu_s_logic"] = cpu
     return figures
 

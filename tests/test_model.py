@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from osarq.model import Loop, bandwidth_and_peaking, step_response
+from osarq.model import Loop, bandwidth_and_peaking, error_spread, step_response
 
 
 def test_nominal_bandwidth_and_peaking():
@@ -65,3 +65,22 @@ def test_proportional_path_two_cycles_late():
     assert late[10] == pytest.approx(-100.0, abs=1e-6)
     assert late[11] == pytest.approx(-93.75, abs=0.01)
     assert np.max(np.abs(late[-32:])) < 10.0
+
+
+def test_error_spread_known_answer_in_both_orders():
+    for errors in ([3.0, -4.0, 1.0], [1.0, -4.0, 3.0]):
+        least, greatest, rms = error_spread(errors)
+        assert (least, greatest) == (-4.0, 3.0)
+        assert rms == pytest.approx(np.sqrt(26.0 / 3.0), rel=1e-12)
+
+
+def test_error_spread_rms_is_about_zero():
+    # a constant error is all bias, not a spread of zero
+    assert error_spread([2.0, 2.0])[2] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("errors", [[], [1.0, float("nan")], [float("inf")], ["x"]])
+def test_error_spread_refuses_missing_or_garbled_errors(errors):
+    with pytest.raises(ValueError):
+        error_spread(errors)
+
