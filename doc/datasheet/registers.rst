@@ -40,7 +40,9 @@ the failure cause, cal_fail and dco_dead.
 
 After reset in auto mode the sequencer runs the phases below. The dither is on
 in every phase after the start-up wait, and the codes are registered before
-they reach the DCO.
+they reach the DCO. The dither comes from the 2-bit count during the zero and
+period readings and the fine-gain estimate, and from the LFSR in every other
+phase (section 6).
 
 1. Start-up. The start codes (coarse 32, fine 512, bias 7, res 1023) are held
    for startup_wait cycles.
@@ -286,18 +288,34 @@ halves. The gain is
 
 in fine codes per DCO period, with P in its register's units. The sum is
 readable at 0x19. The estimate is rejected, and the gain register kept, when
-a window reading saturates, S ≤ 0, D ≤ 0, c ± gain_step leaves the code
-range, P is above 1023 or G overflows 16 bits. Status bit 11 then rises, and
-the sequence goes on to the lock wait with the K of the kept gain. Unless
-gain_skip is set, the estimate runs again after the next acquisition, and a
-valid result clears the bit. The division ends about 60 cycles after the loop
-closes, during the lock count, and the new K follows 40 cycles later. With
-the reset values the phase moves by about 12 to 15 TDC steps in each half at the
-corners' fine gains and TDC steps. This keeps the readings clear of
-saturation, and the windows sweep enough steps that quantization and the
-dither's own mean add no more than about 2 % to G. Around the plant model the
-logic's gain error stayed within -2.8 to +2.2 % in the model bench's locks at
-every corner (sign-off run of commit f8a8d48).
+a window reading saturates, S ≤ 0, D ≤ 0, gain_window is not a multiple
+of 4, c ± gain_step leaves the code range, P is above 1023 or G overflows 16
+bits. Status bit 11 then rises, and the sequence goes on to the lock wait
+with the K of the kept gain. Unless gain_skip is set, the estimate runs again
+after the next acquisition, and a valid result clears the bit. The division
+ends about 60 cycles after the loop closes, during the lock count, and the
+new K follows 40 cycles later. With the reset values the phase moves by about
+12 to 15 TDC steps in each half at the corners' fine gains and TDC steps. This keeps the readings clear of
+saturation, and the windows sweep enough steps that quantization adds no
+more than about 2 % to G.
+
+The dither code (0 to 3) delays the TDC's start edge by up to about one step
+at code 3. The LFSR, which serves the tracking loop, is a poor source for an
+average, because its consecutive 2-bit values share a bit. Over 64 readings
+one value can then come far more often than another, and the mean moves
+with the LFSR's phase. The zero, period and fine-gain readings therefore
+take a 2-bit count (0, 2, 1, 3 and again), which holds every value once in
+any four cycles. Each average must span whole periods of the count, so
+read_shift values below 2 act as 2, and the fine-gain estimate is rejected
+when gain_window is not a multiple of 4. The centre average spans 16 cycles.
+
+K = G / P does not depend on P, because the slope sum S is in TDC steps and
+scales with P as G does. An error of P moves G but not the loop gain. In the
+logic bench's case estimate_phases, eight locks from reset at each of tt and
+ss_hot with the plant's start phase and the count's phase at the readings
+moved, G stayed within -1.30 to +1.93 % of the plant's fine gain and K within
+-0.69 to +0.76 % of its true value (`signoff sim signoff/osarq.toml logic
+--corner tt -j 1`, commit 8e51fd4, RTL around the plant model).
 
 7. Acquisition, lock and failure
 ================================
@@ -398,8 +416,8 @@ ports in this order.
 10.1 Control
 ------------
 
-The control register (0x00) holds the bits below. Bits 0 to 8 and 10 act only
-in manual mode.
+The control register (0x00) holds the bits below. Bits 0 to 8, 10 and 13 act
+only in manual mode.
 
 .. list-table::
    :header-rows: 1
@@ -416,7 +434,7 @@ in manual mode.
    * - 1
      - dither_en
      - 0
-     - Runs the 2-bit dither LFSR, one step a CKR cycle. While it is low the dither output is 0.
+     - Runs the dither LFSR and count, one step a CKR cycle. While it is low the dither output is 0.
    * - 3:2
      - tdc_sel
      - 0
@@ -457,6 +475,10 @@ in manual mode.
      - gain_skip
      - 0
      - Acts in auto mode. 1 skips the fine-gain estimate and keeps the gain register.
+   * - 13
+     - dither_count
+     - 0
+     - 1 takes the dither from the 2-bit count, 0 from the LFSR. In auto mode the sequencer selects the count during the zero, period and fine-gain readings.
    * - 15
      - restart
      - 0
@@ -769,7 +791,7 @@ cycles unless stated, and a wait of 0 acts as 1.
      - read_shift
      - 2:0
      - 6
-     - Readings a select as a power of two (64). Values above 6 act as 6. With 32 readings the period read up to 3.3 % high at ss_hot in the logic bench, which took the fine gain 5.5 % off (note logic-period-readings).
+     - Readings a select as a power of two (64). Values above 6 act as 6 and values below 2 as 2, so that each set holds whole periods of the dither count.
    * - 0x2D
      - rail_wait
      - 7:0
@@ -824,7 +846,7 @@ cycles unless stated, and a wait of 0 acts as 1.
      - gain_window
      - 5:0
      - 40
-     - Samples in each window of the fine-gain estimate.
+     - Samples in each window of the fine-gain estimate. Must be a multiple of 4, a whole number of periods of the dither count, or the estimate is rejected.
    * - 0x38
      - gain_guard
      - 5:0
