@@ -148,6 +148,27 @@ def test_period_pair_is_one_dco_period():
     assert high[-1] - low[-1] == pytest.approx(250.0 / parameters.step_ps, abs=1.0)
 
 
+def period_reading(parameters, dithers):
+    """P as the logic averages it, the sel 2 mean less the sel 3 mean, one reading a dither value."""
+    plant = Plant(parameters)
+    means = {}
+    for sel in (2, 3):
+        readings = []
+        for dither in dithers:
+            plant.outputs(*at_4g(parameters), sel, dither, 0, 0, 0)
+            _, ones, _ = run_cycles(plant, 2)
+            readings.append(ones[-1])
+        means[sel] = sum(readings) / len(readings)
+    return means[2] - means[3]
+
+
+def test_period_over_one_turn_of_the_dither_count():
+    parameters = Parameters(dither_steps=0.78)
+    true = 250.0 / parameters.step_ps
+    assert period_reading(parameters, (0, 2, 1, 3)) == pytest.approx(true, abs=0.3)
+    assert period_reading(parameters, (0, 0, 0, 0)) - true > 0.9
+
+
 # ------------------------------------------------------------------------------
 # Amplitude
 # ------------------------------------------------------------------------------
