@@ -55,6 +55,10 @@ in the logic, formed from the logic's own zero, period and fine-gain
 readings. The bandwidth and peaking are those of the loop with that K and the
 plant's true DCO gain and TDC step, and the bench prints the least and the
 greatest bandwidth and the greatest peaking of each set as the row figures.
+For each set it also prints the loop gain error, K against the plant's true
+gain, as its least, its greatest and its rms about zero
+(`gain_error_nominal_low_pct`, `gain_error_nominal_high_pct`,
+`gain_error_nominal_rms_pct` and likewise for the two gain sets).
 The worst lock time of the sixteen is the lock_time figure, and a lock that
 never came counts at the trial's cycle limit (96 us).
 
