@@ -174,6 +174,28 @@ At tt the TDC readings, whose deck did not change, took 405 s against 280 s
 at cec45e3, so that run met a slower machine. The 4.0 GHz band and fine
 code moved because the DCO changed between the two commits.
 
+### 2.3 Dither count of the averaged readings
+
+The logic takes its zero, period and fine-gain readings with a 2-bit dither
+count in place of the LFSR (register datasheet, section 6). The table below
+compares the model bench at ss_hot on the RTL with the count (commit 3281b82)
+and on the RTL of commit e539243 with the same bench, both from `signoff sim
+signoff/osarq.toml model --corner ss_hot -j 1 --out build/model-ss_hot`
+(model and RTL, block figures from the schematic). The bench's own DCO and
+TDC figures were the same in both runs (band 51, fine code 339.6). tt and
+ff_cold were not run with the count.
+
+| Figure | Count | LFSR |
+|---|---|---|
+| Loop gain error of the 16 nominal locks, least to greatest (%) | -0.30 to +0.75 | -2.89 to +2.61 |
+| Its rms about zero (%) | 0.36 | 1.71 |
+| Loop gain error with K_DCO 12 % low, then high (%) | -0.31 to +0.62, -0.48 to +0.41 | -1.90 to +1.08, -2.27 to -1.03 |
+| Bandwidth, least and greatest of 24 locks (MHz) | 1.593 to 1.616 | 1.550 to 1.649 |
+| Peaking, greatest of 24 locks (dB) | 0.628 | 0.640 |
+| lock_time, worst of 16 (us) | 18.72 | 18.71 |
+| Median lock time (us) | 17.18 | 16.97 |
+| CPU (s), wall time (min) | 1,141, 17.0 | 1,107, 16.5 |
+
 ## 3. Closed-loop benches
 
 The whole transistor deck (every analog block, 1,572 transistor instances,
