@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import codes, spice
+from . import codes, loopsupply, spice
 from .codes import START_BIAS, START_RES, STEP1_RES, SWING_TARGET_K
 from .model import Loop, bandwidth_and_peaking, step_response
 from .netlist import count_transistors
@@ -963,12 +963,14 @@ def reference_source(vdd, cycles, shift_at, shift):
             f"brefsrc refsrc 0 v = {vdd:g} * ({u} >= 0 && {u} < {cycles * T_REF:.6e} ? {rise} - {fall} : 0)"]
 
 
-def transistor_deck(env, vvp, presets, tdc, guess, cycles, shift_at, shift, stop, probe):
+def transistor_deck(env, vvp, presets, tdc, guess, cycles, shift_at, shift, stop, probe, top, ports, end_after):
     """The whole deck, paused at `guess` to put REF's first edge where FBR will be.
 
     At the pause the last FBR edge and the REF buffer delay of the whole deck
     with the loop open give the first REF edge at least REF_LEAD after `guess`, lock_delay
-    after FBR at the pins, and the run resumes.
+    after FBR at the pins, and the run resumes until `end_after` past that edge,
+    or `stop`. The top level is the split copy `top`, each block's supply
+    port on its own source; the REF buffers stay on vddd.
     """
     vdd = env.vdd
     args = {"coarse": presets["coarse"], "fine": presets["fine"], "bias": START_BIAS, "res": START_RES,
@@ -983,12 +985,14 @@ def transistor_deck(env, vvp, presets, tdc, guess, cycles, shift_at, shift, stop
     offset = tdc["lock_delay"] - presets["buffer_delay"]
     start = {**codes.dco_bits(presets["coarse"], presets["fine"], START_BIAS, START_RES), **OPEN_CONTROLS}
     lines = [env.preamble("Osarq closed loop, every analog block on transistors"),
-             f".include {env.root / 'analog' / 'osarq.sp'}",
+             f".include {top}",
              f"vdda vdda 0 {vdd}", f"vddc vddc 0 {vdd}", f"vddd vddd 0 {vdd}",
+             *[f"v_{port} {port} 0 {vdd}" for port, _, _ in ports],
              *reference_source(vdd, cycles, shift_at, shift),
              *buffered("refsrc", "ref", "vddd", "ref"),
              "xip ref " + " ".join(dco_inputs + list(OPEN_CONTROLS)) + " ckr " + " ".join(WORD)
-             + " sign done comp " + " ".join(LANES) + " vdda vddc vddd 0 osarq",
+             + " sign done comp " + " ".join(LANES) + " vdda vddc vddd 0 "
+             + " ".join(port for port, _, _ in ports) + " osarq_split",
              *[line for node in LANES for line in lane_load(node)],
              # the logic runs the loop at the normal threshold, so pd_low is held low
              *codes.static_drivers({"pd_low": 0}, vdd, prefix="vk"),
@@ -1012,9 +1016,13 @@ def transistor_deck(env, vvp, presets, tdc, guess, cycles, shift_at, shift, stop
              f"let ph_first = ph_fbr + ph_k * {T_REF:.6e} + ({offset:.6e})",
              'echo "ref_first = $&ph_first"',
              "alter vphase dc = $&ph_first",
+             f"let ph_end = ph_first + {end_after:.6e}",
+             "delete all",
+             "stop when time = $&ph_end",
              "resume",
              f"wrdata {probe} v(ref) v(xip.fbr) " + " ".join(f"v({n}_l)" for n in LANES),
              f"wrdata {probe}.inner v(xip.outp) v(xip.outn) v(xip.ck0) v(xip.fb)",
+             f"wrdata {probe}.supply v(ref) " + " ".join(f"i(v_{port})" for port, _, _ in ports),
              ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -1216,15 +1224,14 @@ def main(argv):
     say("amplitude_trials", len(amplitude["trials"]))
     cpu = {"cpu_s_dco": presets["cpu_s"], "cpu_s_tdc": cpu_tdc}
 
-    # the two runs of the closed loop, side by side
+    # the two runs of the closed loop side by side, the logic's power after the shorter
     with ThreadPoolExecutor(max_workers=2) as pool:
-        settle_job = pool.submit(settling_run, env, folder, settle_vvp, presets, tdc, loop)
+        settle_job = pool.submit(settle_and_logic, env, folder, settle_vvp, presets, tdc, loop)
         transistor_job = pool.submit(transistor_run, env, folder, presets, tdc, loop)
-        settle = settle_job.result()
-        note("settle: done")
+        settle, logic = settle_job.result()
         try:
             transistor = transistor_job.result()
-        except (spice.SpiceError, WaveformError) as error:
+        except (spice.SpiceError, WaveformError, loopsupply.PowerError) as error:
             note(f"transistor run failed: {error}")
             transistor = None
 
@@ -1235,7 +1242,14 @@ def main(argv):
     cpu["cpu_s_settle"] = settle.pop("cpu_s_settle")
     if transistor is not None:
         cpu["cpu_s_transistor"] = transistor.pop("cpu_s_transistor")
-    for name, value in {**settle, **(transistor or {}), **cpu}.items():
+    power = {}
+    if logic is not None:
+        cpu["cpu_s_logic"] = logic["cpu_s"]
+        power = {f"logic_{name}": logic[f"logic_{name}"] for name in ("cells", "flops", "cell_mw", "clock_net_mw")}
+        power["power_logic_mw"] = logic["logic_mw"]
+        if transistor is not None and "power_analog_mw" in transistor:
+            power["power_mw"] = transistor["power_analog_mw"] + logic["logic_mw"]
+    for name, value in {**settle, **(transistor or {}), **power, **cpu}.items():
         say(name, value)
     say("cpu_s", sum(cpu.values()))
     say("wall_s", time.time() - start)
@@ -1259,6 +1273,20 @@ def transistor_agrees(figures):
 TRANSISTOR_CYCLES = 10
 TRANSISTOR_SHIFT_AT = 2
 LOCK_LIMIT_PS = 25.0
+
+# The run ends half a reference period after REF's last edge, which every
+# figure of the run lies before.
+TRANSISTOR_END = (TRANSISTOR_CYCLES - 0.5) * T_REF
+
+# Supplies are averaged from REF edge 5 to REF edge 9, the last four whole
+# cycles of the run, where the loop has been closed for four cycles and
+# tracks the 100 ps shift, and the DCO's swing has had longest to settle.
+# The cycles before the shift are left out because the loop closes only at
+# CKR edge 1 and the TDC's first conversion starts from an FBR edge that came
+# long before REF (note loop-tdc-reset-word). The logic's power comes from its
+# mapped netlist with the typical library, so it is read at tt alone.
+POWER_WINDOW = (5, 9)
+LOGIC_POWER_CORNERS = ("tt",)
 
 # The DCO starts from a 20 mV kick at the start codes, with the logic's
 # code and control lines held at those codes in the operating point
@@ -1286,14 +1314,16 @@ def transistor_run(env, folder, presets, tdc, loop):
     """Ten reference cycles on transistors, started in lock, REF later by 100 ps after two."""
     note("transistor: run started")
     vvp = compile_logic(env, RTL, "logic_cosim", folder / "logic_cosim.vvp")
-    netlist = env.netlist.read_text() + (env.root / "analog" / "osarq.sp").read_text()
+    top = env.root / "analog" / "osarq.sp"
+    netlist = env.netlist.read_text() + top.read_text()
     devices = count_transistors(netlist, "osarq")
 
     folder = folder / "transistor"
+    split, ports = loopsupply.write_split_top(top, folder)
     probe = folder / "transistor_edges.txt"
     stop = PHASE_GUESS + REF_LEAD + (TRANSISTOR_CYCLES + 1) * T_REF + 1e-9
     log = spice.run(transistor_deck(env, vvp, presets, tdc, PHASE_GUESS, TRANSISTOR_CYCLES, TRANSISTOR_SHIFT_AT,
-                                    SHIFT, stop, probe.name), folder, "transistor")
+                                    SHIFT, stop, probe.name, split, ports, TRANSISTOR_END), folder, "transistor")
     cpu = spice.cpu_seconds(log)
     found = spice.measures(log, ["ph_fbr", "ref_first"])
     # REF is placed from the last FBR edge before the pause, so FBR must be running there
@@ -1344,7 +1374,13 @@ def transistor_run(env, folder, presets, tdc, loop):
         middle = 0.5 * (value[keep].max() + value[keep].min())
         duty = max(duty, duty_error_pct(time_s[keep], value[keep], middle))
         jitter = max(jitter, deterministic_jitter(crossings(time_s[keep], value[keep], middle, "rise")))
-    return {"devices": devices,
+    try:
+        supply = supply_figures(env, folder, probe, ports, reference, inner, cycles)
+    except (loopsupply.PowerError, WaveformError) as error:
+        note(f"transistor: no power figures, {error}")
+        supply = {}
+    return {**supply,
+            "devices": devices,
             "reference_edges": reference.size,
             "feedback_edges": int(np.sum((feedback > first - T_REF / 2)
                                          & (feedback < first + (TRANSISTOR_CYCLES - 0.5) * T_REF))),
@@ -1361,3 +1397,66 @@ def transistor_run(env, folder, presets, tdc, loop):
             "swing_slope_pct_per_10ns": swing_change,
             "transistor_shim_reversals": reversals,
             "cpu_s_transistor": cpu}
+
+
+def supply_figures(env, folder, probe, ports, reference, inner, cycles):
+    """Power of every block over the window's whole REF cycles, with what shows lock there.
+
+    The window's figures are printed whatever they show. Only a window in
+    lock gives power_analog_mw, from which the total is formed.
+    """
+    data = read_wrdata(folder / f"{probe.name}.supply", ["ref"] + [port for port, _, _ in ports])
+    start, stop = loopsupply.whole_cycles(reference, *POWER_WINDOW, T_REF)
+    tank_time = inner["outp"][0]
+    tank = inner["outp"][1] - inner["outn"][1]
+    dco_hz, dco_slope = loopsupply.frequency_and_slope(crossings(tank_time, tank, 0.0, "rise"), start, stop)
+    fb_hz, _ = loopsupply.frequency_and_slope(crossings(*inner["fb"], env.vdd / 2, "rise"),
+                                              start - 0.5 * T_REF, stop + 0.5 * T_REF)
+    first_cycle = (tank_time >= start) & (tank_time < start + T_REF)
+    last_cycle = (tank_time >= stop - T_REF) & (tank_time < stop)
+    counts, fine = loopsupply.window_readings(cycles, start, stop, T_REF)
+    cycles_in = POWER_WINDOW[1] - POWER_WINDOW[0]
+    figures = {"power_window_start_ns": start * 1e9, "power_window_stop_ns": stop * 1e9,
+               "power_window_cycles": cycles_in,
+               "power_window_dco_ghz": dco_hz / 1e9,
+               "power_window_dco_error_pct": 100 * (dco_hz / F_TARGET - 1),
+               "power_window_dco_slope_khz_per_ns": dco_slope * 1e-12,
+               "power_window_fb_error_pct": 100 * (fb_hz / F_REF - 1),
+               "power_window_swing_first_v": float(tank[first_cycle].max()),
+               "power_window_swing_last_v": float(tank[last_cycle].max()),
+               "power_window_swing_slope_pct_per_10ns": swing_slope(tank_time, tank, start, stop, T_REF / 2) * 10e-9,
+               "power_window_count_low": counts.min(), "power_window_count_high": counts.max(),
+               "power_window_fine_low": fine.min(), "power_window_fine_high": fine.max()}
+    block_power = {port: loopsupply.mean_power(*data[port], env.vdd, start, stop) for port, _, _ in ports}
+    dco = [port for port, _, block in ports if block == "dco"]
+    for name, begin in (("first", start), ("last", stop - T_REF)):
+        figures[f"power_window_dco_{name}_cycle_mw"] = 1e3 * sum(
+            loopsupply.mean_power(*data[port], env.vdd, begin, begin + T_REF) for port in dco)
+    for port, _, block in ports:
+        figures[f"power_{block}_mw"] = 1e3 * block_power[port]
+    for supply, value in loopsupply.group_power(block_power, ports).items():
+        figures[f"power_{supply}_mw"] = 1e3 * value
+    try:
+        loopsupply.check_frequency("DCO", dco_hz, F_TARGET)
+        loopsupply.check_frequency("FB", fb_hz, F_REF)
+        loopsupply.check_unsaturated(counts, cycles_in, codes.TDC_BITS)
+    except loopsupply.PowerError as error:
+        note(f"transistor: power window not in lock, {error}")
+        return figures
+    figures["power_analog_mw"] = loopsupply.power_total(block_power, ports, 0.0)
+    return figures
+
+
+def settle_and_logic(env, folder, vvp, presets, tdc, loop):
+    """The settling run, then the logic's power at the corners that have it, beside the transistor run."""
+    settle = settling_run(env, folder, vvp, presets, tdc, loop)
+    note("settle: done")
+    if env.corner not in LOGIC_POWER_CORNERS:
+        return settle, None
+    try:
+        logic = loopsupply.logic_power(presets, tdc, folder / "logic_power")
+    except loopsupply.PowerError as error:
+        note(f"logic power failed: {error}")
+        return settle, None
+    note(f"logic: {logic['logic_mw']:.3f} mW in {logic['cpu_s']:.0f} s of CPU")
+    return settle, logic

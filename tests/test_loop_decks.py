@@ -9,6 +9,7 @@ from types import SimpleNamespace
 import pytest
 
 from osarq.loopbench import open_loop_lines, transistor_deck
+from osarq.loopsupply import write_split_top
 
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.2
@@ -83,15 +84,28 @@ def test_open_loop_whole_deck_matches_the_top(top_ports):
     assert driven_level(deck, "ckr_sel") == VDD
 
 
-def test_transistor_deck_matches_the_top(top_ports):
+def test_transistor_deck_matches_the_split_top(top_ports, tmp_path):
     presets = {"coarse": 32, "fine": 512, "bias": 5, "res": 400, "gain": 8, "buffer_delay": 60e-12}
     tdc = {"zero": 320, "period": 500, "lock_delay": 150e-12}
+    split, ports = write_split_top(ROOT / "analog" / "osarq.sp", tmp_path)
     deck = transistor_deck(Env(vdd=VDD, root=ROOT), "ctl.vvp", presets, tdc, 40e-9, 4, 2, 0.0,
-                           80e-9, "probe.dat")
+                           80e-9, "probe.dat", split, ports, 30e-9)
     nodes, cell = instance_nodes(deck)
-    assert cell == "osarq"
-    assert nodes == top_ports
+    assert cell == "osarq_split"
+    assert nodes == top_ports + [port for port, _, _ in ports]
+    assert subckt_ports(split.read_text(), "osarq_split") == [port if port != "0" else "vss" for port in nodes]
     assert driven_level(deck, "pd_low") == 0
+    lines = deck.splitlines()
+    assert f".include {split}" in lines and f".include {ROOT / 'analog' / 'osarq.sp'}" not in lines
+    for port, _, _ in ports:
+        assert f"v_{port} {port} 0 {VDD}" in lines
+    # REF's buffers stay on the shared vddd, which no block draws from
+    assert any(line.startswith("xb1_ref ") and " vddd 0 " in line for line in lines)
+    probe = [line for line in lines if line.startswith("wrdata probe.dat.supply ")]
+    assert len(probe) == 1 and probe[0].split()[2:] == ["v(ref)"] + [f"i(v_{port})" for port, _, _ in ports]
+    # the run ends at its second pause, 30 ns after REF's first edge
+    assert "let ph_end = ph_first + 3.000000e-08" in lines
+    assert lines.index("stop when time = $&ph_end") < lines.index("resume")
 
 
 # ------------------------------------------------------------------------------

@@ -1,13 +1,17 @@
 # ------------------------------------------------------------------------------
-# test_powerbench.py    Power averaging, lock checks and the split top level
+# test_loopsupply.py    Supply split, power averaging and lock checks
 # ------------------------------------------------------------------------------
+
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from osarq.powerbench import (BLOCKS, TOP, PowerError, check_frequency, check_readings, frequency_and_slope,
-                              group_power, logic_figures, mean_power, power_deck, split_top, whole_cycles,
-                              window_readings)
+from osarq.loopsupply import (BLOCKS, PowerError, check_frequency, check_unsaturated, frequency_and_slope,
+                              group_power, logic_figures, mean_power, power_total, split_top, whole_cycles,
+                              window_readings, write_split_top)
+
+TOP = Path(__file__).resolve().parent.parent / "analog" / "osarq.sp"
 
 T_REF = 8e-9
 VDD = 1.2
@@ -74,12 +78,14 @@ def test_garbled_current_fails(time, current, start, stop):
 
 def test_whole_cycles_from_reference_edges():
     edges = 70e-9 + T_REF * np.arange(6)
-    assert whole_cycles(edges, 1, 5) == (edges[1], edges[5])
+    assert whole_cycles(edges, 1, 5, T_REF) == (edges[1], edges[5])
     with pytest.raises(PowerError):
-        whole_cycles(edges[:5], 1, 5)
+        whole_cycles(edges[:5], 1, 5, T_REF)
     skipped = np.delete(edges, 3)
     with pytest.raises(PowerError):
-        whole_cycles(skipped, 1, 4)
+        whole_cycles(skipped, 1, 4, T_REF)
+    with pytest.raises(PowerError):
+        whole_cycles(edges, 1, 5, 2 * T_REF)
 
 
 # ------------------------------------------------------------------------------
@@ -118,23 +124,23 @@ def test_frequency_within_a_tenth_of_a_percent(measured, passes):
 def test_window_readings_are_one_cycle_late():
     start = 100e-9
     log = np.array([[start + 0.4e-9 + k * T_REF, 40 - k, 147 + k] for k in range(-1, 5)])
-    counts, fine = window_readings(log, start, start + 3 * T_REF)
+    counts, fine = window_readings(log, start, start + 3 * T_REF, T_REF)
     assert counts.tolist() == [39, 38, 37] and fine.tolist() == [148, 149, 150]
     with pytest.raises(PowerError):
-        window_readings(log, 500e-9, 524e-9)
+        window_readings(log, 500e-9, 524e-9, T_REF)
     with pytest.raises(PowerError):
-        window_readings(log[:, :2], start, start + 3 * T_REF)
+        window_readings(log[:, :2], start, start + 3 * T_REF, T_REF)
 
 
-@pytest.mark.parametrize("counts, passes", [([21, 22, 20], True), ([18, 21, 23], True),
-                                            ([21, 21, 40], False), ([0, 21, 21], False),
-                                            ([21, 25], False), ([21, 21, 24.5], False)])
-def test_readings_near_the_zero(counts, passes):
+@pytest.mark.parametrize("counts, passes", [([21, 22, 20, 12], True), ([1, 39, 21, 21], True),
+                                            ([21, 21, 40, 21], False), ([0, 21, 21, 21], False),
+                                            ([21, 25, 21], False), ([21, 21, 21, 41], False)])
+def test_readings_inside_the_range(counts, passes):
     if passes:
-        check_readings(counts, 20.875, len(counts))
+        check_unsaturated(counts, 4, 40)
     else:
         with pytest.raises(PowerError):
-            check_readings(counts, 20.875, 3)
+            check_unsaturated(counts, 4, 40)
 
 
 LOGIC_GOOD = """window_cycles = 256
@@ -190,7 +196,7 @@ def test_every_supplied_instance_gets_its_port():
     supplies = {block: supply for _, supply, block in ports}
     assert supplies["dco"] == "vdda" and supplies["lane_driver"] == "vddc" and supplies["tdc"] == "vddd"
     lines = text.splitlines()
-    assert lines[0] == ".subckt osarq_power"
+    assert lines[0] == ".subckt osarq_split"
     for line in lines:
         words = line.split()
         if words and words[0].startswith("x"):
@@ -213,23 +219,11 @@ def test_missing_instance_fails():
         split_top(text)
 
 
-def test_deck_moves_onto_the_split_top():
-    _, ports = split_top(TOP.read_text())
-    deck = "\n".join(["title", f".include {TOP}", "vdda vdda 0 1.2",
-                      "xip ref a b vdda vddc vddd 0 osarq", ".control", "wrdata old v(a)", ".endc", ".end"])
-    out = power_deck(deck, "/run/osarq_power.sp", ports, VDD, "probe.txt").splitlines()
-    assert ".include /run/osarq_power.sp" in out and f".include {TOP}" not in out
-    assert "v_vddc_divider vddc_divider 0 1.2" in out
-    instance = [line for line in out if line.startswith("xip ")][0]
-    assert instance.endswith("vddd_tdc osarq_power")
-    assert not any(line.startswith("wrdata old") for line in out)
-    probe = [line for line in out if line.startswith("wrdata probe.txt")][0]
-    assert "i(v_vdda_dco)" in probe and out.index(probe) == out.index(".endc") - 1
-
-
-def test_deck_without_top_fails():
-    with pytest.raises(PowerError):
-        power_deck("title\nxip a b osarq\n.control\n.endc\n", "/run/x.sp", [], VDD, "p.txt")
+def test_split_copy_is_written_with_its_generator(tmp_path):
+    path, ports = write_split_top(TOP, tmp_path / "run")
+    text = path.read_text()
+    assert text.startswith("* osarq_split.sp    generated by osarq/loopsupply.py from osarq.sp")
+    assert ".subckt osarq_split" in text and len(ports) == len(BLOCKS)
 
 
 def test_groups_sum_their_blocks():
@@ -238,21 +232,92 @@ def test_groups_sum_their_blocks():
     assert totals == {"vdda": pytest.approx(5e-3), "vddc": pytest.approx(5e-3), "vddd": 0.0}
 
 
-def test_cycle_table_from_a_probe(tmp_path):
-    from osarq.powerbench import cycle_table
+def test_total_of_blocks_and_logic():
+    ports = [("vdda_dco", "vdda", "dco"), ("vddc_divider", "vddc", "divider"), ("vddd_tdc", "vddd", "tdc")]
+    power = {"vdda_dco": 5e-3, "vddc_divider": 4e-3, "vddd_tdc": 0.2e-3}
+    assert power_total(power, ports, 18.0) == pytest.approx(27.2)
+    assert power_total(power, ports, 0.0) == pytest.approx(9.2)
+
+
+def test_a_block_that_drops_out_fails():
+    ports = [("vdda_dco", "vdda", "dco"), ("vddd_tdc", "vddd", "tdc")]
+    with pytest.raises(PowerError):
+        power_total({"vdda_dco": 5e-3}, ports, 18.0)
+    with pytest.raises(PowerError):
+        power_total({"vdda_dco": 5e-3, "vddd_tdc": float("nan")}, ports, 18.0)
+    with pytest.raises(PowerError):
+        power_total({}, [], 18.0)
+
+
+# ------------------------------------------------------------------------------
+# Window figures of the transistor run
+# ------------------------------------------------------------------------------
+
+FIRST_REF = 70e-9
+
+
+def transistor_probe(folder, ports, dco_hz=4.0e9, swing=0.7, current_scale=1.0):
+    """Supply probe, tank, FB and cycle log of a run in lock, REF later by 100 ps from edge 2."""
+    from osarq.loopbench import T_REF as PERIOD
+    time = np.arange(0.0, FIRST_REF + 10 * PERIOD, 5e-12)
+    reference = FIRST_REF + PERIOD * np.arange(10) + np.where(np.arange(10) >= 2, 100e-12, 0.0)
+    phase = time - FIRST_REF - np.where(time > FIRST_REF + 1.5 * PERIOD, 100e-12, 0.0)
+    ref = np.where((phase >= 0) & (phase % PERIOD < PERIOD / 2), VDD, 0.0)
+    columns = [ref] + [np.full(time.size, -(k + 1) * 1e-3 * current_scale) for k in range(len(ports))]
+    np.savetxt(folder / "probe.txt.supply", np.column_stack([c for column in columns for c in (time, column)]))
+    tank = 0.5 * swing * np.sin(2 * np.pi * dco_hz * time)
+    fb = np.where((time * dco_hz / 32) % 1 < 0.5, VDD, 0.0)
+    inner = {"outp": (time, 0.6 + tank), "outn": (time, 0.6 - tank), "fb": (time, fb)}
+    cycles = np.array([[edge + 0.3e-9, 21, 500] for edge in reference])
+    return reference, inner, cycles
+
+
+def supply_run(tmp_path, **kwargs):
+    from types import SimpleNamespace
+    from osarq.loopbench import supply_figures
     _, ports = split_top(TOP.read_text())
-    time = np.linspace(0.0, 40e-9, 8001)
-    phase = (time - 9e-9) % T_REF
-    reference = np.where((time > 9e-9) & (phase < T_REF / 2), VDD, 0.0)
-    swing = 0.4 * np.sin(2 * np.pi * 4e9 * time)
-    columns = [reference, swing, -swing, np.zeros_like(time)]
-    columns += [np.full(time.size, -(k + 1) * 1e-3) for k in range(len(ports))]
-    table = np.column_stack([c for column in columns for c in (time, column)])
-    probe = tmp_path / "probe.txt"
-    np.savetxt(probe, table)
-    names, rows = cycle_table(probe, VDD)
-    assert len(names) == len(ports)
-    assert rows[0][0] == pytest.approx(9e-9, abs=1e-11)
-    assert len(rows) == 3
-    assert rows[1][1] == pytest.approx(0.8, rel=5e-3)
-    assert rows[1][2] == pytest.approx(1.2e-3) and rows[1][3] == pytest.approx(2.4e-3)
+    reference, inner, cycles = transistor_probe(tmp_path, ports, **kwargs)
+    figures = supply_figures(SimpleNamespace(vdd=VDD), tmp_path, Path("probe.txt"), ports, reference, inner, cycles)
+    return figures, ports
+
+
+def test_window_figures_known_answer(tmp_path):
+    figures, ports = supply_run(tmp_path)
+    assert figures["power_window_start_ns"] == pytest.approx(1e9 * (FIRST_REF + 5 * T_REF + 100e-12))
+    assert figures["power_window_stop_ns"] - figures["power_window_start_ns"] == pytest.approx(32.0)
+    assert figures["power_window_dco_ghz"] == pytest.approx(4.0, rel=1e-6)
+    assert figures["power_window_swing_first_v"] == pytest.approx(0.7, rel=2e-3)
+    assert abs(figures["power_window_swing_slope_pct_per_10ns"]) < 0.05
+    assert figures["power_window_count_low"] == 21 and figures["power_window_fine_high"] == 500
+    for k, (_, _, block) in enumerate(ports):
+        assert figures[f"power_{block}_mw"] == pytest.approx(1.2 * (k + 1), rel=1e-6)
+    assert figures["power_window_dco_first_cycle_mw"] == pytest.approx(figures["power_dco_mw"], rel=1e-6)
+    total = 1.2 * sum(range(1, len(ports) + 1))
+    assert figures["power_analog_mw"] == pytest.approx(total, rel=1e-6)
+    assert sum(figures[f"power_{supply}_mw"] for supply in ("vdda", "vddc", "vddd")) == pytest.approx(total)
+
+
+def test_window_figures_double_current_doubles_power(tmp_path):
+    figures, _ = supply_run(tmp_path, current_scale=2.0)
+    assert figures["power_dco_mw"] == pytest.approx(2.4, rel=1e-6)
+
+
+def test_window_out_of_lock_gives_no_total(tmp_path):
+    figures, _ = supply_run(tmp_path, dco_hz=4.01e9)
+    assert figures["power_window_dco_error_pct"] == pytest.approx(0.25, rel=1e-3)
+    assert "power_analog_mw" not in figures
+
+
+def test_window_garbled_probe_fails(tmp_path):
+    from osarq.waveform import WaveformError
+    _, ports = split_top(TOP.read_text())
+    reference, inner, cycles = transistor_probe(tmp_path, ports)
+    probe = tmp_path / "probe.txt.supply"
+    probe.write_text(probe.read_text().replace(" ", " x", 1))
+    from types import SimpleNamespace
+    from osarq.loopbench import supply_figures
+    with pytest.raises(WaveformError):
+        supply_figures(SimpleNamespace(vdd=VDD), tmp_path, Path("probe.txt"), ports, reference, inner, cycles)
+    probe.unlink()
+    with pytest.raises(WaveformError):
+        supply_figures(SimpleNamespace(vdd=VDD), tmp_path, Path("probe.txt"), ports, reference, inner, cycles)
