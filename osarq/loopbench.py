@@ -1152,34 +1152,31 @@ def dco_chain(env, folder, searches):
 LOGIC_LAG = 2
 
 
-def tdc_readings(env, folder, vvp, selects, with_delay):
-    """Open-loop TDC readings, then (for the transistor run) the REF buffer delay."""
-    means, cpu = {}, 0.0
-    for sel in selects:
-        means[sel], seconds = tdc_reading(env, folder, vvp, sel)
-        cpu += seconds
-    note(f"tdc: readings done, {means}")
-    delay = None
-    if with_delay:
-        delay, seconds = ref_buffer_delay(env, folder / "ref")
-        cpu += seconds
-    return means, delay, cpu
-
-
 def block_figures(env, folder, mode):
     """DCO presets and TDC calibration of this corner, two ngspice runs at a time.
 
     The loop bench runs the amplitude searches and reads every TDC select
     and the REF buffer delay; the model bench needs only the DCO gain at the
-    start codes and the two period readings.
+    start codes and the two period readings. The DCO chain takes one worker
+    and the TDC runs queue for the other, so whichever worker is free first
+    takes the next of them.
     """
     settle_vvp = compile_logic(env, SETTLE_RTL, "loop_settle", folder / "loop_settle.vvp")
+    selects = range(4) if mode == "loop" else (2, 3)
     with ThreadPoolExecutor(max_workers=2) as pool:
         dco_job = pool.submit(dco_chain, env, folder, mode == "loop")
-        tdc_job = pool.submit(tdc_readings, env, folder / "tdc", settle_vvp,
-                              range(4) if mode == "loop" else (2, 3), mode == "loop")
+        delay_job = pool.submit(ref_buffer_delay, env, folder / "tdc" / "ref") if mode == "loop" else None
+        reading_jobs = {sel: pool.submit(tdc_reading, env, folder / "tdc", settle_vvp, sel) for sel in selects}
         presets = dco_job.result()
-        means, presets["buffer_delay"], cpu_tdc = tdc_job.result()
+        means, cpu_tdc = {}, 0.0
+        for sel, job in reading_jobs.items():
+            means[sel], seconds = job.result()
+            cpu_tdc += seconds
+        note(f"tdc: readings done, {means}")
+        presets["buffer_delay"] = None
+        if delay_job is not None:
+            presets["buffer_delay"], seconds = delay_job.result()
+            cpu_tdc += seconds
     tdc = tdc_calibration(means)
     presets["gain"] = logic_gain(presets["kdco_hz"])
     amplitude = presets.pop("amplitude")
