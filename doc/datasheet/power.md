@@ -1,35 +1,23 @@
 # Power in lock
 
-## 1. Bench
+## 1. Measurement
 
-The power bench runs the loop bench's whole transistor deck in lock at tt:
-every analog block on transistors with the sixteen lane loads, and the logic
-in d_cosim closing the loop in manual mode from preset codes. The deck is the
-one of the loop bench's transistor run, started the same way (start codes,
-calibrated codes at 7 ns, a pause at 67 ns that places REF's first edge on
-the lock point), with no REF shift and eight REF edges.
+The power is measured in the loop bench's transistor run (loop datasheet,
+section 3): every analog block on transistors with the sixteen lane loads,
+and the logic in d_cosim closing the loop from the presets that the same
+bench found in its own open-loop runs. No other run and no committed table
+feeds the figure.
 
 Each block is fed from its own supply source. The bench writes a copy of the
-top level (`osarq_power.sp` in the run folder, generated from
-`analog/osarq.sp` at every run) in which the supply pin of each instance is
-moved to a port of its block, and the deck drives each port from its own
-1.2 V source. The blocks are not changed. A supplied instance that belongs
-to no block of the split fails the bench, so a new block cannot drop out of
-the sum. The REF buffers of the bench stay on their own source and are not
-counted.
+top level (`osarq_split.sp` in the transistor run's folder, generated from
+`analog/osarq.sp` at every run by `osarq/loopsupply.py`) in which the supply
+pin of each instance is moved to a port of its block, and the deck drives
+each port from its own 1.2 V source. The blocks are not changed. A supplied
+instance that belongs to no block of the split fails the bench, so a new
+block cannot drop out of the sum. The REF buffers of the bench stay on the
+shared vddd source, which no block draws from, and are not counted.
 
-The power of each block is its source current averaged over the three whole
-reference cycles from REF edge 4 to REF edge 7, by the trapezoid rule on the
-simulator's time points, times 1.2 V. Over the same window the bench prints
-the DCO frequency (from the rising zero crossings of the tank) and the slope
-of its cycle frequency, the FB frequency and the tank's peak in the first
-and last cycle. It fails when the DCO is more than 0.1 % from 4.0 GHz or FB
-more than 0.1 % from 125 MHz, and when a TDC count that the logic logged in
-the window lies more than 3 steps from the zero. A stale preset table shows
-up there.
-
-The groups of the architecture's budget follow the three supplies, as listed
-below.
+The blocks and their supplies are listed below.
 
 | Supply | Blocks (top-level instances) |
 |---|---|
@@ -37,65 +25,93 @@ below.
 | vddc | divider (xdiv), predriver (xpi, xpq), lane_driver (xli0 to xli3, xlq0 to xlq3) |
 | vddd | converter (xc0, xc90, xc180, xc270 and the four inverter loads xd90a, xd90b, xd180, xd270), tspc (xfb), retimer (xrt), tdc (xtdc) |
 
+The power of each block is its source current averaged over the four whole
+reference cycles from REF edge 5 to REF edge 9, by the trapezoid rule on the
+simulator's time points, times 1.2 V. These are the last four cycles of the
+run. The loop has been closed there for four cycles and tracks the run's
+100 ps shift of REF, and the DCO's swing has had the longest time to settle.
+The cycles before the shift are left out, because the loop is enabled only
+at CKR edge 1 and the TDC's first conversion starts from an FBR edge that
+came long before REF (note loop-tdc-reset-word).
+
+Over the same window the bench prints the DCO frequency (from the rising
+zero crossings of the tank) and the slope of its cycle frequency, the FB
+frequency, the tank's peak in the first and last cycle and the swing's slope,
+the DCO's power in the first and last cycle, and the TDC counts and fine
+codes that the logic logged there. The window counts as in lock when the
+DCO lies within 0.1 % of 4.0 GHz, FB within 0.1 % of 125 MHz and no logged
+count at either end of the TDC's range. Otherwise `power_mw` is not printed
+and the row fails. The counts are not held to a few steps of the zero here,
+because the 100 ps shift alone moves them by about 9 steps.
+
+The logic's power (section 3) is read at tt only, because the script maps
+to the typical library. At ss_hot and ff_cold the bench prints the analog
+blocks' power and no `power_mw`, and the row is judged at tt.
+
 ## 2. Results
 
 All analog figures come from the schematic (estimated wire loads, no block
-is drawn) in the run `signoff sim signoff/osarq.toml power --corner tt -j 1
---out build/signoff/power-tt` at commit 21e8401, with the presets of
-section 4. The logic's figure is the estimate of section 3.
+is drawn) in the run `signoff sim signoff/osarq.toml loop --corner tt -j 1
+--out build/loop-tt` at commit 78f12c5. The logic's figure comes from its
+mapped netlist (section 3) in the same run. The presets that the bench found
+were band 32, fine 562, bias 1, res 911, G 5678, zero 332 and P 352.
 
 The lock figures over the window are listed below.
 
 | Figure | Value |
 |---|---|
-| Window, REF edges 4 to 7 | 106.44 to 130.44 ns |
-| DCO frequency | 4.00012 GHz (+0.0029 %) |
-| Slope of the DCO cycle frequency | -2.0 kHz a ns |
-| FB frequency | 125.004 MHz (+0.0033 %) |
-| Tank peak, first and last cycle | 0.749 V, 0.730 V |
-| TDC counts logged in the window (zero 20.875) | 21, 21 and 21 |
-| Fine code in the window | 149 |
+| Window, REF edges 5 to 9 | 114.27 to 146.28 ns |
+| DCO frequency | 3.99711 GHz (-0.072 %) |
+| Slope of the DCO cycle frequency | +9.4 kHz a ns |
+| FB frequency error | -0.073 % |
+| Tank peak, first and last cycle | 0.685 V, 0.679 V |
+| Swing slope | -0.36 % each 10 ns |
+| TDC counts logged in the window (zero 20.75) | 12 to 13 |
+| Fine code in the window | 420 to 435 |
 
 The power of each block is listed below.
 
 | Block | Supply | mW |
 |---|---|---|
-| dco | vdda | 5.040 |
-| peakdet | vdda | 0.073 |
-| comparator | vdda | 0.052 |
+| dco | vdda | 6.057 |
+| peakdet | vdda | 0.074 |
+| comparator | vdda | 0.049 |
 | bias | vdda | 0.180 |
-| divider | vddc | 4.558 |
-| predriver (2) | vddc | 6.223 |
-| lane_driver (8) | vddc | 25.376 |
-| converter (4, with 4 inverter loads) | vddd | 1.094 |
+| divider | vddc | 4.554 |
+| predriver (2) | vddc | 6.215 |
+| lane_driver (8) | vddc | 25.370 |
+| converter (4, with 4 inverter loads) | vddd | 1.104 |
 | tspc | vddd | 0.161 |
-| retimer | vddd | 0.251 |
-| tdc | vddd | 0.215 |
-| logic (section 3) | | 18.169 |
-| Total (power.total_mw) | | 61.392 |
+| retimer | vddd | 0.414 |
+| tdc | vddd | 0.220 |
+| logic (section 3) | | 18.273 |
+| Total (loop.power_mw) | | 62.670 |
 
-The DCO's swing had not settled in the window. It fell by about 1 mV a ns,
-and the DCO's power fell from 5.106 to 4.978 mW between the first and last
-cycle of the window (`python3 scripts/power_bench.py --cycles` on the run's
-probe). Its decrements shrink by about 0.86 a cycle, which puts the settled
-value near 4.6 mW, so the DCO's figure is about 0.4 mW high (note
-power-dco-swing-settling). Every other block changed by less than 0.002 mW a
-cycle in the window.
+The loop tracks the 100 ps shift in the window, so the DCO runs 0.07 %
+slow and the logged counts lie 8 steps below the zero (the REF-to-FBR
+deviation ends at -72 ps, loop datasheet). The DCO's swing still falls by
+0.36 % each 10 ns there, and its power fell from 6.079 mW in the first cycle
+of the window to 6.039 mW in the last, about 0.013 mW a cycle. Before the
+shift the swing fell by 2.8 % each 10 ns, so the window starts late enough
+for the DCO's figure to lie within a few hundredths of a mW of its settled
+value (note power-dco-swing-settling).
 
 The power against the architecture's budget is listed below.
 
 | Budget group | Budget, mW | Measured, mW |
 |---|---|---|
-| DCO, peak detector, comparator, bias (vdda) | 6 | 5.34 |
-| CML divider | 5 | 4.56 |
-| Phase buffers, 2 pre-drivers and 8 lane drivers | 31 | 31.60 |
-| Converters, TSPC divider, retimer, TDC (vddd) | 5 | 1.72 |
-| Logic at 125 MHz | 4 | 18.17 |
-| Total, limit 90 | 51 | 61.39 |
+| DCO, peak detector, comparator, bias (vdda) | 6 | 6.36 |
+| CML divider | 5 | 4.55 |
+| Phase buffers, 2 pre-drivers and 8 lane drivers | 31 | 31.59 |
+| Converters, TSPC divider, retimer, TDC (vddd) | 5 | 1.90 |
+| Logic at 125 MHz | 4 | 18.27 |
+| Total, limit 90 | 51 | 62.67 |
 
-The row is met with 28.6 mW to spare. The phase buffers are 2 % over their
-share, and the logic is 4.5 times its share because 2,332 flip-flops take
-CKR on every cycle (note power-logic-clock-load).
+The row is met with 27.3 mW to spare. The vdda group is 6 % over its share
+because the redesigned DCO draws 6.06 mW at its calibrated codes (bias 1,
+res 911), the phase buffers are 2 % over theirs, and the logic is 4.6 times
+its share because nearly every flip-flop takes CKR on every cycle (note
+power-logic-clock-load).
 
 ## 3. Logic
 
@@ -114,52 +130,24 @@ annotated) and reports the power of the cells at 125 MHz. OpenSTA leaves the
 CKR net itself out, because it has no driver cell, so C V^2 f of its clock
 pins is added. A clock tree would add its buffers on top of that.
 
-The script takes the same presets as the analog run and fails unless the TDC
-count of the window stays within 3 steps of the zero. Its figures in the run
-of section 2 are listed below.
+The loop bench runs the script with the presets it found, after its settling
+run and beside its transistor run, and fails the logic's figure unless every
+pin is annotated and the TDC count of the script's window stays within 3
+steps of the zero. Its figures in the run of section 2 are listed below.
 
 | Figure | Value |
 |---|---|
-| Cells, of which flip-flops | 16,054, 2,359 |
-| TDC count in the window (zero 20.875) | 20 to 22 |
-| Fine code in the window | 133 to 164 |
-| Cells (internal, switching, leakage) | 16.84 mW |
-| CKR net, 7.39 pF of clock pins | 1.33 mW |
-| Logic (power.logic_mw) | 18.17 mW |
+| Cells, of which flip-flops | 16,209, 2,369 |
+| TDC count in the script's window (zero 20.75) | 20 to 21 |
+| Fine code in the script's window | 549 to 566 |
+| Cells (internal, switching, leakage) | 16.94 mW |
+| CKR net, 7.42 pF of clock pins | 1.34 mW |
+| Logic (loop.power_logic_mw) | 18.27 mW |
 
-## 4. Presets
+## 4. Cost
 
-The codes in lock (band, fine, bias and resistor codes, fine gain), the
-TDC's zero and period, its lock delay and the REF buffer delay come from
-`osarq/power_presets.json`. The table is generated by
-`scripts/power_presets.py` from the lines that the loop bench notes in its
-log before its closed-loop runs, and it names the run. The table in use came
-from `signoff sim signoff/osarq.toml loop --corner tt -j 1 --out
-build/signoff/lead-loop-tt`, started at commit 8fd51b4 with the present peak
-detector and retimer (band 32, fine 245, bias 0, res 605, G 5623, zero 332,
-P 352). That run's transistor run started 1.7 ps from the lock point. The
-figures of section 2 were measured with the earlier table, from a loop run
-at commit b261287 (band 32, fine 147, bias 0, res 595, G 5592, zero 334,
-P 352), before the peak detector's followers and the retimer changed.
-
-When the DCO or the TDC changes, the table is regenerated with one command
-after a loop bench run:
-
-    signoff sim signoff/osarq.toml loop --corner tt -j 1 --out build/signoff/NAME
-    python3 scripts/power_presets.py build/signoff/NAME/spec --run "DESCRIPTION"
-
-## 5. Cost
-
-The bench runs one ngspice process. The run of section 2 took 1,227 s of
-ngspice CPU for 132.3 ns (1,578 transistor instances), read from the process
-(`cpu_s`), and 1,254 s of wall time (`wall_s`) on a machine shared with
-other runs. The logic's synthesis, gate-level run and OpenSTA took 25 s more.
-The loop bench run that made the preset table took 4,429 s of CPU
-(`cpu_s` of that run) and 48 minutes of wall time.
-
-The loop bench's transistor run at tt runs the same whole deck in lock, so
-measuring the supplies there would save this bench's whole-deck run and its
-preset table. The specification's power row reads the figure `total_mw` of
-a bench named power, though, and a bench never reads another bench's run,
-so the power stays in a run of its own, on the committed presets of section
-4 (design review E6, open).
+The split adds eleven supply sources and one probe file to the transistor
+run, which the loop bench runs in any case. The logic's synthesis,
+gate-level run and OpenSTA took 33 s of CPU in the run of section 2
+(`cpu_s_logic`), on the worker that the settling run had freed, so they add
+no wall time. The bench's cost is given in the loop datasheet, section 6.

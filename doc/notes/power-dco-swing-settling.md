@@ -26,8 +26,14 @@ Waiting the 250 ns or more that the swing needs would triple the run's CPU
 (about 8 s a simulated ns). The window was moved to REF edges 4 to 7 (106
 to 130 ns), where the DCO's power falls by under 0.09 mW a cycle, and the
 DCO's figure is given as measured, so it lies a few tenths of a mW above
-its settled value. The per-cycle table (`python3 scripts/power_bench.py
---cycles PROBE`) gives the trend of each run.
+its settled value.
+
+The power is now read in the loop bench's transistor run over REF edges 5 to
+9, and the bench prints the DCO's power in the first and last cycle of the
+window beside the swing's slope. In the run at tt of commit 78f12c5
+(`signoff sim signoff/osarq.toml loop --corner tt -j 1`, schematic) the
+window lay from 114.3 to 146.3 ns, the swing fell by 0.36 % each 10 ns there
+and the DCO's power by 0.04 mW across the window (power datasheet, section 2).
 
 ## 4. Run
 

@@ -19,7 +19,7 @@ clock load of this size.
 
 ## 3. Fix
 
-Not made here, because the logic is not part of the power bench. The
+Not made yet. The
 registers and the calibration and search state can be clock-gated (the kit
 has sg13g2_lgcp_1) or enabled from a slower clock, so that only the TDC
 decode, the loop filter and the lock detector take CKR in lock. The row's
