@@ -240,7 +240,13 @@ loop bench runs:
    the right sign for a later REF), and `agreement_pct`, the largest
    difference between its REF-to-FBR response and the model's, sampled each
    cycle, as a share of the shift. The lane duty cycle and deterministic
-   jitter come from its last five cycles.
+   jitter come from REF edge 5 to the end of the run. The run ends half a
+   reference period after REF's tenth edge, a time set at the pause, because
+   no figure reads past it.
+
+In the transistor run every block of the top level draws from its own
+supply source. Over REF edges 5 to 9 the bench prints each block's power,
+and at tt the total with the logic's (`power_mw`, power datasheet).
 
 The settling run's figure stands for the lock rows only beside a transistor
 run that started in lock (drift under 25 ps before the shift), counted ten
@@ -250,8 +256,13 @@ prints it as `settle_only_error_ps` and the rows have no figure.
 Every ngspice run's CPU time is taken from the process (its user and system
 time, read when it is reaped), never from ngspice's own analysis time, which
 is wall clock. The bench prints the CPU of each part (`cpu_s_dco`,
-`cpu_s_tdc`, `cpu_s_settle`, `cpu_s_transistor`), their sum `cpu_s` and its
-own wall time `wall_s`. It runs at most two ngspice processes at once.
+`cpu_s_tdc`, `cpu_s_settle`, `cpu_s_transistor`, and at tt `cpu_s_logic`
+for the logic's synthesis, gate-level run and OpenSTA), their sum `cpu_s`
+and its own wall time `wall_s`. It runs at most two ngspice processes at
+once. The DCO chain takes one of its two workers, and the TDC readings and
+the REF buffer delay queue for the other, so the worker that finishes first
+takes what is left of them. The logic's power runs after the settling run,
+beside the transistor run.
 
 The Icarus shim of d_cosim cannot step back when ngspice rejects a time point
 just after a logic event. It prints a time-reversal message and goes on with
@@ -549,8 +560,36 @@ The attempts at each bench over its budget are recorded below.
   against 558 s, while the check now lasts as long as the logic holds it,
   three times as long as before (notes deadcheck-check-length and
   deadcheck-run-cost).
-- power: the whole-deck run stays a bench of its own (power datasheet,
-  section 5).
+- power: the bench is gone. The power row reads the loop bench's
+  transistor run at tt (power datasheet), so the power bench's whole-deck
+  run (1,190 s of CPU in the last sign-off run) and its preset table are
+  dropped. The transistor run now ends half a reference period after REF's
+  last edge (6.2 ns sooner at tt in the run below), the logic's power runs
+  on the worker that the settling run frees, and the TDC runs queue beside
+  the DCO chain (section 3).
+
+The loop bench at tt of commit 78f12c5 (`signoff sim signoff/osarq.toml
+loop --corner tt -j 1`, schematic), run while other simulations loaded the
+machine (load average 6 to 9 on 8 cores), took the CPU listed below, read
+from each process.
+
+| Part | CPU (s) |
+|---|---|
+| DCO chain (`cpu_s_dco`) | 658 |
+| TDC readings and REF buffer delay (`cpu_s_tdc`) | 827 |
+| Settling run (`cpu_s_settle`) | 1,023 |
+| Transistor run with the supply split (`cpu_s_transistor`) | 1,459 |
+| Logic power (`cpu_s_logic`) | 33 |
+| All (`cpu_s`) | 3,999 |
+
+Its wall time was 2,497 s. The DCO chain ended at 11.4 minutes and the last
+TDC job at 14.6 minutes, so at tt the queue left the open-loop part as long
+as the TDC worker's runs. The transistor run then took 27 minutes and ended
+the bench, 7 minutes after the settling run and the logic. The run shows
+the new figures but not the saving, because the machine's load alone moves
+the CPU of an unchanged part by 20 to 30 % (the settling run took 1,023 s
+against 823 s in the run of 21bdc2a). The wall time at ff_cold in a sign-off
+run has not been measured since.
 
 ### Where the run's CPU goes, and what bench cuts cannot reach
 
@@ -580,20 +619,16 @@ of the budget before any DCO bench runs.
 Design changes and a specification change would each take a share of it:
 
 - A DCO that settles within a few tens of ns (design review D4) shortens
-  the transistor run's 67 ns pause, the power run's wait before its window
-  at 106 ns, the amplitude searches' 32 and 48 ns trials and the dco bench's
-  step run: about 40 CPU-minutes of the run, estimated from the share of
-  each run spent waiting.
-- The power row reads `power.total_mw`, a figure of a bench named power, so
-  the loop bench's transistor run at tt cannot give it and the whole deck
-  runs a second time (power datasheet, section 5). A power row read from
-  the loop bench would drop 21 CPU-minutes and the preset table with it.
+  the transistor run's 67 ns pause, the amplitude searches' 32 and 48 ns
+  trials and the dco bench's step run. With the power bench's wait before
+  its window, this came to about 40 CPU-minutes of the run of 7b47af9,
+  estimated from the share of each run spent waiting.
 - A TDC with a shorter conversion and reset would cut every conversion's
   cost, at most by about half (the quiet part of the cycle already takes a
   sixth of its iterations).
 
-With the first two, the floor is still about 250 CPU-minutes (TDC 136,
-whole deck about 40, DCO benches about 50, quadrature, logic and unit tests
-about 21), so the budget of 200 needs fewer TDC conversions on transistors
+With the first, and the power bench gone, the floor is still about 250
+CPU-minutes (TDC 136, whole deck about 40, DCO benches about 50, quadrature,
+logic and unit tests about 21), so the budget of 200 needs fewer TDC conversions on transistors
 in the run as well, which changes what the lock and TDC figures mean, or a
 larger budget.
