@@ -117,6 +117,8 @@ def sorted_points(x, y, least, what):
     y = np.asarray(y, dtype=float)
     if x.size < least or x.size != y.size:
         raise MeasureError(what)
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError("a code, swing or current is not a number")
     order = np.argsort(x)
     return x[order], y[order]
 
@@ -144,20 +146,43 @@ def knee(current, swing):
 
 
 def code_at(codes, swing, target):
-    """Lowest code whose swing reaches the target, interpolated between the codes given.
+    """Code where the swing reaches the target, linear between the codes given.
 
-    Returns None when even the strongest code stays below the target.
+    A target beyond either end of the sweep is read on the line through the
+    two end codes on that side, so the figure lands beyond the sweep and never
+    on its end. When that end segment does not rise there is no such line, and
+    the search fails.
     """
     codes, swing = sorted_points(codes, swing, 2, "a code search needs two or more codes")
-    if swing[-1] < target:
-        return None
+    if np.any(np.diff(codes) <= 0):
+        raise MeasureError("a code search needs distinct codes")
     if swing[0] >= target:
-        return float(codes[0])
+        return _beyond(codes[:2], swing[:2], target)
+    if swing[-1] < target:
+        return _beyond(codes[-2:], swing[-2:], target)
     for index in range(codes.size - 1, 0, -1):
         if swing[index - 1] < target <= swing[index]:
             fraction = (target - swing[index - 1]) / (swing[index] - swing[index - 1])
             return float(codes[index - 1] + fraction * (codes[index] - codes[index - 1]))
     raise MeasureError("no crossing of the target")
+
+
+def _beyond(codes, swing, target):
+    if not swing[1] > swing[0]:
+        raise MeasureError(f"the target {target:.4g} V lies beyond the codes {codes[0]:.0f} to {codes[1]:.0f} "
+                           "and the swing does not rise there")
+    return float(codes[0] + (target - swing[0]) * (codes[1] - codes[0]) / (swing[1] - swing[0]))
+
+
+def value_at(codes, values, code):
+    """A value at a code, linear between the codes given and on the end segment's line beyond them."""
+    codes, values = sorted_points(codes, values, 2, "a value at a code needs two or more codes")
+    if np.any(np.diff(codes) <= 0):
+        raise MeasureError("a value at a code needs distinct codes")
+    # the index picks the segment, the end one beyond the codes; the value is not held
+    index = int(np.clip(np.searchsorted(codes, code), 1, codes.size - 1))
+    low, high = index - 1, index
+    return float(values[low] + (code - codes[low]) * (values[high] - values[low]) / (codes[high] - codes[low]))
 
 
 # ------------------------------------------------------------------------------

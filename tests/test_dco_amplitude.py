@@ -127,8 +127,50 @@ def test_code_at_target_interpolates_in_either_order():
     swing = [0.90, 0.80, 0.60, 0.40]
     assert dco_amplitude.code_at(codes, swing, 0.70) == pytest.approx(690.5)
     assert dco_amplitude.code_at(codes[::-1], swing[::-1], 0.70) == pytest.approx(690.5)
-    assert dco_amplitude.code_at(codes, swing, 0.30) == pytest.approx(154)
-    assert dco_amplitude.code_at(codes, swing, 0.95) is None
+
+
+def test_code_at_beyond_the_sweep_reads_past_its_end():
+    # a sweep that ends at res 154 still 0.775 V against a 0.756 V target:
+    # the code reads on the line through 224 and 154, at 124.4
+    codes = [1023, 640, 400, 224, 154]
+    swing = [1.175, 1.02, 0.92, 0.82, 0.775]
+    for order in (slice(None), slice(None, None, -1)):
+        below = dco_amplitude.code_at(np.array(codes)[order], np.array(swing)[order], 0.756)
+        assert below == pytest.approx(154 - 70 * 0.019 / 0.045)
+        assert below < 154
+    # above the sweep, on the line through 640 and 1023
+    above = dco_amplitude.code_at(codes, swing, 1.2)
+    assert above == pytest.approx(1023 + 383 * 0.025 / 0.155)
+    assert above > 1023
+
+
+def test_code_at_beyond_a_flat_end_fails():
+    with pytest.raises(MeasureError):
+        dco_amplitude.code_at([154, 400, 869, 1023], [0.80, 0.80, 0.90, 0.95], 0.70)
+    with pytest.raises(MeasureError):
+        dco_amplitude.code_at([154, 400, 869, 1023], [0.30, 0.50, 0.60, 0.60], 0.70)
+
+
+def test_code_at_a_stopped_end_reads_between_codes():
+    assert dco_amplitude.code_at([128, 154, 400], [0.0, 0.5, 0.8], 0.6) == pytest.approx(154 + 246 / 3)
+    assert dco_amplitude.code_at([128, 154, 400], [0.0, 0.5, 0.8], 0.25) == pytest.approx(141)
+
+
+def test_code_at_garbled_input_fails():
+    for codes, swing in (([154], [0.5]), ([154, 400], [0.5]), ([154, 400], [0.5, np.nan]),
+                         ([154, 154], [0.5, 0.6])):
+        with pytest.raises(MeasureError):
+            dco_amplitude.code_at(codes, swing, 0.55)
+
+
+def test_value_at_follows_the_end_segments():
+    codes, values = [154, 400, 1023], [3.0, 5.0, 8.0]
+    assert dco_amplitude.value_at(codes, values, 277) == pytest.approx(4.0)
+    assert dco_amplitude.value_at(codes[::-1], values[::-1], 277) == pytest.approx(4.0)
+    assert dco_amplitude.value_at(codes, values, 136) == pytest.approx(3.0 - 18 * 2 / 246)
+    assert dco_amplitude.value_at(codes, values, 1100) == pytest.approx(8.0 + 77 * 3 / 623)
+    with pytest.raises(MeasureError):
+        dco_amplitude.value_at([154], [3.0], 200)
 
 
 # ------------------------------------------------------------------------------
