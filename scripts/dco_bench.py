@@ -35,8 +35,11 @@ SURVEY_BANDS = (0, 16, 32, 48, 63)
 # weights interpolate a linear drift only, so the tuning run first holds the
 # start codes this long.
 TUNING_SETTLE = 70e-9
-SWEEP_RES = (869, 768, 640, 512, 400, 300, 224, 154)
-END_RES = (869, 640, 400, 154)
+
+# The sweeps reach past the 154 to 869 window of the target-code rows at both
+# ends (1023 is the start code), so a code just outside it is measured.
+SWEEP_RES = (869, 768, 640, 512, 400, 300, 224, 154, 128)
+END_RES = (869, 640, 400, 154, 128)
 EDGE = 30e-12
 WORKERS = 2
 
@@ -74,7 +77,7 @@ CAL_START = 25e-9
 CAL_TIME = 60e-9
 CAL_READ = 8e-9
 CAL_FINAL = 200e-9
-CAL_RES = (1023, 869, 768, 640, 512, 384, 256)
+CAL_RES = (1023, 869, 768, 640, 512, 384, 256, 128)
 CAL_TOLERANCE = 0.005
 CAL_SLOPE = 0.02
 STOPPED_V = 0.05
@@ -268,30 +271,41 @@ class Bench:
             schedule = [(START_TIME, band, MID_FINE, START_BIAS, START_RES)]
         schedule += [(CODE_TIME, band, MID_FINE, START_BIAS, res) for res in codes]
         time, waves = self.waves(f"swing_{band}", schedule, saves, SWING_STEP)
+        rows = sweep_rows(time, waves, schedule, (START_RES,) + codes)
         wave = waves["outp"] - waves["outn"]
-        current = -waves["vdda"]
-        ends = np.cumsum([step[0] for step in schedule])[-len(codes) - 1:]
-        rows = [(res, amplitude.crest(time, wave, end - CODE_WINDOW, end),
-                 amplitude.cycle_mean(time, current, wave, end - CODE_WINDOW, end))
-                for res, end in zip((START_RES,) + codes, ends)]
         edge = tuning.measure_waves(time, waves, first_only=True)[0] if band in EDGE_FINE else None
         return rows, amplitude.startup_time(time, wave, KICK, rows[0][1]), edge
 
-    # both calibration steps at one band, then the step from the start codes
-    # to the codes they keep
-    def calibration(self, band):
+    # swing against the resistor code at another bias, stepped to from the
+    # start codes
+    def kept_sweep(self, band, bias):
+        codes = (START_RES,) + END_RES
+        schedule = [(START_TIME, band, MID_FINE, START_BIAS, START_RES)]
+        schedule += [(CODE_TIME, band, MID_FINE, bias, res) for res in codes]
+        time, waves = self.waves(f"swing_{band}_bias{bias}", schedule, (), SWING_STEP)
+        return sweep_rows(time, waves, schedule, codes)
+
+    # calibration step 1 at one band
+    def step1(self, band):
         walk = [(CAL_START, band, MID_FINE, START_BIAS, START_RES)]
         walk += [(CAL_TIME, band, MID_FINE, bias, STEP1_RES) for bias in range(START_BIAS, -1, -1)]
         time, waves = self.waves(f"cal_walk_{band}", walk, step=SWING_STEP)
         steps = code_reads(time, waves, walk)
         walked = {code[3]: read for code, read in zip(walk[1:], steps)}
         bias, bias_trials = bias_search({b: read["swing"] for b, read in walked.items()}, self.target)
+        return bias, bias_trials, walked
 
+    # step 2 at the kept bias, then the step from the start codes to the
+    # codes both steps keep
+    def calibration(self, band, step1):
+        bias, bias_trials, walked = step1
         sweep = [(CAL_START, band, MID_FINE, START_BIAS, START_RES)]
         sweep += [(CAL_TIME, band, MID_FINE, bias, res) for res in CAL_RES]
         time, waves = self.waves(f"cal_sweep_{band}", sweep, step=SWING_STEP)
         swept = {code[4]: read for code, read in zip(sweep[1:], code_reads(time, waves, sweep))}
-        res, res_trials = res_search({r: read["swing"] for r, read in swept.items()}, self.target)
+        swings = {r: read["swing"] for r, read in swept.items()}
+        res, res_trials = res_search(swings, self.target)
+        kept_code = amplitude.code_at(list(swings), list(swings.values()), self.target)
 
         final = [(CAL_START, band, MID_FINE, START_BIAS, START_RES), (CAL_FINAL, band, MID_FINE, bias, res)]
         time, waves = self.waves(f"cal_final_{band}", final, step=SWING_STEP)
@@ -308,6 +322,7 @@ class Bench:
         return {
             "cal_slope_pct_ns": max((read["slope"] for read in live), key=abs),
             "cal_band": band, "cal_bias": bias, "cal_res": res,
+            "res_target_kept": kept_code, "res_target_kept_bias": bias,
             "cal_bias_trials": len(bias_trials),
             **{f"cal_walk_bias{b}_v": walked[b]["swing"] for b in walked},
             **{f"cal_sweep_res{r}_v": swept[r]["swing"] for r in swept},
@@ -372,6 +387,29 @@ def code_reads(time, waves, schedule):
     return reads
 
 
+def sweep_rows(time, waves, schedule, codes):
+    """(res, swing, current) over the last CODE_WINDOW of each of the last segments of a schedule.
+
+    A code that leaves under STOPPED_V of swing in its window has stopped the
+    tank. It reads a swing of zero and the mean current of the window.
+    """
+    wave = waves["outp"] - waves["outn"]
+    current = -waves["vdda"]
+    ends = np.cumsum([step[0] for step in schedule])[-len(codes):]
+    if time[-1] < ends[-1] - 0.5 * (time[-1] - time[-2]):
+        raise MeasureError(f"the run ends at {time[-1] * 1e9:.1f} ns, before its last code at {ends[-1] * 1e9:.1f} ns")
+    rows = []
+    for res, end in zip(codes, ends):
+        start = end - CODE_WINDOW
+        inside = (time >= start) & (time <= end)
+        if np.ptp(wave[inside]) < 2 * STOPPED_V:
+            rows.append((res, 0.0, float(np.trapezoid(current[inside], time[inside]) / np.ptp(time[inside]))))
+            continue
+        rows.append((res, amplitude.crest(time, wave, start, end),
+                     amplitude.cycle_mean(time, current, wave, start, end)))
+    return rows
+
+
 def single_ended(time, wave, start, stop):
     """Crest of one output about its own mean over a window."""
     inside = (time >= start) & (time <= stop)
@@ -402,7 +440,10 @@ def bias_search(swings, target):
 
 
 def interpolated(reads, res):
+    """Swing at a code between the codes read; a code outside them fails."""
     codes = sorted(reads)
+    if not codes[0] <= res <= codes[-1]:
+        raise MeasureError(f"res {res} lies outside the codes swept, {codes[0]} to {codes[-1]}")
     return float(np.interp(res, codes, [reads[code]["swing"] for code in codes]))
 
 
@@ -415,6 +456,8 @@ def res_search(swings, target, bits=10):
 
     def swing(code):
         tried.append(code)
+        if not codes[0] <= code <= codes[-1]:
+            raise MeasureError(f"the SAR tries res {code}, outside the codes swept, {codes[0]} to {codes[-1]}")
         return np.interp(code, codes, [swings[c] for c in codes])
 
     return plant.resistor_sar(swing, target, bits), tried
@@ -423,7 +466,7 @@ def res_search(swings, target, bits=10):
 def swing_figures(rows, target, suffix):
     code = amplitude.code_at([r[0] for r in rows], [r[1] for r in rows], target)
     values = {f"swing_start{suffix}_v": rows[0][1], f"idd_start{suffix}_ma": rows[0][2] * 1e3,
-              f"res_target{suffix}": -1 if code is None else code}
+              f"res_target{suffix}": code}
     return values, code
 
 
@@ -448,17 +491,25 @@ def main():
 def measure(bench):
     values = {"target_v": bench.target}
     with ThreadPoolExecutor(WORKERS) as pool:
-        # the survey and the step run first, so the tuning run follows the survey at once
+        # the end-band runs need no band, so they fill the second worker
+        # during the survey
         survey = pool.submit(bench.survey)
-        base = survey.result()
-        calibrated = pool.submit(bench.calibration, base)
-        values["swing_band"] = base
-        tuned = pool.submit(bench.tuning, base)
-        swept = pool.submit(bench.sweep, base)
         ends = {band: pool.submit(bench.sweep, band) for band in EDGE_FINE}
-        at_base = pool.submit(bench.small, base)
         # the bank's share of the loss has a row at band 63 alone
         small_ends = {band: pool.submit(bench.small, band, band == 63) for band in EDGE_FINE}
+        base = survey.result()
+        values["swing_band"] = base
+
+        # step 1 comes first, because step 2 and the end bands' sweeps at the
+        # kept bias wait for it
+        walked = pool.submit(bench.step1, base)
+        tuned = pool.submit(bench.tuning, base)
+        step1 = walked.result()
+        calibrated = pool.submit(bench.calibration, base, step1)
+        swept = pool.submit(bench.sweep, base)
+        at_base = pool.submit(bench.small, base)
+        kept = {band: pool.submit(bench.kept_sweep, band, step1[0]) for band in EDGE_FINE}
+
         end_results = {band: ends[band].result() for band in ends}
         edges = [edge for _, _, edge in end_results.values()]
         segments = tuned.result()
@@ -473,6 +524,7 @@ def measure(bench):
         rows, start, _ = swept.result()
         small_base = at_base.result()
         small_ends = {band: small_ends[band].result() for band in small_ends}
+        kept = {band: kept[band].result() for band in kept}
         calibration = calibrated.result()
 
     for name in ("fmin_ghz", "fmax_ghz", "band_overlap_pct", "fine_step_khz", "coarse_4g",
@@ -486,22 +538,27 @@ def measure(bench):
         values[f"idd_res{res}_ma"] = current * 1e3
     found, code = swing_figures(rows, bench.target, "")
     values.update(found)
-    knee_swing, reached = amplitude.knee([r[2] for r in rows], [r[1] for r in rows])
+    values["idd_target_ma"] = 1e3 * amplitude.value_at([r[0] for r in rows], [r[2] for r in rows], code)
+
+    # a code that stopped the tank has no place on the swing-current curve
+    live = [row for row in rows if row[1] > 0]
+    knee_swing, reached = amplitude.knee([r[2] for r in live], [r[1] for r in live])
     values["knee_v"] = knee_swing
     values["knee_reached"] = int(reached)
     values["knee_margin_pct"] = 100.0 * (1.0 - bench.target / knee_swing)
-    if code is not None:
-        codes = [r[0] for r in rows]
-        order = np.argsort(codes)
-        values["idd_target_ma"] = 1e3 * float(np.interp(code, np.array(codes)[order],
-                                                        np.array([r[2] for r in rows])[order]))
     values["startup_ns"] = start * 1e9
 
-    # end bands
+    # end bands, at bias 7 and at the bias that step 1 keeps at the 4.0 GHz band
     for band, (end_rows, end_start, _) in end_results.items():
         found, _ = swing_figures(end_rows, bench.target, f"_band{band}")
         values.update(found)
         values[f"startup_band{band}_ns"] = end_start * 1e9
+    for band, kept_rows in kept.items():
+        for res, swing, _ in kept_rows:
+            values[f"swing_kept_band{band}_res{res}_v"] = swing
+        values[f"res_target_kept_band{band}"] = amplitude.code_at([r[0] for r in kept_rows],
+                                                                  [r[1] for r in kept_rows], bench.target)
+        values[f"res_target_kept_band{band}_bias"] = step1[0]
 
     # calibration at the band of the survey, and the settling after each code
     values.update(calibration)

@@ -89,9 +89,10 @@ def test_fixture_swaps_the_dco_for_the_passive_tank():
 # Runs on synthetic waves
 # ------------------------------------------------------------------------------
 
-SWING = {1023: 0.9, 869: 0.8, 768: 0.78, 640: 0.7, 512: 0.66, 400: 0.6, 300: 0.55, 224: 0.5, 154: 0.4}
+SWING = {1023: 0.9, 869: 0.8, 768: 0.78, 640: 0.7, 512: 0.66, 400: 0.6, 300: 0.55, 224: 0.5, 154: 0.4,
+         128: 0.3}
 CURRENT = {1023: 8e-3, 869: 7e-3, 768: 6.7e-3, 640: 6e-3, 512: 5.5e-3, 400: 5e-3, 300: 4.2e-3,
-           224: 3.5e-3, 154: 3e-3}
+           224: 3.5e-3, 154: 3e-3, 128: 2.6e-3}
 
 
 def schedule_waves(schedule, step, envelope=None):
@@ -146,7 +147,7 @@ def test_end_band_run_reads_fmin_and_the_swing_of_every_code():
     assert step == dco_bench.SWING_STEP
     assert [part[2] for part in schedule[:2]] == [0, dco_bench.MID_FINE]
     assert [part[0] for part in schedule[:2]] == [dco_bench.EDGE_TIME, dco_bench.EDGE_HOLD]
-    assert [row[0] for row in rows] == [1023, 869, 640, 400, 154]
+    assert [row[0] for row in rows] == [1023, 869, 640, 400, 154, 128]
     for res, swing, current in rows:
         assert swing == pytest.approx(SWING[res], rel=3e-3)
         assert current == pytest.approx(CURRENT[res], rel=1e-6)
@@ -161,6 +162,35 @@ def test_base_band_run_has_no_edge_segment():
     assert edge is None
     assert [row[0] for row in rows] == [1023] + list(dco_bench.SWEEP_RES)
     assert bench.schedules[0][1][0][:3] == (dco_bench.START_TIME, 35, dco_bench.MID_FINE)
+
+
+def test_sweeps_reach_past_the_window_at_both_ends():
+    for codes in (dco_bench.SWEEP_RES, dco_bench.END_RES):
+        assert max(codes + (dco_bench.START_RES,)) > 869 and min(codes) < 154
+    assert max(dco_bench.CAL_RES) > 869 and min(dco_bench.CAL_RES) < 154
+
+
+def test_kept_sweep_steps_from_the_start_codes_to_the_kept_bias():
+    bench = bench_on()
+    rows = bench.kept_sweep(63, 2)
+    _, schedule, step = bench.schedules[0]
+    assert step == dco_bench.SWING_STEP
+    assert schedule[0][3:] == (dco_bench.START_BIAS, dco_bench.START_RES)
+    assert [part[3] for part in schedule[1:]] == [2] * 6
+    assert [row[0] for row in rows] == [1023, 869, 640, 400, 154, 128]
+    for res, swing, current in rows:
+        assert swing == pytest.approx(SWING[res], rel=3e-3)
+        assert current == pytest.approx(CURRENT[res], rel=1e-3)
+
+
+def test_sweep_rows_read_a_stopped_code_as_zero_swing():
+    schedule = [(25e-9,), (10e-9,), (10e-9,)]
+    time, waves = tone_waves([(25e-9, 0.9, 1e-9), (10e-9, 0.6, 1e-9), (10e-9, 0.0, 0.5e-9)])
+    rows = dco_bench.sweep_rows(time, waves, schedule, (400, 128))
+    assert rows[0][0] == 400 and rows[0][1] == pytest.approx(0.6, rel=3e-3)
+    assert rows[1] == (128, 0.0, pytest.approx(5e-3))
+    with pytest.raises(MeasureError):
+        dco_bench.sweep_rows(time[:-300], {k: v[:-300] for k, v in waves.items()}, schedule, (400, 128))
 
 
 # ------------------------------------------------------------------------------
@@ -186,6 +216,15 @@ def test_res_search_keeps_the_highest_code_not_above():
     kept, tried = dco_bench.res_search(swings, 0.6005)
     assert kept == 600 and tried[:2] == [512, 768] and len(tried) == 10
     assert dco_bench.res_search(swings, 0.3)[0] == 300
+
+
+def test_res_search_fails_on_a_trial_outside_the_sweep():
+    swings = {256: 0.256, 512: 0.512, 768: 0.768, 1023: 1.023}
+    with pytest.raises(MeasureError):
+        dco_bench.res_search(swings, 0.2)
+    with pytest.raises(MeasureError):
+        dco_bench.interpolated({r: {"swing": v} for r, v in swings.items()}, 128)
+    assert dco_bench.interpolated({r: {"swing": v} for r, v in swings.items()}, 300) == pytest.approx(0.3)
 
 
 def test_res_search_fails_on_a_falling_sweep():
