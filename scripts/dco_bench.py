@@ -243,8 +243,10 @@ class Bench:
         slope, offset = np.polyfit(SURVEY_BANDS, y, 1)
         if not slope < 0:
             raise MeasureError("a higher band does not raise the frequency")
-        band = (1.0 / tuning.F_TARGET ** 2 - offset) / slope
-        return int(min(63, max(0, round(band))))
+        band = round((1.0 / tuning.F_TARGET ** 2 - offset) / slope)
+        if not 0 <= band <= 63:
+            raise MeasureError(f"the survey's line puts 4.0 GHz at band {band}, outside 0 to 63")
+        return int(band)
 
     # tuning about a base band
     def tuning(self, base):
@@ -362,7 +364,8 @@ def code_reads(time, waves, schedule):
     Settling is read on the rms of each whole cycle, which scatters far less
     than the cycle peaks at a swing near the tank's voltage limit. A code whose
     rms still moves by more than CAL_SLOPE % a ns over its read window is
-    marked unsettled (settle None). A code that leaves under STOPPED_V of
+    marked unsettled (settle None), as is one whose last cycle is still
+    outside CAL_TOLERANCE. A code that leaves under STOPPED_V of
     swing in its read window stopped the tank; it reads a swing of zero and counts as settled at once.
     """
     wave = waves["outp"] - waves["outn"]
@@ -382,8 +385,13 @@ def code_reads(time, waves, schedule):
         final = rms[late].mean()
         slope = 100.0 * np.polyfit(mid[late] * 1e9, rms[late], 1)[0] / final
         outside = np.nonzero(np.abs(rms / final - 1.0) > CAL_TOLERANCE)[0]
-        settle = 0.0 if outside.size == 0 else float(mid[min(outside[-1] + 1, mid.size - 1)] - begin)
-        reads.append({"swing": swing, "slope": float(slope), "settle": settle if abs(slope) <= CAL_SLOPE else None})
+        # a code whose last cycle is still outside the tolerance has not settled
+        if outside.size and outside[-1] + 1 >= mid.size:
+            settle = None
+        else:
+            settle = 0.0 if outside.size == 0 else float(mid[outside[-1] + 1] - begin)
+        reads.append({"swing": swing, "slope": float(slope),
+                      "settle": settle if abs(slope) <= CAL_SLOPE else None})
     return reads
 
 

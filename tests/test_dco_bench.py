@@ -164,6 +164,34 @@ def test_base_band_run_has_no_edge_segment():
     assert bench.schedules[0][1][0][:3] == (dco_bench.START_TIME, 35, dco_bench.MID_FINE)
 
 
+def survey_at(monkeypatch, band_4g):
+    """The survey on a tank whose 1/f^2 falls linearly to 4.0 GHz at band_4g."""
+    bench = bench_on()
+    low = 1.0 / 3.7e9 ** 2
+    per_band = (low - 1.0 / 4.0e9 ** 2) / band_4g
+
+    def frequency(time, wave, start, stop):
+        schedule = bench.schedules[-1][1]
+        ends = np.cumsum([part[0] for part in schedule])
+        band = schedule[int(np.argmin(np.abs(ends - stop)))][1]
+        return 1.0 / np.sqrt(low - per_band * band)
+
+    monkeypatch.setattr(dco_bench.tuning, "frequency", frequency)
+    return bench.survey()
+
+
+def test_survey_picks_the_band_on_its_line(monkeypatch):
+    assert survey_at(monkeypatch, 30) == 30
+    assert survey_at(monkeypatch, 52.4) == 52
+
+
+def test_survey_beyond_the_bands_fails(monkeypatch):
+    with pytest.raises(MeasureError):
+        survey_at(monkeypatch, 70)
+    with pytest.raises(MeasureError):
+        survey_at(monkeypatch, -5)
+
+
 def test_sweeps_reach_past_the_window_at_both_ends():
     for codes in (dco_bench.SWEEP_RES, dco_bench.END_RES):
         assert max(codes + (dco_bench.START_RES,)) > 869 and min(codes) < 154
@@ -267,6 +295,16 @@ def test_code_reads_mark_a_swing_still_moving():
     time, waves = tone_waves([(25e-9, 0.9, 1e-9), (60e-9, 0.5, 40e-9)])
     read = dco_bench.code_reads(time, waves, [(25e-9,), (60e-9,)])[0]
     assert read["settle"] is None and read["slope"] < -dco_bench.CAL_SLOPE
+
+
+def test_code_reads_mark_a_last_cycle_outside_the_tolerance():
+    # 2 % bumps at both ends of the read window keep the slope small, and the
+    # last cycle stays outside the tolerance
+    time, waves = tone_waves([(25e-9, 0.9, 1e-9), (52.2e-9, 0.7, 1e-9), (0.4e-9, 0.714, 1e-12),
+                              (6.8e-9, 0.7, 1e-12), (0.6e-9, 0.714, 1e-12)])
+    read = dco_bench.code_reads(time, waves, [(25e-9,), (60e-9,)])[0]
+    assert abs(read["slope"]) < dco_bench.CAL_SLOPE
+    assert read["settle"] is None
 
 
 def test_code_reads_fail_on_a_short_run():
