@@ -558,6 +558,8 @@ def measure(bench):
 
     # end bands, at bias 7 and at the bias that step 1 keeps at the 4.0 GHz band
     for band, (end_rows, end_start, _) in end_results.items():
+        for res, swing, _ in end_rows[1:]:
+            values[f"swing_band{band}_res{res}_v"] = swing
         found, _ = swing_figures(end_rows, bench.target, f"_band{band}")
         values.update(found)
         values[f"startup_band{band}_ns"] = end_start * 1e9
