@@ -135,7 +135,7 @@ tt, commit 6f21c00 with the longer hold, schematic).
 
 At the band that holds 4.0 GHz the bench starts the DCO at bias 7 and res
 1023, holds it for 15 ns, and then steps the resistor code down through 869,
-768, 640, 512, 400, 300, 224 and 154, 10 ns each, at a 20 ps step. Swing is
+768, 640, 512, 400, 300, 224, 154 and 128, 10 ns each, at a 20 ps step. Swing is
 half the differential peak-to-peak over the last 4 ns of a segment, taken from
 the largest positive and the largest negative cycle peak there. Each cycle
 peak is the vertex of the parabola through its top three samples, so 11 to 14
@@ -143,14 +143,20 @@ points a cycle read the crest about as the 5 ps runs did (section 8). The
 current is the mean supply current over the whole cycles of the same window.
 At band 0 and band 63 the run first holds the band's outer fine code (fine 0
 at band 0, fine 1023 at band 63) for 12 ns, which gives fmin and fmax, then
-fine 512 for 8 ns, and steps through 869, 640, 400 and 154. The start-up time
+fine 512 for 8 ns, and steps through 869, 640, 400, 154 and 128. The start-up time
 is the time from the kick until the crest of a cycle (the mean of a positive
 peak and the negative peak after it) first reaches 90 % of the swing at the
 end of the start segment. The bench no longer runs bias 6 and bias 4, whose
 target codes (res_target_bias6 and res_target_bias4) no row reads, and section
 6 gives their last figures. The code at the target is the lowest code whose
-swing reaches 0.6 VDD, interpolated linearly between the codes run, and -1
-means that even the strongest code run stays below it. The sweeps run at the
+swing reaches 0.6 VDD, interpolated linearly between the codes run. Every
+sweep reaches past the 154 to 869 window of the target-code rows at both
+ends (1023 and 128), so a code just outside the window is measured. A
+target beyond a sweep is read on the straight line through the two end codes
+on that side, so the figure lies beyond the sweep and the row fails, and the
+bench fails when that end segment does not rise. A code that leaves under
+50 mV of swing in its window has stopped the tank and reads zero swing. The
+current at the target (idd_target_ma) follows the same rule. The sweeps run at the
 band that the survey picks (swing_band). Should the tuning run find that this
 band misses 4.0 GHz, the bench reruns the tuning at the band its own model
 picks, and base_band then differs from swing_band by one.
@@ -234,13 +240,14 @@ calibration logic does, on the light deck at 20 ps steps. The first holds
 the start codes for 25 ns, then steps the gate bias from 7 down to 0 at
 res 840, 60 ns a code. The bench applies step 1's binary search (7, then
 halving between 0 and 7) to the swings read there. The second run sweeps the
-resistor code from 1023 down to 256 at the kept bias, and the bench applies
-step 2's SAR to that line. The third starts at the start codes and takes the
+resistor code from 1023 down to 128 at the kept bias, and the bench applies
+step 2's SAR to that line. A SAR trial outside the codes swept fails the
+bench. The third starts at the start codes and takes the
 two kept codes for 200 ns. Each code's swing is read over its last 8 ns,
 after its slope, and a code counts as settled once every cycle's rms stays
 within 0.5 % of its final value. A code whose rms still moves by over
-0.02 % a ns at its read is counted as unsettled, and one that stopped the
-tank reads zero. The bench fails unless the run at the calibrated codes
+0.02 % a ns at its read, or whose last cycle is still outside 0.5 %, is
+counted as unsettled, and one that stopped the tank reads zero. The bench fails unless the run at the calibrated codes
 settles 40 ns before its end. The figures printed are listed below.
 
 | Figure | Meaning |
@@ -255,17 +262,55 @@ settles 40 ns before its end. The figures printed are listed below.
 | settle_ns, settle_swing_v, settle_slope_pct_ns | settling after the step from the start codes to the kept codes, the swing there and its end slope |
 | cal_error_pct, cal_imbalance_pct, cal_idd_ma | swing error, output imbalance and current at the kept codes |
 
+The target-code rows are judged at bias 7. The bench also gives the code at
+the target at the bias that step 1 keeps at the 4.0 GHz band, and prints
+that bias beside each figure. At the 4.0 GHz band the figure comes from the
+second calibration run. At band 0 and band 63 a run of its own holds the
+start codes for 15 ns and then steps to the kept bias at res 1023, 869, 640,
+400, 154 and 128, 10 ns each, read as the bias-7 sweeps are. Step 1 is not
+run at the end bands, so these figures use the 4.0 GHz band's bias, which is
+what the calibration keeps when it runs at that band.
+
+| Figure | Meaning |
+|---|---|
+| res_target_kept, res_target_kept_bias | code at the target at the kept bias, 4.0 GHz band, and that bias |
+| res_target_kept_bandN, res_target_kept_bandN_bias | the same at band 0 and band 63 |
+| swing_kept_bandN_resR_v | swing at each code of the end-band run at the kept bias |
+| swing_bandN_resR_v | swing at each code of the end-band run at bias 7 |
+
 The DCO was redesigned after the figures of the tables above and of
 section 8 were taken (note dco-bias-step-redesign, section 7). Those
 tables describe the earlier DCO. The sign-off run's log gives the present
 figures at every corner.
 
+The target codes of the present DCO and bench are listed below, from
+`signoff sim signoff/osarq.toml dco --corner C -j 1 --out build/new-C`
+(schematic), at commit 6b8ad94 for ff_cold and 84e18b3 for tt. The two
+commits differ in printed figures and the settling rule of the search codes
+only, not in the decks. The ff_cold swings at res 154 and 128 of band 63
+were read from that run's data file with the bench's own sweep_rows,
+because 6b8ad94 did not print them yet. At ff_cold the target at band 63 lies below res 154,
+and the row dco_res_target_band63 is missed (note on the DCO target code at
+band 63, ff_cold).
+
+| Figure | tt | ff_cold | Limit |
+|---|---|---|---|
+| res_target | 215.6 | 217.3 | 154 to 869 |
+| res_target_band0 | 316.5 | 279.1 | 154 to 869 |
+| res_target_band63 | 166.1 | 150.5 | 154 to 869 |
+| swing at res 154 and 128, band 63 | 0.708 V, 0.593 V | 0.775 V, 0.634 V |  |
+| kept bias (cal_bias) | 2 | 1 |  |
+| res_target_kept | 623.2 | 792.2 |  |
+| res_target_kept_band0 | 622.0 | 652.0 |  |
+| res_target_kept_band63 | 350.5 | 376.1 |  |
+
 ## 6. Limitations
 
 The current at the target is 4.8 to 4.9 mA against the 4 mA budget, and the
 start codes draw 7 to 10 mA until the calibration has run. The target code
-has little room at two extremes: 819 at band 0 at ss_hot against 869, and 166
-at band 63 at ff_cold against 154. At ss_hot the small-signal loop gain at
+has little room at band 0 at ss_hot (819 against 869 on the earlier DCO), and
+at band 63 at ff_cold it lies outside the window on the present DCO (150.5
+against 154, section 5). At ss_hot the small-signal loop gain at
 band 0 is 1.78, below 2, although the DCO starts there in 4.5 ns.
 
 The gate-bias DAC now sits on a stiff node, since the diode under the divider
@@ -448,3 +493,22 @@ about 1 %.
 At ff_cold the bench uses 95 % of its CPU budget, and the survey and the
 tuning run (5 ps), which were kept as they were for the band pick and the
 fine weights, take 58 % of it.
+
+The sweeps past both ends of the window and the runs at the kept bias add
+240 ns of 20 ps simulation a corner: res 128 in the three bias-7 sweeps and
+in step 2's sweep, and one 75 ns run at each end band. The end-band runs now
+fill the second worker during the survey, so the wall time is still set by
+the survey, step 1, step 2 and the run at the calibrated codes. The table
+lists the runs of this bench at ff_cold and tt beside the bench of commit
+e539243 at ff_cold, each run alone with `signoff sim signoff/osarq.toml dco
+--corner C -j 1` (schematic). The machine carried other work in every run,
+more in the later ones. The decks that the two ff_cold runs share (survey,
+step-1 walk and tuning) took 18 to 24 % longer in the second, so its cost at
+the first run's load is about 1,190 s of CPU and 680 s of wall time. That is
+about 7 % more CPU than e539243, which is not yet paid back inside the bench.
+
+| Run | Commit | cpu_s | wall_s | Process CPU | Process wall |
+|---|---|---|---|---|---|
+| ff_cold, before | e539243 | 1,108 | 675 | 1,116 s | 676 s |
+| ff_cold | 6b8ad94 | 1,437 | 823 | 1,445 s | 824 s |
+| tt | 84e18b3 | 1,485 | 952 | 1,496 s | 954 s |
