@@ -285,24 +285,27 @@ figures at every corner.
 
 The target codes of the present DCO and bench are listed below, from
 `signoff sim signoff/osarq.toml dco --corner C -j 1 --out build/new-C`
-(schematic), at commit 6b8ad94 for ff_cold and 84e18b3 for tt. The two
-commits differ in printed figures and the settling rule of the search codes
-only, not in the decks. The ff_cold swings at res 154 and 128 of band 63
+(schematic), at commit 6b8ad94 for ff_cold, 84e18b3 for tt and f627539 for
+ss_hot. The commits differ in printed figures and the settling rule of the
+search codes only, not in the decks. The ff_cold swings at res 154 and 128 of band 63
 were read from that run's data file with the bench's own sweep_rows,
 because 6b8ad94 did not print them yet. At ff_cold the target at band 63 lies below res 154,
 and the row dco_res_target_band63 is missed (note on the DCO target code at
 band 63, ff_cold).
 
-| Figure | tt | ff_cold | Limit |
-|---|---|---|---|
-| res_target | 215.6 | 217.3 | 154 to 869 |
-| res_target_band0 | 316.5 | 279.1 | 154 to 869 |
-| res_target_band63 | 166.1 | 150.5 | 154 to 869 |
-| swing at res 154 and 128, band 63 | 0.708 V, 0.593 V | 0.775 V, 0.634 V |  |
-| kept bias (cal_bias) | 2 | 1 |  |
-| res_target_kept | 623.2 | 792.2 |  |
-| res_target_kept_band0 | 622.0 | 652.0 |  |
-| res_target_kept_band63 | 350.5 | 376.1 |  |
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| res_target | 215.6 | 252.2 | 217.3 | 154 to 869 |
+| res_target_band0 | 316.5 | 414.5 | 279.1 | 154 to 869 |
+| res_target_band63 | 166.1 | 247.7 | 150.5 | 154 to 869 |
+| swing at res 154 and 128, band 63 | 0.708 V, 0.593 V | 0.597 V, 0.503 V | 0.775 V, 0.634 V |  |
+| kept bias (cal_bias) | 2 | 2 | 1 |  |
+| res_target_kept | 623.2 | 751.8 | 792.2 |  |
+| res_target_kept_band0 | 622.0 | 815.1 | 652.0 |  |
+| res_target_kept_band63 | 350.5 | 423.2 | 376.1 |  |
+
+At the kept bias the target code at band 0, ss_hot, lies 54 codes inside
+the window's upper end. No row reads the kept-bias figures.
 
 ## 6. Limitations
 
@@ -499,7 +502,7 @@ The sweeps past both ends of the window and the runs at the kept bias add
 in step 2's sweep, and one 75 ns run at each end band. The end-band runs now
 fill the second worker during the survey, so the wall time is still set by
 the survey, step 1, step 2 and the run at the calibrated codes. The table
-lists the runs of this bench at ff_cold and tt beside the bench of commit
+lists the runs of this bench at every corner beside the bench of commit
 e539243 at ff_cold, each run alone with `signoff sim signoff/osarq.toml dco
 --corner C -j 1` (schematic). The machine carried other work in every run,
 more in the later ones. The decks that the two ff_cold runs share (survey,
@@ -512,3 +515,4 @@ about 7 % more CPU than e539243, which is not yet paid back inside the bench.
 | ff_cold, before | e539243 | 1,108 | 675 | 1,116 s | 676 s |
 | ff_cold | 6b8ad94 | 1,437 | 823 | 1,445 s | 824 s |
 | tt | 84e18b3 | 1,485 | 952 | 1,496 s | 954 s |
+| ss_hot | f627539 | 1,232 | 679 | 1,240 s | 680 s |
