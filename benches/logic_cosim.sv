@@ -135,6 +135,8 @@ module logic_cosim #(
       control_bits |= (flag & 3) << 2;
     if ($value$plusargs("ckr_sel=%d", flag))
       control_bits |= (flag & 1) << 4;
+    if ($value$plusargs("dither_count=%d", flag))
+      control_bits |= (flag & 1) << 13;
     boot_write(6'h00, 16'(loop_after > 0 ? control_bits & ~1 : control_bits));
     reg_addr = 6'h00;
 

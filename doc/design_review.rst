@@ -125,7 +125,7 @@ limit was eased. The findings are listed below.
      - The calibration could not start. At bias 7 and res 0, its planned start, the swing was 0.561, 0.327 and 0.692 V against targets of 0.720, 0.684 and 0.756 V, so a bias search there finds no code.
      - serious
      - The calibration starts at the strongest codes, bias 7 and res 1023, where the swing is above the target, and both steps search downward from them.
-     - dco bench rows dco_res_target, dco_res_target_band0 and dco_res_target_band63 (the target is reached between codes 166 and 819 at every corner and end band, bias 7) and dco_start_gain (the DCO starts at the start codes). The sequencer resets to bias 7 and res 1023 and both steps search down from there (logic bench, every lock case).
+     - dco bench rows dco_res_target, dco_res_target_band0 and dco_res_target_band63 (on the present DCO the target at bias 7 lies between codes 166.1 and 414.5 at tt and ss_hot and between 150.5 and 279.1 at ff_cold, where band 63 misses the window's 154, so that row is pending; dco bench, schematic, F5) and dco_start_gain (the DCO starts at the start codes). The sequencer resets to bias 7 and res 1023 and both steps search down from there (logic bench, every lock case).
    * - B3
      - TDC bubbles paired codes at ss_hot. 17 of 29 readings had bubbles, which paired codes across the lock point into bins of about 21 ps, so the dither of three quarters of a step no longer broke the limit cycle of R10. The bench's 20 ps input steps and global fit could not show it.
      - serious
@@ -264,7 +264,7 @@ on a machine about half as fast that timed out (row Run time).
      - The logic holds 2,359 flip-flops and draws 18.2 mW against its 4 mW share, most of it at each CKR edge.
      - serious against the budget
      - Open. One multiply-add a cycle in the loop filter and clock gating in lock.
-     - Not covered yet. The power bench prints the logic's power from its mapped netlist.
+     - Not covered yet. The loop bench prints the logic's power from its mapped netlist at tt (power_logic_mw, 18.27 mW in its run at commit 78f12c5).
    * - E5
      - The fourth DCO redesign loads the tank through its 0.8 kohm NMOS gate resistor and 2.9 kohm PMOS gate path, unequally on the two sides.
      - serious against the budget
@@ -273,10 +273,66 @@ on a machine about half as fast that timed out (row Run time).
    * - E6
      - Committed tables from earlier runs feed three rows: osarq/plant_corners.json (model bench), osarq/power_presets.json (power bench) and benches/calibration_bands.json (calibration bench).
      - serious
-     - Open. Each bench measures what its figure needs in its own run. The power row reads power.total_mw, which only a bench named power prints, and benches share no results, so the power cannot be taken from the loop bench's transistor run while the row names that figure.
-     - In part. The model bench measures in its own run the DCO gain, the band step, the band and fine code of 4.0 GHz, the TDC step, and the swing against both searches' codes (step 1 at res 840 and the resistor sweep at the kept bias), the settling of each code, the start-up time and the frequency shift of the calibrated codes; osarq/plant_corners.json stays as the logic bench's fixture, made by scripts/plant_table.py from model bench runs, and still gives the model bench the detector settling, the comparator latency and the TDC zero and span. The dco bench measures its calibrated codes in its own run, so osarq/calibrated_codes.json is gone. The deadcheck bench still reads its codes from the fixture, and the power and calibration benches read theirs.
+     - In part. Each bench measures what its figure needs in its own run. The power row now reads loop.power_mw, so the power is taken from the loop bench's transistor run and the power bench is gone. The model bench's detector settling, comparator latency and TDC zero and span, and the calibration bench's band, still come from tables.
+     - In part. The model bench measures in its own run the DCO gain, the band step, the band and fine code of 4.0 GHz, the TDC step, and the swing against both searches' codes (step 1 at res 840 and the resistor sweep at the kept bias), the settling of each code, the start-up time and the frequency shift of the calibrated codes; osarq/plant_corners.json stays as the logic bench's fixture, made by scripts/plant_table.py from model bench runs, and still gives the model bench the detector settling, the comparator latency and the TDC zero and span. The dco bench measures its calibrated codes in its own run, so osarq/calibrated_codes.json is gone. The power row reads loop.power_mw from the loop bench's transistor run at tt, with the codes that run found, so osarq/power_presets.json and the power bench are gone. The deadcheck bench finds its own codes (F3). The calibration bench still reads its band from benches/calibration_bands.json.
    * - Run time
      - A clean-clone sign-off run took 114 minutes and 631 CPU-minutes on a machine about half as fast and failed on three time-outs (loop at tt, dco and power).
      - serious
      - The sign-off gives signoff three cores fewer than the machine has, so no more ngspice processes run than cores. .ci/run prints every bench run's CPU and wall time (scripts/bench_cost.py). The benches' cost is cut as doc/datasheet/loop.md section 6 lists.
      - doc/datasheet/loop.md section 6 and the table that .ci/run prints after the verdict.
+
+7. Review of the fifth DCO redesign and the benches around it
+=============================================================
+
+The design with the fifth bias redesign adopted was reviewed by logging
+every plant reading of the logic bench's case lock_ss_hot, by one copy of
+the dco bench's calibrated-codes deck at tt with two reference detectors
+beside the tank's own, and by reading the waveforms of a clean-clone
+sign-off run with the benches' own functions and an independent lane
+reading. No limit was eased. The findings are listed below. Where a fix is
+not built yet, the row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At the calibrated codes the two DCO outputs swing unequally (cal_imbalance_pct 16.0, 16.6 and 20.1 at tt, ss_hot and ff_cold). The peak detector takes the larger of two followers into one hold and its replica was set for two equal peaks, so a 0.715 V differential crest read like a balanced 0.688 V sine and calibration ends about 3 % high with no mismatch.
+     - serious
+     - Open, not built yet: a detector whose reading does not depend on how the swing splits between the sides, or the imbalance brought back to a few %, with a peakdet case at a 20 % split.
+     - Not covered yet. The dco bench prints cal_imbalance_pct at the calibrated codes; no bench compares the detector's reading with the tank's crest.
+   * - F2
+     - The TDC dither was two bits of an LFSR whose consecutive values share a bit, so its zeros came in runs. In lock_ss_hot the sel-3 readings held 31 zeros in 68 and the sel-2 readings 10, so P read 2.68 % low and the fine gain 5.65 % low (logic_bench missed), and K in the product could be off by about 3 to 7 % with the LFSR's phase at READ.
+     - serious
+     - The logic dithers on a 2-bit count, bit-reversed (0, 2, 1, 3), during READ and GAIN, and keeps the LFSR for tracking, so any four cycles hold each value once. Every averaging window holds whole turns of the count: read_shift below 2 acts as 2 and a gain_window that is not a multiple of 4 is rejected. K = G / P already cancels P, so its form is unchanged. The loop bench's open-loop TDC readings use the count too.
+     - logic bench (row logic_bench, model and RTL): case estimate_phases runs the estimate from eight start phases at tt and ss_hot (read_skip 4 to 7, every count phase seen) with G within -1.30 to +1.93 % and K within -0.69 to +0.76 %, and on the earlier RTL every ss_hot trial failed (G -5.39 to -5.94 %); lock_ss_hot reads P -1.19, G -1.30 and K -0.11 % (commit 8e51fd4). The model bench prints the least, greatest and rms loop gain error of each set of locks: -0.30 to +0.75 %, rms 0.36 % at ss_hot against -2.89 to +2.61 %, rms 1.71 % on the earlier RTL (commit 3281b82). The planted fault band_search_keeps_slower fails the logic bench again (3 cases). Note logic-gain-error-ss-hot.
+   * - F3
+     - At ss_hot the deadcheck bench counted a read latched at 18.08 ns, before vref had settled, and copy c started from rest at its weak codes with its swing still rising at the stop, so running_read read 0. tt and ff_cold passed only because their first edge fell just outside the window.
+     - serious for the bench
+     - DEADCHECK_ROW_FIX
+     - DEADCHECK_ROW_COVER
+   * - F4
+     - The model bench reads step 1's trials 42 ns after each code change and the loop bench 32 to 48 ns after, while the swing is still falling. At tt they keep bias 1 (res 839 and 911), where the dco bench and the logic's reads keep bias 2, res 623, and the dco bench leaves 7 to 9 of its 15 search codes unsettled at their read.
+     - serious
+     - Open, not built yet: each search read at the logic's own times, a decision on an unsettled code failing the bench, and the plant given the measured swing response and the detector's hold.
+     - Not covered yet. The dco bench prints cal_unsettled_codes and cal_code_settle_ns; the model bench prints the settling of each code of its swing run.
+   * - F5
+     - At ff_cold, band 63, the resistor sweep ended at res 154 with 0.775 V against the 0.756 V target, and the code search returned the lowest code swept, so dco_res_target_band63 printed 154, exactly its limit, and passed.
+     - serious for honesty
+     - Every resistor sweep of the dco bench reaches res 1023 and 128, past both ends of the 154 to 869 window. A target beyond a sweep reads on the line through the two end codes on that side, and fails the bench where that segment does not rise. A resistor trial outside the swept codes, and a band estimate outside 0 to 63, fail. The margin rows are printed at the bias that step 1 keeps as well as at bias 7. The row now reads 150.5 at ff_cold and is pending; the DCO is not yet changed for it.
+     - dco bench rows dco_res_target, dco_res_target_band0 and dco_res_target_band63 and figures res_target_kept, res_target_kept_band0 and res_target_kept_band63 with their bias (runs at commits 6b8ad94, 84e18b3 and f627539, schematic). tests/test_dco_amplitude.py test_code_at_beyond_the_sweep_reads_past_its_end, which reads 154.0 for 124.44 on the earlier code_at, and tests/test_dco_bench.py test_sweeps_reach_past_the_window_at_both_ends. Note dco-res-target-band63-ff-cold.
+   * - F6
+     - The quadrature bench drives the divider with two ideal sines through 70 ohm and loads every phase alike (0.11 ps nominal at ss_hot), while the closed-loop transistor runs read at the lanes' crossings show a mean spacing alternating by 1.41, 1.98 and 1.74 ps at tt, ss_hot and ff_cold with no mismatch. CK0 drives the TSPC divider and the retimer, the other phases inverter stand-ins, and the DCO's outputs are unequal (F1).
+     - serious
+     - Open, not built yet: the quadrature bench driven and loaded as the whole deck does, agreeing with the closed-loop run's nominal spacings within 0.3 ps, and the skew's cause found and balanced before the divider is resized for mismatch.
+     - Not covered yet. The row quadrature_spacing is pending at ss_hot.
+   * - F7
+     - At the tt calibrated codes the NMOS gate sits above about 0.4 V for about 210 degrees of each cycle, and the tank's fundamental current (about 5.4 mA) is about 1.05 times the core's DC current, against 1.6 to 2 for class C. The current rose from 4.2 to 5.4 mA with the redesign.
+     - minor for the rows, serious for the technique
+     - Open, not built yet: the dco bench prints the conduction angle and the ratio of fundamental to DC current at the calibrated codes, and step 1 keeps a bias where the core conducts for well under half a cycle.
+     - Not covered yet. The dco bench prints cal_idd_ma at the calibrated codes (pending dco_bias_step).

@@ -848,12 +848,13 @@ CYCLE_FILE = "logic_cycles.txt"
 
 
 def settle_deck(env, vvp, presets, tdc, cycles, shift_at=None, shift=0.0,
-                loop_en=1, tdc_sel=0, first=2e-9, probe=None, max_step=25e-12, ref_delay=0.0):
+                loop_en=1, tdc_sel=0, first=2e-9, probe=None, max_step=25e-12, ref_delay=0.0,
+                dither_count=0):
     vdd = env.vdd
     args = {"coarse": presets["coarse"], "fine": presets["fine"], "bias": presets["bias"],
             "res": presets["res"], "zero": tdc["zero"], "period": tdc["period"], "gain": presets["gain"],
-            "loop_en": loop_en, "loop_after": LOOP_AFTER, "dither_en": 1, "tdc_sel": tdc_sel,
-            "f_preset_hz": f"{presets['f_preset']:.6f}", "kdco_hz": f"{presets['kdco_hz']:.6f}",
+            "loop_en": loop_en, "loop_after": LOOP_AFTER, "dither_en": 1, "dither_count": dither_count,
+            "tdc_sel": tdc_sel, "f_preset_hz": f"{presets['f_preset']:.6f}", "kdco_hz": f"{presets['kdco_hz']:.6f}",
             "fine_preset": presets["fine"], "fbr_first_ps": f"{first * 1e12:.3f}",
             "clock_to_q_ps": "40.0", "cycle_log": 1}
     sim_args = " ".join(f'"+{k}={v}"' for k, v in args.items())
@@ -887,16 +888,20 @@ def settle_deck(env, vvp, presets, tdc, cycles, shift_at=None, shift=0.0,
 
 
 def tdc_reading(env, folder, vvp, sel, cycles=12, skip=4):
-    """Mean dithered open-loop reading at one input select, in steps."""
+    """Mean dithered open-loop reading at one input select, in steps.
+
+    The dither runs on its 2-bit count here, as in the logic's own readings,
+    so the eight readings kept hold each dither value twice.
+    """
     nominal = {"coarse": 32, "fine": 512, "bias": START_BIAS, "res": START_RES, "kdco_hz": 25e3,
                "f_preset": F_TARGET, "gain": 5000}
     run_folder = folder / f"sel{sel}"
     (run_folder / CYCLE_FILE).unlink(missing_ok=True)
     log = spice.run(settle_deck(env, vvp, nominal, {"zero": 320, "period": 500}, cycles, loop_en=0,
-                                tdc_sel=sel), run_folder, f"tdc_sel{sel}")
+                                tdc_sel=sel, dither_count=1), run_folder, f"tdc_sel{sel}")
     counts = cycle_log(run_folder / CYCLE_FILE)[skip:, 1]
-    if counts.size < 4:
-        raise spice.SpiceError(f"only {counts.size} readings at tdc_sel {sel}")
+    if counts.size < 4 or counts.size % 4:
+        raise spice.SpiceError(f"{counts.size} readings at tdc_sel {sel}, not whole turns of the dither count")
     if counts.min() <= 0 or counts.max() >= codes.TDC_BITS:
         raise spice.SpiceError(f"tdc_sel {sel} reading saturated: {counts.min()} to {counts.max()}")
     return counts.mean(), spice.cpu_seconds(log)
