@@ -233,7 +233,9 @@ loop bench runs:
    67 ns on, as in the transistor run. The model bench
    needs only the DCO gain, so it leaves the searches out and takes the gain
    from the light deck at the start codes. Open-loop TDC readings at tdc_sel
-   0 to 3 give the zero, P and the offset of the REF path.
+   0 to 3 give the zero, P and the offset of the REF path. Each run keeps
+   eight readings, two turns of the dither count that the logic's own
+   readings use.
 2. The settling run: the TDC on transistors and the logic in d_cosim, with a
    behavioural DCO, dividers and retimer (`benches/dco_behavioural.sv`) fitted
    to the open-loop DCO runs. It holds lock for 8 reference cycles, moves REF
