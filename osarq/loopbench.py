@@ -181,6 +181,18 @@ def window_frequency(first, settled, last):
     return cycles / (settled - first)
 
 
+def neighbour_centre(estimate):
+    """Centre of the three bands measured around a band estimate.
+
+    An estimate outside the bank fails, because 4.0 GHz is then out of reach;
+    an end band is measured as the neighbour of band 1 or 62.
+    """
+    band = int(round(estimate))
+    if not 0 <= band <= 63:
+        raise spice.SpiceError(f"4.0 GHz is estimated at band {estimate:.1f}, outside bands 0 to 63")
+    return min(max(band, 1), 62)
+
+
 def centre_band(env, folder, amplitude):
     """Band estimate for 4.0 GHz from the coarse gain between two bands, light deck."""
     low, high = 24, 40
@@ -188,7 +200,7 @@ def centre_band(env, folder, amplitude):
     slope = (f_high - f_low) / (high - low)
     if slope <= 0:
         raise spice.SpiceError(f"coarse gain {slope:.3g} Hz/code is not positive")
-    return int(np.clip(round(low + (F_TARGET - f_low) / slope), 1, 62)), slope, cpu
+    return neighbour_centre(low + (F_TARGET - f_low) / slope), slope, cpu
 
 
 # At the start codes the frequency still rises after start-up: at tt, band 35,
@@ -263,14 +275,16 @@ def dco_presets(env, folder, centre, amplitude, slope, check=False):
         if 0 <= fine <= 1023:
             break
         note(f"dco: 4.0 GHz needs fine code {fine} in band {coarse}; moving the bands")
-        centre = int(np.clip(round(centre + (F_TARGET - mids[centre]) / slope), 1, 62))
+        centre = neighbour_centre(centre + (F_TARGET - mids[centre]) / slope)
     else:
         raise spice.SpiceError(f"4.0 GHz needs fine code {fine} in band {coarse}, outside the fine range")
     presets = {"coarse": coarse, "fine": fine, "kdco_hz": kdco,
                "f_preset": mids[coarse] + kdco * (fine - 512), "cpu_s": cpu}
     if check:
         (measured,), seconds = dco_frequencies(env, folder, [(coarse, fine)], amplitude)
-        corrected = int(np.clip(round(fine + (F_TARGET - measured) / kdco), 0, 1023))
+        corrected = int(round(fine + (F_TARGET - measured) / kdco))
+        if not 0 <= corrected <= 1023:
+            raise spice.SpiceError(f"4.0 GHz needs fine code {corrected} in band {coarse} after the check")
         note(f"dco: band {coarse}, fine {fine} runs at {measured / 1e9:.6f} GHz; fine {corrected} for 4.0 GHz")
         presets.update({"fine": corrected, "f_preset": measured + kdco * (corrected - fine),
                         "preset_check_khz": (measured - F_TARGET) / 1e3, "cpu_s": cpu + seconds})
@@ -1142,7 +1156,7 @@ def dco_chain(env, folder, searches):
     # estimated again from the frequency of the search's last reading.
     calibrated = (amplitude["bias"], amplitude["res"])
     if not amplitude["failed"]:
-        centre = int(np.clip(round(centre + (F_TARGET - amplitude["frequency_hz"]) / band_hz), 1, 62))
+        centre = neighbour_centre(centre + (F_TARGET - amplitude["frequency_hz"]) / band_hz)
         note(f"dco: band {centre} estimated for 4.0 GHz at the calibrated codes, "
              f"{amplitude['frequency_hz'] / 1e9:.4f} GHz in the last reading")
     presets = dco_presets(env, folder / "dco", centre, calibrated, band_hz, check=True)

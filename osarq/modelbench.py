@@ -219,7 +219,10 @@ def segment_reading(time, wave, begin, end):
     except SwingError:
         times, swing = None, 0.0
     if swing < STOPPED_V:
-        peak = float(np.max(np.abs(wave[(time >= end - READ_WINDOW) & (time <= end)]), initial=0.0))
+        window = wave[(time >= end - READ_WINDOW) & (time <= end)]
+        if not window.size:
+            raise SwingError(f"no samples in the reading window before {end * 1e9:.1f} ns")
+        peak = float(np.max(np.abs(window)))
         if not peak < STOPPED_V:
             raise SwingError(f"the swing from {begin * 1e9:.1f} to {end * 1e9:.1f} ns is neither read nor stopped")
         return {"swing_v": 0.0, "slope_pct_ns": 0.0, "stopped": True, "frequency_hz": None, "settle_s": None}
@@ -265,15 +268,19 @@ def swing_lines_of(rows, sweep_bias):
 def amplitude_shift(start_hz, frequencies, res):
     """Frequency at resistor code `res` of the sweep, read off the line through its codes, less the start's.
 
-    Beyond the sweep's running codes the nearest one stands in.
+    Beyond the sweep's running codes the line through the two end codes on
+    that side is carried on, so the end code never stands in for it.
     """
     if len(frequencies) < 2:
         raise SwingError(f"the sweep has {len(frequencies)} running codes, at least 2 are needed")
     codes_, values = zip(*sorted(frequencies.items()))
-    if not codes_[0] <= res <= codes_[-1]:
-        note(f"swing: res {res} lies outside the running codes {codes_[0]} to {codes_[-1]}, "
-             "the nearest one gives its frequency")
-    return float(np.interp(res, codes_, values)) - start_hz
+    if codes_[0] <= res <= codes_[-1]:
+        return float(np.interp(res, codes_, values)) - start_hz
+    pair = (0, 1) if res < codes_[0] else (-2, -1)
+    (c0, c1), (f0, f1) = [codes_[i] for i in pair], [values[i] for i in pair]
+    note(f"swing: res {res} lies outside the running codes {codes_[0]} to {codes_[-1]}, "
+         "its frequency is carried on the end codes' line")
+    return float(f0 + (res - c0) * (f1 - f0) / (c1 - c0)) - start_hz
 
 
 def swing_run(env, folder, coarse, target):

@@ -150,3 +150,14 @@ def test_drift_cancelled_gain():
     for args in ((high, first, high), (first, float("nan"), last)):
         with pytest.raises(SpiceError):
             drift_cancelled_gain(*args, window)
+
+
+def test_band_estimate_outside_the_bank_fails_and_end_bands_are_neighbours():
+    from osarq.loopbench import neighbour_centre
+    from osarq.spice import SpiceError
+    assert neighbour_centre(31.6) == 32
+    assert neighbour_centre(0.2) == 1
+    assert neighbour_centre(62.9) == 62
+    for estimate in (-0.6, 63.6):
+        with pytest.raises(SpiceError):
+            neighbour_centre(estimate)

@@ -121,10 +121,17 @@ def test_shift_is_the_calibrated_frequency_less_the_start():
     frequencies = {256: 4.03e9, 512: 4.02e9, 840: 4.01e9}
     assert amplitude_shift(4.0e9, frequencies, 384) == pytest.approx(25e6)
     assert amplitude_shift(4.04e9, frequencies, 384) == pytest.approx(-15e6)
-    # beyond the running codes the nearest one stands in
-    assert amplitude_shift(4.0e9, frequencies, 900) == pytest.approx(10e6)
+    # beyond the running codes the end codes' line carries on, both ends
+    assert amplitude_shift(4.0e9, frequencies, 900) == pytest.approx(10e6 - 60 * 1e7 / 328)
+    assert amplitude_shift(4.0e9, frequencies, 128) == pytest.approx(35e6)
     with pytest.raises(SwingError):
         amplitude_shift(4.0e9, {512: 4.02e9}, 512)
+
+
+def test_stopped_segment_with_no_samples_in_its_window_fails():
+    time = np.linspace(0.0, 20e-9, 400)
+    with pytest.raises(SwingError):
+        segment_reading(time, np.zeros_like(time), 30e-9, 40e-9)
 
 
 def test_drivers_leave_the_sweep_bias_to_the_run():
