@@ -61,7 +61,7 @@ the specification are listed below with their limits.
 | loop_bandwidth, least and greatest of 24 locks (2) | 1.2 to 1.8 MHz | 1.572 to 1.653 | 1.556 to 1.636 | 1.564 to 1.645 | model | model and RTL, block figures from schematic |
 | loop_peaking, greatest of 24 locks (2) | at most 1 dB | 0.64 | 0.64 | 0.64 | model | model and RTL, block figures from schematic |
 | lock_time, worst of 16 locks from reset (2) | at most 20 us | 17.91 | 18.28 | 18.00 | model | model and RTL, block figures from schematic |
-| power, whole IP in lock with 16 lane loads (3) | at most 90 mW | 61.9 | | | power | schematic, logic from its mapped netlist |
+| power, whole IP in lock with 16 lane loads (3) | at most 90 mW | 62.7 | | | loop | schematic, logic from its mapped netlist |
 | logic_bench, failed cases | 0 | 0 | | | logic | RTL around the plant model |
 | logic_reset, unknown outputs | 0 | 0 | | | logic | RTL |
 | lock_typical | at most 25 ps | 7.69 | | | loop (1) | settling run, schematic TDC |
@@ -108,10 +108,12 @@ calibration-dead-read-in-trial). The logic bench (`make rtl`) runs its cases aro
 plant model with each corner's committed block figures
 (`osarq/plant_corners.json`).
 
-(3) The power bench runs the whole transistor deck in lock at tt from the
-presets of a loop bench run (`osarq/power_presets.json`) with the sixteen
-lane loads, and takes the supply currents over whole reference cycles; the
-logic's 18.41 mW comes from its mapped netlist (`doc/datasheet/power.md`).
+(3) The loop bench's transistor run at tt feeds each block from its own
+supply source and averages the currents over REF edges 5 to 9, where the
+loop tracks the run's 100 ps shift. The logic's 18.27 mW comes from its
+mapped netlist at the codes of the same run (`doc/datasheet/power.md`). The
+figure is from `signoff sim signoff/osarq.toml loop --corner tt -j 1` at
+commit 78f12c5, not from the sign-off run that gives the other rows.
 
 The rows swing_calibrated, ref_spur, jitter and the three flow rows have no
 figure in the sign-off run, and `signoff/pending` lists them with the reason.
@@ -145,8 +147,8 @@ typical corner.
 | Loop bench's amplitude codes (bias, res) and swing against the 0.720 V target | 0, 605, 0.720 V | loop | schematic |
 | Loop bench's band and fine code for 4.0 GHz, fine gain | 32 / 245, 22.2 kHz per LSB | loop | schematic |
 | TDC zero and period readings in the loop deck | 20.75 and 22.0 steps | loop | schematic |
-| Power by supply: vdda, vddc, vddd (analog), logic | 5.40, 36.16, 1.90, 18.41 mW | power | schematic, logic mapped netlist |
-| DCO, divider, pre-drivers, lane drivers | 5.09, 4.56, 6.22, 25.38 mW | power | schematic |
+| Power by supply: vdda, vddc, vddd (analog), logic | 6.36, 36.14, 1.90, 18.27 mW | loop (3) | schematic, logic mapped netlist |
+| DCO, divider, pre-drivers, lane drivers | 6.06, 4.55, 6.21, 25.37 mW | loop (3) | schematic |
 | Divider drive, differential peak (0.95 of the target) | 0.684 V | quadrature | schematic |
 | Lane 20-80 % edge, slowest mean of 8 seeds (ss_hot 64.9 to 66.1 ps, over the 60 ps aim) | 50.5 to 52.6 ps | quadrature | schematic |
 | Divider with its clock stopped | runs at 4.10 GHz, 0.18 V on I (ff_cold 4.38 GHz; ss_hot stops) | div2_stopped (not in the sign-off run) | schematic |
@@ -162,8 +164,8 @@ The project needs the tools below on the PATH, and the IHP SG13G2 kit under
 | signoff | sign-off of every row of the specification; only a last line of `SIGNOFF PASS` is signed off |
 | ngspice 45 with d_cosim | block benches, loop decks |
 | Icarus Verilog 13 | logic in d_cosim, reset test, logic bench |
-| Yosys with read_slang | synthesis check of the logic, mapped netlist for the power bench |
-| OpenSTA (sta) | the logic's power on its mapped netlist (power bench) |
+| Yosys with read_slang | synthesis check of the logic, mapped netlist for the loop bench's power figure |
+| OpenSTA (sta) | the logic's power on its mapped netlist (loop bench at tt) |
 | Python 3.11 with numpy, pytest, matplotlib, cocotb 2.1 | loop model, measurements, plots, logic bench around the plant model |
 
 The main job runs the loop bench at one corner, shows its progress while it
@@ -320,7 +322,7 @@ every part of the specification that is not built yet. In short:
   are planted (a band search that keeps the slower band, in the sign-off
   run, and swapped comparator inputs, beside the calibration bench), and two
   are not built.
-- The logic draws 18.2 mW on its mapped netlist against the 4 mW budget,
+- The logic draws 18.3 mW on its mapped netlist against the 4 mW budget,
   because nearly every flip-flop takes CKR in lock (note
   power-logic-clock-load). The DCO draws 4.8 to 4.9 mA at its swing target
   against the 4 mA budget. Its start-up loop gain is 1.78 at band 0 at
