@@ -261,7 +261,8 @@ def swing_at_code(points, code):
 
 
 def code_at_swing(points, swing):
-    """Resistor code where the swing, rising with the code, reaches `swing`."""
+    """Resistor code where the swing of (code, swing) points, rising with the code, reaches `swing`."""
+    points = sorted(points)
     code = np.array([p[0] for p in points], dtype=float)
     level = np.array([p[1] for p in points], dtype=float)
     if code.size < 2 or np.any(np.diff(level) <= 0):
