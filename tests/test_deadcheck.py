@@ -259,35 +259,151 @@ def test_decks_differ_only_in_the_check():
 # Codes
 # ------------------------------------------------------------------------------
 
-TABLE = {"corners": {"tt": {"coarse_4g": 34, "fine_4g": 447.7, "band_step_mhz": 8.9,
-                            "amplitude_shift_mhz": 24.5, "target_v": 0.72, "sweep_bias": 3,
-                            "swing_sweep_v": {"128": 0.0, "224": 0.6, "300": 0.7, "400": 0.8, "840": 0.9}}}}
+def plane(band, fine, a=7.3e-20, per_band=-2.9e-22, per_fine=-1.8e-24):
+    return 1.0 / np.sqrt(a + per_band * band + per_fine * fine)
 
 
-def test_codes_of_a_corner():
-    found = bench.corner_codes(TABLE, "tt")
-    assert found["band"] == 31
-    assert found["fine"] == 448
-    assert found["bias"] == 3
-    # 0.72 V lies a fifth of the way from 300 to 400
-    assert found["res"] == 320
-    # 0.95 x 0.72 = 0.684 V lies 84 % of the way from 224 to 300
-    assert found["res_low"] == 288
+SURVEYED = [(band, fine, plane(band, fine)) for band, fine in ((32, 512), (16, 512), (48, 512), (48, 0))]
 
 
-def test_unknown_corner_or_garbled_table_fails():
-    with pytest.raises(MeasureError):
-        bench.corner_codes(TABLE, "nokit")
-    for broken in ({"swing_sweep_v": {}}, {"sweep_bias": 9}, {"sweep_bias": None}, {"swing_sweep_v": [0.6, 0.7]}):
+def test_trap_frequency_of_a_known_tank():
+    # tan(pi 4 GHz 20 ps) = 0.25680, a quarter of it is 0.06420, atan / (pi 5 ps)
+    assert bench.trap_frequency(4e9, 20e-12, 5e-12) == pytest.approx(4.0815e9, rel=2e-4)
+    assert bench.trap_frequency(bench.trap_frequency(4e9, 20e-12, 5e-12), 5e-12, 20e-12) == pytest.approx(4e9)
+    assert bench.trap_frequency(4e9, 5e-12, 5e-12) == pytest.approx(4e9)
+    for broken in ((0.0, 20e-12), (4e9, 0.0), (30e9, 20e-12)):
         with pytest.raises(MeasureError):
-            bench.corner_codes({"corners": {"tt": dict(TABLE["corners"]["tt"], **broken)}}, "tt")
+            bench.trap_frequency(*broken)
+
+
+def test_window_frequency_of_a_sine():
+    time = np.arange(0.0, 20e-9, 20e-12)
+    assert bench.window_frequency(time, np.sin(2 * np.pi * 4.1e9 * time), 5e-9, 19e-9) == pytest.approx(4.1e9, rel=1e-4)
+    with pytest.raises(MeasureError):
+        bench.window_frequency(time, np.sin(2 * np.pi * 4.1e9 * time), 5e-9, 5.5e-9)
+
+
+def test_survey_places_the_band_and_fine_code():
+    fit = bench.survey_fit(SURVEYED)
+    assert fit[1] == pytest.approx(-2.9e-22, rel=1e-6)
+    assert fit[2] == pytest.approx(-1.8e-24, rel=1e-6)
+    # 1/(4 GHz)^2 = 6.25e-20, (6.25e-20 - 7.3e-20 + 1.8e-24 x 512) / -2.9e-22 = 33.03
+    assert bench.start_band(fit) == 33
+    # a tank that runs faster by three bands' worth at band 33, fine 512
+    faster = plane(36, 512)
+    band, fine = bench.working_band(fit, faster, 33)
+    assert band == 30
+    # the tank at (band, fine) runs as the plane at band + 3
+    assert plane(band + 3, fine) == pytest.approx(4.0e9, rel=2e-5)
+    # and slower by three: the band goes up
+    assert bench.working_band(fit, plane(30, 512), 33)[0] == 36
+
+
+def test_survey_out_of_range_or_garbled_fails():
+    with pytest.raises(MeasureError):
+        bench.survey_fit(SURVEYED[:2])
+    with pytest.raises(MeasureError):
+        bench.survey_fit([(32, 512, 4e9), (32, 512, 4e9), (16, 512, 3.9e9)])
+    with pytest.raises(MeasureError):
+        # a band up that lowers the frequency
+        bench.survey_fit([(band, fine, plane(band, fine, per_band=2.9e-22)) for band, fine, _ in SURVEYED])
+    fit = bench.survey_fit(SURVEYED)
+    with pytest.raises(MeasureError):
+        bench.start_band(fit, target=3.0e9)
+    with pytest.raises(MeasureError):
+        bench.working_band(fit, 4.5e9, 33)
+    with pytest.raises(MeasureError):
+        # inside the bands, but the rest needs a fine code past 1023
+        bench.working_band((fit[0], fit[1], fit[2] / 100), plane(33.4, 512), 33)
+
+
+WALK = {7: 1.0, 6: 0.95, 5: 0.9, 4: 0.85, 3: 0.8, 2: 0.74, 1: 0.6, 0: 0.0}
+
+
+def test_bias_search_keeps_the_lowest_code_above():
+    assert bench.bias_kept(WALK, 0.72) == (2, [7, 3, 1, 2])
+    # 3 below the target sends the search up
+    assert bench.bias_kept(WALK, 0.82) == (4, [7, 3, 5, 4])
+    with pytest.raises(MeasureError):
+        bench.bias_kept(WALK, 1.0)
+
+
+SWEPT = [(896, 0.80), (768, 0.76), (640, 0.72), (512, 0.68), (384, 0.62), (256, 0.50)]
+
+
+def test_resistor_sar_on_the_sweep():
+    # 0.70 V lies halfway from 512 to 640: the SAR keeps the last code not above
+    code, tried = bench.res_kept(SWEPT, 0.70)
+    assert code == 576
+    assert tried[:3] == [512, 768, 640]
+    # the same points in the other order
+    assert bench.res_kept(SWEPT[::-1], 0.70)[0] == 576
+    with pytest.raises(MeasureError):
+        bench.res_kept(SWEPT, 0.45)
+
+
+def test_code_at_swing_in_either_order():
+    # 0.95 x 0.72 = 0.684 V lies a tenth of the way from 512 to 640
+    assert bench.code_at_swing(SWEPT, 0.684) == 525
+    assert bench.code_at_swing(SWEPT[::-1], 0.684) == 525
+    assert bench.code_at_swing(SWEPT, 0.62) == 384
 
 
 def test_swing_outside_the_sweep_or_falling_fails():
     with pytest.raises(MeasureError):
         bench.code_at_swing([(224, 0.6), (300, 0.7)], 0.9)
     with pytest.raises(MeasureError):
+        bench.code_at_swing([(224, 0.6), (300, 0.7)], 0.55)
+    with pytest.raises(MeasureError):
         bench.code_at_swing([(224, 0.7), (300, 0.6)], 0.65)
+    with pytest.raises(MeasureError):
+        bench.code_at_swing([(224, 0.6)], 0.6)
+
+
+def test_frequency_at_a_calibrated_code():
+    reads = {768: {"frequency": plane(30, 512)}, 512: {"frequency": plane(32, 512)}, 256: {"frequency": None}}
+    assert bench.frequency_at_code(reads, 640) == pytest.approx(plane(31, 512), rel=1e-6)
+    with pytest.raises(MeasureError):
+        bench.frequency_at_code(reads, 300)
+
+
+def growing(time, start_v, pct_per_ns, f0=F0):
+    return start_v * (1 + pct_per_ns / 100 * time * 1e9) * np.sin(2 * np.pi * f0 * time)
+
+
+def test_crest_and_slope_of_a_growing_and_a_falling_tank():
+    time = np.arange(0.0, 40e-9, 20e-12)
+    crest, slope = bench.crest_and_slope(time, growing(time, 0.7, 0.1), 40e-9, 8e-9)
+    # the crest at 36 ns, the middle of the window, is 0.7 x 1.036
+    assert crest == pytest.approx(0.7252, rel=2e-3)
+    assert slope == pytest.approx(0.1 / 1.036, rel=0.02)
+    assert bench.crest_and_slope(time, growing(time, 0.7, -0.1), 40e-9, 8e-9)[1] == pytest.approx(-0.1 / 0.964, rel=0.02)
+    with pytest.raises(MeasureError):
+        bench.crest_and_slope(time, 0.0 * time, 40e-9, 8e-9)
+
+
+def test_search_reads_each_part_and_a_stopped_tank():
+    time = np.arange(0.0, 80e-9, 20e-12)
+    wave = np.where(time < 40e-9, 0.8, np.where(time < 60e-9, 0.6, 0.0)) * np.sin(2 * np.pi * 3.9e9 * time)
+    found = bench.search_reads(time, wave, [(0.0, 40e-9), (40e-9, 60e-9), (60e-9, 80e-9 - 20e-12)])
+    assert [read["swing"] for read in found] == [pytest.approx(0.8, rel=2e-3), pytest.approx(0.6, rel=2e-3), 0.0]
+    assert found[0]["frequency"] == pytest.approx(bench.trap_frequency(3.9e9, 20e-12), rel=1e-4)
+    assert found[2]["frequency"] is None
+    with pytest.raises(MeasureError):
+        bench.search_reads(time, wave, [(0.0, 40e-9), (40e-9, 100e-9)])
+
+
+def test_counted_reads_start_after_the_settled_edge():
+    reads = [(130e-9, 0), (138e-9, 0), (146e-9, 1), (154e-9, 1), (162e-9, 1)]
+    # the read at 146 ns is the decision of 138 ns, the settled edge
+    assert bench.counted_reads(reads, 138e-9, 162.05e-9) == reads[2:]
+    # a zero after the settled edge counts, in either place
+    assert min(bit for _, bit in bench.counted_reads([(138e-9, 1), (146e-9, 0), (154e-9, 1)], 138e-9, 160e-9)) == 0
+    assert min(bit for _, bit in bench.counted_reads([(138e-9, 1), (146e-9, 1), (154e-9, 0)], 138e-9, 160e-9)) == 0
+    with pytest.raises(MeasureError):
+        bench.counted_reads(reads, 142e-9, 162e-9)
+    with pytest.raises(MeasureError):
+        bench.counted_reads(reads, 162e-9, 162.05e-9)
 
 
 # ------------------------------------------------------------------------------
@@ -299,12 +415,18 @@ def write_run(folder, copy, columns):
     np.savetxt(folder / f"deadcheck_{copy}.dat", np.column_stack(columns), header=header, comments="")
 
 
-def synthetic_run(folder, vdd=1.2):
-    """Three runs with known answers: a 1 MHz slow check, and a tank that stops 40 ns after low."""
+def synthetic_run(folder, vdd=1.2, growth_a=0.0, growth_c=0.0, forced=None, settle=3e-9):
+    """Three runs with known answers: a 1 MHz slow check, and a tank that stops 40 ns after low.
+
+    growth_a and growth_c make the swings of copies a and c move by that % a
+    ns, forced sets the decision of copy c's comparator at chosen edges, and
+    settle is vref's time constant after low rises.
+    """
     times = bench.timing(bench.low_wait((ROOT / "rtl" / "regs.sv").read_text()))
     on, off = times["check_on"], times["check_off"]
     time, reference = tank(end=times["end_ab"], on=on, off=off, step=5e-12)
     _, checked = tank(-1e6, end=times["end_ab"], on=on, off=off, step=5e-12)
+    checked = checked * (1 + growth_a / 100 * (time - on) * 1e9)
     ck = clock(time, vdd=vdd)
     low = np.where((time > on) & (time < off), vdd, 0.0)
     ones = np.ones(time.size)
@@ -314,13 +436,16 @@ def synthetic_run(folder, vdd=1.2):
     time = np.arange(0.0, times["end_c"], 5e-12)
     stop, low_on = times["stop_at"], times["low_on"]
     running = time < stop
-    diff = np.where(running, 0.66 * np.sin(2 * np.pi * F0 * time), 0.0)
-    vref = np.where(time < low_on, 0.54, 0.41 + 0.13 * np.exp(-(time - low_on) / 3e-9))
+    diff = np.where(running, 0.66 * (1 + growth_c / 100 * (time - stop) * 1e9) * np.sin(2 * np.pi * F0 * time), 0.0)
+    vref = np.where(time < low_on, 0.54, 0.41 + 0.13 * np.exp(-(time - low_on) / settle))
     vpk = np.where(running, 0.52, 0.52 * np.exp(-(time - stop) / 33e-9))
     # comp follows vpk - vref at each edge, one edge late
     comp = np.zeros(time.size)
     for edge in crossings(time, clock(time, vdd=vdd), vdd / 2, "rise"):
         decided = np.interp(edge, time, vpk - vref) > 0
+        for at, bit in (forced or {}).items():
+            if abs(edge - at) < 1e-9:
+                decided = bit
         comp[time > edge + 1e-9] = vdd * decided
     write_run(folder, "c", [time, diff, clock(time, vdd=vdd), np.where(time > low_on, vdd, 0.0), vpk, vref, comp])
 
@@ -334,11 +459,53 @@ def test_finished_run_gives_the_known_figures(tmp_path):
     assert out["detector_at_check_mv"] == pytest.approx(-10.0, abs=0.01)
     assert out["check_read"] == 1
     assert out["running_read"] == 1
-    assert out["running_margin_mv"] == pytest.approx(110.0, abs=0.1)
+    # vref settles inside 5 mV at the edge at 138 ns, 15.95 ns after low
+    # rose, where it still stands 130 mV x exp(-15.95 / 3) above 0.41 V
+    assert out["low_settle_ns"] == pytest.approx(15.95, abs=0.01)
+    assert out["running_margin_mv"] == pytest.approx(110.0 - 130.0 * np.exp(-15.95 / 3), abs=0.05)
+    assert out["running_reads"] == 3
+    assert out["running_read_after_settle_ns"] == pytest.approx(8.0, abs=0.05)
+    assert abs(out["running_swing_slope_pct_ns"]) < 1e-3
     assert out["stopped_read"] == 0
     # vpk falls below 0.41 V about 7.9 ns after the stop: decided at the next edge, read one later
     assert out["stop_to_zero_ns"] == pytest.approx(16.0 - 0.05, abs=0.1)
     assert out["stopped_margin_mv"] < 0
+
+
+def test_decision_before_vref_settles_is_not_counted(tmp_path):
+    # a 0 latched at 130 ns, before the settled edge at 138 ns, is read at 138 ns
+    synthetic_run(tmp_path, forced={130e-9: 0})
+    assert bench.measure_only(tmp_path, 1.2)["running_read"] == 1
+    # the same 0 at the settled edge, or at the last edge before the stop, counts
+    for at in (138e-9, 154e-9):
+        synthetic_run(tmp_path, forced={at: 0})
+        assert bench.measure_only(tmp_path, 1.2)["running_read"] == 0
+
+
+def test_vref_that_settles_too_late_fails(tmp_path):
+    # with 9 ns, vref comes inside 5 mV of its value before the stop at the
+    # edge at 154 ns, and that decision is read at 162 ns, just before the stop
+    synthetic_run(tmp_path, settle=9e-9)
+    out = bench.measure_only(tmp_path, 1.2)
+    assert out["low_settle_ns"] == pytest.approx(31.95, abs=0.01)
+    assert out["running_reads"] == 1
+    # with 20 ns it is 8.7 mV away at 154 ns, so no decision after it is read
+    synthetic_run(tmp_path, settle=20e-9)
+    with pytest.raises(MeasureError):
+        bench.measure_only(tmp_path, 1.2)
+
+
+def test_read_on_a_moving_swing_fails(tmp_path):
+    # 0.01 % a ns passes and 0.03 % a ns fails, rising or falling
+    synthetic_run(tmp_path, growth_c=-0.01)
+    assert bench.measure_only(tmp_path, 1.2)["running_swing_slope_pct_ns"] == pytest.approx(-0.01, rel=0.05)
+    for growth in (0.03, -0.03):
+        synthetic_run(tmp_path, growth_c=growth)
+        with pytest.raises(MeasureError):
+            bench.measure_only(tmp_path, 1.2)
+        synthetic_run(tmp_path, growth_a=growth)
+        with pytest.raises(MeasureError):
+            bench.measure_only(tmp_path, 1.2)
 
 
 def test_running_read_above_the_target_less_5_pct_fails(tmp_path):
