@@ -30,11 +30,12 @@ KICK         = "pwl(0 0 0.5n 0 0.51n 1.6m 0.55n 1.6m 0.56n 0)"
 
 # Every copy starts at the start codes from a kick and takes its working
 # codes just after CODE_EDGE, as the logic does once its search ends. The
-# swing then falls by about 25 % and moves by under 0.02 % a ns about 100 ns
-# later at tt and ss_hot, so copy a's read and copy c's threshold step come
-# 15 and 14 cycles after the code step.
+# swing then falls by about 30 % with a time constant of about 30 ns at
+# ss_hot and moves by under 0.02 % a ns only about 120 ns later, so copy a's
+# check is decided at the edge at 146 ns and copy c's threshold falls after
+# the edge at 122 ns, to be decided from about 138 ns on.
 CODE_EDGE    = 1
-CHECK_EDGE   = 7
+CHECK_EDGE   = 10
 LOW_EDGE     = 15
 STOP_CYCLES  = 5
 PRE_WINDOW   = 8e-9
