@@ -66,6 +66,13 @@ REGISTERS = ROOT / "rtl" / "regs.sv"
 # step 1's codes at that band, bias 7 down to 0 at STEP1_RES, and the sweep
 # reads resistor codes at the bias that step 1 keeps. Every frequency is
 # converted to what a 5 ps run reads, the step of copies a and b.
+#
+# A weak code's swing settles with a time constant of 25 to 30 ns, and a
+# read 40 ns after its step still lies 5 to 10 % above where it goes, which
+# kept bias 1 at tt where the code settles below the target. Each code is
+# therefore taken at the crest that an exponential fit of its cycle crests
+# approaches; the read, the fit's time constant and the largest correction
+# are printed.
 SEARCH_STEP     = 20e-12
 FREQUENCY_STEP  = 5e-12
 F_TARGET        = 4.0e9
@@ -75,6 +82,7 @@ SURVEY_WINDOW   = 6e-9
 SEARCH_START    = 25e-9
 TRIAL_TIME      = 40e-9
 READ_WINDOW     = 8e-9
+SEARCH_SKIP     = 8e-9
 SWEEP_RES       = (896, 768, 640, 512, 384, 256)
 STOPPED_V       = 0.05
 
@@ -200,22 +208,48 @@ def working_band(fit, frequency, band, fine=MID_FINE, target=F_TARGET):
     return found, code
 
 
-def search_reads(time, wave, bounds):
-    """Crest, slope and frequency over the last READ_WINDOW of each (start, end) segment.
+def settled_crest(times, crests, taus=np.geomspace(2e-9, 200e-9, 81)):
+    """Crest that a cycle-crest record approaches, from the best fit of a + b exp(-t / tau).
 
-    A segment that leaves under STOPPED_V of swing in its window stopped the
-    tank, and reads a crest of 0 and no frequency.
+    Each tau of the grid gives a and b by least squares, and the tau with the
+    least residual is kept, with its a and tau.
+    """
+    times = np.asarray(times, dtype=float)
+    crests = np.asarray(crests, dtype=float)
+    if times.size < 6:
+        raise MeasureError("too few cycles to fit the settling")
+    best = None
+    for tau in taus:
+        basis = np.column_stack([np.ones(times.size), np.exp(-(times - times[-1]) / tau)])
+        fit, residual, _, _ = np.linalg.lstsq(basis, crests, rcond=None)
+        error = float(np.sum((basis @ fit - crests) ** 2))
+        if best is None or error < best[0]:
+            best = (error, float(fit[0]), float(tau))
+    return best[1], best[2]
+
+
+def search_reads(time, wave, bounds, skip=SEARCH_SKIP):
+    """Settled crest, read crest, slope and frequency of each (start, end) segment.
+
+    The crest and slope are read over the last READ_WINDOW. The settled crest
+    is where the fit of the cycle crests from `skip` after the step on is
+    heading. A segment that leaves under STOPPED_V of swing in its window
+    stopped the tank, and reads 0 and no frequency.
     """
     out = []
     if time[-1] < bounds[-1][1] - 0.5 * (time[-1] - time[-2]):
         raise MeasureError(f"the run ends at {time[-1] * 1e9:.1f} ns, before its last code")
-    for _, end in bounds:
+    for start, end in bounds:
         window = (time > end - READ_WINDOW) & (time <= end)
         if np.ptp(wave[window]) < 2 * STOPPED_V:
-            out.append({"swing": 0.0, "slope": 0.0, "frequency": None})
+            out.append({"swing": 0.0, "read": 0.0, "slope": 0.0, "tau": 0.0, "frequency": None})
             continue
         crest, slope = crest_and_slope(time, wave, end, READ_WINDOW)
-        out.append({"swing": crest, "slope": slope,
+        high_t, high = cycle_crests(time, wave, start + skip, end)
+        low_t, low = cycle_crests(time, -np.asarray(wave, dtype=float), start + skip, end)
+        count = min(high.size, low.size)
+        settled, tau = settled_crest(0.5 * (high_t[:count] + low_t[:count]), 0.5 * (high[:count] + low[:count]))
+        out.append({"swing": max(settled, 0.0), "read": crest, "slope": slope, "tau": tau,
                     "frequency": trap_frequency(window_frequency(time, wave, end - READ_WINDOW, end), SEARCH_STEP)})
     return out
 
@@ -679,7 +713,13 @@ def walk_parts(band):
 
 
 def sweep_parts(band, bias):
-    return ([(SEARCH_START, band, MID_FINE, START_BIAS, START_RES)]
+    """Start codes, the first resistor code held twice, then the sweep.
+
+    The step from the start codes takes the swing down by about a third,
+    which a single trial's fit does not follow, so only the second hold of
+    the first code is read.
+    """
+    return ([(SEARCH_START, band, MID_FINE, START_BIAS, START_RES), (TRIAL_TIME, band, MID_FINE, bias, SWEEP_RES[0])]
             + [(TRIAL_TIME, band, MID_FINE, bias, res) for res in SWEEP_RES])
 
 
@@ -719,7 +759,7 @@ def search(env, cpu):
     bias, bias_trials = bias_kept({code: read["swing"] for code, read in walk.items()}, target)
 
     time, wave, bounds = run("sweep", sweep_parts(band, bias))
-    sweep = dict(zip(SWEEP_RES, search_reads(time, wave, bounds[1:])))
+    sweep = dict(zip(SWEEP_RES, search_reads(time, wave, bounds[2:])))
     points_swept = [(res, read["swing"]) for res, read in sweep.items() if read["swing"] > 0]
     res, res_trials = res_kept(points_swept, target)
     res_low = code_at_swing(points_swept, SMALLEST_SWING * target)
@@ -729,8 +769,14 @@ def search(env, cpu):
     used = [walk[code] for code in bias_trials] + [sweep[code] for code in sweep]
     figures = {"survey_f_ghz": [f / 1e9 for _, _, f in points], "start_band": band,
                "walk_swing_v": {code: read["swing"] for code, read in walk.items()},
+               "walk_read_v": {code: read["read"] for code, read in walk.items()},
+               "walk_tau_ns": {code: read["tau"] * 1e9 for code, read in walk.items()},
                "sweep_swing_v": {code: read["swing"] for code, read in sweep.items()},
+               "sweep_read_v": {code: read["read"] for code, read in sweep.items()},
+               "sweep_tau_ns": {code: read["tau"] * 1e9 for code, read in sweep.items()},
                "search_slope_pct_ns": max((read["slope"] for read in used), key=abs),
+               "search_correction_pct": max((100.0 * (read["swing"] / read["read"] - 1) for read in used
+                                             if read["read"] > 0), key=abs),
                "bias_trials": bias_trials, "res_trials": len(res_trials),
                "calibrated_f_start_band_ghz": f_calibrated / 1e9}
     found = {"band": working, "fine": fine, "bias": bias, "res": res, "res_low": res_low, "target": target}

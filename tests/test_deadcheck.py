@@ -526,3 +526,15 @@ def test_missing_or_garbled_run_fails(tmp_path):
     (tmp_path / "deadcheck_b.dat").unlink()
     assert bench.main(["--measure", str(tmp_path), "1.2"]) == 1
     assert bench.main(["--measure"]) == 1
+
+
+def test_settled_crest_of_a_falling_and_a_rising_swing():
+    times = np.arange(8e-9, 40e-9, 0.25e-9)
+    for sign in (1, -1):
+        crest, tau = bench.settled_crest(times, 0.7 + sign * 0.1 * np.exp(-times / 25e-9))
+        assert crest == pytest.approx(0.7, abs=1e-3)
+        assert tau == pytest.approx(25e-9, rel=0.05)
+    # a settled swing stays where it is
+    assert bench.settled_crest(times, 0.7 + 0 * times)[0] == pytest.approx(0.7, abs=1e-6)
+    with pytest.raises(MeasureError):
+        bench.settled_crest(times[:4], 0.7 + 0 * times[:4])
