@@ -71,7 +71,7 @@ REGISTERS = ROOT / "rtl" / "regs.sv"
 # read 40 ns after its step still lies 5 to 10 % above where it goes, which
 # kept bias 1 at tt where the code settles below the target. Each code is
 # therefore taken at the crest that an exponential fit of its cycle crests
-# approaches; the read, the fit's time constant and the largest correction
+# approaches, and the read, the fit's time constant and the largest correction
 # are printed.
 SEARCH_STEP     = 20e-12
 FREQUENCY_STEP  = 5e-12
