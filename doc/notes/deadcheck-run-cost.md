@@ -26,3 +26,11 @@ drives, starts from the working codes and runs copy c at 10 ps, which
 brought it from 558 s to 313 s at tt (peak detector datasheet, section
 5.1). Looser Newton tolerances for copies a and b were not tried. They
 would need a run at both tolerances to show the hit unchanged.
+
+## 4. Since the early read
+
+The repair of the early read (note deadcheck-early-read) starts every copy
+at the start codes, runs copies a and b 198 ns and copy c 202 ns, and adds
+the testbench's own search for its codes. The testbench now takes
+716 to 793 s of CPU a corner (peak detector datasheet, section 5.2), about
+twice its cost at commit 57a2893. Not fixed.
