@@ -336,11 +336,9 @@ Two rows were missed:
 The current at the swing target is 4.1 to 6.0 mA against the 4 mA budget,
 and at ff_hot_low the knee margin is 11.8 %, close to its 10 % aim.
 
-The deadcheck bench was not run at the crossings. It takes its band and
-resistor codes from the committed table of the three corners
-(osarq/plant_corners.json), which has no entry for a crossing, so it would
-stop before its first simulation. Its codes at the crossings would come
-from these dco runs.
+The deadcheck bench was not run at the crossings. It finds its band and
+amplitude codes in its own run (peak detector datasheet, section 4.2), so it
+needs no table entry for a crossing.
 
 
 ## 8. Bench runs and cost

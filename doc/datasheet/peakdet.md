@@ -193,124 +193,158 @@ sources through kit inverters. pd_rst stays at its reset value, 0. pd_low
 follows the logic's running check: it rises just after a CKR edge and stays
 high for low_wait + 1 cycles, and the logic reads comp once, on the decision
 taken eight cycles after pd_low rose. The testbench takes low_wait from the
-register block's reset value (11, so pd_low is high for 96 ns). Every copy
-starts at its working codes from a 64 fC kick. The band is the dco bench's
-band for 4.0 GHz at the start codes less the shift that the calibration
-brings, and the resistor codes come from the swing against resistor code at
-bias 7 of one sign-off run (`osarq/plant_corners.json`). The codes are
-listed below.
+register block's reset value (11, so pd_low is high for 96 ns).
 
-| Corner | Band | Fine | Bias | res, target | res, target less 5 % |
-|---|---|---|---|---|---|
-| tt | 31 | 448 | 7 | 296 | 270 |
-| ss_hot | 47 | 205 | 7 | 438 | 386 |
-| ff_cold | 13 | 551 | 7 | 226 | 208 |
+Every copy starts at the start codes (bias 7, res 1023) from a 64 fC kick
+and takes its working codes just after the CKR edge at 10 ns, as the logic
+does when its search ends. The testbench finds those codes itself, before
+the copies, in three runs of one copy without the comparator at a 20 ps
+step:
 
-The codes only place the tank. The run itself measures the swing that copy
-c is read at over the cycle before its stop, and fails when it lies above
-the target less 5 % (running_swing_share above 1), because such a read would
-not show the row. A search for the codes inside the testbench would cost
-several DCO runs of the slowly settling swing, more than the testbench's
-whole budget, so the committed table stays.
+1. The survey holds the start codes at bands 32 (the logic's reset band),
+   16 and 48 at fine code 512, and at band 48 with fine code 0. Its
+   frequencies, converted to what a 5 ps run reads, give 1/f^2 as a plane
+   in the band and fine codes, and start_band is the band nearest 4.0 GHz
+   at fine code 512.
+2. The walk runs from the start codes at start_band through step 1's codes,
+   bias 7 down to 0 at res 840, 40 ns each. The plant's copy of amp_cal's
+   binary search keeps the bias.
+3. The sweep runs from the start codes through resistor codes 896, 768,
+   640, 512, 384 and 256 at that bias, 40 ns each, with code 896 held twice
+   because the step from the start codes is the largest. The plant's copy of
+   amp_cal's SAR, run on the swept swings joined by straight lines, keeps
+   res, and res_low is the code where the line crosses the target less 5 %.
+   A SAR trial or a swing outside the sweep fails the testbench.
 
-Copy c runs at the code for the target less 5 %. Its pd_low rises after the
-CKR edge at 10 ns. Five cycles later, at 50 ns, its codes go to bias 0 and
-res 0, which stops the tank within a few nanoseconds. The run ends at 90 ns,
-before the check would lower pd_low, and its read at the edge at 82 ns is
-the one that the logic takes in this check. The comparator output is
-sampled just before each CKR edge, as the logic samples it. low_settle_ns
-runs from pd_low rising to the first edge from which on vref stays within
-5 mV of its value before the stop. A tenth of the stopped tank's margin is
-ample, and vref approaches its low value through its bleed only, about five
-time constants for 1 mV (note peakdet-low-reference-band). running_read is
-the least of the reads from that edge to the stop, and the drift of
-vpk - vref over the last cycle before the stop is printed with its margin.
-stop_to_zero_ns runs from the stop to the first edge from which on the
-logic samples 0. The results are listed below.
+The frequency at res, read in the sweep, and the slopes of the survey's
+plane give the band and fine code of 4.0 GHz at the calibrated codes. The
+codes are listed below.
+
+| Corner | start_band | Bias trials | Bias | res | res_low | Band | Fine |
+|---|---|---|---|---|---|---|---|
+| tt | 37 | 7, 3, 1, 2 | 2 | 630 | 599 | 32 | 565 |
+| ss_hot | 50 | 7, 3, 1, 2 | 2 | 771 | 731 | 47 | 416 |
+| ff_cold | 20 | 7, 3, 1, 0 | 1 | 809 | 761 | 14 | 592 |
+
+The search reads each code 40 ns after its step, where a weak code's swing
+still moves (search_slope_pct_ns, the largest slope of a read that the
+search used, was -0.47, -0.57 and -0.52 % a ns at tt, ss_hot and ff_cold).
+Each code is therefore taken at the crest that a fit of a + b exp(-t / tau) to its cycle crests, from 8 ns
+after the step on, approaches. The fit moved the reads that the search used
+by up to 16 % (search_correction_pct, at the weakest bias tried),
+and the reads, fitted crests and time constants are all printed. At tt it
+turned bias 1 from a read of 0.723 V, above the 0.720 V target, to a
+settled 0.660 V below it, so step 1 kept bias 2. Copies a and b ended at
+0.952 to 0.959 of the target and copy c at 0.948 to 0.961 of the target
+less 5 %, so the kept codes still settle about 5 % below their aims, and
+copy c's read is a harder case than the row names. Reads at the logic's
+own times, 128 ns after each step, would triple the search's CPU time.
+
+Copy c runs at res_low. Its pd_low rises after the CKR edge at 122 ns. Five
+cycles later, at 162 ns, its codes go to bias 0 and res 0, which stops the
+tank within a few nanoseconds. The run ends at 202 ns, before the check
+would lower pd_low, and its read at the edge at 194 ns is the one that the
+logic takes in this check. The comparator output is sampled just before
+each CKR edge, as the logic samples it, and that value is the decision of
+the edge before. low_settle_ns runs from pd_low rising to the first edge
+from which on vref, sampled before each edge, stays within 5 mV of its value
+before the stop. Only the reads of decisions latched at that edge or later,
+up to the stop, are counted (running_reads), and running_read is the least
+of them. A run with no such read fails. running_margin_mv is the least
+vpk - vref at those decisions, running_read_after_settle_ns the time from
+the settled edge to the first counted read, and running_settle_slack_ns the
+time from the first counted read to the last. The testbench fails if the
+swing moves by more than 0.02 % a ns, the dco bench's own bound, over the
+16 ns before the first counted decision up to the stop. At that bound the
+swing moves by under 0.7 % over the reads, a seventh of the 5 % between the
+target and copy c's swing. stop_to_zero_ns runs from the stop to the first
+edge from which on the logic samples 0. The results are listed below.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| running swing of copy c before the stop (V) | 0.656 | 0.633 | 0.684 |
+| search_slope_pct_ns | -0.47 | -0.57 | -0.52 |
+| search_correction_pct | -8.8 | -16.1 | -11.7 |
+| swing of copy c before the stop (V) | 0.653 | 0.624 | 0.681 |
 | target less 5 % (V) | 0.684 | 0.650 | 0.718 |
-| running_swing_share | 0.959 | 0.973 | 0.953 |
-| low_settle_ns | 16.0 | 24.0 | 16.0 |
-| drift of vpk - vref before the stop (mV/ns) | -0.16 | -0.06 | -0.17 |
+| running_swing_share | 0.954 | 0.961 | 0.948 |
+| low_settle_ns | 16.0 | 16.0 | 16.0 |
+| slope of the swing over the reads (% a ns) | -0.0061 | -0.0120 | -0.0051 |
+| running_reads | 2 | 2 | 2 |
 | running_read | 1 | 1 | 1 |
-| vpk - vref before the stop (mV) | +110.5 | +104.8 | +113.5 |
+| running_margin_mv | +99.7 | +89.8 | +106.1 |
+| running_read_after_settle_ns | 8.0 | 8.0 | 8.0 |
+| running_settle_slack_ns | 8.0 | 8.0 | 8.0 |
+| drift of vpk - vref before the stop (mV/ns) | +0.013 | +0.040 | -0.006 |
 | stop_to_zero_ns | 24.0 | 32.0 | 24.0 |
 | stopped_read, the logic's read 32 ns after the stop | 0 | 0 | 0 |
-| vpk - vref at the end, 40 ns after the stop (mV) | -59.2 | -27.9 | -81.1 |
+| vpk - vref at the end, 40 ns after the stop (mV) | -59.1 | -26.6 | -81.4 |
 
 The figures come from `signoff sim signoff/osarq.toml deadcheck --corner
-CORNER --out build/deadcheck-RUN` (schematic), run deadcheck-tt2 at commit
-23f7249 and runs deadcheck-ss_hot and deadcheck-ff_cold at commit 57a2893,
-which changed a comment only. running_swing_share was added after these
-runs. Its values come from the same runs' data measured again with the
-committed script (`python3 scripts/deadcheck_bench.py --measure FOLDER
-VDD`), which gave every other figure unchanged.
+CORNER -j 1 --out build/deadcheck-CORNER` at commit c1c353b (schematic),
+one corner at a time.
 
 The comparator decides one clock period before the logic samples its
-output, so the decision itself came 8 ns before stop_to_zero_ns. The
-running swing of copy c was below the target less 5 % at every corner,
-because the dco bench's swing against code is read 10 ns after each step and
-the swing settles slowly (review D4). Its read is therefore a harder case
-than the smallest calibrated swing. At ss_hot a common-mode step of the
-stopping tank moved vref up by about 31 mV (note peakdet-vb-common-mode).
+output, so the decision itself came 8 ns before stop_to_zero_ns. At ss_hot
+a common-mode step of the stopping tank moves vref up (note
+peakdet-vb-common-mode).
 
 The logic must wait at least 24 ns (three CKR cycles after the edge that
-raises it) after raising pd_low before it reads comp, and a dead tank reads
-0 at most 32 ns (four CKR cycles) after it stops. At ss_hot a tank that
-stops five cycles into a check is read 0 on the check's own read, with no
-cycle to spare, and a tank that stops later in a check is found by the next
-one.
+raises it) after raising pd_low before it reads comp, and a dead tank read 0
+at most 32 ns after it stopped. A tank that stops five cycles into
+a check is read 0 on the check's own read, and a tank that stops later in a
+check is found by the next one.
 
 ## 5. Check in lock
 
-Copies a and b of the deadcheck testbench run at the calibrated codes. Copy
-a goes through one check as the logic runs it in lock: pd_low rises after
-the CKR edge at 18 ns, the logic reads comp at the edge at 90 ns, and pd_low
-falls after the edge at 114 ns. Copy b never raises pd_low, and its pd_low
-source has the same corners, so both runs take the same time points and are
-identical until the check. Both runs end 20 ns after pd_low falls. The
-rising zero crossings of the differential outputs are paired by count from
-the start. The edge shift of copy a against copy b, taken over the last
+Copies a and b of the deadcheck testbench run at the calibrated codes (res).
+Copy a goes through one check as the logic runs it in lock: pd_low rises
+after the CKR edge at 82 ns, the logic reads comp at the edge at 154 ns, and
+pd_low falls after the edge at 178 ns. Copy b never raises pd_low, and its
+pd_low source has the same corners, so both runs take the same time points
+and are identical until the check. Both runs end 20 ns after pd_low falls.
+The rising zero crossings of the differential outputs are paired by count
+from the start. The edge shift of copy a against copy b, taken over the last
 4 ns of the run less its mean over the CKR cycle before the check, is the
 phase hit, and the slopes of the shift over those two windows are printed
 with it. freq_step_khz is the mean frequency difference over the check.
 vpk - vref of copy b, averaged over the cycle before the check and over the
 last cycle of the run, shows how near its lock level the detector was when
-the check began. The row deadcheck_phase_hit holds the hit to 1 ps. The
+the check began. The testbench fails if copy a's swing moves by more than
+0.02 % a ns over the 16 ns before the decision that the check reads (the
+edge at 146 ns). The row deadcheck_phase_hit holds the hit to 1 ps. The
 results are listed below.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| DCO frequency (GHz) | 3.987 | 3.992 | 3.994 |
-| swing before the check (V) | 0.699 | 0.677 | 0.731 |
-| swing at the end of the run (V) | 0.687 | 0.670 | 0.717 |
-| vpk - vref of copy b before the check (mV) | -11.2 | -13.1 | -7.3 |
-| vpk - vref of copy b at the end of the run (mV) | -10.0 | +1.1 | -14.6 |
+| DCO frequency (GHz) | 3.9995 | 3.9965 | 3.9964 |
+| swing before the check (V) | 0.705 | 0.681 | 0.736 |
+| slope of the swing before the check (% a ns) | -0.128 | -0.162 | -0.116 |
+| swing at the end of the run (V) | 0.686 | 0.656 | 0.719 |
+| swing at the end over the target | 0.952 | 0.959 | 0.952 |
+| vpk - vref of copy b before the check (mV) | -6.4 | +4.1 | -11.6 |
+| vpk - vref of copy b at the end of the run (mV) | -18.3 | -12.2 | -21.3 |
 | check_read | 1 | 1 | 1 |
-| slope of the shift before the check (ps/ns) | 0 | 0 | 0 |
-| largest shift during the check (ps) | 0.124 | 0.119 | 0.124 |
-| freq_step_khz | -5.1 | -4.9 | -5.0 |
-| slope of the shift over the last 4 ns (ps/ns) | -0.0013 | -0.0024 | -0.0005 |
-| phase_shift_ps | -0.0004 | +0.0074 | -0.0088 |
-| phase_hit_ps | 0.0004 | 0.0074 | 0.0088 |
+| check_swing_slope_pct_ns | -0.0068 | -0.0119 | -0.0057 |
+| largest shift during the check (ps) | 0.119 | 0.117 | 0.112 |
+| freq_step_khz | -4.72 | -4.80 | -3.71 |
+| slope of the shift over the last 4 ns (ps/ns) | -0.0013 | -0.0021 | -0.0005 |
+| phase_shift_ps | -0.0072 | +0.0066 | -0.0341 |
+| phase_hit_ps | 0.0072 | 0.0066 | 0.0341 |
 
-The runs are those of section 4.2. At tt the shift rose to 0.124 ps while
-vref fell, stayed between 0.115 and 0.124 ps while pd_low was high, and fell
-back to 0.008 ps 12 to 16 ns after pd_low fell. It follows vref and not its
-time at the low level, so a longer check leaves no larger hit. The phase
-hit is at most 0.009 ps, and the shift never exceeded 0.124 ps during the
-check, against 10.1 ps for a check with a detector reset in the first cut
-(review D1). At ss_hot the shift was still falling toward 0 by
-0.0024 ps/ns over the last 4 ns, so its hit holds a residue of the check of
-about that size, and at ff_cold it moved by 0.0005 ps/ns. Both are a
-hundred times below the limit.
+The runs are those of section 4.2. The check begins 72 ns after the step to
+the working codes, while the swing still falls by 0.12 to 0.16 % a ns, and
+copies a and b fall alike, so the shift before the check is exactly 0. The
+largest shift during the check, 0.112 to 0.119 ps, is close to the 0.119 to
+0.124 ps of the testbench of commit 57a2893 (section 5.1), so the check's
+effect does not hang on the swing's slope at its start. At ff_cold the hit,
+0.034 ps, is four times that of commit 57a2893, and the shift moved by
+0.0005 ps/ns over the last 4 ns. It is 30 times below the limit.
 
-### 5.1 Changes since commit f1b24c0 and CPU time
+### 5.1 Changes from commit f1b24c0 to commit 57a2893
 
-The testbench of commit f1b24c0 ran all three copies in one deck for 106 ns,
+This section compares the testbench of commit 57a2893, whose figures are
+the "now" columns below, with that of commit f1b24c0. Section 5.2 gives the
+present testbench. The testbench of commit f1b24c0 ran all three copies in one deck for 106 ns,
 from the start codes, with the whole divider load of the deck
 (`benches/divider_load.sp`) and a check four cycles long. Its figures are
 listed below beside the present ones.
@@ -384,11 +418,57 @@ their reasons are listed below.
 
 The simulation budget (Osarq architecture, section 5) gives the testbench 4
 CPU-minutes a corner at the yardstick, 239 s on this machine, and the
-present testbench stays above it at 313 to 336 s. Copies a and b alone must
+testbench of commit 57a2893 stayed above it at 313 to 336 s. Copies a and b alone must
 run 134 ns at 5 ps to hold the logic's check and read the hit after it, at
 119 to 143 s of CPU each. The runs shared the machine with other
 simulations, and the same tt decks of copies a and b took 119 s each in run
 deadcheck-tt and 131 s in run deadcheck-tt2.
+
+### 5.2 Reads after the settled edge and codes of its own
+
+The testbench of commit 57a2893 counted copy c's reads by time from the
+settled edge, started every copy from rest at its working codes and took its
+codes from the logic bench's plant fixture. In the sign-off run on a clean
+clone of commit 1f7d228 (schematic) copy c read 0 at ss_hot (note
+deadcheck-early-read). The changes and their reasons are listed below.
+
+1. Reads are counted by CKR edge, from the decision latched at the settled
+   edge on, so no decision taken before vref settled is counted.
+2. Every copy starts at the start codes and steps to its working codes at
+   10 ns, as the logic does. The swing then takes about 120 ns to settle at
+   ss_hot, so copies a and b run 198 ns instead of 134 ns and copy c 202 ns
+   instead of 90 ns.
+3. The swing's slope is printed at every read and bounded at 0.02 % a ns.
+4. The codes come from the testbench's own survey, walk and sweep (section
+   4.2), so osarq/plant_corners.json no longer feeds a row. The first cut
+   read each search code 40 ns after its step and kept bias 1 at tt, where
+   the tank settled at 0.604 V, 0.84 of the target, and copy a's check was
+   read on a swing still falling by 0.030 % a ns (run deadcheck-tt-try1,
+   commit fb2d015). Each code is now taken at the crest that an exponential
+   fit of its cycle crests approaches.
+
+The CPU and wall times of the runs of section 4.2 are listed below. The
+runs shared the machine with other simulations.
+
+| Run | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| survey (s) | 19 | 15 | 15 |
+| walk (s) | 92 | 98 | 103 |
+| sweep (s) | 81 | 81 | 86 |
+| copy a (s) | 201 | 212 | 226 |
+| copy b (s) | 202 | 211 | 230 |
+| copy c (s) | 120 | 110 | 134 |
+| CPU time, all runs (s) | 716 | 728 | 793 |
+| wall time of the bench (s) | 520 | 523 | 599 |
+
+The simulation budget (Osarq architecture, section 5) gives the testbench 4
+CPU-minutes a corner at the yardstick, and the testbench of commit 57a2893
+took 313 to 336 s. The present testbench takes 716 to 793 s. Copies a and b
+must each run 198 ns at 5 ps to start from the start codes and read a
+settled swing, and the search adds about 190 s. The walk reads all eight
+bias codes where the binary search uses four, and a walk that decides in
+its own run, as the model bench's swing run does, would save about a fifth
+of the search.
 
 ## 6. Amplitude error
 
