@@ -204,7 +204,7 @@ run. No limit was eased. The findings are listed below.
      - The running dead-tank check knocked the locked DCO. It raised pd_rst for 4 cycles, vpk fell to 0 V and the detector followers loaded the tank, so the DCO ran 1.21 MHz slow for 32 ns and 0.41 MHz slow while vpk recharged, a 10.1 ps phase hit every 266 cycles.
      - serious
      - The check in lock raises only pd_low and never resets the detector. A stopped tank's vpk falls below the low threshold through the detector's bleed, and the comparator is read low_wait cycles later (11, at least 63.5 ns). No check falls inside the fine-gain estimate. The plant's frequency step during a check is a parameter (check_step_hz, 0).
-     - deadcheck bench (rows deadcheck_phase_hit, deadcheck_running_read and deadcheck_stopped_read, schematic, DCO with coil, divider load, detector and comparator, control lines driven as the logic drives them): phase hit 0.0004, 0.0074 and 0.0088 ps at tt, ss_hot and ff_cold against 1 ps in the sign-off run of 7b47af9, with the check held for low_wait + 1 cycles as the logic holds it (frequency step about -5 kHz), a running tank below the target less 5 % reads 1 and a stopped tank reads 0 within 24, 32 and 24 ns. The model bench's locks run 320 cycles past the lock flag across a check with no lost lock at every corner, and logic bench cases stop_after_lock_tt and stop_after_lock_ss_hot still end with dco_dead.
+     - deadcheck bench (rows deadcheck_phase_hit, deadcheck_running_read and deadcheck_stopped_read, schematic, DCO with coil, divider core, detector and comparator, control lines driven as the logic drives them, codes from its own survey, walk and sweep, every copy from the start codes): phase hit 0.0072, 0.0066 and 0.0341 ps at tt, ss_hot and ff_cold against 1 ps (runs of c1c353b, one corner each), with the check held for low_wait + 1 cycles, a running tank at 0.95 to 0.96 of the target less 5 % reads 1 with +99.7, +89.8 and +106.1 mV on the decisions latched after vref settled, on a swing moving by under 0.012 % a ns, and a stopped tank reads 0 within 24, 32 and 24 ns. The model bench's locks run 320 cycles past the lock flag across a check with no lost lock at every corner, and logic bench cases stop_after_lock_tt and stop_after_lock_ss_hot still end with dco_dead.
    * - D2
      - Calibration read the peak detector before it settled. The reads came 8, 16 and 24 ns after pd_rst fell while vpk settled in 21 to 37 ns, so the SAR ended about 5.8 % high at ss_hot with no mismatch. The plant's vpk rose in 6 ns.
      - serious
@@ -314,8 +314,8 @@ not built yet, the row says so.
    * - F3
      - At ss_hot the deadcheck bench counted a read latched at 18.08 ns, before vref had settled, and copy c started from rest at its weak codes with its swing still rising at the stop, so running_read read 0. tt and ff_cold passed only because their first edge fell just outside the window.
      - serious for the bench
-     - DEADCHECK_ROW_FIX
-     - DEADCHECK_ROW_COVER
+     - Reads are picked by CKR edge and counted only from the first decision latched after vref has settled within 5 mV, and a run with no such read fails. Every copy starts at the start codes with the kick and steps to its working codes at 10 ns, as the logic does. The swing's slope is printed and bounded at 0.02 % a ns over copy c's reads and at copy a's check, and a read above it fails. The codes come from the bench's own survey, bias walk and resistor sweep through the plant's copies of the two searches; each search code is taken at the crest that an exponential fit of its cycle crests approaches, because a read 40 ns after a step still sits 5 to 10 % above a weak code's settled swing, and the read, the fit and the correction are printed. The bench no longer reads osarq/plant_corners.json. It costs 716 to 793 s of CPU a corner against about 330 s before.
+     - deadcheck bench at tt, ss_hot and ff_cold (commit c1c353b, schematic): running_read 1 with +99.7, +89.8 and +106.1 mV of margin, read 8 ns after vref settled, stopped_read 0, phase hit 0.0072, 0.0066 and 0.0341 ps. tests/test_deadcheck.py: the settled edge, the counted reads, the slope bound and the search, each with a known answer, both orders and a garbled input. Note deadcheck-early-read.
    * - F4
      - The model bench reads step 1's trials 42 ns after each code change and the loop bench 32 to 48 ns after, while the swing is still falling. At tt they keep bias 1 (res 839 and 911), where the dco bench and the logic's reads keep bias 2, res 623, and the dco bench leaves 7 to 9 of its 15 search codes unsettled at their read.
      - serious

@@ -135,7 +135,7 @@ They are listed below.
 | tdc_period_margin | at least 3 steps | 7 | 5 | 5 | tdc | schematic |
 | tdc_lock_bin | at most 16 ps | 12 | 12 | 12 | tdc | schematic |
 | tdc_lock_bubbles | 0 | 0 | 0 | 0 | tdc | schematic |
-| deadcheck_phase_hit | at most 1 ps | 0.0004 | 0.0074 | 0.0088 | deadcheck | schematic |
+| deadcheck_phase_hit | at most 1 ps | 0.0072 | 0.0066 | 0.0341 | deadcheck | schematic |
 | deadcheck_running_read | 1 | 1 | 1 | 1 | deadcheck | schematic |
 | deadcheck_stopped_read | 0 | 0 | 0 | 0 | deadcheck | schematic |
 
