@@ -5,10 +5,11 @@
 import os
 import re
 import subprocess
-import time
 from pathlib import Path
 
 import numpy as np
+
+from osarq import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 LOGIC_SCRIPT = ROOT / "scripts" / "logic_power.sh"
@@ -262,16 +263,9 @@ def logic_power(presets, tdc, folder, timeout=900):
         with open(output, "w") as out, open(errors, "w") as err:
             process = subprocess.Popen(["sh", str(LOGIC_SCRIPT), *arguments], stdout=out, stderr=err,
                                        env={**os.environ, "LOGIC_POWER_BUILD": str(folder)})
-            deadline = time.monotonic() + timeout
-            while True:
-                pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-                if pid:
-                    break
-                if time.monotonic() > deadline:
-                    process.kill()
-                    os.wait4(process.pid, 0)
-                    raise PowerError(f"logic power script ran past {timeout} s")
-                time.sleep(0.2)
+            status, usage = spice.reap(process, timeout, "logic power script")
+    except spice.SpiceError as error:
+        raise PowerError(str(error)) from error
     except OSError as error:
         raise PowerError(f"logic power script did not run: {error}") from error
     if os.waitstatus_to_exitcode(status) != 0:

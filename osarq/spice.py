@@ -74,6 +74,20 @@ def cpu_seconds(log):
     return float(found[-1])
 
 
+def reap(process, timeout, what):
+    """Wait for a child with wait4; return its status and resource usage, or kill it at the timeout."""
+    deadline = time.monotonic() + timeout
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            return status, usage
+        if time.monotonic() > deadline:
+            process.kill()
+            os.wait4(process.pid, 0)
+            raise SpiceError(f"{what} ran past {timeout} s")
+        time.sleep(0.2)
+
+
 def run(deck, folder, name, timeout=3600):
     """Run one deck in batch mode; return its log text, or raise on any error.
 
@@ -88,16 +102,7 @@ def run(deck, folder, name, timeout=3600):
     with open(log, "w") as output:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=output,
                                    stderr=subprocess.STDOUT)
-        deadline = time.monotonic() + timeout
-        while True:
-            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-            if pid:
-                break
-            if time.monotonic() > deadline:
-                process.kill()
-                os.wait4(process.pid, 0)
-                raise SpiceError(f"{name}: ngspice ran past {timeout} s")
-            time.sleep(0.2)
+        status, usage = reap(process, timeout, f"{name}: ngspice")
     process.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace") + f"\n{CPU_LINE}{cpu:.2f}\n"
