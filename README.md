@@ -40,57 +40,44 @@ REF ──┬──────────────────────�
 ## 2. Results
 
 Every figure below was simulated on the schematic with estimated wire loads,
-and no block is drawn or extracted yet. Every figure comes from one whole
-sign-off run, `CI=true bash .ci/run` on a clean clone of commit 21bdc2a,
-which ended `SIGNOFF OPEN` with every miss on the pending list. The loop,
-dco, tdc, quadrature and deadcheck rows are the same as in the run of
-commit 7b47af9; the model rows moved with the model bench's settled DCO
-gain and its own 4.0 GHz band and fine code, and with the binary search of
-calibration step 1 (`doc/datasheet/loop.md` section 2). The rows of
-the specification are listed below with their limits.
+and no block is drawn or extracted yet. Every figure in the two row tables
+comes from one whole sign-off run, `CI=true bash .ci/run` on a clean clone
+of commit 9457110 with nothing beside it, which ended `SIGNOFF OPEN` with
+exit 0, 28 of 36 items passed, the planted band-search fault caught and
+every miss on the pending list. The rows of the specification are listed
+below with their limits.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Source |
 |---|---|---|---|---|---|---|
-| dco_fmin | at most 3.9 GHz | 3.710 | 3.577 | 3.854 | dco | schematic |
-| dco_fmax | at least 4.1 GHz | 4.306 | 4.172 | 4.441 | dco | schematic |
-| band_overlap | at least 20 % | 37.8 | 37.1 | 48.9 | dco | schematic |
-| fine_step | at most 40 kHz | 28.7 | 24.6 | 31.6 | dco | schematic |
+| dco_fmin | at most 3.9 GHz | 3.706 | 3.570 | 3.851 | dco | schematic |
+| dco_fmax | at least 4.1 GHz | 4.282 | 4.148 | 4.418 | dco | schematic |
+| band_overlap | at least 20 % | 30.3 | 28.6 | 45.4 | dco | schematic |
+| fine_step | at most 40 kHz | 23.2 | 19.6 | 20.5 | dco | schematic |
 | quadrature_spacing at the lanes' sampler crossings, worst of 8 seeds | at most 3 ps | 2.92 | 4.34 (not met) | 2.69 | quadrature | schematic |
 | tdc_step | under 12 ps | 10.23 | 10.36 | 9.07 | tdc | schematic |
 | tdc_span | at least 250 ps | 399 | 404 | 354 | tdc | schematic |
-| loop_bandwidth, least and greatest of 24 locks (2) | 1.2 to 1.8 MHz | 1.572 to 1.653 | 1.556 to 1.636 | 1.564 to 1.645 | model | model and RTL, block figures from schematic |
-| loop_peaking, greatest of 24 locks (2) | at most 1 dB | 0.64 | 0.64 | 0.64 | model | model and RTL, block figures from schematic |
-| lock_time, worst of 16 locks from reset (2) | at most 20 us | 17.91 | 18.28 | 18.00 | model | model and RTL, block figures from schematic |
-| power, whole IP in lock with 16 lane loads (3) | at most 90 mW | 62.7 | | | loop | schematic, logic from its mapped netlist |
+| loop_bandwidth, least and greatest of 24 locks (2) | 1.2 to 1.8 MHz | 1.590 to 1.613 | 1.592 to 1.611 | 1.591 to 1.615 | model | model and RTL, block figures from schematic |
+| loop_peaking, greatest of 24 locks (2) | at most 1 dB | 0.63 | 0.63 | 0.62 | model | model and RTL, block figures from schematic |
+| lock_time, worst of 16 locks from reset (2) | at most 20 us | 17.44 | 18.72 | 19.10 | model | model and RTL, block figures from schematic |
+| power, whole IP in lock with 16 lane loads (3) | at most 90 mW | 62.8 | | | loop | schematic, logic from its mapped netlist |
 | logic_bench, failed cases | 0 | 0 | | | logic | RTL around the plant model |
 | logic_reset, unknown outputs | 0 | 0 | | | logic | RTL |
-| lock_typical | at most 25 ps | 7.69 | | | loop (1) | settling run, schematic TDC |
-| lock_corners | at most 25 ps | 7.69 | 3.68 | 8.32 | loop (1) | settling run, schematic TDC |
-| model_agreement | at most 20 % | 2.22 | 8.33 | 3.02 | loop (1) | transistor run, schematic |
-| lane_duty (stretch, no limit) | | 1.47 % | 1.67 % | 0.92 % | loop (1) | transistor run, schematic |
-| lane_dj (stretch, no limit) | | 1.24 ps | 1.55 ps | 0.52 ps | loop (1) | transistor run, schematic |
+| lock_typical | at most 25 ps | 5.54 | | | loop (1) | settling run, schematic TDC |
+| lock_corners | at most 25 ps | 5.54 | 2.01 | 7.24 | loop (1) | settling run, schematic TDC |
+| model_agreement | at most 20 % | 1.21 | 1.74 | 4.30 | loop (1) | transistor run, schematic |
+| lane_duty (stretch, no limit) | | 1.47 % | 1.64 % | 0.92 % | loop (1) | transistor run, schematic |
+| lane_dj (stretch, no limit) | | 0.96 ps | 1.19 ps | 0.59 ps | loop (1) | transistor run, schematic |
 
 (1) The loop bench runs the two-run scheme of `doc/datasheet/loop.md` at
 the amplitude codes of its own searches on a lighter deck checked against the light
-deck. The calibration logic on
-transistors ends near them, at bias 0 and res 618, 946 and 445 against the
-searches' 605, 903 and 436 in the sign-off run of 21bdc2a
-(`doc/datasheet/calibration.md` section 6). The
-settling run (TDC on transistors, the logic in d_cosim, a behavioural DCO
-and dividers fitted to the open-loop DCO runs) gives the lock rows over its
-last 32 of 80 cycles. Its figure stands only beside a ten-cycle run of every
-block on transistors that started in lock, counted ten REF and ten FBR
-edges and corrected the right way, and that run gives model_agreement. In
-the runs of the table the transistor run drifted -0.18, 0.37 and -0.18 ps in
-the cycle before the shift, stood -1.7, -7.8 and -3.0 ps from the lock point,
-counted ten and ten edges at every corner, and lowered the fine code by 126,
-147 and 110 after REF moved 100 ps later. Its response followed the model
-within 2.22, 8.33 and 3.02 % of the shift (the settling run within 4.84, 6.26
-and 2.69 %). Its DCO had not settled when REF started: the swing still fell
-by 2 to 3 % each 10 ns and, at ss_hot, the frequency rose by 0.6 MHz each
-10 ns (design review D4, open; `doc/datasheet/loop.md` section 5). The
-loop bench took 3,235, 2,905 and 3,595 s of CPU and 34, 30 and 36 minutes
-of wall time at tt, ss_hot and ff_cold (section 3).
+deck (bias 1, res 911; bias 2, res 742; bias 1, res 797 at tt, ss_hot and
+ff_cold in the run of the table). The settling run (TDC on transistors, the
+logic in d_cosim, a behavioural DCO and dividers fitted to the open-loop DCO
+runs) gives the lock rows over its last 32 of 80 cycles. Its figure stands
+only beside a ten-cycle run of every block on transistors that started in
+lock, counted ten REF and ten FBR edges and corrected the right way, and
+that run gives model_agreement. The loop bench took 3,846, 3,533 and 4,251 s
+of CPU and 41, 39 and 43 minutes of wall time at tt, ss_hot and ff_cold.
 
 (2) The model bench locks the RTL from reset in cocotb around a plant model
 that takes the corner's DCO gain (read after the frequency has settled),
@@ -99,8 +86,8 @@ runs and the rest from the committed corner table, sixteen times with the start 
 delay drawn, and four times each with the DCO gain 12 % lower and higher. The
 bandwidth and peaking are those of the loop that each lock closed, with the K
 that the logic formed from its own readings and the plant's true gains; the
-logic's gain error stayed within -2.6 to +2.4 % (`doc/datasheet/loop.md`).
-The median lock took 15.78, 16.84 and 16.96 us, and no lock stepped a band
+logic's gain error stayed within -0.69 to +0.70 % over the three corners
+(`doc/datasheet/loop.md`). The median lock took 16.05, 17.12 and 16.70 us, and no lock stepped a band
 in acquisition. The plant has no code at which the tank stops or falls
 under the low threshold, so these locks do not take the restart that the
 calibration on transistors takes at ss_hot and ff_cold (note
@@ -110,10 +97,9 @@ plant model with each corner's committed block figures
 
 (3) The loop bench's transistor run at tt feeds each block from its own
 supply source and averages the currents over REF edges 5 to 9, where the
-loop tracks the run's 100 ps shift. The logic's 18.27 mW comes from its
-mapped netlist at the codes of the same run (`doc/datasheet/power.md`). The
-figure is from `signoff sim signoff/osarq.toml loop --corner tt -j 1` at
-commit 78f12c5, not from the sign-off run that gives the other rows.
+loop tracks the run's 100 ps shift. The logic's power comes from its mapped
+netlist at the codes of the same run (`doc/datasheet/power.md`, whose table
+by block is from a loop bench run at commit 78f12c5 that read 62.67 mW).
 
 The rows swing_calibrated, ref_spur, jitter and the three flow rows have no
 figure in the sign-off run, and `signoff/pending` lists them with the reason.
@@ -124,14 +110,14 @@ They are listed below.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Source |
 |---|---|---|---|---|---|---|
-| dco_start_gain, 4.0 GHz band | at least 2 | 2.92 | 2.38 | 3.43 | dco | schematic |
-| dco_start_gain_band0 | at least 2 | 2.43 | 1.77 (not met) | 3.14 | dco | schematic |
-| dco_start_gain_band63 | at least 2 | 3.56 | 2.71 | 4.47 | dco | schematic |
-| dco_res_target, 4.0 GHz band | 154 to 869 | 299 | 445 | 229 | dco | schematic |
-| dco_res_target_band0 | 154 to 869 | 400 | 830 | 302 | dco | schematic |
-| dco_res_target_band63 | 154 to 869 | 266 | 373 | 170 | dco | schematic |
-| dco_knee_margin | at least 10 % at ss_hot | | 20.9 | | dco | schematic |
-| dco_bank_loss_band63 | at most 5 % | 1.78 | 1.30 | 2.31 | dco | schematic |
+| dco_start_gain, 4.0 GHz band | at least 2 | 3.32 | 3.06 | 3.51 | dco | schematic |
+| dco_start_gain_band0 | at least 2 | 2.71 | 2.20 | 3.18 | dco | schematic |
+| dco_start_gain_band63 | at least 2 | 4.00 | 3.41 | 4.54 | dco | schematic |
+| dco_res_target, 4.0 GHz band | 154 to 869 | 215.6 | 252.2 | 217.3 | dco | schematic |
+| dco_res_target_band0 | 154 to 869 | 316.5 | 414.5 | 279.1 | dco | schematic |
+| dco_res_target_band63 | 154 to 869 | 166.1 | 247.7 | 150.5 (not met) | dco | schematic |
+| dco_knee_margin | at least 10 % at ss_hot | | 19.0 | | dco | schematic |
+| dco_bank_loss_band63 | at most 5 % | 1.79 | 1.31 | 2.32 | dco | schematic |
 | tdc_period_margin | at least 3 steps | 7 | 5 | 5 | tdc | schematic |
 | tdc_lock_bin | at most 16 ps | 12 | 12 | 12 | tdc | schematic |
 | tdc_lock_bubbles | 0 | 0 | 0 | 0 | tdc | schematic |
@@ -324,8 +310,12 @@ every part of the specification that is not built yet. In short:
   are not built.
 - The logic draws 18.3 mW on its mapped netlist against the 4 mW budget,
   because nearly every flip-flop takes CKR in lock (note
-  power-logic-clock-load). The DCO draws 4.8 to 4.9 mA at its swing target
-  against the 4 mA budget. Its start-up loop gain is 1.78 at band 0 at
-  ss_hot, under the aim of 2. The lane edges at ss_hot are 65 to 66 ps
+  power-logic-clock-load). The DCO draws 5.05 mA in lock at tt against the
+  4 mA budget (design review F7). At ff_cold the resistor code at the swing
+  target at band 63 is 150.5, under the window's 154 (row
+  dco_res_target_band63 pending, design review F5). The sign-off run takes
+  about 359 CPU-minutes and 57 minutes at the yardstick of the architecture's
+  budget, over its 330 and 50, and the loop bench's wall time at tt and
+  ff_cold is 41 and 43 % of its minutes. The lane edges at ss_hot are 65 to 66 ps
   against the 60 ps aim, because every buffer stage passes the divider's
   edge at a gain near one (note quadrature-buffer-edges).
