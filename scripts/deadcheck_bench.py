@@ -15,6 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from osarq import codes, plant, spice  # noqa: E402
+from osarq.loopbench import trap_frequency  # noqa: E402
+from osarq.modelbench import SwingError, window_frequency  # noqa: E402
 from osarq.codes import START_BIAS, START_RES, STEP1_RES, SWING_TARGET_K  # noqa: E402
 from osarq.waveform import WaveformError, crossings  # noqa: E402
 
@@ -105,26 +107,6 @@ def vectors(copy):
 # ------------------------------------------------------------------------------
 # Codes
 # ------------------------------------------------------------------------------
-
-def trap_frequency(frequency, step, reference=FREQUENCY_STEP):
-    """What a trap run at step `reference` reads for a tank that reads `frequency` at `step`.
-
-    Trap turns a lossless LC by 2 atan(w h / 2) a step in place of w h.
-    """
-    if not (step > 0 and reference > 0 and 0 < frequency * step < 0.5):
-        raise MeasureError(f"{frequency:.4g} Hz at a {step:.3g} s step has no trap equivalent")
-    return float(np.arctan(np.tan(np.pi * frequency * step) * reference / step) / (np.pi * reference))
-
-
-def window_frequency(time, wave, start, stop):
-    """Mean frequency over a window, from a line through its rising zero crossings."""
-    zeros = crossings(time, wave, 0.0, "rise")
-    zeros = zeros[(zeros >= start) & (zeros <= stop)]
-    if zeros.size < 4:
-        raise MeasureError(f"fewer than four cycles between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
-    period = np.polyfit(np.arange(zeros.size), zeros, 1)[0]
-    return 1.0 / period
-
 
 def cycle_crests(time, wave, start, stop):
     """Time and height of every cycle's top in a window, each the vertex of the parabola through three samples."""
@@ -250,7 +232,8 @@ def search_reads(time, wave, bounds, skip=SEARCH_SKIP):
         count = min(high.size, low.size)
         settled, tau = settled_crest(0.5 * (high_t[:count] + low_t[:count]), 0.5 * (high[:count] + low[:count]))
         out.append({"swing": max(settled, 0.0), "read": crest, "slope": slope, "tau": tau,
-                    "frequency": trap_frequency(window_frequency(time, wave, end - READ_WINDOW, end), SEARCH_STEP)})
+                    "frequency": trap_frequency(window_frequency(time, wave, end - READ_WINDOW, end),
+                                                SEARCH_STEP, FREQUENCY_STEP)})
     return out
 
 
@@ -726,7 +709,8 @@ def sweep_parts(band, bias):
 def survey_points(time, wave):
     """(band, fine, frequency at 5 ps) of every survey part, read over its last SURVEY_WINDOW."""
     _, bounds = segments(survey_parts())
-    return [(band, fine, trap_frequency(window_frequency(time, wave, end - SURVEY_WINDOW, end), SEARCH_STEP))
+    return [(band, fine, trap_frequency(window_frequency(time, wave, end - SURVEY_WINDOW, end),
+                                        SEARCH_STEP, FREQUENCY_STEP))
             for (_, band, fine), (_, end) in zip(SURVEY, bounds)]
 
 
@@ -822,7 +806,7 @@ def main(argv=None):
     if argv[:1] == ["--measure"]:
         try:
             out = measure_only(argv[1], float(argv[2]))
-        except (IndexError, ValueError, OSError, WaveformError, MeasureError) as error:
+        except (IndexError, ValueError, OSError, WaveformError, MeasureError, SwingError, spice.SpiceError) as error:
             print(f"deadcheck: {error}", file=sys.stderr)
             return 1
         for key, value in out.items():
@@ -840,7 +824,7 @@ def main(argv=None):
             print(f"code_{key} = {found[key]}")
         simulate(env, found, times, cpu)
         out = figures(read_runs(env.folder), times, env.vdd)
-    except (spice.SpiceError, WaveformError, MeasureError, OSError, ValueError) as error:
+    except (spice.SpiceError, WaveformError, MeasureError, SwingError, OSError, ValueError) as error:
         print(f"deadcheck: {error}", file=sys.stderr)
         for name, seconds in cpu.items():
             print(f"cpu_{name}_s = {seconds:.1f}", file=sys.stderr)

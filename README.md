@@ -126,14 +126,15 @@ They are listed below.
 | deadcheck_stopped_read | 0 | 0 | 0 | 0 | deadcheck | schematic |
 
 The figures that the benches print beside the rows are listed below for the
-typical corner.
+typical corner. The loop bench's figures come from the same sign-off run of
+9457110; the others name their run in the datasheet of their block.
 
 | Figure | tt | Bench | Source |
 |---|---|---|---|
-| Loop bench's amplitude codes (bias, res) and swing against the 0.720 V target | 0, 605, 0.720 V | loop | schematic |
-| Loop bench's band and fine code for 4.0 GHz, fine gain | 32 / 245, 22.2 kHz per LSB | loop | schematic |
-| TDC zero and period readings in the loop deck | 20.75 and 22.0 steps | loop | schematic |
-| Power by supply: vdda, vddc, vddd (analog), logic | 6.36, 36.14, 1.90, 18.27 mW | loop (3) | schematic, logic mapped netlist |
+| Loop bench's amplitude codes (bias, res) and swing against the 0.720 V target | 1, 911, 0.720 V | loop | schematic |
+| Loop bench's band and fine code for 4.0 GHz, fine gain | 32 / 562, 22.0 kHz per LSB | loop | schematic |
+| TDC zero and period readings in the loop deck | 20.625 and 22.0 steps | loop | schematic |
+| Power by supply: vdda, vddc, vddd (analog), logic | 6.36, 36.14, 1.90, 18.36 mW | loop (3) | schematic, logic mapped netlist |
 | DCO, divider, pre-drivers, lane drivers | 6.06, 4.55, 6.21, 25.37 mW | loop (3) | schematic |
 | Divider drive, differential peak (0.95 of the target) | 0.684 V | quadrature | schematic |
 | Lane 20-80 % edge, slowest mean of 8 seeds (ss_hot 64.9 to 66.1 ps, over the 60 ps aim) | 50.5 to 52.6 ps | quadrature | schematic |
