@@ -1,0 +1,34 @@
+# Sign-off run over its simulation budget
+
+## Failure
+
+The clean-clone sign-off run of commit 9457110 (`CI=true bash .ci/run`,
+schematic) took 3,833 s of wall time and 398.7 CPU-minutes on a machine
+whose yardstick (the deadcheck bench of f1b24c0 at tt, run alone) read
+623 s of CPU. At the yardstick that is 57.4 minutes and 358.5 CPU-minutes,
+against 50 minutes and 330 CPU-minutes. The run of commit 9e4e9f8 on the
+same machine, with the same figures, took 3,983 s and 412.6 CPU-minutes
+(59.7 minutes and 371 CPU-minutes at the yardstick). The loop bench took 2,457 and
+2,596 s of wall time at tt and ff_cold, 41 and 43 % of its 100 minutes.
+
+## Cause
+
+1. The loop bench's critical path is its open-loop TDC readings (738 to
+   about 830 s of CPU a corner, queued beside the DCO chain) followed by the
+   transistor run (1,311 to 1,459 s), which shares the machine with five
+   other benches. Removing the power bench's whole-deck run (about 1,190 s)
+   and shortening the transistor run by 6 ns did not bring tt and ff_cold
+   under 40 %.
+2. The deadcheck bench now finds its own codes and starts every copy at the
+   start codes, so copies a and b run 198 ns at 5 ps. It takes 633 to 681 s
+   of CPU a corner against about 330 s before.
+3. The dco bench's sweeps now reach res 128 and its end bands run at the
+   kept bias, and the logic bench gained the eight-phase estimate case.
+
+## Fix
+
+Open, and listed in the pending row ci_budget. The levers are a shorter TDC
+conversion and reset in the loop bench's readings, copies a and b of the
+deadcheck bench running the start codes at a coarser step until the check
+window, and the step-1 walk of the deadcheck bench decided inside its own
+run.
