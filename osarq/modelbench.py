@@ -15,6 +15,7 @@ from .loopbench import (EDGE, F_REF, F_TARGET, LOGIC_LAG, N_DIV, T_REF, block_fi
                         open_loop_lines, say, say_presets, swing_lines, trap_frequency)
 from .model import Loop, bandwidth_and_peaking, error_spread
 from .plant import bias_search, resistor_sar, swing_points, sweep_value
+from .tdctiming import timing_run
 from .waveform import WaveformError, crossings, read_wrdata
 
 MODEL_TRIALS = 16
@@ -368,13 +369,14 @@ def held_lock(results):
     return lost, unchecked
 
 
-def logic_model(env, folder, presets, tdc, swing):
+def logic_model(env, folder, presets, tdc, swing, timing):
     """Locks from reset of the RTL around this corner's plant, and the loop that each one closed.
 
     The plant takes from this run the DCO gain, the band step, the band and
     fine code of 4.0 GHz at the start codes, the TDC step from the period
     readings, the swing lines, the start-up time and the frequency shift of
-    the calibrated codes, and the swing target from the corner's supply. The
+    the calibrated codes, the TDC's conversion timing from its own transistor
+    run, and the swing target from the corner's supply. The
     detector's settling, the comparator's latency and the TDC's zero, span
     and dither come from the committed corner table. K is read from the
     logic after its own zero, period and fine-gain readings, so the loop gain
@@ -389,7 +391,7 @@ def logic_model(env, folder, presets, tdc, swing):
                 "fine_4g": presets["fine_4g"], "step_ps": 1e12 / (F_TARGET * tdc["period_steps"]),
                 "target_v": SWING_TARGET_K * env.vdd, "swing_walk": swing["walk"], "swing_sweep": swing["sweep"],
                 "sweep_bias": swing["sweep_bias"], "startup_ns": swing["startup_ns"],
-                "amplitude_shift_hz": swing["amplitude_shift_hz"]}
+                "amplitude_shift_hz": swing["amplitude_shift_hz"], **timing}
     base = corner_parameters(env.corner, kdco_hz=presets["kdco_hz"], **measured)
     sets = [("nominal", 1.0, MODEL_TRIALS, 1)] + [(f"kdco_{scale:.2f}", scale, SWEEP_TRIALS, 2 + k)
                                                   for k, scale in enumerate(KDCO_SWEEP)]
@@ -462,7 +464,7 @@ def source_commit(root):
     return commit, bool(changes)
 
 
-def write_plant_figures(env, folder, presets, swing):
+def write_plant_figures(env, folder, presets, swing, timing):
     """The plant's figures of this run, for the logic bench's corner table."""
     commit, changes = source_commit(env.root)
     figures = {"bench": "model", "corner": env.corner, "commit": commit, "changes": changes,
@@ -473,7 +475,8 @@ def write_plant_figures(env, folder, presets, swing):
                "swing_walk_v": {str(bias): round(volts, 5) for bias, volts in swing["walk"].items()},
                "swing_sweep_v": {str(res): round(volts, 5) for res, volts in swing["sweep"].items()},
                "sweep_bias": swing["sweep_bias"], "calibrated_res": swing["calibrated_res"],
-               "swing_settle_ns": round(swing["settle_ns"], 2)}
+               "swing_settle_ns": round(swing["settle_ns"], 2),
+               **{f"tdc_{name}": round(value, 1) for name, value in timing.items()}}
     (folder / PLANT_FIGURES).write_text(json.dumps(figures, indent=1) + "\n")
 
 
@@ -490,12 +493,15 @@ def main(argv):
     start = time.time()
 
     _, presets, tdc, _, cpu_tdc = block_figures(env, folder, "model")
+    timing, cpu_timing = timing_run(env, folder / "tdc_timing")
+    for name, value in timing.items():
+        say(f"tdc_{name}", value)
     loop = model_loop(presets, tdc)
     note(f"swing: codes at band {presets['coarse_4g']}, fine {MID_FINE}")
     swing = swing_run(env, folder / "swing", presets["coarse_4g"], SWING_TARGET_K * env.vdd)
     say_swing(swing)
-    write_plant_figures(env, folder, presets, swing)
-    figures = logic_model(env, folder, presets, tdc, swing)
+    write_plant_figures(env, folder, presets, swing, timing)
+    figures = logic_model(env, folder, presets, tdc, swing, timing)
     say_logic_model(figures)
     say_presets(presets, loop)
     say("coarse_4g", presets["coarse_4g"])
@@ -504,7 +510,7 @@ def main(argv):
     if not held:
         note(f"{figures['lost_locks']} locks lost the flag and {figures['locks_without_check']} saw no check")
 
-    cpu = {"cpu_s_dco": presets["cpu_s"], "cpu_s_swing": swing["cpu_s"], "cpu_s_tdc": cpu_tdc,
+    cpu = {"cpu_s_dco": presets["cpu_s"], "cpu_s_swing": swing["cpu_s"], "cpu_s_tdc": cpu_tdc + cpu_timing,
            "cpu_s_logic": figures["cpu_s_logic"]}
     for name, value in cpu.items():
         say(name, value)

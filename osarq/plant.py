@@ -36,6 +36,12 @@ TDC reading in steps, for an FB edge delta after REF (tdc_sel 0):
 where tdc_sel 1 reads at delta = 0, tdc_sel 2 at sel2 steps over the zero and
 tdc_sel 3 one DCO period below tdc_sel 2. The word is all ones at or beyond
 span_steps and all zeros below one step.
+
+At tdc_sel 0 the line flops take REF start_delay and FB stop_delay after the
+pins. They hold the first edge of each side, convert once both are set, load
+the register done after the later one and take no edge until rearm after it,
+so an edge inside that window is lost and the line pairs edges of different
+cycles. The word's sign is the line's own: set when its start edge came first.
 """
 
 import json
@@ -109,6 +115,12 @@ class Parameters:
     # at 0 until the transistor run of a check gives its figure.
     check_step_hz: float = 0.0
 
+    # TDC conversion, after the pins or the later line edge
+    start_delay_ps: float = 700.0
+    stop_delay_ps: float = 500.0
+    done_ps: float = 2000.0
+    rearm_ps: float = 4500.0
+
     # TDC
     step_ps: float = 11.36
     span_steps: float = 39.0
@@ -132,9 +144,13 @@ class Parameters:
             raise PlantError(f"sweep bias {self.sweep_bias} is not a bias code")
         if not sweep_value(sweep, STEP1_RES) > 0:
             raise PlantError(f"the sweep gives no swing at res {STEP1_RES}")
-        for name in ("band_step_hz", "kdco_hz", "step_ps", "span_steps", "target_v"):
+        for name in ("band_step_hz", "kdco_hz", "step_ps", "span_steps", "target_v", "start_delay_ps",
+                     "stop_delay_ps", "done_ps"):
             if not getattr(self, name) > 0:
                 raise PlantError(f"{name} must be positive, not {getattr(self, name)}")
+        if not self.done_ps < self.rearm_ps < T_REF:
+            raise PlantError(f"line rearm {self.rearm_ps} ps does not follow the load at {self.done_ps} ps "
+                             f"within a reference period")
         if not 0 < self.zero_steps < self.span_steps:
             raise PlantError(f"zero {self.zero_steps} lies outside the span {self.span_steps}")
         if not (self.settle_ns > 0 and self.target_v > 1e-3):
@@ -239,7 +255,9 @@ ROW_FIELDS = (("coarse_4g", "coarse_4g", None), ("fine_4g", "fine_4g", None),
               ("target_v", "target_v", None), ("startup_ns", "startup_ns", None), ("step_ps", "tdc_step_ps", None),
               ("span_steps", "span_steps", None), ("zero_steps", "zero_steps", None),
               ("sel2_steps", "sel2_steps", None), ("dither_steps", "dither_steps", None),
-              ("settle_ns", "detector_settle_ns", None), ("comp_latency", "comp_latency_cycles", None))
+              ("settle_ns", "detector_settle_ns", None), ("comp_latency", "comp_latency_cycles", None),
+              ("start_delay_ps", "tdc_start_delay_ps", None), ("stop_delay_ps", "tdc_stop_delay_ps", None),
+              ("done_ps", "tdc_done_ps", None), ("rearm_ps", "tdc_rearm_ps", None))
 
 
 def row_parameters(corner, row, **changes):
@@ -356,19 +374,19 @@ class Plant:
         self.rise_ns = self.p.settle_ns / math.log(self.p.target_v / 1e-3)
         self.decisions = [0] * (self.p.comp_latency + 1)
 
-        # reference, retimer, PFD and TDC
+        # reference, retimer and TDC
         self.ref_rise = self.p.first_ref_ps
         self.ref_fall = None
         self.ret_rise = None
         self.ret_fall = None
-        self.pfd = 0
-        self.pfd_before = 0
         self.last_ref = None
         self.fb_before_ref = None
         self.fb_after_ref = None
         self.last_fb = None
         self.cycle_tdc_sel = 0
         self.cycle_dither = 0
+        self.register = (0, 0)
+        self._clear_line()
 
         # injected events and counters
         self.stop_at_trial = None
@@ -459,7 +477,9 @@ class Plant:
     def next_events(self):
         """Earliest pending time and every event within a picosecond of it."""
         times = {"ref_rise": self.ref_rise, "ref_fall": self.ref_fall, "ret_rise": self.ret_rise,
-                 "ret_fall": self.ret_fall, "restart": self.restart_at}
+                 "ret_fall": self.ret_fall, "restart": self.restart_at,
+                 "line_edge": self.line_edges[0][0] if self.line_edges else None,
+                 "line_load": self.loads[0][0] if self.loads else None}
         fb_time = self._fb_time()
         if fb_time is not None:
             times["fb_fall" if self.fb else "fb_rise"] = fb_time
@@ -491,7 +511,8 @@ class Plant:
         self.last_fb = self.t
         if self.last_ref is not None and self.fb_after_ref is None:
             self.fb_after_ref = self.t
-        self.pfd = max(self.pfd - 1, -1)
+        if self.cycle_tdc_sel == 0:
+            self._queue_edge("stop", self.t + self.p.stop_delay_ps)
 
     def _fb_fall(self, changes):
         self.fb = 0
@@ -507,13 +528,15 @@ class Plant:
         self.decisions = self.decisions[1:] + [self.comp()]
         changes["comp"] = self.decisions[0]
         changes["tdc_done"] = 0
-        self.pfd_before = self.pfd
-        self.pfd = min(self.pfd + 1, 1)
         self.last_ref = edge
         self.fb_before_ref = self.last_fb
         self.fb_after_ref = None
         self.cycle_tdc_sel = self.controls["tdc_sel"]
         self.cycle_dither = self.controls["dither"]
+        if self.cycle_tdc_sel == 0:
+            self._queue_edge("start", edge + self.p.start_delay_ps, self.cycle_dither)
+        else:
+            self._clear_line()
         self.ret_rise = self._retimed_edge(self.t)
         self.ref_fall = edge + T_REF / 2
         self.ref_rise = edge + T_REF
@@ -521,10 +544,8 @@ class Plant:
     def _ref_fall(self, changes):
         changes["ref"] = 0
         self.ref_fall = None
-        ones, sign = self.reading()
-        changes["tdc_word"] = thermometer(ones)
-        changes["tdc_sign"] = sign
-        changes["tdc_done"] = 1
+        if self.cycle_tdc_sel != 0:
+            self._load(changes, *self.reading())
 
     def _ret_rise(self, changes):
         changes["ret"] = 1
@@ -536,23 +557,62 @@ class Plant:
         if self.chain_frequency() > 0:
             changes["ret"] = 0
 
+    # --------------------------------------------------------------------------
+    # TDC line at tdc_sel 0
+    # --------------------------------------------------------------------------
+
+    def _clear_line(self):
+        self.line_edges = []
+        self.line = {"start": None, "stop": None}
+        self.line_dither = 0
+        self.rearm_at = -math.inf
+        self.loads = []
+
+    def _queue_edge(self, side, at, dither=0):
+        self.line_edges.append((at, side, dither))
+        self.line_edges.sort()
+
+    def _line_edge(self, changes):
+        while self.line_edges and self.line_edges[0][0] <= self.t + 1.0:
+            at, side, dither = self.line_edges.pop(0)
+            self._take_edge(side, at, dither)
+
+    def _take_edge(self, side, at, dither):
+        p = self.p
+        if at < self.rearm_at or self.line[side] is not None:
+            return
+        self.line[side] = at
+        if side == "start":
+            self.line_dither = dither
+        start, stop = self.line["start"], self.line["stop"]
+        if start is None or stop is None:
+            return
+        later = max(start, stop)
+        delta = (stop - p.stop_delay_ps) - (start - p.start_delay_ps)
+        ones = self.tdc.ones(self.tdc.position(delta, self.line_dither))
+        self.loads.append((later + p.done_ps, ones, int(start < stop)))
+        self.loads.sort()
+        self.rearm_at = later + p.rearm_ps
+        self.line = {"start": None, "stop": None}
+
+    def _line_load(self, changes):
+        while self.loads and self.loads[0][0] <= self.t + 1.0:
+            _, ones, sign = self.loads.pop(0)
+            self._load(changes, ones, sign)
+
+    def _load(self, changes, ones, sign):
+        self.register = (ones, sign)
+        changes["tdc_word"] = thermometer(ones)
+        changes["tdc_sign"] = sign
+        changes["tdc_done"] = 1
+
     def reading(self):
-        """Ones and PFD sign of the TDC for the last REF edge."""
+        """Ones and sign of the TDC at tdc_sel 1 to 3, for the last REF edge."""
         sel = self.cycle_tdc_sel
         dither = self.cycle_dither
         fb_running = self.chain_frequency() > 0 and not self.divider_held
         if sel == 0:
-            late = self.pfd_before >= 0
-            if late:
-                edge = self.fb_after_ref
-                if edge is None:
-                    return TDC_BITS, 1
-            else:
-                edge = self.fb_before_ref
-                if edge is None:
-                    return 0, 0
-            position = self.tdc.position(edge - self.last_ref, dither)
-            return self.tdc.ones(position), int(late)
+            raise PlantError("a tdc_sel 0 reading comes from the line, not from reading()")
         if not fb_running:
             return 0, 0
         offset = 0.0

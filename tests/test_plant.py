@@ -19,8 +19,8 @@ def run_cycles(plant, cycles, codes=None):
         changes = plant.fire(kinds, t)
         if "ref_fall" in kinds:
             count += 1
-            ones.append(bin(changes["tdc_word"]).count("1"))
-            signs.append(changes["tdc_sign"])
+            ones.append(plant.register[0])
+            signs.append(plant.register[1])
             deltas.append(None if plant.fb_after_ref is None else plant.fb_after_ref - plant.last_ref)
     return deltas, ones, signs
 
@@ -61,7 +61,7 @@ def test_reference_keeps_its_period_when_fb_leads_by_under_1ps():
         plant.fire(kinds, t)
         if "ref_rise" in kinds:
             references.append(plant.last_ref)
-    assert plant.pfd_before == -1
+    assert plant.register[1] == 0
     assert plant.fb_before_ref - plant.last_ref < -10.0
     assert all(b - a == pytest.approx(8000.0, abs=1e-6) for a, b in zip(references, references[1:]))
 
@@ -255,7 +255,8 @@ def test_stopped_chain_at_ss_hot_stops_fb():
     plant = Plant(Parameters(free_run_hz=0.0, stop_v=0.5))
     plant.outputs(34, 448, 0, 100, 0, 0, 0, 0, 0)
     deltas, ones, signs = run_cycles(plant, 4)
-    assert deltas[-1] is None and ones[-1] == TDC_BITS and signs[-1] == 1
+    # with no stop edge the line never converts, so the register keeps its word
+    assert deltas[-1] is None and plant.register == (0, 0) and plant.line["start"] is not None
     assert plant.ret_rise is None
 
 
@@ -369,7 +370,8 @@ def test_a_row_needs_every_field_the_changes_leave_out():
            "amplitude_shift_mhz": 26.0, "swing_walk_v": {str(b): v for b, v in WALK.items()},
            "swing_sweep_v": {str(r): v for r, v in SWEEP.items()}, "sweep_bias": 4, "target_v": 0.72,
            "startup_ns": 2.1, "tdc_step_ps": 11.36, "span_steps": 39.0, "zero_steps": 21.0, "sel2_steps": 12.0,
-           "dither_steps": 0.78, "detector_settle_ns": 18.2, "comp_latency_cycles": 1}
+           "dither_steps": 0.78, "detector_settle_ns": 18.2, "comp_latency_cycles": 1,
+           "tdc_start_delay_ps": 700.0, "tdc_stop_delay_ps": 500.0, "tdc_done_ps": 2000.0, "tdc_rearm_ps": 4500.0}
     parameters = row_parameters("ss_hot", row)
     assert parameters.band_step_hz == pytest.approx(8.65e6) and parameters.free_run_hz == 0.0
     # 0.73 V at bias 6 is the lowest above 0.72 V
