@@ -135,24 +135,42 @@ XNckn       stop_clk     stop_d       vss          vss   sg13_lv_nmos w=0.6u l=0
 XNckp       stop_clk     stop_d       vddd         vddd  sg13_lv_pmos w=0.9u l=0.13u ad=0.306p as=0.306p pd=2.48u ps=2.48u
 
 * ------------------------------------------------------------------------------
-* Phase detector
+* Line flops
 * ------------------------------------------------------------------------------
 * The reset path runs through both lines and the register load, so the flops stay set until
-* the word has been captured.
+* the word has been captured. An edge that arrives meanwhile is not converted.
 Xpfd_start start0     start_qn   start_clk  vddd     reset_n  vddd vss sg13g2_dfrbp_1
 Xpfd_stop  stop0      stop_qn    stop_clk   vddd     reset_n  vddd vss sg13g2_dfrbp_1
 
-* sign arbiter
-XA0na       arb_start0   start0       mutex_n0a    vss   sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XA0nb       mutex_n0a    arb_stop0    vss          vss   sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XA0pa       arb_start0   start0       vddd         vddd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XA0pb       arb_start0   arb_stop0    vddd         vddd  sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
-XB0na       arb_stop0    stop0        mutex_n0b    vss   sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XB0nb       mutex_n0b    arb_start0   vss          vss   sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XB0pa       arb_stop0    stop0        vddd         vddd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XB0pb       arb_stop0    arb_start0   vddd         vddd  sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
-XQ0tn       hold0        load         arb_start0   vss   sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XQ0tp       hold0        load_n       arb_start0   vddd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* ------------------------------------------------------------------------------
+* Phase detector and sign
+* ------------------------------------------------------------------------------
+* A tri-state PFD on the same clocks, reset as soon as both sides are set, so it
+* misses no edge while the line converts and keeps its side for any lag short of
+* a whole reference period. The sign flop samples the start side at each rise of
+* the stop side, so a saturated word takes its side from the PFD, not from the
+* line. The start side reaches it through a delay of about half the span, so
+* the sign flips near mid-span and agrees with a saturated word at either end.
+Xpd_up     pd_up      pd_up_n    start_clk  vddd     pd_rst_n vddd vss sg13g2_dfrbp_1
+Xpd_dn     pd_dn      pd_dn_n    stop_clk   vddd     pd_rst_n vddd vss sg13g2_dfrbp_1
+Xpd_both   pd_both_n  pd_up      pd_dn      vddd vss sg13g2_nand2_1
+Xpd_dly1   pd_dly1    pd_both_n  vddd vss sg13g2_inv_1
+Xpd_dly2   pd_dly2    pd_dly1    vddd vss sg13g2_inv_1
+Xpd_dly3   pd_both    pd_dly2    vddd vss sg13g2_inv_1  $ two extra inverters hold the reset until both flops have cleared
+Xpd_rst    pd_rst_n   pd_both    clr      vddd vss sg13g2_nor2_1
+
+* sign threshold delay
+XSd1n       sign_d1      pd_up        vss          vss   sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XSd1p       sign_d1      pd_up        vddd         vddd  sg13_lv_pmos w=0.9u l=0.13u ad=0.306p as=0.306p pd=2.48u ps=2.48u
+XRsd1       sign_d1      sign_r1      vss rhigh w=0.5e-6 l=5e-6  $ with the flop's setup puts the flip near mid-span
+XSd2n       sign_d2      sign_r1      vss          vss   sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XSd2p       sign_d2      sign_r1      vddd         vddd  sg13_lv_pmos w=0.9u l=0.13u ad=0.306p as=0.306p pd=2.48u ps=2.48u
+XRsd2       sign_d2      pd_up_late   vss rhigh w=0.5e-6 l=5e-6
+Xsign_ff   sign_late  sign_early pd_dn      pd_up_late vddd   vddd vss sg13g2_dfrbp_1
+
+* sign register bit
+XQ0tn       hold0        load         sign_early   vss   sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XQ0tp       hold0        load_n       sign_early   vddd  sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XQ0fn       sign         hold0        vss          vss   sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XQ0fp       sign         hold0        vddd         vddd  sg13_lv_pmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u
 XQ0kn       hold0        sign         vss          vss   sg13_lv_nmos w=0.15u l=1.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u

@@ -135,7 +135,7 @@ set num_threads=1
 * Only the nodes read below are kept, which holds the run near 50 MB instead of
 * about 850 MB.
 save v(vddd) v(ref) v(fbr) v(fbr2) v(ckr) v(done) v(sign) v(xtdc.done_late)
-save v(xtdc.start_clk) v(xtdc.stop_clk) v(xtdc.arb_start0) v(xtdc.start0) v(xtdc.stop0)
+save v(xtdc.start_clk) v(xtdc.stop_clk) v(xtdc.sign_late) v(xtdc.start0) v(xtdc.stop0)
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39
   save v(w$k)
 end
@@ -158,7 +158,7 @@ let reg_sign  = v(sign) gt half
 let reg_bad   = (v(sign) gt 0.6*half) * (v(sign) lt 1.4*half)
 let arb_count = 0 * v(w0)
 let arb_sig   = 0 * v(w0)
-let arb_sign  = v(xtdc.arb_start0) lt half
+let arb_sign  = v(xtdc.sign_late) gt half
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39
   let bit = v(w$k) gt half
   let reg_count = reg_count + bit
@@ -182,6 +182,7 @@ let acount = vector(nmax)
 let asig   = vector(nmax)
 let asign  = vector(nmax)
 let rword  = vector(nmax)
+let rsign  = vector(nmax)
 let skew   = vector(nmax)
 let bubbly = 0 * vector(nmax)
 let errors = 0
@@ -237,7 +238,9 @@ while k < ncyc and more > 0
         let pass = pass + 1
       end
       meas tran r_count find reg_count at=$&t_ckr
+      meas tran r_sign find reg_sign at=$&t_ckr
       let rword[kp] = r_count
+      let rsign[kp] = r_sign
       if bad > 0
         echo "cycle $&k: read $&r_count, conversion $&expect_count"
       end
@@ -313,6 +316,18 @@ let step = sxx / sxy
 let inl = unsat * abs(ws - wm - (xs - xm) / step)
 let wmin = vecmin(ws)
 let wmax = vecmax(ws)
+
+* A saturated word takes its side from the sign, so an all-zeros word must
+* read early and an all-ones word late.
+let sat_sign_errors = 0
+let i = 0
+while i < nfit
+  let j = i + first
+  if (rword[j] lt 0.5 and rsign[j] gt 0.5) or (rword[j] gt (nstages - 0.5) and rsign[j] lt 0.5)
+    let sat_sign_errors = sat_sign_errors + 1
+  end
+  let i = i + 1
+end
 
 * ------------------------------------------------------------------------------
 * Bins across the lock point
@@ -449,6 +464,7 @@ echo "inl_max_lsb = $&inl_max_lsb"
 echo "bubbles = $&bubbles"
 echo "conv_ns = $&conv_ns"
 echo "read_errors = $&read_errors"
+echo "sat_sign_errors = $&sat_sign_errors"
 * The crossing interpolation moves each increment by up to about 1 ps.
 if nbins > 2 and lock_step_err < 1.5p and xf[0] < -25p and xf[nf-1] > 25p
   echo "lock_bin_max_ps = $&lock_bin_max_ps"

@@ -41,7 +41,10 @@ At tdc_sel 0 the line flops take REF start_delay and FB stop_delay after the
 pins. They hold the first edge of each side, convert once both are set, load
 the register done after the later one and take no edge until rearm after it,
 so an edge inside that window is lost and the line pairs edges of different
-cycles. The word's sign is the line's own: set when its start edge came first.
+cycles. The sign comes from a tri-state PFD on the same line clocks, which
+takes no edge until pfd_release after the later of each pair: its sign flop
+samples the start side, delayed by sign_delay, at each rise of the stop side,
+and the register loads that sign with the word.
 """
 
 import json
@@ -120,6 +123,8 @@ class Parameters:
     stop_delay_ps: float = 500.0
     done_ps: float = 2000.0
     rearm_ps: float = 4500.0
+    pfd_release_ps: float = 300.0
+    sign_delay_ps: float = 200.0
 
     # TDC
     step_ps: float = 11.36
@@ -145,7 +150,7 @@ class Parameters:
         if not sweep_value(sweep, STEP1_RES) > 0:
             raise PlantError(f"the sweep gives no swing at res {STEP1_RES}")
         for name in ("band_step_hz", "kdco_hz", "step_ps", "span_steps", "target_v", "start_delay_ps",
-                     "stop_delay_ps", "done_ps"):
+                     "stop_delay_ps", "done_ps", "pfd_release_ps", "sign_delay_ps"):
             if not getattr(self, name) > 0:
                 raise PlantError(f"{name} must be positive, not {getattr(self, name)}")
         if not self.done_ps < self.rearm_ps < T_REF:
@@ -257,7 +262,8 @@ ROW_FIELDS = (("coarse_4g", "coarse_4g", None), ("fine_4g", "fine_4g", None),
               ("sel2_steps", "sel2_steps", None), ("dither_steps", "dither_steps", None),
               ("settle_ns", "detector_settle_ns", None), ("comp_latency", "comp_latency_cycles", None),
               ("start_delay_ps", "tdc_start_delay_ps", None), ("stop_delay_ps", "tdc_stop_delay_ps", None),
-              ("done_ps", "tdc_done_ps", None), ("rearm_ps", "tdc_rearm_ps", None))
+              ("done_ps", "tdc_done_ps", None), ("rearm_ps", "tdc_rearm_ps", None),
+              ("pfd_release_ps", "tdc_pfd_release_ps", None), ("sign_delay_ps", "tdc_sign_delay_ps", None))
 
 
 def row_parameters(corner, row, **changes):
@@ -567,6 +573,10 @@ class Plant:
         self.line_dither = 0
         self.rearm_at = -math.inf
         self.loads = []
+        self.pd_up = None
+        self.pd_dn = False
+        self.pd_release_at = -math.inf
+        self.sign_late = 0
 
     def _queue_edge(self, side, at, dither=0):
         self.line_edges.append((at, side, dither))
@@ -579,6 +589,17 @@ class Plant:
 
     def _take_edge(self, side, at, dither):
         p = self.p
+        if at >= self.pd_release_at:
+            if side == "start":
+                if self.pd_up is None:
+                    self.pd_up = at
+            elif not self.pd_dn:
+                self.pd_dn = True
+                self.sign_late = int(self.pd_up is not None and at - self.pd_up >= p.sign_delay_ps)
+            if self.pd_up is not None and self.pd_dn:
+                self.pd_up, self.pd_dn = None, False
+                self.pd_release_at = at + p.pfd_release_ps
+
         if at < self.rearm_at or self.line[side] is not None:
             return
         self.line[side] = at
@@ -590,15 +611,15 @@ class Plant:
         later = max(start, stop)
         delta = (stop - p.stop_delay_ps) - (start - p.start_delay_ps)
         ones = self.tdc.ones(self.tdc.position(delta, self.line_dither))
-        self.loads.append((later + p.done_ps, ones, int(start < stop)))
+        self.loads.append((later + p.done_ps, ones))
         self.loads.sort()
         self.rearm_at = later + p.rearm_ps
         self.line = {"start": None, "stop": None}
 
     def _line_load(self, changes):
         while self.loads and self.loads[0][0] <= self.t + 1.0:
-            _, ones, sign = self.loads.pop(0)
-            self._load(changes, ones, sign)
+            _, ones = self.loads.pop(0)
+            self._load(changes, ones, self.sign_late)
 
     def _load(self, changes, ones, sign):
         self.register = (ones, sign)

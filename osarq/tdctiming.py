@@ -15,7 +15,8 @@ CYCLES = 3
 STEP = 20e-12
 
 # Nodes read from the run, pins first
-NODES = ("ref", "fbr", "xtdc.start_clk", "xtdc.stop_clk", "done", "xtdc.reset_n")
+NODES = ("ref", "fbr", "xtdc.start_clk", "xtdc.stop_clk", "done", "xtdc.reset_n", "xtdc.pd_rst_n", "xtdc.pd_up",
+         "xtdc.pd_up_late")
 DATA = "tdc_timing.txt"
 
 # Cycle 0 starts from the operating point, so cycle 1 is measured.
@@ -64,11 +65,13 @@ def timing_deck(env, cycles=CYCLES):
 
 
 def conversion_timing(waves, vdd, cycle=MEASURED):
-    """Pin-to-line delays and the load and rearm times after the later line edge, in ps, of one cycle.
+    """Pin-to-line delays and the load and release times after the later line edge, in ps, of one cycle.
 
     start_delay and stop_delay run from the REF and FBR pins to the line
-    flops' clocks. done is the load strobe and rearm the release of the line
-    flops' reset, both after the later of the two clocks.
+    flops' clocks. done is the load strobe, rearm the release of the line
+    flops' reset and pfd_release that of the PFD's, each after the later of
+    the two clocks. sign_delay runs from the PFD's start side to the sign
+    flop's data input.
     """
     half = vdd / 2
     try:
@@ -77,7 +80,7 @@ def conversion_timing(waves, vdd, cycle=MEASURED):
         raise TimingError(f"no waveform of {error}") from None
     except WaveformError as error:
         raise TimingError(str(error)) from None
-    for name in ("ref", "fbr", "xtdc.start_clk", "xtdc.stop_clk"):
+    for name in ("ref", "fbr", "xtdc.start_clk", "xtdc.stop_clk", "xtdc.pd_up"):
         if edges[name].size <= cycle:
             raise TimingError(f"{name} has {edges[name].size} rising edges, cycle {cycle} needs {cycle + 1}")
     ref, fbr = edges["ref"][cycle], edges["fbr"][cycle]
@@ -85,10 +88,14 @@ def conversion_timing(waves, vdd, cycle=MEASURED):
     later = max(start, stop)
     done = edges["done"][edges["done"] > later]
     rearm = edges["xtdc.reset_n"][edges["xtdc.reset_n"] > later]
-    if done.size == 0 or rearm.size == 0:
+    release = edges["xtdc.pd_rst_n"][edges["xtdc.pd_rst_n"] > later]
+    up = edges["xtdc.pd_up"][edges["xtdc.pd_up"] > start][:1]
+    up_late = edges["xtdc.pd_up_late"][edges["xtdc.pd_up_late"] > up[0]] if up.size else up
+    if done.size == 0 or rearm.size == 0 or release.size == 0 or up_late.size == 0:
         raise TimingError(f"no load strobe or reset release after the line edges of cycle {cycle}")
     figures = {"start_delay_ps": start - ref, "stop_delay_ps": stop - fbr,
-               "done_ps": done[0] - later, "rearm_ps": rearm[0] - later}
+               "done_ps": done[0] - later, "rearm_ps": rearm[0] - later, "pfd_release_ps": release[0] - later,
+               "sign_delay_ps": up_late[0] - up[0]}
     figures = {name: float(value) * 1e12 for name, value in figures.items()}
     if not all(value > 0 for value in figures.values()) or not figures["rearm_ps"] > figures["done_ps"]:
         raise TimingError(f"conversion timing out of order: {figures}")

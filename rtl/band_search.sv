@@ -20,6 +20,7 @@ module band_search #(
   input  logic [7:0]         band_first,
   input  logic [9:0]         band_span,
   input  logic [9:0]         band_half,
+  input  logic [7:0]         band_skip,
 
   output logic [5:0]         coarse,
   output logic [9:0]         fine,
@@ -57,9 +58,11 @@ module band_search #(
   logic [1:0]         retries;
   logic [COUNT_W-1:0] first_count;
   logic [10:0]        reading_end;
+  logic [10:0]        skip_end;
   logic [9:0]         raised_fine;
 
   assign reading_end = 11'(band_first) + 11'(band_span);
+  assign skip_end    = 11'(band_first) + 11'(band_skip);
   assign raised_fine = (11'(FINE_START) + 11'(band_half) > 11'd1023)
                      ? 10'd1023 : 10'(FINE_START + band_half);
 
@@ -72,17 +75,21 @@ module band_search #(
     entered = 1'b0;
 
     case (phase)
-      // An early word here means the phase crossed the whole span between two
-      // readings, far faster than the pull alone can move it. A phase still
-      // late after band_span readings means a band at least as fast as the
-      // target would have reached the span, so the trial is slow.
+      // An early word in the first band_skip readings means the phase crossed
+      // the whole span between two readings, far faster than the pull alone
+      // can move it. Later, no fast trial is still pulling, so an early word
+      // is a slow trial whose lag has reached a whole reference period, where
+      // the PFD slips a cycle. A phase still late after band_span readings
+      // means a band at least as fast as the target would have reached the
+      // span, so the trial is slow.
       PULL: begin
         if (cycles + 11'd1 >= 11'(band_first)) begin
           if (!saturated)
             entered = 1'b1;
-          else if (!late)
+          else if (!late) begin
             decide = 1'b1;
-          else if (cycles + 11'd1 >= reading_end) begin
+            slow   = (cycles + 11'd1 >= skip_end);
+          end else if (cycles + 11'd1 >= reading_end) begin
             decide = 1'b1;
             slow   = 1'b1;
           end

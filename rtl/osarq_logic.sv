@@ -99,6 +99,7 @@ module osarq_logic #(
   logic [7:0]         gain_step, gain_half;
   logic [3:0]         amp_reads, restart_limit;
   logic [9:0]         band_span, band_half;
+  logic [7:0]         band_skip;
   logic [2:0]         read_shift, step_limit;
   logic [10:0]        lock_window, loss_window;
   logic [5:0]         gain_window, gain_guard;
@@ -173,6 +174,7 @@ module osarq_logic #(
     .band_first        (band_first),
     .band_span         (band_span),
     .band_half         (band_half),
+    .band_skip         (band_skip),
     .read_skip         (read_skip),
     .read_shift        (read_shift),
     .rail_wait         (rail_wait),
@@ -262,6 +264,7 @@ module osarq_logic #(
     .band_first     (band_first),
     .band_span      (band_span),
     .band_half      (band_half),
+    .band_skip      (band_skip),
     .read_skip      (read_skip),
     .read_shift     (read_shift),
     .rail_wait      (rail_wait),

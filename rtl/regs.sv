@@ -64,6 +64,7 @@ module regs #(
   output logic [7:0]         band_first,
   output logic [9:0]         band_span,
   output logic [9:0]         band_half,
+  output logic [7:0]         band_skip,
   output logic [7:0]         read_skip,
   output logic [2:0]         read_shift,
   output logic [7:0]         rail_wait,
@@ -174,6 +175,7 @@ module regs #(
   localparam logic [5:0] ADDR_GAIN_HALF      = 6'h36;
   localparam logic [5:0] ADDR_GAIN_WINDOW    = 6'h37;
   localparam logic [5:0] ADDR_GAIN_GUARD     = 6'h38;
+  localparam logic [5:0] ADDR_BAND_SKIP      = 6'h39;
 
   // ----------------------------------------------------------------------------
   // Sequence reset values
@@ -197,6 +199,7 @@ module regs #(
   localparam logic [7:0]  BAND_FIRST_RESET     = 8'd6;
   localparam logic [9:0]  BAND_SPAN_RESET      = 10'd64;
   localparam logic [9:0]  BAND_HALF_RESET      = 10'd187;
+  localparam logic [7:0]  BAND_SKIP_RESET      = 8'd10;
   localparam logic [7:0]  READ_SKIP_RESET      = 8'd4;
   localparam logic [2:0]  READ_SHIFT_RESET     = 3'd6;
   localparam logic [7:0]  RAIL_WAIT_RESET      = 8'd16;
@@ -266,6 +269,7 @@ module regs #(
       band_first        <= BAND_FIRST_RESET;
       band_span         <= BAND_SPAN_RESET;
       band_half         <= BAND_HALF_RESET;
+      band_skip         <= BAND_SKIP_RESET;
       read_skip         <= READ_SKIP_RESET;
       read_shift        <= READ_SHIFT_RESET;
       rail_wait         <= RAIL_WAIT_RESET;
@@ -320,6 +324,7 @@ module regs #(
           ADDR_BAND_FIRST:     band_first     <= reg_wdata[7:0];
           ADDR_BAND_SPAN:      band_span      <= reg_wdata[9:0];
           ADDR_BAND_HALF:      band_half      <= reg_wdata[9:0];
+          ADDR_BAND_SKIP:      band_skip      <= reg_wdata[7:0];
           ADDR_READ_SKIP:      read_skip      <= reg_wdata[7:0];
           ADDR_READ_SHIFT:     read_shift     <= reg_wdata[2:0];
           ADDR_RAIL_WAIT:      rail_wait      <= reg_wdata[7:0];
@@ -403,6 +408,7 @@ module regs #(
       ADDR_GAIN_HALF:      reg_rdata = {8'b0, gain_half};
       ADDR_GAIN_WINDOW:    reg_rdata = {10'b0, gain_window};
       ADDR_GAIN_GUARD:     reg_rdata = {10'b0, gain_guard};
+      ADDR_BAND_SKIP:      reg_rdata = {8'b0, band_skip};
       default:             reg_rdata = 16'h0000;
     endcase
   end

@@ -24,7 +24,8 @@ MODEL_COMMAND = "signoff sim signoff/osarq.toml model --corner {corner} -j 1"
 # fields of each row, by where they come from
 MODEL_FIELDS = ("coarse_4g", "fine_4g", "band_step_mhz", "kdco_khz", "amplitude_shift_mhz", "target_v",
                 "startup_ns", "swing_walk_v", "swing_sweep_v", "sweep_bias", "tdc_start_delay_ps",
-                "tdc_stop_delay_ps", "tdc_done_ps", "tdc_rearm_ps")
+                "tdc_stop_delay_ps", "tdc_done_ps", "tdc_rearm_ps", "tdc_pfd_release_ps",
+                "tdc_sign_delay_ps")
 TDC_FIELDS = ("tdc_step_ps", "span_steps", "zero_steps", "sel2_steps", "dither_steps")
 DETECTOR_FIELDS = ("detector_settle_ns", "comp_latency_cycles")
 PEAKDET_FIGURES = ("detector_settle_ns", "comparator_latency_ps")

@@ -123,6 +123,49 @@ def test_saturation_and_sign():
     assert ones[-1] == 0 and signs[-1] == 0
 
 
+# slow corner's conversion: load 3.3 ns and line rearm 6.5 ns after the later edge
+SLOW_LINE = {"done_ps": 3300.0, "rearm_ps": 6500.0, "pfd_release_ps": 450.0}
+
+
+def slipping(offset_hz, cycles):
+    """Lag and register of each cycle with FB 1 ns late at first and the DCO offset_hz off."""
+    parameters = Parameters(offset_hz=offset_hz, start_phase=0.125, **SLOW_LINE)
+    plant = Plant(parameters)
+    plant.outputs(*at_4g(parameters), 0, 0, 0, 0, 0)
+    lags, ones, signs = [], [], []
+    while len(lags) < cycles:
+        t, kinds = plant.next_events()
+        plant.fire(kinds, t)
+        if "ref_rise" in kinds and plant.last_fb is not None:
+            lags.append(plant.last_fb - plant.last_ref + 8000.0)
+            ones.append(plant.register[0])
+            signs.append(plant.register[1])
+    return lags, ones, signs
+
+
+def test_lost_line_edges_keep_the_late_sign():
+    # 50 MHz slow: FB slips 100 ps later each cycle, from 1 ns to about 7 ns
+    lags, ones, signs = slipping(-50.0e6, 62)
+    late = [k for k, lag in enumerate(lags) if 1500.0 < lag < 7000.0]
+    assert len(late) > 40
+    assert all(ones[k] in (0, TDC_BITS) and signs[k] == 1 for k in late)
+    # the line lost edges and paired FB with the next REF
+    assert any(ones[k] == 0 for k in late)
+
+
+def test_pfd_slips_a_cycle_only_near_a_whole_period():
+    lags, _, signs = slipping(-50.0e6, 75)
+    first_early = next(k for k, sign in enumerate(signs) if sign == 0 and lags[k] > 1500.0)
+    assert lags[first_early] > 8000.0 - SLOW_LINE["pfd_release_ps"] - 200.0
+
+
+def test_fb_leading_far_reads_early():
+    lags, ones, signs = slipping(+50.0e6, 60)
+    early = [k for k, lag in enumerate(lags) if -7000.0 < lag - 8000.0 < -1500.0]
+    assert len(early) > 30
+    assert all(signs[k] == 0 for k in early)
+
+
 def test_reading_counts_steps_from_the_zero():
     parameters = Parameters(dither_steps=0.0)
     plant = Plant(parameters)
@@ -371,7 +414,8 @@ def test_a_row_needs_every_field_the_changes_leave_out():
            "swing_sweep_v": {str(r): v for r, v in SWEEP.items()}, "sweep_bias": 4, "target_v": 0.72,
            "startup_ns": 2.1, "tdc_step_ps": 11.36, "span_steps": 39.0, "zero_steps": 21.0, "sel2_steps": 12.0,
            "dither_steps": 0.78, "detector_settle_ns": 18.2, "comp_latency_cycles": 1,
-           "tdc_start_delay_ps": 700.0, "tdc_stop_delay_ps": 500.0, "tdc_done_ps": 2000.0, "tdc_rearm_ps": 4500.0}
+           "tdc_start_delay_ps": 700.0, "tdc_stop_delay_ps": 500.0, "tdc_done_ps": 2000.0, "tdc_rearm_ps": 4500.0,
+           "tdc_pfd_release_ps": 300.0, "tdc_sign_delay_ps": 200.0}
     parameters = row_parameters("ss_hot", row)
     assert parameters.band_step_hz == pytest.approx(8.65e6) and parameters.free_run_hz == 0.0
     # 0.73 V at bias 6 is the lowest above 0.72 V
@@ -384,3 +428,22 @@ def test_a_row_needs_every_field_the_changes_leave_out():
         row_parameters("tt", {**row, "kdco_khz": "fast"})
     with pytest.raises(PlantError):
         row_parameters("ss_cold", row)
+
+
+def register_at(delta_ps, **changes):
+    """Register after a few cycles with FB delta_ps after REF at the pins and the DCO on frequency."""
+    parameters = Parameters(start_phase=(delta_ps / 8000.0) % 1.0, dither_steps=0.0, **changes)
+    plant = Plant(parameters)
+    plant.outputs(*at_4g(parameters), 0, 0, 0, 0, 0)
+    _, ones, signs = run_cycles(plant, 4)
+    return ones[-1], signs[-1]
+
+
+@pytest.mark.parametrize("sign_delay, disagreements", [(1.0, True), (250.0, False)])
+def test_sign_threshold_keeps_saturated_words_on_their_side(sign_delay, disagreements):
+    # the stop side 243 ps slower than the start side, against a zero of 21 steps (239 ps)
+    timing = {"start_delay_ps": 457.0, "stop_delay_ps": 700.0, "sign_delay_ps": sign_delay}
+    readings = [register_at(float(delta), **timing) for delta in range(-300, 301, 2)]
+    wrong = [(ones, sign) for ones, sign in readings if (ones == 0 and sign == 1) or (ones == TDC_BITS and sign == 0)]
+    assert bool(wrong) == disagreements
+    assert readings[0] == (0, 0) and readings[-1] == (TDC_BITS, 1)

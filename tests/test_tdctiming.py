@@ -19,15 +19,19 @@ def pulses(rises, width=2e-9):
     return TIME, VDD * wave
 
 
-def waves(start_clk=9.7e-9, stop_clk=10.75e-9, done=None, rearm=None):
+def waves(start_clk=9.7e-9, stop_clk=10.75e-9, done=None, rearm=None, release=None):
     later = max(start_clk, stop_clk)
     done = later + 2.0e-9 if done is None else done
     rearm = later + 4.5e-9 if rearm is None else rearm
+    release = later + 0.3e-9 if release is None else release
     return {"ref": pulses([1e-9, 9e-9, 17e-9]), "fbr": pulses([2e-9, 10.25e-9, 18.5e-9]),
             "xtdc.start_clk": pulses([1.7e-9, start_clk, 17.7e-9]),
             "xtdc.stop_clk": pulses([2.5e-9, stop_clk, 19e-9]),
             "done": pulses([4.5e-9, done], 1e-9),
-            "xtdc.reset_n": pulses([0.3e-9, 7e-9, rearm], 0.5e-9)}
+            "xtdc.reset_n": pulses([0.3e-9, 7e-9, rearm], 0.5e-9),
+            "xtdc.pd_rst_n": pulses([0.3e-9, 2.8e-9, release], 0.1e-9),
+            "xtdc.pd_up": pulses([1.9e-9, start_clk + 0.15e-9], 0.6e-9),
+            "xtdc.pd_up_late": pulses([2.1e-9, start_clk + 0.35e-9], 0.6e-9)}
 
 
 def test_delays_and_windows_of_a_known_cycle():
@@ -36,6 +40,8 @@ def test_delays_and_windows_of_a_known_cycle():
     assert figures["stop_delay_ps"] == pytest.approx(500.0, abs=1.0)
     assert figures["done_ps"] == pytest.approx(2000.0, abs=1.0)
     assert figures["rearm_ps"] == pytest.approx(4500.0, abs=1.0)
+    assert figures["pfd_release_ps"] == pytest.approx(300.0, abs=1.0)
+    assert figures["sign_delay_ps"] == pytest.approx(200.0, abs=1.0)
 
 
 def test_windows_run_from_the_later_line_edge_in_either_order():
@@ -44,6 +50,7 @@ def test_windows_run_from_the_later_line_edge_in_either_order():
     assert stop_later["done_ps"] == pytest.approx(2000.0, abs=1.0)
     assert start_later["done_ps"] == pytest.approx(1500.0, abs=1.0)
     assert start_later["rearm_ps"] == pytest.approx(3500.0, abs=1.0)
+    assert start_later["pfd_release_ps"] == pytest.approx(300.0, abs=1.0)
     assert start_later["start_delay_ps"] == pytest.approx(2250.0, abs=1.0)
 
 

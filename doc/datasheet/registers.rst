@@ -219,23 +219,34 @@ keeps its bit.
 
    * - Condition
      - Decision
-   * - An all-zeros word while the pull codes are applied
+   * - An early saturated word within band_skip cycles of the first watched reading, with the pull codes applied
      - fast
-   * - An all-ones word band_span cycles after the first watched reading, with the pull codes still applied
+   * - An early saturated word after those cycles, with the pull codes still applied
+     - slow
+   * - A late saturated word band_span cycles after the first watched reading, with the pull codes still applied
      - slow
    * - The first saturated word after the restoring edge
-     - slow if all ones, fast if all zeros
+     - slow if late, fast if early
    * - No saturated word after the restoring edge
      - slow if the second reading is higher than the first
 
-An all-zeros word during the pull means the phase crossed the whole span
-between two readings, which the pull alone can't do. The pull moves the phase
-earlier by at least 32 ps a cycle at every corner below band 63 (one band step
-and the fine range above the retry code), so a band at least as fast as the
-target reaches the span within band_span cycles from a restart offset of up
-to 2.2 ns. After the restore the first exit from the span decides, because a
-phase that has left the span can come back from the other end after a cycle
-slip of the PFD or a wrap of the period.
+A saturated word takes its side from the TDC's sign, which comes from a
+tri-state PFD that keeps its side for any lag short of one reference period
+less its reset (about 1 ns), however many edges the vernier line misses while
+it converts (TDC datasheet, section 1). The pull moves the phase earlier by at
+least 32 ps a cycle at every corner below band 63 (one band step and the fine
+range above the retry code), so a band at least as fast as the target reaches
+the span within band_span cycles from a restart offset of up to 2.2 ns. A
+pull that crosses the whole span between two readings moves the phase by more
+than the span (at least 250 ps) a cycle, so from a restart offset of 2.2 ns it
+reads early within nine conversions, inside the band_skip window. A slow
+trial's phase drifts late until it is about one reference period late, where
+the PFD slips a cycle and reads early. From a restart offset of 0.5 ns that
+takes at least 6 ns of drift, and a pull that is slow by the most the search
+can meet (the first trial with the target at band 63, about 0.5 ns a cycle)
+needs 13 conversions for it, beyond the window. After the restore the first exit from the span
+decides, because a phase that has left the span can come back from the other
+end after a cycle slip of the PFD or a wrap of the period.
 
 After six decisions the lower band of the last pair is reported as cal_band,
 and the sequencer calibrates the amplitude there (section 3). That band is
@@ -852,3 +863,8 @@ cycles unless stated, and a wait of 0 acts as 1.
      - 5:0
      - 6
      - Samples skipped after each code change of the fine-gain estimate.
+   * - 0x39
+     - band_skip
+     - 7:0
+     - 10
+     - Cycles after the first watched reading of a band-search pull within which an early word reads fast; later it reads slow (section 5).

@@ -302,6 +302,24 @@ async def band_sweep(dut):
 
 
 @cocotb.test()
+async def band_far(dut):
+    # Targets far from the first trial, band 32. A slow trial 8 to 14 bands off
+    # drifts a whole reference period late within its pull, where the PFD
+    # slips a cycle, and a fast one 24 bands off skips the span.
+    bench = Bench(dut)
+    for corner in CORNERS:
+        base = corner_parameters(corner)
+        misses = []
+        for distance in (8, 11, 14, -8, -24):
+            band = 32 + distance
+            parameters = replace(base, offset_hz=offset_for(base, band, MID))
+            reached, coarse, found = await band_case(bench, parameters)
+            if not reached or abs(found - MID) > band_margin(parameters):
+                misses.append(f"band {band}: {coarse} code {found:.0f}" if reached else f"band {band}: no end")
+        record(f"band_far_{corner}", not misses, {"targets": 5, "misses": len(misses)}, "; ".join(misses))
+
+
+@cocotb.test()
 async def nearer_band(dut):
     # Final pair 11.2 MHz slow and 1.3 MHz fast with bands 12.5 MHz apart
     bench = Bench(dut)

@@ -220,9 +220,9 @@ edge is real. The blocks are listed below with their transistor instances
 | cml2cmos | inp inn out vddd vss | 12 | CML to CMOS, four identical copies give CK0, CK90, CK180 and CK270 |
 | tspc_div16 | ck restart fb vddd vss | 59 | TSPC divide-by-16, restart resynchronised on CK0 |
 | retimer | ref fb ck0 ck180 ck270 ckr_sel ckr fbr fbr2 vddd vss | 107 | FBR, FBR2 and CKR (REF sampled on CK180 delayed to track FBR), glitch-free CKR switch |
-| tdc | ref fbr fbr2 sel[1:0] dither[1:0] clr word[39:0] sign done vddd vss | 1,022 | 40-stage vernier with custom arbiters, PFD of kit flip-flops, output register loaded by done |
+| tdc | ref fbr fbr2 sel[1:0] dither[1:0] clr word[39:0] sign done vddd vss | 1,134 | 40-stage vernier with custom arbiters, line flops and a separate tri-state PFD for the sign, output register loaded by done |
 | bias | vbn vdda vss | 9 | beta multiplier with start-up, 100 uA unit for the CML tails |
-| osarq (top) | see `analog/osarq.sp` | 1,596 | whole analog IP with 16 lane-driver outputs |
+| osarq (top) | see `analog/osarq.sp` | 1,740 | whole analog IP with 16 lane-driver outputs |
 
 The coil has a vss port beside the plan's p and n, because the shunt branches
 of its pi model return to the substrate. The peak detector has a reset input

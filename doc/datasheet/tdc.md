@@ -26,11 +26,22 @@ stages, whose line edges fall, reach their arbiter through a pair of equal
 tap inverters (0.3/0.45 um), which load both lines like an arbiter input. Each
 arbiter feeds a 6-device register bit with a transmission-gate access. The
 register is loaded by the done strobe once the last arbiter has resolved, and
-holds its word for the rest of the reference cycle. A PFD of two
-sg13g2_dfrbp_1 flip-flops, with its reset delayed through both lines, done
-and the load pulse, gives `sign`.
+holds its word for the rest of the reference cycle.
 
-The block holds 1,022 transistors (kit cells included) and 45 rhigh
+Two sg13g2_dfrbp_1 line flops start the two lines. Their reset runs through
+both lines, done and the load pulse, so they stay set until the word has been
+captured and take no edge until the reset has run back down both lines (4.98
+ns after the FBR pin edge at tt, 6.63 ns at ss_hot). An edge inside that
+window is never converted, and the line then pairs edges of different
+cycles. The sign therefore comes from a separate tri-state PFD of two more
+sg13g2_dfrbp_1 on the same clocks, reset through a NAND, three inverters and
+a NOR as soon as both are set, which keeps its side for any lag short of one
+reference period less its reset. A third flip-flop, clocked by the PFD's
+stop side, samples its start side through a two-inverter rhigh delay, so the
+sign flips near mid-span and a saturated word of either end carries the sign
+of its own end. The output register loads this sign with the word.
+
+The block holds 1,134 transistors (kit cells included) and 47 rhigh
 resistors.
 
 ## 2. Input select
