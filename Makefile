@@ -93,7 +93,7 @@ amplitude-mc:
 CROSS_CONFIG  := benches/crossings.toml
 CROSS_OUT     := build/crossings
 CROSS_CORNERS := ss_cold ff_hot_low ss_bcs ff_wcs
-CROSS_BENCHES := bias tspc tspc_restart comparator peakdet retimer \
+CROSS_BENCHES := bias tspc tspc_restart comparator peakdet retimer tdc_slip \
                  div2_stopped quadrature tdc
 cross_runs     = $(foreach bench,$(1),$(foreach corner,$(CROSS_CORNERS),crossing/$(bench)/$(corner)))
 

@@ -336,3 +336,25 @@ not built yet, the row says so.
      - minor for the rows, serious for the technique
      - Open, not built yet: the dco bench prints the conduction angle and the ratio of fundamental to DC current at the calibrated codes, and step 1 keeps a bias where the core conducts for well under half a cycle.
      - Not covered yet. The dco bench prints cal_idd_ma at the calibrated codes (pending dco_bias_step).
+
+8. Review of lock from reset at the slow and fast corners
+=========================================================
+
+The locks from reset were run with the plant converting as the transistor
+TDC does, its timing taken from the model bench's own transistor run. The
+finding is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A REF edge inside the line flops' reset made the sign read FB early, so slow band trials read fast (ss_hot cal_fail).
+     - serious
+     - Sign from a separate tri-state PFD, and the band_skip window in the band search.
+     - Rows tdc_slip_wrong_side and lock_time, logic case band_far.

@@ -232,8 +232,8 @@ keeps its bit.
 
 A saturated word takes its side from the TDC's sign, which comes from a
 tri-state PFD that keeps its side for any lag short of one reference period
-less its reset (about 1 ns), however many edges the vernier line misses while
-it converts (TDC datasheet, section 1). The pull moves the phase earlier by at
+less its reset (0.62 to 1.19 ns over the corners), however many edges the
+vernier line misses while it converts (TDC datasheet, sections 1 and 6). The pull moves the phase earlier by at
 least 32 ps a cycle at every corner below band 63 (one band step and the fine
 range above the retry code), so a band at least as fast as the target reaches
 the span within band_span cycles from a restart offset of up to 2.2 ns. A
@@ -242,7 +242,7 @@ than the span (at least 250 ps) a cycle, so from a restart offset of 2.2 ns it
 reads early within nine conversions, inside the band_skip window. A slow
 trial's phase drifts late until it is about one reference period late, where
 the PFD slips a cycle and reads early. From a restart offset of 0.5 ns that
-takes at least 6 ns of drift, and a pull that is slow by the most the search
+takes at least 6.3 ns of drift, and a pull that is slow by the most the search
 can meet (the first trial with the target at band 63, about 0.5 ns a cycle)
 needs 13 conversions for it, beyond the window. After the restore the first exit from the span
 decides, because a phase that has left the span can come back from the other

@@ -148,6 +148,17 @@ async def lock_from_reset(dut):
                and registers["coarse"] < result["registers"]["coarse"], figures)
 
 
+@cocotb.test()
+async def late_restart(dut):
+    # FB about 2.2 ns late after each divider restart at ss_hot, where the
+    # TDC's line loses REF edges from about 2.5 ns of lag
+    bench = Bench(dut)
+    parameters = replace(corner_parameters("ss_hot"), restart_latency_ps=1700.0)
+    result = await lock_trial(bench, parameters, seed=SEED, limit=LOCK_LIMIT)
+    passed, figures = lock_checks(parameters, result)
+    record("late_restart_ss_hot", passed and not result["band_steps"], figures)
+
+
 # ------------------------------------------------------------------------------
 # Calibration that can't succeed
 # ------------------------------------------------------------------------------

@@ -19,7 +19,7 @@ from osarq.logicbench import simulate  # noqa: E402
 BUILD = Path(os.environ.get("LOGIC_BUILD", ROOT / "build" / "logic")).resolve()
 
 # every case the module must report
-CASES = ("lock_tt", "loss_of_lock", "lock_ss_hot", "lock_ff_cold", "comp_stuck_high", "comp_stuck_low",
+CASES = ("lock_tt", "loss_of_lock", "lock_ss_hot", "lock_ff_cold", "late_restart_ss_hot", "comp_stuck_high", "comp_stuck_low",
          "weak_tank", "stop_at_trial_tt", "stop_at_trial_ss_hot", "stop_at_last_trial_tt", "stop_after_lock_tt", "stop_after_lock_ss_hot", "band_end_low",
          "band_end_high", "band_sweep", "band_far_tt", "band_far_ss_hot", "band_far_ff_cold", "nearer_band", "phase_and_offset", "low_capacitors",
          "monte_carlo_tt", "monte_carlo_ss_hot", "monte_carlo_ff_cold", "estimate_phases_tt",

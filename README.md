@@ -44,7 +44,8 @@ and no block is drawn or extracted yet. Every figure in the two row tables
 comes from one whole sign-off run, `CI=true bash .ci/run` on a clean clone
 of commit 9457110 with nothing beside it, which ended `SIGNOFF OPEN` with
 exit 0, 28 of 36 items passed, the planted band-search fault caught and
-every miss on the pending list. The rows of the specification are listed
+every miss on the pending list, except the rows marked (4) and (5), which
+come from bench runs of commit ac12d8f. The rows of the specification are listed
 below with their limits.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Source |
@@ -54,11 +55,11 @@ below with their limits.
 | band_overlap | at least 20 % | 30.3 | 28.6 | 45.4 | dco | schematic |
 | fine_step | at most 40 kHz | 23.2 | 19.6 | 20.5 | dco | schematic |
 | quadrature_spacing at the lanes' sampler crossings, worst of 8 seeds | at most 3 ps | 2.92 | 4.34 (not met) | 2.69 | quadrature | schematic |
-| tdc_step | under 12 ps | 10.23 | 10.36 | 9.07 | tdc | schematic |
-| tdc_span | at least 250 ps | 399 | 404 | 354 | tdc | schematic |
-| loop_bandwidth, least and greatest of 24 locks (2) | 1.2 to 1.8 MHz | 1.590 to 1.613 | 1.592 to 1.611 | 1.591 to 1.615 | model | model and RTL, block figures from schematic |
-| loop_peaking, greatest of 24 locks (2) | at most 1 dB | 0.63 | 0.63 | 0.62 | model | model and RTL, block figures from schematic |
-| lock_time, worst of 16 locks from reset (2) | at most 20 us | 17.44 | 18.72 | 19.10 | model | model and RTL, block figures from schematic |
+| tdc_step (4) | under 12 ps | 10.34 | 10.27 | 9.07 | tdc | schematic |
+| tdc_span (4) | at least 250 ps | 403 | 401 | 354 | tdc | schematic |
+| loop_bandwidth, least and greatest of 24 locks (2, 5) | 1.2 to 1.8 MHz | 1.581 to 1.634 | 1.586 to 1.624 | 1.595 to 1.613 | model | model and RTL, block figures from schematic |
+| loop_peaking, greatest of 24 locks (2, 5) | at most 1 dB | 0.63 | 0.63 | 0.63 | model | model and RTL, block figures from schematic |
+| lock_time, worst of 16 locks from reset (2, 5) | at most 20 us | 17.72 | 18.72 | 19.10 | model | model and RTL, block figures from schematic |
 | power, whole IP in lock with 16 lane loads (3) | at most 90 mW | 62.8 | | | loop | schematic, logic from its mapped netlist |
 | logic_bench, failed cases | 0 | 0 | | | logic | RTL around the plant model |
 | logic_reset, unknown outputs | 0 | 0 | | | logic | RTL |
@@ -81,14 +82,17 @@ of CPU and 41, 39 and 43 minutes of wall time at tt, ss_hot and ff_cold.
 
 (2) The model bench locks the RTL from reset in cocotb around a plant model
 that takes the corner's DCO gain (read after the frequency has settled),
-band step, band and fine code of 4.0 GHz and TDC step from the bench's own
-runs and the rest from the committed corner table, sixteen times with the start phase, the band residual and the restart
-delay drawn, and four times each with the DCO gain 12 % lower and higher. The
-bandwidth and peaking are those of the loop that each lock closed, with the K
-that the logic formed from its own readings and the plant's true gains; the
-logic's gain error stayed within -0.69 to +0.70 % over the three corners
-(`doc/datasheet/loop.md`). The median lock took 16.05, 17.12 and 16.70 us, and no lock stepped a band
-in acquisition. The plant has no code at which the tank stops or falls
+band step, band and fine code of 4.0 GHz, TDC step and TDC conversion timing
+from the bench's own runs and the rest from the committed corner table,
+sixteen times with the start phase, the band residual and the restart delay
+drawn, and four times each with the DCO gain 12 % lower and higher. The
+plant's TDC loses an edge that falls inside its line's reset, as the
+transistor TDC does, and takes its sign from the TDC's PFD. The bandwidth
+and peaking are those of the loop that each lock closed, with the K that the
+logic formed from its own readings and the plant's true gains. The logic's
+gain error stayed within -1.15 to +1.77 % over the three corners
+(`doc/datasheet/loop.md`). The median lock took 16.09, 17.07 and 16.74 us,
+and no lock stepped a band in acquisition. The plant has no code at which the tank stops or falls
 under the low threshold, so these locks do not take the restart that the
 calibration on transistors takes at ss_hot and ff_cold (note
 calibration-dead-read-in-trial). The logic bench (`make rtl`) runs its cases around the same
@@ -101,11 +105,24 @@ loop tracks the run's 100 ps shift. The logic's power comes from its mapped
 netlist at the codes of the same run (`doc/datasheet/power.md`, whose table
 by block is from a loop bench run at commit 78f12c5 that read 62.67 mW).
 
+(4) From the tdc and tdc_slip bench runs of commit ac12d8f, one run a corner
+(`signoff sim signoff/osarq.toml tdc --corner C`, and likewise tdc_slip),
+after the TDC's sign moved to a PFD of its own (note
+tdc-lost-edge-band-search). The whole sign-off run has not been repeated on
+that commit.
+
+(5) From the model bench runs of commit ac12d8f, one run a corner
+(`signoff sim signoff/osarq.toml model --corner C`). On the earlier TDC,
+whose sign came from the line, the same bench with the same plant (commit
+0b23858) locked none of 16 trials at ss_hot, each ending in cal_fail at band
+0, and 10 of 16 at ff_cold, so lock_time was missed at both.
+
 The rows swing_calibrated, ref_spur, jitter and the three flow rows have no
 figure in the sign-off run, and `signoff/pending` lists them with the reason.
 
 The design's own rows, in `signoff/osarq.toml`, hold the DCO's margins for
-the calibration, the TDC near its lock point and the dead-tank check in lock.
+the calibration, the TDC near its lock point and beyond its span, and the
+dead-tank check in lock.
 They are listed below.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Source |
@@ -118,9 +135,11 @@ They are listed below.
 | dco_res_target_band63 | 154 to 869 | 166.1 | 247.7 | 150.5 (not met) | dco | schematic |
 | dco_knee_margin | at least 10 % at ss_hot | | 19.0 | | dco | schematic |
 | dco_bank_loss_band63 | at most 5 % | 1.79 | 1.31 | 2.32 | dco | schematic |
-| tdc_period_margin | at least 3 steps | 7 | 5 | 5 | tdc | schematic |
-| tdc_lock_bin | at most 16 ps | 12 | 12 | 12 | tdc | schematic |
-| tdc_lock_bubbles | 0 | 0 | 0 | 0 | tdc | schematic |
+| tdc_period_margin (4) | at least 3 steps | 6 | 5 | 5 | tdc | schematic |
+| tdc_lock_bin (4) | at most 16 ps | 14 | 12 | 12 | tdc | schematic |
+| tdc_lock_bubbles (4) | 0 | 0 | 0 | 0 | tdc | schematic |
+| tdc_saturated_sign (4) | 0 | 0 | 0 | 0 | tdc | schematic |
+| tdc_slip_wrong_side (4) | 0 | 0 | 0 | 0 | tdc_slip | schematic |
 | deadcheck_phase_hit | at most 1 ps | 0.0072 | 0.0066 | 0.0341 | deadcheck | schematic |
 | deadcheck_running_read | 1 | 1 | 1 | 1 | deadcheck | schematic |
 | deadcheck_stopped_read | 0 | 0 | 0 | 0 | deadcheck | schematic |

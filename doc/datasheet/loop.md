@@ -39,9 +39,16 @@ supply. The fine gain is read after 150 ns at fine code 256, from windows at
 768 and at 256 again, so that a drift still under way cancels, and the bench
 prints that drift first (`fine_gain_slope_khz_per_ns`): at the start codes
 the frequency rises by about 2.3 MHz over the first 200 ns at tt (note
-model-dco-gain-drift). Only the detector's settling after pd_rst falls, the
-comparator's latency and the TDC's zero, span, second-select offset and
-dither still come from `osarq/plant_corners.json` (design review E6). The
+model-dco-gain-drift). A third run, of the TDC alone as the top level wires
+it (`osarq/tdctiming.py`, three reference cycles with FBR 1 ns late and
+slipping), gives the TDC's conversion timing: the delays from the REF and FBR
+pins to the line flops, the load strobe, the release of the line flops' reset
+and of the PFD's after the later line edge, and the sign flop's data delay.
+The plant converts with them, so an edge that falls inside the line's reset
+is lost as on transistors, and the sign follows the PFD. Only the detector's
+settling after pd_rst falls, the comparator's latency and the TDC's zero,
+span, second-select offset and dither still come from
+`osarq/plant_corners.json` (design review E6). The
 DCO does not move while pd_low is high in a locked check, because the
 repaired check leaves the detector's load on the tank as it was.
 

@@ -62,7 +62,7 @@ at least 3 steps from either end of the word, so that P is never clipped.
 
 The tdc bench reads every conversion through the register with CKR, 100 ps
 before, at and 50 ps after its edge, and checks the word against the arbiter
-decisions. It runs 52 reference cycles at 8 ns and stops 1 ns into a 53rd,
+decisions and the sign against the sign flop. It runs 52 reference cycles at 8 ns and stops 1 ns into a 53rd,
 which only reads the last conversion. The cycles are laid out as below.
 
 | Cycles | Stimulus | Figures |
@@ -72,6 +72,10 @@ which only reads the last conversion. The cycles are laid out as below.
 | 5 to 20 | sel 0, FBR from 250 ps before to 275 ps after REF in 35 ps steps, CKR from 0 to 500 ps after REF | step fit, span, INL, read timing |
 | 21 to 51 | sel 0, FBR from 30 ps before to 30 ps after REF in 2 ps steps, CKR 250 ps after REF | bins across the lock point |
 | 52 | CKR read only, first 1 ns | read of cycle 51 |
+
+In the coarse sweep every all-zeros word must read early and every all-ones
+word late (sat_sign_errors, row tdc_saturated_sign), because a saturated word
+takes its side from the sign.
 
 A bin is the input range that gives one code, taken as the number of 2 ps
 points that read it. Only codes with a neighbour on both sides count, and a
@@ -90,43 +94,44 @@ budget of 300 s (note on the TDC bench over its CPU budget).
 
 ## 4. Results
 
-The figures below come from the tdc bench on the schematic at commit 53b0f67,
-one run a corner: `signoff sim signoff/osarq.toml tdc --corner CORNER -j 1
---out build/tdc-new-CORNER`. Every figure equals that of the runs at f1b24c0,
-which simulated a whole 53rd cycle and saved every node. CPU is the user time
-of the run, taken with /usr/bin/time, on a shared and loaded machine. The
-f1b24c0 deck took 538 s at tt on the same machine (`--out
-build/tdc-base-tt`).
+The figures below come from the tdc bench on the schematic of commit
+ac12d8f, one run a corner: `signoff sim signoff/osarq.toml tdc --corner
+CORNER`. CPU is the user time of the run, taken with /usr/bin/time, on a
+machine running ten ngspice processes on eight cores, where the same deck
+had taken 519 to 548 s before the PFD was added.
 
 The results at each corner are listed below.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| step_ps (mean step, ps) | 10.23 | 10.36 | 9.07 |
-| span_ps (ps) | 399 | 404 | 354 |
+| step_ps (mean step, ps) | 10.34 | 10.27 | 9.07 |
+| span_ps (ps) | 403 | 401 | 354 |
 | zero_lsb | 21 | 21 | 21 |
-| sel2_word | 33 | 35 | 33 |
+| sel2_word | 34 | 35 | 32 |
 | sel3_word | 10 | 12 | 5 |
-| period_lsb (P) | 23 | 23 | 28 |
-| period_end_margin_lsb | 7 | 5 | 5 |
+| period_lsb (P) | 24 | 23 | 27 |
+| period_end_margin_lsb | 6 | 5 | 5 |
 | fbr2_lag_ps (at the pins) | 250.6 | 250.7 | 250.6 |
-| dither_lsb (code 3) | 0.78 | 1.00 | 0.84 |
-| dnl_max_lsb | 0.27 | 0.17 | 0.40 |
-| inl_max_lsb | 0.39 | 0.46 | 0.50 |
+| dither_lsb (code 3) | 0.71 | 1.05 | 0.80 |
+| dnl_max_lsb | 0.27 | 0.18 | 0.40 |
+| inl_max_lsb | 0.43 | 0.51 | 0.42 |
 | bubbles (of 52 conversions) | 0 | 0 | 0 |
-| lock_bin_max_ps | 12 | 12 | 12 |
-| lock_bin_min_ps | 8 | 10 | 6 |
-| lock_x_ps (FBR lag at the zero code) | -7.3 | -8.6 | 2.8 |
+| lock_bin_max_ps | 14 | 12 | 12 |
+| lock_bin_min_ps | 10 | 8 | 6 |
+| lock_x_ps (FBR lag at the zero code) | -8.3 | -10.6 | 2.8 |
 | lock_bubbles (of 31) | 0 | 0 | 0 |
-| lock_reversals | 0 | 0 | 0 |
-| conv_ns (worst) | 2.61 | 3.41 | 2.02 |
+| lock_reversals | 0 | 0 | 1 |
+| conv_ns (worst) | 2.63 | 3.43 | 2.04 |
 | read_errors | 0 | 0 | 0 |
-| CPU of the run (s) | 519 | 548 | 540 |
+| sat_sign_errors | 0 | 0 | 0 |
+| CPU of the run (s) | 885 | 836 | 813 |
 
-The dither spans 0.78, 1.00 and 0.84 steps at tt, ss_hot and ff_cold, so its
+The dither spans 0.71, 1.05 and 0.80 steps at tt, ss_hot and ff_cold, so its
 four levels cover about one step at every corner. The widest bin at the lock
-point is 12 ps at every corner, against a step of 9.1 to 10.4 ps. Mismatch
-samples, the corner crossings and dither codes 1 and 2 were not run.
+point is 14 ps at tt and 12 ps at the other corners, against a step of 9.1 to
+10.3 ps. At ff_cold one code of the 2 ps sweep read one lower than the code
+before it, which lies within the bins' numerical error of about 2 ps. Mismatch
+samples and dither codes 1 and 2 were not run.
 
 ## 5. Corner crossings
 
@@ -171,3 +176,56 @@ of the word there either, so span_ps was not printed, although 39 steps of
 11.65 ps would span 454 ps (note on the TDC at ff_wcs). At ss_bcs every row
 was met, but the sweep across the lock point gave 6 reversals, against none
 at the corners (note on the TDC reversals at ss_bcs).
+
+## 6. Lags beyond the span
+
+The tdc_slip bench drives the TDC as the top level wires it (REF, FBR and
+FBR2 from sg13g2_inv_2 drivers with the top's 8 fF wire loads, 5 fF on each
+output, tdc_sel 0, dither 0). FBR lags REF by 1 ns in the first cycle and by
+250 ps more in each cycle after, up to 6.25 ns in the 22nd. Each reading is
+the register 500 ps after the next REF edge, where the logic's CKR samples
+it, and the bench prints the lag, the number of ones and the sign of every
+cycle. A saturated word with the early sign counts as wrong_side (row
+tdc_slip_wrong_side). A word inside the span is counted apart, as
+unsaturated: the register loads asynchronously, and where its load meets the
+read the word is part old and part new.
+
+The results on a clean clone of commit ac12d8f (schematic, `signoff sim
+signoff/osarq.toml tdc_slip --corner CORNER`) and of the earlier TDC, whose
+sign came from an arbiter at the head of the line (commit 0b23858, whose deck
+ran 26 cycles to 7.25 ns and counted every reading that was not a saturated
+late word), are listed below.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| wrong_side, earlier TDC | 12 | 11 | not run |
+| first early word of the earlier TDC (lag) | 4.00 ns | 2.50 ns | not run |
+| wrong_side | 0 | 0 | 0 |
+| all-zeros words with the late sign (line lost an edge) | 8 | 7 | 5 |
+| unsaturated readings | 0 | 1 (ones 6 at 5.00 ns) | 0 |
+| done_ns (load after the FBR pin, cycle 0) | 2.37 | 3.18 | 1.77 |
+| rearm_ns (line flops' reset release after the FBR pin) | 4.98 | 6.63 | 3.75 |
+| CPU of the run (s) | 319 | 284 | 317 |
+
+The tdc_slip bench was also run at the crossing corners of section 5, outside
+CI, with `make crossings-tdc_slip` on the circuit and deck of commit ac12d8f
+(schematic). This deck, unlike the tdc bench, finds its operating point at
+ss_cold. The figures are listed below.
+
+| Figure | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|
+| wrong_side | 0 | 0 | 0 | 0 |
+| all-zeros words with the late sign | 8 | 8 | 7 | 8 |
+| unsaturated readings | 0 | 0 | 0 | 0 |
+| done_ns | 3.32 | 2.07 | 2.78 | 2.04 |
+| rearm_ns | 7.00 | 4.29 | 5.77 | 4.34 |
+| CPU of the run (s) | 847 | 322 | 342 | 319 |
+
+The PFD's own reset takes 0.85 ns at tt after the later edge (1.19 ns at
+ss_hot and 0.62 ns at ff_cold, model bench runs of commit ac12d8f,
+tdc_pfd_release_ps), so beyond one reference period less that time it
+slips a cycle and reads early. A run to 7.25 ns of the PFD before its sign
+delay was added (not committed) read early at 7.0 and 7.25 ns at ss_hot. The
+band search reads such a word as a slow trial (register description, section
+5).
+

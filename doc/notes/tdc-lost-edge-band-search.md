@@ -11,8 +11,9 @@ The model bench showed it once its plant converted as the transistor TDC
 does (commit 0b23858, `signoff sim signoff/osarq.toml model --corner C -j
 1`, model and RTL, TDC timing from the bench's own transistor run): at ss_hot
 none of 16 locks from reset locked, each ending in cal_fail at band 0, and at
-ff_cold 10 of 16 locked, the slowest in 21.58 us against the 20 us of
-lock_time. The new tdc_slip bench (FBR slipping later by 250 ps a cycle from
+ff_cold 6 of 16 ended in cal_fail (five at band 0) and the slowest of the
+other ten took 21.58 us, so lock_time read the trial limit of 96 us against
+20 us. The new tdc_slip bench (FBR slipping later by 250 ps a cycle from
 1 ns, schematic) read 11 of 22 words at ss_hot and 12 at tt as all zeros
 with the early sign, the first at 2.50 ns of lag at ss_hot and 4.00 ns at tt.
 
