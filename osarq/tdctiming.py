@@ -2,12 +2,10 @@
 # tdctiming.py    TDC conversion timing from a transistor run
 # ------------------------------------------------------------------------------
 
-import numpy as np
-
 from . import spice
+from .loopbench import T_REF
 from .waveform import WaveformError, crossings, read_wrdata
 
-T_REF = 8e-9
 EDGE = 1e-9
 LAG = 1e-9
 SLIP = 250e-12

@@ -338,7 +338,10 @@ From band_first cycles after the restart, the first error that is not late
 returns the codes to the chosen band and fine 512 and closes the loop, so the
 loop starts near the lock point rather than recovering the whole lag through
 its clamped error. A pull that has not reached the lock point band_first +
-band_span cycles after the restart closes the loop anyway.
+band_span cycles after the restart closes the loop anyway. The error stays
+late until FB lags by a reference period less the PFD's reset (section 5),
+far beyond the restart's 2 ns, and the pull codes only move the phase
+earlier, so the pull ends at the lock point.
 
 During acquisition a fine-code rail counts only on the integrator (rail_low or
 rail_high), and normally only after rail_wait consecutive cycles without a

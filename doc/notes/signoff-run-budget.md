@@ -24,6 +24,12 @@ same machine, with the same figures, took 3,983 s and 412.6 CPU-minutes
    of CPU a corner against about 330 s before.
 3. The dco bench's sweeps now reach res 128 and its end bands run at the
    kept bias, and the logic bench gained the eight-phase estimate case.
+4. The TDC's separate PFD and sign flop add 112 transistors to a block of
+   1,022, which the tdc bench, the loop bench's TDC readings and its
+   transistor run all simulate. The tdc_slip bench adds 284 to 319 s of CPU
+   a corner, the model bench's TDC timing run about 80 s, and the logic
+   bench's cases band_far and late_restart_ss_hot about 100 s (runs of
+   commit ac12d8f on a loaded machine).
 
 ## Fix
 
