@@ -42,10 +42,9 @@ REF ──┬──────────────────────�
 Every figure below was simulated on the schematic with estimated wire loads,
 and no block is drawn or extracted yet. Every figure in the two row tables
 comes from one whole sign-off run, `CI=true bash .ci/run` on a clean clone
-of commit 9457110 with nothing beside it, which ended `SIGNOFF OPEN` with
-exit 0, 28 of 36 items passed, the planted band-search fault caught and
-every miss on the pending list, except the rows marked (4) and (5), which
-come from bench runs of commit ac12d8f. The rows of the specification are listed
+of commit c10e36a with nothing beside it, which ended `SIGNOFF OPEN` with
+exit 0, 30 of 38 items passed, the planted band-search fault caught and
+every miss on the pending list. The rows of the specification are listed
 below with their limits.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Source |
@@ -60,14 +59,14 @@ below with their limits.
 | loop_bandwidth, least and greatest of 24 locks (2, 5) | 1.2 to 1.8 MHz | 1.581 to 1.634 | 1.586 to 1.624 | 1.595 to 1.613 | model | model and RTL, block figures from schematic |
 | loop_peaking, greatest of 24 locks (2, 5) | at most 1 dB | 0.63 | 0.63 | 0.63 | model | model and RTL, block figures from schematic |
 | lock_time, worst of 16 locks from reset (2, 5) | at most 20 us | 17.72 | 18.72 | 19.10 | model | model and RTL, block figures from schematic |
-| power, whole IP in lock with 16 lane loads (3) | at most 90 mW | 62.8 | | | loop | schematic, logic from its mapped netlist |
+| power, whole IP in lock with 16 lane loads (3) | at most 90 mW | 62.7 | | | loop | schematic, logic from its mapped netlist |
 | logic_bench, failed cases | 0 | 0 | | | logic | RTL around the plant model |
 | logic_reset, unknown outputs | 0 | 0 | | | logic | RTL |
-| lock_typical | at most 25 ps | 5.54 | | | loop (1) | settling run, schematic TDC |
-| lock_corners | at most 25 ps | 5.54 | 2.01 | 7.24 | loop (1) | settling run, schematic TDC |
-| model_agreement | at most 20 % | 1.21 | 1.74 | 4.30 | loop (1) | transistor run, schematic |
+| lock_typical | at most 25 ps | 5.79 | | | loop (1) | settling run, schematic TDC |
+| lock_corners | at most 25 ps | 5.79 | 3.33 | 6.03 | loop (1) | settling run, schematic TDC |
+| model_agreement | at most 20 % | 2.14 | 0.92 | 4.58 | loop (1) | transistor run, schematic |
 | lane_duty (stretch, no limit) | | 1.47 % | 1.64 % | 0.92 % | loop (1) | transistor run, schematic |
-| lane_dj (stretch, no limit) | | 0.96 ps | 1.19 ps | 0.59 ps | loop (1) | transistor run, schematic |
+| lane_dj (stretch, no limit) | | 0.70 ps | 1.45 ps | 0.59 ps | loop (1) | transistor run, schematic |
 
 (1) The loop bench runs the two-run scheme of `doc/datasheet/loop.md` at
 the amplitude codes of its own searches on a lighter deck checked against the light
@@ -77,8 +76,8 @@ logic in d_cosim, a behavioural DCO and dividers fitted to the open-loop DCO
 runs) gives the lock rows over its last 32 of 80 cycles. Its figure stands
 only beside a ten-cycle run of every block on transistors that started in
 lock, counted ten REF and ten FBR edges and corrected the right way, and
-that run gives model_agreement. The loop bench took 3,846, 3,533 and 4,251 s
-of CPU and 41, 39 and 43 minutes of wall time at tt, ss_hot and ff_cold.
+that run gives model_agreement. The loop bench took 4,478, 4,027 and 4,816 s
+of CPU and 46, 42 and 47 minutes of wall time at tt, ss_hot and ff_cold.
 
 (2) The model bench locks the RTL from reset in cocotb around a plant model
 that takes the corner's DCO gain (read after the frequency has settled),
@@ -105,17 +104,15 @@ loop tracks the run's 100 ps shift. The logic's power comes from its mapped
 netlist at the codes of the same run (`doc/datasheet/power.md`, whose table
 by block is from a loop bench run at commit 78f12c5 that read 62.67 mW).
 
-(4) From the tdc and tdc_slip bench runs of commit ac12d8f, one run a corner
-(`signoff sim signoff/osarq.toml tdc --corner C`, and likewise tdc_slip),
-after the TDC's sign moved to a PFD of its own (note
-tdc-lost-edge-band-search). The whole sign-off run has not been repeated on
-that commit.
+(4) The TDC's sign comes from a PFD of its own (note
+tdc-lost-edge-band-search). The tdc and tdc_slip benches gave the same
+figures in runs of commit ac12d8f outside the sign-off run.
 
-(5) From the model bench runs of commit ac12d8f, one run a corner
-(`signoff sim signoff/osarq.toml model --corner C`). On the earlier TDC,
-whose sign came from the line, the same bench with the same plant (commit
-0b23858) locked none of 16 trials at ss_hot, each ending in cal_fail at band
-0, and 10 of 16 at ff_cold, so lock_time was missed at both.
+(5) On the earlier TDC, whose sign came from the line, the model bench with
+the same plant (commit 0b23858, `signoff sim signoff/osarq.toml model
+--corner C`) locked none of 16 trials at ss_hot, each ending in cal_fail at
+band 0, and 10 of 16 at ff_cold, so lock_time was missed at both. The model
+bench runs of commit ac12d8f gave the figures of the table.
 
 The rows swing_calibrated, ref_spur, jitter and the three flow rows have no
 figure in the sign-off run, and `signoff/pending` lists them with the reason.
@@ -146,14 +143,14 @@ They are listed below.
 
 The figures that the benches print beside the rows are listed below for the
 typical corner. The loop bench's figures come from the same sign-off run of
-9457110; the others name their run in the datasheet of their block.
+c10e36a; the others name their run in the datasheet of their block.
 
 | Figure | tt | Bench | Source |
 |---|---|---|---|
 | Loop bench's amplitude codes (bias, res) and swing against the 0.720 V target | 1, 911, 0.720 V | loop | schematic |
 | Loop bench's band and fine code for 4.0 GHz, fine gain | 32 / 562, 22.0 kHz per LSB | loop | schematic |
-| TDC zero and period readings in the loop deck | 20.625 and 22.0 steps | loop | schematic |
-| Power by supply: vdda, vddc, vddd (analog), logic | 6.36, 36.14, 1.90, 18.36 mW | loop (3) | schematic, logic mapped netlist |
+| TDC zero and period readings in the loop deck | 21.0 and 22.375 steps | loop | schematic |
+| Power by supply: vdda, vddc, vddd (analog), logic | 6.36, 36.14, 1.93, 18.27 mW | loop (3) | schematic, logic mapped netlist |
 | DCO, divider, pre-drivers, lane drivers | 6.06, 4.55, 6.21, 25.37 mW | loop (3) | schematic |
 | Divider drive, differential peak (0.95 of the target) | 0.684 V | quadrature | schematic |
 | Lane 20-80 % edge, slowest mean of 8 seeds (ss_hot 64.9 to 66.1 ps, over the 60 ps aim) | 50.5 to 52.6 ps | quadrature | schematic |

@@ -11,6 +11,12 @@ same machine, with the same figures, took 3,983 s and 412.6 CPU-minutes
 (59.7 minutes and 371 CPU-minutes at the yardstick). The loop bench took 2,457 and
 2,596 s of wall time at tt and ff_cold, 41 and 43 % of its 100 minutes.
 
+The clean-clone run of commit c10e36a, after the TDC's separate PFD and the
+tdc_slip bench, took 4,466 s and 473.8 CPU-minutes on a machine whose
+yardstick read 551 s: 75.7 minutes and 482 CPU-minutes at the yardstick. The
+loop bench took 2,750, 2,532 and 2,833 s of wall time, 46, 42 and 47 % of
+its minutes.
+
 ## Cause
 
 1. The loop bench's critical path is its open-loop TDC readings (738 to
@@ -29,7 +35,10 @@ same machine, with the same figures, took 3,983 s and 412.6 CPU-minutes
    transistor run all simulate. The tdc_slip bench adds 284 to 319 s of CPU
    a corner, the model bench's TDC timing run about 80 s, and the logic
    bench's cases band_far and late_restart_ss_hot about 100 s (runs of
-   commit ac12d8f on a loaded machine).
+   commit ac12d8f on a loaded machine). In the sign-off run of c10e36a the
+   bench table shows about 59 CPU-minutes more than in that of 9e4e9f8
+   (deck benches by their wall time): the loop bench about 24, the model
+   bench about 14, tdc_slip about 13.
 
 ## Fix
 
