@@ -183,6 +183,7 @@ now holds the fix of each. The cases are listed below.
      - serious
      - CKR is timed at its shortest retimed period, 7.4 ns with jitter, with the 5 % derate on top.
      - scripts/logic_sta.sh times CKR at 7.4 ns with a 5 % late derate at the slow library: the word path, pipelined one more CKR cycle (note logic-word-path-timing), has +0.95 ns of slack and the register paths +0.02 ns. The OpenROAD flow (rows flow_setup and flow_hold) is not built yet.
+
 5. Review of the DCO repair and the logic
 =========================================
 
@@ -358,3 +359,24 @@ finding is listed below.
      - serious
      - Sign from a separate tri-state PFD, and the band_skip window in the band search.
      - Rows tdc_slip_wrong_side and lock_time, logic case band_far.
+
+9. Corner crossings of the TDC
+==============================
+
+The TDC was run at the slow-and-cold crossing from a supply ramp (TDC
+datasheet, section 5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - At ss, 1.14 V, -40 C, wcs the step is 16.27 ps against 12, the lock bin 18 ps against 16.
+     - serious
+     - Open, not built yet: a step tracking the inverter delay, or more stages.
+     - Pending row crossing_tdc.

@@ -139,43 +139,64 @@ The tdc testbench of section 3 was run at the crossing corners, outside CI,
 with `make crossings` (run folders build/crossings/tdc-CORNER,
 configuration benches/crossings.toml). The corners are defined in section 5
 of the bias datasheet (Bias: beta multiplier). The schematic figures are
-listed below.
+listed below. The columns ff_hot_low, ss_bcs and ff_wcs are of the TDC as it
+was before its PFD sign (section 1); they were not run again on the present
+TDC. The ss_cold column is of the present TDC (commit ab5616e), from a copy
+of the deck that starts from a supply ramp, as described below.
 
-| Figure | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
+| Figure | ss_cold (supply ramp) | ff_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|
-| step_ps | no operating point | 6.40 | 8.35 | 11.65 |
-| span_ps |  | not printed (missed) | 326 | not printed |
-| zero_lsb |  | 21 | 20 | 22 |
-| sel2_word |  | 35 | 34 | 33 |
-| sel3_word |  | 0 | 7 | 13 |
-| period_lsb |  | 35 | 27 | 20 |
-| period_end_margin_lsb |  | 0 | 6 | 7 |
-| fbr2_lag_ps |  | 250.5 | 251.1 | 250.7 |
-| dither_lsb |  | 1.38 | 0.85 | 0.52 |
-| dnl_max_lsb |  | 0.41 | 0.18 | 0.28 |
-| inl_max_lsb |  | 0.58 | 0.83 | 0.05 |
-| bubbles |  | 0 | 0 | 0 |
-| lock_bin_max_ps |  | 12 | 10 | 18 (missed) |
-| lock_bin_min_ps |  | 2 | 6 | 10 |
-| lock_x_ps |  | -0.3 | -2.9 | -2.3 |
-| lock_bubbles |  | 0 | 0 | 0 |
-| lock_reversals |  | 0 | 6 | 1 |
-| conv_ns |  | 2.32 | 3.01 | 2.29 |
-| read_errors |  | 0 | 0 | 0 |
-| CPU of the run (s) | 174.9 | 737.2 | 803.5 | 590.0 |
+| step_ps | 16.27 (missed) | 6.40 | 8.35 | 11.65 |
+| span_ps | not printed | not printed (missed) | 326 | not printed |
+| zero_lsb | 22 | 21 | 20 | 22 |
+| sel2_word | 34 | 35 | 34 | 33 |
+| sel3_word | 19 | 0 | 7 | 13 |
+| period_lsb | 15 | 35 | 27 | 20 |
+| period_end_margin_lsb | 6 | 0 | 6 | 7 |
+| fbr2_lag_ps | 251.1 | 250.5 | 251.1 | 250.7 |
+| dither_lsb | 0.64 | 1.38 | 0.85 | 0.52 |
+| dnl_max_lsb | not read | 0.41 | 0.18 | 0.28 |
+| inl_max_lsb | 0.56 | 0.58 | 0.83 | 0.05 |
+| bubbles | 0 | 0 | 0 | 0 |
+| lock_bin_max_ps | 18 (missed) | 12 | 10 | 18 (missed) |
+| lock_bin_min_ps | 14 | 2 | 6 | 10 |
+| lock_x_ps | -7.2 | -0.3 | -2.9 | -2.3 |
+| lock_bubbles | 0 | 0 | 0 | 0 |
+| lock_reversals | 0 | 0 | 6 | 1 |
+| conv_ns | 3.57 | 2.32 | 3.01 | 2.29 |
+| read_errors | not read | 0 | 0 | 0 |
+| sat_sign_errors | 0 | not printed then | not printed then | not printed then |
+| CPU of the run (s) | 651.8 | 737.2 | 803.5 | 590.0 |
 
-At ss_cold ngspice found no operating point, and no figure was measured
-(note on the TDC at ss and -40 C). At ff_hot_low the step fell to 6.40 ps,
-the fine sweep did not reach both ends of the word, and the period reading
-at tdc_sel 3 saturated at 0, so the rows tdc_span and tdc_period_margin were
-missed (note on the TDC step at ff_hot_low). The lock bin and the bubble
-counts held there. At ff_wcs the step rose to 11.65 ps, just under the 12 ps
-of the row, the widest bin across the lock point was 18 ps against the row's
-16 ps, and one reversal was counted. The fine sweep did not reach both ends
-of the word there either, so span_ps was not printed, although 39 steps of
-11.65 ps would span 454 ps (note on the TDC at ff_wcs). At ss_bcs every row
-was met, but the sweep across the lock point gave 6 reversals, against none
-at the corners (note on the TDC reversals at ss_bcs).
+At ss_cold, ss transistors at 1.14 V and -40 C with wcs passives, the TDC's
+mean step is over the 12 ps of tdc_step: 16.27 ps. The rows tdc_step and
+tdc_lock_bin (18 ps against 16) are missed there, and the coarse sweep did
+not reach both ends of the word, so span_ps was not printed. The deck as
+committed does not give these figures from its DC start: in its run at
+commit ab5616e ngspice found the operating point after dynamic gmin
+stepping, but the transient had not finished when signoff stopped it after
+30 minutes (1,802 s of CPU). The figures come from a copy of the deck whose
+supply ramps from 0 to 1.14 V in 0.5 ns, with uic on the transient and the
+half-supply threshold taken at the end of the run. In that copy the line's
+first crossings and one done_late edge fall inside the ramp. So the DNL of
+cycle 0 is not read, and neither is the read check, which compares each read
+with the conversion at the done_late edge of the same index and so with the
+conversion before. The bubble counts take every conversion at those edges,
+one cycle early in their index. The step, span, lock bins, zero, period and
+sign come from the register word at CKR and from the input edges, which the
+ramp does not shift (note on the TDC at ss and -40 C).
+
+At ff_hot_low the step fell to 6.40 ps, the fine sweep did not reach both
+ends of the word, and the period reading at tdc_sel 3 saturated at 0, so the
+rows tdc_span and tdc_period_margin were missed (note on the TDC step at
+ff_hot_low). The lock bin and the bubble counts held there. At ff_wcs the
+step rose to 11.65 ps, just under the 12 ps of the row, the widest bin
+across the lock point was 18 ps against the row's 16 ps, and one reversal
+was counted. The fine sweep did not reach both ends of the word there
+either, so span_ps was not printed, although 39 steps of 11.65 ps would span
+454 ps (note on the TDC at ff_wcs). At ss_bcs every row was met, but the
+sweep across the lock point gave 6 reversals, against none at the corners
+(note on the TDC reversals at ss_bcs).
 
 ## 6. Lags beyond the span
 
@@ -209,8 +230,8 @@ late word), are listed below.
 
 The tdc_slip bench was also run at the crossing corners of section 5, outside
 CI, with `make crossings-tdc_slip` on the circuit and deck of commit ac12d8f
-(schematic). This deck, unlike the tdc bench, finds its operating point at
-ss_cold. The figures are listed below.
+(schematic). This deck, unlike the tdc bench, runs to its end at ss_cold
+from its DC operating point (section 5). The figures are listed below.
 
 | Figure | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|

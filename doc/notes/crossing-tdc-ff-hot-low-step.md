@@ -19,9 +19,9 @@ resistor corner paired as in the specification's corners (wcs with 125 C,
 bcs with -40 C), the two effects cancel. At this crossing the bcs resistor
 is low and the hot temperature lowers it further, and the fast process
 speeds up the inverter that the resistor drives, so all three shrink the
-step. The same pairing cancels the other way at ss with -40 C, where the
-step would be largest; that run found no operating point (note on the TDC
-at ss and -40 C).
+step. The other way round, at ss with -40 C and wcs, all three lengthen it:
+16.27 ps there, over the 12 ps of tdc_step (note on the TDC at ss and
+-40 C).
 
 ## 3. Fix
 

@@ -1,30 +1,66 @@
-# TDC: no operating point at ss and -40 C
+# TDC: step over 12 ps at ss and -40 C
 
 ## 1. Failure
 
-The tdc testbench at the slow-and-cold crossing (ss, 1.14 V, -40 C, passives
-wcs) stopped before its transient. Dynamic and true gmin stepping, source
-stepping and the transient operating point all failed, the last iteration
-left vddd at nan, and every row of the bench (tdc_step, tdc_span,
-tdc_period_margin, tdc_lock_bin, tdc_lock_bubbles) was reported as not
-measured. The run took 174.9 s of CPU before it gave up.
+At the slow-and-cold crossing (ss, 1.14 V, -40 C, passives wcs) the TDC's
+mean step is 16.27 ps, over the 12 ps of the row tdc_step, so tdc_step is
+missed at that crossing. The widest code bin across the lock point is 18 ps
+against the 16 ps of tdc_lock_bin, so that row is missed too. The coarse
+sweep did not reach both ends of the word, so span_ps was not printed and
+tdc_span was not measured. The period margin (6 steps), the bubble counts
+(0), the lock reversals (0) and the saturated words' sign (0 errors) were
+met. The figures are of the TDC with its PFD sign (commit ab5616e, schematic)
+and come from a run that starts from a supply ramp (section 4).
+
+The tdc deck as committed gives no figure at this crossing. On the TDC before
+its PFD sign, ngspice found no operating point: dynamic and true gmin
+stepping, source stepping and the transient operating point all failed, the
+last iteration left vddd at nan, and the run gave up after 174.9 s of CPU.
+On the present TDC ngspice finds the operating point after dynamic gmin
+stepping, but the transient had not finished when signoff stopped it after
+30 minutes (1,802 s of CPU), where a run from the ramp takes 651.8 s.
 
 ## 2. Cause
 
-Not found. The retimer testbench fails in the same way at the same corner
-(note on the retimer operating point at ss and -40 C), and both blocks hold
-dynamic nodes with no DC path in one clock state, whose leakage is lowest in
-the slow process when cold. The TSPC divider testbench, which has fewer such
-nodes, finds its operating point there after source stepping.
+The step: the wcs rhigh resistor at the input of each slow-line inverter is
+high, -40 C raises it further through its negative temperature coefficient,
+and the slow process slows the inverter it drives, so all three lengthen the
+step. The specification's corners pair wcs with 125 C, where the temperature
+pulls the resistor down again; this crossing does not. It is the mirror of
+the ff_hot_low crossing (note on the TDC step at ff_hot_low), where the same
+three effects shrink the step to 6.40 ps.
 
-## 3. Workaround
+The DC start: its cause was not found. The retimer testbench fails to find its operating
+point at the same corner (note on the retimer operating point at ss and
+-40 C), and both blocks hold dynamic nodes with no DC path in one clock
+state, whose leakage is lowest in the slow process when cold. Why the
+transient from the operating point that ngspice now finds runs so slowly
+was not examined.
 
-None run. The retimer's workaround, a copy of the deck that signoff wrote with
-uic on the transient, was not tried on the TDC for lack of time. The tdc
-deck starts with its clocks at rest, so a uic start would need the settling
-of the first reference cycles checked before any figure is read.
+## 3. Fix
+
+None yet. The step must stay under 12 ps here and give at least 250 ps of
+span with 3 steps of margin at ff_hot_low. The two crossings' steps are
+16.27 and 6.40 ps, a ratio of 2.54, where a step under 12 ps that still
+spans 250 ps in 39 steps (6.41 ps) allows 1.87. Either a step whose
+resistor tracks the inverter delay rather than the corner pairing, or more
+stages, is needed. The row crossing_tdc of signoff/pending stays listed.
 
 ## 4. Run
 
-`make crossing/tdc/ss_cold` (schematic, run folder
-build/crossings/tdc-ss_cold).
+The run of the committed deck: `make crossing/tdc/ss_cold` at commit
+ab5616e (schematic, run folder build/crossings/tdc-ss_cold), stopped after
+30 minutes.
+
+The figures: the same target on a copy of commit ab5616e whose
+benches/tdc.sp has three lines changed: the supply `vdd vddd 0 pwl(0 0 0.5n
+{vdd})`, `uic` at the end of the `.tran` line, and
+`let half = v(vddd)[length(v(vddd)) - 1]/2` (schematic, 651.8 s of CPU). In
+that copy the first crossings of the line and one done_late edge fall inside
+the ramp, so the DNL of cycle 0 and the read check are not read (TDC
+datasheet, section 5).
+
+Two copies before it read no figure. Each ramped the supply with uic, and
+the second also held the clear until 0.8 ns. The deck takes its half-supply
+threshold from the supply at time 0, which the ramp sets to 0 V, so every
+edge was timed at 0 V, and both runs ended with ngspice's exit code -11.
