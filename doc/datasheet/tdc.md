@@ -172,19 +172,17 @@ At ss_cold, ss transistors at 1.14 V and -40 C with wcs passives, the TDC's
 mean step is over the 12 ps of tdc_step: 16.27 ps. The rows tdc_step and
 tdc_lock_bin (18 ps against 16) are missed there, and the coarse sweep did
 not reach both ends of the word, so span_ps was not printed. The deck as
-committed does not give these figures from its DC start: in its run at
-commit ab5616e ngspice found the operating point after dynamic gmin
-stepping, but the transient had not finished when signoff stopped it after
-30 minutes (1,802 s of CPU). The figures come from a copy of the deck whose
-supply ramps from 0 to 1.14 V in 0.5 ns, with uic on the transient and the
-half-supply threshold taken at the end of the run. In that copy the line's
-first crossings and one done_late edge fall inside the ramp. So the DNL of
-cycle 0 is not read, and neither is the read check, which compares each read
-with the conversion at the done_late edge of the same index and so with the
-conversion before. The bubble counts take every conversion at those edges,
-one cycle early in their index. The step, span, lock bins, zero, period and
-sign come from the register word at CKR and from the input edges, which the
-ramp does not shift (note on the TDC at ss and -40 C).
+committed gives no figure there from its DC start, whose transient had not
+finished after 30 minutes (note on the TDC at ss and -40 C). The figures
+come from a copy of the deck whose supply ramps from 0 to 1.14 V in 0.5 ns,
+with uic on the transient and the half-supply threshold taken at the end of
+the run. In that copy the line's first crossings and one done_late edge fall
+inside the ramp. So the DNL of cycle 0 is not read, and neither is the read
+check, which compares each read with the conversion at the done_late edge of
+the same index and so with the conversion before. The bubble counts take
+every conversion at those edges, one cycle early in their index. The step,
+span, lock bins, zero, period and sign come from the register word at CKR
+and from the input edges, which the ramp does not shift.
 
 At ff_hot_low the step fell to 6.40 ps, the fine sweep did not reach both
 ends of the word, and the period reading at tdc_sel 3 saturated at 0, so the

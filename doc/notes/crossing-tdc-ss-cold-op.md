@@ -55,10 +55,8 @@ ab5616e (schematic, run folder build/crossings/tdc-ss_cold), stopped after
 The figures: the same target on a copy of commit ab5616e whose
 benches/tdc.sp has three lines changed: the supply `vdd vddd 0 pwl(0 0 0.5n
 {vdd})`, `uic` at the end of the `.tran` line, and
-`let half = v(vddd)[length(v(vddd)) - 1]/2` (schematic, 651.8 s of CPU). In
-that copy the first crossings of the line and one done_late edge fall inside
-the ramp, so the DNL of cycle 0 and the read check are not read (TDC
-datasheet, section 5).
+`let half = v(vddd)[length(v(vddd)) - 1]/2` (schematic, 651.8 s of CPU). Its
+DNL and read check are not read (TDC datasheet, section 5).
 
 Two copies before it read no figure. Each ramped the supply with uic, and
 the second also held the clear until 0.8 ns. The deck takes its half-supply
