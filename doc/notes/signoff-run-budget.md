@@ -17,6 +17,16 @@ yardstick read 551 s: 75.7 minutes and 482 CPU-minutes at the yardstick. The
 loop bench took 2,750, 2,532 and 2,833 s of wall time, 46, 42 and 47 % of
 its minutes.
 
+Two clean-clone runs of the same code followed on this machine, each with
+the yardstick run alone right after it. The run of commit 9145bad took
+4,329 s and 452.8 CPU-minutes with the yardstick at 596.6 s (67.7 minutes
+and 425 CPU-minutes at the yardstick, the loop bench's ff_cold run at 40.9 %
+of its minutes). The run of commit e6c4308 took 3,772 s and 392.5
+CPU-minutes with the yardstick at 577.9 s (60.9 minutes and 380
+CPU-minutes at the yardstick), with the loop bench at 35.4, 32.8 and 36.8 %
+of its minutes. The yardstick does not fully take out the spread between
+runs on one machine.
+
 ## Cause
 
 1. The loop bench's critical path is its open-loop TDC readings (738 to
